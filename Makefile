@@ -1,0 +1,35 @@
+BUILD := build
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup build test check loop signoff tank-sweep clean
+
+all: build
+
+setup:
+	scripts/setup.sh
+
+build: setup
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD) -j $$(nproc)
+
+# Unit tests of the measurement code
+test: build
+	ctest --test-dir $(BUILD) --output-on-failure
+
+# The whole check that CI runs
+check: test signoff
+
+# The transistor loop at the typical corner, with its figures
+loop: build
+	signoff sim signoff/gamlock.toml loop --corner tt
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; exit $$status
+
+# Tank capacitance sweep at 6.4 GHz; its recorded result is doc/tank_sweep.md
+tank-sweep: build
+	scripts/tank_sweep.sh
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,31 @@
+.subckt cmldiv_a inp inn outp outn ib en vdd vss
+* BIAS AND ENABLE
+xdiode ib ib vss vss sg13_lv_nmos w=1.25u l=0.26u ng=1
+xinvp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xinvn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xoff ib enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* MASTER LATCH
+xtailm tailm ib vss vss sg13_lv_nmos w=32.5u l=0.26u ng=6    $ 26 times the diode, 1.3 mA
+xclkm1 trackm inp tailm vss sg13_lv_nmos w=8u l=0.13u ng=4
+xclkm2 holdm inn tailm vss sg13_lv_nmos w=8u l=0.13u ng=4
+xtrkm1 mn outn trackm vss sg13_lv_nmos w=24u l=0.13u ng=8    $ wide, so the tail node sits high enough to cut off the low clock side
+xtrkm2 mp outp trackm vss sg13_lv_nmos w=24u l=0.13u ng=8
+xlatm1 mp mn holdm vss sg13_lv_nmos w=24u l=0.13u ng=8
+xlatm2 mn mp holdm vss sg13_lv_nmos w=24u l=0.13u ng=8
+xloadm1 vdd mp vss rppd w=2u l=2.65u b=0
+xloadm2 vdd mn vss rppd w=2u l=2.65u b=0
+
+* SLAVE LATCH
+xtails tails ib vss vss sg13_lv_nmos w=32.5u l=0.26u ng=6
+xclks1 tracks inn tails vss sg13_lv_nmos w=8u l=0.13u ng=4
+xclks2 holds inp tails vss sg13_lv_nmos w=8u l=0.13u ng=4
+xtrks1 outn mp tracks vss sg13_lv_nmos w=24u l=0.13u ng=8
+xtrks2 outp mn tracks vss sg13_lv_nmos w=24u l=0.13u ng=8
+xlats1 outp outn holds vss sg13_lv_nmos w=24u l=0.13u ng=8
+xlats2 outn outp holds vss sg13_lv_nmos w=24u l=0.13u ng=8
+* The noiseless simulator keeps a matched divider at outp = outn forever, so one slave
+* load is made 2% longer to start the toggle, which is within random mismatch.
+xloads1 vdd outp vss rppd w=2u l=2.7u b=0
+xloads2 vdd outn vss rppd w=2u l=2.65u b=0
+.ends cmldiv_a

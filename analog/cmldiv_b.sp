@@ -1,0 +1,40 @@
+.subckt cmldiv_b inp inn outp outn ib en vdd vss
+* BIAS AND ENABLE
+xshift ib bias vss rppd w=0.5u l=10u b=0    $ lifts ib about 0.27 V above the diode for the clock bias
+xdiode bias bias vss vss sg13_lv_nmos w=2.5u l=0.26u ng=1
+xinvp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xinvn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xoff bias enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* CLOCK COUPLING
+* The first divider's outputs sit near vdd, too high to switch a clock pair stacked under
+* the data pairs. The clock is AC-coupled instead and biased from the ib node.
+xcoup inp clkp cap_cmim w=10u l=10u
+xcoun inn clkn cap_cmim w=10u l=10u
+xbiasp ib clkp vss rppd w=0.5u l=40u b=0
+xbiasn ib clkn vss rppd w=0.5u l=40u b=0
+
+* MASTER LATCH
+xtailm tailm bias vss vss sg13_lv_nmos w=40u l=0.26u ng=8    $ 16 times the diode, 0.8 mA
+xclkm1 trackm clkp tailm vss sg13_lv_nmos w=24u l=0.13u ng=8
+xclkm2 holdm clkn tailm vss sg13_lv_nmos w=24u l=0.13u ng=8
+xtrkm1 mn outn trackm vss sg13_lv_nmos w=32u l=0.13u ng=8
+xtrkm2 mp outp trackm vss sg13_lv_nmos w=32u l=0.13u ng=8
+xlatm1 mp mn holdm vss sg13_lv_nmos w=32u l=0.13u ng=8
+xlatm2 mn mp holdm vss sg13_lv_nmos w=32u l=0.13u ng=8
+xloadm1 vdd mp vss rppd w=1u l=2.6u b=0
+xloadm2 vdd mn vss rppd w=1u l=2.6u b=0
+
+* SLAVE LATCH
+xtails tails bias vss vss sg13_lv_nmos w=40u l=0.26u ng=8
+xclks1 tracks clkn tails vss sg13_lv_nmos w=24u l=0.13u ng=8
+xclks2 holds clkp tails vss sg13_lv_nmos w=24u l=0.13u ng=8
+xtrks1 outn mp tracks vss sg13_lv_nmos w=32u l=0.13u ng=8
+xtrks2 outp mn tracks vss sg13_lv_nmos w=32u l=0.13u ng=8
+xlats1 outp outn holds vss sg13_lv_nmos w=32u l=0.13u ng=8
+xlats2 outn outp holds vss sg13_lv_nmos w=32u l=0.13u ng=8
+* The noiseless simulator keeps a matched divider at outp = outn forever, so one slave
+* load is made 2% longer to start the toggle, which is within random mismatch.
+xloads1 vdd outp vss rppd w=1u l=2.65u b=0
+xloads2 vdd outn vss rppd w=1u l=2.6u b=0
+.ends cmldiv_b

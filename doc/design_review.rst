@@ -1,0 +1,164 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who took no part in
+writing it and read only the specification, the plan and the locked limits.
+No simulation was run for the review. Each finding below was accepted and the
+plan carries its fix. A second reading of the plan raised four more cases,
+listed after the first ten with what the design does about each.
+
+Severity is high where a row of the specification fails at some corner, and
+medium where a bench or budget would miss it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - A constant-gm bias makes Icp·R1 move 1.7 to 2.9 times between ff_cold
+       and ss_hot, more than the whole 3 to 6 MHz bandwidth window, and the
+       oscillator amplitude moves with it.
+     - high
+     - The bias holds a fraction of vdd across an rppd resistor of R1's type
+       and width, so Icp·R1 is a resistor ratio times vdd.
+     - Bias testbench (icp_r1_v at tt, ss_hot and ff_cold). Model bandwidth
+       rows: pending.
+   * - 2
+     - R1 = 10 kΩ, C1 = 21 pF, C2 = 1.3 pF put the closed-loop bandwidth at
+       4.77 MHz, and the gain spread then misses 6 MHz.
+     - high
+     - R1 = 8.8 kΩ, C1 = 24 pF, C2 = 1.5 pF for 4.2 MHz and 62.7° at nominal
+       gain.
+     - Filter testbench (zero and pole). Unit test of the linear analysis on
+       this hand case: pending with the model.
+   * - 3
+     - A one-sided binary search leaves the target up to 74 MHz from the
+       band's vmid frequency, so the slowest band cannot lock.
+     - high
+     - After the binary steps the neighbour across the last decision is
+       counted and the nearer band is kept.
+     - The loop bench picks its preset band by the same rule from transistor
+       runs. Logic bench sweep across a band step: pending with the logic.
+   * - 4
+     - Band 0 is never counted, so the end-band failure rule can neither
+       lock where lock is possible nor end an impossible calibration.
+     - high
+     - The final neighbour count measures the chosen band itself, retries
+       are bounded, and an end band fails to cal_fail (see case 11).
+     - Logic bench cases at both end bands: pending with the logic.
+   * - 5
+     - Kit flip-flops cannot give a 150 to 250 ps reset pulse. Both pump
+       switches stay on up to 0.55 ns at ss_hot, and 5% mismatch then gives
+       30 to 33 ps of static error.
+     - high
+     - The reset pulse is budgeted as measured (at most 0.6 ns) and the
+       replica amplifier holds the up current to the down current within 2%
+       over the control range.
+     - Detector and pump testbenches (both-on width, up and down currents at
+       0.3 V, vmid and vdd - 0.3 V). pfd_cp with 10 mismatch samples:
+       pending.
+   * - 6
+     - In standby the reference keeps clocking the detector against a
+       stopped feedback, and the pump dumps 0.5 to 1 pC at exit.
+     - high
+     - The detector has its own reset (pfd_rst), held through standby, and
+       the lock detector is frozen and cleared.
+     - The detector's reset input is built and used by the loop bench.
+       Standby run with 100 µs of leakage: pending with the logic and model.
+   * - 7
+     - The cold-lock budget left out the lock detector and reached 18 µs
+       with no settling.
+     - medium
+     - Shorter waits and counts (8 cycles, 128 and 256), lock after 4 windows
+       of 64 cycles, about 13.5 µs in all.
+     - Model cold_lock at 195, 200 and 205 MHz: pending.
+   * - 8
+     - The loop bench's time-out covers its whole command, so a 22 to 30
+       minute transistor run fails every loop row at once.
+     - medium
+     - The loop bench measures only what its run needs, times a 20 ns slice
+       first and prints the projected and actual minutes, and sets its own
+       time-out.
+     - Loop bench (projected_minutes, actual_minutes). The two-run
+       substitute: pending.
+   * - 9
+     - Off bank switches with their nodes at vdd see 1.41 to 1.58 V, and the
+       stress bound as written capped the amplitude at 0.12 V.
+     - medium
+     - Off nodes are biased at vmid, and the 1.32 V bound applies per device
+       to \|Vgs\|, \|Vgd\| and \|Vds\|.
+     - Oscillator bench (largest \|Vgs\|, \|Vgd\| and \|Vds\| of the tank,
+       bank, varactor, first divider and buffer devices at every corner).
+   * - 10
+     - A pump trim keyed to the band does not follow the oscillator gain,
+       which depends on the output frequency and the varactor slope.
+     - medium
+     - icp_trim is a plain register with one reset value, and the staggered
+       varactor bias holds the slope.
+     - Pump testbench (current at trim codes 0, 3 and 7). Model bandwidth at
+       every band and lock point: pending.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 11
+     - With cap_cmim 10% low, a 195 MHz reference locks in band 15. A later
+       move of the reference to 205 MHz needs 320 MHz more than one band
+       spans, lock is lost, band 15 is retried and cal_fail is set at once,
+       although lower codes cover the new target. Band 0 fails the same way
+       when the reference falls, and so does a reference change in standby.
+     - high
+     - The immediate cal_fail of an end band applies only after a fresh
+       search at the present reference has chosen that band. Any other
+       failure in band 0 or 15 starts a search first.
+     - Logic bench: lock in band 15, reference step to 205 MHz, relock in a
+       lower band without cal_fail (and the mirror case in band 0). Pending
+       with the logic.
+   * - 12
+     - Agreement taken as the rms difference over the larger peak excursion
+       is diluted by the short vctrl pulse of a phase step: a model whose
+       vctrl never moves scores 19.9% and passes the 20% row, and a model
+       of half the right amplitude scores 10%.
+     - high
+     - The rms difference is divided by the rms of the transistors' own
+       excursion over the same window, taken from the initial value for the
+       phase step and from the final value for the reference step.
+     - Loop bench comparison, with a unit test in which a model that never
+       moves scores 100%. Pending with the model.
+   * - 13
+     - The pump bench named no control voltage, so the static error and spur
+       could pass at vmid while a sample with more mismatch near 0.3 V
+       breaks the 30 ps row wherever the loop settles there.
+     - medium
+     - Every pfd_cp sample is run at 0.3 V, vmid and vdd - 0.3 V, and the
+       worst static error and spur are reported, with the highest measured
+       Kvco over all lock points.
+     - Pump testbench and static-offset testbench at the three voltages
+       (typical, no mismatch). pfd_cp with 10 samples: pending.
+   * - 14
+     - The jitter sources left out the bias block, whose divider sets the
+       varactor bias. A 30 kΩ source at 125 °C gives -104 dBc/Hz at 1 MHz
+       through 335 MHz/V with no decoupling, the whole phase-noise row.
+     - high
+     - The varactor bias ladder has a low source resistance and cap_cmim
+       decoupling. The phase_noise deck includes the transistor bias with
+       kicks at its varactor-bias and tail-bias outputs, and the jitter
+       estimator lists the bias block and output buffer as sources.
+     - phase_noise bench and jitter estimator: pending.

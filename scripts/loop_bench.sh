@@ -1,0 +1,102 @@
+#!/usr/bin/env bash
+# Transistor loop from preset codes and voltages with a 100 ps phase error.
+set -euo pipefail
+
+root=$(pwd)
+dir=$(cd "${SIGNOFF_DIR:?run under signoff, which sets SIGNOFF_DIR}" && pwd)
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+vdd=${SIGNOFF_VDD:?}
+measure=$root/build/bin/pllmeasure
+[ -x "$measure" ] || { echo "loop: $measure is not built (make build)" >&2; exit 1; }
+
+reference_hz=200e6
+target_hz=$(awk -v f=$reference_hz 'BEGIN { printf "%.6e", 32 * f }')
+step=3.1p                     # 50 steps a cycle at 6.4 GHz
+release_at=15e-9              # divider reset released after the oscillator has started
+settle_time=600e-9              # loop action after the first feedback edge; the linear loop is within 1 ps by then
+slice_time=20e-9
+phase_error_ps=100
+
+source "$root/scripts/lib/sim.sh"
+
+# BAND AND PRESET VOLTAGE
+# The preset codes are those the band search would choose: the same binary
+# search from the MSB at vmid, then the neighbour across the last decision.
+vmid=$(awk -v v=$vdd 'BEGIN { printf "%.4f", v / 2 }')
+oscillator_frequency() {  # band vctrl
+  local name=osc_b$1_v$2
+  if [ ! -f "$dir/$name.dat" ]; then
+    write_oscillator_deck "$dir/$name.sp" "$1" "$2"
+    simulate "$dir/$name.sp"
+  fi
+  "$measure" freq "$dir/$name.dat" vdiff --from 10e-9 | figure_of freq_hz
+}
+band=0
+for bit in 8 4 2 1; do
+  trial=$((band | bit))
+  f=$(oscillator_frequency $trial $vmid)
+  if awk -v f=$f -v t=$target_hz 'BEGIN { exit !(f >= t) }'; then band=$trial; fi
+done
+f_band=$(oscillator_frequency $band $vmid)
+if [ $band -lt 15 ]; then
+  f_next=$(oscillator_frequency $((band + 1)) $vmid)
+  band=$(awk -v b=$band -v f=$f_band -v g=$f_next -v t=$target_hz 'BEGIN { print (f - t <= t - g) ? b : b + 1 }')
+  f_band=$(oscillator_frequency $band $vmid)
+fi
+# Preset voltage by the secant method on f(vctrl), from vmid and vmid + 0.15 V.
+v_a=$vmid; f_a=$f_band
+v_b=$(awk -v v=$vmid 'BEGIN { printf "%.4f", v + 0.15 }')
+f_b=$(oscillator_frequency $band $v_b)
+kvco=$(awk -v f=$f_a -v g=$f_b -v a=$v_a -v b=$v_b 'BEGIN { printf "%.1f", (g - f) / (b - a) / 1e6 }')
+for iteration in 1 2; do
+  v_c=$(awk -v f=$f_a -v g=$f_b -v a=$v_a -v b=$v_b -v t=$target_hz -v v=$vdd 'BEGIN {
+    x = b + (t - g) * (b - a) / (g - f); lo = 0.3; hi = v - 0.3
+    printf "%.4f", (x < lo) ? lo : (x > hi) ? hi : x }')
+  f_c=$(oscillator_frequency $band $v_c)
+  v_a=$v_b; f_a=$f_b; v_b=$v_c; f_b=$f_c
+done
+preset_v=$v_b
+
+# The filter's zero capacitor starts charged to the preset voltage as well.
+filter_ic="v(xpll.xlpf.zero)=$preset_v"
+
+# SLICE
+# Time a short slice of the whole deck, and take from it the first feedback
+# edge after release and the reference buffer's delay, so the long run starts
+# with the feedback exactly 100 ps behind the reference at the detector.
+write_loop_deck "$dir/slice.sp" $band $preset_v 5e-9 1 $slice_time
+start=$(date +%s.%N)
+simulate "$dir/slice.sp"
+slice_seconds=$(awk -v a=$start -v b=$(date +%s.%N) 'BEGIN { print b - a }')
+first_feedback=$("$measure" edges "$dir/slice.dat" 'v(fdiv)' --level $vmid | figure_of first_s)
+buffered_edge=$("$measure" edges "$dir/slice.dat" 'v(fref)' --level $vmid | figure_of first_s)
+# The slice's reference starts at 5 ns; a shift of the source shifts the
+# buffered edges by the same time.
+ref_delay=$(awk -v f=$first_feedback -v b=$buffered_edge -v e=$phase_error_ps 'BEGIN {
+  d = 5e-9 + f - e * 1e-12 - b; while (d > 5e-9) d -= 5e-9; while (d <= 0) d += 5e-9; printf "%.6e", d }')
+# The detector leaves reset 1 ns before the reference edge that meets the first feedback edge.
+pfd_release=$(awk -v f=$first_feedback -v e=$phase_error_ps 'BEGIN { printf "%.6e", f - e * 1e-12 - 1e-9 }')
+total=$(awk -v r=$first_feedback -v s=$settle_time 'BEGIN { printf "%.6e", r + s }')
+projected=$(awk -v s=$slice_seconds -v t=$total -v w=$slice_time 'BEGIN { printf "%.1f", s * t / w / 60 }')
+echo "projected_minutes = $projected"
+
+# LONG RUN
+write_loop_deck "$dir/loop.sp" $band $preset_v $ref_delay $pfd_release $total
+start=$(date +%s.%N)
+simulate "$dir/loop.sp"
+actual=$(awk -v a=$start -v b=$(date +%s.%N) 'BEGIN { printf "%.1f", (b - a) / 60 }')
+echo "actual_minutes = $actual"
+
+# An unsettled loop still prints its figures (exit 1), and the row judges them.
+status=0
+"$measure" phase "$dir/loop.dat" 'v(fref)' 'v(fdiv)' --level $vmid --last 20 --series "$dir/phase_error.txt" \
+  > "$dir/phase.txt" || status=$?
+[ $status -le 1 ] || exit $status
+cat "$dir/phase.txt"
+"$measure" freq "$dir/loop.dat" vdiff --from $(awk -v t=$total 'BEGIN { print t - 50e-9 }') | sed 's/^freq_hz/output_hz/'
+echo "band = $band"
+echo "preset_v = $preset_v"
+echo "preset_error_mhz = $(awk -v f=$f_b -v t=$target_hz 'BEGIN { printf "%.3f", (f - t) / 1e6 }')"
+echo "kvco_mhz_v = $kvco"
+figure_line "$dir/loop.log" power_mw

@@ -1,0 +1,17 @@
+#!/usr/bin/env bash
+# Runs a command bench by hand at one corner, with the variables signoff sets:
+# sim/command.sh SCRIPT [CORNER] [FOLDER]
+set -eu
+script=$1; corner=${2:-tt}
+root=$(cd "$(dirname "$0")/.." && pwd)
+folder=$(realpath -m "${3:-$root/build/run/$(basename "$script" .sh)_$corner}")
+mkdir -p "$folder"
+"$root/sim/header.sh" "$corner" > "$folder/header.spice"
+for cell in "$root"/analog/*.sp; do [ "$(basename "$cell")" = pll.sp ] || cat "$cell"; done > "$folder/cells.spice"
+cp "$root/sim/spiceinit" "$folder/.spiceinit"
+vdd=$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$folder/header.spice")
+temp=$(awk '/^\.temp/ { print $2 }' "$folder/header.spice")
+cd "$root"
+SIGNOFF_DIR=$folder SIGNOFF_HEADER=$folder/header.spice SIGNOFF_NETLIST=$folder/cells.spice \
+SIGNOFF_CORNER=$corner SIGNOFF_VDD=$vdd SIGNOFF_TEMP=$temp SPICE_USERINIT_DIR=$folder PDK=ihp-sg13g2 \
+  bash -e -o pipefail "$root/$script"

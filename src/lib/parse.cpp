@@ -1,0 +1,25 @@
+#include "parse.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+
+#include "input_error.hpp"
+
+double parse_number(const std::string& text, const std::string& what) {
+  errno = 0;
+  char* end = nullptr;
+  const double value = std::strtod(text.c_str(), &end);
+  if (text.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+    throw InputError(what + ": '" + text + "' is not a finite number");
+  return value;
+}
+
+int parse_count(const std::string& text, const std::string& what) {
+  errno = 0;
+  char* end = nullptr;
+  const long value = std::strtol(text.c_str(), &end, 10);
+  if (text.empty() || *end != '\0' || errno == ERANGE || value < 0 || value > 1000000000)
+    throw InputError(what + ": '" + text + "' is not a whole number");
+  return static_cast<int>(value);
+}

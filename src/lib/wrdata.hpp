@@ -1,0 +1,18 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+// One ngspice wrdata table written with wr_singlescale and wr_vecnames.
+struct Waveform {
+  std::vector<std::string> names;             // names[0] is "time"
+  std::vector<std::vector<double>> columns;
+
+  const std::vector<double>& time() const { return columns.front(); }
+  const std::vector<double>& column(const std::string& name) const;
+
+  // A column name, or two names joined by '-' outside parentheses (v(tankp)-v(tankn)).
+  std::vector<double> signal(const std::string& spec) const;
+};
+
+Waveform read_wrdata(const std::string& path);

@@ -1,0 +1,196 @@
+#include <cstdio>
+#include <exception>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "bands.hpp"
+#include "crossing.hpp"
+#include "frequency.hpp"
+#include "input_error.hpp"
+#include "leeson.hpp"
+#include "parse.hpp"
+#include "phase.hpp"
+#include "wrdata.hpp"
+
+namespace {
+
+const char* const usage =
+    "usage: pllmeasure freq FILE SIGNAL [--from S] [--to S] [--level V]\n"
+    "       pllmeasure phase FILE REF FB --level V [--last N] [--band PS] [--series OUT]\n"
+    "       pllmeasure edges FILE SIGNAL --level V [--from S] [--falling 1]\n"
+    "       pllmeasure overlap TABLE\n"
+    "       pllmeasure leeson --f0 HZ --q Q --amp V --rp OHM --pdc W --offset HZ\n"
+    "                         [--noise-factor F] [--temp C] [--range PCT]\n"
+    "SIGNAL is a wrdata column (v(out)) or a difference of two (v(outp)-v(outn)).\n";
+
+// COMMAND LINE
+struct Arguments {
+  std::vector<std::string> positional;
+  std::map<std::string, std::string> options;
+
+  bool has(const std::string& name) const { return options.count(name) > 0; }
+
+  double number(const std::string& name, double fallback) const {
+    return has(name) ? parse_number(options.at(name), "--" + name) : fallback;
+  }
+
+  double required(const std::string& name) const {
+    if (!has(name)) throw InputError("--" + name + " is required");
+    return parse_number(options.at(name), "--" + name);
+  }
+
+  double positive(const std::string& name) const {
+    const double value = required(name);
+    if (!(value > 0.0)) throw InputError("--" + name + " must be positive");
+    return value;
+  }
+};
+
+Arguments parse_arguments(int argc, char** argv, std::size_t positional_count,
+                          const std::set<std::string>& allowed) {
+  Arguments arguments;
+  for (int i = 2; i < argc; ++i) {
+    const std::string word = argv[i];
+    if (word.rfind("--", 0) != 0) {
+      arguments.positional.push_back(word);
+      continue;
+    }
+    const std::string name = word.substr(2);
+    if (!allowed.count(name)) throw InputError("unknown option " + word);
+    if (i + 1 >= argc) throw InputError(word + " needs a value");
+    if (!arguments.options.emplace(name, argv[++i]).second) throw InputError(word + " given twice");
+  }
+  if (arguments.positional.size() != positional_count)
+    throw InputError("expected " + std::to_string(positional_count) + " arguments besides the options");
+  return arguments;
+}
+
+void print(const char* name, double value) { std::printf("%s = %.9g\n", name, value); }
+
+void print(const char* name, int value) { std::printf("%s = %d\n", name, value); }
+
+// SUBCOMMANDS
+int frequency_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 2, {"from", "to", "level"});
+  const auto waveform = read_wrdata(arguments.positional[0]);
+  const auto signal = waveform.signal(arguments.positional[1]);
+  const double from = arguments.number("from", waveform.time().front());
+  const double to = arguments.number("to", waveform.time().back());
+  if (!(from < to)) throw InputError("--from must be earlier than --to");
+
+  const auto edges = crossings(waveform.time(), signal, arguments.number("level", 0.0), Edge::rising, from, to);
+  const double frequency = mean_frequency(edges);
+  print("freq_hz", frequency);
+  print("cycles", static_cast<int>(edges.size()) - 1);
+  return 0;
+}
+
+int phase_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 3, {"level", "last", "band", "series"});
+  const double level = arguments.required("level");
+  const int last = arguments.has("last") ? parse_count(arguments.options.at("last"), "--last") : 20;
+  const double band = arguments.number("band", 10.0) * 1e-12;
+  if (!(band > 0.0)) throw InputError("--band must be positive");
+
+  const auto waveform = read_wrdata(arguments.positional[0]);
+  const auto reference = crossings(waveform.time(), waveform.signal(arguments.positional[1]), level, Edge::rising);
+  const auto feedback = crossings(waveform.time(), waveform.signal(arguments.positional[2]), level, Edge::rising);
+  const auto pairs = pair_edges(reference, feedback);
+  const auto summary = summarize_phase(pairs, last, band);
+
+  if (arguments.has("series")) {
+    const std::string path = arguments.options.at("series");
+    std::FILE* series = std::fopen(path.c_str(), "w");
+    if (!series) throw InputError(path + ": cannot write");
+    for (const auto& pair : pairs) std::fprintf(series, "%.6f %.4f\n", pair.reference * 1e9, pair.error() * 1e12);
+    if (std::fclose(series) != 0) throw InputError(path + ": write failed");
+  }
+
+  print("cycles", summary.cycles);
+  print("first_error_ps", summary.first_error * 1e12);
+  print("final_error_ps", summary.final_error * 1e12);
+  print("mean_error_ps", summary.mean_error * 1e12);
+  print("settled_ps", summary.settled * 1e12);
+  if (!summary.settled_at) {
+    std::fprintf(stderr, "pllmeasure phase: the last error is more than %g ps from the mean, so it never settles\n",
+                 band * 1e12);
+    return 1;
+  }
+  print("settled_at_ns", *summary.settled_at * 1e9);
+  return 0;
+}
+
+int edges_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 2, {"level", "from", "falling"});
+  const auto waveform = read_wrdata(arguments.positional[0]);
+  const double from = arguments.number("from", waveform.time().front());
+  const Edge edge = arguments.number("falling", 0.0) != 0.0 ? Edge::falling : Edge::rising;
+  const auto edges = crossings(waveform.time(), waveform.signal(arguments.positional[1]), arguments.required("level"),
+                               edge, from);
+  if (edges.empty()) throw InputError("no edge of " + arguments.positional[1] + " after " + std::to_string(from) + " s");
+  print("first_s", edges.front());
+  print("count", static_cast<int>(edges.size()));
+  return 0;
+}
+
+int overlap_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {});
+  const auto overlap = band_overlap(read_band_table(arguments.positional[0]));
+  print("f_low_ghz", overlap.f_low * 1e-9);
+  print("f_high_ghz", overlap.f_high * 1e-9);
+  print("overlap_pct", overlap.percent);
+  print("worst_band", overlap.lower_code);
+  std::fprintf(stderr, "# worst_pair = %d %d\n", overlap.lower_code, overlap.upper_code);
+  return 0;
+}
+
+int leeson_command(int argc, char** argv) {
+  const auto arguments =
+      parse_arguments(argc, argv, 0, {"f0", "q", "amp", "rp", "pdc", "offset", "noise-factor", "temp", "range"});
+  Tank tank;
+  tank.f0 = arguments.positive("f0");
+  tank.q = arguments.positive("q");
+  tank.amplitude = arguments.positive("amp");
+  tank.resistance = arguments.positive("rp");
+  tank.noise_factor = arguments.number("noise-factor", tank.noise_factor);
+  tank.temperature = arguments.number("temp", tank.temperature);
+  const double dc_power = arguments.positive("pdc");
+  const double offset = arguments.positive("offset");
+  if (!(tank.noise_factor > 0.0)) throw InputError("--noise-factor must be positive");
+  if (!(tank.temperature > -273.15)) throw InputError("--temp is below absolute zero");
+
+  const double phase_noise = leeson_dbc_hz(tank, offset);
+  const double fom = figure_of_merit(phase_noise, tank.f0, offset, dc_power);
+  print("pn_dbc", phase_noise);
+  print("fom_db", fom);
+  if (arguments.has("range")) print("fom_t_db", figure_of_merit_tuning(fom, arguments.positive("range")));
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  const std::map<std::string, int (*)(int, char**)> commands = {
+      {"freq", frequency_command},
+      {"phase", phase_command},
+      {"edges", edges_command},
+      {"overlap", overlap_command},
+      {"leeson", leeson_command},
+  };
+  if (argc < 2 || !commands.count(argv[1])) {
+    std::fputs(usage, stderr);
+    return 2;
+  }
+
+  try {
+    return commands.at(argv[1])(argc, argv);
+  } catch (const InputError& error) {
+    std::fprintf(stderr, "pllmeasure %s: %s\n", argv[1], error.what());
+    return 2;
+  } catch (const std::exception& error) {
+    std::fprintf(stderr, "pllmeasure %s: %s\n", argv[1], error.what());
+    return 1;
+  }
+}

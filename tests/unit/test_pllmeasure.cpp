@@ -1,0 +1,151 @@
+#include <sys/wait.h>
+
+#include <cmath>
+#include <cstdio>
+#include <regex>
+#include <sstream>
+
+#include "check.hpp"
+
+namespace {
+
+struct Run {
+  int status;
+  std::string output;
+};
+
+Run pllmeasure(const std::string& arguments) {
+  const std::string command = std::string(TOOLS_DIR) + "/pllmeasure " + arguments + " 2>/dev/null";
+  std::FILE* pipe = popen(command.c_str(), "r");
+  if (!pipe) return {-1, ""};
+  std::string output;
+  char buffer[256];
+  while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
+  const int status = pclose(pipe);
+  return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, output};
+}
+
+double figure(const Run& run, const std::string& name) {
+  std::istringstream lines(run.output);
+  for (std::string line; std::getline(lines, line);)
+    if (line.rfind(name + " = ", 0) == 0) return std::stod(line.substr(name.size() + 3));
+  return std::nan("");
+}
+
+bool only_figures(const Run& run) {
+  static const std::regex figure_line(R"([a-z_]+ = [-+0-9.eE]+)");
+  std::istringstream lines(run.output);
+  for (std::string line; std::getline(lines, line);)
+    if (!std::regex_match(line, figure_line)) return false;
+  return !run.output.empty();
+}
+
+std::string quoted(const std::string& name) { return "'" + case_path(name) + "'"; }
+
+}  // namespace
+
+int main() {
+  const std::string clocks = quoted("clocks.txt");
+
+  // EDGES
+  const auto rising = pllmeasure("edges " + clocks + " 'v(ref)' --level 0.6");
+  CHECK(rising.status == 0);
+  CHECK(only_figures(rising));
+  CHECK_NEAR(figure(rising, "first_s"), 1.025e-9, 1e-13);
+  CHECK_NEAR(figure(rising, "count"), 6, 0);
+  const auto falling = pllmeasure("edges " + clocks + " 'v(ref)' --level 0.6 --falling 1");
+  CHECK_NEAR(figure(falling, "first_s"), 2.025e-9, 1e-13);
+  const auto later = pllmeasure("edges " + clocks + " 'v(fb)' --level 0.6 --from 2e-9");
+  CHECK_NEAR(figure(later, "first_s"), 3.055e-9, 1e-13);
+  CHECK(pllmeasure("edges " + clocks + " 'v(ref)' --level 2.0").status == 2);
+  CHECK(pllmeasure("edges " + clocks + " 'v(ref)'").status == 2);
+
+  // FREQ
+  const auto sine = pllmeasure("freq " + clocks + " 'v(p)-v(n)'");
+  CHECK(sine.status == 0);
+  CHECK(only_figures(sine));
+  CHECK_NEAR(figure(sine, "freq_hz"), 1e9, 1e3);
+  CHECK_NEAR(figure(sine, "cycles"), 11, 0);
+
+  const auto window = pllmeasure("freq " + clocks + " 'v(p)-v(n)' --from 2.5e-9 --to 8.5e-9");
+  CHECK_NEAR(figure(window, "cycles"), 5, 0);
+
+  const auto reference = pllmeasure("freq " + clocks + " 'v(ref)' --level 0.6");
+  CHECK_NEAR(figure(reference, "freq_hz"), 5e8, 1e3);
+
+  // PHASE
+  // The feedback pulse starts 30 ps after the reference pulse.
+  const auto late = pllmeasure("phase " + clocks + " 'v(ref)' 'v(fb)' --level 0.6 --last 4");
+  CHECK(late.status == 0);
+  CHECK(only_figures(late));
+  CHECK_NEAR(figure(late, "cycles"), 6, 0);
+  CHECK_NEAR(figure(late, "final_error_ps"), 30.0, 0.01);
+  CHECK_NEAR(figure(late, "mean_error_ps"), 30.0, 0.01);
+  CHECK_NEAR(figure(late, "settled_ps"), 0.0, 0.01);
+  CHECK_NEAR(figure(late, "settled_at_ns"), 1.025, 1e-6);
+
+  const auto swapped = pllmeasure("phase " + clocks + " 'v(fb)' 'v(ref)' --level 0.6 --last 4");
+  CHECK_NEAR(figure(swapped, "first_error_ps"), -30.0, 0.01);
+
+  // OVERLAP
+  const auto bands = pllmeasure("overlap " + quoted("bands_high_worst.txt"));
+  CHECK(bands.status == 0);
+  CHECK(only_figures(bands));
+  CHECK_NEAR(figure(bands, "overlap_pct"), 40.0, 1e-6);
+  CHECK_NEAR(figure(bands, "worst_band"), 1, 0);
+  CHECK_NEAR(figure(bands, "f_low_ghz"), 6.52, 1e-9);
+  CHECK_NEAR(figure(bands, "f_high_ghz"), 6.95, 1e-9);
+
+  // LEESON
+  const auto leeson = pllmeasure("leeson --f0 6.4e9 --q 7 --amp 0.6 --rp 300 --pdc 3e-3 --offset 1e6 "
+                                 "--noise-factor 3 --temp 27 --range 14");
+  CHECK(leeson.status == 0);
+  CHECK_NEAR(figure(leeson, "pn_dbc"), -110.6247, 0.001);
+  CHECK_NEAR(figure(leeson, "fom_db"), 181.9771, 0.001);
+  CHECK_NEAR(figure(leeson, "fom_t_db"), 184.8997, 0.001);
+
+  // BAD INPUT
+  const char* const failing[] = {
+      "",
+      "jitter",
+      "freq",
+      "freq 'missing.txt' 'v(p)'",
+      "freq {clocks} 'v(x)'",
+      "freq {clocks} 'v(p)'",
+      "freq {clocks} 'v(p)-v(n)' --to 1.5e-9",
+      "freq {clocks} 'v(p)-v(n)' --level high",
+      "freq {clocks} 'v(p)-v(n)' --span 1e-9",
+      "freq {garbled} 'v(a)'",
+      "freq {nan} 'v(a)'",
+      "freq {backwards} 'v(a)'",
+      "freq {no_header} 'v(a)'",
+      "phase {clocks} 'v(ref)' 'v(fb)'",
+      "phase {clocks} 'v(ref)' 'v(fb)' --level 0.6",
+      "overlap {bands_garbled}",
+      "overlap {bands_duplicate}",
+      "leeson --f0 6.4e9 --amp 0.6 --rp 300 --pdc 3e-3 --offset 1e6",
+      "leeson --f0 6.4e9 --q -7 --amp 0.6 --rp 300 --pdc 3e-3 --offset 1e6",
+  };
+  const std::pair<std::string, std::string> files[] = {
+      {"{clocks}", clocks},
+      {"{garbled}", quoted("garbled_row.txt")},
+      {"{nan}", quoted("nan_value.txt")},
+      {"{backwards}", quoted("time_backwards.txt")},
+      {"{no_header}", quoted("no_header.txt")},
+      {"{bands_garbled}", quoted("bands_garbled.txt")},
+      {"{bands_duplicate}", quoted("bands_duplicate.txt")},
+  };
+  for (std::string arguments : failing) {
+    for (const auto& [key, path] : files) {
+      const auto at = arguments.find(key);
+      if (at != std::string::npos) arguments.replace(at, key.size(), path);
+    }
+    CHECK(arguments.find('{') == std::string::npos);
+    const auto run = pllmeasure(arguments);
+    check::expect(run.status == 2 && run.output.empty(), __FILE__, __LINE__,
+                  "pllmeasure " + arguments + " exits 2 with nothing on stdout (status " +
+                      std::to_string(run.status) + ")");
+  }
+
+  return check::finish();
+}
