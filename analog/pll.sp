@@ -28,12 +28,17 @@ xrelease div_rst div_release vdd vss sg13g2_inv_2
 xdiv8 div4 div8 div_rst vdd vss tspc2
 xdiv16 div8 div16 div_rst vdd vss tspc2
 xdiv32 div16 fdiv div_rst vdd vss tspc2
-xdiv64 fdiv div64 div_rst vdd vss tspc2
+* The /2 stages for the logic load their clock differently in their two states,
+* which moves every other detector edge by about 1 ps. A buffer gives the
+* detector's inputs the same load on every edge.
+xbuf_div64 fdiv_logic fdiv vdd vss sg13g2_buf_1
+xdiv64 fdiv_logic div64 div_rst vdd vss tspc2
 cw_fdiv fdiv vss 15f                       $ wire estimate, 150 um to the detector and div64
 
 * REFERENCE
 xrefbuf ref_in fref vdd vss refbuf
-xclk_logic fref clk_logic vss vdd vss tspc2
+xbuf_clk_logic fref_logic fref vdd vss sg13g2_buf_1
+xclk_logic fref_logic clk_logic vss vdd vss tspc2
 cw_fref fref vss 15f                       $ wire estimate, 150 um to the detector and clk_logic
 
 * DETECTOR AND PUMP

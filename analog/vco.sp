@@ -11,7 +11,7 @@ xdiode ib ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 * constant lets the tail current settle well inside the 0.3 us restart.
 xfilt gate gatef vss rppd w=0.5u l=24u b=1                 $ 25 kohm
 xcfilt gatef vss cap_cmim w=36u l=36u                       $ 1.9 pF
-xtail tail gatef vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=52    $ 2.6 mA, from the tank sweep
+xtail tail gatef vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=40    $ 2.0 mA, from the tank sweep
 cw_tail tail vss 10f                                          $ wire estimate, 60 um of Metal3
 
 * CROSS-COUPLED PAIR
@@ -19,7 +19,7 @@ xpairp tankp tankn tail vss sg13_lv_nmos w=40u l=0.13u ng=20
 xpairn tankn tankp tail vss sg13_lv_nmos w=40u l=0.13u ng=20
 
 * FIXED TANK CAPACITANCE
-xpad tankp tankn cap_cmim w=11.4u l=11.4u                   $ 195 fF, tank total 0.45 pF from the sweep
+xpad tankp tankn cap_cmim w=9.9u l=9.9u                     $ 147 fF, tank total 0.40 pF from the sweep
 
 * VARACTORS
 * The gates are AC-coupled to the tank and biased at vvar1..3, while source and

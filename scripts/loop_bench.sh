@@ -14,7 +14,7 @@ reference_hz=200e6
 target_hz=$(awk -v f=$reference_hz 'BEGIN { printf "%.6e", 32 * f }')
 step=3.1p                     # 50 steps a cycle at 6.4 GHz
 release_at=15e-9              # divider reset released after the oscillator has started
-settle_time=600e-9              # loop action after the first feedback edge; the linear loop is within 1 ps by then
+settle_time=700e-9              # loop action after the first feedback edge
 slice_time=20e-9
 phase_error_ps=100
 

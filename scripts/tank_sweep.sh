@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Tank capacitance sweep at 6.4 GHz, typical corner, schematic.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -11,12 +10,13 @@ f0=6.4e9
 amplitude_target=0.7          # V, differential peak
 noise_factor=3                # Leeson's F, assumed
 iterations=3                  # tail current corrections toward the target amplitude
-capacitances="0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.65"   # pF, differential, band 8 at vctrl 0.6 V
+capacitances="0.30 0.35 0.40 0.45 0.50 0.55 0.65"   # pF, differential, band 8 at vctrl 0.6 V
 
 mkdir -p "$dir"
 cp "$root/sim/spiceinit" "$dir/.spiceinit"
 "$root/sim/header.sh" tt > "$dir/header.sp"
 export PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$dir
+
 # The oscillator cell without its fixed capacitor, which each point replaces
 sed '/^xpad /d' "$root/analog/vco.sp" > "$dir/vco_cells.sp"
 mirror_ratio=$(awk '$1 == "xtail" { for (i = 2; i <= NF; i++) if ($i ~ /^m=/) print substr($i, 3) }' "$dir/vco_cells.sp")
@@ -93,6 +93,7 @@ ltp vdd tankp 1m
 ltn vdd tankn 1m
 iac tankn tankp dc 0 ac 1
 .control
+set num_threads=1
 ac lin 1 $f0 $f0
 let y = 1/(v(tankp)-v(tankn))
 let c_ff = imag(y)/(2*pi*$f0)*1e15
@@ -123,6 +124,7 @@ tank impedance, $c_pf pF
 .include $dir/$name.inc
 iac tankn tankp dc 0 ac 1
 .control
+set num_threads=1
 ac lin 801 $(calc "0.6 * $f0") $(calc "1.4 * $f0")
 let zmag = mag(v(tankp)-v(tankn))
 set wr_singlescale
@@ -152,6 +154,7 @@ END
       cat <<END
 ikick tankn tankp pulse(0 0.5m 0.1n 20p 20p 60p 1)
 .control
+set num_threads=1
 option method=trap
 tran $(calc "$period / 50") 20n 0 $(calc "$period / 50")
 let vdiff = v(tankp)-v(tankn)

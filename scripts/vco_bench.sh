@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Oscillator at every band and at both ends of the control range, with its real loads.
 set -euo pipefail
 
 root=$(pwd)
@@ -15,7 +14,7 @@ source "$root/scripts/lib/sim.sh"
 
 step=3.1p                     # 50 steps a cycle at 6.4 GHz
 stop=14e-9
-settled=6e-9                    # frequency and power are taken after this
+settled=6e-9                  # frequency and power are taken after this
 amp_from=12e-9
 vc_low=0.3
 vc_high=$(awk -v v=$vdd 'BEGIN { printf "%.4f", v - 0.3 }')
