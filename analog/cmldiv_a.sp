@@ -1,15 +1,22 @@
 .subckt cmldiv_a inp inn outp outn ib en vdd vss
 * BIAS AND ENABLE
-xdiode ib ib vss vss sg13_lv_nmos w=1.25u l=0.26u ng=1
+xshift ib bias vss rppd w=0.5u l=14u b=0
+xdiode bias bias vss vss sg13_lv_nmos w=1.25u l=0.26u ng=1
 xinvp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xinvn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xoff ib enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xoff bias enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* CLOCK COUPLING
+xcoup inp clkp cap_cmim w=8u l=8u
+xcoun inn clkn cap_cmim w=8u l=8u
+xbiasp ib clkp vss rppd w=0.5u l=100u b=0
+xbiasn ib clkn vss rppd w=0.5u l=100u b=0
 
 * MASTER LATCH
-xtailm tailm ib vss vss sg13_lv_nmos w=32.5u l=0.26u ng=6    $ 26 times the diode, 1.3 mA
-xclkm1 trackm inp tailm vss sg13_lv_nmos w=8u l=0.13u ng=4
-xclkm2 holdm inn tailm vss sg13_lv_nmos w=8u l=0.13u ng=4
-xtrkm1 mn outn trackm vss sg13_lv_nmos w=24u l=0.13u ng=8    $ wide, so the tail node sits high enough to cut off the low clock side
+xtailm tailm bias vss vss sg13_lv_nmos w=32.5u l=0.26u ng=6    $ 26 times the diode, 1.3 mA
+xclkm1 trackm clkp tailm vss sg13_lv_nmos w=12u l=0.13u ng=4
+xclkm2 holdm clkn tailm vss sg13_lv_nmos w=12u l=0.13u ng=4
+xtrkm1 mn outn trackm vss sg13_lv_nmos w=24u l=0.13u ng=8
 xtrkm2 mp outp trackm vss sg13_lv_nmos w=24u l=0.13u ng=8
 xlatm1 mp mn holdm vss sg13_lv_nmos w=24u l=0.13u ng=8
 xlatm2 mn mp holdm vss sg13_lv_nmos w=24u l=0.13u ng=8
@@ -17,9 +24,9 @@ xloadm1 vdd mp vss rppd w=2u l=2.65u b=0
 xloadm2 vdd mn vss rppd w=2u l=2.65u b=0
 
 * SLAVE LATCH
-xtails tails ib vss vss sg13_lv_nmos w=32.5u l=0.26u ng=6
-xclks1 tracks inn tails vss sg13_lv_nmos w=8u l=0.13u ng=4
-xclks2 holds inp tails vss sg13_lv_nmos w=8u l=0.13u ng=4
+xtails tails bias vss vss sg13_lv_nmos w=32.5u l=0.26u ng=6
+xclks1 tracks clkn tails vss sg13_lv_nmos w=12u l=0.13u ng=4
+xclks2 holds clkp tails vss sg13_lv_nmos w=12u l=0.13u ng=4
 xtrks1 outn mp tracks vss sg13_lv_nmos w=24u l=0.13u ng=8
 xtrks2 outp mn tracks vss sg13_lv_nmos w=24u l=0.13u ng=8
 xlats1 outp outn holds vss sg13_lv_nmos w=24u l=0.13u ng=8

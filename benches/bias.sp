@@ -1,5 +1,7 @@
 bias block into diode loads, with supply steps and start-up
 .include ../analog/bias.sp
+.include ../analog/vco.sp
+.include ../analog/varbias.sp
 
 * SUPPLY
 * The ramp applies to the transient only. The operating points take the dc value.
@@ -13,7 +15,13 @@ vm_div2 ib_div2 d_div2 0
 vm_c2s ib_c2s d_c2s 0
 vm_buf ib_buf d_buf 0
 vm_cp ib_cp d_cp 0
-xd_vco d_vco d_vco 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+
+* The oscillator's own mirror takes ib_vco. Its tank nodes are held at vdd, so
+* the tail current is read at the tank.
+xvco tank tank vmid vvar1 vvar2 vvar3 d_vco vdd vdd_osc 0 vco
+xvarbias vvar1 vvar2 vvar3 vdd_osc 0 varbias
+vosc vdd_osc 0 {vdd}
+vtail vdd_osc tank 0
 xd_div1 d_div1 d_div1 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 xd_div2 d_div2 d_div2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 xd_c2s d_c2s d_c2s 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
@@ -27,7 +35,7 @@ vshift s_buf 0 0
 * FILTER RESISTOR
 * Kit rppd of the reference resistor's width, 8.8 kohm at typical, read at 0.1 V
 vr1 r1 0 0.1
-xr1 r1 0 0 rppd w=1u l=33.8u b=0
+xr1 r1 0 0 rppd w=1u l=34u b=0
 
 .control
 set num_threads=1
@@ -48,6 +56,7 @@ let power_mw = 1e-3*supply_ua*vdd_v
 let r1_kohm = 1e-4/abs(i(vr1))
 let icp_r1_v = 4.12*ib_cp_ua*r1_kohm*1e-3
 let vdiode_v = v(d_cp)
+let tail_ma = 1e3*i(vtail)
 echo "vdd_v = $&vdd_v"
 echo "ib_vco_ua = $&ib_vco_ua"
 echo "ib_div1_ua = $&ib_div1_ua"
@@ -61,6 +70,7 @@ echo "power_mw = $&power_mw"
 echo "r1_kohm = $&r1_kohm"
 echo "icp_r1_v = $&icp_r1_v"
 echo "vdiode_v = $&vdiode_v"
+echo "tail_ma = $&tail_ma"
 set nominal_ua = $&ib_cp_ua
 
 * OUTPUT COMPLIANCE

@@ -12,6 +12,8 @@ rtankp tankp inp 100
 rtankn tankn inn 100
 cw_inp inp 0 6f    $ wire estimate, 40 um of Metal3
 cw_inn inn 0 6f
+vprobep inp pinp 0    $ current into the divider
+vproben inn pinn 0
 
 * BIAS AND ENABLE
 ven ensrc 0 {vdd}
@@ -20,7 +22,7 @@ ibiasa vdd iba 50u
 ibiasb vdd ibb 50u
 
 * CHAIN
-xa inp inn outp outn iba en vdda 0 cmldiv_a
+xa pinp pinn outp outn iba en vdda 0 cmldiv_a
 cw_outp outp 0 4f    $ wire estimate, 25 um of Metal2
 cw_outn outn 0 4f
 xb outp outn loadp loadn ibb vdd vdd 0 cmldiv_b
@@ -47,6 +49,52 @@ meas tran tout when vout=0 cross=1 td=$&tin
 let delay_ps = (tout - tin)*1e12
 echo "swing_mv = $&swing_mv"
 echo "delay_ps = $&delay_ps"
+
+* TANK LOADING
+* The fundamental of the pin current over 32 input periods gives the capacitance and
+* conductance that each tank node sees.
+let omega = 2*pi*6.4e9
+let vcos = v(pinp)*cos(omega*time)
+let vsin = v(pinp)*sin(omega*time)
+let icos = i(vprobep)*cos(omega*time)
+let isin = i(vprobep)*sin(omega*time)
+meas tran vre integ vcos from=4n to=9n
+meas tran vim integ vsin from=4n to=9n
+meas tran ire integ icos from=4n to=9n
+meas tran iim integ isin from=4n to=9n
+let vim = -vim
+let iim = -iim
+let vsq = vre^2 + vim^2
+let load_c_ff = (iim*vre - ire*vim)/vsq/omega*1e15
+let load_g_us = (ire*vre + iim*vim)/vsq*1e6
+echo "load_c_ff = $&load_c_ff"
+echo "load_g_us = $&load_g_us"
+
+* STRESS AT THE LARGEST TANK SWING
+alterparam amplitude=0.52
+reset
+tran 3.125p 8n
+let vgs = vector(4)*0
+let vgd = vector(4)*0
+let vds = vector(4)*0
+let vgs[0] = vecmax(abs(v(xa.clkp) - v(xa.tailm)))
+let vgd[0] = vecmax(abs(v(xa.clkp) - v(xa.trackm)))
+let vds[0] = vecmax(abs(v(xa.trackm) - v(xa.tailm)))
+let vgs[1] = vecmax(abs(v(xa.clkn) - v(xa.tailm)))
+let vgd[1] = vecmax(abs(v(xa.clkn) - v(xa.holdm)))
+let vds[1] = vecmax(abs(v(xa.holdm) - v(xa.tailm)))
+let vgs[2] = vecmax(abs(v(xa.clkn) - v(xa.tails)))
+let vgd[2] = vecmax(abs(v(xa.clkn) - v(xa.tracks)))
+let vds[2] = vecmax(abs(v(xa.tracks) - v(xa.tails)))
+let vgs[3] = vecmax(abs(v(xa.clkp) - v(xa.tails)))
+let vgd[3] = vecmax(abs(v(xa.clkp) - v(xa.holds)))
+let vds[3] = vecmax(abs(v(xa.holds) - v(xa.tails)))
+let stress_vgs_v = vecmax(vgs)
+let stress_vgd_v = vecmax(vgd)
+let stress_vds_v = vecmax(vds)
+echo "stress_vgs_v = $&stress_vgs_v"
+echo "stress_vgd_v = $&stress_vgd_v"
+echo "stress_vds_v = $&stress_vds_v"
 
 * HIGHEST DIVIDING INPUT AT THE SMALLEST TANK SWING
 alterparam amplitude=0.3

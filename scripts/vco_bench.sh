@@ -20,11 +20,11 @@ vc_low=0.3
 vc_high=$(awk -v v=$vdd 'BEGIN { printf "%.4f", v - 0.3 }')
 
 # STRESSED DEVICES
-# name:drain:gate:source, one unit per bank bit
+# name:drain:gate:source
 devices="pair_p:tankp:tankn:xvco.tail pair_n:tankn:tankp:xvco.tail tail:xvco.tail:xvco.gatef:0
-bank0_switch:xbank.xu0.sp:band0:xbank.xu0.sn bank1_switch:xbank.xu1a.sp:band1:xbank.xu1a.sn
-bank2_switch:xbank.xu2a.sp:band2:xbank.xu2a.sn bank3_switch:xbank.xu3a.sp:band3:xbank.xu3a.sn
-bank3_pulldown:xbank.xu3a.sp:band3:0
+bank0_switch:xbank.sp0:band0:xbank.sn0 bank1_switch:xbank.sp1:band1:xbank.sn1
+bank2_switch:xbank.sp2:band2:xbank.sn2 bank3_switch:xbank.sp3:band3:xbank.sn3
+bank3_pulldown:xbank.sp3:band3:0
 varactor1_p:vctrl:xvco.g1p:vctrl varactor2_p:vctrl:xvco.g2p:vctrl varactor3_p:vctrl:xvco.g3p:vctrl
 divider_master_p:xdiv1.trackm:tankp:xdiv1.tailm divider_master_n:xdiv1.holdm:tankn:xdiv1.tailm
 divider_slave_p:xdiv1.holds:tankp:xdiv1.tails divider_slave_n:xdiv1.tracks:tankn:xdiv1.tails

@@ -42,8 +42,6 @@ BandOverlap band_overlap(std::vector<BandRange> bands) {
   }
 
   // COVERAGE
-  std::sort(bands.begin(), bands.end(),
-            [](const BandRange& a, const BandRange& b) { return a.centre() < b.centre(); });
   BandOverlap result{bands.front().low, bands.front().high, 0.0, -1, -1};
   for (const auto& band : bands) {
     result.f_low = std::min(result.f_low, band.low);
@@ -51,12 +49,18 @@ BandOverlap band_overlap(std::vector<BandRange> bands) {
   }
 
   // WORST ADJACENT PAIR
+  // Adjacent means adjacent codes, because the band search steps through codes:
+  // code k + 1 must lie below code k. A pair in the wrong order gives a negative
+  // step and so a negative overlap.
+  std::sort(bands.begin(), bands.end(), [](const BandRange& a, const BandRange& b) { return a.code < b.code; });
   for (std::size_t i = 1; i < bands.size(); ++i) {
-    const auto& lower = bands[i - 1];
-    const auto& upper = bands[i];
+    const auto& upper = bands[i - 1];
+    const auto& lower = bands[i];
+    if (lower.code != upper.code + 1)
+      throw InputError("band " + std::to_string(upper.code + 1) + " is missing from the table");
     const double step = upper.centre() - lower.centre();
-    if (!(step > 0.0))
-      throw InputError("bands " + std::to_string(lower.code) + " and " + std::to_string(upper.code) +
+    if (step == 0.0)
+      throw InputError("bands " + std::to_string(upper.code) + " and " + std::to_string(lower.code) +
                        " have the same centre");
     const double percent = 100.0 * (lower.high - upper.low) / step;
     if (result.lower_code < 0 || percent < result.percent) {

@@ -21,12 +21,21 @@ int main() {
   CHECK_NEAR(high.f_low, 6.52e9, 1.0);
   CHECK_NEAR(high.f_high, 6.95e9, 1.0);
 
-  // CODES NOT IN FREQUENCY ORDER, WITH A GAP
-  // Band 5 ends 100 MHz below band 9, whose centre is 200 MHz higher: -50%.
-  const auto gap = band_overlap({{9, 6.2e9, 6.3e9}, {2, 5.9e9, 6.15e9}, {5, 6.0e9, 6.1e9}});
+  // A GAP BETWEEN ADJACENT CODES
+  // Band 2 ends 100 MHz below band 1, whose centre is 200 MHz higher: -50%.
+  const auto gap = band_overlap({{1, 6.2e9, 6.3e9}, {0, 6.25e9, 6.5e9}, {2, 6.0e9, 6.1e9}});
   CHECK_NEAR(gap.percent, -50.0, 1e-6);
-  CHECK(gap.lower_code == 5);
-  CHECK(gap.upper_code == 9);
+  CHECK(gap.lower_code == 2);
+  CHECK(gap.upper_code == 1);
+
+  // CODES OUT OF ORDER
+  // Codes 1 and 2 swapped, as with two bank bits crossed: every band is still
+  // there, but code 2 lies above code 1. Centres 6.55 and 6.65 GHz, band 2 ends
+  // at 6.75 and band 1 starts at 6.45 GHz: 100 x 300 / -100 = -300%.
+  const auto crossed = band_overlap({{0, 6.6e9, 6.9e9}, {1, 6.45e9, 6.65e9}, {2, 6.55e9, 6.75e9}, {3, 6.3e9, 6.6e9}});
+  CHECK_NEAR(crossed.percent, -300.0, 1e-6);
+  CHECK(crossed.lower_code == 2);
+  CHECK(crossed.upper_code == 1);
 
   // BAD TABLES
   CHECK_THROWS(read_band_table(case_path("missing.txt")));
@@ -34,6 +43,8 @@ int main() {
   CHECK_THROWS(band_overlap(read_band_table(case_path("bands_duplicate.txt"))));
   CHECK_THROWS(band_overlap({{0, 6.8e9, 6.9e9}}));
   CHECK_THROWS(band_overlap({{0, 6.8e9, 6.9e9}, {16, 6.7e9, 6.85e9}}));
+  CHECK_THROWS(band_overlap({{0, 6.8e9, 6.9e9}, {2, 6.7e9, 6.85e9}}));
+  CHECK_THROWS(band_overlap({{0, 6.8e9, 6.9e9}, {1, 6.75e9, 6.95e9}}));
 
   return check::finish();
 }
