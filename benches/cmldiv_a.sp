@@ -96,11 +96,13 @@ echo "stress_vgs_v = $&stress_vgs_v"
 echo "stress_vgd_v = $&stress_vgd_v"
 echo "stress_vds_v = $&stress_vds_v"
 
-* HIGHEST DIVIDING INPUT AT THE SMALLEST TANK SWING
+* DIVIDING RANGE AT THE SMALLEST TANK SWING
+* The range is the unbroken run of exact halving around 6.4 GHz.
 alterparam amplitude=0.3
+set fmin = 0
 set fmax = 0
 set broken = 0
-foreach f 5.9e9 6.4e9 6.9e9 7.5e9 8.5e9 10e9 12e9
+foreach f 4.9e9 5.4e9 5.9e9 6.4e9 6.9e9 7.5e9 8.5e9 10e9 12e9
   alterparam fin = $f
   reset
   let tstep = 1/(50*$f)
@@ -122,13 +124,23 @@ foreach f 5.9e9 6.4e9 6.9e9 7.5e9 8.5e9 10e9 12e9
   echo "input $f Hz, division ratio $&ratio"
   if abs(ratio - 2) < 0.01
     if $broken = 0
+      if $fmin = 0
+        set fmin = $f
+      end
       set fmax = $f
     end
   else
-    set broken = 1
+    if $f < 6.4e9
+      set fmin = 0
+      set fmax = 0
+    else
+      set broken = 1
+    end
   end
 end
+let fmin_ghz = $fmin/1e9
 let fmax_ghz = $fmax/1e9
+echo "fmin_ghz = $&fmin_ghz"
 echo "fmax_ghz = $&fmax_ghz"
 
 * DISABLED

@@ -26,9 +26,9 @@ bank0_switch:xbank.sp0:band0:xbank.sn0 bank1_switch:xbank.sp1:band1:xbank.sn1
 bank2_switch:xbank.sp2:band2:xbank.sn2 bank3_switch:xbank.sp3:band3:xbank.sn3
 bank3_pulldown:xbank.sp3:band3:0
 varactor1_p:vctrl:xvco.g1p:vctrl varactor2_p:vctrl:xvco.g2p:vctrl varactor3_p:vctrl:xvco.g3p:vctrl
-divider_master_p:xdiv1.trackm:tankp:xdiv1.tailm divider_master_n:xdiv1.holdm:tankn:xdiv1.tailm
-divider_slave_p:xdiv1.holds:tankp:xdiv1.tails divider_slave_n:xdiv1.tracks:tankn:xdiv1.tails
-buffer_p:clk_out_n:tankp:xbuf.tail buffer_n:clk_out_p:tankn:xbuf.tail"
+divider_master_p:xdiv1.trackm:xdiv1.clkp:xdiv1.tailm divider_master_n:xdiv1.holdm:xdiv1.clkn:xdiv1.tailm
+divider_slave_p:xdiv1.holds:xdiv1.clkp:xdiv1.tails divider_slave_n:xdiv1.tracks:xdiv1.clkn:xdiv1.tails
+buffer_p:clk_out_n:xbuf.gatep:xbuf.tail buffer_n:clk_out_p:xbuf.gaten:xbuf.tail"
 
 voltage() { [ "$1" = 0 ] && echo 0 || echo "v($1)"; }
 stress_lines() {
