@@ -1,7 +1,7 @@
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build test check loop signoff tank-sweep clean
+.PHONY: all setup build test check loop loop-behavioural signoff tank-sweep clean
 
 all: build
 
@@ -22,6 +22,10 @@ check: test signoff
 # The transistor loop at the typical corner, with its figures
 loop: build
 	signoff sim signoff/gamlock.toml loop --corner tt
+
+# The same loop with the behavioural oscillator and divider, fitted at tt
+loop-behavioural: build
+	sim/command.sh benches/behavioural/loop.sh tt
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

@@ -14,7 +14,7 @@ reference_hz=200e6
 target_hz=$(awk -v f=$reference_hz 'BEGIN { printf "%.6e", 32 * f }')
 step=3.1p                     # 50 steps a cycle at 6.4 GHz
 release_at=15e-9              # divider reset released after the oscillator has started
-settle_time=700e-9              # loop action after the first feedback edge
+settle_time=700e-9            # loop action after the first feedback edge
 slice_time=20e-9
 phase_error_ps=100
 
@@ -94,9 +94,12 @@ status=0
   > "$dir/phase.txt" || status=$?
 [ $status -le 1 ] || exit $status
 cat "$dir/phase.txt"
-"$measure" freq "$dir/loop.dat" vdiff --from $(awk -v t=$total 'BEGIN { print t - 50e-9 }') | sed 's/^freq_hz/output_hz/'
+output_hz=$("$measure" freq "$dir/loop.dat" vdiff --from $(awk -v t=$total 'BEGIN { print t - 50e-9 }') | figure_of freq_hz)
+echo "output_ghz = $(awk -v f=$output_hz 'BEGIN { printf "%.6f", f / 1e9 }')"
 echo "band = $band"
 echo "preset_v = $preset_v"
-echo "preset_error_mhz = $(awk -v f=$f_b -v t=$target_hz 'BEGIN { printf "%.3f", (f - t) / 1e6 }')"
+# The oscillator runs leave vctrl behind 8.8 kohm and the first divider with a
+# stand-in load, so the loop deck runs 3 to 4 MHz lower at the same vctrl.
+echo "oscillator_deck_error_mhz = $(awk -v f=$f_b -v t=$target_hz 'BEGIN { printf "%.3f", (f - t) / 1e6 }')"
 echo "kvco_mhz_v = $kvco"
 figure_line "$dir/loop.log" power_mw

@@ -11,9 +11,10 @@ measure=$root/build/bin/pllmeasure
 
 reference_hz=200e6
 target_hz=$(awk -v f=$reference_hz 'BEGIN { printf "%.6e", 32 * f }')
-release_at=15e-9
-step_at=10e-9                 # vctrl step for the varactor charge
+step_at=20e-9                 # vctrl step for the varactor charge
 step_v=0.02
+release_at=25e-9
+pole_c=1.2e-12                # the filter's C2
 
 source "$root/scripts/lib/sim.sh"
 
@@ -78,8 +79,10 @@ amp=$(awk 'NR > 1 && $1 >= 10e-9 { x = ($2 < 0) ? -$2 : $2; if (x > m) m = x } E
   "$dir/osc_b${band}_v$preset_v.dat")
 
 # DIVIDER CHAIN
-# The oscillator deck with the whole divider and its loads. A vctrl step before
-# release gives the varactors' charge, and the release gives the latency.
+# The oscillator deck with the whole divider and its loads, and vctrl held by a
+# capacitor of C2's size. The first 20 ns give the frequency offset from the
+# oscillator deck, a vctrl step then gives the varactors' charge, and the
+# release gives the latency and delay.
 chain=$dir/chain_b${band}_v$preset_v.sp
 {
   deck_head "gamlock divider chain, band $band, vctrl $preset_v V"
@@ -123,15 +126,16 @@ vb1 b1 0 {$(( band & 2 ? 1 : 0 ))*vdd}
 vb2 b2 0 {$(( band & 4 ? 1 : 0 ))*vdd}
 vb3 b3 0 {$(( band & 8 ? 1 : 0 ))*vdd}
 vctl vctrl_src 0 pwl(0 $preset_v $step_at $preset_v $(awk -v t=$step_at 'BEGIN { print t + 50e-12 }') $(awk -v v=$preset_v -v d=$step_v 'BEGIN { print v + d }'))
-rctl vctrl_src vctrl 1k
+rctl vctrl_src vctrl 100
+cpole vctrl 0 $pole_c
 vrelease release_src 0 pwl(0 0 $release_at 0 $(awk -v t=$release_at 'BEGIN { print t + 50e-12 }') {vdd})
 rrelease release_src div_release 200
 .ic v(tankp)=$(kick -0.05) v(tankn)=$(kick 0.05)
 .control
-tran 3.1p 22n 0 3.1p
+tran 3.1p $(awk -v t=$release_at 'BEGIN { print t + 6e-9 }') 0 3.1p
 meas tran charge_before integ i(vctl) from=$(awk -v t=$step_at 'BEGIN { print t - 4e-9 }') to=$step_at
 meas tran charge_after integ i(vctl) from=$step_at to=$(awk -v t=$step_at 'BEGIN { print t + 4e-9 }')
-let cvar = -(charge_after-charge_before)/$step_v
+let cvar = -(charge_after-charge_before)/$step_v-$pole_c
 echo "cvar = \$&cvar"
 let vdiff = v(tankp)-v(tankn)
 let div1 = v(div1p)-v(div1n)
@@ -145,6 +149,15 @@ END
 } > "$chain"
 simulate "$chain"
 cvar=$(figure_line "${chain%.sp}.log" cvar | figure_of cvar)
+
+# The oscillator deck runs about 3 MHz faster than the loop at tt. Its vctrl sits
+# behind 8.8 kohm, so the tank's second harmonic moves the varactors (2 MHz of
+# it), and cmldiv_a drives a wire estimate instead of the next stages. The fitted
+# curve is moved by the chain deck's difference at the preset voltage.
+f_chain=$("$measure" freq "${chain%.sp}.dat" vdiff --from 10e-9 --to $step_at | figure_of freq_hz)
+f_deck=$("$measure" freq "$dir/osc_b${band}_v$preset_v.dat" vdiff --from 10e-9 --to $step_at | figure_of freq_hz)
+chain_offset=$(awk -v a=$f_chain -v b=$f_deck 'BEGIN { printf "%.6e", a - b }')
+f0=$(awk -v f=$f0 -v d=$chain_offset 'BEGIN { printf "%.6e", f + d }')
 
 # Crossings of one column: time and direction (1 rising, -1 falling).
 crossings() {  # column level
@@ -187,6 +200,7 @@ echo "v0 = $preset_v"
 echo "kvco = $kvco"
 echo "kvco2 = $kvco2"
 echo "fit_error_mhz = $fit_error"
+echo "chain_offset_mhz = $(awk -v d=$chain_offset 'BEGIN { printf "%.4f", d / 1e6 }')"
 echo "amp = $amp"
 echo "cvar = $cvar"
 echo "latency = $latency"

@@ -1,5 +1,5 @@
 .subckt vco_divider vctrl tankp tankn fdiv div_release vdd vss
-+ params: f0=6.4e9 v0=0.66 kvco=280e6 kvco2=0 cvar=0.3p amp=0.7 delay=300p latency=400p rise=30p
++ params: f0=6.3955e9 v0=0.6073 kvco=394.7e6 kvco2=-510.4e6 cvar=0.173p amp=0.714 delay=521p latency=748p rise=94.5p
 
 .param twopi=6.283185307179586
 .param track=20p                                    $ time constant of the release phase hold
