@@ -21,42 +21,8 @@ phase_error_ps=100
 source "$root/scripts/lib/sim.sh"
 
 # BAND AND PRESET VOLTAGE
-# The preset codes are those the band search would choose: the same binary
-# search from the MSB at vmid, then the neighbour across the last decision.
 vmid=$(awk -v v=$vdd 'BEGIN { printf "%.4f", v / 2 }')
-oscillator_frequency() {  # band vctrl
-  local name=osc_b$1_v$2
-  if [ ! -f "$dir/$name.dat" ]; then
-    write_oscillator_deck "$dir/$name.sp" "$1" "$2"
-    simulate "$dir/$name.sp"
-  fi
-  "$measure" freq "$dir/$name.dat" vdiff --from 10e-9 | figure_of freq_hz
-}
-band=0
-for bit in 8 4 2 1; do
-  trial=$((band | bit))
-  f=$(oscillator_frequency $trial $vmid)
-  if awk -v f=$f -v t=$target_hz 'BEGIN { exit !(f >= t) }'; then band=$trial; fi
-done
-f_band=$(oscillator_frequency $band $vmid)
-if [ $band -lt 15 ]; then
-  f_next=$(oscillator_frequency $((band + 1)) $vmid)
-  band=$(awk -v b=$band -v f=$f_band -v g=$f_next -v t=$target_hz 'BEGIN { print (f - t <= t - g) ? b : b + 1 }')
-  f_band=$(oscillator_frequency $band $vmid)
-fi
-# Preset voltage by the secant method on f(vctrl), from vmid and vmid + 0.15 V.
-v_a=$vmid; f_a=$f_band
-v_b=$(awk -v v=$vmid 'BEGIN { printf "%.4f", v + 0.15 }')
-f_b=$(oscillator_frequency $band $v_b)
-kvco=$(awk -v f=$f_a -v g=$f_b -v a=$v_a -v b=$v_b 'BEGIN { printf "%.1f", (g - f) / (b - a) / 1e6 }')
-for iteration in 1 2; do
-  v_c=$(awk -v f=$f_a -v g=$f_b -v a=$v_a -v b=$v_b -v t=$target_hz -v v=$vdd 'BEGIN {
-    x = b + (t - g) * (b - a) / (g - f); lo = 0.3; hi = v - 0.3
-    printf "%.4f", (x < lo) ? lo : (x > hi) ? hi : x }')
-  f_c=$(oscillator_frequency $band $v_c)
-  v_a=$v_b; f_a=$f_b; v_b=$v_c; f_b=$f_c
-done
-preset_v=$v_b
+find_preset
 
 # The filter's zero capacitor starts charged to the preset voltage as well.
 filter_ic="v(xpll.xlpf.zero)=$preset_v"
@@ -100,6 +66,6 @@ echo "band = $band"
 echo "preset_v = $preset_v"
 # The oscillator runs leave vctrl behind 8.8 kohm and the first divider with a
 # stand-in load, so the loop deck runs 3 to 4 MHz lower at the same vctrl.
-echo "oscillator_deck_error_mhz = $(awk -v f=$f_b -v t=$target_hz 'BEGIN { printf "%.3f", (f - t) / 1e6 }')"
+echo "oscillator_deck_error_mhz = $(awk -v f=$preset_frequency -v t=$target_hz 'BEGIN { printf "%.3f", (f - t) / 1e6 }')"
 echo "kvco_mhz_v = $kvco"
 figure_line "$dir/loop.log" power_mw

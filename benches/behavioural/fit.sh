@@ -22,41 +22,8 @@ source "$root/scripts/lib/sim.sh"
 # The same search as the loop bench, so that the fit is made at its lock point
 # and its oscillator runs can be shared through the run folder.
 vmid=$(awk -v v=$vdd 'BEGIN { printf "%.4f", v / 2 }')
-oscillator_frequency() {  # band vctrl
-  local name=osc_b$1_v$2
-  if [ ! -f "$dir/$name.dat" ]; then
-    write_oscillator_deck "$dir/$name.sp" "$1" "$2"
-    simulate "$dir/$name.sp"
-  fi
-  "$measure" freq "$dir/$name.dat" vdiff --from 10e-9 | figure_of freq_hz
-}
-band=0
-for bit in 8 4 2 1; do
-  trial=$((band | bit))
-  f=$(oscillator_frequency $trial $vmid)
-  if awk -v f=$f -v t=$target_hz 'BEGIN { exit !(f >= t) }'; then band=$trial; fi
-done
-f_band=$(oscillator_frequency $band $vmid)
-if [ $band -lt 15 ]; then
-  f_next=$(oscillator_frequency $((band + 1)) $vmid)
-  band=$(awk -v b=$band -v f=$f_band -v g=$f_next -v t=$target_hz 'BEGIN { print (f - t <= t - g) ? b : b + 1 }')
-  f_band=$(oscillator_frequency $band $vmid)
-fi
-v_a=$vmid; f_a=$f_band
-v_b=$(awk -v v=$vmid 'BEGIN { printf "%.4f", v + 0.15 }')
-f_b=$(oscillator_frequency $band $v_b)
-points="$v_a $f_a
-$v_b $f_b"
-for iteration in 1 2; do
-  v_c=$(awk -v f=$f_a -v g=$f_b -v a=$v_a -v b=$v_b -v t=$target_hz -v v=$vdd 'BEGIN {
-    x = b + (t - g) * (b - a) / (g - f); lo = 0.3; hi = v - 0.3
-    printf "%.4f", (x < lo) ? lo : (x > hi) ? hi : x }')
-  f_c=$(oscillator_frequency $band $v_c)
-  points="$points
-$v_c $f_c"
-  v_a=$v_b; f_a=$f_b; v_b=$v_c; f_b=$f_c
-done
-preset_v=$v_b
+find_preset
+points=$preset_points
 
 # OSCILLATOR FIT
 # Least squares quadratic in (vctrl - preset) through the four points of the band.

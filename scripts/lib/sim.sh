@@ -119,3 +119,52 @@ wrdata ${file%.sp}.dat v(ref_in) v(fref) v(fdiv) v(vctrl) vdiff
 END
   } > "$file"
 }
+
+# PRESET CODES
+# The band the search would choose (binary from the MSB at vmid, then the
+# neighbour across the last decision) and the preset voltage from two secant
+# steps on f(vctrl). Needs measure, target_hz and vmid. Sets band, preset_v,
+# kvco (MHz/V, from vmid and vmid + 0.15 V), preset_frequency and
+# preset_points (vctrl and frequency of every run in the chosen band).
+oscillator_frequency() {  # band vctrl
+  local name=osc_b$1_v$2
+  if [ ! -f "$dir/$name.dat" ]; then
+    write_oscillator_deck "$dir/$name.sp" "$1" "$2"
+    simulate "$dir/$name.sp"
+  fi
+  "$measure" freq "$dir/$name.dat" vdiff --from 10e-9 | figure_of freq_hz
+}
+
+find_preset() {
+  local bit trial f f_band f_next v_a f_a v_b f_b v_c f_c iteration
+  band=0
+  for bit in 8 4 2 1; do
+    trial=$((band | bit))
+    f=$(oscillator_frequency $trial $vmid)
+    if awk -v f=$f -v t=$target_hz 'BEGIN { exit !(f >= t) }'; then band=$trial; fi
+  done
+  f_band=$(oscillator_frequency $band $vmid)
+  if [ $band -lt 15 ]; then
+    f_next=$(oscillator_frequency $((band + 1)) $vmid)
+    band=$(awk -v b=$band -v f=$f_band -v g=$f_next -v t=$target_hz 'BEGIN { print (f - t <= t - g) ? b : b + 1 }')
+    f_band=$(oscillator_frequency $band $vmid)
+  fi
+
+  v_a=$vmid; f_a=$f_band
+  v_b=$(awk -v v=$vmid 'BEGIN { printf "%.4f", v + 0.15 }')
+  f_b=$(oscillator_frequency $band $v_b)
+  kvco=$(awk -v f=$f_a -v g=$f_b -v a=$v_a -v b=$v_b 'BEGIN { printf "%.1f", (g - f) / (b - a) / 1e6 }')
+  preset_points="$v_a $f_a
+$v_b $f_b"
+  for iteration in 1 2; do
+    v_c=$(awk -v f=$f_a -v g=$f_b -v a=$v_a -v b=$v_b -v t=$target_hz -v v=$vdd 'BEGIN {
+      x = b + (t - g) * (b - a) / (g - f); lo = 0.3; hi = v - 0.3
+      printf "%.4f", (x < lo) ? lo : (x > hi) ? hi : x }')
+    f_c=$(oscillator_frequency $band $v_c)
+    preset_points="$preset_points
+$v_c $f_c"
+    v_a=$v_b; f_a=$f_b; v_b=$v_c; f_b=$f_c
+  done
+  preset_v=$v_b
+  preset_frequency=$f_b
+}
