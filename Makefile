@@ -1,7 +1,10 @@
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build test check loop loop-behavioural signoff tank-sweep clean
+BLOCK_BENCHES := $(wildcard benches/*.sp)
+CORNER ?= tt
+
+.PHONY: all setup build test check loop loop-behavioural blocks signoff tank-sweep clean
 
 all: build
 
@@ -30,6 +33,10 @@ loop-behavioural: build
 signoff: build
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; exit $$status
+
+# Every block's own testbench at one corner (CORNER=tt, ss_hot or ff_cold)
+blocks: setup
+	@for deck in $(BLOCK_BENCHES); do echo "== $$deck"; sim/run.sh $$deck $(CORNER) || exit 1; done
 
 # Tank capacitance sweep at 6.4 GHz; its recorded result is doc/tank_sweep.md
 tank-sweep: build

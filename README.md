@@ -16,9 +16,62 @@ The oscillator is a class-B cross-coupled NMOS pair with a tail mirror, MOS vara
 
 ## Results
 
-Every figure below is from the schematic at the typical corner (tt, 1.2 V, 27 °C) unless the row names another corner. The logic, the loop model and the estimators are not built yet, so no figure here comes from the model or from extracted layout.
+Every figure below is from the schematic. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The oscillator and loop figures come from one `signoff run signoff/gamlock.toml` (the run that `make check` makes). The logic, the loop model and the estimators are not built yet, so no figure here comes from the model or from extracted layout.
 
-RESULTS_TABLE
+### Closed loop
+
+| figure | tt | ss_hot | ff_cold | row |
+|---|---|---|---|---|
+| settled phase error (largest distance from the mean over the last 20 reference cycles) | 0.017 ps | 0.275 ps | 0.041 ps | at most 2 ps |
+| phase error at the first detector edge | 99.96 ps | 99.96 ps | 99.97 ps | |
+| mean phase error in lock (feedback early) | -14.2 ps | -16.4 ps | -10.4 ps | |
+| error enters and stays within 10 ps, after the first edge | 171 ns | 186 ns | 141 ns | |
+| output frequency in lock | 6.399998 GHz | 6.399969 GHz | 6.399995 GHz | |
+| supply power of every analog block in lock | 14.3 mW | 10.5 mW | 18.5 mW | at most 40 mW at tt |
+| preset band and vctrl | 8, 0.607 V | 6, 0.659 V | 10, 0.591 V | |
+| Kvco at the lock point | 326 MHz/V | 323 MHz/V | 342 MHz/V | |
+| transistor run, 716 ns at 3.1 ps steps | 26 minutes | 24 minutes | 27 minutes | |
+
+The loop bench starts the whole transistor deck from the band and preset voltage that the band search would choose, with the feedback 100 ps behind the reference at the detector, and runs 700 ns after the first feedback edge. With the behavioural oscillator and divider of `benches/behavioural/` in place of the transistor ones (`make loop-behavioural`), the same start settled to 0.18 ps and tracked the transistor run within 3.9 ps, most of it a difference in the static error. That comparison was made at tt on the netlist before the first divider and the output buffer took the tank through cap_cmim, and has not been repeated since.
+
+### Oscillator
+
+| figure | tt | ss_hot | ff_cold | row |
+|---|---|---|---|---|
+| lowest frequency of the slowest band (vctrl 0.3 V) | 5.849 GHz | 5.668 GHz | 6.014 GHz | at most 6.24 GHz |
+| highest frequency of the fastest band (vctrl vdd - 0.3 V) | 7.091 GHz | 6.961 GHz | 7.183 GHz | at least 6.56 GHz |
+| smallest overlap of adjacent bands, share of the band step | 219% | 160% | 297% | at least 30% |
+| differential amplitude, smallest and largest band | 0.59 to 0.88 V | 0.39 to 0.71 V | 0.78 to 1.04 V | |
+| Kvco at the two ends of the control range | 312 to 441 MHz/V | 290 to 445 MHz/V | 322 to 445 MHz/V | |
+| oscillator power, largest band | 2.54 mW | 1.99 mW | 3.23 mW | |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| of tank, bank, varactor, divider and buffer devices | 1.26 V | 1.21 V | 1.31 V | at most 1.32 V at ff_cold |
+
+These figures come from the vco bench (`scripts/vco_bench.sh`, every band at both ends of the control range, with the real bias, first divider, output buffer and converter load) in the sign-off run.
+
+The tank sweep (`make tank-sweep`, tt) chose C = 0.40 pF and L = 1.546 nH, with a tail current of 2.0 mA, for a tank Q of 8.3 and a Leeson estimate of -111.0 dBc/Hz at 1 MHz (F = 3 assumed). That figure is Leeson's equation, not the ISF estimate that the phase-noise row asks for.
+
+### Blocks
+
+| block | figure | value | run |
+|---|---|---|---|
+| bias | every ib output | 50.0 µA (42.2 at ss_hot, 59.0 at ff_cold) | benches/bias.sp |
+| bias | Icp·R1 (4.12 × ib_cp × R1) | 1.813 V (1.717 at ss_hot, 1.910 at ff_cold) | benches/bias.sp |
+| bias | oscillator tail current | 1.98 mA (1.64 at ss_hot, 2.40 at ff_cold) | benches/bias.sp |
+| bias | power | 0.52 mW | benches/bias.sp, tt |
+| pump | up / down current at vctrl 0.3 V, vmid, 0.9 V | 188.8 / 187.9, 206.3 / 206.2, 209.7 / 209.7 µA | benches/cp.sp, tt |
+| pump | current at trim codes 0, 3, 7 | 124, 206, 310 µA | benches/cp.sp, tt |
+| detector | both switches on | 429 ps (607 ps at ss_hot) | benches/pfd.sp |
+| detector and pump | offset for zero net charge at vctrl 0.3 V, vmid, 0.9 V (no mismatch) | 0.3, 2.9, 2.7 ps | benches/pfd_static.sp, tt |
+| filter | zero and pole | 0.751 and 12.7 MHz | benches/lpf.sp, tt |
+| filter | preset settling to vmid | 307 ns | benches/lpf.sp, tt |
+| first CML /2 | power, output swing, division range | 3.01 mW, 341 mV, 4.9 to 10 GHz | benches/cmldiv_a.sp, tt |
+| second CML /2 | power, output swing | 1.83 mW, 433 mV | benches/cmldiv_b.sp, tt |
+| CML to CMOS | duty cycle, power | 48.6%, 0.62 mW | benches/c2s.sp, tt |
+| TSPC /2 | clock to q (rise, fall), release latency | 95, 166, 658 ps | benches/tspc2.sp, tt |
+| reference buffer | delay, output edges | 98 ps, 34 and 32 ps | benches/refbuf.sp, tt |
+| output buffer | swing at the converter's clock input, power | 496 mV differential peak, 5.85 mW | benches/outbuf.sp, tt |
+
+Figures at tt come from `make blocks` (every block bench at tt); the ss_hot and ff_cold figures from the same decks run with `sim/run.sh DECK CORNER`.
 
 The rows of the specification that are not met or not built yet are listed, each with its reason, in [signoff/pending](signoff/pending), which CI prints.
 
@@ -31,6 +84,8 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 | `make loop` | the main job: the transistor loop at tt, printing its figures (about 40 minutes) |
 | `make check` | the tests: builds everything, runs the unit tests of the measurement code, runs `signoff run` on every configuration in `signoff/`, and prints the open items (this is what `.ci/run` calls) |
 | `make tank-sweep` | the tank capacitance sweep, rewriting the table behind doc/tank_sweep.md |
+| `make blocks` | every block's testbench at tt (`CORNER=ss_hot` or `ff_cold` for the others) |
+| `make loop-behavioural` | the loop with the behavioural oscillator and divider of `benches/behavioural/`, fitted to the transistor oscillator at tt |
 | `sim/run.sh DECK [CORNER]` | one block's testbench by hand, at tt, ss_hot or ff_cold |
 | `sim/command.sh SCRIPT [CORNER]` | a command bench (`scripts/vco_bench.sh`, `scripts/loop_bench.sh`) by hand, with the variables that signoff sets |
 
