@@ -41,6 +41,8 @@ blocks: setup
 # Tank capacitance sweep at 6.4 GHz; its recorded result is doc/tank_sweep.md
 tank-sweep: build
 	scripts/tank_sweep.sh
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 scripts/plot_tank_sweep.py
 
 clean:
 	rm -rf $(BUILD)

@@ -29,8 +29,8 @@ First review
      - high
      - The bias holds a fraction of vdd across an rppd resistor of R1's type
        and width, so Icp·R1 is a resistor ratio times vdd.
-     - Bias testbench (icp_r1_v at tt, ss_hot and ff_cold). Model bandwidth
-       rows: pending.
+     - Bias testbench: Icp·R1 is 1.813, 1.717 and 1.910 V at tt, ss_hot and
+       ff_cold (within 5.3%). Model bandwidth rows: pending.
    * - 2
      - R1 = 10 kΩ, C1 = 21 pF, C2 = 1.3 pF put the closed-loop bandwidth at
        4.77 MHz, and the gain spread then misses 6 MHz.
@@ -62,8 +62,9 @@ First review
      - The reset pulse is budgeted as measured (at most 0.6 ns) and the
        replica amplifier holds the up current to the down current within 2%
        over the control range.
-     - Detector and pump testbenches (both-on width, up and down currents at
-       0.3 V, vmid and vdd - 0.3 V). pfd_cp with 10 mismatch samples:
+     - Detector and pump testbenches: both-on 429 ps at tt and 607 ps at
+       ss_hot, up and down currents within 0.9% at 0.3 V, vmid and
+       vdd - 0.3 V at every corner. pfd_cp with 10 mismatch samples:
        pending.
    * - 6
      - In standby the reference keeps clocking the detector against a
@@ -87,8 +88,8 @@ First review
      - The loop bench measures only what its run needs, times a 20 ns slice
        first and prints the projected and actual minutes, and sets its own
        time-out.
-     - Loop bench (projected_minutes, actual_minutes). The two-run
-       substitute: pending.
+     - Loop bench (projected_minutes, actual_minutes): 24 to 27 minutes a
+       corner with minutes = 50. The two-run substitute: pending.
    * - 9
      - Off bank switches with their nodes at vdd see 1.41 to 1.58 V, and the
        stress bound as written capped the amplitude at 0.12 V.
@@ -96,7 +97,9 @@ First review
      - Off nodes are biased at vmid, and the 1.32 V bound applies per device
        to \|Vgs\|, \|Vgd\| and \|Vds\|.
      - Oscillator bench (largest \|Vgs\|, \|Vgd\| and \|Vds\| of the tank,
-       bank, varactor, first divider and buffer devices at every corner).
+       bank, varactor, first divider and buffer devices at every corner):
+       1.31 V at ff_cold, after the first divider and the output buffer were
+       AC-coupled to the tank.
    * - 10
      - A pump trim keyed to the band does not follow the oscillator gain,
        which depends on the output frequency and the varactor slope.
