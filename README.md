@@ -48,7 +48,7 @@ The loop bench starts the whole transistor deck from the band and preset voltage
 
 These figures come from the vco bench (`scripts/vco_bench.sh`, every band at both ends of the control range, with the real bias, first divider, output buffer and converter load) in the sign-off run.
 
-The tank sweep (`make tank-sweep`, tt) chose C = 0.40 pF and L = 1.546 nH, with a tail current of 2.0 mA, for a tank Q of 8.3 and a Leeson estimate of -111.0 dBc/Hz at 1 MHz (F = 3 assumed). That figure is Leeson's equation, not the ISF estimate that the phase-noise row asks for.
+The tank sweep (`make tank-sweep`, tt) chose C = 0.40 pF and L = 1.546 nH, with a tail current of 2.0 mA, for a tank Q of 8.5 and a Leeson estimate of -111.1 dBc/Hz at 1 MHz (F = 3 assumed). That figure is Leeson's equation, not the ISF estimate that the phase-noise row asks for.
 
 ### Blocks
 

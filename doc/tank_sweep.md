@@ -23,23 +23,23 @@ Run: scripts/tank_sweep.sh, tt, schematic. The tail current is the setting of th
 
 | C (pF) | L (nH) | tank Q | Rp (ohm) | tail (mA) | amplitude (V) | f (GHz) | P_DC (mW) | f band 15, 0.3 V (GHz) | f band 0, 0.9 V (GHz) | range (%) | Leeson PN (dBc/Hz) | FoM (dBc/Hz) | FoM_T (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.30 | 2.061 | 7.83 | 672 | 1.513 | 0.700 | 6.3976 | 1.974 | 5.695 | 7.365 | 25.6 | -109.43 | 182.6 | 190.8 |
-| 0.35 | 1.767 | 8.11 | 594 | 1.760 | 0.700 | 6.3853 | 2.269 | 5.772 | 7.194 | 21.9 | -110.29 | 182.8 | 189.7 |
-| 0.40 | 1.546 | 8.33 | 532 | 2.012 | 0.700 | 6.3752 | 2.563 | 5.833 | 7.072 | 19.2 | -111.03 | 183.0 | 188.7 |
-| 0.45 | 1.374 | 8.50 | 481 | 2.267 | 0.700 | 6.3663 | 2.861 | 5.881 | 6.977 | 17.1 | -111.65 | 183.2 | 187.8 |
-| 0.50 | 1.237 | 8.65 | 439 | 2.521 | 0.700 | 6.3584 | 3.146 | 5.920 | 6.900 | 15.3 | -112.20 | 183.3 | 187.0 |
-| 0.55 | 1.124 | 8.76 | 404 | 2.769 | 0.700 | 6.3514 | 3.427 | 5.952 | 6.833 | 13.8 | -112.69 | 183.4 | 186.2 |
-| 0.65 | 0.951 | 8.94 | 348 | 3.227 | 0.700 | 6.3441 | 3.964 | 6.004 | 6.736 | 11.5 | -113.52 | 183.6 | 184.8 |
+| 0.30 | 2.061 | 8.05 | 685 | 1.489 | 0.699 | 6.3919 | 1.928 | 5.694 | 7.350 | 25.4 | -109.59 | 182.9 | 191.0 |
+| 0.35 | 1.767 | 8.29 | 603 | 1.740 | 0.700 | 6.3805 | 2.226 | 5.771 | 7.183 | 21.8 | -110.43 | 183.0 | 189.8 |
+| 0.40 | 1.546 | 8.47 | 538 | 1.997 | 0.700 | 6.3714 | 2.527 | 5.831 | 7.063 | 19.1 | -111.13 | 183.2 | 188.8 |
+| 0.45 | 1.374 | 8.62 | 485 | 2.256 | 0.700 | 6.3634 | 2.829 | 5.879 | 6.971 | 17.0 | -111.73 | 183.3 | 187.9 |
+| 0.50 | 1.237 | 8.74 | 442 | 2.516 | 0.700 | 6.3564 | 3.122 | 5.918 | 6.896 | 15.3 | -112.27 | 183.4 | 187.1 |
+| 0.55 | 1.124 | 8.83 | 406 | 2.772 | 0.700 | 6.3503 | 3.415 | 5.951 | 6.831 | 13.8 | -112.74 | 183.5 | 186.2 |
+| 0.65 | 0.951 | 8.98 | 348 | 3.253 | 0.700 | 6.3440 | 3.975 | 6.003 | 6.739 | 11.6 | -113.56 | 183.6 | 184.9 |
 
 ![Tank sweep](tank_sweep.png)
 
 ## Choice
 
-We keep the points that cover 5.95 to 6.90 GHz and give at most -111 dBc/Hz at 27 °C, which leaves 2 dB to the -109 dBc/Hz target at the worst corner for 125 °C (1.2 dB) and for the amplitude and Q at the slow corner. Of these, the best FoM_T is at C = 0.40 pF, which takes L = 1.546 nH and a tail current of 2.0 mA (a mirror ratio of 40 on the 50 uA reference). The fixed capacitor in the oscillator is the difference between 0.40 pF and the 253 fF that the cells and loads bring at band 8 and vctrl = 0.6 V.
+We keep the points that cover 5.95 to 6.90 GHz and give at most -111 dBc/Hz at 27 °C, which leaves 2 dB to the -109 dBc/Hz target at the worst corner for 125 °C (1.2 dB) and for the amplitude and Q at the slow corner. Of these, the best FoM_T is at C = 0.40 pF, which takes L = 1.546 nH and a tail current of 2.0 mA (a mirror ratio of 40 on the 50 uA reference). The fixed capacitor in the oscillator is the difference between 0.40 pF and what the cells and loads bring at band 8 and vctrl = 0.6 V (253 fF in the first run of the sweep, 251 fF in this one, with the loads now coupled through cap_cmim).
 
 At 0.45 pF the phase noise would be 0.6 dB lower for 12% more power and a tuning range 2.1 points narrower. Below 0.40 pF the phase noise misses the -111 dBc/Hz limit.
 
 ## Caveats
 
-- The sweep ran with the coil's series resistance set for a fixed series Q of 10.2, so the coil's own Q at 6.4 GHz was 9.7 to 9.9 over these inductances. The coil model now solves its series resistance for a Q of exactly 10 at any inductance. The sweep has not been run again with it, and its Rp and phase noise are slightly pessimistic for that reason.
 - The tank Q is small-signal with the pair off. The loss of the pair in operation and the tail noise are not in Leeson's estimate beyond F = 3.
+- The loads are the first divider and the output buffer as they now take the tank, through cap_cmim.
