@@ -10,4 +10,4 @@ The oxide capacitor and substrate resistor at each end are fixed, while their lo
 
 ## Fix
 
-The series resistance is now solved from the shunt branches for a differential Q of exactly 10 at 6.4 GHz. The same .ac gives Q = 10.00 at 0.91, 1.55 and 2.47 nH of effective inductance. The tank sweep recorded in doc/tank_sweep.md predates this change.
+The series resistance is now solved from the shunt branches for a differential Q of exactly 10 at 6.4 GHz. The same .ac gives Q = 10.00 at 0.91, 1.55 and 2.47 nH of effective inductance. The tank sweep was then run again with this model, and it chose the same 0.40 pF (doc/tank_sweep.md).
