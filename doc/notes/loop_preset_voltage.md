@@ -10,4 +10,4 @@ Two things. The oscillator runs did not carry the top level's 8 fF wire estimate
 
 ## Fix
 
-The oscillator runs carry the same tank load, run for 20 ns and measure from 10 ns, and the preset voltage is found by two secant steps on f(vctrl). The bench prints the remaining error as preset_error_mhz.
+The oscillator runs carry the same tank load, run for 20 ns and measure from 10 ns, and the preset voltage is found by two secant steps on f(vctrl). The bench prints the error that remains in the oscillator runs as oscillator_deck_error_mhz. The fit of the behavioural oscillator later showed that the loop deck still runs 3 to 4 MHz below the oscillator runs at the same vctrl at tt, because the oscillator runs leave vctrl behind 8.8 kohm without the filter's C2 and load the first divider with a stand-in. The loop pulls that in well inside its 700 ns.
