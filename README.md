@@ -81,7 +81,7 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the transistor loop at tt, printing its figures (about 40 minutes) |
+| `make loop` | the main job: the transistor loop at tt, printing its figures (about 30 minutes) |
 | `make check` | the tests: builds everything, runs the unit tests of the measurement code, runs `signoff run` on every configuration in `signoff/`, and prints the open items (this is what `.ci/run` calls) |
 | `make tank-sweep` | the tank capacitance sweep, rewriting the table behind doc/tank_sweep.md |
 | `make blocks` | every block's testbench at tt (`CORNER=ss_hot` or `ff_cold` for the others) |
