@@ -29,7 +29,7 @@ xdiv8 div4 div8 div_rst vdd vss tspc2
 xdiv16 div8 div16 div_rst vdd vss tspc2
 xdiv32 div16 fdiv div_rst vdd vss tspc2
 * The /2 stages for the logic load their clock differently in their two states,
-* which moves every other detector edge by about 1 ps. A buffer gives the
+* which moved every other detector edge by 1.4 ps at tt. A buffer gives the
 * detector's inputs the same load on every edge.
 xbuf_div64 fdiv_logic fdiv vdd vss sg13g2_buf_1
 xdiv64 fdiv_logic div64 div_rst vdd vss tspc2

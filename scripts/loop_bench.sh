@@ -65,7 +65,7 @@ echo "output_ghz = $(awk -v f=$output_hz 'BEGIN { printf "%.6f", f / 1e9 }')"
 echo "band = $band"
 echo "preset_v = $preset_v"
 # The oscillator runs leave vctrl behind 8.8 kohm and the first divider with a
-# stand-in load, so the loop deck runs 3 to 4 MHz lower at the same vctrl.
+# stand-in load, so at tt the loop deck runs 3 to 4 MHz lower at the same vctrl.
 echo "oscillator_deck_error_mhz = $(awk -v f=$preset_frequency -v t=$target_hz 'BEGIN { printf "%.3f", (f - t) / 1e6 }')"
 echo "kvco_mhz_v = $kvco"
 figure_line "$dir/loop.log" power_mw
