@@ -9,7 +9,7 @@ CORNER ?= tt
 all: build
 
 setup:
-	scripts/setup.sh
+	.ci/setup
 
 build: setup
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
@@ -28,7 +28,7 @@ loop: build
 
 # The same loop with the behavioural oscillator and divider, fitted at tt
 loop-behavioural: build
-	sim/command.sh benches/behavioural/loop.sh tt
+	benches/command.sh benches/behavioural/loop.sh tt
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
@@ -36,13 +36,13 @@ signoff: build
 
 # Every block's own testbench at one corner (CORNER=tt, ss_hot or ff_cold)
 blocks: setup
-	@for deck in $(BLOCK_BENCHES); do echo "== $$deck"; sim/run.sh $$deck $(CORNER) || exit 1; done
+	@for deck in $(BLOCK_BENCHES); do echo "== $$deck"; benches/run.sh $$deck $(CORNER) || exit 1; done
 
 # Tank capacitance sweep at 6.4 GHz; its recorded result is doc/tank_sweep.md
 tank-sweep: build
-	scripts/tank_sweep.sh
+	benches/tank_sweep.sh
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
-	python3 scripts/plot_tank_sweep.py
+	python3 doc/plots/tank_sweep.py
 
 clean:
 	rm -rf $(BUILD)

@@ -16,7 +16,7 @@ step_v=0.02
 release_at=25e-9
 pole_c=1.2e-12                # the filter's C2
 
-source "$root/scripts/lib/sim.sh"
+source "$root/benches/lib/sim.sh"
 
 # BAND AND PRESET VOLTAGE
 # The same search as the loop bench, so that the fit is made at its lock point

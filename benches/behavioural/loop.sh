@@ -16,7 +16,7 @@ slice_time=20e-9
 phase_error_ps=100
 transistor_series=${TRANSISTOR_SERIES:-}   # phase_error.txt of a transistor loop run, compared if given
 
-source "$root/scripts/lib/sim.sh"
+source "$root/benches/lib/sim.sh"
 
 # FIT
 bash -e -o pipefail "$root/benches/behavioural/fit.sh" > "$dir/fit.txt"

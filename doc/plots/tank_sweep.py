@@ -7,7 +7,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-root = Path(__file__).resolve().parent.parent
+root = Path(__file__).resolve().parents[2]
 table = Path(sys.argv[1]) if len(sys.argv) > 1 else root / "build/tank_sweep/table.txt"
 output = Path(sys.argv[2]) if len(sys.argv) > 2 else root / "doc/tank_sweep.png"
 

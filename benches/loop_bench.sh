@@ -18,7 +18,7 @@ settle_time=700e-9            # loop action after the first feedback edge
 slice_time=20e-9
 phase_error_ps=100
 
-source "$root/scripts/lib/sim.sh"
+source "$root/benches/lib/sim.sh"
 
 # BAND AND PRESET VOLTAGE
 vmid=$(awk -v v=$vdd 'BEGIN { printf "%.4f", v / 2 }')

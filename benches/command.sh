@@ -1,14 +1,14 @@
 #!/usr/bin/env bash
 # Runs a command bench by hand at one corner, with the variables signoff sets:
-# sim/command.sh SCRIPT [CORNER] [FOLDER]
+# benches/command.sh SCRIPT [CORNER] [FOLDER]
 set -eu
 script=$1; corner=${2:-tt}
 root=$(cd "$(dirname "$0")/.." && pwd)
 folder=$(realpath -m "${3:-$root/build/run/$(basename "$script" .sh)_$corner}")
 mkdir -p "$folder"
-"$root/sim/header.sh" "$corner" > "$folder/header.spice"
+"$root/benches/lib/header.sh" "$corner" > "$folder/header.spice"
 for cell in "$root"/analog/*.sp; do [ "$(basename "$cell")" = pll.sp ] || cat "$cell"; done > "$folder/cells.spice"
-cp "$root/sim/spiceinit" "$folder/.spiceinit"
+cp "$root/benches/lib/spiceinit" "$folder/.spiceinit"
 vdd=$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$folder/header.spice")
 temp=$(awk '/^\.temp/ { print $2 }' "$folder/header.spice")
 cd "$root"

@@ -10,7 +10,7 @@ measure=$root/build/bin/pllmeasure
 [ -x "$measure" ] || { echo "vco: $measure is not built" >&2; exit 1; }
 header=$(realpath "$header"); netlist=$(realpath "$netlist")
 
-source "$root/scripts/lib/sim.sh"
+source "$root/benches/lib/sim.sh"
 
 step=3.1p                     # 50 steps a cycle at 6.4 GHz
 stop=14e-9

@@ -13,8 +13,8 @@ iterations=3                  # tail current corrections toward the target ampli
 capacitances="0.30 0.35 0.40 0.45 0.50 0.55 0.65"   # pF, differential, band 8 at vctrl 0.6 V
 
 mkdir -p "$dir"
-cp "$root/sim/spiceinit" "$dir/.spiceinit"
-"$root/sim/header.sh" tt > "$dir/header.sp"
+cp "$root/benches/lib/spiceinit" "$dir/.spiceinit"
+"$root/benches/lib/header.sh" tt > "$dir/header.sp"
 export PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$dir
 
 # The oscillator cell without its fixed capacitor, which each point replaces

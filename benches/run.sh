@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Runs a bench deck by hand at one corner: sim/run.sh DECK [CORNER] [FOLDER]
+# Runs a bench deck by hand at one corner: benches/run.sh DECK [CORNER] [FOLDER]
 # The deck carries no models. The copy run here gets the corner's header after
 # its title line, and its relative includes and $ROOT are made absolute.
 set -eu
@@ -7,11 +7,11 @@ deck=$(realpath "$1"); corner=${2:-tt}
 root=$(cd "$(dirname "$0")/.." && pwd)
 folder=${3:-$root/build/run/$(basename "$deck" .sp)_$corner}
 mkdir -p "$folder"
-cp "$root/sim/spiceinit" "$folder/.spiceinit"
+cp "$root/benches/lib/spiceinit" "$folder/.spiceinit"
 here=$(dirname "$deck")
 {
   head -n 1 "$deck"
-  "$root/sim/header.sh" "$corner"
+  "$root/benches/lib/header.sh" "$corner"
   tail -n +2 "$deck" | sed -E \
     -e "s#\\\$\\{?ROOT\\}?#$root#g" \
     -e "s#^(\\.[iI][nN][cC][a-zA-Z]*[[:space:]]+['\"]?)([^/'\"\$][^'\"[:space:]]*)#\\1$here/\\2#"

@@ -46,7 +46,7 @@ The loop bench starts the whole transistor deck from the band and preset voltage
 | oscillator power, largest band | 2.54 mW | 1.99 mW | 3.23 mW | |
 | largest \|Vgs\|, \|Vgd\|, \|Vds\| of tank, bank, varactor, divider and buffer devices | 1.26 V | 1.21 V | 1.31 V | at most 1.32 V at ff_cold |
 
-These figures come from the vco bench (`scripts/vco_bench.sh`, every band at both ends of the control range, with the real bias, first divider, output buffer and converter load) in the sign-off run.
+These figures come from the vco bench (`benches/vco_bench.sh`, every band at both ends of the control range, with the real bias, first divider, output buffer and converter load) in the sign-off run.
 
 The tank sweep (`make tank-sweep`, tt) chose C = 0.40 pF and L = 1.546 nH, with a tail current of 2.0 mA, for a tank Q of 8.5 and a Leeson estimate of -111.1 dBc/Hz at 1 MHz (F = 3 assumed). That figure is Leeson's equation, not the ISF estimate that the phase-noise row asks for.
 
@@ -71,13 +71,13 @@ The tank sweep (`make tank-sweep`, tt) chose C = 0.40 pF and L = 1.546 nH, with 
 | reference buffer | delay, output edges | 98 ps, 34 and 32 ps | benches/refbuf.sp, tt |
 | output buffer | swing at the converter's clock input, power | 496 mV differential peak, 5.85 mW | benches/outbuf.sp, tt |
 
-Figures at tt come from `make blocks` (every block bench at tt); the ss_hot and ff_cold figures from the same decks run with `sim/run.sh DECK CORNER`.
+Figures at tt come from `make blocks` (every block bench at tt); the ss_hot and ff_cold figures from the same decks run with `benches/run.sh DECK CORNER`.
 
 The rows of the specification that are not met or not built yet are listed, each with its reason, in [signoff/pending](signoff/pending), which CI prints.
 
 ## Using it
 
-The project needs these tools on the machine: `signoff`, the sign-off command, whose last line is the verdict (only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything failing is on the pending list); ngspice 45 with OSDI; the IHP SG13G2 kit under `PDK_ROOT`; cmake and g++. `scripts/setup.sh` installs cmake, g++ and make from Debian's packages where they are missing, and each command below runs it first.
+The project needs these tools on the machine: `signoff`, the sign-off command, whose last line is the verdict (only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything failing is on the pending list); ngspice 45 with OSDI; the IHP SG13G2 kit under `PDK_ROOT`; cmake and g++. `.ci/setup` installs cmake, g++ and make from Debian's packages where they are missing, and each command below runs it first.
 
 | command | what it does |
 |---|---|
@@ -86,16 +86,16 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 | `make tank-sweep` | the tank capacitance sweep, rewriting the table behind doc/tank_sweep.md |
 | `make blocks` | every block's testbench at tt (`CORNER=ss_hot` or `ff_cold` for the others) |
 | `make loop-behavioural` | the loop with the behavioural oscillator and divider of `benches/behavioural/`, fitted to the transistor oscillator at tt |
-| `sim/run.sh DECK [CORNER]` | one block's testbench by hand, at tt, ss_hot or ff_cold |
-| `sim/command.sh SCRIPT [CORNER]` | a command bench (`scripts/vco_bench.sh`, `scripts/loop_bench.sh`) by hand, with the variables that signoff sets |
+| `benches/run.sh DECK [CORNER]` | one block's testbench by hand, at tt, ss_hot or ff_cold |
+| `benches/command.sh SCRIPT [CORNER]` | a command bench (`benches/vco_bench.sh`, `benches/loop_bench.sh`) by hand, with the variables that signoff sets |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `analog/` | one block a file, and `pll.sp`, the level above that wires them |
-| `benches/` | a plain ngspice testbench for each block; `benches/lib/` holds the bench-side models (coil, converter clock load, sources) |
-| `scripts/` | the command benches of the sign-off configuration, and the tank sweep |
+| `benches/` | a plain ngspice testbench for each block, the command benches of the sign-off configuration beside them, the tank sweep, and the hand runners `run.sh` and `command.sh`; `benches/lib/` holds the bench-side models (coil, converter clock load, sources) and the shared deck writer |
+| `.ci/` | the CI entry and the setup script that installs what the build uses |
 | `src/`, `tests/` | the measurement tool `pllmeasure` (frequency, edges, phase error and settling, band overlap, Leeson and FoM) and its unit tests; test inputs are in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the configuration `gamlock.toml`, the locked limits it includes, and the pending list |
 | `doc/` | the design review table, the tank sweep, and a note for each design failure met (`doc/notes/`) |

@@ -4,7 +4,7 @@ The tank's fixed capacitance is chosen by a sweep at 6.4 GHz, after Chen (Develo
 
 ## Method
 
-For each C, scripts/tank_sweep.sh runs the following at tt:
+For each C, benches/tank_sweep.sh runs the following at tt:
 
 - an .ac of the loaded tank with the tail off, which gives the parallel resistance Rp (peak of the differential impedance) and the small-signal Q (from the -3 dB bandwidth);
 - three transient runs at band 8 and vctrl = 0.6 V, each correcting the tail current toward 0.7 V differential peak, which give the amplitude, the frequency and the DC power of the oscillator (tail and its 50 uA reference);
@@ -19,7 +19,7 @@ Note that the phase noise here is Leeson's estimate. The specification's phase-n
 
 ## Results
 
-Run: scripts/tank_sweep.sh, tt, schematic. The tail current is the setting of the mirror (reference current times the mirror ratio).
+Run: benches/tank_sweep.sh, tt, schematic. The tail current is the setting of the mirror (reference current times the mirror ratio).
 
 | C (pF) | L (nH) | tank Q | Rp (ohm) | tail (mA) | amplitude (V) | f (GHz) | P_DC (mW) | f band 15, 0.3 V (GHz) | f band 0, 0.9 V (GHz) | range (%) | Leeson PN (dBc/Hz) | FoM (dBc/Hz) | FoM_T (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The first divider (cmldiv_a) and the output buffer (outbuf) took the tank DC-coupled on their input gates. With the tank at 0.52 V single-ended peak about vdd, their input devices exceeded the 1.32 V device bound of the fast corner (gamlock architecture, section Oscillator). The oscillator bench (scripts/vco_bench.sh, every band, schematic) gave the following largest |Vgs| before the change.
+The first divider (cmldiv_a) and the output buffer (outbuf) took the tank DC-coupled on their input gates. With the tank at 0.52 V single-ended peak about vdd, their input devices exceeded the 1.32 V device bound of the fast corner (gamlock architecture, section Oscillator). The oscillator bench (benches/vco_bench.sh, every band, schematic) gave the following largest |Vgs| before the change.
 
 | block | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -22,7 +22,7 @@ Both blocks now take the tank through cap_cmim and bias their input gates from t
 - The bias resistors are long because they appear in parallel with the tank. At 52 kohm they add at most 19 uS to each tank node.
 - The lower gate level pulls the tail nodes down (0.13 V at tt in cmldiv_a, 0.17 V in outbuf at the operating point), where the short tail devices lose current. The cmldiv_a tails were widened from 32.5 to 36 um (29 times the diode), and the outbuf tail from 90 to 100 um with its loads raised from 1.3 to 1.45 um, to hold the power and the output swing of the DC-coupled versions.
 
-The port lists are unchanged. The divider gates are the nodes clkp and clkn, and the buffer gates gatep and gaten. The stress list in scripts/vco_bench.sh probes those nodes now.
+The port lists are unchanged. The divider gates are the nodes clkp and clkn, and the buffer gates gatep and gaten. The stress list in benches/vco_bench.sh probes those nodes now.
 
 When en is low, xoff pulls the diode node to vss and ib falls to the drop across the shift resistor (about 0.3 V), so the gates stay well inside the bound in standby too.
 
@@ -58,7 +58,7 @@ Each tank node now sees 57.1 fF and 154 uS from the two blocks at tt, against 61
 
 ## Oscillator bench
 
-The oscillator bench was run once after the change at ff_cold (scripts/vco_bench.sh, all 32 runs, schematic). The tank reached 0.78 to 1.04 V differential peak.
+The oscillator bench was run once after the change at ff_cold (benches/vco_bench.sh, all 32 runs, schematic). The tank reached 0.78 to 1.04 V differential peak.
 
 | device group | before, largest \|Vgs\| | after, largest of \|Vgs\|, \|Vgd\|, \|Vds\| |
 |---|---|---|

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The oscillator bench (scripts/vco_bench.sh, schematic, every band at vctrl 0.3 V and vdd - 0.3 V) gives these differential peak amplitudes against the 0.6 to 0.8 V target of the plan:
+The oscillator bench (benches/vco_bench.sh, schematic, every band at vctrl 0.3 V and vdd - 0.3 V) gives these differential peak amplitudes against the 0.6 to 0.8 V target of the plan:
 
 | corner | amp_min_v | amp_max_v |
 |---|---|---|

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-With the 20 um pair and 6 um bank switches, band 15 at ss_hot reached only 0.10 V (vctrl 0.3 V) and 0.19 V (vctrl 0.84 V) of differential amplitude 14 ns after the start-up kick (scripts/vco_bench.sh, bands 0 and 15 only, ss_hot, schematic). Band 0 reached 0.61 V in the same run.
+With the 20 um pair and 6 um bank switches, band 15 at ss_hot reached only 0.10 V (vctrl 0.3 V) and 0.19 V (vctrl 0.84 V) of differential amplitude 14 ns after the start-up kick (benches/vco_bench.sh, bands 0 and 15 only, ss_hot, schematic). Band 0 reached 0.61 V in the same run.
 
 ## Cause
 
