@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who took no part in
 writing it and read only the specification, the plan and the locked limits.
 No simulation was run for the review. Each finding below was accepted and the
 plan carries its fix. A second reading of the plan raised four more cases,
-listed after the first ten with what the design does about each.
+listed after the first ten with what the design does about each. The first
+transistor loop was then read as a designer would read it, with short
+oscillator runs at tt and ss_hot, and gave findings 15 to 17.
 
 Severity is high where a row of the specification fails at some corner, and
 medium where a bench or budget would miss it.
@@ -62,10 +64,11 @@ First review
      - The reset pulse is budgeted as measured (at most 0.6 ns) and the
        replica amplifier holds the up current to the down current within 2%
        over the control range.
-     - Detector and pump testbenches: both-on 429 ps at tt and 607 ps at
-       ss_hot, up and down currents within 0.9% at 0.3 V, vmid and
-       vdd - 0.3 V at every corner. pfd_cp with 10 mismatch samples:
-       pending.
+     - Detector testbench: both-on 429 ps at tt and 607 ps at ss_hot. The
+       pump testbench feeds the pump from an ideal 50 µA, so its match of
+       0.9% at 0.3 V, vmid and vdd - 0.3 V says nothing of the bias block.
+       pfd_cp bench, fed from the bias block, with 10 mismatch samples at
+       every corner (rows static_phase_error and reference_spur).
    * - 6
      - In standby the reference keeps clocking the detector against a
        stopped feedback, and the pump dumps 0.5 to 1 pC at exit.
@@ -165,3 +168,51 @@ Second reading
        kicks at its varactor-bias and tail-bias outputs, and the jitter
        estimator lists the bias block and output buffer as sources.
      - phase_noise bench and jitter estimator: pending.
+
+First transistor loop
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 15
+     - Band 8 at tt with vctrl held by 1.2 pF gives 478, 491, 413, 321 and
+       215 MHz/V over 0.1 V steps from 0.35 to 0.85 V, because the three
+       varactor groups all turn over below 0.6 V. The bandwidth then spans
+       2.3 to 6.75 MHz over the lock points and corners. The benches printed
+       a band average and a secant, which hide it.
+     - high
+     - The varactor bias taps spread the groups' turnovers over the control
+       range, and every bench and the model use the local dF/dV at the lock
+       point.
+     - vco bench (kvco_local_min_mhz_v and kvco_local_max_mhz_v over each
+       band's lock range). Model bench rows bandwidth_low, bandwidth_high
+       and phase_margin at every corner.
+   * - 16
+     - The tail filter of 25 kΩ and 1.9 pF has its pole at 3.35 MHz, so the
+       resistor's noise reaches the tail at 1 MHz. With -25 MHz/mA of
+       pushing the hand estimate is -103.7 dBc/Hz before flicker.
+     - high
+     - The tail filter's pole moves well below 1 MHz, the mirror ratio is
+       reduced and the varactor bias is chosen for low pushing.
+     - phase_noise bench, ISF estimate by source in every band that can lock
+       at 6.24 and 6.56 GHz, at every corner (row phase_noise). vco bench
+       pushing figure.
+   * - 17
+     - The static bench fed the pump from an ideal 50 µA, drove both detector
+       inputs with identical ideal edges and loaded vctrl with 0.3 pF. It
+       printed +2.9 ps at tt where the loop settled at -14.2 ps, so it would
+       pass a sample that breaks 30 ps in the loop.
+     - high
+     - The pfd_cp bench drives the detector through refbuf and tspc2 with
+       their loads, feeds the pump from the bias block and puts the
+       varactor network on vctrl. Its error without mismatch must agree
+       with the loop's within 2 ps before mismatch is trusted.
+     - pfd_cp bench (static_error_nomismatch_ps beside the loop's mean
+       error), rows static_phase_error and reference_spur with 10 samples.
