@@ -1,0 +1,231 @@
+#include "loop.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+#include "input_error.hpp"
+
+namespace {
+
+constexpr double divide_ratio = 32.0;
+constexpr double longest_piece = 0.25e-9;  // pump current and frequency are re-read this often
+
+// Gauss-Legendre, three points on [0, 1]
+constexpr double node_offset = 0.3872983346207417;
+constexpr double weight_outer = 5.0 / 18.0;
+constexpr double weight_middle = 8.0 / 18.0;
+
+FilterValues filter_values(const ModelParams& params) {
+  return {params.scalar("r1_ohm"), params.scalar("c1_f"), params.scalar("c2_f"), params.scalar("preset_ohm"),
+          params.scalar("vmid")};
+}
+
+}  // namespace
+
+Loop::Loop(const ModelParams& params, double reference_hz)
+    : params_(params), filter_(filter_values(params)), reference_hz_(reference_hz) {
+  if (!(reference_hz > 0.0)) throw InputError("reference frequency must be positive");
+  vdd_ = params.scalar("vdd");
+  leak_a_ = params.scalar("leak_a");
+  pfd_reset_s_ = params.scalar("pfd_reset_s");
+  const double offset = params.scalar("pfd_offset_s");
+  reference_delay_ = std::max(0.0, offset);
+  feedback_delay_ = std::max(0.0, -offset);
+  divider_delay_ = params.scalar("divider_delay_s");
+  release_latency_ = params.scalar("release_latency_s");
+  restart_s_ = params.scalar("restart_s");
+  if (divider_delay_ < 0.0 || pfd_reset_s_ < 0.0 || release_latency_ < 0.0 || restart_s_ < 0.0)
+    throw InputError("delays in the parameter file must not be negative");
+  params.pump(params.scalar("vmid"));
+}
+
+// SET-UP
+void Loop::start_locked(const Controls& controls, double first_feedback) {
+  controls_ = controls;
+  time_ = std::min(0.0, first_feedback);
+  oscillator_on_at_ = -never;
+  divider_running_ = true;
+  fdiv_pending_.assign(1, first_feedback);
+  const double tank_edge = first_feedback - divider_delay_;
+  cycles_to_edge_ = divide_ratio - frequency() * (time_ - tank_edge);
+}
+
+void Loop::step_frequency(double at, double hz) {
+  if (!(hz > 0.0)) throw InputError("reference frequency must be positive");
+  frequency_steps_.push_back({at, hz});
+  std::sort(frequency_steps_.begin(), frequency_steps_.end(),
+            [](const FrequencyStep& a, const FrequencyStep& b) { return a.at < b.at; });
+}
+
+void Loop::step_phase(double at, double seconds) {
+  phase_step_at_ = at;
+  phase_step_ = seconds;
+}
+
+// CONTROLS
+void Loop::apply(const Controls& next) {
+  if (next.band < 0 || next.band >= ModelParams::band_count) throw InputError("band code outside 0..15");
+  trim_scale(next.icp_trim);
+
+  if (next.vco_en && !controls_.vco_en) oscillator_on_at_ = time_ + restart_s_;
+  if (!next.vco_en) oscillator_on_at_ = never;
+
+  if (next.div_release && !controls_.div_release) divider_start_at_ = time_ + std::max(0.0, release_latency_ - divider_delay_);
+  if (!next.div_release) {
+    divider_start_at_ = never;
+    divider_running_ = false;
+    fdiv_pending_.clear();
+    div64_ = false;
+  }
+
+  if (next.pfd_rst) {
+    up_ = down_ = false;
+    up_set_at_ = down_set_at_ = reset_at_ = never;
+  }
+  controls_ = next;
+}
+
+bool Loop::oscillating() const { return controls_.vco_en && time_ >= oscillator_on_at_; }
+
+double Loop::frequency() const {
+  return oscillating() ? params_.frequency(controls_.band, filter_state_.vctrl) : 0.0;
+}
+
+// PUMP AND FILTER
+double Loop::pump_current(double vctrl) const {
+  double current = -leak_a_;
+  if (controls_.pump_en && (up_ || down_)) {
+    const PumpCurrents pump = params_.pump(vctrl);
+    const double scale = trim_scale(controls_.icp_trim);
+    if (up_) current += scale * pump.up;
+    if (down_) current -= scale * pump.down;
+  }
+  return current;
+}
+
+double Loop::phase_integral(const FilterState& start, double current, double span) const {
+  double sum = 0.0;
+  const double points[3] = {0.5 - node_offset, 0.5, 0.5 + node_offset};
+  const double weights[3] = {weight_outer, weight_middle, weight_outer};
+  for (int i = 0; i < 3; ++i) {
+    const FilterState at = filter_.evolve(start, current, controls_.preset, points[i] * span);
+    sum += weights[i] * params_.frequency(controls_.band, at.vctrl);
+  }
+  return sum * span;
+}
+
+// Advances the filter and the oscillator phase to 'until', or to the first /32 tank
+// edge before it (crossed is then set)
+void Loop::integrate(double until, bool& crossed) {
+  crossed = false;
+  while (time_ < until) {
+    const double span = std::min(longest_piece, until - time_);
+    const double current = pump_current(filter_state_.vctrl);
+    const bool counting = oscillating() && divider_running_;
+    double step = span;
+    if (counting) {
+      const double cycles = phase_integral(filter_state_, current, span);
+      if (cycles >= cycles_to_edge_) {
+        // Newton on the phase inside this piece
+        double guess = span * cycles_to_edge_ / cycles;
+        for (int i = 0; i < 6; ++i) {
+          const double error = phase_integral(filter_state_, current, guess) - cycles_to_edge_;
+          const double rate =
+              params_.frequency(controls_.band, filter_.evolve(filter_state_, current, controls_.preset, guess).vctrl);
+          guess = std::clamp(guess - error / rate, 0.0, span);
+        }
+        step = guess;
+        crossed = true;
+        cycles_to_edge_ = divide_ratio;
+      } else {
+        cycles_to_edge_ -= cycles;
+      }
+    }
+    filter_state_ = filter_.evolve(filter_state_, current, controls_.preset, step);
+    charge_ += (current + leak_a_) * step;
+    time_ += step;
+    if (crossed) return;
+  }
+  time_ = until;
+}
+
+// DETECTOR
+void Loop::reference_edge() {
+  last_reference_ = time_;
+  clk_logic_ = !clk_logic_;
+  if (!controls_.pfd_rst && reset_at_ == never) up_set_at_ = time_ + reference_delay_;
+
+  double hz = reference_hz_;
+  for (const auto& step : frequency_steps_)
+    if (time_ >= step.at) hz = step.hz;
+  next_reference_ = time_ + 1.0 / hz;
+  if (next_reference_ >= phase_step_at_) {
+    next_reference_ += phase_step_;
+    phase_step_at_ = never;
+  }
+}
+
+void Loop::feedback_edge() {
+  const double nearest = (time_ - last_reference_ <= next_reference_ - time_) ? last_reference_ : next_reference_;
+  phase_errors_.push_back({nearest, time_ - nearest});
+  last_feedback_ = time_;
+  div64_ = !div64_;
+  if (!controls_.pfd_rst && reset_at_ == never) down_set_at_ = time_ + feedback_delay_;
+}
+
+void Loop::pfd_update() {
+  if (time_ >= up_set_at_) {
+    up_ = true;
+    up_set_at_ = never;
+  }
+  if (time_ >= down_set_at_) {
+    down_ = true;
+    down_set_at_ = never;
+  }
+  if (time_ >= reset_at_) {
+    up_ = down_ = false;
+    reset_at_ = never;
+  }
+  if (up_ && down_ && reset_at_ == never) reset_at_ = time_ + pfd_reset_s_;
+}
+
+// EVENTS
+Event Loop::advance(double limit) {
+  for (int guard = 0; guard < 1000000; ++guard) {
+    double next = std::min({limit, next_reference_, up_set_at_, down_set_at_, reset_at_, divider_start_at_});
+    if (controls_.vco_en && oscillator_on_at_ > time_) next = std::min(next, oscillator_on_at_);
+    for (double edge : fdiv_pending_) next = std::min(next, edge);
+    next = std::max(next, time_);
+
+    bool crossed = false;
+    integrate(next, crossed);
+    if (crossed) {
+      fdiv_pending_.push_back(time_ + divider_delay_);
+      continue;
+    }
+
+    // Discrete events due now
+    if (time_ >= divider_start_at_) {
+      divider_start_at_ = never;
+      divider_running_ = true;
+      cycles_to_edge_ = divide_ratio;
+      if (oscillating()) fdiv_pending_.push_back(time_ + divider_delay_);
+    }
+    pfd_update();
+
+    auto due = std::find_if(fdiv_pending_.begin(), fdiv_pending_.end(), [&](double t) { return t <= time_; });
+    if (due != fdiv_pending_.end()) {
+      fdiv_pending_.erase(due);
+      feedback_edge();
+      pfd_update();
+      return Event::FeedbackEdge;
+    }
+    if (time_ >= next_reference_) {
+      reference_edge();
+      pfd_update();
+      return Event::ReferenceEdge;
+    }
+    if (time_ >= limit) return Event::None;
+  }
+  throw InputError("loop model made no progress at t = " + std::to_string(time_));
+}

@@ -1,0 +1,107 @@
+#pragma once
+
+#include <limits>
+#include <vector>
+
+#include "filter.hpp"
+#include "params.hpp"
+
+// Levels of the logic's outputs as the analog blocks see them
+struct Controls {
+  int band = 8;
+  int icp_trim = 3;
+  bool pump_en = false;
+  bool pfd_rst = true;
+  bool preset = false;
+  bool vco_en = false;
+  bool div_release = false;
+};
+
+struct PhaseSample {
+  double time;   // reference edge at the detector, s
+  double error;  // feedback edge minus reference edge, s (feedback early is negative)
+};
+
+enum class Event { None, ReferenceEdge, FeedbackEdge };
+
+class Loop {
+ public:
+  Loop(const ModelParams& params, double reference_hz);
+
+  // START
+  void set_filter(const FilterState& state) { filter_state_ = state; }
+  // Oscillator and divider already running, first feedback edge at the detector at
+  // first_feedback (the first reference edge is at 0)
+  void start_locked(const Controls& controls, double first_feedback);
+
+  // REFERENCE
+  void step_frequency(double at, double hz);  // from the first edge at or after 'at'
+  void step_phase(double at, double seconds);
+
+  // Takes effect at the present time
+  void apply(const Controls& controls);
+
+  // Runs to the next reference or feedback edge at the detector, or to limit
+  Event advance(double limit);
+
+  double time() const { return time_; }
+  double vctrl() const { return filter_state_.vctrl; }
+  const FilterState& filter_state() const { return filter_state_; }
+  double frequency() const;
+  bool clk_logic() const { return clk_logic_; }
+  bool div64() const { return div64_; }
+  bool oscillating() const;
+  const Controls& controls() const { return controls_; }
+  const std::vector<PhaseSample>& phase_errors() const { return phase_errors_; }
+  double charge_in() const { return charge_; }  // net pump charge into vctrl so far, C
+
+ private:
+  static constexpr double never = std::numeric_limits<double>::infinity();
+
+  double pump_current(double vctrl) const;
+  double phase_integral(const FilterState& start, double current, double span) const;
+  void integrate(double until, bool& crossed);
+  void reference_edge();
+  void feedback_edge();
+  void pfd_update();
+
+  const ModelParams& params_;
+  LoopFilter filter_;
+  FilterState filter_state_{0.0, 0.0};
+  Controls controls_;
+  double time_ = 0.0;
+
+  // REFERENCE
+  double reference_hz_;
+  double next_reference_ = 0.0;
+  double last_reference_ = -never;
+  struct FrequencyStep {
+    double at, hz;
+  };
+  std::vector<FrequencyStep> frequency_steps_;
+  double phase_step_at_ = never;
+  double phase_step_ = 0.0;
+  bool clk_logic_ = false;
+
+  // OSCILLATOR AND DIVIDER
+  double oscillator_on_at_ = never;  // end of restart
+  double divider_start_at_ = never;
+  bool divider_running_ = false;
+  double cycles_to_edge_ = 0.0;      // tank cycles to the next /32 edge
+  std::vector<double> fdiv_pending_; // fdiv edges at the detector, after the divider delay
+  bool div64_ = false;
+  double last_feedback_ = -never;
+
+  // DETECTOR
+  double up_set_at_ = never;    // edges reach the flops after the offset delay
+  double down_set_at_ = never;
+  double reset_at_ = never;
+  bool up_ = false;
+  bool down_ = false;
+
+  // FIXED VALUES
+  double vdd_, leak_a_, pfd_reset_s_, reference_delay_, feedback_delay_, divider_delay_, release_latency_,
+      restart_s_;
+  std::vector<PhaseSample> phase_errors_;
+  double charge_ = 0.0;
+};

@@ -1,0 +1,217 @@
+#include "params.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <numeric>
+#include <sstream>
+
+#include "input_error.hpp"
+#include "parse.hpp"
+
+double trim_scale(int code) {
+  if (code < 0 || code > 7) throw InputError("icp_trim code " + std::to_string(code) + " is outside 0..7");
+  return (0.6 + code / 7.0) / (0.6 + 3.0 / 7.0);
+}
+
+// READING
+ModelParams ModelParams::read(const std::string& path) {
+  std::ifstream file(path);
+  if (!file) throw InputError(path + ": cannot open");
+  return parse(file, path);
+}
+
+ModelParams ModelParams::parse(std::istream& input, const std::string& name) {
+  ModelParams params;
+  params.name_ = name;
+  std::vector<std::vector<double>> osc_rows;
+  std::vector<std::vector<double>> pump_rows;
+
+  std::string line;
+  for (int number = 1; std::getline(input, line); ++number) {
+    const std::string text = line.substr(0, line.find('#'));
+    std::istringstream fields(text);
+    std::vector<std::string> words;
+    for (std::string word; fields >> word;) words.push_back(word);
+    if (words.empty()) continue;
+    const std::string where = name + ":" + std::to_string(number);
+
+    if (words[0] == "osc") {
+      if (words.size() != 4) throw InputError(where + ": expected 'osc BAND VCTRL_V FREQ_HZ'");
+      const int band = parse_count(words[1], where + " band");
+      if (band >= band_count) throw InputError(where + ": band " + words[1] + " is outside 0..15");
+      const double vctrl = parse_number(words[2], where + " vctrl");
+      const double frequency = parse_number(words[3], where + " frequency");
+      if (!(frequency > 0.0)) throw InputError(where + ": frequency must be positive");
+      osc_rows.push_back({double(band), vctrl, frequency});
+    } else if (words[0] == "pump") {
+      if (words.size() != 4) throw InputError(where + ": expected 'pump VCTRL_V UP_A DOWN_A'");
+      const double vctrl = parse_number(words[1], where + " vctrl");
+      const double up = parse_number(words[2], where + " up current");
+      const double down = parse_number(words[3], where + " down current");
+      if (up < 0.0 || down < 0.0) throw InputError(where + ": pump currents must not be negative");
+      pump_rows.push_back({vctrl, up, down});
+    } else if (words.size() == 3 && words[1] == "=") {
+      if (params.scalars_.count(words[0])) throw InputError(where + ": '" + words[0] + "' is given twice");
+      params.scalars_[words[0]] = parse_number(words[2], where + " " + words[0]);
+    } else {
+      throw InputError(where + ": not a scalar, osc or pump line: '" + text + "'");
+    }
+  }
+
+  // OSCILLATOR TABLE
+  for (const auto& row : osc_rows) {
+    Curve& curve = params.bands_[int(row[0])];
+    curve.x.push_back(row[1]);
+    curve.y.push_back(row[2]);
+  }
+  for (int band = 0; band < band_count; ++band) {
+    const std::string what = name + ": osc band " + std::to_string(band);
+    Curve& curve = params.bands_[band];
+    if (curve.x.size() < 3) throw InputError(what + " needs at least 3 rows, found " + std::to_string(curve.x.size()));
+    curve.prepare(what);
+    if (params.has("vctrl_low") && curve.x.front() > params.scalar("vctrl_low") + 1e-9)
+      throw InputError(what + " does not reach down to vctrl_low");
+    if (params.has("vctrl_high") && curve.x.back() < params.scalar("vctrl_high") - 1e-9)
+      throw InputError(what + " does not reach up to vctrl_high");
+  }
+
+  // PUMP TABLE
+  if (pump_rows.size() < 3)
+    throw InputError(name + ": the pump table needs at least 3 rows, found " + std::to_string(pump_rows.size()));
+  std::sort(pump_rows.begin(), pump_rows.end());
+  for (std::size_t i = 0; i < pump_rows.size(); ++i) {
+    if (i > 0 && pump_rows[i][0] == pump_rows[i - 1][0])
+      throw InputError(name + ": pump table gives vctrl " + std::to_string(pump_rows[i][0]) + " twice");
+    params.pump_vctrl_.push_back(pump_rows[i][0]);
+    params.pump_up_.push_back(pump_rows[i][1]);
+    params.pump_down_.push_back(pump_rows[i][2]);
+  }
+  return params;
+}
+
+double ModelParams::scalar(const std::string& name) const {
+  const auto found = scalars_.find(name);
+  if (found == scalars_.end()) throw InputError(name_ + ": scalar '" + name + "' is missing");
+  return found->second;
+}
+
+// MONOTONE CUBIC
+// Fritsch-Carlson slopes, so a band's curve never overshoots between rows and the
+// local gain stays continuous.
+void ModelParams::Curve::prepare(const std::string& what) {
+  std::vector<std::size_t> order(x.size());
+  std::iota(order.begin(), order.end(), 0);
+  std::sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return x[a] < x[b]; });
+  std::vector<double> sorted_x, sorted_y;
+  for (std::size_t i : order) {
+    sorted_x.push_back(x[i]);
+    sorted_y.push_back(y[i]);
+  }
+  x = sorted_x;
+  y = sorted_y;
+
+  const std::size_t n = x.size();
+  std::vector<double> secant(n - 1);
+  for (std::size_t i = 0; i + 1 < n; ++i) {
+    if (x[i + 1] == x[i]) throw InputError(what + " gives vctrl " + std::to_string(x[i]) + " twice");
+    secant[i] = (y[i + 1] - y[i]) / (x[i + 1] - x[i]);
+  }
+
+  slope.assign(n, 0.0);
+  slope[0] = secant[0];
+  slope[n - 1] = secant[n - 2];
+  for (std::size_t i = 1; i + 1 < n; ++i) {
+    if (secant[i - 1] * secant[i] <= 0.0) continue;
+    const double h0 = x[i] - x[i - 1];
+    const double h1 = x[i + 1] - x[i];
+    const double w0 = 2.0 * h1 + h0;
+    const double w1 = h1 + 2.0 * h0;
+    slope[i] = (w0 + w1) / (w0 / secant[i - 1] + w1 / secant[i]);
+  }
+
+  // End slopes by the three-point rule, limited to keep the ends monotone
+  if (n >= 3) {
+    auto end_slope = [](double h0, double h1, double d0, double d1) {
+      double m = ((2.0 * h0 + h1) * d0 - h0 * d1) / (h0 + h1);
+      if (m * d0 <= 0.0) return 0.0;
+      if (d0 * d1 <= 0.0 && std::fabs(m) > std::fabs(3.0 * d0)) return 3.0 * d0;
+      return m;
+    };
+    slope[0] = end_slope(x[1] - x[0], x[2] - x[1], secant[0], secant[1]);
+    slope[n - 1] = end_slope(x[n - 1] - x[n - 2], x[n - 2] - x[n - 3], secant[n - 2], secant[n - 3]);
+  }
+}
+
+double ModelParams::Curve::value(double at) const {
+  if (at <= x.front()) return y.front();
+  if (at >= x.back()) return y.back();
+  const std::size_t i = std::upper_bound(x.begin(), x.end(), at) - x.begin() - 1;
+  const double h = x[i + 1] - x[i];
+  const double t = (at - x[i]) / h;
+  const double t2 = t * t;
+  const double t3 = t2 * t;
+  return (2 * t3 - 3 * t2 + 1) * y[i] + (t3 - 2 * t2 + t) * h * slope[i] + (-2 * t3 + 3 * t2) * y[i + 1] +
+         (t3 - t2) * h * slope[i + 1];
+}
+
+double ModelParams::Curve::derivative(double at) const {
+  const double edge = 1e-9 * (x.back() - x.front());
+  if (at < x.front() - edge || at > x.back() + edge) return 0.0;
+  at = std::clamp(at, x.front(), x.back());
+  const std::size_t i = std::min<std::size_t>(std::upper_bound(x.begin(), x.end(), at) - x.begin() - 1, x.size() - 2);
+  const double h = x[i + 1] - x[i];
+  const double t = (at - x[i]) / h;
+  const double t2 = t * t;
+  return (6 * t2 - 6 * t) / h * y[i] + (3 * t2 - 4 * t + 1) * slope[i] + (-6 * t2 + 6 * t) / h * y[i + 1] +
+         (3 * t2 - 2 * t) * slope[i + 1];
+}
+
+// OSCILLATOR
+double ModelParams::frequency(int band, double vctrl) const {
+  if (band < 0 || band >= band_count) throw InputError("band " + std::to_string(band) + " is outside 0..15");
+  return frequency_scale_ * bands_[band].value(vctrl);
+}
+
+double ModelParams::gain(int band, double vctrl) const {
+  if (band < 0 || band >= band_count) throw InputError("band " + std::to_string(band) + " is outside 0..15");
+  return frequency_scale_ * bands_[band].derivative(vctrl);
+}
+
+double ModelParams::lock_vctrl(int band, double f_hz) const {
+  double low = scalar("vctrl_low");
+  double high = scalar("vctrl_high");
+  double f_low = frequency(band, low) - f_hz;
+  const double f_high = frequency(band, high) - f_hz;
+  if (f_low * f_high > 0.0) return std::nan("");
+  for (int i = 0; i < 60; ++i) {
+    const double middle = 0.5 * (low + high);
+    const double f_middle = frequency(band, middle) - f_hz;
+    if ((f_middle > 0.0) == (f_low > 0.0)) {
+      low = middle;
+      f_low = f_middle;
+    } else {
+      high = middle;
+    }
+  }
+  return 0.5 * (low + high);
+}
+
+// PUMP
+PumpCurrents ModelParams::pump(double vctrl) const {
+  auto linear = [&](const std::vector<double>& current) {
+    if (vctrl <= pump_vctrl_.front()) return current.front();
+    if (vctrl >= pump_vctrl_.back()) return current.back();
+    const std::size_t i = std::upper_bound(pump_vctrl_.begin(), pump_vctrl_.end(), vctrl) - pump_vctrl_.begin() - 1;
+    const double t = (vctrl - pump_vctrl_[i]) / (pump_vctrl_[i + 1] - pump_vctrl_[i]);
+    return current[i] + t * (current[i + 1] - current[i]);
+  };
+  PumpCurrents currents{linear(pump_up_), linear(pump_down_)};
+
+  const double top = pump_vctrl_.back();
+  const double vdd = scalar("vdd");
+  if (vctrl > top) currents.up *= std::clamp((vdd - vctrl) / (vdd - top), 0.0, 1.0);
+  const double bottom = pump_vctrl_.front();
+  if (vctrl < bottom) currents.down *= std::clamp(vctrl / bottom, 0.0, 1.0);
+  return currents;
+}

@@ -1,0 +1,169 @@
+#include <cstdio>
+#include <exception>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "analysis.hpp"
+#include "input_error.hpp"
+#include "params.hpp"
+#include "parse.hpp"
+
+namespace {
+
+const char* const usage =
+    "usage: pllmodel linear PARAMS\n"
+    "       pllmodel coldlock PARAMS --ref-hz F [--stop S]\n"
+    "       pllmodel transient PARAMS --band B --vctrl V --ref-hz F --phase-ps P --stop S\n"
+    "                          [--step-at T --step-hz F2] --out FILE [--phase-out FILE]\n";
+
+// COMMAND LINE
+struct Arguments {
+  std::vector<std::string> positional;
+  std::map<std::string, std::string> options;
+
+  bool has(const std::string& name) const { return options.count(name) > 0; }
+
+  double required(const std::string& name) const {
+    if (!has(name)) throw InputError("--" + name + " is required");
+    return parse_number(options.at(name), "--" + name);
+  }
+
+  double number(const std::string& name, double fallback) const { return has(name) ? required(name) : fallback; }
+
+  std::string text(const std::string& name) const {
+    if (!has(name)) throw InputError("--" + name + " is required");
+    return options.at(name);
+  }
+};
+
+Arguments parse_arguments(int argc, char** argv, std::size_t positional_count,
+                          const std::set<std::string>& allowed) {
+  Arguments arguments;
+  for (int i = 2; i < argc; ++i) {
+    const std::string word = argv[i];
+    if (word.rfind("--", 0) != 0) {
+      arguments.positional.push_back(word);
+      continue;
+    }
+    const std::string name = word.substr(2);
+    if (!allowed.count(name)) throw InputError("unknown option " + word);
+    if (i + 1 >= argc) throw InputError(word + " needs a value");
+    if (!arguments.options.emplace(name, argv[++i]).second) throw InputError(word + " given twice");
+  }
+  if (arguments.positional.size() != positional_count)
+    throw InputError("expected " + std::to_string(positional_count) + " arguments besides the options");
+  return arguments;
+}
+
+void print(const char* name, double value) { std::printf("%s = %.9g\n", name, value); }
+
+void print(const char* name, int value) { std::printf("%s = %d\n", name, value); }
+
+std::FILE* open_output(const std::string& path) {
+  std::FILE* file = std::fopen(path.c_str(), "w");
+  if (!file) throw InputError(path + ": cannot write");
+  return file;
+}
+
+void close_output(std::FILE* file, const std::string& path) {
+  if (std::fclose(file) != 0) throw InputError(path + ": write failed");
+}
+
+// SUBCOMMANDS
+int linear_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {});
+  const auto params = ModelParams::read(arguments.positional[0]);
+  const auto summary = linear_analysis(params);
+
+  print("bw_min_mhz", summary.bw_min.value * 1e-6);
+  print("bw_min_band", summary.bw_min.band);
+  print("bw_min_vctrl", summary.bw_min.vctrl);
+  print("bw_max_mhz", summary.bw_max.value * 1e-6);
+  print("bw_max_band", summary.bw_max.band);
+  print("bw_max_vctrl", summary.bw_max.vctrl);
+  print("pm_min_deg", summary.pm_min.value);
+  print("pm_min_band", summary.pm_min.band);
+  print("pm_min_vctrl", summary.pm_min.vctrl);
+  print("kvco_min_mhz_v", summary.kvco_min.value * 1e-6);
+  print("kvco_min_band", summary.kvco_min.band);
+  print("kvco_min_vctrl", summary.kvco_min.vctrl);
+  print("kvco_max_mhz_v", summary.kvco_max.value * 1e-6);
+  print("kvco_max_band", summary.kvco_max.band);
+  print("kvco_max_vctrl", summary.kvco_max.vctrl);
+  print("lock_points", summary.points);
+  return 0;
+}
+
+int transient_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(
+      argc, argv, 1, {"band", "vctrl", "ref-hz", "phase-ps", "stop", "step-at", "step-hz", "out", "phase-out"});
+  const auto params = ModelParams::read(arguments.positional[0]);
+
+  TransientSetup setup;
+  setup.band = parse_count(arguments.text("band"), "--band");
+  if (setup.band >= ModelParams::band_count) throw InputError("--band must lie in 0..15");
+  setup.vctrl = arguments.required("vctrl");
+  setup.reference_hz = arguments.required("ref-hz");
+  setup.phase_s = arguments.required("phase-ps") * 1e-12;
+  setup.stop_s = arguments.required("stop");
+  if (arguments.has("step-at") != arguments.has("step-hz"))
+    throw InputError("--step-at and --step-hz go together");
+  if (arguments.has("step-at")) {
+    setup.step_at_s = arguments.required("step-at");
+    setup.step_hz = arguments.required("step-hz");
+    if (setup.step_at_s < 0.0) throw InputError("--step-at must not be negative");
+  }
+
+  const std::string out_path = arguments.text("out");
+  std::FILE* out = open_output(out_path);
+  const Loop loop = run_transient(params, setup, out);
+  close_output(out, out_path);
+
+  const auto& samples = loop.phase_errors();
+  if (arguments.has("phase-out")) {
+    const std::string phase_path = arguments.text("phase-out");
+    std::FILE* phase = open_output(phase_path);
+    std::fprintf(phase, "time_s phase_error_s\n");
+    for (const auto& sample : samples) std::fprintf(phase, "%.6e %.6e\n", sample.time, sample.error);
+    close_output(phase, phase_path);
+  }
+
+  const PhaseSummary summary = summarize_phase(samples, 20, 10e-12);
+  print("cycles", static_cast<int>(samples.size()));
+  print("first_error_ps", samples.front().error * 1e12);
+  print("mean_error_ps", summary.mean * 1e12);
+  print("settled_ps", summary.settled * 1e12);
+  print("final_vctrl", loop.vctrl());
+  print("final_freq_ghz", loop.frequency() * 1e-9);
+  if (summary.entered < 0.0) {
+    std::fprintf(stderr, "pllmodel transient: the phase error is not within 10 ps of its final mean at the end\n");
+    return 1;
+  }
+  print("settle_us", summary.entered * 1e6);
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  const std::map<std::string, int (*)(int, char**)> commands = {
+      {"linear", linear_command},
+      {"transient", transient_command},
+  };
+  if (argc < 2 || !commands.count(argv[1])) {
+    std::fputs(usage, stderr);
+    return 2;
+  }
+
+  try {
+    return commands.at(argv[1])(argc, argv);
+  } catch (const InputError& error) {
+    std::fprintf(stderr, "pllmodel %s: %s\n", argv[1], error.what());
+    return 2;
+  } catch (const std::exception& error) {
+    std::fprintf(stderr, "pllmodel %s: %s\n", argv[1], error.what());
+    return 1;
+  }
+}
