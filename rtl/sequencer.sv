@@ -1,0 +1,153 @@
+// Start-up, calibration, retry and standby sequence of the loop.
+module sequencer (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       enable,
+  input  logic       standby,
+  input  logic       manual,
+  input  logic       restart,
+  input  logic [3:0] band,
+  input  logic       search_done,
+  input  logic       lock,
+  input  logic       loss,
+  input  logic       timeout,
+  output logic [3:0] state_code,
+  output logic       search_run,
+  output logic       detect,
+  output logic       vco_en,
+  output logic       preset,
+  output logic       pump_en,
+  output logic       pfd_rst,
+  output logic       div_release,
+  output logic       cal_fail
+);
+
+  typedef enum logic [3:0] {
+    OFF, STARTUP, SEARCH, ALIGN, RELEASE, ACQUIRE, LOCKED, PRESET, STANDBY, RESTART, FAIL
+  } state_t;
+
+  state_t     state;
+  state_t     next;
+  logic [6:0] timer;
+  logic       fresh;          // band chosen by a search since the last lock or standby
+  logic       retried;        // same-band retry used
+  logic       researched;     // second search used
+  logic       search_after;   // the preset leads to a search, not a retry
+  logic       end_band;
+  logic       give_up;
+  logic       failed;
+  logic       take_restart;
+
+  assign state_code = state;
+  assign search_run = state == SEARCH;
+  assign detect     = state == ACQUIRE || state == LOCKED;
+
+  // RECOVERY
+  // An end band gives up at once only when a search at the present reference
+  // chose it, because a reference that moved since may need another band.
+  assign end_band     = band == 4'd0 || band == 4'd15;
+  assign give_up      = (end_band && fresh) || ((retried || end_band) && researched);
+  assign failed       = !standby && ((state == ACQUIRE && timeout) || (state == LOCKED && loss));
+  assign take_restart = restart && state != OFF && state != STARTUP && state != STANDBY;
+
+  // NEXT STATE
+  always_comb begin
+    next = state;
+    case (state)
+      OFF:     if (enable) next = STARTUP;
+      STARTUP: if (timer == 7'd0) next = SEARCH;
+      SEARCH:  if (search_done) next = ALIGN;
+      ALIGN:   if (standby) next = STANDBY;
+               else next = RELEASE;
+      RELEASE: next = ACQUIRE;
+      ACQUIRE: if (standby) next = STANDBY;
+               else if (failed && give_up) next = FAIL;
+               else if (failed) next = PRESET;
+               else if (lock) next = LOCKED;
+      LOCKED:  if (standby) next = STANDBY;
+               else if (failed && give_up) next = FAIL;
+               else if (failed) next = PRESET;
+      PRESET:  if (timer == 7'd0 && search_after) next = SEARCH;
+               else if (timer == 7'd0) next = ALIGN;
+      STANDBY: if (!standby) next = RESTART;
+      RESTART: if (standby) next = STANDBY;
+               else if (timer == 7'd0) next = RELEASE;
+      default: ;
+    endcase
+    if (take_restart) next = PRESET;
+    if (!enable) next = OFF;
+  end
+
+  // STATE AND FLAGS
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state        <= OFF;
+      timer        <= '0;
+      fresh        <= 1'b0;
+      retried      <= 1'b0;
+      researched   <= 1'b0;
+      search_after <= 1'b0;
+    end else begin
+      state <= next;
+
+      if (next != state)
+        case (next)
+          STARTUP: timer <= 7'd99;   // 1 us for the bias and the oscillator
+          PRESET:  timer <= 7'd31;   // vctrl back to vmid from either end
+          RESTART: timer <= 7'd29;   // 0.3 us oscillator restart
+          default: timer <= '0;
+        endcase
+      else if (timer != 7'd0)
+        timer <= timer - 7'd1;
+
+      if (failed && !give_up) begin
+        search_after <= retried || end_band;
+        if (retried || end_band) researched <= 1'b1;
+        else                     retried    <= 1'b1;
+      end
+      if (state == SEARCH && search_done) fresh <= !manual;
+      if (state == ACQUIRE && next == LOCKED) begin
+        fresh      <= 1'b0;
+        retried    <= 1'b0;
+        researched <= 1'b0;
+      end
+      if (next == STANDBY) fresh <= 1'b0;
+      if (take_restart) begin
+        retried      <= 1'b0;
+        researched   <= 1'b0;
+        search_after <= 1'b1;
+      end
+      if (next == OFF) begin
+        fresh        <= 1'b0;
+        retried      <= 1'b0;
+        researched   <= 1'b0;
+        search_after <= 1'b0;
+      end
+    end
+
+  // OUTPUTS
+  // Every output to the analog blocks comes straight from a flop, because a
+  // decode glitch on div_release or pfd_rst would reset a divider or the detector.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      vco_en      <= 1'b0;
+      preset      <= 1'b0;
+      pump_en     <= 1'b0;
+      pfd_rst     <= 1'b1;
+      div_release <= 1'b0;
+      cal_fail    <= 1'b0;
+    end else begin
+      vco_en      <= next != OFF && next != STANDBY;
+      pump_en     <= next == ACQUIRE || next == LOCKED;
+      pfd_rst     <= !(next == ACQUIRE || next == LOCKED);
+      div_release <= next == SEARCH || next == RELEASE || next == ACQUIRE || next == LOCKED
+                     || next == PRESET || next == FAIL;
+      cal_fail    <= next == FAIL;
+
+      // The release keeps the preset as it was, so a standby exit never presets.
+      if (next != RELEASE)
+        preset <= next == STARTUP || next == SEARCH || next == ALIGN || next == PRESET
+                  || next == FAIL;
+    end
+
+endmodule
