@@ -1,3 +1,4 @@
+#include <cmath>
 #include <cstdio>
 #include <exception>
 #include <map>
@@ -6,6 +7,7 @@
 #include <vector>
 
 #include "analysis.hpp"
+#include "cold_lock.hpp"
 #include "input_error.hpp"
 #include "params.hpp"
 #include "parse.hpp"
@@ -145,11 +147,39 @@ int transient_command(int argc, char** argv) {
   return 0;
 }
 
+int coldlock_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"ref-hz", "stop"});
+  const auto params = ModelParams::read(arguments.positional[0]);
+  const double reference_hz = arguments.required("ref-hz");
+  const double stop = arguments.number("stop", 40e-6);
+  if (!(stop > 0.0 && stop <= 1e-3)) throw InputError("--stop must lie in (0, 1 ms]");
+
+  const ColdLock result = run_cold_lock(params, reference_hz, stop);
+  print("band", result.band);
+  print("cal_fail", result.cal_fail ? 1 : 0);
+  if (std::isnan(result.cold_lock)) {
+    std::fprintf(stderr, "pllmodel coldlock: the phase error never settles within 10 ps in %g s\n", stop);
+    return 1;
+  }
+  print("cold_lock_us", result.cold_lock * 1e6);
+  print("startup_us", result.startup * 1e6);
+  print("search_us", result.search * 1e6);
+  print("settle_us", result.settle * 1e6);
+  print("final_error_ps", result.final_error * 1e12);
+  if (std::isnan(result.lock_flag)) {
+    std::fprintf(stderr, "pllmodel coldlock: the lock flag is not asserted at the end of the run\n");
+    return 1;
+  }
+  print("lock_flag_us", result.lock_flag * 1e6);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
   const std::map<std::string, int (*)(int, char**)> commands = {
       {"linear", linear_command},
+      {"coldlock", coldlock_command},
       {"transient", transient_command},
   };
   if (argc < 2 || !commands.count(argv[1])) {
