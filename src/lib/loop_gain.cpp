@@ -17,7 +17,7 @@ double closed_loop_db(const LoopValues& loop, double f_hz) {
 // Bisection on a log frequency axis; the sign of below(f) must change between low and high.
 template <typename Predicate>
 double boundary(double low, double high, Predicate below) {
-  for (int i = 0; i < 200; ++i) {
+  for (int i = 0; i < 80; ++i) {
     const double middle = std::sqrt(low * high);
     if (below(middle))
       high = middle;
@@ -48,32 +48,29 @@ LoopFigures loop_figures(const LoopValues& loop) {
     if (!(value > 0.0) || !std::isfinite(value))
       throw InputError("loop values must be positive and finite");
 
-  // Scan a log grid for the first crossing of |G| = 1 and the closed-loop peak.
+  // The open-loop magnitude falls with frequency, so unity is found by bisection
+  LoopFigures figures{};
   const double f_start = 1e2;
   const double f_stop = 1e11;
-  const int points = 4000;
-  const double ratio = std::pow(f_stop / f_start, 1.0 / points);
-
-  LoopFigures figures{};
-  double peak_f = f_start;
-  double peak_db = closed_loop_db(loop, f_start);
-  double crossing_low = 0.0;
-  double f = f_start;
-  for (int i = 0; i < points; ++i, f *= ratio) {
-    const double next = f * ratio;
-    if (crossing_low == 0.0 && std::abs(open_loop_gain(loop, next)) < 1.0) crossing_low = f;
-    const double level = closed_loop_db(loop, next);
-    if (level > peak_db) {
-      peak_db = level;
-      peak_f = next;
-    }
-  }
-  if (crossing_low == 0.0) throw InputError("loop gain does not cross unity below 100 GHz");
-
-  figures.crossover_hz = boundary(crossing_low, crossing_low * ratio,
-                                  [&](double x) { return std::abs(open_loop_gain(loop, x)) < 1.0; });
+  if (std::abs(open_loop_gain(loop, f_start)) < 1.0 || std::abs(open_loop_gain(loop, f_stop)) > 1.0)
+    throw InputError("loop gain does not cross unity between 100 Hz and 100 GHz");
+  figures.crossover_hz =
+      boundary(f_start, f_stop, [&](double x) { return std::abs(open_loop_gain(loop, x)) < 1.0; });
   const std::complex<double> at_crossover = open_loop_gain(loop, figures.crossover_hz);
   figures.margin_deg = 180.0 + std::arg(at_crossover) * 180.0 / pi;
+
+  // Closed-loop peak on a fine grid around the crossover
+  const int points = 600;
+  const double ratio = std::pow(1000.0, 1.0 / points);
+  double peak_f = figures.crossover_hz / 30.0;
+  double peak_db = closed_loop_db(loop, peak_f);
+  for (double f = peak_f; f < figures.crossover_hz * 30.0; f *= ratio) {
+    const double level = closed_loop_db(loop, f);
+    if (level > peak_db) {
+      peak_db = level;
+      peak_f = f;
+    }
+  }
   figures.peaking_db = std::max(0.0, peak_db);
 
   // -3 dB point: first drop below -3 dB above the peak

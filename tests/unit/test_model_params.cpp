@@ -1,0 +1,105 @@
+#include <cmath>
+#include <sstream>
+
+#include "check.hpp"
+#include "params.hpp"
+#include "test_model_tools.hpp"
+
+namespace {
+
+ModelParams from_text(const std::string& text) {
+  std::istringstream input(text);
+  return ModelParams::parse(input, "inline");
+}
+
+// Three rows in every band, f = 6 GHz + 0.1 GHz x band + 0.4 GHz/V x (vctrl - 0.3 V)
+std::string straight_bands() {
+  std::ostringstream text;
+  for (int band = 0; band < 16; ++band)
+    for (double vctrl : {0.3, 0.6, 0.9}) text << "osc " << band << " " << vctrl << " " << 6e9 + 0.1e9 * band + 0.4e9 * (vctrl - 0.3) << "\n";
+  return text.str();
+}
+
+}  // namespace
+
+int main() {
+  // GOOD FILE
+  const ModelParams params = ModelParams::read(case_path("model_tt.txt"));
+  CHECK_NEAR(params.scalar("r1_ohm"), 8.8e3, 1e-9);
+  CHECK_NEAR(params.scalar("c2_f"), 1.5e-12, 1e-24);
+  CHECK_NEAR(params.scalar("vmid"), 0.6, 1e-12);
+  CHECK(params.has("leak_a"));
+  CHECK(!params.has("noise_pump_a2hz"));
+  CHECK_THROWS(params.scalar("noise_pump_a2hz"));
+
+  // The curve passes through every row, and the slope lies between the secants beside it
+  CHECK_NEAR(params.frequency(8, 0.6), 6.350751e9, 1.0);
+  CHECK_NEAR(params.frequency(8, 0.5), 6.315673e9, 1.0);
+  const double left = (6.350751e9 - 6.315673e9) / 0.1;
+  const double right = (6.385794e9 - 6.350751e9) / 0.1;
+  CHECK(params.gain(8, 0.6) <= std::max(left, right) + 1.0 && params.gain(8, 0.6) >= std::min(left, right) - 1.0);
+  CHECK(params.frequency(15, 0.3) < params.frequency(0, 0.3));
+  CHECK_NEAR(params.frequency(15, 0.3), 5.849e9, 1e3);
+  CHECK_NEAR(params.frequency(0, 0.9), 7.091e9, 1e3);
+  CHECK_NEAR(params.frequency(0, 1.1), 7.091e9, 1e3);  // held beyond the table
+
+  // Lock point round trip, and none where the band can't reach
+  const double lock = params.lock_vctrl(8, 6.4e9);
+  CHECK(lock > 0.3 && lock < 0.9);
+  CHECK_NEAR(params.frequency(8, lock), 6.4e9, 1.0);
+  CHECK(std::isnan(params.lock_vctrl(0, 6.4e9)));
+  CHECK(std::isnan(params.lock_vctrl(15, 6.4e9)));
+
+  // Pump: halfway between the 0.3 V and 0.6 V rows, then the headroom taper to vdd
+  CHECK_NEAR(params.pump(0.45).up, 197.55e-6, 1e-10);
+  CHECK_NEAR(params.pump(0.45).down, 197.05e-6, 1e-10);
+  CHECK_NEAR(params.pump(1.05).up, 0.5 * 209.7e-6, 1e-10);
+  CHECK_NEAR(params.pump(1.05).down, 209.7e-6, 1e-10);
+  CHECK_NEAR(params.pump(0.15).down, 0.5 * 187.9e-6, 1e-10);
+  CHECK_NEAR(params.pump(0.15).up, 188.8e-6, 1e-10);
+  CHECK_NEAR(params.pump(1.2).up, 0.0, 1e-12);
+
+  // TRIM
+  // 0.6 to 1.6 times nominal over the codes, relative to the reset code 3
+  CHECK_NEAR(trim_scale(3), 1.0, 1e-12);
+  CHECK_NEAR(trim_scale(0), 0.6 / (0.6 + 3.0 / 7.0), 1e-12);
+  CHECK_NEAR(trim_scale(7), 1.6 / (0.6 + 3.0 / 7.0), 1e-12);
+  CHECK(trim_scale(4) > trim_scale(3));
+  CHECK_THROWS(trim_scale(8));
+
+  // FREQUENCY SCALE
+  ModelParams slow = params;
+  slow.scale_frequency(0.95);
+  CHECK_NEAR(slow.frequency(8, 0.6), 0.95 * 6.350751e9, 1.0);
+  CHECK_NEAR(slow.gain(8, 0.6), 0.95 * params.gain(8, 0.6), 1.0);
+
+  // STRAIGHT TABLE
+  // Rows in any order; the gain is exactly the table's slope
+  const std::string pump = "pump 0.9 1e-4 1e-4\npump 0.3 1e-4 1e-4\npump 0.6 1e-4 1e-4\nvdd = 1.2\n";
+  const ModelParams straight = from_text(pump + straight_bands());
+  CHECK_NEAR(straight.gain(5, 0.47), 0.4e9, 1.0);
+  CHECK_NEAR(straight.frequency(5, 0.47), 6.5e9 + 0.4e9 * 0.17, 1.0);
+
+  // BAD FILES
+  CHECK_THROWS(ModelParams::read(case_path("model_garbled.txt")));
+  CHECK_THROWS(ModelParams::read(case_path("model_unknown_line.txt")));
+  CHECK_THROWS(ModelParams::read(case_path("model_missing_band.txt")));
+  CHECK_THROWS(ModelParams::read(case_path("model_missing_pump.txt")));
+  CHECK_THROWS(ModelParams::read(case_path("no_such_file.txt")));
+  CHECK_THROWS(from_text(pump + straight_bands() + "vdd = 1.3\n"));                 // given twice
+  CHECK_THROWS(from_text(pump + straight_bands() + "osc 16 0.6 6e9\n"));            // no band 16
+  CHECK_THROWS(from_text(pump + straight_bands() + "osc 4 0.6 6.4e9\n"));           // same row twice
+  CHECK_THROWS(from_text(pump + straight_bands() + "osc 4 0.65\n"));                // short row
+  CHECK_THROWS(from_text(pump + straight_bands() + "pump 0.7 -1e-6 1e-4\n"));       // negative current
+  CHECK_THROWS(from_text(pump + straight_bands() + "leak_a = nan\n"));
+  CHECK_THROWS(from_text(pump + straight_bands() + "vctrl_low = 0.2\n"));           // table starts at 0.3 V
+
+  // The tool stops with a non-zero exit and no figures
+  const ToolRun garbled = run_tool("pllmodel", "linear " + case_path("model_garbled.txt"));
+  CHECK(garbled.status != 0);
+  CHECK(garbled.output.empty());
+  CHECK(run_tool("pllmodel", "linear " + case_path("model_missing_band.txt")).status != 0);
+  CHECK(run_tool("pllmodel", "linear " + case_path("model_tt.txt")).status == 0);
+
+  return check::finish();
+}

@@ -1,0 +1,146 @@
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+#include "analysis.hpp"
+#include "check.hpp"
+#include "test_model_tools.hpp"
+
+namespace {
+
+// Every band straight at 0.35 GHz/V, band 8 on 6.4 GHz at 0.6 V, steps of 50 MHz;
+// a flat pump, a 0.4 ns reset pulse and no offsets
+std::string smooth_table(double up, double down, double offset, double leak) {
+  std::ostringstream text;
+  text << "vdd = 1.2\nvmid = 0.6\nvctrl_low = 0.3\nvctrl_high = 0.9\n"
+       << "r1_ohm = 8.8e3\nc1_f = 24e-12\nc2_f = 1.5e-12\npreset_ohm = 2e3\n"
+       << "pfd_reset_s = 0.4e-9\npfd_offset_s = " << offset << "\ndivider_delay_s = 0\n"
+       << "release_latency_s = 0.6e-9\nrestart_s = 0.3e-6\nleak_a = " << leak << "\n";
+  for (double vctrl : {0.3, 0.6, 0.9}) text << "pump " << vctrl << " " << up << " " << down << "\n";
+  for (int band = 0; band < 16; ++band)
+    for (double vctrl : {0.3, 0.45, 0.6, 0.75, 0.9})
+      text << "osc " << band << " " << vctrl << " " << 6.4e9 + 0.05e9 * (8 - band) + 0.35e9 * (vctrl - 0.6) << "\n";
+  return text.str();
+}
+
+ModelParams params_of(const std::string& text) {
+  std::istringstream input(text);
+  return ModelParams::parse(input, "inline");
+}
+
+PhaseSummary settle(const ModelParams& params, const TransientSetup& setup) {
+  const Loop loop = run_transient(params, setup, nullptr);
+  return summarize_phase(loop.phase_errors(), 20, 10e-12);
+}
+
+}  // namespace
+
+int main() {
+  const ModelParams ideal = params_of(smooth_table(200e-6, 200e-6, 0.0, 0.0));
+  TransientSetup setup;
+  setup.band = 8;
+  setup.vctrl = 0.6;
+  setup.reference_hz = 200e6;
+  setup.phase_s = 100e-12;
+  setup.stop_s = 1.5e-6;
+
+  // PHASE STEP
+  // Feedback 100 ps late at lock: the error dies away to nothing
+  const Loop stepped = run_transient(ideal, setup, nullptr);
+  const auto& errors = stepped.phase_errors();
+  CHECK_NEAR(errors.front().error, 100e-12, 1e-15);
+  CHECK_NEAR(errors.front().time, 0.0, 1e-15);
+  CHECK(errors[1].error < errors[0].error && errors[1].error > 50e-12);
+  const PhaseSummary phase = summarize_phase(errors, 20, 10e-12);
+  CHECK(phase.settled < 0.05e-12);
+  CHECK_NEAR(phase.mean, 0.0, 0.05e-12);
+  CHECK(phase.entered > 0.1e-6 && phase.entered < 1e-6);
+  CHECK_NEAR(stepped.vctrl(), 0.6, 0.1e-3);
+
+  // A feedback edge that is early gives a mirror image
+  TransientSetup early = setup;
+  early.phase_s = -100e-12;
+  const Loop mirrored = run_transient(ideal, early, nullptr);
+  CHECK_NEAR(mirrored.phase_errors().front().error, -100e-12, 1e-15);
+  CHECK_NEAR(mirrored.phase_errors()[5].error, -errors[5].error, 0.5e-12);
+
+  // FIRST PUMP PULSE
+  // Up alone for the first 100 ps: 200 uA into the filter from rest lifts vctrl by
+  // (20 fC + 24 pF x 1.65647 V x (1 - exp(-0.1 / 12.4235))) / 25.5 pF = 13.283 mV
+  const std::string vctrl_file = "model_transient_vctrl.txt";
+  const std::string phase_file = "model_transient_phase.txt";
+  const ToolRun tool = run_tool("pllmodel", "transient inline_unused --band 8 --vctrl 0.6 --ref-hz 200e6 --phase-ps 100 "
+                                            "--stop 1e-6 --out " + vctrl_file);
+  CHECK(tool.status != 0);  // no such parameter file
+  std::ofstream(phase_file + ".params") << smooth_table(200e-6, 200e-6, 0.0, 0.0);
+  const ToolRun good = run_tool("pllmodel", "transient " + phase_file + ".params --band 8 --vctrl 0.6 --ref-hz 200e6 "
+                                            "--phase-ps 100 --stop 1e-6 --out " + vctrl_file + " --phase-out " + phase_file);
+  CHECK(good.status == 0);
+  CHECK(figure(good, "settled_ps") < 0.1);
+  CHECK_NEAR(figure(good, "first_error_ps"), 100.0, 1e-3);
+  std::ifstream vctrl_rows(vctrl_file);
+  std::string header;
+  std::getline(vctrl_rows, header);
+  CHECK(header == "time_s vctrl_v");
+  double time = 0.0, vctrl = 0.0;
+  vctrl_rows >> time >> vctrl;
+  CHECK_NEAR(time, 0.0, 1e-15);
+  CHECK_NEAR(vctrl, 0.6, 1e-9);
+  vctrl_rows >> time >> vctrl;
+  CHECK_NEAR(time, 0.1e-9, 1e-15);
+  CHECK_NEAR(vctrl, 0.6 + 13.283e-3, 0.002e-3);
+  int rows = 2;
+  while (vctrl_rows >> time >> vctrl) ++rows;
+  CHECK(rows == 10001);
+  std::ifstream phase_rows(phase_file);
+  std::getline(phase_rows, header);
+  CHECK(header == "time_s phase_error_s");
+
+  // Options that don't go together, or are missing, stop the tool
+  const std::string base = "transient " + phase_file + ".params --band 8 --vctrl 0.6 --ref-hz 200e6 --phase-ps 100 ";
+  CHECK(run_tool("pllmodel", base + "--stop 1e-6").status != 0);
+  CHECK(run_tool("pllmodel", base + "--stop 1e-6 --out " + vctrl_file + " --step-at 1e-7").status != 0);
+  CHECK(run_tool("pllmodel", base + "--stop 1e-6 --out " + vctrl_file + " --band 16").status != 0);
+
+  // REFERENCE STEP
+  // 200 to 201 MHz: vctrl ends where 0.35 GHz/V gives 32 MHz more, 0.691429 V
+  TransientSetup step = setup;
+  step.phase_s = 0.0;
+  step.step_at_s = 0.2e-6;
+  step.step_hz = 201e6;
+  step.stop_s = 2e-6;
+  const Loop moved = run_transient(ideal, step, nullptr);
+  CHECK_NEAR(moved.vctrl(), 0.691429, 0.05e-3);
+  CHECK_NEAR(moved.frequency(), 6.432e9, 2e3);
+  CHECK(summarize_phase(moved.phase_errors(), 20, 10e-12).settled < 0.05e-12);
+
+  // STATIC ERROR
+  // Up 2% strong: the feedback comes early, Iup 0.4 ns = Idn (0.4 ns - e), so
+  // e = -0.4 ns x 4 / 200 = -8.0 ps
+  CHECK_NEAR(settle(params_of(smooth_table(204e-6, 200e-6, 0.0, 0.0)), setup).mean, -8.0e-12, 0.05e-12);
+  // Down 2% strong: Iup (e + 0.4 ns) = Idn 0.4 ns, e = +8.0 ps
+  CHECK_NEAR(settle(params_of(smooth_table(200e-6, 204e-6, 0.0, 0.0)), setup).mean, 8.0e-12, 0.05e-12);
+  // Detector offset, both signs
+  CHECK_NEAR(settle(params_of(smooth_table(200e-6, 200e-6, 5e-12, 0.0)), setup).mean, 5e-12, 0.05e-12);
+  CHECK_NEAR(settle(params_of(smooth_table(200e-6, 200e-6, -5e-12, 0.0)), setup).mean, -5e-12, 0.05e-12);
+  // 100 nA of leakage needs 100 nA x 5 ns / 200 uA = 2.5 ps of extra up each cycle
+  CHECK_NEAR(settle(params_of(smooth_table(200e-6, 200e-6, 0.0, 100e-9)), setup).mean, 2.5e-12, 0.05e-12);
+
+  // TRIM
+  // Code 7 scales the pump by 1.6 / 1.0286, so the first pulse lifts vctrl that much more
+  Loop trimmed(ideal, 200e6);
+  trimmed.set_filter({0.6, 0.6});
+  Controls controls;
+  controls.band = 8;
+  controls.icp_trim = 7;
+  controls.pump_en = true;
+  controls.pfd_rst = false;
+  controls.vco_en = true;
+  controls.div_release = true;
+  trimmed.start_locked(controls, 100e-12);
+  while (trimmed.advance(0.1e-9) != Event::None) {
+  }
+  CHECK_NEAR(trimmed.vctrl() - 0.6, 13.283e-3 * trim_scale(7), 0.005e-3);
+
+  return check::finish();
+}
