@@ -43,10 +43,10 @@ LinearSummary linear_analysis(const ModelParams& params, double f_low, double f_
 }
 
 // PHASE ERROR
-PhaseSummary summarize_phase(const std::vector<PhaseSample>& samples, int last, double band, double from) {
+PhaseSummary summarize_phase(const std::vector<PhaseSample>& samples, int last, double band, double from, double to) {
   std::vector<PhaseSample> used;
   for (const auto& sample : samples)
-    if (sample.time >= from) used.push_back(sample);
+    if (sample.time >= from && sample.time < to) used.push_back(sample);
   if (static_cast<int>(used.size()) < last)
     throw InputError("only " + std::to_string(used.size()) + " phase samples, " + std::to_string(last) + " needed");
 

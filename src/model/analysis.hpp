@@ -30,7 +30,9 @@ struct PhaseSummary {
   double entered = -1.0; // time of the first sample after which every sample stays within the band
 };
 
-PhaseSummary summarize_phase(const std::vector<PhaseSample>& samples, int last, double band, double from = -1e300);
+// Samples in [from, to) only
+PhaseSummary summarize_phase(const std::vector<PhaseSample>& samples, int last, double band, double from = -1e300,
+                             double to = 1e300);
 
 // TRANSIENT
 struct TransientSetup {

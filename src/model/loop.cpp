@@ -185,6 +185,8 @@ void Loop::pfd_update() {
   if (time_ >= reset_at_) {
     up_ = down_ = false;
     reset_at_ = never;
+    if (controls_.pump_en) pulses_.push_back({time_, charge_});
+    charge_ = 0.0;
   }
   if (up_ && down_ && reset_at_ == never) reset_at_ = time_ + pfd_reset_s_;
 }

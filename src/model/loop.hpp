@@ -22,6 +22,12 @@ struct PhaseSample {
   double error;  // feedback edge minus reference edge, s (feedback early is negative)
 };
 
+// Net pump charge of one detector cycle, at the end of its reset pulse
+struct PumpPulse {
+  double time;
+  double charge;  // C, into vctrl
+};
+
 enum class Event { None, ReferenceEdge, FeedbackEdge };
 
 class Loop {
@@ -53,7 +59,7 @@ class Loop {
   bool oscillating() const;
   const Controls& controls() const { return controls_; }
   const std::vector<PhaseSample>& phase_errors() const { return phase_errors_; }
-  double charge_in() const { return charge_; }  // net pump charge into vctrl so far, C
+  const std::vector<PumpPulse>& pump_pulses() const { return pulses_; }
 
  private:
   static constexpr double never = std::numeric_limits<double>::infinity();
@@ -103,5 +109,6 @@ class Loop {
   double vdd_, leak_a_, pfd_reset_s_, reference_delay_, feedback_delay_, divider_delay_, release_latency_,
       restart_s_;
   std::vector<PhaseSample> phase_errors_;
-  double charge_ = 0.0;
+  std::vector<PumpPulse> pulses_;
+  double charge_ = 0.0;  // pump charge since the last reset pulse ended
 };
