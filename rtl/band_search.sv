@@ -24,9 +24,8 @@ module band_search (
   logic       neighbour_above;  // that band has the higher code
   logic [3:0] trial;
   logic [3:0] decided;
-  logic [7:0] new_size;
-  logic [7:0] old_size;
-  logic       nearer;
+  logic signed [8:0] balance;
+  logic              nearer;
 
   assign window_start  = phase == SETTLE && settle == 3'd0;
   assign window_length = (bit_index == 2'd0 || neighbour) ? 2'd2 : 2'd1;
@@ -37,9 +36,13 @@ module band_search (
   // the target, so its bit is kept because a higher code lowers the frequency.
   assign trial    = 4'd1 << bit_index;
   assign decided  = reached ? band : band & ~trial;
-  assign new_size = window_error[7] ? 8'(-window_error) : 8'(window_error);
-  assign old_size = last_error[7] ? 8'(-last_error) : 8'(last_error);
-  assign nearer   = new_size < old_size;
+
+  // NEAREST OF THE PAIR
+  // The two counts of the pair fall on either side of the target, so the
+  // neighbour is the nearer when the sum of both errors takes its side's sign.
+  // A tie keeps the band of the last binary step.
+  assign balance = {window_error[7], window_error} + {last_error[7], last_error};
+  assign nearer  = neighbour_above ? balance > 9'sd0 : balance < 9'sd0;
 
   // SEARCH STEPS
   always_ff @(posedge clk or negedge rst_n)

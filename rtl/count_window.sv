@@ -11,26 +11,22 @@ module count_window (
   output logic signed [7:0] last_error
 );
 
-  // Nine bits hold a 256-cycle count at up to twice the clk_logic rate.
+  // Nine bits hold a 256-cycle count at up to twice the clk_logic rate. The
+  // mark is the count expected at the end of the window, so the difference
+  // read as a signed number is the count error.
   logic       running;
   logic [7:0] timer;
   logic [8:0] mark;
-  logic [1:0] window;
-  logic [8:0] cycles;
-  logic [8:0] counted;
-  logic [9:0] difference;
+  logic [8:0] difference;
   logic       in_range;
 
-  assign cycles     = 9'd64 << window;
-  assign counted    = count - mark;
-  assign difference = {1'b0, counted} - {1'b0, cycles};
-
-  assign done    = running && timer == 8'd0;
-  assign reached = !difference[9];
+  assign difference = count - mark;
+  assign done       = running && timer == 8'd0;
+  assign reached    = !difference[8];
 
   // SATURATION
-  assign in_range = difference[9:7] == 3'b000 || difference[9:7] == 3'b111;
-  assign error    = in_range ? difference[7:0] : difference[9] ? -8'sd128 : 8'sd127;
+  assign in_range = difference[8:7] == 2'b00 || difference[8:7] == 2'b11;
+  assign error    = in_range ? difference[7:0] : difference[8] ? -8'sd128 : 8'sd127;
 
   // WINDOW
   always_ff @(posedge clk or negedge rst_n)
@@ -38,15 +34,13 @@ module count_window (
       running    <= 1'b0;
       timer      <= '0;
       mark       <= '0;
-      window     <= '0;
       last_error <= '0;
     end else begin
       if (done) last_error <= error;
 
       if (start) begin
         running <= 1'b1;
-        mark    <= count;
-        window  <= length;
+        mark    <= count + (9'd64 << length);
         timer   <= 8'((9'd64 << length) - 9'd1);
       end else if (done) begin
         running <= 1'b0;

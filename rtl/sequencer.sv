@@ -59,7 +59,8 @@ module sequencer (
       SEARCH:  if (search_done) next = ALIGN;
       ALIGN:   if (standby) next = STANDBY;
                else next = RELEASE;
-      RELEASE: next = ACQUIRE;
+      RELEASE: if (standby) next = STANDBY;
+               else next = ACQUIRE;
       ACQUIRE: if (standby) next = STANDBY;
                else if (failed && give_up) next = FAIL;
                else if (failed) next = PRESET;

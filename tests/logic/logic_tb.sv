@@ -165,6 +165,7 @@ module logic_tb;
   int spent;
   int held_band;
   real target;
+  real pump_on;
 
   initial begin
     // registers after reset
@@ -195,6 +196,8 @@ module logic_tb;
     check(band_close(band, target), "band within half a step and one count");
     check(searches == 1, "one search");
     read_reg(3'd3, data);  check(data == {4'(LOCKED), 4'b0001}, "STATUS in lock");
+    read_reg(3'd4, data);
+    check($signed(data) >= -8'sd1 && $signed(data) <= 8'sd1, "COUNT in lock");
 
     // restart search from lock
     write_reg(3'd0, 8'h09);
@@ -233,9 +236,14 @@ module logic_tb;
     check(spent <= 1550, $sformatf("cal_fail beyond band 0 after %0d cycles", spent));
     cycles(20);
     check(cal_fail && !pump_en && !lock, "cal_fail holds with the pump off");
-    start(200e6, 6.40e9 + 150e6 + 0.95e9, 6.40e9 + 150e6);
+    start(195e6, 6.24e9 + 150e6 + 0.95e9, 6.24e9 + 150e6);
+    spent = 0;
+    while (!pump_en && spent < 2000) begin @(posedge clk_logic); spent++; end
+    pump_on = $realtime;
     settle(4000, spent);
     check(cal_fail && !pump_en && band == 4'd15 && searches == 1, "cal_fail beyond band 15");
+    check($realtime - pump_on <= 4e6,
+          $sformatf("cal_fail %0.2f us after the pump starts", ($realtime - pump_on) / 1e6));
 
     // band 15 at 195 MHz, reference steps to 205 MHz
     start(195e6, 6.24e9 + 0.95e9, 6.24e9);
