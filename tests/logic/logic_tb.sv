@@ -76,6 +76,8 @@ module logic_tb;
   int retries = 0;
   int state_now, state_before;
   int standby_cycles = 0;
+  int search_cycles = 0;
+  int last_search = 0;
 
   task automatic check(input bit ok, input string what);
     if (!ok) begin
@@ -90,6 +92,11 @@ module logic_tb;
     if (state_now == SEARCH && state_before != SEARCH) searches++;
     if (state_now == ALIGN && state_before == PRESET) retries++;
     standby_cycles = state_now == STANDBY ? standby_cycles + 1 : 0;
+    if (state_now == SEARCH) search_cycles++;
+    else if (state_before == SEARCH) begin
+      last_search = search_cycles;
+      search_cycles = 0;
+    end
     if (rst_n) begin
       check(pump_en === !pfd_rst, "pump_en and pfd_rst apart");
       check(!(pump_en && preset), "pump enabled under preset");
@@ -195,6 +202,7 @@ module logic_tb;
     check(spent + 103 <= 1600, "lock flag within 16 us");
     check(band_close(band, target), "band within half a step and one count");
     check(searches == 1, "one search");
+    check(last_search == 2 + 3 * (8 + 128) + 2 * (8 + 256), $sformatf("search of %0d cycles", last_search));
     read_reg(3'd3, data);  check(data == {4'(LOCKED), 4'b0001}, "STATUS in lock");
     read_reg(3'd4, data);
     check($signed(data) >= -8'sd1 && $signed(data) <= 8'sd1, "COUNT in lock");
