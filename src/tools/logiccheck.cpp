@@ -17,7 +17,9 @@
 
 namespace {
 
-const char* const usage = "usage: logiccheck CASES PARAMS [--trace CASE]\n";
+const char* const usage =
+    "usage: logiccheck CASES [PARAMS] [--trace CASE]\n"
+    "PARAMS defaults to the file named by the case file's 'params FILE' line.\n";
 
 constexpr double settle_band = 10e-12;
 constexpr double count_step_hz = 25e6;  // one count of a 256-cycle window at the output
@@ -144,11 +146,20 @@ Case parse_case(const std::vector<std::string>& words, const std::string& where,
   return test;
 }
 
-std::vector<Case> read_cases(const std::string& path, const ModelParams& params) {
+struct CaseLine {
+  std::vector<std::string> words;
+  std::string where;
+};
+
+struct CaseFile {
+  std::string params;  // from a 'params FILE' line, relative to the case file
+  std::vector<CaseLine> lines;
+};
+
+CaseFile read_case_file(const std::string& path) {
   std::ifstream file(path);
   if (!file) throw InputError(path + ": cannot open");
-  std::vector<Case> cases;
-  std::set<std::string> names;
+  CaseFile cases;
   std::string line;
   for (int number = 1; std::getline(file, line); ++number) {
     std::istringstream fields(line.substr(0, line.find('#')));
@@ -156,10 +167,26 @@ std::vector<Case> read_cases(const std::string& path, const ModelParams& params)
     for (std::string word; fields >> word;) words.push_back(word);
     if (words.empty()) continue;
     const std::string where = path + ":" + std::to_string(number);
-    if (!names.insert(words[0]).second) throw InputError(where + ": case '" + words[0] + "' given twice");
-    cases.push_back(parse_case(words, where, params));
+    if (words[0] == "params") {
+      if (words.size() != 2 || !cases.params.empty()) throw InputError(where + ": expected one 'params FILE' line");
+      const std::size_t slash = path.rfind('/');
+      cases.params = (words[1][0] == '/' || slash == std::string::npos) ? words[1] : path.substr(0, slash + 1) + words[1];
+      continue;
+    }
+    cases.lines.push_back({words, where});
   }
-  if (cases.empty()) throw InputError(path + ": no cases");
+  if (cases.lines.empty()) throw InputError(path + ": no cases");
+  return cases;
+}
+
+std::vector<Case> parse_cases(const CaseFile& file, const ModelParams& params) {
+  std::vector<Case> cases;
+  std::set<std::string> names;
+  for (const auto& line : file.lines) {
+    if (!names.insert(line.words[0]).second)
+      throw InputError(line.where + ": case '" + line.words[0] + "' given twice");
+    cases.push_back(parse_case(line.words, line.where, params));
+  }
   return cases;
 }
 
@@ -474,14 +501,24 @@ class Judge {
 }  // namespace
 
 int main(int argc, char** argv) {
-  const bool tracing = argc == 5 && std::string(argv[3]) == "--trace";
-  if (argc != 3 && !tracing) {
+  std::vector<std::string> positional;
+  std::string traced;
+  for (int i = 1; i < argc; ++i) {
+    if (std::string(argv[i]) == "--trace" && i + 1 < argc)
+      traced = argv[++i];
+    else
+      positional.push_back(argv[i]);
+  }
+  if (positional.empty() || positional.size() > 2) {
     std::fputs(usage, stderr);
     return 2;
   }
   try {
-    const ModelParams params = ModelParams::read(argv[2]);
-    const std::vector<Case> cases = read_cases(argv[1], params);
+    const CaseFile file = read_case_file(positional[0]);
+    std::string params_path = positional.size() == 2 ? positional[1] : file.params;
+    if (params_path.empty()) throw InputError(positional[0] + ": no parameter file given and no 'params FILE' line");
+    const ModelParams params = ModelParams::read(params_path);
+    const std::vector<Case> cases = parse_cases(file, params);
 
     int failures = 0;
     for (const Case& test : cases) {
@@ -492,7 +529,7 @@ int main(int argc, char** argv) {
       failures += Judge(test, outcome, adjusted).run();
       std::fprintf(stderr, "# %s: band %d, lock %d, cal_fail %d, vctrl %.3f V\n", test.name.c_str(),
                    outcome.final_controls.band, outcome.lock, outcome.cal_fail, outcome.vctrl);
-      if (tracing && test.name == argv[4]) print_trace(outcome);
+      if (test.name == traced) print_trace(outcome);
     }
     std::printf("cases = %d\n", static_cast<int>(cases.size()));
     std::printf("failures = %d\n", failures);
