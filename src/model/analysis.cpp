@@ -75,6 +75,7 @@ Loop run_transient(const ModelParams& params, const TransientSetup& setup, std::
   controls.div_release = true;
   loop.start_locked(controls, setup.phase_s);
   if (setup.step_at_s >= 0.0) loop.step_frequency(setup.step_at_s, setup.step_hz);
+  if (setup.phase_step_at_s >= 0.0) loop.step_phase(setup.phase_step_at_s, setup.phase_step_s);
 
   if (vctrl_out) std::fprintf(vctrl_out, "time_s vctrl_v\n");
   const long samples = std::lround(setup.stop_s / setup.sample_s);

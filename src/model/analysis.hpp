@@ -43,6 +43,8 @@ struct TransientSetup {
   double stop_s = 1.5e-6;
   double step_at_s = -1.0;      // reference frequency step, off when negative
   double step_hz = 0.0;
+  double phase_step_at_s = -1.0;  // reference edges delayed from then on, off when negative
+  double phase_step_s = 0.0;
   double sample_s = 0.1e-9;
 };
 

@@ -25,7 +25,6 @@ FilterValues filter_values(const ModelParams& params) {
 Loop::Loop(const ModelParams& params, double reference_hz)
     : params_(params), filter_(filter_values(params)), reference_hz_(reference_hz) {
   if (!(reference_hz > 0.0)) throw InputError("reference frequency must be positive");
-  vdd_ = params.scalar("vdd");
   leak_a_ = params.scalar("leak_a");
   pfd_reset_s_ = params.scalar("pfd_reset_s");
   const double offset = params.scalar("pfd_offset_s");
@@ -36,7 +35,6 @@ Loop::Loop(const ModelParams& params, double reference_hz)
   restart_s_ = params.scalar("restart_s");
   if (divider_delay_ < 0.0 || pfd_reset_s_ < 0.0 || release_latency_ < 0.0 || restart_s_ < 0.0)
     throw InputError("delays in the parameter file must not be negative");
-  params.pump(params.scalar("vmid"));
 }
 
 // SET-UP
@@ -92,6 +90,7 @@ double Loop::frequency() const {
 }
 
 // PUMP AND FILTER
+// leak_a is drawn out of vctrl at all times; in lock the pump makes it up.
 double Loop::pump_current(double vctrl) const {
   double current = -leak_a_;
   if (controls_.pump_en && (up_ || down_)) {

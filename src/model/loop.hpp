@@ -106,7 +106,7 @@ class Loop {
   bool down_ = false;
 
   // FIXED VALUES
-  double vdd_, leak_a_, pfd_reset_s_, reference_delay_, feedback_delay_, divider_delay_, release_latency_,
+  double leak_a_, pfd_reset_s_, reference_delay_, feedback_delay_, divider_delay_, release_latency_,
       restart_s_;
   std::vector<PhaseSample> phase_errors_;
   std::vector<PumpPulse> pulses_;

@@ -18,7 +18,8 @@ const char* const usage =
     "usage: pllmodel linear PARAMS\n"
     "       pllmodel coldlock PARAMS --ref-hz F [--stop S]\n"
     "       pllmodel transient PARAMS --band B --vctrl V --ref-hz F --phase-ps P --stop S\n"
-    "                          [--step-at T --step-hz F2] --out FILE [--phase-out FILE]\n";
+    "                          [--step-at T --step-hz F2] [--phase-step-at T --phase-step-ps P2]\n"
+    "                          --out FILE [--phase-out FILE]\n";
 
 // COMMAND LINE
 struct Arguments {
@@ -100,7 +101,8 @@ int linear_command(int argc, char** argv) {
 
 int transient_command(int argc, char** argv) {
   const auto arguments = parse_arguments(
-      argc, argv, 1, {"band", "vctrl", "ref-hz", "phase-ps", "stop", "step-at", "step-hz", "out", "phase-out"});
+      argc, argv, 1, {"band", "vctrl", "ref-hz", "phase-ps", "stop", "step-at", "step-hz", "phase-step-at", "phase-step-ps",
+                        "out", "phase-out"});
   const auto params = ModelParams::read(arguments.positional[0]);
 
   TransientSetup setup;
@@ -116,6 +118,13 @@ int transient_command(int argc, char** argv) {
     setup.step_at_s = arguments.required("step-at");
     setup.step_hz = arguments.required("step-hz");
     if (setup.step_at_s < 0.0) throw InputError("--step-at must not be negative");
+  }
+  if (arguments.has("phase-step-at") != arguments.has("phase-step-ps"))
+    throw InputError("--phase-step-at and --phase-step-ps go together");
+  if (arguments.has("phase-step-at")) {
+    setup.phase_step_at_s = arguments.required("phase-step-at");
+    setup.phase_step_s = arguments.required("phase-step-ps") * 1e-12;
+    if (setup.phase_step_at_s < 0.0) throw InputError("--phase-step-at must not be negative");
   }
 
   const std::string out_path = arguments.text("out");

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <sstream>
@@ -63,6 +64,20 @@ int main() {
   const Loop mirrored = run_transient(ideal, early, nullptr);
   CHECK_NEAR(mirrored.phase_errors().front().error, -100e-12, 1e-15);
   CHECK_NEAR(mirrored.phase_errors()[5].error, -errors[5].error, 0.5e-12);
+
+  // Reference edges 100 ps late from 1.005 us on make the settled feedback 100 ps early
+  TransientSetup delayed = setup;
+  delayed.phase_s = 0.0;
+  delayed.phase_step_at_s = 1.0025e-6;
+  delayed.phase_step_s = 100e-12;
+  delayed.stop_s = 2.5e-6;
+  const Loop late = run_transient(ideal, delayed, nullptr);
+  const auto after = std::find_if(late.phase_errors().begin(), late.phase_errors().end(),
+                                  [](const PhaseSample& sample) { return sample.time > 1e-6; });
+  CHECK(after != late.phase_errors().end());
+  CHECK_NEAR(after->error, -100e-12, 0.5e-12);
+  CHECK_NEAR(after->time, 1.005e-6 + 100e-12, 1e-15);
+  CHECK(summarize_phase(late.phase_errors(), 20, 10e-12).settled < 0.05e-12);
 
   // FIRST PUMP PULSE
   // Up alone for the first 100 ps: 200 uA into the filter from rest lifts vctrl by
