@@ -167,7 +167,6 @@ void Loop::reference_edge() {
 void Loop::feedback_edge() {
   const double nearest = (time_ - last_reference_ <= next_reference_ - time_) ? last_reference_ : next_reference_;
   phase_errors_.push_back({nearest, time_ - nearest});
-  last_feedback_ = time_;
   div64_ = !div64_;
   if (!controls_.pfd_rst && reset_at_ == never) down_set_at_ = time_ + feedback_delay_;
 }

@@ -41,7 +41,7 @@ class Loop {
   void start_locked(const Controls& controls, double first_feedback);
 
   // REFERENCE
-  void step_frequency(double at, double hz);  // from the first edge at or after 'at'
+  void step_frequency(double at, double hz);  // for periods that start at or after 'at'
   void step_phase(double at, double seconds);
 
   // Takes effect at the present time
@@ -96,7 +96,6 @@ class Loop {
   double cycles_to_edge_ = 0.0;      // tank cycles to the next /32 edge
   std::vector<double> fdiv_pending_; // fdiv edges at the detector, after the divider delay
   bool div64_ = false;
-  double last_feedback_ = -never;
 
   // DETECTOR
   double up_set_at_ = never;    // edges reach the flops after the offset delay
