@@ -33,7 +33,6 @@ struct Check {
 
 struct Case {
   std::string name;
-  std::string where;
   double reference_hz = std::nan("");
   double scale = 1.0;
   double leak_a = std::nan("");
@@ -48,11 +47,10 @@ struct Case {
 
 // Check names with the number of values each takes (-1: 3 or 4)
 const std::map<std::string, int> check_arity = {
-    {"lock", 0},          {"no_cal_fail", 0}, {"nearest", 0},      {"inside", 0},       {"stays_failed", 0},
-    {"no_loss", 0},       {"cold_lock", 1},   {"flag_delay", 1},   {"cal_fail_by", 1},  {"relock", 1},      {"relock_flag", 1},
-    {"release_charge", 1},
-    {"band", 1},          {"band_below", 1},  {"band_above", 1},   {"lock_at", 1},      {"band_at", 2},
-    {"trim_at", 2},       {"read", -1},
+    {"lock", 0},        {"no_cal_fail", 0}, {"nearest", 0},     {"inside", 0},         {"stays_failed", 0},
+    {"no_loss", 0},     {"cold_lock", 1},   {"flag_delay", 1},  {"cal_fail_by", 1},    {"relock", 1},
+    {"relock_flag", 1}, {"band", 1},        {"band_below", 1},  {"band_above", 1},     {"release_charge", 1},
+    {"lock_at", 1},     {"band_at", 2},     {"trim_at", 2},     {"read", -1},
 };
 
 std::vector<double> split_numbers(const std::string& text, const std::string& what) {
@@ -65,7 +63,6 @@ std::vector<double> split_numbers(const std::string& text, const std::string& wh
 Case parse_case(const std::vector<std::string>& words, const std::string& where, const ModelParams& params) {
   Case test;
   test.name = words[0];
-  test.where = where;
   bool checks = false;
   double target = std::nan("");
   for (std::size_t i = 1; i < words.size(); ++i) {
@@ -124,6 +121,9 @@ Case parse_case(const std::vector<std::string>& words, const std::string& where,
       test.standbys.push_back({values[0], values[1]});
     } else if (key == "write") {
       expect(3);
+      if (values[1] < 0 || values[1] > 7 || values[1] != std::floor(values[1]) || values[2] < 0 || values[2] > 255 ||
+          values[2] != std::floor(values[2]))
+        throw InputError(where + ": '" + word + "' needs an address 0..7 and a byte");
       test.writes.push_back(values);
     } else {
       throw InputError(where + ": unknown setting '" + key + "'");
@@ -132,6 +132,11 @@ Case parse_case(const std::vector<std::string>& words, const std::string& where,
   if (!checks || test.checks.empty()) throw InputError(where + ": no checks after '|'");
   if (!(test.scale > 0.0)) throw InputError(where + ": scale must be positive");
   if (!(test.stop > 0.0 && test.stop <= 1e-3)) throw InputError(where + ": stop must lie in (0, 1 ms]");
+  for (const auto& check : test.checks) {
+    const bool timed = check.name == "read" || check.name == "lock_at" || check.name == "band_at" || check.name == "trim_at";
+    if (timed && !(check.values[0] >= 0.0 && check.values[0] <= test.stop))
+      throw InputError(where + ": '" + check.text + "' lies outside the run");
+  }
 
   // The target names the output frequency, the reference follows from it
   if (test.target_band >= 0) {
