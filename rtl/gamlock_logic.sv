@@ -37,6 +37,7 @@ module gamlock_logic (
   logic              lock_start;
   logic              loss;
   logic              timeout;
+  logic              held;
 
   logic              enable;
   logic              standby;
@@ -107,7 +108,8 @@ module gamlock_logic (
     .window_start (lock_start),
     .lock         (lock),
     .loss         (loss),
-    .timeout      (timeout)
+    .timeout      (timeout),
+    .held         (held)
   );
 
   sequencer u_sequencer (
@@ -122,6 +124,7 @@ module gamlock_logic (
     .lock        (lock),
     .loss        (loss),
     .timeout     (timeout),
+    .held        (held),
     .state_code  (state_code),
     .search_run  (search_run),
     .detect      (detect),

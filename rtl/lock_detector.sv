@@ -8,13 +8,14 @@ module lock_detector (
   output logic              window_start,
   output logic              lock,
   output logic              loss,          // accumulated error reached 4 in lock
-  output logic              timeout        // no lock within six windows
+  output logic              timeout,       // no lock within six windows
+  output logic              held           // lock held for 64 windows
 );
 
   logic              active;
   logic signed [2:0] total;
   logic [2:0]        qualified;
-  logic [2:0]        windows;
+  logic [5:0]        windows;       // since detection or lock began, saturating
   logic signed [8:0] sum;
   logic              judge;
   logic              steady;
@@ -32,7 +33,8 @@ module lock_detector (
 
   // Six windows take 3.94 us at the lowest reference, inside the 4 us allowed
   // for an end band.
-  assign timeout = judge && !lock && !qualifies && windows == 3'd5;
+  assign timeout = judge && !lock && !qualifies && windows == 6'd5;
+  assign held    = lock && &windows;
 
   // ACCUMULATION
   // Before lock the sum restarts whenever it leaves +-1, so a slip while the
@@ -64,7 +66,8 @@ module lock_detector (
           total     <= '0;
           qualified <= '0;
         end
-        if (!lock && windows != 3'd7) windows <= windows + 3'd1;
+        if (qualifies && !lock) windows <= '0;
+        else if (!(&windows))   windows <= windows + 6'd1;
       end
     end
 

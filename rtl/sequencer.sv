@@ -11,6 +11,7 @@ module sequencer (
   input  logic       lock,
   input  logic       loss,
   input  logic       timeout,
+  input  logic       held,
   output logic [3:0] state_code,
   output logic       search_run,
   output logic       detect,
@@ -23,15 +24,15 @@ module sequencer (
 );
 
   typedef enum logic [3:0] {
-    OFF, STARTUP, SEARCH, ALIGN, RELEASE, ACQUIRE, LOCKED, PRESET, STANDBY, RESTART, FAIL
+    OFF, STARTUP, SEARCH, HOLD, ARM, ACQUIRE, LOCKED, PRESET, STANDBY, RESTART, FAIL
   } state_t;
 
   state_t     state;
   state_t     next;
   logic [6:0] timer;
   logic       fresh;          // band chosen by a search since the last lock or standby
-  logic       retried;        // same-band retry used
-  logic       researched;     // second search used
+  logic       retried;        // same-band retry used since the last held lock
+  logic       researched;     // second search used since the last held lock
   logic       search_after;   // the preset leads to a search, not a retry
   logic       end_band;
   logic       give_up;
@@ -56,10 +57,10 @@ module sequencer (
     case (state)
       OFF:     if (enable) next = STARTUP;
       STARTUP: if (timer == 7'd0) next = SEARCH;
-      SEARCH:  if (search_done) next = ALIGN;
-      ALIGN:   if (standby) next = STANDBY;
-               else next = RELEASE;
-      RELEASE: if (standby) next = STANDBY;
+      SEARCH:  if (search_done) next = HOLD;
+      HOLD:    if (standby) next = STANDBY;
+               else next = ARM;
+      ARM:     if (standby) next = STANDBY;
                else next = ACQUIRE;
       ACQUIRE: if (standby) next = STANDBY;
                else if (failed && give_up) next = FAIL;
@@ -69,10 +70,10 @@ module sequencer (
                else if (failed && give_up) next = FAIL;
                else if (failed) next = PRESET;
       PRESET:  if (timer == 7'd0 && search_after) next = SEARCH;
-               else if (timer == 7'd0) next = ALIGN;
+               else if (timer == 7'd0) next = HOLD;
       STANDBY: if (!standby) next = RESTART;
       RESTART: if (standby) next = STANDBY;
-               else if (timer == 7'd0) next = RELEASE;
+               else if (timer == 7'd0) next = ARM;
       default: ;
     endcase
     if (take_restart) next = PRESET;
@@ -107,8 +108,11 @@ module sequencer (
         else                     retried    <= 1'b1;
       end
       if (state == SEARCH && search_done) fresh <= !manual;
-      if (state == ACQUIRE && next == LOCKED) begin
-        fresh      <= 1'b0;
+      // A lock clears the retry budget only once it has held for 64 windows,
+      // because a band just short of the target can pass the four-window test
+      // and slip again, which would otherwise retry it forever.
+      if (state == ACQUIRE && next == LOCKED) fresh <= 1'b0;
+      if (held) begin
         retried    <= 1'b0;
         researched <= 1'b0;
       end
@@ -129,6 +133,12 @@ module sequencer (
   // OUTPUTS
   // Every output to the analog blocks comes straight from a flop, because a
   // decode glitch on div_release or pfd_rst would reset a divider or the detector.
+  // The detector leaves reset one cycle before the dividers, while div64 is
+  // still held, so a reference edge arms its up side. The dividers and the pump
+  // are then released together, and the first pulse lasts only the release
+  // latency plus the reset pulse. Released in the other order, the reference
+  // edge that clocks the release is missed and the first feedback edge drives
+  // a down pulse of nearly a whole reference period.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       vco_en      <= 1'b0;
@@ -140,14 +150,14 @@ module sequencer (
     end else begin
       vco_en      <= next != OFF && next != STANDBY;
       pump_en     <= next == ACQUIRE || next == LOCKED;
-      pfd_rst     <= !(next == ACQUIRE || next == LOCKED);
-      div_release <= next == SEARCH || next == RELEASE || next == ACQUIRE || next == LOCKED
-                     || next == PRESET || next == FAIL;
+      pfd_rst     <= !(next == ARM || next == ACQUIRE || next == LOCKED);
+      div_release <= next == SEARCH || next == ACQUIRE || next == LOCKED || next == PRESET
+                     || next == FAIL;
       cal_fail    <= next == FAIL;
 
-      // The release keeps the preset as it was, so a standby exit never presets.
-      if (next != RELEASE)
-        preset <= next == STARTUP || next == SEARCH || next == ALIGN || next == PRESET
+      // Arming keeps the preset as it was, so a standby exit never presets.
+      if (next != ARM)
+        preset <= next == STARTUP || next == SEARCH || next == HOLD || next == PRESET
                   || next == FAIL;
     end
 
