@@ -273,6 +273,23 @@ module logic_tb;
     check(lock && !cal_fail && band < 4'd15 && data[1],
           $sformatf("relock below band 15 at 205 MHz (band %0d)", band));
 
+    // reference moved beyond a middle band's reach
+    start(200e6, 6.90e9, 5.95e9);
+    settle(2500, spent);
+    held_band = band;
+    ref_hz = 205e6;
+    cycles(200);
+    spent = 0;
+    while (!(lock && searches == 2) && !cal_fail && spent < 8000) begin
+      @(posedge clk_logic);
+      spent++;
+    end
+    cycles(500);
+    check(lock && !cal_fail && band < held_band && searches == 2 && retries == 1
+          && band_close(band, 32.0 * ref_hz),
+          $sformatf("retry and search after a move out of band %0d (band %0d, retries %0d)",
+                    held_band, band, retries));
+
     // band 0 at 205 MHz, reference falls to 195 MHz
     start(205e6, 6.56e9, 6.56e9 - 0.95e9);
     settle(2500, spent);
