@@ -17,13 +17,13 @@ module band_search (
 
   typedef enum logic [1:0] {IDLE, SETTLE, COUNT, FOUND} phase_t;
 
-  phase_t     phase;
-  logic [2:0] settle;
-  logic [1:0] bit_index;
-  logic       neighbour;        // counting the band across the last decision
-  logic       neighbour_above;  // that band has the higher code
-  logic [3:0] trial;
-  logic [3:0] decided;
+  phase_t            phase;
+  logic [2:0]        settle;
+  logic [1:0]        bit_index;
+  logic              neighbour;        // counting the band across the last decision
+  logic              neighbour_above;  // that band has the higher code
+  logic [3:0]        trial;
+  logic [3:0]        decided;
   logic signed [8:0] balance;
   logic              nearer;
 
@@ -39,8 +39,8 @@ module band_search (
 
   // NEAREST OF THE PAIR
   // The two counts of the pair fall on either side of the target, so the
-  // neighbour is the nearer when the sum of both errors takes its side's sign.
-  // A tie keeps the band of the last binary step.
+  // neighbour is nearer when the sum of both errors has the sign of the last
+  // binary step's error. A tie keeps the band of that step.
   assign balance = {window_error[7], window_error} + {last_error[7], last_error};
   assign nearer  = neighbour_above ? balance > 9'sd0 : balance < 9'sd0;
 

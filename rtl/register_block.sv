@@ -4,7 +4,7 @@ module register_block (
   input  logic              rst_n,
   input  logic [2:0]        reg_addr,
   /* verilator lint_off UNUSEDSIGNAL */
-  input  logic [7:0]        reg_wdata,     // bits 7:4 written nowhere
+  input  logic [7:0]        reg_wdata,     // bits 7:4 unused
   /* verilator lint_on UNUSEDSIGNAL */
   input  logic              reg_we,
   output logic [7:0]        reg_rdata,
