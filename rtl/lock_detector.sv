@@ -12,6 +12,7 @@ module lock_detector (
   output logic              held           // lock held for 64 windows
 );
 
+  logic [1:0]        warmup;
   logic              active;
   logic signed [2:0] total;
   logic [2:0]        qualified;
@@ -28,11 +29,14 @@ module lock_detector (
   assign slipped   = sum >= 9'sd4 || sum <= -9'sd4;
   assign qualifies = steady && qualified == 3'd3;
 
-  assign window_start = detect && (!active || window_done);
+  // The first window opens two cycles after the release, while the synchroniser
+  // still shows the count as it stood at the release, so it misses no edge.
+  assign active       = warmup == 2'd2;
+  assign window_start = detect && (warmup == 2'd1 || (active && window_done));
   assign loss         = judge && lock && slipped;
 
-  // Six windows take 3.94 us at the lowest reference, inside the 4 us allowed
-  // for an end band.
+  // The sixth window ends 386 cycles (3.96 us at the lowest reference) after
+  // the pump starts, inside the 4 us allowed for an end band.
   assign timeout = judge && !lock && !qualifies && windows == 6'd5;
   assign held    = lock && &windows;
 
@@ -41,19 +45,19 @@ module lock_detector (
   // loop pulls in delays lock instead of blocking it.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      active    <= 1'b0;
+      warmup    <= '0;
       total     <= '0;
       qualified <= '0;
       windows   <= '0;
       lock      <= 1'b0;
     end else if (!detect) begin
-      active    <= 1'b0;
+      warmup    <= '0;
       total     <= '0;
       qualified <= '0;
       windows   <= '0;
       lock      <= 1'b0;
     end else begin
-      active <= 1'b1;
+      if (!active) warmup <= warmup + 2'd1;
       if (judge) begin
         if (lock) begin
           total <= slipped ? 3'sd0 : sum[2:0];
