@@ -23,7 +23,7 @@ module logic_tb;
   // REFERENCE
   real ref_hz = 200e6;
 
-  always #(1e12 / ref_hz) clk_logic = ~clk_logic;
+  always #(1e12 / ref_hz) clk_logic = ~clk_logic;   // the reference halved
 
   // OSCILLATOR AND LOOP
   // The bank follows 1/sqrt(C), so steps shrink towards band 15. The pump is
@@ -63,7 +63,7 @@ module logic_tb;
     if (!running) begin
       div64 = 1'b0;
       @(posedge running);
-      #600;
+      #600;   // release latency
     end else begin
       #(32e12 / out_hz);
       div64 = running ? ~div64 : 1'b0;
