@@ -8,13 +8,15 @@ module lock_detector (
   output logic              window_start,
   output logic              lock,
   output logic              loss,          // accumulated error reached 4 in lock
-  output logic              timeout        // no lock within six windows
+  output logic              timeout,       // no lock within six windows
+  output logic              held           // lock held for 64 windows
 );
 
+  logic [1:0]        warmup;
   logic              active;
   logic signed [2:0] total;
   logic [2:0]        qualified;
-  logic [2:0]        windows;
+  logic [5:0]        windows;       // since detection or lock began, saturating
   logic signed [8:0] sum;
   logic              judge;
   logic              steady;
@@ -27,31 +29,35 @@ module lock_detector (
   assign slipped   = sum >= 9'sd4 || sum <= -9'sd4;
   assign qualifies = steady && qualified == 3'd3;
 
-  assign window_start = detect && (!active || window_done);
+  // The first window opens two cycles after the release, while the synchroniser
+  // still shows the count as it stood at the release, so it misses no edge.
+  assign active       = warmup == 2'd2;
+  assign window_start = detect && (warmup == 2'd1 || (active && window_done));
   assign loss         = judge && lock && slipped;
 
-  // Six windows take 3.94 us at the lowest reference, inside the 4 us allowed
-  // for an end band.
-  assign timeout = judge && !lock && !qualifies && windows == 3'd5;
+  // The sixth window ends 386 cycles (3.96 us at the lowest reference) after
+  // the pump starts, inside the 4 us allowed for an end band.
+  assign timeout = judge && !lock && !qualifies && windows == 6'd5;
+  assign held    = lock && &windows;
 
   // ACCUMULATION
   // Before lock the sum restarts whenever it leaves +-1, so a slip while the
   // loop pulls in delays lock instead of blocking it.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      active    <= 1'b0;
+      warmup    <= '0;
       total     <= '0;
       qualified <= '0;
       windows   <= '0;
       lock      <= 1'b0;
     end else if (!detect) begin
-      active    <= 1'b0;
+      warmup    <= '0;
       total     <= '0;
       qualified <= '0;
       windows   <= '0;
       lock      <= 1'b0;
     end else begin
-      active <= 1'b1;
+      if (!active) warmup <= warmup + 2'd1;
       if (judge) begin
         if (lock) begin
           total <= slipped ? 3'sd0 : sum[2:0];
@@ -64,7 +70,8 @@ module lock_detector (
           total     <= '0;
           qualified <= '0;
         end
-        if (!lock && windows != 3'd7) windows <= windows + 3'd1;
+        if (qualifies && !lock) windows <= '0;
+        else if (!(&windows))   windows <= windows + 6'd1;
       end
     end
 
