@@ -1,6 +1,6 @@
 reference buffer into the detector flip-flop and the clk_logic divider
 .include ../analog/refbuf.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
 * The buffer has its own source so that its power can be read alone.

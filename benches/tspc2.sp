@@ -1,6 +1,6 @@
 TSPC divide-by-2 into the next stage and a flip-flop clock pin
 .include ../analog/tspc2.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param period=625p
 vdd vdd 0 {vdd}
 vsupt vdd vddt 0

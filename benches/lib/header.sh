@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Model header for running a deck by hand at one of the locked corners.
+# Model header for running a deck by hand at a locked corner or a crossing.
 # Under signoff the same lines come from $SIGNOFF_HEADER.
 set -eu
 corner=${1:-tt}
@@ -8,6 +8,13 @@ case $corner in
   tt)      mos=tt; passive=typ; dio=tt; vdd=1.2;  temp=27 ;;
   ss_hot)  mos=ss; passive=wcs; dio=ss; vdd=1.14; temp=125 ;;
   ff_cold) mos=ff; passive=bcs; dio=ff; vdd=1.26; temp=-40 ;;
+
+  # CROSSINGS
+  ss_cold_wcs) mos=ss; passive=wcs; dio=ss; vdd=1.14; temp=-40 ;;
+  ss_cold_bcs) mos=ss; passive=bcs; dio=ss; vdd=1.14; temp=-40 ;;
+  ff_hot_low)  mos=ff; passive=bcs; dio=ff; vdd=1.14; temp=125 ;;
+  ss_bcs)      mos=ss; passive=bcs; dio=ss; vdd=1.14; temp=125 ;;
+  ff_wcs)      mos=ff; passive=wcs; dio=ff; vdd=1.26; temp=-40 ;;
   *) echo "header.sh: unknown corner $corner" >&2; exit 2 ;;
 esac
 cat <<END
