@@ -1,15 +1,32 @@
-loop filter impedance and preset
+loop filter impedance, preset and switch leakage
 .include ../analog/lpf.sp
+.include ../analog/bias.sp
+.include lib/bias_load.sp
 
 vdd vdd 0 {vdd}
-vmidsrc vmidsrc 0 {vdd/2}
-rmid vmidsrc vmid 1k
-vpre prein 0 pulse(0 {vdd} 20n 50p 50p 1u 2u)
+
+* MID-SUPPLY FROM THE BIAS BLOCK
+xbias ib_vco ib_div1 ib_div2 ib_c2s ib_buf ib_cp vmid vdd 0 bias
+xload_vco ib_vco 0 bias_load
+xload_div1 ib_div1 0 bias_load
+xload_div2 ib_div2 0 bias_load
+xload_c2s ib_c2s 0 bias_load
+xload_buf ib_buf 0 bias_load
+xload_cp ib_cp 0 bias_load
+
+* FILTER
+vpre prein 0 pulse(0 {vdd} 20n 50p 50p 10u 20u)
 rpre prein preset 200
 cpre preset 0 5f
 x1 vctrl preset vmid vdd 0 lpf
 cvar vctrl 0 0.3p                                        $ varactors' control side
 iprobe 0 vctrl dc 0 ac 1
+
+* OFF-STATE LEAKAGE
+* A second filter with its preset held low and vctrl forced by a source gives the
+* leakage of the off switch. Its switch draws only leakage from vmid.
+vhold hold 0 0.3
+x2 hold 0 vmid vdd 0 lpf
 
 .ic v(vctrl)=0.3 v(x1.zero)=0.3
 
@@ -34,14 +51,34 @@ echo "phase_lead_deg = $&lead"
 echo "ctotal_pf = $&ctotal_pf"
 
 * PRESET
-tran 50p 600n
-let err = abs(v(vctrl) - v(vmid))
+* Settling is judged against the settled vmid, because C1 pulls vmid down by up
+* to 0.1 V through its 6 kohm source when the switch closes.
+tran 200p 3u
+meas tran vmid_end find v(vmid) at=2.95u
+meas tran vctrl_end find v(vctrl) at=2.95u
+meas tran vmid_low min v(vmid) from=20n to=3u
+let err = abs(v(vctrl) - vmid_end)
 meas tran t_settle when err=0.01 fall=last
-meas tran vctrl_end find v(vctrl) at=590n
-meas tran vmid_end find v(vmid) at=590n
 let preset_settle_ns = (t_settle - 20n)*1e9
 let preset_error_mv = (vctrl_end - vmid_end)*1e3
+let vmid_dip_mv = (vmid_end - vmid_low)*1e3
 echo "preset_settle_ns = $&preset_settle_ns"
 echo "preset_error_mv = $&preset_error_mv"
+echo "vmid_dip_mv = $&vmid_dip_mv"
+
+* SWITCH LEAKAGE AT THE ENDS OF THE CONTROL RANGE
+* The first filter's preset is held on here, because its floating vctrl stops the
+* operating point from converging at -40 C.
+let vsupply = v(vdd)[0]
+alter vpre dc = $&vsupply
+op
+let leak_low_na = 1e9*i(vhold)
+set leak_low = $&leak_low_na
+let vhigh = v(vdd) - 0.3
+alter vhold dc = $&vhigh
+op
+let leak_high_na = 1e9*i(vhold)
+echo "leak_low_na = $leak_low"
+echo "leak_high_na = $&leak_high_na"
 .endc
 .end
