@@ -67,8 +67,9 @@ echo "preset_error_mv = $&preset_error_mv"
 echo "vmid_dip_mv = $&vmid_dip_mv"
 
 * SWITCH LEAKAGE AT THE ENDS OF THE CONTROL RANGE
-* The first filter's preset is held on here, because its floating vctrl stops the
-* operating point from converging at -40 C.
+* The first filter's preset is held on here. With its vctrl floating, the operating
+* point can fail at -40 C and fall back to an unsettled transient, which spoils the
+* nanoamp reading.
 let vsupply = v(vdd)[0]
 alter vpre dc = $&vsupply
 op
