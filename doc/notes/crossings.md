@@ -28,13 +28,15 @@ gamlock architecture gives no figure for the reference buffer or the output buff
 
 ## Results
 
-The tt rows come from the same runs as the crossings. The six blocks that needed no change were not run again at ss_hot and ff_cold. The filter rows are from the mended filter on its new bench (see the note on the filter preset), at every locked corner and crossing.
+The rows at tt, ss_hot and ff_cold come from the same runs as the crossings. The filter rows are from the mended filter on its new bench (see the note on the filter preset), at every locked corner and crossing.
 
 ### Reference buffer (benches/refbuf.sp)
 
 | corner | delay, rise and fall | edges, rise and fall | power | result |
 |---|---|---|---|---|
 | tt | 98, 99 ps | 34.5, 31.7 ps | 12.8 µW | pass |
+| ss_hot | 120, 122 ps | 44.4, 41.4 ps | 11.3 µW | pass |
+| ff_cold | 80, 78 ps | 28.3, 26.2 ps | 14.7 µW | pass |
 | ss_cold_wcs | 124, 126 ps | 37.4, 35.3 ps | 11.3 µW | pass |
 | ss_cold_bcs | 124, 126 ps | 37.4, 35.3 ps | 11.3 µW | pass |
 | ff_hot_low | 89, 85 ps | 36.6, 35.0 ps | 12.7 µW | pass |
@@ -46,6 +48,8 @@ The tt rows come from the same runs as the crossings. The six blocks that needed
 | corner | output at 1.6 GHz in | clock to q, rise and fall | release latency | output at 200 MHz in, high and low | result |
 |---|---|---|---|---|---|
 | tt | 800.0 MHz | 95, 166 ps | 658 ps | 100.002 MHz, 1.23 V and -0.03 V | pass |
+| ss_hot | 800.0 MHz | 129, 228 ps | 693 ps | 100.003 MHz, 1.17 V and -0.03 V | pass |
+| ff_cold | 800.0 MHz | 72, 126 ps | 636 ps | 100.002 MHz, 1.29 V and -0.03 V | pass |
 | ss_cold_wcs | 800.0 MHz | 122, 216 ps | 686 ps | 100.002 MHz, 1.18 V and -0.04 V | pass |
 | ss_cold_bcs | 800.0 MHz | 122, 216 ps | 686 ps | 100.002 MHz, 1.18 V and -0.04 V | pass |
 | ff_hot_low | 800.0 MHz | 92, 159 ps | 655 ps | 100.003 MHz, 1.16 V and -0.03 V | pass |
@@ -57,6 +61,8 @@ The tt rows come from the same runs as the crossings. The six blocks that needed
 | corner | output | duty cycle | high and low | tank to output delay | power | result |
 |---|---|---|---|---|---|---|
 | tt | 1.6000 GHz | 48.6% | 1.25 V and -0.03 V | 250 ps | 0.62 mW | pass |
+| ss_hot | 1.5999 GHz | 48.7% | 1.19 V and -0.03 V | 302 ps | 0.43 mW | pass |
+| ff_cold | 1.6000 GHz | 48.2% | 1.30 V and -0.03 V | 221 ps | 0.79 mW | pass |
 | ss_cold_wcs | 1.5999 GHz | 49.4% | 1.22 V and -0.07 V | 287 ps | 0.41 mW | pass |
 | ss_cold_bcs | 1.6000 GHz | 49.3% | 1.21 V and -0.06 V | 274 ps | 0.48 mW | pass |
 | ff_hot_low | 1.6000 GHz | 47.8% | 1.16 V and -0.01 V | 235 ps | 0.61 mW | pass |
@@ -68,6 +74,8 @@ The tt rows come from the same runs as the crossings. The six blocks that needed
 | corner | output | swing | range at 0.3 V | largest \|Vgs\|, \|Vgd\| | power | result |
 |---|---|---|---|---|---|---|
 | tt | 3.2000 GHz | 341 mV | 4.9 to 10.0 GHz | 1.181, 1.048 V | 3.01 mW | pass |
+| ss_hot | 3.2000 GHz | 288 mV | 4.9 to 8.5 GHz | 1.283, 1.167 V | 2.61 mW | pass |
+| ff_cold | 3.2000 GHz | 343 mV | 4.9 to 10.0 GHz | 1.083, 0.912 V | 3.25 mW | pass |
 | ss_cold_wcs | 3.2000 GHz | 356 mV | 4.9 to 8.5 GHz | 1.336, 1.254 V | 2.87 mW | pass |
 | ss_cold_bcs | 3.2000 GHz | 307 mV | 4.9 to 10.0 GHz | 1.255, 1.154 V | 2.71 mW | pass |
 | ff_hot_low | 3.2000 GHz | 234 mV | 4.9 to 8.5 GHz | 1.057, 0.878 V | 2.60 mW | pass |
@@ -79,6 +87,8 @@ The tt rows come from the same runs as the crossings. The six blocks that needed
 | corner | output | swing | delay | power | result |
 |---|---|---|---|---|---|
 | tt | 1.5999 GHz | 433 mV | 88 ps | 1.83 mW | pass |
+| ss_hot | 1.5999 GHz | 428 mV | 88 ps | 1.72 mW | pass |
+| ff_cold | 1.6000 GHz | 400 mV | 86 ps | 1.92 mW | pass |
 | ss_cold_wcs | 1.5999 GHz | 480 mV | 91 ps | 1.76 mW | pass |
 | ss_cold_bcs | 1.6000 GHz | 386 mV | 81 ps | 1.68 mW | pass |
 | ff_hot_low | 1.6000 GHz | 340 mV | 79 ps | 1.70 mW | pass |
@@ -90,6 +100,8 @@ The tt rows come from the same runs as the crossings. The six blocks that needed
 | corner | swing at the converter input | lowest output level | largest \|Vgs\| | power | result |
 |---|---|---|---|---|---|
 | tt | 496 mV | 0.67 V | 1.198 V | 5.85 mW | pass |
+| ss_hot | 454 mV | 0.63 V | 1.286 V | 5.34 mW | pass |
+| ff_cold | 490 mV | 0.75 V | 1.121 V | 6.16 mW | pass |
 | ss_cold_wcs | 552 mV | 0.55 V | 1.318 V | 5.89 mW | pass |
 | ss_cold_bcs | 476 mV | 0.64 V | 1.264 V | 5.58 mW | pass |
 | ff_hot_low | 400 mV | 0.71 V | 1.093 V | 5.05 mW | pass |
@@ -122,8 +134,7 @@ The tt rows come from the same runs as the crossings. The six blocks that needed
 - The oscillator, bias, pump and detector benches and the command benches (vco_bench.sh, loop_bench.sh) at the crossings.
 - ff_hot_low with wcs passives.
 - Mismatch samples at the crossings.
-- The six unchanged blocks at ss_hot and ff_cold after these runs. Their figures in the README come from earlier runs of the same decks.
 
 ## Keeping the case
 
-A row's `at` varies temperature, supply and deck parameters at each locked corner, but not the passive corner. A row with `at = {temp = [-40, 125], vdd = [1.14, 1.26]}` reaches ss_cold_wcs from ss_hot and ff_hot_low from ff_cold. The filter bench would carry such a row on preset_settle_ns (at most 1000). ss_cold_bcs, ss_bcs and ff_wcs can be reached only by hand with the names above.
+A row's `at` varies temperature, supply and deck parameters at each locked corner, but not the passive corner. A row with `at = {temp = [-40, 125], vdd = [1.14, 1.26]}` reaches ss_cold_wcs from ss_hot and ff_hot_low from ff_cold. The filter bench would carry such a row on preset_settle_ns (at most 1000). With the bench and that row added to a local copy of the sign-off configuration, `signoff sim signoff/gamlock.toml lpf --corner ss_hot --at temp=-40` ran the deck and reported the miss (1306.8 ns at 1.14 V, 1247.6 ns at 1.26 V). ss_cold_bcs, ss_bcs and ff_wcs can be reached only by hand with the names above.
