@@ -14,6 +14,9 @@ xc2 vctrl vss cap_cmim w=28.2u l=28.2u
 * PRESET SWITCH
 xpinv presetb preset vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xninv presetb preset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xntg vctrl preset vmid vss sg13_lv_nmos w=12u l=0.13u ng=6     $ wide, since at ss and -40 C the gates see only vdd/2 of drive
-xptg vctrl presetb vmid vdd sg13_lv_pmos w=24u l=0.13u ng=12   $ twice the NMOS for equal drive
+xntg vctrl preset vmid vss sg13_lv_nmos w=4u l=0.13u ng=2      $ charges only C2 and the varactors
+xptg vctrl presetb vmid vdd sg13_lv_pmos w=8u l=0.13u ng=4     $ twice the NMOS for equal drive
+* C1 gets its own switch, so that it charges from vmid without R1 in the path.
+xntz zero preset vmid vss sg13_lv_nmos w=8u l=0.13u ng=4       $ settles C1 within 1 us at ss and -40 C, with vdd/2 of drive
+xptz zero presetb vmid vdd sg13_lv_pmos w=16u l=0.13u ng=8     $ twice the NMOS for equal drive
 .ends lpf

@@ -24,7 +24,7 @@ iprobe 0 vctrl dc 0 ac 1
 
 * OFF-STATE LEAKAGE
 * A second filter with its preset held low and vctrl forced by a source gives the
-* leakage of the off switch. Its switch draws only leakage from vmid.
+* leakage of the off switches. They draw only leakage from vmid.
 vhold hold 0 0.3
 x2 hold 0 vmid vdd 0 lpf
 
@@ -51,8 +51,8 @@ echo "phase_lead_deg = $&lead"
 echo "ctotal_pf = $&ctotal_pf"
 
 * PRESET
-* Settling is judged against the settled vmid, because C1 pulls vmid down by up
-* to 0.1 V through its 6 kohm source when the switch closes.
+* Settling is judged against the settled vmid, because C1 pulls vmid down by
+* about 0.2 V through its 6 kohm source when the switches close.
 tran 200p 3u
 meas tran vmid_end find v(vmid) at=2.95u
 meas tran vctrl_end find v(vctrl) at=2.95u

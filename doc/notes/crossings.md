@@ -112,18 +112,18 @@ The rows at tt, ss_hot and ff_cold come from the same runs as the crossings. The
 
 | corner | zero | pole | phase lead at 2.8 MHz | preset settling | result |
 |---|---|---|---|---|---|
-| tt | 0.754 MHz | 12.67 MHz | 62.5° | 981 ns | pass |
-| ss_hot | 0.607 MHz | 10.39 MHz | 62.7° | 1167 ns | miss |
-| ff_cold | 0.938 MHz | 15.42 MHz | 61.2° | 810 ns | pass |
-| ss_cold_wcs | 0.629 MHz | 10.76 MHz | 62.8° | 1307 ns | miss |
-| ss_cold_bcs | 0.938 MHz | 15.41 MHz | 61.2° | 922 ns | pass |
-| ff_hot_low | 0.906 MHz | 14.89 MHz | 61.4° | 769 ns | pass |
-| ss_bcs | 0.906 MHz | 14.89 MHz | 61.4° | 799 ns | pass |
-| ff_wcs | 0.628 MHz | 10.76 MHz | 62.8° | 1192 ns | miss |
+| tt | 0.751 MHz | 12.72 MHz | 62.6° | 621 ns | pass |
+| ss_hot | 0.612 MHz | 10.55 MHz | 62.8° | 749 ns | pass |
+| ff_cold | 0.933 MHz | 15.49 MHz | 61.3° | 509 ns | pass |
+| ss_cold_wcs | 0.626 MHz | 10.80 MHz | 62.9° | 819 ns | pass |
+| ss_cold_bcs | 0.933 MHz | 15.49 MHz | 61.3° | 573 ns | pass |
+| ff_hot_low | 0.912 MHz | 15.13 MHz | 61.5° | 492 ns | pass |
+| ss_bcs | 0.912 MHz | 15.13 MHz | 61.5° | 509 ns | pass |
+| ff_wcs | 0.626 MHz | 10.80 MHz | 62.9° | 754 ns | pass |
 
 ## Observations
 
-- The preset misses at ss_hot, ss_cold_wcs and ff_wcs come from the 6 kohm source resistance of vmid in the bias block. The filter's own share was mended. A 16 um vmid divider brings the worst case to 892 ns, as the note on the filter preset records, and the misses stay open until the bias block changes. The tt figure of 981 ns passes with little margin.
+- The filter's preset missed the 1 µs budget at ss_cold_wcs and ss_cold_bcs on the first pass. With vmid taken from the bias block instead of a 1 kohm stand-in, it missed at tt, ss_hot and ff_wcs too. The zero node now has its own preset switch, and the worst case is 819 ns (ss_cold_wcs). The note on the filter preset has the attempts.
 - At ss_cold_wcs the clock devices of cmldiv_a reach 1.336 V \|Vgs\| and the outbuf pair 1.318 V, just under the bound. The benches apply 0.52 V single-ended, the largest tank swing, which was seen at ff_cold. The 1.32 V bound applies at the fast corner, where the crossings stay at 1.17 V or below. The tank amplitude at ss_cold_wcs has not been simulated.
 - At the hot crossings with bcs passives the first divider's swing falls to 217 mV (ss_bcs) and 234 mV (ff_hot_low), and the second divider still divides behind it with 335 mV. With the range sweep at 0.2 V of input (benches/cmldiv_a.sp with the sweep amplitude changed), the first divider divides from 5.4 to 8.5 GHz at ss_bcs, 4.9 to 8.5 GHz at ff_hot_low and 4.9 to 7.5 GHz at ss_hot.
 - The TSPC release latency (a release just after a clock edge) lies between 636 and 693 ps at every corner, tt included, which is longer than one 1.6 GHz period.
@@ -137,4 +137,4 @@ The rows at tt, ss_hot and ff_cold come from the same runs as the crossings. The
 
 ## Keeping the case
 
-A row's `at` varies temperature, supply and deck parameters at each locked corner, but not the passive corner. A row with `at = {temp = [-40, 125], vdd = [1.14, 1.26]}` reaches ss_cold_wcs from ss_hot and ff_hot_low from ff_cold. The filter bench would carry such a row on preset_settle_ns (at most 1000). With the bench and that row added to a local copy of the sign-off configuration, `signoff sim signoff/gamlock.toml lpf --corner ss_hot --at temp=-40` ran the deck and reported the miss (1306.8 ns at 1.14 V, 1247.6 ns at 1.26 V). ss_cold_bcs, ss_bcs and ff_wcs can be reached only by hand with the names above.
+A row's `at` varies temperature, supply and deck parameters at each locked corner, but not the passive corner. A row with `at = {temp = [-40, 125], vdd = [1.14, 1.26]}` reaches ss_cold_wcs from ss_hot and ff_hot_low from ff_cold. The filter bench would carry such a row on preset_settle_ns (at most 1000). With the bench and that row added to a local copy of the sign-off configuration, `signoff sim signoff/gamlock.toml lpf --corner ss_hot --at temp=-40` ran the deck and reported the miss of the filter with one 12 um switch (1306.8 ns at 1.14 V). With the zero-node switch the same row is met at tt, ss_hot and ff_cold, each at the four combinations, with 819.0 ns at worst (ss_hot, -40 °C, 1.14 V).
