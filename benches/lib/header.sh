@@ -13,6 +13,7 @@ case $corner in
   ss_cold_wcs) mos=ss; passive=wcs; dio=ss; vdd=1.14; temp=-40 ;;
   ss_cold_bcs) mos=ss; passive=bcs; dio=ss; vdd=1.14; temp=-40 ;;
   ff_hot_low)  mos=ff; passive=bcs; dio=ff; vdd=1.14; temp=125 ;;
+  ff_hot_low_wcs) mos=ff; passive=wcs; dio=ff; vdd=1.14; temp=125 ;;
   ss_bcs)      mos=ss; passive=bcs; dio=ss; vdd=1.14; temp=125 ;;
   ff_wcs)      mos=ff; passive=wcs; dio=ff; vdd=1.26; temp=-40 ;;
   *) echo "header.sh: unknown corner $corner" >&2; exit 2 ;;

@@ -7,10 +7,11 @@ The locked corners pair slow devices with heat, low supply and wcs passives, and
 | ss_cold_wcs | ss | wcs | 1.14 V | -40 °C |
 | ss_cold_bcs | ss | bcs | 1.14 V | -40 °C |
 | ff_hot_low | ff | bcs | 1.14 V | 125 °C |
+| ff_hot_low_wcs | ff | wcs | 1.14 V | 125 °C |
 | ss_bcs | ss | bcs | 1.14 V | 125 °C |
 | ff_wcs | ff | wcs | 1.26 V | -40 °C |
 
-ff_hot_low takes the bcs passives of the fast corner, which give the CML stages their lowest load resistance. benches/lib/header.sh knows every crossing by name, so a deck runs at one with `benches/run.sh benches/c2s.sp ss_cold_wcs`, and `make blocks CORNER=ss_bcs` runs every block bench there.
+ff_hot_low takes the bcs passives of the fast corner, which give the CML stages their lowest load resistance, and ff_hot_low_wcs the other end. benches/lib/header.sh knows every crossing by name, so a deck runs at one with `benches/run.sh benches/c2s.sp ss_cold_wcs`, and `make blocks CORNER=ss_bcs` runs every block bench there.
 
 ## Pass criteria
 
@@ -40,6 +41,7 @@ The rows at tt, ss_hot and ff_cold come from the same runs as the crossings. The
 | ss_cold_wcs | 124, 126 ps | 37.4, 35.3 ps | 11.3 µW | pass |
 | ss_cold_bcs | 124, 126 ps | 37.4, 35.3 ps | 11.3 µW | pass |
 | ff_hot_low | 89, 85 ps | 36.6, 35.0 ps | 12.7 µW | pass |
+| ff_hot_low_wcs | 89, 85 ps | 36.6, 35.0 ps | 12.7 µW | pass |
 | ss_bcs | 120, 122 ps | 44.4, 41.4 ps | 11.3 µW | pass |
 | ff_wcs | 80, 78 ps | 28.3, 26.2 ps | 14.7 µW | pass |
 
@@ -53,6 +55,7 @@ The rows at tt, ss_hot and ff_cold come from the same runs as the crossings. The
 | ss_cold_wcs | 800.0 MHz | 122, 216 ps | 686 ps | 100.002 MHz, 1.18 V and -0.04 V | pass |
 | ss_cold_bcs | 800.0 MHz | 122, 216 ps | 686 ps | 100.002 MHz, 1.18 V and -0.04 V | pass |
 | ff_hot_low | 800.0 MHz | 92, 159 ps | 655 ps | 100.003 MHz, 1.16 V and -0.03 V | pass |
+| ff_hot_low_wcs | 800.0 MHz | 92, 159 ps | 655 ps | 100.003 MHz, 1.16 V and -0.03 V | pass |
 | ss_bcs | 800.0 MHz | 129, 228 ps | 693 ps | 100.003 MHz, 1.17 V and -0.03 V | pass |
 | ff_wcs | 800.0 MHz | 72, 126 ps | 636 ps | 100.002 MHz, 1.29 V and -0.03 V | pass |
 
@@ -66,19 +69,21 @@ The rows at tt, ss_hot and ff_cold come from the same runs as the crossings. The
 | ss_cold_wcs | 1.5999 GHz | 49.4% | 1.22 V and -0.07 V | 287 ps | 0.41 mW | pass |
 | ss_cold_bcs | 1.6000 GHz | 49.3% | 1.21 V and -0.06 V | 274 ps | 0.48 mW | pass |
 | ff_hot_low | 1.6000 GHz | 47.8% | 1.16 V and -0.01 V | 235 ps | 0.61 mW | pass |
+| ff_hot_low_wcs | 1.5999 GHz | 48.6% | 1.17 V and -0.02 V | 261 ps | 0.55 mW | pass |
 | ss_bcs | 1.6000 GHz | 48.5% | 1.18 V and -0.03 V | 283 ps | 0.50 mW | pass |
 | ff_wcs | 1.6000 GHz | 48.9% | 1.31 V and -0.03 V | 236 ps | 0.74 mW | pass |
 
 ### First CML divider (benches/cmldiv_a.sp)
 
 | corner | output | swing | range at 0.3 V | largest \|Vgs\|, \|Vgd\| | power | result |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 3.2000 GHz | 341 mV | 4.9 to 10.0 GHz | 1.181, 1.048 V | 3.01 mW | pass |
 | ss_hot | 3.2000 GHz | 288 mV | 4.9 to 8.5 GHz | 1.283, 1.167 V | 2.61 mW | pass |
 | ff_cold | 3.2000 GHz | 343 mV | 4.9 to 10.0 GHz | 1.083, 0.912 V | 3.25 mW | pass |
 | ss_cold_wcs | 3.2000 GHz | 356 mV | 4.9 to 8.5 GHz | 1.336, 1.254 V | 2.87 mW | pass |
 | ss_cold_bcs | 3.2000 GHz | 307 mV | 4.9 to 10.0 GHz | 1.255, 1.154 V | 2.71 mW | pass |
 | ff_hot_low | 3.2000 GHz | 234 mV | 4.9 to 8.5 GHz | 1.057, 0.878 V | 2.60 mW | pass |
+| ff_hot_low_wcs | 3.2000 GHz | 306 mV | 4.9 to 8.5 GHz | 1.133, 0.985 V | 2.77 mW | pass |
 | ss_bcs | 3.2000 GHz | 217 mV | 4.9 to 8.5 GHz | 1.205, 1.063 V | 2.46 mW | pass |
 | ff_wcs | 3.2000 GHz | 410 mV | 4.9 to 10.0 GHz | 1.155, 1.020 V | 3.48 mW | pass |
 
@@ -92,19 +97,21 @@ The rows at tt, ss_hot and ff_cold come from the same runs as the crossings. The
 | ss_cold_wcs | 1.5999 GHz | 480 mV | 91 ps | 1.76 mW | pass |
 | ss_cold_bcs | 1.6000 GHz | 386 mV | 81 ps | 1.68 mW | pass |
 | ff_hot_low | 1.6000 GHz | 340 mV | 79 ps | 1.70 mW | pass |
+| ff_hot_low_wcs | 1.5999 GHz | 436 mV | 92 ps | 1.79 mW | pass |
 | ss_bcs | 1.6000 GHz | 335 mV | 75 ps | 1.63 mW | pass |
 | ff_wcs | 1.6000 GHz | 505 mV | 96 ps | 2.01 mW | pass |
 
 ### Output buffer (benches/outbuf.sp)
 
 | corner | swing at the converter input | lowest output level | largest \|Vgs\| | power | result |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | tt | 496 mV | 0.67 V | 1.198 V | 5.85 mW | pass |
 | ss_hot | 454 mV | 0.63 V | 1.286 V | 5.34 mW | pass |
 | ff_cold | 490 mV | 0.75 V | 1.121 V | 6.16 mW | pass |
 | ss_cold_wcs | 552 mV | 0.55 V | 1.318 V | 5.89 mW | pass |
 | ss_cold_bcs | 476 mV | 0.64 V | 1.264 V | 5.58 mW | pass |
 | ff_hot_low | 400 mV | 0.71 V | 1.093 V | 5.05 mW | pass |
+| ff_hot_low_wcs | 466 mV | 0.62 V | 1.149 V | 5.36 mW | pass |
 | ss_bcs | 386 mV | 0.72 V | 1.234 V | 5.00 mW | pass |
 | ff_wcs | 573 mV | 0.65 V | 1.170 V | 6.48 mW | pass |
 
@@ -118,6 +125,7 @@ The rows at tt, ss_hot and ff_cold come from the same runs as the crossings. The
 | ss_cold_wcs | 0.626 MHz | 10.80 MHz | 62.9° | 819 ns | pass |
 | ss_cold_bcs | 0.933 MHz | 15.49 MHz | 61.3° | 573 ns | pass |
 | ff_hot_low | 0.912 MHz | 15.13 MHz | 61.5° | 492 ns | pass |
+| ff_hot_low_wcs | 0.612 MHz | 10.55 MHz | 62.8° | 729 ns | pass |
 | ss_bcs | 0.912 MHz | 15.13 MHz | 61.5° | 509 ns | pass |
 | ff_wcs | 0.626 MHz | 10.80 MHz | 62.9° | 754 ns | pass |
 
@@ -132,7 +140,6 @@ The rows at tt, ss_hot and ff_cold come from the same runs as the crossings. The
 ## Not run
 
 - The oscillator, bias, pump and detector benches and the command benches (vco_bench.sh, loop_bench.sh) at the crossings.
-- ff_hot_low with wcs passives.
 - Mismatch samples at the crossings.
 
 ## Keeping the case
