@@ -141,6 +141,7 @@ The rows at tt, ss_hot and ff_cold come from the same runs as the crossings. The
 
 - The oscillator, bias, pump and detector benches and the command benches (vco_bench.sh, loop_bench.sh) at the crossings.
 - Mismatch samples at the crossings.
+- The loop bench after the filter change. Of the other decks that include the filter, benches/cp.sp and benches/pfd.sp were run at tt only, and gave the pump and detector figures of the README again.
 
 ## Keeping the case
 
