@@ -5,7 +5,8 @@
 #include "input_error.hpp"
 
 LoopFilter::LoopFilter(const FilterValues& values) : values_(values) {
-  if (!(values.r1_ohm > 0.0 && values.c1_f > 0.0 && values.c2_f > 0.0 && values.preset_ohm > 0.0))
+  if (!(values.r1_ohm > 0.0 && values.c1_f > 0.0 && values.c2_f > 0.0 && values.preset_ohm > 0.0 &&
+        values.preset_zero_ohm > 0.0))
     throw InputError("filter values must be positive");
   const double c1 = values.c1_f;
   const double c2 = values.c2_f;
@@ -16,7 +17,7 @@ LoopFilter::LoopFilter(const FilterValues& values) : values_(values) {
   a11_ = -(1.0 / r1 + 1.0 / values.preset_ohm) / c2;
   a12_ = 1.0 / (r1 * c2);
   a21_ = 1.0 / (r1 * c1);
-  a22_ = -1.0 / (r1 * c1);
+  a22_ = -(1.0 / r1 + 1.0 / values.preset_zero_ohm) / c1;
   const double trace = a11_ + a22_;
   const double determinant = a11_ * a22_ - a12_ * a21_;
   const double root = std::sqrt(trace * trace / 4.0 - determinant);
@@ -38,10 +39,15 @@ FilterState LoopFilter::evolve(const FilterState& start, double current_a, bool 
     return {vctrl, vctrl - difference};
   }
 
-  // Both nodes settle to vmid + I Rp; exp(A t) from its two real eigenvalues
-  const double settled = values_.vmid + current_a * values_.preset_ohm;
-  const double x1 = start.vctrl - settled;
-  const double x2 = start.zero - settled;
+  // The pump current splits between the vctrl switch and R1 with the zero switch
+  const double r1 = values_.r1_ohm;
+  const double rz = values_.preset_zero_ohm;
+  const double settled_vctrl = values_.vmid + current_a / (1.0 / values_.preset_ohm + 1.0 / (r1 + rz));
+  const double settled_zero = values_.vmid + (settled_vctrl - values_.vmid) * rz / (r1 + rz);
+
+  // exp(A t) from its two real eigenvalues
+  const double x1 = start.vctrl - settled_vctrl;
+  const double x2 = start.zero - settled_zero;
   const double e1 = std::exp(lambda1_ * dt);
   const double e2 = std::exp(lambda2_ * dt);
   const double span = lambda1_ - lambda2_;
@@ -49,5 +55,5 @@ FilterState LoopFilter::evolve(const FilterState& start, double current_a, bool 
   const double m12 = (e1 - e2) * a12_ / span;
   const double m21 = (e1 - e2) * a21_ / span;
   const double m22 = (e1 * (a22_ - lambda2_) - e2 * (a22_ - lambda1_)) / span;
-  return {settled + m11 * x1 + m12 * x2, settled + m21 * x1 + m22 * x2};
+  return {settled_vctrl + m11 * x1 + m12 * x2, settled_zero + m21 * x1 + m22 * x2};
 }

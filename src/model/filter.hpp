@@ -1,12 +1,13 @@
 #pragma once
 
 // R1 in series with C1, in parallel with C2, fed by a current and, while the preset
-// switch is closed, tied to vmid through its on-resistance.
+// is closed, with vctrl and the zero node each tied to vmid through its own switch.
 struct FilterValues {
   double r1_ohm;
   double c1_f;
   double c2_f;
-  double preset_ohm;
+  double preset_ohm;       // vctrl switch
+  double preset_zero_ohm;  // zero-node switch
   double vmid;
 };
 

@@ -17,7 +17,7 @@ constexpr double weight_middle = 8.0 / 18.0;
 
 FilterValues filter_values(const ModelParams& params) {
   return {params.scalar("r1_ohm"), params.scalar("c1_f"), params.scalar("c2_f"), params.scalar("preset_ohm"),
-          params.scalar("vmid")};
+          params.scalar("preset_zero_ohm"), params.scalar("vmid")};
 }
 
 }  // namespace

@@ -9,8 +9,12 @@ namespace {
 FilterState integrate(const FilterValues& values, FilterState state, double current, bool preset, double span) {
   auto slope = [&](const FilterState& x) {
     double into_vctrl = current - (x.vctrl - x.zero) / values.r1_ohm;
-    if (preset) into_vctrl += (values.vmid - x.vctrl) / values.preset_ohm;
-    return FilterState{into_vctrl / values.c2_f, (x.vctrl - x.zero) / values.r1_ohm / values.c1_f};
+    double into_zero = (x.vctrl - x.zero) / values.r1_ohm;
+    if (preset) {
+      into_vctrl += (values.vmid - x.vctrl) / values.preset_ohm;
+      into_zero += (values.vmid - x.zero) / values.preset_zero_ohm;
+    }
+    return FilterState{into_vctrl / values.c2_f, into_zero / values.c1_f};
   };
   const double h = 1e-12;
   const long steps = std::lround(span / h);
@@ -28,7 +32,7 @@ FilterState integrate(const FilterValues& values, FilterState state, double curr
 }  // namespace
 
 int main() {
-  const FilterValues values{8.8e3, 24e-12, 1.5e-12, 2e3, 0.6};
+  const FilterValues values{8.8e3, 24e-12, 1.5e-12, 2e3, 1.2e3, 0.6};
   const LoopFilter filter(values);
 
   // CHARGE STEP
@@ -67,10 +71,11 @@ int main() {
   CHECK_NEAR(reversed.vctrl, reversed_reference.vctrl, 1e-7);
   CHECK_NEAR(reversed.zero, reversed_reference.zero, 1e-7);
 
-  // Long enough, both nodes sit at vmid + I Rp = 0.6 V + 50 uA x 2 kOhm = 0.7 V
+  // Long enough, 50 uA splits between the 2 kOhm switch and R1 plus the 1.2 kOhm zero switch:
+  // vctrl = 0.6 V + 50 uA x (2k || 10k) = 0.68333 V, zero = 0.6 V + 83.33 mV x 1.2k / 10k = 0.61 V
   const FilterState settled = filter.evolve(start, 50e-6, true, 5e-6);
-  CHECK_NEAR(settled.vctrl, 0.7, 1e-8);
-  CHECK_NEAR(settled.zero, 0.7, 1e-8);
+  CHECK_NEAR(settled.vctrl, 0.6 + 50e-6 * 2e3 * 10e3 / 12e3, 1e-8);
+  CHECK_NEAR(settled.zero, 0.61, 1e-8);
 
   // Without the preset the same run is a ramp, not a settle
   const FilterState open = filter.evolve({0.0, 0.0}, 50e-6, false, 20e-9);
@@ -78,6 +83,7 @@ int main() {
   CHECK_NEAR(open.vctrl, open_reference.vctrl, 1e-7);
   CHECK_NEAR(open.zero, open_reference.zero, 1e-7);
 
-  CHECK_THROWS(LoopFilter({8.8e3, 0.0, 1.5e-12, 2e3, 0.6}));
+  CHECK_THROWS(LoopFilter({8.8e3, 0.0, 1.5e-12, 2e3, 1.2e3, 0.6}));
+  CHECK_THROWS(LoopFilter({8.8e3, 24e-12, 1.5e-12, 2e3, 0.0, 0.6}));
   return check::finish();
 }

@@ -14,7 +14,7 @@ namespace {
 std::string smooth_table(double up, double down, double offset, double leak) {
   std::ostringstream text;
   text << "vdd = 1.2\nvmid = 0.6\nvctrl_low = 0.3\nvctrl_high = 0.9\n"
-       << "r1_ohm = 8.8e3\nc1_f = 24e-12\nc2_f = 1.5e-12\npreset_ohm = 2e3\n"
+       << "r1_ohm = 8.8e3\nc1_f = 24e-12\nc2_f = 1.5e-12\npreset_ohm = 2e3\npreset_zero_ohm = 1.2e3\n"
        << "pfd_reset_s = 0.4e-9\npfd_offset_s = " << offset << "\ndivider_delay_s = 0\n"
        << "release_latency_s = 0.6e-9\nrestart_s = 0.3e-6\nleak_a = " << leak << "\n";
   for (double vctrl : {0.3, 0.6, 0.9}) text << "pump " << vctrl << " " << up << " " << down << "\n";
