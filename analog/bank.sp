@@ -5,8 +5,8 @@
 * BIT 0
 xctl0 band0 mid0 vmid vdd vss bank_control
 xu0 tankp tankn sp0 sn0 mid0 vss bank_unit
-xsw0 sp0 band0 sn0 vss sg13_lv_nmos w=10u l=0.13u ng=5 m=1    $ one unit switch
-xpd0p sp0 band0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xsw0 sp0 band0 sn0 vss sg13_lv_nmos w=10u l=0.13u ng=5 m=1    $ one unit switch, 10 um for the Q of an on unit
+xpd0p sp0 band0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1     $ only sets the DC level of an on unit
 xpd0n sn0 band0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * BIT 1
@@ -47,14 +47,14 @@ xpd3n sn3 band3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8
 * vss for full gate drive, and the vmid path is opened so that no static
 * current flows into vmid.
 .subckt bank_unit tankp tankn sp sn mid vss
-xcp tankp sp cap_cmim w=4u l=4u
-xcn tankn sn cap_cmim w=4u l=4u
-xrp sp mid vss rppd w=0.5u l=24u b=3
+xcp tankp sp cap_cmim w=3.5u l=3.5u          $ 18 fF, three band steps in the fine range at ss_hot
+xcn tankn sn cap_cmim w=3.5u l=3.5u
+xrp sp mid vss rppd w=0.5u l=24u b=3         $ 50 kohm, little loss beside the unit
 xrn sn mid vss rppd w=0.5u l=24u b=3
 .ends bank_unit
 
 .subckt bank_control band mid vmid vdd vss
-xinvp bandb band vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xinvp bandb band vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     $ minimum, static control
 xinvn bandb band vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xpass vmid bandb mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpass vmid bandb mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1      $ carries no current, only the vmid level
 .ends bank_control

@@ -22,6 +22,9 @@ xvco tank tank vmid vvar1 vvar2 vvar3 d_vco vdd vdd_osc 0 vco
 xvarbias vvar1 vvar2 vvar3 vdd_osc 0 varbias
 vosc vdd_osc 0 {vdd}
 vtail vdd_osc tank 0
+htail tail_sense 0 vtail 1            $ tail current as a voltage, for .noise
+vnoise_in noise_in 0 dc 0 ac 1
+rnoise_in noise_in 0 1k
 xd_div1 d_div1 d_div1 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 xd_div2 d_div2 d_div2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 xd_c2s d_c2s d_c2s 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
@@ -72,6 +75,12 @@ echo "icp_r1_v = $&icp_r1_v"
 echo "vdiode_v = $&vdiode_v"
 echo "tail_ma = $&tail_ma"
 set nominal_ua = $&ib_cp_ua
+
+* TAIL NOISE AT 1 MHZ
+noise v(tail_sense) vnoise_in dec 1 1Meg 1Meg
+setplot noise1
+let tail_noise_pa = 1e12*onoise_spectrum
+echo "tail_noise_pa = $&tail_noise_pa"
 
 * OUTPUT COMPLIANCE
 dc vshift -0.3 0.4 2m

@@ -19,7 +19,8 @@ export PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$dir
 
 # The oscillator cell without its fixed capacitor, which each point replaces
 sed '/^xpad /d' "$root/analog/vco.sp" > "$dir/vco_cells.sp"
-mirror_ratio=$(awk '$1 == "xtail" { for (i = 2; i <= NF; i++) if ($i ~ /^m=/) print substr($i, 3) }' "$dir/vco_cells.sp")
+multiplier() { awk -v d=$1 '$1 == d { for (i = 2; i <= NF; i++) if ($i ~ /^m=/) print substr($i, 3) }' "$dir/vco_cells.sp"; }
+mirror_ratio=$(awk -v t=$(multiplier xtail) -v d=$(multiplier xdiode) 'BEGIN { print t / d }')
 vdd=$(awk '$1 == ".param" { split($2, a, "="); if (a[1] == "vdd") print a[2] }' "$dir/header.sp")
 
 # RUNS
@@ -56,9 +57,9 @@ write_tank() {  # padding_ff lcoil_h band vctrl enable itail_a
 vdd vdd 0 {vdd}
 vsupply vdd vdd_tank 0
 vctrl vctrl 0 $vc
-vvar1 vvar1 0 $(calc "0.70 * $vdd / 1.2")
-vvar2 vvar2 0 $(calc "0.90 * $vdd / 1.2")
-vvar3 vvar3 0 $(calc "1.10 * $vdd / 1.2")
+vvar1 vvar1 0 $(calc "0.5 * $vdd")
+vvar2 vvar2 0 $(calc "0.7 * $vdd")
+vvar3 vvar3 0 $vdd
 vmid vmid 0 {vdd/2}
 ven en 0 $(level $enable)
 vb0 band0 0 $(level $(( band & 1 )))
