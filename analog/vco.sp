@@ -1,6 +1,6 @@
 .subckt vco tankp tankn vctrl vvar1 vvar2 vvar3 ib en vdd vss
 * ENABLE
-xinvp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1           $ minimum, drives two small gates
+xinvp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1           $ minimum, drives one small gate
 xinvn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xpass ib en gate vss sg13_lv_nmos w=8u l=0.13u ng=4              $ wide, so the filter charges within the restart
 xoff gate enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1              $ holds the tail off, no speed needed
@@ -9,13 +9,13 @@ xoff gate enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1              $ holds the ta
 * Ratio 10 on a 200 uA reference. Long channels keep the flicker noise of the
 * tail and its mirror low, since pushing turns it into close-in phase noise.
 xdiode ib ib vss vss sg13_lv_nmos w=4u l=1u ng=2 m=4               $ 200 uA at the tail's current density
-xfilt gate gatef vss rppd w=0.5u l=48u b=5                          $ 150 kohm
-xcfilt gatef vss cap_cmim w=80u l=80u                                $ 9.6 pF, pole near 95 kHz with the tail gate
-xtail tail gatef vss vss sg13_lv_nmos w=4u l=1u ng=2 m=40          $ 2.0 mA from the tank sweep, 0.25 V overdrive
+xfilt gate gatef vss rppd w=0.5u l=48u b=11                         $ 300 kohm
+xcfilt gatef vss cap_cmim w=80u l=80u                                $ 9.6 pF, pole near 45 kHz with the tail gate
+xtail tail gatef vss vss sg13_lv_nmos w=4u l=1u ng=2 m=40          $ 2.0 mA from the tank sweep
 cw_tail tail vss 10f                                                $ wire estimate, 60 um of Metal3
 
 * RESTART BYPASS
-* The filter's 1.6 us time constant would hold the tail low for microseconds
+* The filter's 3.5 us time constant would hold the tail low for microseconds
 * after vco_en, so a switch shorts the resistor until the delayed enable
 * crosses the inverter threshold, 0.22 us later. The tail current is within 1 %
 * after 0.1 us. The same switch empties the filter when the oscillator stops.

@@ -38,15 +38,19 @@ The loop bench starts the whole transistor deck from the band and preset voltage
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| lowest frequency of the slowest band (vctrl 0.3 V) | 5.849 GHz | 5.668 GHz | 6.014 GHz | at most 6.24 GHz |
-| highest frequency of the fastest band (vctrl vdd - 0.3 V) | 7.091 GHz | 6.961 GHz | 7.183 GHz | at least 6.56 GHz |
-| smallest overlap of adjacent bands, share of the band step | 219% | 160% | 297% | at least 30% |
-| differential amplitude, smallest and largest band | 0.59 to 0.88 V | 0.39 to 0.71 V | 0.78 to 1.04 V | |
-| Kvco at the two ends of the control range | 312 to 441 MHz/V | 290 to 445 MHz/V | 322 to 445 MHz/V | |
-| oscillator power, largest band | 2.54 mW | 1.99 mW | 3.23 mW | |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| of tank, bank, varactor, divider and buffer devices | 1.26 V | 1.21 V | 1.31 V | at most 1.32 V at ff_cold |
+| lowest frequency of the slowest band (vctrl 0.3 V) | 5.982 GHz | 5.798 GHz | 6.144 GHz | at most 6.24 GHz |
+| highest frequency of the fastest band (vctrl vdd - 0.3 V) | 6.875 GHz | 6.730 GHz | 6.981 GHz | at least 6.56 GHz |
+| smallest overlap of adjacent bands, share of the band step | 308% | 240% | 386% | at least 30% |
+| local gain dF/dV over every band's lock range, lowest (band) | 272 MHz/V (12) | 298 MHz/V (8) | 240 MHz/V (12) | |
+| local gain dF/dV over every band's lock range, highest (band) | 396 MHz/V (4) | 412 MHz/V (2) | 366 MHz/V (8) | |
+| largest deviation of the local gain from its band's mean | 17.1% | 14.2% | 20.1% | |
+| pushing dF/dI of the tail at the 6.4 GHz lock point | -28.5 MHz/mA | +14.1 MHz/mA | -58.9 MHz/mA | |
+| differential amplitude, every band at both ends | 0.66 to 0.85 V | 0.46 to 0.68 V | 0.85 to 1.01 V | |
+| differential amplitude at the lock points | 0.71 to 0.78 V | 0.56 to 0.64 V | 0.86 to 0.92 V | |
+| oscillator power, largest band | 2.73 mW | 2.15 mW | 3.46 mW | |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| of tank, bank, varactor, divider and buffer devices | 1.23 V | 1.17 V | 1.29 V | at most 1.32 V at ff_cold |
 
-These figures come from the vco bench (`benches/vco_bench.sh`, every band at both ends of the control range, with the real bias, first divider, output buffer and converter load) in the sign-off run.
+These figures come from the vco bench (`benches/vco_bench.sh`), run by hand with `benches/command.sh` at each corner. It runs every band at both ends of the control range, with the real bias, first divider, output buffer and converter load, and then steps vctrl by at most 0.1 V inside every band's lock range (the part of its range in 6.24 to 6.56 GHz), with vctrl behind 8.8 kΩ and 1.5 pF. The local gain is the slope of each step, and the pushing comes from a 5% step of the tail reference at the step that holds 6.4 GHz. The lock-point window for the local gain is 0.70 to 1.43 of Icp·R1·335 MHz/V over the corner's Icp·R1, which is 234 to 479 MHz/V at tt, 248 to 506 MHz/V at ss_hot and 222 to 454 MHz/V at ff_cold.
 
 The tank sweep (`make tank-sweep`, tt) chose C = 0.40 pF and L = 1.546 nH, with a tail current of 2.0 mA, for a tank Q of 8.5 and a Leeson estimate of -111.1 dBc/Hz at 1 MHz (F = 3 assumed). That figure is Leeson's equation, not the ISF estimate that the phase-noise row asks for.
 
@@ -54,10 +58,11 @@ The tank sweep (`make tank-sweep`, tt) chose C = 0.40 pF and L = 1.546 nH, with 
 
 | block | figure | value | run |
 |---|---|---|---|
-| bias | every ib output | 50.0 µA (42.2 at ss_hot, 59.0 at ff_cold) | benches/bias.sp |
+| bias | every ib output but the oscillator's | 50.0 µA (42.2 at ss_hot, 59.0 at ff_cold) | benches/bias.sp |
+| bias | oscillator reference (ib_vco), tail noise at 1 MHz | 200 µA, 51.8 pA/√Hz (37.2 at ss_hot, 69.8 at ff_cold) | benches/bias.sp |
 | bias | Icp·R1 (4.12 × ib_cp × R1) | 1.813 V (1.717 at ss_hot, 1.910 at ff_cold) | benches/bias.sp |
-| bias | oscillator tail current | 1.98 mA (1.64 at ss_hot, 2.40 at ff_cold) | benches/bias.sp |
-| bias | power | 0.52 mW | benches/bias.sp, tt |
+| bias | oscillator tail current | 2.00 mA (1.66 at ss_hot, 2.42 at ff_cold) | benches/bias.sp |
+| bias | power | 0.70 mW | benches/bias.sp, tt |
 | pump | up / down current at vctrl 0.3 V, vmid, 0.9 V | 188.8 / 187.9, 206.3 / 206.2, 209.7 / 209.7 µA | benches/cp.sp, tt |
 | pump | current at trim codes 0, 3, 7 | 124, 206, 310 µA | benches/cp.sp, tt |
 | detector | both switches on | 429 ps (607 ps at ss_hot) | benches/pfd.sp |

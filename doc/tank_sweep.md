@@ -35,7 +35,7 @@ Run: benches/tank_sweep.sh, tt, schematic. The tail current is the setting of th
 
 ## Choice
 
-We keep the points that cover 5.95 to 6.90 GHz and give at most -111 dBc/Hz at 27 °C, which leaves 2 dB to the -109 dBc/Hz target at the worst corner for 125 °C (1.2 dB) and for the amplitude and Q at the slow corner. Of these, the best FoM_T is at C = 0.40 pF, which takes L = 1.546 nH and a tail current of 2.0 mA (a mirror ratio of 40 on the 50 uA reference). The fixed capacitor in the oscillator is the difference between 0.40 pF and what the cells and loads bring at band 8 and vctrl = 0.6 V (253 fF in the first run of the sweep, 251 fF in this one, with the loads now coupled through cap_cmim).
+We keep the points that cover 5.95 to 6.90 GHz and give at most -111 dBc/Hz at 27 °C, which leaves 2 dB to the -109 dBc/Hz target at the worst corner for 125 °C (1.2 dB) and for the amplitude and Q at the slow corner. Of these, the best FoM_T is at C = 0.40 pF, which takes L = 1.546 nH and a tail current of 2.0 mA (then a mirror ratio of 40 on a 50 uA reference, now 10 on 200 uA). The fixed capacitor in the oscillator is the difference between 0.40 pF and what the cells and loads bring at band 8 and vctrl = 0.6 V (253 fF in the first run of the sweep, 251 fF in this one, with the loads now coupled through cap_cmim).
 
 At 0.45 pF the phase noise would be 0.6 dB lower for 12% more power and a tuning range 2.1 points narrower. Below 0.40 pF the phase noise misses the -111 dBc/Hz limit.
 
@@ -43,3 +43,4 @@ At 0.45 pF the phase noise would be 0.6 dB lower for 12% more power and a tuning
 
 - The tank Q is small-signal with the pair off. The loss of the pair in operation and the tail noise are not in Leeson's estimate beyond F = 3.
 - The loads are the first divider and the output buffer as they now take the tank, through cap_cmim.
+- The sweep ran with the first varactor groups (taps 0.7, 0.9 and 1.1 V at tt, three groups of 5 devices) and 24 fF bank units. The oscillator now has taps at vdd/2, 0.7 vdd and vdd, groups of 3, 4 and 9 devices and 18 fF units, and the sweep was not run again with them. Its benches/tank_sweep.sh now sets the new taps.

@@ -15,3 +15,5 @@ Band 15 has the lowest tank resistance of all bands. The tank resistance falls w
 - The fixed tank capacitor was reduced from 228 fF to 205 fF to return the extra pair and switch capacitance.
 
 Band 15 then settles at 0.43 V (vctrl 0.3 V) and 0.47 V (vctrl 0.84 V) in the same run.
+
+The tank sweep later set the fixed capacitor from the whole tank as loaded (147 fF, see Tank sweep). The varactor and bank changes that followed (see Local oscillator gain spanning 2:1 over the control range, and Fine range below three band steps at ss_hot) moved it to 170 fF.

@@ -12,3 +12,5 @@ The cross-coupled pair was 10 um by 0.13 um a side. At 0.7 mA a device it ran at
 
 - The pair was doubled to 20 um (10 fingers) a side, which starts reliably from a 0.5 mA kick.
 - The sweep starts from 1.5 times the class-B estimate and limits each amplitude correction to a factor between 0.5 and 2.
+
+The pair was later widened again, to 40 um (20 fingers) a side, for band 15 at the slow corner (see Slowest band barely oscillating at the slow corner).
