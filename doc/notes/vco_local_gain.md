@@ -6,7 +6,7 @@ The design review of the first transistor loop (finding 15) measured band 8 at t
 
 ## Cause
 
-Each varactor group turns over about 0.4 V below its gate tap, and the turnover spans about 0.4 V because the gate carries most of the tank swing. We measured the large-signal capacitance of one group with an ideal 6.4 GHz drive of 0.25 to 0.48 V a side on the tank node, at every corner (build/scratch decks). With taps at 0.7, 0.9 and 1.1 V the three turnovers sat near 0.3, 0.5 and 0.7 V, so the slope summed to a hump below 0.6 V and nothing was left above 0.8 V.
+Each varactor group turns over about 0.4 V below its gate tap, and the turnover spans about 0.4 V because the gate carries most of the tank swing. We measured the large-signal capacitance of one group with an ideal 6.4 GHz drive of 0.25 to 0.48 V a side on the tank node, at every corner (decks run by hand, not committed). With taps at 0.7, 0.9 and 1.1 V the three turnovers sat near 0.3, 0.5 and 0.7 V, so the slope summed to a hump below 0.6 V and nothing was left above 0.8 V.
 
 ## Fix
 
@@ -19,7 +19,7 @@ The bench now prints the local gain (two runs 0.1 V apart, vctrl held by 8.8 koh
 
 ## Results
 
-benches/vco_bench.sh, schematic. The window is the loop-gain window of 0.70 to 1.43 divided by the corner's Icp·R1 (1.813 V at tt, 1.717 V at ss_hot, 1.910 V at ff_cold).
+benches/vco_bench.sh, schematic. The window is 0.70 to 1.43 times 335 MHz/V, scaled by 1.813 V over the corner's Icp·R1 (1.813 V at tt, 1.717 V at ss_hot, 1.910 V at ff_cold).
 
 | corner | local gain, lowest (band, vctrl) | highest (band, vctrl) | largest deviation from a band's mean | window |
 |---|---|---|---|---|

@@ -14,7 +14,7 @@ Two things added up.
 ## Fix
 
 - The top group's coupling capacitor is 24 fF a varactor (12.1 um square for 9 devices) instead of 50 fF. Its gate then follows about two thirds of the tank swing. With an ideal 0.48 V drive a side at ff_cold, the largest |Vgs| fell from 1.35 V to 1.28 V. We added one device to the group to keep its share of the tuning.
-- The vco bench takes the stress figures from 3 ns on, when the kick has grown into a steady oscillation.
+- The vco bench takes the stress figures from 2.5 ns on, when the kick has grown into a steady oscillation.
 
 ## Results
 
