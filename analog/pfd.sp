@@ -4,9 +4,10 @@ xffup qup qupb ref vdd resetb vdd vss sg13g2_dfrbp_1
 xffdn dn dnb fb vdd resetb vdd vss sg13g2_dfrbp_1
 
 * RESET PATH
-xand both qup dn vdd vss sg13g2_and2_1
-xdelay bothdly both vdd vss sg13g2_buf_1                  $ keeps both switches fully on before reset
-xnor resetb bothdly rst vdd vss sg13g2_nor2_1
+* One AOI stage forms both the AND of the phase flops and the NOR with rst. The
+* flops' own reset-to-output time (0.24 ns typical, 0.5 ns slow) keeps both
+* switches fully on, so no delay cell is added.
+xreset resetb qup dn rst vdd vss sg13g2_a21oi_1
 
 * OUTPUT DRIVE
 * Each pump output switch must close before its dump switch opens, because a source left without a path charges its own node and then empties it into vctrl.

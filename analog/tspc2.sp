@@ -17,6 +17,6 @@ xn5 toggle clk stack4 vss sg13_lv_nmos w=1u l=0.13u ng=1
 xn6 stack4 n2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * OUTPUT INVERTER
-xp6 q toggle vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xn7 q toggle vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xp6 q toggle vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2    $ refbuf's output size, so fdiv and fref reach the detector with equal edges
+xn7 q toggle vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 .ends tspc2

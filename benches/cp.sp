@@ -1,18 +1,31 @@
 charge pump currents, trim and switch overlap
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../analog/pfd.sp
 .include ../analog/cp.sp
 .include ../analog/lpf.sp
+.include ../analog/bias.sp
+.include lib/bias_load.sp
 
 * SUPPLY AND BIAS
+* Each pump takes ib_cp from its own bias block, as on the chip.
 vdd vdd 0 {vdd}
-vmid vmid 0 {vdd/2}
+xbias1 ib1_vco ib1_div1 ib1_div2 ib1_c2s ib1_buf ib1 vmid vdd 0 bias
+xbias2 ib2_vco ib2_div1 ib2_div2 ib2_c2s ib2_buf ib2 vmid2 vdd 0 bias
+xload1_vco ib1_vco 0 bias_load
+xload1_div1 ib1_div1 0 bias_load
+xload1_div2 ib1_div2 0 bias_load
+xload1_c2s ib1_c2s 0 bias_load
+xload1_buf ib1_buf 0 bias_load
+xload2_vco ib2_vco 0 bias_load
+xload2_div1 ib2_div1 0 bias_load
+xload2_div2 ib2_div2 0 bias_load
+xload2_c2s ib2_c2s 0 bias_load
+xload2_buf ib2_buf 0 bias_load
 vlow low 0 0
 vhigh high 0 {vdd}
 
 * STATIC PUMP
 * Logic levels behind 1 kohm, output held by a measurement source.
-iib1 vdd ib1 50u
 vup upsrc 0 0
 vupb upbsrc 0 {vdd}
 vdn dnsrc 0 0
@@ -32,7 +45,6 @@ x1 up1 upb1 dn1 dnb1 hold ib1 high trim0 trim1 trim2 vdd 0 cp
 
 * DETECTOR, PUMP AND FILTER
 .param enlevel={vdd} rstlevel=0 vstart={vdd/2}
-iib2 vdd ib2 50u
 ven ensrc 0 {enlevel}
 ren ensrc en2 1k
 vrst rstsrc 0 {rstlevel}
@@ -55,7 +67,7 @@ set num_threads=1
 option method=trap
 op
 let supply = v(vdd)
-let level_mid = 0.5*supply
+let level_mid = v(vmid)
 let level_high = supply - 0.3
 set level1 = 0.3
 set level2 = "$&level_mid"

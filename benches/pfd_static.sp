@@ -1,14 +1,20 @@
 static phase offset of the detector and pump for zero net charge
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../analog/pfd.sp
 .include ../analog/cp.sp
 .include ../analog/lpf.sp
+.include ../analog/bias.sp
+.include lib/bias_load.sp
 .param offset=0 vstart=0.6
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-iib vdd ib 50u
-vmid vmid 0 {vdd/2}
+xbias ib_vco ib_div1 ib_div2 ib_c2s ib_buf ib vmid vdd 0 bias
+xload_vco ib_vco 0 bias_load
+xload_div1 ib_div1 0 bias_load
+xload_div2 ib_div2 0 bias_load
+xload_c2s ib_c2s 0 bias_load
+xload_buf ib_buf 0 bias_load
 vlow low 0 0
 vhigh high 0 {vdd}
 

@@ -1,0 +1,313 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(pwd)
+dir=$(cd "${SIGNOFF_DIR:?run under signoff, which sets SIGNOFF_DIR}" && pwd)
+header=$(realpath "${SIGNOFF_HEADER:?}")
+netlist=$(realpath "${SIGNOFF_NETLIST:?}")
+vdd=${SIGNOFF_VDD:?}
+corner=${SIGNOFF_CORNER:?}
+
+source "$root/benches/lib/sim.sh"
+
+reference_hz=200e6
+period=5e-9
+fb_delay=1.9e-9               # first divider clock edge after release
+pfd_release=1.5e-9
+measured="2 3 4"              # cycles on the offset staircase, after two to settle
+stop=24.7e-9
+step_ps=10                    # offsets of the staircase around its centre
+vmid=$(awk -v v=$vdd 'BEGIN { printf "%.4f", v / 2 }')
+levels="0.3 $vmid $(awk -v v=$vdd 'BEGIN { printf "%.4f", v - 0.3 }')"
+
+# DECK
+reference_edges() {  # shifts in ps, one a cycle: PWL points of 150 ps edges
+  awk -v shifts="$1" -v p=$period 'BEGIN {
+    n = split(shifts, s, ",")
+    printf "0 0"
+    for (k = 1; k <= n; k++) {
+      t = 2e-9 + (k - 1) * p + s[k] * 1e-12
+      printf " %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0", t, t + 150e-12, t + p / 2, t + p / 2 + 150e-12
+    }
+  }'
+}
+
+# Every run writes the same netlist and changes only the .param line, so a
+# mismatch sample draws the same devices in every run.
+write_deck() {  # file level reference_shifts stop pump_load
+  local file=$1
+  {
+    cat <<END
+gamlock detector and pump at vctrl $2 V
+.include $header
+.include $netlist
+.include $stdcells
+.include $root/benches/lib/bias_load.sp
+.param level=$2 fb_delay=$fb_delay pfd_release=$pfd_release
+vdd vdd 0 {vdd}
+
+* BIAS
+xbias ib_vco ib_div1 ib_div2 ib_c2s ib_buf ib_cp vmid vdd 0 bias
+xvarbias vvar1 vvar2 vvar3 vdd 0 varbias
+xload_div1 ib_div1 0 bias_load
+xload_div2 ib_div2 0 bias_load
+xload_c2s ib_c2s 0 bias_load
+xload_buf ib_buf 0 bias_load
+
+* VARACTORS ON VCTRL
+* The oscillator is off and its tank is an AC ground at vdd, where the coil's
+* centre tap holds it.
+xvco tankp tankn vctrl vvar1 vvar2 vvar3 ib_vco vco_en vdd 0 vco
+vtankp tankp 0 {vdd}
+vtankn tankn 0 {vdd}
+ven_vco vco_en_src 0 0
+rven_vco vco_en_src vco_en 200
+cw_vctrl vctrl 0 20f                 $ the top level's vctrl wire estimate
+
+* REFERENCE
+vref ref_src 0 pwl($(reference_edges $3))
+rref ref_src ref_in 50               $ pin driver impedance
+xrefbuf ref_in fref vdd 0 refbuf
+xbuf_clk_logic fref_logic fref vdd 0 sg13g2_buf_1
+xclk_logic fref_logic clk_logic 0 vdd 0 tspc2
+cw_fref fref 0 15f
+cw_clk_logic clk_logic 0 20f
+
+* FEEDBACK
+vdiv8 div8_src 0 pulse(0 {vdd} {fb_delay} 50p 50p 575p 1.25n)
+rdiv8 div8_src div8 200
+vrelease release_src 0 pwl(0 0 1n 0 1.05n {vdd})
+rrelease release_src div_release 200
+xrelease div_rst div_release vdd 0 sg13g2_inv_2
+xdiv16 div8 div16 div_rst vdd 0 tspc2
+xdiv32 div16 fdiv div_rst vdd 0 tspc2
+xbuf_div64 fdiv_logic fdiv vdd 0 sg13g2_buf_1
+xdiv64 fdiv_logic div64 div_rst vdd 0 tspc2
+cw_fdiv fdiv 0 15f
+cw_div64 div64 0 20f
+
+* DETECTOR, PUMP AND FILTER
+vpfd pfd_src 0 pwl(0 {vdd} {pfd_release} {vdd} {pfd_release + 50p} 0)
+rpfd pfd_src pfd_rst 200
+vpump pump_src 0 {vdd}
+rpump pump_src pump_en 200
+vt0 t0_src 0 {vdd}
+vt1 t1_src 0 {vdd}
+vt2 t2_src 0 0
+rt0 t0_src trim0 200
+rt1 t1_src trim1 200
+rt2 t2_src trim2 200
+vpreset preset_src 0 0
+rpreset preset_src preset 200
+xpfd fref fdiv pfd_rst up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb pumpout ib_cp pump_en trim0 trim1 trim2 vdd 0 cp
+vcharge pumpout ${5:-vctrl} 0
+vhold hold 0 {level}
+xlpf vctrl preset vmid vdd 0 lpf
+.ic v(vctrl)={level} v(xlpf.zero)={level}
+
+.control
+option trtol=1
+tran 10p $4
+END
+    cat
+    echo ".endc"
+    echo ".end"
+  } > "$file"
+}
+
+# CYCLE MEASUREMENTS
+# Each cycle runs from halfway before its reference edge to halfway after, and
+# prints its offset at the detector's inputs, net pump charge, the in-phase and
+# quadrature parts of the vctrl ripple at the reference frequency (a straight
+# line through the end points removed) and the time both switches are on.
+cycle_lines() {
+  local k from to
+  echo "let half = 0.5*v(vdd)[0]"
+  for k in $measured; do
+    from=$(awk -v k=$k -v p=$period 'BEGIN { printf "%.5e", k * p - 0.4e-9 }')
+    to=$(awk -v k=$k -v p=$period 'BEGIN { printf "%.5e", (k + 1) * p - 0.4e-9 }')
+    cat <<END
+meas tran ref_edge when v(fref)=\$&half rise=1 td=$from
+meas tran fb_edge when v(fdiv)=\$&half rise=1 td=$from
+meas tran charge integ i(vcharge) from=$from to=$to
+meas tran v_from find v(vctrl) at=$from
+meas tran v_to find v(vctrl) at=$to
+let ripple = v(vctrl) - v_from - (v_to - v_from)*(time - $from)/($to - $from)
+let in_phase = ripple*cos(2*pi*$reference_hz*time)
+let quadrature = ripple*sin(2*pi*$reference_hz*time)
+meas tran sum_i integ in_phase from=$from to=$to
+meas tran sum_q integ quadrature from=$from to=$to
+meas tran up_on when v(xcp.upgate)=\$&half fall=1 td=$from
+meas tran up_off when v(xcp.upgate)=\$&half rise=1 td=$from
+meas tran dn_on when v(xcp.dngate)=\$&half rise=1 td=$from
+meas tran dn_off when v(xcp.dngate)=\$&half fall=1 td=$from
+let both_from = max(up_on, dn_on)
+let both_to = min(up_off, dn_off)
+let offset_ps = 1e12*(fb_edge - ref_edge)
+let charge_fc = 1e15*charge
+let ripple_i_mv = 2e3*sum_i/($to - $from)
+let ripple_q_mv = 2e3*sum_q/($to - $from)
+let both_on_ps = 1e12*(both_to - both_from)
+echo "cycle $k \$&offset_ps \$&charge_fc \$&ripple_i_mv \$&ripple_q_mv \$&both_on_ps"
+END
+  done
+}
+
+# CALIBRATION AND PUMP CURRENTS
+# The first edges fix the source shift that sets a given offset. The next two
+# cycles leave one switch on alone for 1.5 ns each, with the pump output held
+# at vmid instead of the filter, which gives this sample's up and down currents.
+# Only the pump output line differs from the staircase decks, so a mismatch
+# sample draws the same devices.
+write_deck "$dir/calibration.sp" $vmid 0,-1500,1500 13.8e-9 hold <<END
+let half = 0.5*v(vdd)[0]
+meas tran ref_edge when v(fref)=\$&half rise=1
+meas tran fb_edge when v(fdiv)=\$&half rise=1
+let offset_ps = 1e12*(fb_edge - ref_edge)
+echo "first_offset_ps = \$&offset_ps"
+meas tran up_end when v(fdiv)=\$&half rise=2
+meas tran dn_end when v(fref)=\$&half rise=3
+let up_from = up_end - 0.5e-9
+let up_to = up_end - 0.1e-9
+let dn_from = dn_end - 0.5e-9
+let dn_to = dn_end - 0.1e-9
+meas tran up_current avg i(vcharge) from=\$&up_from to=\$&up_to
+meas tran dn_current avg i(vcharge) from=\$&dn_from to=\$&dn_to
+let up_ua = 1e6*up_current
+let dn_ua = -1e6*dn_current
+let mismatch = 200*(up_ua - dn_ua)/(up_ua + dn_ua)
+echo "up_ua_mid = \$&up_ua"
+echo "dn_ua_mid = \$&dn_ua"
+echo "pump_mismatch_pct_mid = \$&mismatch"
+END
+simulate "$dir/calibration.sp"
+first_offset=$(figure_line "$dir/calibration.log" first_offset_ps | awk '{ print $3 }')
+for name in up_ua_mid dn_ua_mid pump_mismatch_pct_mid; do figure_line "$dir/calibration.log" $name; done
+
+# OFFSET STAIRCASE AT EACH CONTROL VOLTAGE
+# Cycles 0 and 1 sit at the centre, and the measured cycles step through it.
+# A straight line through the measured cycles gives zero net charge, the pump
+# current (its slope) and the ripple there.
+fit() {  # cycle lines on stdin: zero_ps icp_ua ripple_mv both_on_ps
+  awk '$1 == "cycle" { n++; o[n] = $3; q[n] = $4; ri[n] = $5; rq[n] = $6; b[n] = $7 }
+    function line(y,   i, mo, my, sxx, sxy) {
+      for (i = 1; i <= n; i++) { mo += o[i] / n; my += y[i] / n }
+      for (i = 1; i <= n; i++) { sxx += (o[i] - mo)^2; sxy += (o[i] - mo) * (y[i] - my) }
+      slope = sxy / sxx; return my - slope * mo
+    }
+    END {
+      if (n < 3) exit 1
+      a = line(q); b_q = slope; zero = -a / b_q
+      a = line(ri); vi = a + slope * zero
+      a = line(rq); vq = a + slope * zero
+      a = line(b); width = a + slope * zero
+      a = line(c); both = a + slope * zero
+      printf "%.3f %.2f %.4f %.1f %.3f\n", zero, 1000 * b_q, sqrt(vi^2 + vq^2), width, both
+    }'
+}
+
+centre=-5
+results=""
+for level in $levels; do
+  for attempt in 1 2; do
+    shifts=$(awk -v f=$first_offset -v c=$centre -v d=$step_ps 'BEGIN {
+      printf "%.2f,%.2f,%.2f,%.2f,%.2f", f - c, f - c, f - c + d, f - c, f - c - d }')
+    write_deck "$dir/level_$level.sp" $level $shifts $stop < <(cycle_lines)
+    simulate "$dir/level_$level.sp"
+    grep "^cycle" "$dir/level_$level.log" > "$dir/level_$level.cycles"
+    read -r zero icp ripple both_on < <(fit < "$dir/level_$level.cycles")
+    inside=$(awk -v z=$zero -v c=$centre -v d=$step_ps 'BEGIN { print (z > c - 2.5 * d && z < c + 2.5 * d) }')
+    centre=$zero
+    [ "$inside" = 1 ] && break
+  done
+  results="$results$level $zero $icp $ripple $both_on
+"
+done
+
+# OSCILLATOR GAIN
+# The varactor network alone, its tank nodes driven by a 6.4 GHz differential
+# sine of the corner's smallest oscillator amplitude (vco bench), where the
+# capacitance turns over most sharply. The fundamental current gives the
+# effective capacitance at each vctrl, and the tank's fixed inductance turns
+# its local slope into Kvco at 6.56 GHz, the highest lock frequency.
+case $corner in
+  tt)      amplitude=0.59 ;;
+  ss_hot)  amplitude=0.39 ;;
+  ff_cold) amplitude=0.78 ;;
+  *) echo "pfd_cp: no oscillator amplitude for corner $corner" >&2; exit 1 ;;
+esac
+inductance=$(awk '/^\.subckt coil/ { for (i = 1; i <= NF; i++) if ($i ~ /^l=/) { sub(/^l=/, "", $i); sub(/n$/, "e-9", $i); print $i } }' \
+  "$root/benches/lib/coil.sp")
+gain_points=$(awk -v v=$vdd 'BEGIN { for (k = 0; k <= 12; k++) printf "%.4f ", 0.3 + k * (v - 0.6) / 12 }')
+cat > "$dir/gain.sp" <<END
+gamlock varactor gain
+.include $header
+.include $netlist
+vdd vdd 0 {vdd}
+xvarbias vvar1 vvar2 vvar3 vdd 0 varbias
+xvco tankp tankn vctrl vvar1 vvar2 vvar3 ib 0 vdd 0 vco
+iib vdd ib 50u
+vtankp tankp 0 sin({vdd} $(awk -v a=$amplitude 'BEGIN { print a / 2 }') 6.4g 0 0 0)
+vtankn tankn 0 sin({vdd} $(awk -v a=$amplitude 'BEGIN { print a / 2 }') 6.4g 0 0 180)
+vctl vctrl 0 0.6
+.control
+foreach level $gain_points
+  alter vctl dc=\$level
+  tran 3.1p 1.57n 0 3.1p
+  let in_phase = i(vtankp)*cos(2*pi*6.4e9*time)
+  meas tran sum_i integ in_phase from=0.78125n to=1.5625n
+  let c_side = -sum_i/($(awk -v a=$amplitude 'BEGIN { print a / 2 }')*pi*6.4e9*0.78125e-9)
+  echo "gain_point \$level \$&c_side"
+  destroy all
+end
+.endc
+.end
+END
+simulate "$dir/gain.sp"
+read -r kvco kvco_at < <(awk -v l=$inductance '$1 == "gain_point" { n++; v[n] = $2; c[n] = $3 }
+  END {
+    if (n < 13) exit 1
+    for (k = 1; k < n; k++) {
+      g = -2 * 3.14159265 ^ 2 * 6.56e9 ^ 3 * l * 0.5 * (c[k + 1] - c[k]) / (v[k + 1] - v[k])
+      if (g > best) { best = g; at = 0.5 * (v[k] + v[k + 1]) }
+    }
+    printf "%.1f %.3f\n", best / 1e6, at
+  }' "$dir/gain.log")
+
+# FIGURES
+# The loop's mean error in lock and its lock vctrl are typed in from the
+# transistor loop run at each corner (README, Closed loop). Under mismatch the
+# detector's figure at that vctrl is this sample's, not the nominal one.
+case $corner in
+  tt)      loop_error=-14.2; loop_vctrl=0.607 ;;
+  ss_hot)  loop_error=-16.4; loop_vctrl=0.659 ;;
+  ff_cold) loop_error=-10.4; loop_vctrl=0.591 ;;
+esac
+printf "%s" "$results" | awk -v kvco=$kvco -v f=$reference_hz -v lv=$loop_vctrl '
+  { n++; v[n] = $1; z[n] = $2; icp[n] = $3; ripple[n] = $4; both[n] = $5 }
+  END {
+    split("0p3 mid high", name, " ")
+    for (k = 1; k <= n; k++) {
+      spur = 20 * log(kvco * 1e6 * ripple[k] * 1e-3 / (2 * f)) / log(10)
+      printf "static_error_ps_%s = %.2f\n", name[k], z[k]
+      printf "spur_dbc_%s = %.2f\n", name[k], spur
+      printf "icp_ua_%s = %.1f\n", name[k], icp[k]
+      printf "ripple_mv_%s = %.4f\n", name[k], ripple[k]
+      printf "both_on_ps_%s = %.1f\n", name[k], both[k]
+      worst = (k == 1 || (z[k] < 0 ? -z[k] : z[k]) > worst) ? (z[k] < 0 ? -z[k] : z[k]) : worst
+      top = (k == 1 || spur > top) ? spur : top
+    }
+    at = 0
+    for (k = 1; k <= n; k++) {
+      term = z[k]
+      for (j = 1; j <= n; j++) if (j != k) term *= (lv - v[j]) / (v[k] - v[j])
+      at += term
+    }
+    printf "static_error_nomismatch_ps = %.2f\n", at
+    printf "static_error_ps = %.2f\n", worst
+    printf "spur_dbc = %.2f\n", top
+  }'
+echo "loop_mean_error_ps = $loop_error"
+echo "kvco_max_mhz_v = $kvco"
+echo "kvco_max_vctrl = $kvco_at"
