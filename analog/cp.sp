@@ -8,7 +8,9 @@ xdndump dndumpgate dn en vdd vss sg13g2_nand2_1           $ high pulls the down 
 
 * REFERENCE
 * The diode has 36 fingers where the ratios ask for 35, because the output fingers sit at a higher drain voltage and carry 3% more.
-xnref ib ib vss vss sg13_lv_nmos w=36u l=1u ng=36
+* The top trim group has 88 fingers where binary weights ask for 80, because the switches' drop at 320 uA takes
+* about 6% off the current per finger.
+xnref ib ib vss vss sg13_lv_nmos w=36u l=1u ng=36       $ 1 um fingers like every mirror finger, for output resistance
 cw_ib ib vss 12f                                          $ wire estimate, 120 um of Metal2 along the mirror row
 
 * TRIM GATES
@@ -16,70 +18,70 @@ cw_ib ib vss 12f                                          $ wire estimate, 120 u
 xt0inv t0b trim0 vdd vss sg13g2_inv_1
 xt1inv t1b trim1 vdd vss sg13g2_inv_1
 xt2inv t2b trim2 vdd vss sg13g2_inv_1
-xt0pass g0 trim0 ib vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xt0pass g0 trim0 ib vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ switches gates only, so minimum size
 xt1pass g1 trim1 ib vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xt2pass g2 trim2 ib vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xt0off g0 t0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xt0off g0 t0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ holds an unused group off
 xt1off g1 t1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xt2off g2 t2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * DOWN SOURCE
-xndbase sdn ib vss vss sg13_lv_nmos w=84u l=1u ng=84    $ 120 uA
+xndbase sdn ib vss vss sg13_lv_nmos w=80u l=1u ng=80    $ 119 uA at code 0
 xndt0 sdn g0 vss vss sg13_lv_nmos w=20u l=1u ng=20      $ 28.6 uA
 xndt1 sdn g1 vss vss sg13_lv_nmos w=40u l=1u ng=40      $ 57.1 uA
-xndt2 sdn g2 vss vss sg13_lv_nmos w=80u l=1u ng=80      $ 114 uA
+xndt2 sdn g2 vss vss sg13_lv_nmos w=88u l=1u ng=88      $ 114 uA
 
 * UP SOURCE
-xpup sup pgate vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24
+xpup sup pgate vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24   $ four times the replica source, 0.5 um for headroom at vdd - 0.3 V
 cw_pgate pgate vss 6f                                     $ wire estimate, 60 um of Metal2 to the replica
 
 * STEERING SWITCHES
-xpsout vctrl upgate sup vdd sg13_lv_pmos w=4u l=0.13u ng=4
-xpsdump dump updumpgate sup vdd sg13_lv_pmos w=4u l=0.13u ng=4
-xnsout vctrl dngate sdn vss sg13_lv_nmos w=4u l=0.13u ng=8
-xnsdump dump dndumpgate sdn vss sg13_lv_nmos w=4u l=0.13u ng=8
+xpsout vctrl upgate sup vdd sg13_lv_pmos w=4u l=0.13u ng=4     $ halved from 8 um to cut charge injection at ss_hot
+xpsdump dump updumpgate sup vdd sg13_lv_pmos w=4u l=0.13u ng=4  $ equal to the output switch, so the source sees one load in both states
+xnsout vctrl dngate sdn vss sg13_lv_nmos w=4u l=0.13u ng=8     $ wide enough to keep the down source out of triode at 0.3 V
+xnsdump dump dndumpgate sdn vss sg13_lv_nmos w=4u l=0.13u ng=8  $ equal to the output switch
 
 * REPLICA BRANCH
 * A quarter of the output branch with its switches held closed, trimmed by the same bits.
-xrdbase rdn ib vss vss sg13_lv_nmos w=21u l=1u ng=21
+xrdbase rdn ib vss vss sg13_lv_nmos w=20u l=1u ng=20    $ a quarter of each output group, same finger width
 xrdt0 rdn g0 vss vss sg13_lv_nmos w=5u l=1u ng=5
 xrdt1 rdn g1 vss vss sg13_lv_nmos w=10u l=1u ng=10
-xrdt2 rdn g2 vss vss sg13_lv_nmos w=20u l=1u ng=20
-xrup rup pgate vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6
-xrpsw replica vss rup vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xrnsw replica vdd rdn vss sg13_lv_nmos w=1u l=0.13u ng=2
+xrdt2 rdn g2 vss vss sg13_lv_nmos w=22u l=1u ng=22
+xrup rup pgate vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6     $ a quarter of the up source
+xrpsw replica vss rup vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ a quarter of the PMOS switch, held on
+xrnsw replica vdd rdn vss sg13_lv_nmos w=1u l=0.13u ng=2  $ a quarter of the NMOS switch, held on
 
 * AMPLIFIER BIAS
-xnpb pbias ib vss vss sg13_lv_nmos w=4u l=1u ng=4
-xppb pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xnpb pbias ib vss vss sg13_lv_nmos w=4u l=1u ng=4        $ 5.6 uA for the PMOS tails
+xppb pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1    $ same size as the PMOS tails
 
 * REPLICA AMPLIFIER
 * Both input pairs feed one output, so the gain holds from 0.3 V to vdd - 0.3 V.
 * The PMOS pair is long and narrow to raise its source, which keeps its output device out of triode with pgate near 0.8 V at ff_cold.
 * Miller compensation across the replica PMOS keeps the loop stable with the up source gates on pgate.
-xa1nt a1ns ib vss vss sg13_lv_nmos w=4u l=1u ng=4
-xa1n1 a1nl replica a1ns vss sg13_lv_nmos w=2u l=0.5u ng=1
+xa1nt a1ns ib vss vss sg13_lv_nmos w=4u l=1u ng=4        $ 5.6 uA
+xa1n1 a1nl replica a1ns vss sg13_lv_nmos w=2u l=0.5u ng=1  $ NMOS pair, active in the upper part of the range
 xa1n2 pgate vctrl a1ns vss sg13_lv_nmos w=2u l=0.5u ng=1
-xa1pl1 a1nl a1nl vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+xa1pl1 a1nl a1nl vdd vdd sg13_lv_pmos w=4u l=2u ng=1      $ 2 um long for output resistance
 xa1pl2 pgate a1nl vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-xa1pt a1ps pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xa1p1 a1pl replica a1ps vdd sg13_lv_pmos w=1u l=3u ng=1
+xa1pt a1ps pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1    $ 5.6 uA
+xa1p1 a1pl replica a1ps vdd sg13_lv_pmos w=1u l=3u ng=1    $ long and narrow, see above
 xa1p2 pgate vctrl a1ps vdd sg13_lv_pmos w=1u l=3u ng=1
-xa1nl1 a1pl a1pl vss vss sg13_lv_nmos w=2u l=2u ng=1
+xa1nl1 a1pl a1pl vss vss sg13_lv_nmos w=2u l=2u ng=1      $ 2 um long for output resistance
 xa1nl2 pgate a1pl vss vss sg13_lv_nmos w=2u l=2u ng=1
 xccomp pgate replica cap_cmim w=18u l=18u                 $ 0.5 pF
 
 * DUMP BUFFER
-xa2nt a2ns ib vss vss sg13_lv_nmos w=4u l=1u ng=4
-xa2n1 a2nl vctrl a2ns vss sg13_lv_nmos w=2u l=0.5u ng=1
+xa2nt a2ns ib vss vss sg13_lv_nmos w=4u l=1u ng=4        $ 5.6 uA
+xa2n1 a2nl vctrl a2ns vss sg13_lv_nmos w=2u l=0.5u ng=1    $ NMOS pair, active in the upper part of the range
 xa2n2 dump dump a2ns vss sg13_lv_nmos w=2u l=0.5u ng=1
-xa2pl1 a2nl a2nl vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+xa2pl1 a2nl a2nl vdd vdd sg13_lv_pmos w=4u l=2u ng=1      $ 2 um long for output resistance
 xa2pl2 dump a2nl vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-xa2pt a2ps pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xa2p1 a2pl vctrl a2ps vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xa2pt a2ps pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1    $ 5.6 uA
+xa2p1 a2pl vctrl a2ps vdd sg13_lv_pmos w=4u l=0.5u ng=1    $ PMOS pair, active in the lower part of the range
 xa2p2 dump dump a2ps vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xa2nl1 a2pl a2pl vss vss sg13_lv_nmos w=2u l=2u ng=1
+xa2nl1 a2pl a2pl vss vss sg13_lv_nmos w=2u l=2u ng=1      $ 2 um long for output resistance
 xa2nl2 dump a2pl vss vss sg13_lv_nmos w=2u l=2u ng=1
-xcdump dump vss cap_cmim w=26u l=26u                      $ 1 pF
+xcdump dump vss cap_cmim w=26u l=26u                      $ 1 pF holds the dump node while the buffer slews
 cw_dump dump vss 4f                                       $ wire estimate, 40 um of Metal2 to the buffer
 .ends cp

@@ -10,9 +10,20 @@ corner=${SIGNOFF_CORNER:?}
 
 source "$root/benches/lib/sim.sh"
 
+# CORNER FIGURES FROM OTHER BENCHES
+# The smallest oscillator amplitude over the bands (vco bench), and the
+# transistor loop's mean phase error in lock and its lock vctrl (README, Closed
+# loop), all typed in because benches share no results.
+case $corner in
+  tt)      amplitude=0.59; loop_error=-14.2; loop_vctrl=0.607 ;;
+  ss_hot)  amplitude=0.39; loop_error=-16.4; loop_vctrl=0.659 ;;
+  ff_cold) amplitude=0.78; loop_error=-10.4; loop_vctrl=0.591 ;;
+  *) echo "pfd_cp: no typed-in figures for corner $corner" >&2; exit 1 ;;
+esac
+
 reference_hz=200e6
 period=5e-9
-fb_delay=1.9e-9               # first divider clock edge after release
+fb_delay=1.9e-9               # first divider clock edge, after the release at 1 ns
 pfd_release=1.5e-9
 measured="2 3 4"              # cycles on the offset staircase, after two to settle
 stop=24.7e-9
@@ -105,8 +116,12 @@ vcharge pumpout ${5:-vctrl} 0
 vhold hold 0 {level}
 xlpf vctrl preset vmid vdd 0 lpf
 .ic v(vctrl)={level} v(xlpf.zero)={level}
+* At ff_cold gmin stepping fails before source stepping finds the operating
+* point, and its warning would void the run, so source stepping goes first.
+.option gminsteps=0
 
 .control
+set num_threads=1
 option trtol=1
 tran 10p $4
 END
@@ -202,8 +217,7 @@ fit() {  # cycle lines on stdin: zero_ps icp_ua ripple_mv both_on_ps
       a = line(ri); vi = a + slope * zero
       a = line(rq); vq = a + slope * zero
       a = line(b); width = a + slope * zero
-      a = line(c); both = a + slope * zero
-      printf "%.3f %.2f %.4f %.1f %.3f\n", zero, 1000 * b_q, sqrt(vi^2 + vq^2), width, both
+      printf "%.3f %.2f %.4f %.1f\n", zero, 1000 * b_q, sqrt(vi^2 + vq^2), width
     }'
 }
 
@@ -216,27 +230,26 @@ for level in $levels; do
     write_deck "$dir/level_$level.sp" $level $shifts $stop < <(cycle_lines)
     simulate "$dir/level_$level.sp"
     grep "^cycle" "$dir/level_$level.log" > "$dir/level_$level.cycles"
-    read -r zero icp ripple both_on < <(fit < "$dir/level_$level.cycles")
+    read -r zero icp ripple both_on < <(fit < "$dir/level_$level.cycles") || true
+    [ -n "$both_on" ] || { echo "pfd_cp: the staircase at $level V gave no zero crossing" >&2; exit 1; }
     inside=$(awk -v z=$zero -v c=$centre -v d=$step_ps 'BEGIN { print (z > c - 2.5 * d && z < c + 2.5 * d) }')
     centre=$zero
     [ "$inside" = 1 ] && break
   done
   results="$results$level $zero $icp $ripple $both_on
 "
+  zero="" both_on=""
 done
 
 # OSCILLATOR GAIN
 # The varactor network alone, its tank nodes driven by a 6.4 GHz differential
-# sine of the corner's smallest oscillator amplitude (vco bench), where the
-# capacitance turns over most sharply. The fundamental current gives the
-# effective capacitance at each vctrl, and the tank's fixed inductance turns
-# its local slope into Kvco at 6.56 GHz, the highest lock frequency.
-case $corner in
-  tt)      amplitude=0.59 ;;
-  ss_hot)  amplitude=0.39 ;;
-  ff_cold) amplitude=0.78 ;;
-  *) echo "pfd_cp: no oscillator amplitude for corner $corner" >&2; exit 1 ;;
-esac
+# sine of the corner's smallest oscillator amplitude, at which the capacitance
+# turns over most sharply. The fundamental current gives the effective
+# capacitance at each vctrl, and the coil's inductance turns its local slope
+# into Kvco at 6.56 GHz, the highest lock frequency (Kvco grows as f cubed).
+# At tt and 6.4 GHz it reads about 7% above the loop bench's secant at the
+# lock point. The deck differs from the detector decks, so under mismatch it
+# draws its own sample.
 inductance=$(awk '/^\.subckt coil/ { for (i = 1; i <= NF; i++) if ($i ~ /^l=/) { sub(/^l=/, "", $i); sub(/n$/, "e-9", $i); print $i } }' \
   "$root/benches/lib/coil.sp")
 gain_points=$(awk -v v=$vdd 'BEGIN { for (k = 0; k <= 12; k++) printf "%.4f ", 0.3 + k * (v - 0.6) / 12 }')
@@ -252,6 +265,7 @@ vtankp tankp 0 sin({vdd} $(awk -v a=$amplitude 'BEGIN { print a / 2 }') 6.4g 0 0
 vtankn tankn 0 sin({vdd} $(awk -v a=$amplitude 'BEGIN { print a / 2 }') 6.4g 0 0 180)
 vctl vctrl 0 0.6
 .control
+set num_threads=1
 foreach level $gain_points
   alter vctl dc=\$level
   tran 3.1p 1.57n 0 3.1p
@@ -273,17 +287,13 @@ read -r kvco kvco_at < <(awk -v l=$inductance '$1 == "gain_point" { n++; v[n] = 
       if (g > best) { best = g; at = 0.5 * (v[k] + v[k + 1]) }
     }
     printf "%.1f %.3f\n", best / 1e6, at
-  }' "$dir/gain.log")
+  }' "$dir/gain.log") || true
+[ -n "$kvco_at" ] || { echo "pfd_cp: no oscillator gain from $dir/gain.log" >&2; exit 1; }
 
 # FIGURES
-# The loop's mean error in lock and its lock vctrl are typed in from the
-# transistor loop run at each corner (README, Closed loop). Under mismatch the
-# detector's figure at that vctrl is this sample's, not the nominal one.
-case $corner in
-  tt)      loop_error=-14.2; loop_vctrl=0.607 ;;
-  ss_hot)  loop_error=-16.4; loop_vctrl=0.659 ;;
-  ff_cold) loop_error=-10.4; loop_vctrl=0.591 ;;
-esac
+# Errors are signed as the loop's (feedback early is negative). The figure
+# without mismatch is taken at the loop's lock vctrl, through the three levels,
+# to sit beside the loop's own. Under mismatch it is this sample's figure.
 printf "%s" "$results" | awk -v kvco=$kvco -v f=$reference_hz -v lv=$loop_vctrl '
   { n++; v[n] = $1; z[n] = $2; icp[n] = $3; ripple[n] = $4; both[n] = $5 }
   END {

@@ -1,4 +1,4 @@
-static phase offset of the detector and pump for zero net charge
+static offset of the detector and pump for zero net charge, ideal input edges
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../analog/pfd.sp
 .include ../analog/cp.sp
