@@ -72,16 +72,18 @@ xa1nl2 pgate a1pl vss vss sg13_lv_nmos w=2u l=2u ng=1
 xccomp pgate replica cap_cmim w=18u l=18u                 $ 0.5 pF
 
 * DUMP BUFFER
-xa2nt a2ns ib vss vss sg13_lv_nmos w=4u l=1u ng=4        $ 5.6 uA
-xa2n1 a2nl vctrl a2ns vss sg13_lv_nmos w=2u l=0.5u ng=1    $ NMOS pair, active in the upper part of the range
-xa2n2 dump dump a2ns vss sg13_lv_nmos w=2u l=0.5u ng=1
-xa2pl1 a2nl a2nl vdd vdd sg13_lv_pmos w=4u l=2u ng=1      $ 2 um long for output resistance
-xa2pl2 dump a2nl vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-xa2pt a2ps pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1    $ 5.6 uA
-xa2p1 a2pl vctrl a2ps vdd sg13_lv_pmos w=4u l=0.5u ng=1    $ PMOS pair, active in the lower part of the range
-xa2p2 dump dump a2ps vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xa2nl1 a2pl a2pl vss vss sg13_lv_nmos w=2u l=2u ng=1      $ 2 um long for output resistance
-xa2nl2 dump a2pl vss vss sg13_lv_nmos w=2u l=2u ng=1
+* Every switching pulse moves the source nodes between dump and vctrl, so an offset of the buffer puts about 0.3 fC
+* per mV into the filter (1.5 ps of static error per mV). The devices are sized for about 2 mV of offset (one sigma).
+xa2nt a2ns ib vss vss sg13_lv_nmos w=16u l=1u ng=16      $ 22 uA, four times the replica amplifier for gm
+xa2n1 a2nl vctrl a2ns vss sg13_lv_nmos w=8u l=1u ng=2      $ NMOS pair, active in the upper part of the range, large for offset
+xa2n2 dump dump a2ns vss sg13_lv_nmos w=8u l=1u ng=2
+xa2pl1 a2nl a2nl vdd vdd sg13_lv_pmos w=8u l=2u ng=2      $ 2 um long for output resistance, wide for offset
+xa2pl2 dump a2nl vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xa2pt a2ps pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4   $ 22 uA
+xa2p1 a2pl vctrl a2ps vdd sg13_lv_pmos w=8u l=1u ng=2      $ PMOS pair, active in the lower part of the range, large for offset
+xa2p2 dump dump a2ps vdd sg13_lv_pmos w=8u l=1u ng=2
+xa2nl1 a2pl a2pl vss vss sg13_lv_nmos w=4u l=4u ng=1      $ 4 um long for output resistance and offset
+xa2nl2 dump a2pl vss vss sg13_lv_nmos w=4u l=4u ng=1
 xcdump dump vss cap_cmim w=26u l=26u                      $ 1 pF holds the dump node while the buffer slews
 cw_dump dump vss 4f                                       $ wire estimate, 40 um of Metal2 to the buffer
 .ends cp
