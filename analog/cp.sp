@@ -72,9 +72,9 @@ xa1nl2 pgate a1pl vss vss sg13_lv_nmos w=2u l=2u ng=1
 xccomp pgate replica cap_cmim w=18u l=18u                 $ 0.5 pF
 
 * DUMP BUFFER
-* Every switching pulse moves the source nodes between dump and vctrl, so an offset of the buffer puts about 0.3 fC
-* per mV into the filter (1.5 ps of static error per mV). The devices are sized for about 2 mV of offset (one sigma).
-xa2nt a2ns ib vss vss sg13_lv_nmos w=16u l=1u ng=16      $ 22 uA, four times the replica amplifier for gm
+* The buffer absorbs the difference of the up and down currents while both sit on the dump. Its offset from vctrl
+* moves charge into the filter at every pulse (about 1.5 ps of static error per mV), so it runs at 22 uA a tail for gm.
+xa2nt a2ns ib vss vss sg13_lv_nmos w=16u l=1u ng=16      $ 22 uA
 xa2n1 a2nl vctrl a2ns vss sg13_lv_nmos w=8u l=1u ng=2      $ NMOS pair, active in the upper part of the range, large for offset
 xa2n2 dump dump a2ns vss sg13_lv_nmos w=8u l=1u ng=2
 xa2pl1 a2nl a2nl vdd vdd sg13_lv_pmos w=8u l=2u ng=2      $ 2 um long for output resistance, wide for offset

@@ -18,11 +18,17 @@ We rebuilt the bench with the real paths (benches/pfd_cp_bench.sh) and then put 
 | the same with ideal 30 ps edges at both detector inputs | +5.0 ps |
 | all three ideal parts together | +4.7 ps |
 
-The edges account for the whole difference. The real-path bench agreed with the loop within 0.7 ps.
+The edges account for the whole difference. With the blocks as the loop ran them, the real-path bench agrees with the loop within 1 ps at every corner (bench figure taken at the loop's lock vctrl):
+
+| corner | loop mean error in lock | pfd_cp bench, no mismatch |
+|---|---|---|
+| tt | -14.2 ps | -13.5 ps |
+| ss_hot | -16.4 ps | -15.6 ps |
+| ff_cold | -10.4 ps | -10.0 ps |
 
 ## Fix
 
 - The pfd_cp bench keeps the real paths, so its figure without mismatch can stand for the loop.
-- The TSPC output inverter now has refbuf's output size (6 um PMOS in two fingers, 3 um NMOS). The feedback edge at the detector is 42 ps against 27 ps for the reference, and the static error at vmid moved from -14.5 ps to -3.7 ps (tt, schematic, with the single-gate reset path of the detector in both runs). The stage's clock-to-output delay grew from 95 and 166 ps to 105 and 182 ps (benches/tspc2.sp, tt), and it still divides 1.6 GHz.
+- The TSPC output inverter now has refbuf's output size (6 um PMOS in two fingers, 3 um NMOS). The feedback edge at the detector is 42 ps against 27 ps for the reference, and the static error at vmid moved from -14.5 ps to -3.7 ps (tt, schematic, with the single-gate reset path of the detector in both runs). With the later pump changes the bench gives -2.7 ps. The stage's clock-to-output delay grew from 95 and 166 ps to 105 and 182 ps (benches/tspc2.sp, tt), and it still divides 1.6 GHz.
 
 The old static bench is kept for quick detector and pump changes, but its figure is not the loop's.
