@@ -12,8 +12,8 @@ source "$root/benches/lib/sim.sh"
 
 # CORNER FIGURES FROM OTHER BENCHES
 # The smallest oscillator amplitude over the bands (vco bench), and the
-# transistor loop's mean phase error in lock and its lock vctrl (README, Closed
-# loop), all typed in because benches share no results.
+# transistor loop's mean phase error in lock and its lock vctrl (loop bench,
+# sign-off run), typed in because benches share no results.
 case $corner in
   tt)      amplitude=0.59; loop_error=-14.2; loop_vctrl=0.607 ;;
   ss_hot)  amplitude=0.39; loop_error=-16.4; loop_vctrl=0.659 ;;
