@@ -12,7 +12,7 @@ Without mismatch the pfd_cp bench gives a static error of 2.7 to 4.3 ps at tt ov
 | 4 | 16.1 ps | -65.0 dBc | -0.1% |
 | 5 | 27.6 ps | -62.6 dBc | +1.0% |
 
-Sample 3 misses the 30 ps row. The spur holds in every sample.
+Sample 3 misses the 30 ps row. At ss_hot, sample 2 of a two-sample run gives 36.1 ps (18.4 ps in sample 1, 4.5 ps without mismatch). The spur holds in every sample, at -62.6 dBc or lower.
 
 ## Attempts
 
