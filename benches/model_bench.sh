@@ -1,0 +1,53 @@
+#!/usr/bin/env bash
+set -euo pipefail
+started=$SECONDS
+
+root=$(pwd)
+dir=$(cd "${SIGNOFF_DIR:?run under signoff, which sets SIGNOFF_DIR}" && pwd)
+header=$(realpath "${SIGNOFF_HEADER:?}")
+netlist=$(realpath "${SIGNOFF_NETLIST:?}")
+vdd=${SIGNOFF_VDD:?}
+model=$root/build/bin/pllmodel
+jitter=$root/build/bin/plljitter
+for tool in "$model" "$jitter"; do
+  [ -x "$tool" ] || { echo "model: $tool is not built (make build)" >&2; exit 1; }
+done
+
+source "$root/benches/lib/blocks.sh"
+
+# BLOCKS
+params=$dir/model_params.txt
+measure_blocks "$params"
+echo "blocks_minutes = $(calc "($SECONDS - $started) / 60")"
+
+# LINEAR ANALYSIS
+"$model" linear "$params" > "$dir/linear.txt"
+for name in bw_min_mhz bw_min_band bw_min_vctrl bw_max_mhz bw_max_band bw_max_vctrl pm_min_deg pm_min_band \
+            pm_min_vctrl kvco_min_mhz_v kvco_max_mhz_v; do
+  echo "$name = $(figure_of $name < "$dir/linear.txt")"
+done
+
+# JITTER
+# An estimate from simulated device noise, shaped by the loop at the lock
+# points of highest and lowest gain.
+"$jitter" "$params" > "$dir/jitter.txt"
+grep -E '^jitter_[a-z_]+ = ' "$dir/jitter.txt"
+
+# COLD LOCK
+worst=
+for reference in 195e6 200e6 205e6; do
+  "$model" coldlock "$params" --ref-hz $reference > "$dir/coldlock_$reference.txt"
+  lock=$(figure_of cold_lock_us < "$dir/coldlock_$reference.txt")
+  megahertz=$(calc "$reference / 1e6")
+  echo "cold_lock_${megahertz}mhz_us = $lock"
+  if [ -z "$worst" ] || awk -v a=$lock -v b=$(figure_of cold_lock_us < "$dir/coldlock_$worst.txt") 'BEGIN { exit !(a > b) }'; then
+    worst=$reference
+  fi
+done
+echo "cold_lock_us = $(figure_of cold_lock_us < "$dir/coldlock_$worst.txt")"
+echo "cold_lock_ref_mhz = $(calc "$worst / 1e6")"
+for name in lock_flag_us band search_us settle_us; do
+  echo "cold_lock_$name = $(figure_of $name < "$dir/coldlock_$worst.txt")"
+done
+
+echo "wall_minutes = $(calc "($SECONDS - $started) / 60")"
