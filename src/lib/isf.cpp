@@ -348,8 +348,11 @@ PhaseNoise phase_noise(const Isf& differential, const Isf& common, const std::ma
 
     // Low-frequency excess, correlated over the cycle. The larger of the two
     // tank components is taken to keep its sign over the cycle, and the other
-    // takes its sign from the cross term.
-    for (int index = 1; index <= 2; ++index) {
+    // takes its sign from the cross term. Without rows at the low frequency the
+    // excess is taken as flicker, falling as 1/f.
+    const bool has_low = std::any_of(table.begin(), table.end(),
+                                     [](const auto& entry) { return std::get<2>(entry.first) == 2; });
+    for (int index = 1; index <= (has_low ? 2 : 1); ++index) {
       std::vector<double> sd(setup.points), sc(setup.points), cross(setup.points);
       double total_d = 0.0, total_c = 0.0;
       for (int j = 0; j < setup.points; ++j) {
@@ -371,6 +374,7 @@ PhaseNoise phase_noise(const Isf& differential, const Isf& common, const std::ma
         mean += (differential.at(x) * d + common.at(x) * c) / count;
       }
       (index == 1 ? at_offset : at_low)[key.first] += mean * mean;
+      if (!has_low) at_low[key.first] += mean * mean * setup.offset / setup.low;
     }
   }
 

@@ -88,9 +88,9 @@ struct PhaseNoise {
   double corner(double offset) const { return white > 0.0 ? offset * flicker / white : 0.0; }
 };
 
-// Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators",
-// eq. 21 for the 1/f^2 region with Gamma_eff = Gamma alpha, and eq. 25 for the
-// 1/f^3 region through the mean of Gamma_eff.
+// Hajimiri and Lee, A General Theory of Phase Noise in Electrical Oscillators:
+// the 1/f^2 region through the rms of Gamma_eff = Gamma alpha over the cycle,
+// and the 1/f^3 region through its mean.
 PhaseNoise phase_noise(const Isf& differential, const Isf& common, const std::map<std::string, double>& slopes,
                        const std::vector<NoiseRow>& rows, const NoiseSetup& setup);
 

@@ -19,8 +19,7 @@ const char* const usage =
     "usage: pllnoise isf --kick-run FILE --kicks FILE --sweep FILE --ports P1,P2,.. --sweep-from S\n"
     "                    --noise TABLE --white HZ [--offset HZ] [--low HZ] [--points N] [--qmax C]\n"
     "                    [--shifts OUT]\n"
-    "       pllnoise points FILE --columns A,B,.. [--count N] [--signal S]\n"
-    "       pllnoise tank FILE SIGNAL\n"
+    "       pllnoise points FILE --columns A,B,.. [--count N] [--signal S] [--to S]\n"
     "The kick run and the sweep are wrdata tables whose differential tank voltage is\n"
     "the column vdiff (or --signal); the sweep also holds one column per slow port.\n";
 
@@ -139,14 +138,14 @@ int isf_command(int argc, char** argv) {
 // Tank voltages at evenly spaced phases of the last whole cycle, phase 0 at the
 // rising zero crossing of the signal.
 int points_command(int argc, char** argv) {
-  const auto arguments = parse_arguments(argc, argv, 1, {"columns", "count", "signal"});
+  const auto arguments = parse_arguments(argc, argv, 1, {"columns", "count", "signal", "to"});
   const auto waveform = read_wrdata(arguments.positional[0]);
   const auto columns = split_list(arguments.text("columns"));
   const int count = parse_count(arguments.has("count") ? arguments.text("count") : "16", "--count");
   if (count < 4) throw InputError("--count must be at least 4");
   const auto& time = waveform.time();
   const auto edges = crossings(time, waveform.signal(arguments.has("signal") ? arguments.text("signal") : "vdiff"),
-                               0.0, Edge::rising);
+                               0.0, Edge::rising, time.front(), arguments.number("to", time.back()));
   if (edges.size() < 3) throw InputError("fewer than two whole cycles");
   const double start = edges[edges.size() - 2], period = edges.back() - start;
 
@@ -166,41 +165,12 @@ int points_command(int argc, char** argv) {
   return 0;
 }
 
-// Resonance, parallel resistance and Q from an impedance magnitude sweep.
-int tank_command(int argc, char** argv) {
-  const auto arguments = parse_arguments(argc, argv, 2, {});
-  const auto sweep = read_wrdata(arguments.positional[0]);
-  const auto& frequency = sweep.time();
-  const auto magnitude = sweep.signal(arguments.positional[1]);
-  std::size_t peak = 0;
-  for (std::size_t i = 1; i < magnitude.size(); ++i)
-    if (magnitude[i] > magnitude[peak]) peak = i;
-  if (peak == 0 || peak + 1 == magnitude.size()) throw InputError("the resonance lies at an end of the sweep");
-
-  const double half = magnitude[peak] / std::sqrt(2.0);
-  const long last = static_cast<long>(magnitude.size()) - 1;
-  auto edge = [&](long direction) {
-    for (long i = static_cast<long>(peak); i > 0 && i < last; i += direction) {
-      const long next = i + direction;
-      if (magnitude[next] < half)
-        return frequency[i] + (frequency[next] - frequency[i]) * (magnitude[i] - half) / (magnitude[i] - magnitude[next]);
-    }
-    throw InputError("the sweep does not reach the -3 dB points");
-  };
-  const double low = edge(-1), high = edge(+1);
-  print("f_res_hz", frequency[peak]);
-  print("rp_ohm", magnitude[peak]);
-  print("q", frequency[peak] / (high - low));
-  return 0;
-}
-
 }  // namespace
 
 int main(int argc, char** argv) {
   const std::map<std::string, int (*)(int, char**)> commands = {
       {"isf", isf_command},
       {"points", points_command},
-      {"tank", tank_command},
   };
   if (argc < 2 || !commands.count(argv[1])) {
     std::fputs(usage, stderr);

@@ -149,6 +149,14 @@ int main() {
     CHECK_NEAR(noise.corner(1e6), 1e6 * 0.4 / 0.54, 100.0);
     CHECK_NEAR(dbc(noise.total()), dbc(white_level * (1.0 + 0.4 / 0.54)), 0.2);
 
+    // Without the low-frequency rows the excess is taken as flicker, which it is here.
+    std::vector<NoiseRow> two_frequencies;
+    for (const auto& row : flicker_rows)
+      if (row.frequency != setup.low) two_frequencies.push_back(row);
+    const auto short_table = phase_noise(series(0.2 / qmax, -1.0 / qmax), series(0.0, 0.0), {}, two_frequencies, setup);
+    CHECK_NEAR(short_table.flicker / noise.flicker, 1.0, 1e-9);
+    CHECK_NEAR(short_table.white / noise.white, 1.0, 1e-9);
+
     // A source that is all common mode reaches the phase through the cm ISF only.
     for (auto& row : flicker_rows) {
       const double density = row.frequency == setup.white ? w : w + k / row.frequency;

@@ -1,0 +1,370 @@
+# Oscillator phase noise by the impulse sensitivity function, shared by the
+# phase_noise and model benches. Expects root, dir, header, netlist and vdd,
+# and benches/lib/sim.sh sourced.
+
+noise_tool=$root/build/bin/pllnoise
+measure=${measure:-$root/build/bin/pllmeasure}
+[ -x "$noise_tool" ] || { echo "isf: $noise_tool is not built" >&2; exit 1; }
+
+# The varactor taps are read from the varbias subcircuit, so that a tap added
+# there reaches every deck here. Tap vvarK biases the vco's gates gKp and gKn.
+taps=$(awk 'tolower($1) == ".subckt" && $2 == "varbias" { for (i = 3; i <= NF; i++) if ($i ~ /^vvar[0-9]+$/) print $i }' "$netlist" | tr '\n' ' ')
+[ -n "$taps" ] || { echo "isf: no vvar ports on the varbias subcircuit in $netlist" >&2; exit 1; }
+slow_ports="$(for tap in $taps; do echo -n "g${tap#vvar} "; done)tailgate bankbias"
+
+offset_hz=1e6
+low_hz=1e5
+points=16
+kick_charge=5e-15            # about 2% of the tank's charge swing
+kick_width=4e-12
+diff_kicks=12
+cm_kicks=8
+kick_spacing=4               # cycles between kicks
+kick_start=1.6e-9
+sweep_settle=3e-9
+sweep_spacing=1.5e-9
+
+calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+
+# DECKS
+oscillator_body() {  # band vctrl [enable]
+  local band=$1 vc=$2 enable=${3:-vdd} bit
+  cat <<END
+xbias ib_vco ib_div1 ib_div2 ib_c2s ib_buf ib_cp vmid vdd 0 bias
+xvarbias $taps vdd 0 varbias
+xvco tankp tankn vctrl $taps ib_vco $enable vdd 0 vco
+xbank tankp tankn band0 band1 band2 band3 vmid vdd 0 bank
+vtank vdd tap 0
+xcoil tankp tankn tap coil
+xdiv1 tankp tankn div1p div1n ib_div1 vdd vdd 0 cmldiv_a
+xbuf tankp tankn clk_out_p clk_out_n ib_buf vdd vdd 0 outbuf
+xload clk_out_p clk_out_n vdd_load 0 adc_clock_load
+xunused2 ib_div2 0 bias_load
+xunused3 ib_c2s 0 bias_load
+xunused4 ib_cp 0 bias_load
+cw_tankp tankp 0 8f                   $ the top level's tank wire estimate
+cw_tankn tankn 0 8f
+cw_div1p div1p 0 10f                  $ next divider stage, estimate
+cw_div1n div1n 0 10f
+vctl vctrl_source 0 $vc
+rctl vctrl_source vctrl 8.8k noisy=0  $ loop filter, counted in the jitter estimate
+cctl vctrl 0 1.2p                     $ C2 holds vctrl as the loop does
+END
+  for bit in 0 1 2 3; do
+    echo "vb$bit band$bit 0 $(( band >> bit & 1 ? 1 : 0 ))"
+  done | sed 's/ 1$/ {vdd}/'
+}
+
+pwl_of() {  # width: "time charge" lines on stdin -> triangular pulses of those charges
+  awk -v w=$1 'BEGIN { printf "0 0" }
+    { printf " %.6g 0 %.6g %.6g %.6g 0", $1 - w / 2, $1, 2 * $2 / w, $1 + w / 2 }'
+}
+
+# FREQUENCY
+# 50 steps a cycle, frequency over the last 4 ns of 6 ns.
+frequency_at() {  # band vctrl
+  local name=freq_b$1_v$2
+  if [ ! -f "$dir/$name.dat" ]; then
+    {
+      deck_head "gamlock oscillator frequency, band $1, vctrl $2 V"
+      oscillator_body "$1" "$2"
+      cat <<END
+.ic v(tankp)=$(kick -0.05) v(tankn)=$(kick 0.05)
+.options method=trap
+.control
+set num_threads=1
+tran 3.1p 6n 0 3.1p
+let vdiff = v(tankp)-v(tankn)
+set wr_singlescale
+set wr_vecnames
+wrdata $dir/$name.dat vdiff
+.endc
+.end
+END
+    } > "$dir/$name.sp"
+    simulate "$dir/$name.sp"
+  fi
+  "$measure" freq "$dir/$name.dat" vdiff --from 2e-9 | figure_of freq_hz
+}
+
+# SLOW PORTS
+# Charge kicks on the varactor gates (both sides of a group), the tail gate
+# and vmid, 1.5 ns apart at 50 steps a cycle. Each node keeps its step for
+# several nanoseconds, and the frequency follows it at once.
+write_sweep_deck() {  # file band vctrl
+  local file=$1 port index=0 at node
+  {
+    deck_head "gamlock oscillator slow-port kicks, band $2, vctrl $3 V"
+    oscillator_body "$2" "$3"
+    for port in $slow_ports; do
+      at=$(calc "$sweep_settle + $index * $sweep_spacing")
+      case $port in
+        g*) for node in xvco.${port}p xvco.${port}n; do
+              echo "ik_${node#xvco.} 0 $node pwl($(echo $at 9e-15 | pwl_of 10e-12))"
+            done ;;
+        tailgate) echo "ik_tailgate 0 xvco.gatef pwl($(echo $at 9.5e-15 | pwl_of 10e-12))" ;;
+        bankbias) echo "ik_bankbias 0 vmid pwl($(echo $at 120e-15 | pwl_of 10e-12))" ;;
+      esac
+      index=$((index + 1))
+    done
+    echo ".ic v(tankp)=$(kick -0.05) v(tankn)=$(kick 0.05)"
+    echo ".options method=trap"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "tran 3.1p $(calc "$sweep_settle + $index * $sweep_spacing + 0.5e-9") 0 3.1p"
+    echo "let vdiff = v(tankp)-v(tankn)"
+    for port in $slow_ports; do
+      case $port in
+        g*) echo "let $port = (v(xvco.${port}p)+v(xvco.${port}n))/2" ;;
+        tailgate) echo "let tailgate = v(xvco.gatef)" ;;
+        bankbias) echo "let bankbias = v(vmid)" ;;
+      esac
+    done
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "wrdata ${file%.sp}.dat vdiff $slow_ports"
+    echo ".endc"
+    echo ".end"
+  } > "$file"
+}
+
+# KICK RUN
+# 200 steps a cycle. Each differential kick lands 1/12 of a cycle later in
+# the cycle than the one before, then each common-mode kick 1/8.
+write_kick_deck() {  # file band vctrl period
+  local file=$1 period=$4 k at
+  : > "${file%.sp}.kicks"
+  at=$kick_start
+  for k in $(seq 1 $diff_kicks); do
+    echo "kick diff $at $kick_charge" >> "${file%.sp}.kicks"
+    at=$(calc "$at + ($kick_spacing + 1 / $diff_kicks) * $period")
+  done
+  for k in $(seq 1 $cm_kicks); do
+    echo "kick cm $at $kick_charge" >> "${file%.sp}.kicks"
+    at=$(calc "$at + ($kick_spacing + 1 / $cm_kicks) * $period")
+  done
+  local stop step
+  stop=$(calc "$at + $period")
+  step=$(calc "$period / 200")
+  {
+    deck_head "gamlock oscillator kicks, band $2, vctrl $3 V"
+    oscillator_body "$2" "$3"
+    echo "ikick_diff tankn tankp pwl($(awk '$2 == "diff" { print $3, $4 }' "${file%.sp}.kicks" | pwl_of $kick_width))"
+    for node in tankp tankn; do
+      echo "ikick_$node 0 $node pwl($(awk '$2 == "cm" { print $3, $4 }' "${file%.sp}.kicks" | pwl_of $kick_width))"
+    done
+    cat <<END
+.ic v(tankp)=$(kick -0.05) v(tankn)=$(kick 0.05)
+.options method=trap
+.control
+set num_threads=1
+tran $step $stop 0 $step
+let vdiff = v(tankp)-v(tankn)
+meas tran vmax max vdiff from=1n to=$kick_start
+meas tran vmin min vdiff from=1n to=$kick_start
+meas tran itank avg i(vtank) from=1n to=$kick_start
+let amp_v = (vmax-vmin)/2
+let tank_power_w = itank*$vdd
+echo "amp_v = \$&amp_v"
+echo "tank_power_w = \$&tank_power_w"
+set wr_singlescale
+set wr_vecnames
+wrdata ${file%.sp}.dat vdiff v(tankp) v(tankn)
+.endc
+.end
+END
+  } > "$file"
+}
+
+# BIAS POINTS
+# The tank nodes are held by ideal sources at the kick run's voltages at each
+# of the 16 phases, and every other node takes its operating point there. The
+# sources then absorb the noise current that each device pushes into the
+# tank, which is the current that the kicks stand for. Slow ports are read at
+# the first point only, since their nodes do not follow the cycle. The tank
+# ports are read at the oscillation frequency and the offset, and their excess
+# at the offset is taken as flicker.
+write_noise_deck() {  # file band vctrl points white_hz
+  local file=$1 white=$5 j phase vp vn port frequency
+  {
+    deck_head "gamlock oscillator noise at frozen bias points, band $2, vctrl $3 V"
+    oscillator_body "$2" "$3"
+    cat <<END
+vfp tankp 0 dc 0
+vfn tankn 0 dc 0
+vin noise_in 0 dc 0 ac 1
+rin noise_in 0 1k noisy=0
+hdp diff_half 0 vfp 0.5
+hdn out_diff diff_half vfn -0.5
+hcp cm_half 0 vfp 0.5
+hcn out_cm cm_half vfn 0.5
+hpp out_p 0 vfp 1
+END
+    for port in $slow_ports; do
+      case $port in
+        g*) echo "e${port}p ${port}_half 0 xvco.${port}p 0 0.5"
+            echo "e${port}n out_$port ${port}_half xvco.${port}n 0 0.5" ;;
+        tailgate) echo "etailgate out_tailgate 0 xvco.gatef 0 1" ;;
+        bankbias) echo "ebankbias out_bankbias 0 vmid 0 1" ;;
+      esac
+    done
+    echo ".control"
+    echo "set num_threads=1"
+    while read -r _ j phase vp vn; do
+      echo "alter vfp dc = $vp"
+      echo "alter vfn dc = $vn"
+      for port in diff cm p; do
+        for frequency in $white $offset_hz; do
+          echo "noise v(out_$port) vin lin 1 $frequency $frequency 1"
+          echo "echo block $j $port $frequency"
+          echo "print all"
+          echo "destroy all"
+        done
+      done
+      if [ "$j" = 0 ]; then
+        for port in $slow_ports; do
+          for frequency in $offset_hz $low_hz; do
+            echo "noise v(out_$port) vin lin 1 $frequency $frequency 1"
+            echo "echo block $j $port $frequency"
+            echo "print all"
+            echo "destroy all"
+          done
+        done
+      fi
+    done < "$4"
+    echo ".endc"
+    echo ".end"
+  } > "$file"
+}
+
+# NOISE TABLE
+# ngspice prints every device's total and its parts (name_flicker, name_igig
+# and so on). A name that extends another name of the block by "_..." is a part.
+# Each device is given a source, and a source belongs either to the tank ports
+# or to one slow port, so that nothing is counted twice.
+source_of() {  # reads "port device" lines, prints "port device source" or "port device -"
+  awk '{
+    port = $1; device = $2; source = "-"
+    tank = (port == "diff" || port == "cm" || port == "p")
+    if (device ~ /^xvco\.xpair/) source = tank ? "pair" : "-"
+    else if (device ~ /^xvco\.xtail/) source = tank ? "tail" : "-"
+    else if (device ~ /^xvco\.x(diode|pass|off|inv)/) source = port == "tailgate" ? "tail_mirror" : "-"
+    else if (device ~ /^xvco\.xc?filt/) source = port == "tailgate" ? "tail_filter" : "-"
+    else if (device ~ /^xbias\.xmid/) source = port == "bankbias" ? "bank_bias" : "-"
+    else if (device ~ /^xbias\./) source = port == "tailgate" ? "bias" : "-"
+    else if (device ~ /^xvarbias\./) source = port ~ /^g[0-9]+$/ ? "varbias" : "-"
+    else if (device ~ /^xvco\.xrb/) source = port ~ /^g[0-9]+$/ ? "varactor_gate" : "-"
+    else if (device ~ /^xvco\.x(var|cc)/) source = tank ? "varactor" : "-"
+    else if (device ~ /^xbank\./) source = tank ? "bank" : port == "bankbias" ? "bank_bias" : "-"
+    else if (device ~ /^xcoil\./) source = tank ? "coil" : "-"
+    else if (device ~ /^x(div1|buf|load)\./) source = tank ? "loads" : "-"
+    else if (device ~ /^xunused/) source = "-"
+    else if (tank) source = "other"
+    print port, device, source
+  }'
+}
+
+noise_table() {  # log
+  awk '
+    function flush(   name, rest, cut, total, device) {
+      for (name in value) {
+        total = 1
+        for (cut = 0; (rest = index(substr(name, cut + 1), "_")) > 0; ) {
+          cut += rest
+          if (substr(name, 1, cut - 1) in value) { total = 0; break }
+        }
+        if (!total) continue
+        device = name
+        if (device ~ /^n\./) { sub(/^n\./, "", device); sub(/\.[^.]*$/, "", device) }
+        else sub(/^[a-z]\./, "", device)
+        print point, port, frequency, device, value[name] * value[name]
+      }
+      delete value
+    }
+    $1 == "block" { flush(); point = $2; port = $3; frequency = $4; next }
+    /^onoise_/ && / = / && point != "" {
+      split($0, part, " = "); name = substr(part[1], 8)
+      if (name != "spectrum") value[name] = part[2] + 0
+    }
+    END { flush() }' "$1" |
+  awk '{ print $2, $4, $1, $3, $5 }' > "${1%.log}.raw"
+  awk '{ print $1, $2 }' "${1%.log}.raw" | source_of | paste -d' ' - "${1%.log}.raw" |
+    awk '$3 != "-" { print "noise", $6, $1, $7, $3, $2, $8 }'
+}
+
+# TANK
+# Small-signal impedance with the tail off, for Leeson's Q and parallel resistance.
+write_tank_deck() {  # file band vctrl frequency
+  local file=$1
+  {
+    deck_head "gamlock tank impedance, band $2, vctrl $3 V"
+    oscillator_body "$2" "$3" 0
+    cat <<END
+iac tankn tankp dc 0 ac 1
+.control
+set num_threads=1
+ac lin 401 $(calc "0.8 * $4") $(calc "1.2 * $4")
+let zmag = mag(v(tankp)-v(tankn))
+meas ac rp_ohm max zmag
+let zhalf = rp_ohm/sqrt(2)
+meas ac f_low when zmag=\$&zhalf rise=1
+meas ac f_high when zmag=\$&zhalf fall=last
+let q = sqrt(f_low*f_high)/(f_high-f_low)
+echo "rp_ohm = \$&rp_ohm"
+echo "q = \$&q"
+.endc
+.end
+END
+  } > "$file"
+}
+
+# ESTIMATE
+oscillator_noise() {  # band vctrl out
+  local band=$1 vc=$2 out=$3 name=pn_b$1_v$2 frequency period white temperature amp power q rp
+  local begin=$SECONDS
+  temperature=$(awk '$1 == ".temp" { print $2 }' "$header")
+
+  write_sweep_deck "$dir/${name}_sweep.sp" "$band" "$vc"
+  simulate "$dir/${name}_sweep.sp"
+  frequency=$("$measure" freq "$dir/${name}_sweep.dat" vdiff --from 1e-9 --to $sweep_settle | figure_of freq_hz)
+  period=$(calc "1 / $frequency")
+  white=$(calc "$frequency")
+
+  write_kick_deck "$dir/${name}_kicks.sp" "$band" "$vc" "$period"
+  simulate "$dir/${name}_kicks.sp"
+  amp=$(figure_line "$dir/${name}_kicks.log" amp_v | figure_of amp_v)
+  power=$(figure_line "$dir/${name}_kicks.log" tank_power_w | figure_of tank_power_w)
+  "$noise_tool" points "$dir/${name}_kicks.dat" --columns 'v(tankp),v(tankn)' --count $points --to $kick_start |
+    grep '^point ' > "$dir/${name}_points.txt"
+  [ "$(wc -l < "$dir/${name}_points.txt")" = $points ] || { echo "isf: no bias points in $name" >&2; return 1; }
+
+  write_noise_deck "$dir/${name}_noise.sp" "$band" "$vc" "$dir/${name}_points.txt" "$white"
+  simulate "$dir/${name}_noise.sp"
+  noise_table "$dir/${name}_noise.log" > "$dir/${name}_noise.txt"
+
+  write_tank_deck "$dir/${name}_tank.sp" "$band" "$vc" "$frequency"
+  simulate "$dir/${name}_tank.sp"
+  q=$(figure_line "$dir/${name}_tank.log" q | figure_of q)
+  rp=$(figure_line "$dir/${name}_tank.log" rp_ohm | figure_of rp_ohm)
+
+  "$noise_tool" isf --kick-run "$dir/${name}_kicks.dat" --kicks "$dir/${name}_kicks.kicks" \
+    --sweep "$dir/${name}_sweep.dat" --ports "$(echo $slow_ports | tr ' ' ',')" --sweep-from 1e-9 \
+    --noise "$dir/${name}_noise.txt" --white "$white" --offset $offset_hz --low $low_hz --points $points \
+    --shifts "$dir/${name}_shifts.txt" > "$dir/${name}_isf.txt"
+  "$measure" leeson --f0 "$frequency" --q "$q" --amp "$amp" --rp "$rp" --pdc "$power" --offset $offset_hz \
+    --temp "$temperature" > "$dir/${name}_leeson.txt"
+
+  {
+    echo "pn_1mhz_dbc = $(figure_of pn_dbc < "$dir/${name}_isf.txt")"
+    echo "pn_white_1mhz_dbc = $(figure_of pn_white_dbc < "$dir/${name}_isf.txt")"
+    echo "pn_flicker_corner_hz = $(figure_of pn_flicker_corner_hz < "$dir/${name}_isf.txt")"
+    echo "leeson_1mhz_dbc = $(figure_of pn_dbc < "$dir/${name}_leeson.txt")"
+    echo "freq_hz = $frequency"
+    echo "amp_v = $amp"
+    echo "tank_power_w = $power"
+    echo "tank_q = $q"
+    echo "tank_rp_ohm = $rp"
+    grep -v '^pn_dbc \|^pn_white_dbc \|^pn_flicker_corner_hz ' "$dir/${name}_isf.txt"
+    echo "run_s = $((SECONDS - begin))"
+  } > "$out"
+}

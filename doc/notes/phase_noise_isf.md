@@ -1,0 +1,54 @@
+# Phase noise from the impulse sensitivity function
+
+The phase_noise bench estimates the oscillator's phase noise at 1 MHz by the method of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, IEEE JSSC 33(2), 1998). Each device's noise current is weighted by the tank's impulse sensitivity at the point of the cycle where it flows, so the estimate names the devices that set the figure. It runs in every band that can lock at 6.24 GHz and at 6.56 GHz, and the row takes the worst. The deck is the oscillator deck of the other benches: the bias block with its unused outputs loaded, varbias, vco, bank, coil, first divider, output buffer and converter load, with vctrl behind 8.8 kΩ and C2.
+
+## Runs for each band
+
+| run | steps | what it gives |
+|---|---|---|
+| frequency | 50 a cycle, 6 ns | f(band, vctrl) for the band model and the lock point |
+| slow-port kicks | 50 a cycle, 11 ns | frequency sensitivity of the varactor gates, tail gate and vmid |
+| tank kicks | 200 a cycle, 14 ns | ISF of the differential and common-mode tank charge |
+| frozen bias points | .noise at 16 phases | each device's noise current into the tank, and each slow node's noise voltage |
+| tank impedance | .ac, tail off | Q and parallel resistance for Leeson's figure |
+
+The bench predicts both ends of every band from three frequency runs, since 1/f² is close to linear in the bank code. A band can lock when the target lies within its predicted range. Its vctrl is then found with two runs and a secant step, and a band whose control range falls more than 20 MHz short is dropped.
+
+## Kicks
+
+The tank run carries 12 differential kicks (5 fC into tankp and out of tankn, about 2% of the tank's charge swing) and 8 common-mode kicks (5 fC into each tank node), 4 cycles apart. Each kick lands a fraction of a cycle later in the cycle than the one before, so the kicks cover the cycle once. Each kick's phase shift is the step in a fit of the zero-crossing times between its neighbours, with a quadratic for the slow drift of the settling bias, leaving out half a cycle after the kick. A Fourier series of up to 5 harmonics is fitted to the shifts. The estimator keeps the ISF as phase shift per coulomb, so the tank's q_max never has to be known.
+
+The varactor bias, tail gate and vmid change the frequency, not the phase, and their nodes hold a step for nanoseconds. They are kicked in a separate run, and the cycle frequency is fitted against the cycle-averaged node voltages. The varactor gates of a group are kicked together, because the tap's noise reaches both gates.
+
+## Frozen bias points
+
+For the noise we hold tankp and tankn with ideal sources at the kick run's voltages at 16 phases of the cycle before the first kick, and let every other node find its operating point. The sources then absorb the noise current that each device pushes into the tank, which is exactly what the kicks stand for. Three .noise outputs, (ip - in)/2, (ip + in)/2 and ip, give each device's differential and common-mode current and their correlation. The ISF is then applied at each phase (Γ_eff = Γ·α), so nothing has to be assumed about how a device's noise follows the cycle.
+
+Note the limits of the frozen points:
+
+- Nodes that are AC-coupled to the tank (varactor gates, bank switch nodes) keep their DC bias in the frozen points, while in the run they follow the swing. Their channel noise is small next to the pair and the coil.
+- A device's noise is taken at the oscillation frequency for the 1/f² part and at 1 MHz for the excess, which the estimator treats as flicker. The correlated part uses the mean of Γ_eff over the cycle, and the sign of each device's current is taken from its larger component (differential or common mode), with the other's sign from the cross term.
+- The slow nodes are read at one bias point with .noise at 1 MHz and 100 kHz, and each contributes (K·v_n)²/(2 f_m²).
+- The loop filter's resistor is left out (noisy=0), since the jitter estimate shapes it with the loop.
+- .noise runs with the default solver, since KLU breaks it.
+
+## Sources
+
+| source | devices | path |
+|---|---|---|
+| pair | cross-coupled pair | tank ports |
+| tail | tail device | tank ports |
+| tail_mirror | mirror diode, enable switches | tail gate |
+| tail_filter | filter resistor and capacitor | tail gate |
+| bias | bias block (ib_vco mirror and amplifier) | tail gate |
+| varbias | varactor bias ladder (taps vvar1 to vvar3) | varactor gates |
+| varactor_gate | 20 kΩ gate resistors | varactor gates |
+| varactor | varactor devices and their coupling capacitors | tank ports |
+| bank | bank switches and their bias resistors | tank ports |
+| bank_bias | vmid divider and bank control switches | vmid |
+| coil | winding and substrate resistors | tank ports |
+| loads | first divider, output buffer, converter load | tank ports |
+
+## Check against an analytic tank
+
+The unit tests build a parallel RLC of 0.4 pF, 300 Ω and 0.6 V with Γ = -sin x and its resistor's 4kT/R. The closed form kT/(R C² V² Δω²) is -112.16 dBc/Hz at 1 MHz, and the estimator gives it within 0.01 dB, both from Γ given directly and from synthetic kicks read through the zero crossings. A flicker case, a common-mode source, slow ports, kicks with negative charge and broken inputs are tested too.
