@@ -5,8 +5,8 @@ source "$root/benches/lib/sim.sh"
 
 blocks_measure=$root/build/bin/pllmeasure
 osc_step=3.1p                 # 50 steps a cycle at 6.4 GHz
-osc_stop=6.5e-9
-osc_from=3e-9                 # frequency is taken after this
+osc_stop=4.5e-9
+osc_from=1.8e-9               # frequency is taken after this
 window_low_hz=6.24e9
 window_high_hz=6.56e9
 
@@ -115,7 +115,7 @@ run_oscillator_points() {  # name points_file table
 }
 
 # Table rows for every band at both ends of the control range and vmid, then
-# 0.1 V steps in each band wherever its frequency lies within 50 MHz of the
+# 0.1 V steps in each band wherever its frequency lies within 40 MHz of the
 # lock window, so the local gain is resolved where the loop can sit.
 oscillator_table() {  # table [band]
   local table=$1 only=${2:-} band points=$dir/osc_points.txt
@@ -138,7 +138,7 @@ oscillator_table() {  # table [band]
     END {
       for (b in bands) for (x = 0.4; x < top - 0.02; x += 0.1) {
         y = at(b, x)
-        if (y > low - 50e6 && y < high + 50e6 && !near_point(b, x)) printf "%d %.2f\n", b, x
+        if (y > low - 40e6 && y < high + 40e6 && !near_point(b, x)) printf "%d %.2f\n", b, x
       }
     }' "$table" | sort -n -k1,1 -k2,2 > "$points"
   [ -s "$points" ] || { echo "blocks: no band reaches the lock window" >&2; return 1; }
@@ -463,7 +463,7 @@ gate_nodes() {  # the varactor gate nodes: the far ends of the resistors from th
     inside && ($2 in tap) && $0 ~ / rppd / { print $3 }' "$netlist"
 }
 
-write_noise_deck() {  # file c2s_input_v
+write_block_noise_deck() {  # file c2s_input_v
   local file=$1 c2s_input=$2 half=$(calc "$vdd / 2") node plot=1
   {
     deck_head "gamlock block noise"
@@ -607,7 +607,8 @@ measure_blocks() {
   fi
 
   # PUMP
-  local top=$(calc "$vdd - 0.3")
+  local top
+  top=$(calc "$vdd - 0.3")
   pump_points="0.3 $(calc "0.3 + ($vmid - 0.3) / 2") $vmid $(calc "$vmid + ($top - $vmid) / 2") $top"
   write_pump_deck "$dir/pump.sp"
   simulate "$dir/pump.sp"
@@ -622,26 +623,34 @@ measure_blocks() {
   done
 
   # DETECTOR
-  # A first run finds where the feedback edge falls, the next two sit at the
-  # reference edge and 30 ps after it, and zero charge is interpolated.
-  local guess=3.1e-9 first aligned late offset_1 offset_2 charge_1 charge_2
+  # The first run shows where the feedback edge falls. The second puts it 15 ps
+  # to the other side of the zero-charge point that a nominal 200 uA pump would
+  # give, and zero charge is interpolated between the two.
+  local guess=3.1e-9 first second offset_1 offset_2 charge_1 charge_2 zero second_delay
   first=$(detector_run detector_1 $guess)
-  local aligned_delay=$(calc "$guess + $(figure_of offset_s <<< "$first")")
-  aligned=$(detector_run detector_2 $aligned_delay)
-  late=$(detector_run detector_3 $(calc "$aligned_delay - 30e-12"))
-  offset_1=$(figure_of offset_s <<< "$aligned"); charge_1=$(figure_of charge_c <<< "$aligned")
-  offset_2=$(figure_of offset_s <<< "$late"); charge_2=$(figure_of charge_c <<< "$late")
-  awk -v a=$charge_1 -v b=$charge_2 'BEGIN { exit !(b > a) }' || {
-    echo "blocks: pump charge does not rise with a later feedback edge ($charge_1, $charge_2 C)" >&2; return 1; }
-  local pfd_offset=$(calc "$offset_1 - $charge_1 * ($offset_2 - $offset_1) / ($charge_2 - $charge_1)")
-  local pfd_reset=$(figure_of both_on_s <<< "$aligned")
-  local ref_path=$(figure_of ref_path_s <<< "$aligned")
+  offset_1=$(figure_of offset_s <<< "$first"); charge_1=$(figure_of charge_c <<< "$first")
+  zero=$(calc "$offset_1 - $charge_1 / 200e-6")
+  second_delay=$(awk -v g=$guess -v o=$offset_1 -v z=$zero 'BEGIN { t = (o > z) ? z - 15e-12 : z + 15e-12; printf "%.6e", g + o - t }')
+  second=$(detector_run detector_2 $second_delay)
+  offset_2=$(figure_of offset_s <<< "$second"); charge_2=$(figure_of charge_c <<< "$second")
+  awk -v a=$offset_1 -v b=$offset_2 -v p=$charge_1 -v q=$charge_2 'BEGIN { exit !((b - a) * (q - p) > 0 && (b - a) ^ 2 > 25e-24) }' || {
+    echo "blocks: pump charge does not follow the feedback edge ($offset_1 s: $charge_1 C, $offset_2 s: $charge_2 C)" >&2
+    return 1; }
+  at_zero() {  # figure: its value at zero charge, interpolated between the two runs
+    local a b
+    a=$(figure_of $1 <<< "$first") && b=$(figure_of $1 <<< "$second") || return 1
+    calc "$a + ($b - $a) * $charge_1 / ($charge_1 - $charge_2)"
+  }
+  local pfd_offset pfd_reset ref_path
+  pfd_offset=$(at_zero offset_s)
+  pfd_reset=$(at_zero both_on_s)
+  ref_path=$(at_zero ref_path_s)
 
   # DIVIDER
   write_divider_deck "$dir/divider.sp" $lock_band $vmid
   simulate "$dir/divider.sp"
-  local release=$(figure_line "$dir/divider.log" t_release | awk '{ print $3 }')
-  local divider
+  local release divider
+  release=$(figure_line "$dir/divider.log" t_release | awk '{ print $3 }')
   divider=$(trace_divider "$dir/divider.dat" $release)
 
   # PARAMETER FILE
@@ -674,12 +683,12 @@ measure_blocks() {
   [ -n "$only" ] && return 0
 
   # NOISE
-  write_noise_deck "$dir/noise.sp" $(figure_line "$dir/divider.log" c2s_input_v | awk '{ print $3 }')
+  write_block_noise_deck "$dir/noise.sp" $(figure_line "$dir/divider.log" c2s_input_v | awk '{ print $3 }')
   simulate "$dir/noise.sp"
   local slope_pin slope_fdiv slope_up slope_div2 name
-  slope_pin=$(figure_of slope_pin <<< "$aligned")
-  slope_fdiv=$(figure_of slope_fdiv <<< "$aligned")
-  slope_up=$(figure_of slope_up <<< "$aligned")
+  slope_pin=$(at_zero slope_pin)
+  slope_fdiv=$(at_zero slope_fdiv)
+  slope_up=$(at_zero slope_up)
   slope_div2=$(figure_line "$dir/divider.log" slope_div2 | awk '{ print $3 }')
   edge_psd() {  # variance slope edge_rate: one-sided PSD of a white edge sequence
     calc "2 * $1 / ($2 * $2) / $3"
@@ -698,9 +707,10 @@ measure_blocks() {
   local divider_s2=$(calc "$c2s_v / ($slope_div2 * $slope_div2) + 3 * $tspc_v / ($slope_fdiv * $slope_fdiv)")
 
   # Output buffer edges at the lock point, a sine of the measured amplitude.
-  local lock_row=$(awk -v b=$lock_band -v m=$vmid '$1 == b && $2 == m' "$table")
-  local f_out=$(awk '{ print $3 }' <<< "$lock_row") out_amp=$(awk '{ print $5 }' <<< "$lock_row")
-  local slope_out=$(calc "2 * 3.14159265 * $f_out * $out_amp")
+  local f_out out_amp slope_out
+  read -r _ _ f_out _ out_amp < <(awk -v b=$lock_band -v m=$vmid '$1 == b && $2 == m' "$table")
+  [ -n "$out_amp" ] || { echo "blocks: no oscillator run in band $lock_band at vmid" >&2; return 1; }
+  slope_out=$(calc "2 * 3.14159265 * $f_out * $out_amp")
 
   # The pump is noisy only while both switches are on.
   local white flicker_ratio
@@ -735,7 +745,8 @@ measure_blocks() {
     return 1
   fi
   source "$root/benches/lib/isf.sh"
-  local lock_vctrl=$(awk -v b=$lock_band '$1 == b { print $2, $3 }' "$table" | sort -n |
+  local lock_vctrl
+  lock_vctrl=$(awk -v b=$lock_band '$1 == b { print $2, $3 }' "$table" | sort -n |
     awk '{ v[NR] = $1; f[NR] = $2 } END { x = v[1]; for (i = 1; i < NR; i++)
       if ((f[i] - 6.4e9) * (f[i + 1] - 6.4e9) <= 0) { x = v[i] + (6.4e9 - f[i]) * (v[i + 1] - v[i]) / (f[i + 1] - f[i]); break }
       printf "%.3f", x }')
