@@ -455,14 +455,6 @@ trace_divider() {  # wrdata file: prints tank-to-fdiv delay and release latency 
 # a clocked stage that has no such point, held in one state. Its output noise
 # is integrated and divided by the measured edge slope, which gives the jitter
 # of one edge.
-gate_nodes() {  # the varactor gate nodes: the far ends of the resistors from the vvar taps
-  awk '
-    tolower($1) == ".subckt" && $2 == "vco" { inside = 1; for (i = 3; i <= NF; i++) if ($i ~ /^vvar/) tap[$i] = 1; next }
-    inside && tolower($1) == ".ends" { exit }
-    inside && ($3 in tap) && $0 ~ / rppd / { print $2 }
-    inside && ($2 in tap) && $0 ~ / rppd / { print $3 }' "$netlist"
-}
-
 write_block_noise_deck() {  # file c2s_input_v
   local file=$1 c2s_input=$2 half=$(calc "$vdd / 2") node plot=1
   {
@@ -470,11 +462,7 @@ write_block_noise_deck() {  # file c2s_input_v
     cat <<END
 .include $stdcells
 $(instance xbias bias)
-$(instance xvarbias varbias)
-$(instance xvco vco ib=ib_vco en=vdd)
-$(instance xbank bank band0=0 band1=0 band2=0 band3=0)
-xcoil tankp tankn vdd coil
-vctl vctrl 0 $vmid
+xunused0 ib_vco 0 bias_load
 vnoise noise_in 0 0 ac 1               $ input of every .noise; the analyses report output noise
 rnoise noise_in 0 1k noisy=0
 xunused1 ib_div1 0 bias_load
@@ -528,12 +516,6 @@ END
       echo "noise $1 vnoise dec 10 1k 100g"
       echo "setplot noise$plot"
       echo "wrdata noise_$2.dat onoise_spectrum"
-      plot=$((plot + 2))
-    done
-    for node in $(gate_nodes); do
-      echo "noise v(xvco.$node) vnoise dec 10 100k 10meg"
-      echo "setplot noise$plot"
-      echo "wrdata noise_gate_$node.dat onoise_spectrum"
       plot=$((plot + 2))
     done
     echo ".endc"
@@ -717,15 +699,6 @@ measure_blocks() {
   white=$(spot_noise "$dir/pump_noise.dat" 10e6)
   flicker_ratio=$(calc "$(spot_noise "$dir/pump_noise.dat" 10e3) / $white")
 
-  # Every varactor gate is taken to carry an equal share of the gain, so its
-  # noise counts with 1/n^2 against vctrl noise (n gates).
-  local gate count=0 gate_sum=0
-  for gate in $(gate_nodes); do
-    gate_sum=$(calc "$gate_sum + $(spot_noise "$dir/noise_gate_$gate.dat" 1e6)")
-    count=$((count + 1))
-  done
-  [ $count -gt 0 ] || { echo "blocks: no varactor gate found in the vco cell" >&2; return 1; }
-
   {
     echo
     echo "# noise: simulated device noise, .noise at operating points"
@@ -734,7 +707,6 @@ measure_blocks() {
     echo "noise_refbuf_s2hz = $(edge_psd $refbuf_v $slope_pin $reference_hz)"
     echo "noise_div_s2hz = $(calc "2 * $divider_s2 / $reference_hz")"
     echo "noise_pfd_s2hz = $(edge_psd $pfd_v $slope_up $reference_hz)"
-    echo "noise_bias_v2hz = $(calc "$gate_sum / ($count * $count)")"
     echo "noise_outbuf_s2hz = $(edge_psd $outbuf_v $slope_out $f_out)"
   } >> "$params"
 
@@ -752,14 +724,23 @@ measure_blocks() {
       printf "%.3f", x }')
   oscillator_noise $lock_band $lock_vctrl "$dir/oscillator_noise.txt"
 
-  # The ISF figure carries the varactor bias and gate resistors as well. They
-  # are taken out here, because the bias row above counts them with the loop.
-  local isf=$dir/oscillator_noise.txt white
+  # The ISF splits out the bias block, the varactor bias ladder and the gate
+  # resistors, which reach the frequency by pushing. They form the bias row,
+  # referred to vctrl through the local gain at this lock point, and the
+  # oscillator row keeps the rest.
+  local isf=$dir/oscillator_noise.txt white bias_dbc gain
   white=$(figure_of pn_white_1mhz_dbc < "$isf")
-  white=$(awk -v w=$white '$1 ~ /^pn_(varbias|varactor_gate)_dbc$/ && $2 == "=" { bias += 10 ^ ($3 / 10) }
-    END { rest = 10 ^ (w / 10) - bias; if (rest <= 0) exit 1; printf "%.4f", 10 * log(rest) / log(10) }' "$isf") || {
+  bias_dbc=$(awk '$1 ~ /^pn_(bias|varbias|varactor_gate)_dbc$/ && $2 == "=" { sum += 10 ^ ($3 / 10); n++ }
+    END { if (!n) exit 1; printf "%.4f", 10 * log(sum) / log(10) }' "$isf") || {
+    echo "blocks: no bias sources in $isf" >&2; return 1; }
+  white=$(awk -v w=$white -v b=$bias_dbc 'BEGIN { rest = 10 ^ (w / 10) - 10 ^ (b / 10); if (rest <= 0) exit 1
+    printf "%.4f", 10 * log(rest) / log(10) }') || {
     echo "blocks: the bias sources exceed the oscillator's whole 1/f^2 noise in $isf" >&2; return 1; }
+  gain=$(awk -v b=$lock_band '$1 == b { print $2, $3 }' "$table" | sort -n |
+    awk -v x=$lock_vctrl '{ v[NR] = $1; f[NR] = $2 } END { for (i = 1; i < NR - 1; i++) if (x <= v[i + 1]) break
+      printf "%.6e", (f[i + 1] - f[i]) / (v[i + 1] - v[i]) }')
   {
+    echo "noise_bias_v2hz = $(calc "2 * 10 ^ ($bias_dbc / 10) * 1e12 / ($gain * $gain)")"
     echo "noise_osc_white_dbc = $white"
     echo "noise_osc_flicker_hz = $(figure_of pn_flicker_corner_hz < "$isf")"
   } >> "$params"
