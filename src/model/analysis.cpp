@@ -43,10 +43,10 @@ LinearSummary linear_analysis(const ModelParams& params, double f_low, double f_
 }
 
 // PHASE ERROR
-PhaseSummary summarize_phase(const std::vector<PhaseSample>& samples, int last, double band, double from) {
+PhaseSummary summarize_phase(const std::vector<PhaseSample>& samples, int last, double band, double from, double to) {
   std::vector<PhaseSample> used;
   for (const auto& sample : samples)
-    if (sample.time >= from) used.push_back(sample);
+    if (sample.time >= from && sample.time < to) used.push_back(sample);
   if (static_cast<int>(used.size()) < last)
     throw InputError("only " + std::to_string(used.size()) + " phase samples, " + std::to_string(last) + " needed");
 
@@ -75,6 +75,7 @@ Loop run_transient(const ModelParams& params, const TransientSetup& setup, std::
   controls.div_release = true;
   loop.start_locked(controls, setup.phase_s);
   if (setup.step_at_s >= 0.0) loop.step_frequency(setup.step_at_s, setup.step_hz);
+  if (setup.phase_step_at_s >= 0.0) loop.step_phase(setup.phase_step_at_s, setup.phase_step_s);
 
   if (vctrl_out) std::fprintf(vctrl_out, "time_s vctrl_v\n");
   const long samples = std::lround(setup.stop_s / setup.sample_s);

@@ -30,7 +30,9 @@ struct PhaseSummary {
   double entered = -1.0; // time of the first sample after which every sample stays within the band
 };
 
-PhaseSummary summarize_phase(const std::vector<PhaseSample>& samples, int last, double band, double from = -1e300);
+// Samples in [from, to) only
+PhaseSummary summarize_phase(const std::vector<PhaseSample>& samples, int last, double band, double from = -1e300,
+                             double to = 1e300);
 
 // TRANSIENT
 struct TransientSetup {
@@ -41,6 +43,8 @@ struct TransientSetup {
   double stop_s = 1.5e-6;
   double step_at_s = -1.0;      // reference frequency step, off when negative
   double step_hz = 0.0;
+  double phase_step_at_s = -1.0;  // reference edges delayed from then on, off when negative
+  double phase_step_s = 0.0;
   double sample_s = 0.1e-9;
 };
 
