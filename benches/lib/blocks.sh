@@ -130,7 +130,7 @@ oscillator_table() {  # table [band]
 
   awk -v low=$window_low_hz -v high=$window_high_hz -v top=$(calc "$vdd - 0.3") '
     { v[$1, ++n[$1]] = $2; f[$1, n[$1]] = $3; bands[$1] = 1 }
-    function at(b, x,   i, best) {
+    function at(b, x,   i) {
       for (i = 1; i < n[b]; i++) if (x <= v[b, i + 1] || i == n[b] - 1) break
       return f[b, i] + (f[b, i + 1] - f[b, i]) * (x - v[b, i]) / (v[b, i + 1] - v[b, i])
     }
@@ -393,8 +393,6 @@ xbuf_div64 fdiv_logic fdiv vdd 0 sg13g2_buf_1
 $(instance xdiv64 tspc2 clk=fdiv_logic q=div64 rst=div_rst)
 cw_div64 div64 0 20f
 cw_fdiv fdiv 0 15f
-END
-    cat <<END
 .ic v(tankp)=$(kick -0.05) v(tankn)=$(kick 0.05)
 .control
 set num_threads=1
@@ -451,10 +449,10 @@ trace_divider() {  # wrdata file: prints tank-to-fdiv delay and release latency 
 }
 
 # NOISE
-# Each timing block is biased at the point where its output crosses, or, for
-# a clocked stage that has no such point, held in one state. Its output noise
-# is integrated and divided by the measured edge slope, which gives the jitter
-# of one edge.
+# The jitter of one edge is the integrated noise voltage over the edge slope at
+# the same node. Static stages are biased at their threshold and referred to
+# their inputs. A clocked stage has no such point, so it is held in one state
+# and the noise of its output node stands in.
 write_block_noise_deck() {  # file c2s_input_v
   local file=$1 c2s_input=$2 half=$(calc "$vdd / 2") node plot=1
   {
@@ -740,6 +738,7 @@ measure_blocks() {
     awk -v x=$lock_vctrl '{ v[NR] = $1; f[NR] = $2 } END { for (i = 1; i < NR - 1; i++) if (x <= v[i + 1]) break
       printf "%.6e", (f[i + 1] - f[i]) / (v[i + 1] - v[i]) }')
   {
+    echo "# oscillator: ISF estimate in band $lock_band at $lock_vctrl V, its bias sources moved to noise_bias_v2hz"
     echo "noise_bias_v2hz = $(calc "2 * 10 ^ ($bias_dbc / 10) * 1e12 / ($gain * $gain)")"
     echo "noise_osc_white_dbc = $white"
     echo "noise_osc_flicker_hz = $(figure_of pn_flicker_corner_hz < "$isf")"
