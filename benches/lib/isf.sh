@@ -1,38 +1,38 @@
 # Oscillator phase noise by the impulse sensitivity function, shared by the
-# phase_noise and model benches. Expects root, dir, header, netlist and vdd,
-# and benches/lib/sim.sh sourced.
+# phase_noise and model benches. Expects root, dir, header, netlist and vdd.
 
-noise_tool=$root/build/bin/pllnoise
+declare -F deck_head > /dev/null || source "$root/benches/lib/sim.sh"
+isf_tool=$root/build/bin/pllnoise
 measure=${measure:-$root/build/bin/pllmeasure}
-[ -x "$noise_tool" ] || { echo "isf: $noise_tool is not built" >&2; exit 1; }
+[ -x "$isf_tool" ] || { echo "isf: $isf_tool is not built" >&2; exit 1; }
 
 # The varactor taps are read from the varbias subcircuit, so that a tap added
 # there reaches every deck here. Tap vvarK biases the vco's gates gKp and gKn.
-taps=$(awk 'tolower($1) == ".subckt" && $2 == "varbias" { for (i = 3; i <= NF; i++) if ($i ~ /^vvar[0-9]+$/) print $i }' "$netlist" | tr '\n' ' ')
-[ -n "$taps" ] || { echo "isf: no vvar ports on the varbias subcircuit in $netlist" >&2; exit 1; }
-slow_ports="$(for tap in $taps; do echo -n "g${tap#vvar} "; done)tailgate bankbias"
+isf_taps=$(awk 'tolower($1) == ".subckt" && $2 == "varbias" { for (i = 3; i <= NF; i++) if ($i ~ /^vvar[0-9]+$/) print $i }' "$netlist" | tr '\n' ' ')
+[ -n "$isf_taps" ] || { echo "isf: no vvar ports on the varbias subcircuit in $netlist" >&2; exit 1; }
+isf_ports="$(for tap in $isf_taps; do echo -n "g${tap#vvar} "; done)tailgate bankbias"
 
-offset_hz=1e6
-low_hz=1e5
-points=16
-kick_charge=5e-15            # about 2% of the tank's charge swing
-kick_width=4e-12
-diff_kicks=12
-cm_kicks=8
-kick_spacing=4               # cycles between kicks
-kick_start=1.6e-9
-sweep_settle=3e-9
-sweep_spacing=1.5e-9
+isf_offset_hz=1e6
+isf_low_hz=1e5
+isf_points=16
+isf_kick_charge=5e-15            # about 2% of the tank's charge swing
+isf_kick_width=4e-12
+isf_diff_kicks=12
+isf_cm_kicks=8
+isf_kick_spacing=3           # cycles between kicks
+isf_kick_start=1.6e-9
+isf_sweep_settle=3e-9
+isf_sweep_spacing=1.5e-9
 
-calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+isf_calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 
 # DECKS
-oscillator_body() {  # band vctrl [enable]
+isf_body() {  # band vctrl [enable]
   local band=$1 vc=$2 enable=${3:-vdd} bit
   cat <<END
 xbias ib_vco ib_div1 ib_div2 ib_c2s ib_buf ib_cp vmid vdd 0 bias
-xvarbias $taps vdd 0 varbias
-xvco tankp tankn vctrl $taps ib_vco $enable vdd 0 vco
+xvarbias $isf_taps vdd 0 varbias
+xvco tankp tankn vctrl $isf_taps ib_vco $enable vdd 0 vco
 xbank tankp tankn band0 band1 band2 band3 vmid vdd 0 bank
 vtank vdd tap 0
 xcoil tankp tankn tap coil
@@ -55,19 +55,19 @@ END
   done | sed 's/ 1$/ {vdd}/'
 }
 
-pwl_of() {  # width: "time charge" lines on stdin -> triangular pulses of those charges
+isf_pwl() {  # width: "time charge" lines on stdin -> triangular pulses of those charges
   awk -v w=$1 'BEGIN { printf "0 0" }
     { printf " %.6g 0 %.6g %.6g %.6g 0", $1 - w / 2, $1, 2 * $2 / w, $1 + w / 2 }'
 }
 
 # FREQUENCY
 # 50 steps a cycle, frequency over the last 4 ns of 6 ns.
-frequency_at() {  # band vctrl
+isf_frequency() {  # band vctrl
   local name=freq_b$1_v$2
   if [ ! -f "$dir/$name.dat" ]; then
     {
       deck_head "gamlock oscillator frequency, band $1, vctrl $2 V"
-      oscillator_body "$1" "$2"
+      isf_body "$1" "$2"
       cat <<END
 .ic v(tankp)=$(kick -0.05) v(tankn)=$(kick 0.05)
 .options method=trap
@@ -91,19 +91,19 @@ END
 # Charge kicks on the varactor gates (both sides of a group), the tail gate
 # and vmid, 1.5 ns apart at 50 steps a cycle. Each node keeps its step for
 # several nanoseconds, and the frequency follows it at once.
-write_sweep_deck() {  # file band vctrl
+isf_sweep_deck() {  # file band vctrl
   local file=$1 port index=0 at node
   {
     deck_head "gamlock oscillator slow-port kicks, band $2, vctrl $3 V"
-    oscillator_body "$2" "$3"
-    for port in $slow_ports; do
-      at=$(calc "$sweep_settle + $index * $sweep_spacing")
+    isf_body "$2" "$3"
+    for port in $isf_ports; do
+      at=$(isf_calc "$isf_sweep_settle + $index * $isf_sweep_spacing")
       case $port in
         g*) for node in xvco.${port}p xvco.${port}n; do
-              echo "ik_${node#xvco.} 0 $node pwl($(echo $at 9e-15 | pwl_of 10e-12))"
+              echo "ik_${node#xvco.} 0 $node pwl($(echo $at 9e-15 | isf_pwl 10e-12))"
             done ;;
-        tailgate) echo "ik_tailgate 0 xvco.gatef pwl($(echo $at 9.5e-15 | pwl_of 10e-12))" ;;
-        bankbias) echo "ik_bankbias 0 vmid pwl($(echo $at 120e-15 | pwl_of 10e-12))" ;;
+        tailgate) echo "ik_tailgate 0 xvco.gatef pwl($(echo $at 9.5e-15 | isf_pwl 10e-12))" ;;
+        bankbias) echo "ik_bankbias 0 vmid pwl($(echo $at 120e-15 | isf_pwl 10e-12))" ;;
       esac
       index=$((index + 1))
     done
@@ -111,9 +111,9 @@ write_sweep_deck() {  # file band vctrl
     echo ".options method=trap"
     echo ".control"
     echo "set num_threads=1"
-    echo "tran 3.1p $(calc "$sweep_settle + $index * $sweep_spacing + 0.5e-9") 0 3.1p"
+    echo "tran 3.1p $(isf_calc "$isf_sweep_settle + $index * $isf_sweep_spacing + 0.5e-9") 0 3.1p"
     echo "let vdiff = v(tankp)-v(tankn)"
-    for port in $slow_ports; do
+    for port in $isf_ports; do
       case $port in
         g*) echo "let $port = (v(xvco.${port}p)+v(xvco.${port}n))/2" ;;
         tailgate) echo "let tailgate = v(xvco.gatef)" ;;
@@ -122,7 +122,7 @@ write_sweep_deck() {  # file band vctrl
     done
     echo "set wr_singlescale"
     echo "set wr_vecnames"
-    echo "wrdata ${file%.sp}.dat vdiff $slow_ports"
+    echo "wrdata ${file%.sp}.dat vdiff $isf_ports"
     echo ".endc"
     echo ".end"
   } > "$file"
@@ -131,27 +131,27 @@ write_sweep_deck() {  # file band vctrl
 # KICK RUN
 # 200 steps a cycle. Each differential kick lands 1/12 of a cycle later in
 # the cycle than the one before, then each common-mode kick 1/8.
-write_kick_deck() {  # file band vctrl period
+isf_kick_deck() {  # file band vctrl period
   local file=$1 period=$4 k at
   : > "${file%.sp}.kicks"
-  at=$kick_start
-  for k in $(seq 1 $diff_kicks); do
-    echo "kick diff $at $kick_charge" >> "${file%.sp}.kicks"
-    at=$(calc "$at + ($kick_spacing + 1 / $diff_kicks) * $period")
+  at=$isf_kick_start
+  for k in $(seq 1 $isf_diff_kicks); do
+    echo "kick diff $at $isf_kick_charge" >> "${file%.sp}.kicks"
+    at=$(isf_calc "$at + ($isf_kick_spacing + 1 / $isf_diff_kicks) * $period")
   done
-  for k in $(seq 1 $cm_kicks); do
-    echo "kick cm $at $kick_charge" >> "${file%.sp}.kicks"
-    at=$(calc "$at + ($kick_spacing + 1 / $cm_kicks) * $period")
+  for k in $(seq 1 $isf_cm_kicks); do
+    echo "kick cm $at $isf_kick_charge" >> "${file%.sp}.kicks"
+    at=$(isf_calc "$at + ($isf_kick_spacing + 1 / $isf_cm_kicks) * $period")
   done
   local stop step
-  stop=$(calc "$at + $period")
-  step=$(calc "$period / 200")
+  stop=$(isf_calc "$at + $period")
+  step=$(isf_calc "$period / 200")
   {
     deck_head "gamlock oscillator kicks, band $2, vctrl $3 V"
-    oscillator_body "$2" "$3"
-    echo "ikick_diff tankn tankp pwl($(awk '$2 == "diff" { print $3, $4 }' "${file%.sp}.kicks" | pwl_of $kick_width))"
+    isf_body "$2" "$3"
+    echo "ikick_diff tankn tankp pwl($(awk '$2 == "diff" { print $3, $4 }' "${file%.sp}.kicks" | isf_pwl $isf_kick_width))"
     for node in tankp tankn; do
-      echo "ikick_$node 0 $node pwl($(awk '$2 == "cm" { print $3, $4 }' "${file%.sp}.kicks" | pwl_of $kick_width))"
+      echo "ikick_$node 0 $node pwl($(awk '$2 == "cm" { print $3, $4 }' "${file%.sp}.kicks" | isf_pwl $isf_kick_width))"
     done
     cat <<END
 .ic v(tankp)=$(kick -0.05) v(tankn)=$(kick 0.05)
@@ -160,9 +160,9 @@ write_kick_deck() {  # file band vctrl period
 set num_threads=1
 tran $step $stop 0 $step
 let vdiff = v(tankp)-v(tankn)
-meas tran vmax max vdiff from=1n to=$kick_start
-meas tran vmin min vdiff from=1n to=$kick_start
-meas tran itank avg i(vtank) from=1n to=$kick_start
+meas tran vmax max vdiff from=1n to=$isf_kick_start
+meas tran vmin min vdiff from=1n to=$isf_kick_start
+meas tran itank avg i(vtank) from=1n to=$isf_kick_start
 let amp_v = (vmax-vmin)/2
 let tank_power_w = itank*$vdd
 echo "amp_v = \$&amp_v"
@@ -184,11 +184,11 @@ END
 # the first point only, since their nodes do not follow the cycle. The tank
 # ports are read at the oscillation frequency and the offset, and their excess
 # at the offset is taken as flicker.
-write_noise_deck() {  # file band vctrl points white_hz
+isf_noise_deck() {  # file band vctrl points white_hz
   local file=$1 white=$5 j phase vp vn port frequency
   {
     deck_head "gamlock oscillator noise at frozen bias points, band $2, vctrl $3 V"
-    oscillator_body "$2" "$3"
+    isf_body "$2" "$3"
     cat <<END
 vfp tankp 0 dc 0
 vfn tankn 0 dc 0
@@ -200,7 +200,7 @@ hcp cm_half 0 vfp 0.5
 hcn out_cm cm_half vfn 0.5
 hpp out_p 0 vfp 1
 END
-    for port in $slow_ports; do
+    for port in $isf_ports; do
       case $port in
         g*) echo "e${port}p ${port}_half 0 xvco.${port}p 0 0.5"
             echo "e${port}n out_$port ${port}_half xvco.${port}n 0 0.5" ;;
@@ -214,7 +214,7 @@ END
       echo "alter vfp dc = $vp"
       echo "alter vfn dc = $vn"
       for port in diff cm p; do
-        for frequency in $white $offset_hz; do
+        for frequency in $white $isf_offset_hz; do
           echo "noise v(out_$port) vin lin 1 $frequency $frequency 1"
           echo "echo block $j $port $frequency"
           echo "print all"
@@ -222,8 +222,8 @@ END
         done
       done
       if [ "$j" = 0 ]; then
-        for port in $slow_ports; do
-          for frequency in $offset_hz $low_hz; do
+        for port in $isf_ports; do
+          for frequency in $isf_offset_hz $isf_low_hz; do
             echo "noise v(out_$port) vin lin 1 $frequency $frequency 1"
             echo "echo block $j $port $frequency"
             echo "print all"
@@ -242,7 +242,7 @@ END
 # and so on). A name that extends another name of the block by "_..." is a part.
 # Each device is given a source, and a source belongs either to the tank ports
 # or to one slow port, so that nothing is counted twice.
-source_of() {  # reads "port device" lines, prints "port device source" or "port device -"
+isf_source_of() {  # reads "port device" lines, prints "port device source" or "port device -"
   awk '{
     port = $1; device = $2; source = "-"
     tank = (port == "diff" || port == "cm" || port == "p")
@@ -264,7 +264,7 @@ source_of() {  # reads "port device" lines, prints "port device source" or "port
   }'
 }
 
-noise_table() {  # log
+isf_noise_table() {  # log
   awk '
     function flush(   name, rest, cut, total, device) {
       for (name in value) {
@@ -288,22 +288,22 @@ noise_table() {  # log
     }
     END { flush() }' "$1" |
   awk '{ print $2, $4, $1, $3, $5 }' > "${1%.log}.raw"
-  awk '{ print $1, $2 }' "${1%.log}.raw" | source_of | paste -d' ' - "${1%.log}.raw" |
+  awk '{ print $1, $2 }' "${1%.log}.raw" | isf_source_of | paste -d' ' - "${1%.log}.raw" |
     awk '$3 != "-" { print "noise", $6, $1, $7, $3, $2, $8 }'
 }
 
 # TANK
 # Small-signal impedance with the tail off, for Leeson's Q and parallel resistance.
-write_tank_deck() {  # file band vctrl frequency
+isf_tank_deck() {  # file band vctrl frequency
   local file=$1
   {
     deck_head "gamlock tank impedance, band $2, vctrl $3 V"
-    oscillator_body "$2" "$3" 0
+    isf_body "$2" "$3" 0
     cat <<END
 iac tankn tankp dc 0 ac 1
 .control
 set num_threads=1
-ac lin 401 $(calc "0.8 * $4") $(calc "1.2 * $4")
+ac lin 401 $(isf_calc "0.8 * $4") $(isf_calc "1.2 * $4")
 let zmag = mag(v(tankp)-v(tankn))
 meas ac rp_ohm max zmag
 let zhalf = rp_ohm/sqrt(2)
@@ -324,34 +324,34 @@ oscillator_noise() {  # band vctrl out
   local begin=$SECONDS
   temperature=$(awk '$1 == ".temp" { print $2 }' "$header")
 
-  write_sweep_deck "$dir/${name}_sweep.sp" "$band" "$vc"
+  isf_sweep_deck "$dir/${name}_sweep.sp" "$band" "$vc"
   simulate "$dir/${name}_sweep.sp"
-  frequency=$("$measure" freq "$dir/${name}_sweep.dat" vdiff --from 1e-9 --to $sweep_settle | figure_of freq_hz)
-  period=$(calc "1 / $frequency")
-  white=$(calc "$frequency")
+  frequency=$("$measure" freq "$dir/${name}_sweep.dat" vdiff --from 1e-9 --to $isf_sweep_settle | figure_of freq_hz)
+  period=$(isf_calc "1 / $frequency")
+  white=$(isf_calc "$frequency")
 
-  write_kick_deck "$dir/${name}_kicks.sp" "$band" "$vc" "$period"
+  isf_kick_deck "$dir/${name}_kicks.sp" "$band" "$vc" "$period"
   simulate "$dir/${name}_kicks.sp"
   amp=$(figure_line "$dir/${name}_kicks.log" amp_v | figure_of amp_v)
   power=$(figure_line "$dir/${name}_kicks.log" tank_power_w | figure_of tank_power_w)
-  "$noise_tool" points "$dir/${name}_kicks.dat" --columns 'v(tankp),v(tankn)' --count $points --to $kick_start |
+  "$isf_tool" points "$dir/${name}_kicks.dat" --columns 'v(tankp),v(tankn)' --count $isf_points --to $isf_kick_start |
     grep '^point ' > "$dir/${name}_points.txt"
-  [ "$(wc -l < "$dir/${name}_points.txt")" = $points ] || { echo "isf: no bias points in $name" >&2; return 1; }
+  [ "$(wc -l < "$dir/${name}_points.txt")" = $isf_points ] || { echo "isf: no bias points in $name" >&2; return 1; }
 
-  write_noise_deck "$dir/${name}_noise.sp" "$band" "$vc" "$dir/${name}_points.txt" "$white"
+  isf_noise_deck "$dir/${name}_noise.sp" "$band" "$vc" "$dir/${name}_points.txt" "$white"
   simulate "$dir/${name}_noise.sp"
-  noise_table "$dir/${name}_noise.log" > "$dir/${name}_noise.txt"
+  isf_noise_table "$dir/${name}_noise.log" > "$dir/${name}_noise.txt"
 
-  write_tank_deck "$dir/${name}_tank.sp" "$band" "$vc" "$frequency"
+  isf_tank_deck "$dir/${name}_tank.sp" "$band" "$vc" "$frequency"
   simulate "$dir/${name}_tank.sp"
   q=$(figure_line "$dir/${name}_tank.log" q | figure_of q)
   rp=$(figure_line "$dir/${name}_tank.log" rp_ohm | figure_of rp_ohm)
 
-  "$noise_tool" isf --kick-run "$dir/${name}_kicks.dat" --kicks "$dir/${name}_kicks.kicks" \
-    --sweep "$dir/${name}_sweep.dat" --ports "$(echo $slow_ports | tr ' ' ',')" --sweep-from 1e-9 \
-    --noise "$dir/${name}_noise.txt" --white "$white" --offset $offset_hz --low $low_hz --points $points \
+  "$isf_tool" isf --kick-run "$dir/${name}_kicks.dat" --kicks "$dir/${name}_kicks.kicks" \
+    --sweep "$dir/${name}_sweep.dat" --ports "$(echo $isf_ports | tr ' ' ',')" --sweep-from 1e-9 \
+    --noise "$dir/${name}_noise.txt" --white "$white" --offset $isf_offset_hz --low $isf_low_hz --points $isf_points \
     --shifts "$dir/${name}_shifts.txt" > "$dir/${name}_isf.txt"
-  "$measure" leeson --f0 "$frequency" --q "$q" --amp "$amp" --rp "$rp" --pdc "$power" --offset $offset_hz \
+  "$measure" leeson --f0 "$frequency" --q "$q" --amp "$amp" --rp "$rp" --pdc "$power" --offset $isf_offset_hz \
     --temp "$temperature" > "$dir/${name}_leeson.txt"
 
   {
