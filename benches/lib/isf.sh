@@ -19,7 +19,7 @@ isf_kick_charge=5e-15            # about 2% of the tank's charge swing
 isf_kick_width=4e-12
 isf_diff_kicks=12
 isf_cm_kicks=8
-isf_kick_spacing=3           # cycles between kicks
+isf_kick_spacing=4           # cycles between kicks
 isf_kick_start=1.6e-9
 isf_sweep_settle=3e-9
 isf_sweep_spacing=1.5e-9
@@ -322,7 +322,7 @@ END
 oscillator_noise() {  # band vctrl out
   local band=$1 vc=$2 out=$3 name=pn_b$1_v$2 frequency period white temperature amp power q rp
   local begin=$SECONDS
-  temperature=$(awk '$1 == ".temp" { print $2 }' "$header")
+  temperature=${SIGNOFF_TEMP:-$(awk 'tolower($1) == ".temp" { print $2 }' "$header")}
 
   isf_sweep_deck "$dir/${name}_sweep.sp" "$band" "$vc"
   simulate "$dir/${name}_sweep.sp"

@@ -167,7 +167,9 @@ Isf fit_isf(const std::vector<KickShift>& shifts, const std::string& port, int h
   for (std::size_t i = 1; i < phases.size(); ++i) gap = std::max(gap, phases[i] - phases[i - 1]);
   if (gap > two_pi / 4.0) throw InputError("the kicks of port " + port + " leave a quarter of the cycle uncovered");
 
-  harmonics = std::min<int>(harmonics, (static_cast<int>(chosen.size()) - 1) / 2);
+  // Three kicks or more per fitted coefficient keep the mean from following
+  // the scatter of single kicks.
+  harmonics = std::min<int>(harmonics, (static_cast<int>(chosen.size()) - 1) / 3);
   std::vector<std::vector<double>> rows;
   std::vector<double> values;
   for (const auto* shift : chosen) {

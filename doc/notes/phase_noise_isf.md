@@ -8,7 +8,7 @@ The phase_noise bench estimates the oscillator's phase noise at 1 MHz by the met
 |---|---|---|
 | frequency | 50 a cycle, 6 ns | f(band, vctrl) for the band model and the lock point |
 | slow-port kicks | 50 a cycle, 11 ns | frequency sensitivity of the varactor gates, tail gate and vmid |
-| tank kicks | 200 a cycle, 11 ns | ISF of the differential and common-mode tank charge |
+| tank kicks | 200 a cycle, 14 ns | ISF of the differential and common-mode tank charge |
 | frozen bias points | .noise at 16 phases | each device's noise current into the tank, and each slow node's noise voltage |
 | tank impedance | .ac, tail off | Q and parallel resistance for Leeson's figure |
 
@@ -16,7 +16,7 @@ The bench predicts both ends of every band from three frequency runs, since 1/fÂ
 
 ## Kicks
 
-The tank run carries 12 differential kicks (5 fC into tankp and out of tankn, about 2% of the tank's charge swing) and 8 common-mode kicks (5 fC into each tank node), 3 cycles apart. Each kick lands a fraction of a cycle later in the cycle than the one before, so the kicks cover the cycle once. Each kick's phase shift is the step in a fit of the zero-crossing times between its neighbours, with a quadratic for the slow drift of the settling bias, leaving out half a cycle after the kick. A Fourier series of up to 5 harmonics is fitted to the shifts. The estimator keeps the ISF as phase shift per coulomb, so the tank's q_max never has to be known.
+The tank run carries 12 differential kicks (5 fC into tankp and out of tankn, about 2% of the tank's charge swing) and 8 common-mode kicks (5 fC into each tank node), 4 cycles apart. Each kick lands a fraction of a cycle later in the cycle than the one before, so the kicks cover the cycle once. Each kick's phase shift is the step in a fit of the zero-crossing times between its neighbours, with a quadratic for the slow drift of the settling bias, leaving out half a cycle after the kick. A Fourier series of up to 5 harmonics is fitted to the shifts. The estimator keeps the ISF as phase shift per coulomb, so the tank's q_max never has to be known.
 
 The varactor bias, tail gate and vmid change the frequency, not the phase, and their nodes hold a step for nanoseconds. They are kicked in a separate run, and the cycle frequency is fitted against the cycle-averaged node voltages. The varactor gates of a group are kicked together, because the tap's noise reaches both gates.
 
