@@ -32,29 +32,19 @@ predict() {  # band end(low|high)
 }
 
 # LOCK POINT
-# A run at the predicted vctrl, a second from the predicted slope, then the
-# secant. A band whose end of the control range falls short of the target
-# cannot lock.
+# One run at the predicted vctrl, then a step along the predicted slope. A band
+# whose end of the control range falls short of the target cannot lock.
 within() { awk -v f=$1 -v t=$2 -v tol=$3 'BEGIN { exit !(f - t <= tol && t - f <= tol) }'; }
 lock_vctrl() {  # band target: prints vctrl, or nothing when the band cannot lock
-  local band=$1 target=$2 f_low f_high v1 f1 v2 f2
+  local band=$1 target=$2 f_low f_high v1 f1
   f_low=$(predict $band low); f_high=$(predict $band high)
   v1=$(awk -v a=$f_low -v b=$f_high -v t=$target -v lo=$vc_low -v hi=$vc_high 'BEGIN {
     v = lo + (t - a) / (b - a) * (hi - lo); printf "%.4f", (v < lo) ? lo : (v > hi) ? hi : v }')
   f1=$(isf_frequency $band $v1)
-  v2=$(awk -v v=$v1 -v f=$f1 -v t=$target -v a=$f_low -v b=$f_high -v lo=$vc_low -v hi=$vc_high 'BEGIN {
-    x = v + (t - f) * (hi - lo) / (b - a)
-    if (x - v < 0.03 && x - v > -0.03) x = (t > f) ? v + 0.03 : v - 0.03
-    printf "%.4f", (x < lo) ? lo : (x > hi) ? hi : x }')
-  if [ "$v2" = "$v1" ]; then
-    within $f1 $target $lock_tolerance_hz && echo "$v1"
-    return 0
-  fi
-  f2=$(isf_frequency $band $v2)
-  awk -v a=$v1 -v f=$f1 -v b=$v2 -v g=$f2 -v t=$target -v lo=$vc_low -v hi=$vc_high -v tol=$lock_tolerance_hz 'BEGIN {
-    x = b + (t - g) * (b - a) / (g - f)
+  awk -v v=$v1 -v f=$f1 -v t=$target -v a=$f_low -v b=$f_high -v lo=$vc_low -v hi=$vc_high -v tol=$lock_tolerance_hz 'BEGIN {
+    k = (b - a) / (hi - lo); x = v + (t - f) / k
     if (x < lo || x > hi) {
-      e = (x < lo) ? lo : hi; fe = g + (e - b) * (g - f) / (b - a)
+      e = (x < lo) ? lo : hi; fe = f + (e - v) * k
       if (fe - t > tol || t - fe > tol) exit
       x = e
     }

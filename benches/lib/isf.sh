@@ -15,11 +15,11 @@ isf_ports="$(for tap in $isf_taps; do echo -n "g${tap#vvar} "; done)tailgate ban
 isf_offset_hz=1e6
 isf_low_hz=1e5
 isf_points=16
-isf_kick_charge=5e-15            # about 2% of the tank's charge swing
+isf_kick_charge=5e-15         # about 2% of the tank's charge swing
 isf_kick_width=4e-12
 isf_diff_kicks=12
 isf_cm_kicks=8
-isf_kick_spacing=4           # cycles between kicks
+isf_kick_spacing=4            # cycles between kicks
 isf_kick_start=1.6e-9
 isf_sweep_settle=3e-9
 isf_sweep_spacing=1.5e-9
@@ -61,7 +61,7 @@ isf_pwl() {  # width: "time charge" lines on stdin -> triangular pulses of those
 }
 
 # FREQUENCY
-# 50 steps a cycle, frequency over the last 4 ns of 6 ns.
+# 50 steps a cycle, frequency over the last 2.5 ns of 4 ns.
 isf_frequency() {  # band vctrl
   local name=freq_b$1_v$2
   if [ ! -f "$dir/$name.dat" ]; then
@@ -73,7 +73,7 @@ isf_frequency() {  # band vctrl
 .options method=trap
 .control
 set num_threads=1
-tran 3.1p 6n 0 3.1p
+tran 3.1p 4n 0 3.1p
 let vdiff = v(tankp)-v(tankn)
 set wr_singlescale
 set wr_vecnames
@@ -84,7 +84,7 @@ END
     } > "$dir/$name.sp"
     simulate "$dir/$name.sp"
   fi
-  "$measure" freq "$dir/$name.dat" vdiff --from 2e-9 | figure_of freq_hz
+  "$measure" freq "$dir/$name.dat" vdiff --from 1.5e-9 | figure_of freq_hz
 }
 
 # SLOW PORTS

@@ -6,13 +6,13 @@ The phase_noise bench estimates the oscillator's phase noise at 1 MHz by the met
 
 | run | steps | what it gives |
 |---|---|---|
-| frequency | 50 a cycle, 6 ns | f(band, vctrl) for the band model and the lock point |
+| frequency | 50 a cycle, 4 ns | f(band, vctrl) for the band model and the lock point |
 | slow-port kicks | 50 a cycle, 11 ns | frequency sensitivity of the varactor gates, tail gate and vmid |
 | tank kicks | 200 a cycle, 14 ns | ISF of the differential and common-mode tank charge |
 | frozen bias points | .noise at 16 phases | each device's noise current into the tank, and each slow node's noise voltage |
 | tank impedance | .ac, tail off | Q and parallel resistance for Leeson's figure |
 
-The bench predicts both ends of every band from three frequency runs, since 1/f² is close to linear in the bank code. A band can lock when the target lies within its predicted range. Its vctrl is then found with two runs and a secant step, and a band whose control range falls more than 20 MHz short is dropped.
+The bench predicts both ends of every band from three frequency runs, since 1/f² is close to linear in the bank code. Every band whose predicted range comes within half a band step of the target gets one run at the predicted vctrl and a step along the predicted slope. A band whose control range ends more than 5 MHz short of the target cannot lock and is dropped. The estimate's own run must then lie within 20 MHz of the target, or the bench fails.
 
 ## Kicks
 
@@ -28,7 +28,7 @@ Note the limits of the frozen points:
 
 - Nodes that are AC-coupled to the tank (varactor gates, bank switch nodes) keep their DC bias in the frozen points, while in the run they follow the swing. Their channel noise is small next to the pair and the coil.
 - A device's noise is taken at the oscillation frequency for the 1/f² part and at 1 MHz for the excess, which the estimator treats as flicker. The correlated part uses the mean of Γ_eff over the cycle, and the sign of each device's current is taken from its larger component (differential or common mode), with the other's sign from the cross term.
-- The slow nodes are read at one bias point with .noise at 1 MHz and 100 kHz, and each contributes (K·v_n)²/(2 f_m²).
+- The slow nodes are read at one bias point with .noise at 1 MHz and 100 kHz, and each contributes (K·v_n)²/(2 f_m²). Their density is split into a flat part and a part falling as 1/f. Noise filtered below 1 MHz also falls between the two frequencies, so the printed 1/f³ corner can be above the devices' own flicker corner.
 - The loop filter's resistor is left out (noisy=0), since the jitter estimate shapes it with the loop.
 - .noise runs with the default solver, since KLU breaks it.
 

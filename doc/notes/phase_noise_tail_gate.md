@@ -1,0 +1,43 @@
+# Phase noise set by the tail gate
+
+## Symptom
+
+The phase_noise bench gave -99.3 dBc/Hz at 1 MHz at tt (schematic) in band 6 at 6.559 GHz, vctrl 0.669 V, against the -104 dBc/Hz row. Every band that can lock at 6.56 GHz misses the row, and every band at 6.24 GHz meets it.
+
+| target | band | vctrl | phase noise at 1 MHz | tail gate pushing |
+|---|---|---|---|---|
+| 6.24 GHz | 9 | 0.407 V | -109.6 dBc/Hz | +17 MHz/V |
+| 6.24 GHz | 10 | 0.540 V | -109.4 dBc/Hz | -60 MHz/V |
+| 6.24 GHz | 11 | 0.703 V | -107.9 dBc/Hz | -132 MHz/V |
+| 6.56 GHz | 4 | 0.372 V | -102.8 dBc/Hz | -318 MHz/V |
+| 6.56 GHz | 5 | 0.508 V | -100.7 dBc/Hz | -427 MHz/V |
+| 6.56 GHz | 6 | 0.669 V | -99.3 dBc/Hz | -516 MHz/V |
+
+## Cause
+
+The tail filter (25 kΩ, 1.9 pF) has its pole at 3.35 MHz, so its resistor's noise, the mirror's and the bias block's reach the tail gate almost whole at 1 MHz. The tail current then moves the frequency through the tank's amplitude and the varactors. The pushing seen at the tail gate runs from +17 to -516 MHz/V over the lock points and is largest at 6.56 GHz and high vctrl. In the worst case the three sources on the tail gate give -103.4 (filter), -104.6 (mirror) and -105.7 dBc/Hz (bias block), and together -99.7 dBc/Hz.
+
+| source (band 6, 6.559 GHz, tt) | dBc/Hz at 1 MHz |
+|---|---|
+| tail filter | -103.4 |
+| tail mirror | -104.6 |
+| bias block (ib_vco) | -105.7 |
+| varactor gate resistors | -113.7 |
+| pair | -116.9 |
+| coil | -117.0 |
+| tail device | -119.1 |
+| varactor bias taps | -124.4 |
+| all | -99.3 |
+| Leeson, F = 3, Q = 8.3, 0.77 V | -111.6 |
+
+The sources of the tank itself (pair, coil, tail device, bank, varactors and loads) add up to -112.5 dBc/Hz, within 1 dB of Leeson's figure, so the miss lies in the bias path and not in the tank.
+
+## Fix tried
+
+We did not change the oscillator on this branch. A run of the same estimate on a copy of the netlist with the filter capacitor ten times larger (19 pF, pole at 335 kHz), band 6 at vctrl 0.669 V and tt, gave -106.8 dBc/Hz. The tail gate sources fell to -113.6, -114.8 and -115.9 dBc/Hz, and the varactor gate resistors (-113.6) and the coil (-116.0) then come next.
+
+## What the oscillator needs
+
+- The tail filter's pole well below 1 MHz, at most about 300 kHz, with a bypass for the 0.3 µs restart. Above the pole the resistor's noise at the gate falls as 1/(C·√R), so for a given capacitor a larger resistor lowers both the pole and the noise.
+- Less pushing at 6.56 GHz and high vctrl, for example by tail degeneration, because the tail gate's pushing sets the weight of every bias source.
+- For the design target of -109 dBc/Hz, less noise from the 20 kΩ varactor gate resistors, which reach the gates unfiltered at 1 MHz.
