@@ -185,7 +185,8 @@ END
 # ports are read at the oscillation frequency and the offset, and their excess
 # at the offset is taken as flicker.
 isf_noise_deck() {  # file band vctrl points white_hz
-  local file=$1 white=$5 j phase vp vn port frequency
+  local file=$1 white=$5 table=${1%.sp}.out j phase vp vn port frequency
+  : > "$table"
   {
     deck_head "gamlock oscillator noise at frozen bias points, band $2, vctrl $3 V"
     isf_body "$2" "$3"
@@ -216,8 +217,8 @@ END
       for port in diff cm p; do
         for frequency in $white $isf_offset_hz; do
           echo "noise v(out_$port) vin lin 1 $frequency $frequency 1"
-          echo "echo block $j $port $frequency"
-          echo "print all"
+          echo "echo block $j $port $frequency >> $table"
+          echo "print all >> $table"
           echo "destroy all"
         done
       done
@@ -225,8 +226,8 @@ END
         for port in $isf_ports; do
           for frequency in $isf_offset_hz $isf_low_hz; do
             echo "noise v(out_$port) vin lin 1 $frequency $frequency 1"
-            echo "echo block $j $port $frequency"
-            echo "print all"
+            echo "echo block $j $port $frequency >> $table"
+            echo "print all >> $table"
             echo "destroy all"
           done
         done
@@ -240,6 +241,8 @@ END
 # NOISE TABLE
 # ngspice prints every device's total and its parts (name_flicker, name_igig
 # and so on). A name that extends another name of the block by "_..." is a part.
+# The deck writes the figures to their own file, because the log interleaves
+# solver notes with them.
 # Each device is given a source, and a source belongs either to the tank ports
 # or to one slow port, so that nothing is counted twice.
 isf_source_of() {  # reads "port device" lines, prints "port device source" or "port device -"
@@ -264,7 +267,7 @@ isf_source_of() {  # reads "port device" lines, prints "port device source" or "
   }'
 }
 
-isf_noise_table() {  # log
+isf_noise_table() {  # figures written by the noise deck
   awk '
     function flush(   name, rest, cut, total, device) {
       for (name in value) {
@@ -287,8 +290,8 @@ isf_noise_table() {  # log
       if (name != "spectrum") value[name] = part[2] + 0
     }
     END { flush() }' "$1" |
-  awk '{ print $2, $4, $1, $3, $5 }' > "${1%.log}.raw"
-  awk '{ print $1, $2 }' "${1%.log}.raw" | isf_source_of | paste -d' ' - "${1%.log}.raw" |
+  awk '{ print $2, $4, $1, $3, $5 }' > "${1%.out}.raw"
+  awk '{ print $1, $2 }' "${1%.out}.raw" | isf_source_of | paste -d' ' - "${1%.out}.raw" |
     awk '$3 != "-" { print "noise", $6, $1, $7, $3, $2, $8 }'
 }
 
@@ -340,7 +343,7 @@ oscillator_noise() {  # band vctrl out
 
   isf_noise_deck "$dir/${name}_noise.sp" "$band" "$vc" "$dir/${name}_points.txt" "$white"
   simulate "$dir/${name}_noise.sp"
-  isf_noise_table "$dir/${name}_noise.log" > "$dir/${name}_noise.txt"
+  isf_noise_table "$dir/${name}_noise.out" > "$dir/${name}_noise.txt"
 
   isf_tank_deck "$dir/${name}_tank.sp" "$band" "$vc" "$frequency"
   simulate "$dir/${name}_tank.sp"
