@@ -46,7 +46,7 @@ for reference in 195e6 200e6 205e6; do
 done
 echo "cold_lock_us = $(figure_of cold_lock_us < "$dir/coldlock_$worst.txt")"
 echo "cold_lock_ref_mhz = $(calc "$worst / 1e6")"
-for name in lock_flag_us band search_us settle_us; do
+for name in band startup_us search_us settle_us lock_flag_us cal_fail; do
   echo "cold_lock_$name = $(figure_of $name < "$dir/coldlock_$worst.txt")"
 done
 
