@@ -68,6 +68,11 @@ int main() {
   CHECK(narrow.status == 0);
   CHECK(figure(narrow, "jitter_ps") < total);
 
+  // THE TYPICAL CORNER AS MEASURED
+  const auto measured = plljitter(case_path("model_tt_measured.txt"));
+  CHECK(measured.status == 0);
+  CHECK(figure(measured, "jitter_ps") > 0.0);
+
   // BAD INPUT
   CHECK(plljitter(case_path("missing.txt")).status == 2);
   CHECK(plljitter(case_path("jitter_garbled.txt")).status == 2);
