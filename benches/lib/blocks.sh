@@ -12,6 +12,23 @@ window_high_hz=6.56e9
 
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 
+# RUNS
+# As simulate, except that warnings are left out of the check. At ff_cold the
+# detector's operating point prints "gmin stepping failed" on the way to the
+# source stepping that then converges, and a real failure still ends in an
+# error or an aborted analysis.
+run_deck() {  # deck
+  local deck=$1 log=${1%.sp}.log
+  if ! (cd "$(dirname "$deck")" && ngspice -b "$deck" > "$log" 2>&1); then
+    echo "ngspice failed on $deck; see $log" >&2; tail -n 5 "$log" >&2; return 1
+  fi
+  if grep -v '^Warning:' "$log" | grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|no such vector|failed!?$'; then
+    echo "ngspice reported an error in $deck:" >&2
+    grep -v '^Warning:' "$log" | grep -iE '^(error|fatal)|aborted|timestep too small|no such vector|failed' | head -n 5 >&2
+    return 1
+  fi
+}
+
 # INSTANCES
 # An instance takes its nodes from the cell's own port list, so a port added
 # to a cell reaches every deck here under its own name. Arguments after the
@@ -105,7 +122,7 @@ END
 run_oscillator_points() {  # name points_file table
   local name=$1 points=$2 table=$3 band vc f line
   write_oscillator_points "$dir/$name.sp" "$points"
-  simulate "$dir/$name.sp"
+  run_deck "$dir/$name.sp"
   while read -r band vc; do
     f=$("$blocks_measure" freq "$dir/osc_b${band}_v${vc}.dat" vdiff --from $osc_from | figure_of freq_hz)
     line=$(awk -v b=$band -v v=$vc '$1 == "point" && $2 == b && $3 == v { print $5, $7 }' "$dir/$name.log" | tail -n 1)
@@ -360,7 +377,7 @@ END
 
 detector_run() {  # name ref_delay: prints the run's figures
   write_detector_deck "$dir/$1.sp" "$2"
-  simulate "$dir/$1.sp"
+  run_deck "$dir/$1.sp"
   grep -E '^[a-z_]+ = ' "$dir/$1.log"
 }
 
@@ -571,7 +588,7 @@ measure_blocks() {
 
   # BIAS
   write_bias_deck "$dir/bias_op.sp"
-  simulate "$dir/bias_op.sp"
+  run_deck "$dir/bias_op.sp"
   vmid=$(awk '$1 == "vmid" && $2 == "=" { printf "%.4g", $3 }' "$dir/bias_op.log")
   [ -n "$vmid" ] || { echo "blocks: no vmid in bias_op.log" >&2; return 1; }
 
@@ -591,11 +608,11 @@ measure_blocks() {
   top=$(calc "$vdd - 0.3")
   pump_points="0.3 $(calc "0.3 + ($vmid - 0.3) / 2") $vmid $(calc "$vmid + ($top - $vmid) / 2") $top"
   write_pump_deck "$dir/pump.sp"
-  simulate "$dir/pump.sp"
+  run_deck "$dir/pump.sp"
 
   # FILTER
   write_filter_deck "$dir/filter.sp"
-  simulate "$dir/filter.sp"
+  run_deck "$dir/filter.sp"
   local name r1_ohm c1_f c2_f preset_ohm
   for name in r1_ohm c1_f c2_f preset_ohm; do
     printf -v $name '%s' "$(figure_line "$dir/filter.log" $name | awk '{ print $3 }')"
@@ -628,7 +645,7 @@ measure_blocks() {
 
   # DIVIDER
   write_divider_deck "$dir/divider.sp" $lock_band $vmid
-  simulate "$dir/divider.sp"
+  run_deck "$dir/divider.sp"
   local release divider
   release=$(figure_line "$dir/divider.log" t_release | awk '{ print $3 }')
   divider=$(trace_divider "$dir/divider.dat" $release)
@@ -664,7 +681,7 @@ measure_blocks() {
 
   # NOISE
   write_block_noise_deck "$dir/noise.sp" $(figure_line "$dir/divider.log" c2s_input_v | awk '{ print $3 }')
-  simulate "$dir/noise.sp"
+  run_deck "$dir/noise.sp"
   local slope_pin slope_fdiv slope_up slope_div2 name
   slope_pin=$(at_zero slope_pin)
   slope_fdiv=$(at_zero slope_fdiv)
