@@ -73,7 +73,7 @@ Waveform read_wrdata(const std::string& path) {
   Waveform waveform;
   std::istringstream header(line);
   for (std::string name; header >> name;) waveform.names.push_back(name);
-  if (waveform.names.size() < 2 || waveform.names.front() != "time")
+  if (waveform.names.size() < 2 || (waveform.names.front() != "time" && waveform.names.front() != "time_s"))
     throw InputError(path + ": first line is not a header 'time name ...' "
                      "(write with wr_singlescale and wr_vecnames set)");
   for (std::size_t i = 1; i < waveform.names.size(); ++i)

@@ -3,9 +3,10 @@
 #include <string>
 #include <vector>
 
-// One ngspice wrdata table written with wr_singlescale and wr_vecnames.
+// One ngspice wrdata table written with wr_singlescale and wr_vecnames, or a
+// model series of the same form whose time column is named time_s.
 struct Waveform {
-  std::vector<std::string> names;             // names[0] is "time"
+  std::vector<std::string> names;             // names[0] is "time" or "time_s"
   std::vector<std::vector<double>> columns;
 
   const std::vector<double>& time() const { return columns.front(); }

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cstdio>
 #include <exception>
 #include <map>
@@ -5,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "agreement.hpp"
 #include "bands.hpp"
 #include "crossing.hpp"
 #include "frequency.hpp"
@@ -12,6 +14,7 @@
 #include "leeson.hpp"
 #include "parse.hpp"
 #include "phase.hpp"
+#include "ratio.hpp"
 #include "wrdata.hpp"
 
 namespace {
@@ -20,10 +23,17 @@ const char* const usage =
     "usage: pllmeasure freq FILE SIGNAL [--from S] [--to S] [--level V]\n"
     "       pllmeasure phase FILE REF FB --level V [--last N] [--band PS] [--series OUT]\n"
     "       pllmeasure edges FILE SIGNAL --level V [--from S] [--falling 1]\n"
+    "       pllmeasure ratio FILE FAST SLOW --level V [--fast-level V] [--from S] [--to S]\n"
+    "       pllmeasure agreement MODEL TRANSISTOR --from S --to S --baseline initial|final\n"
+    "                            [--model-signal NAME] [--transistor-signal NAME] [--model-zero S]\n"
+    "                            [--transistor-zero S] [--period S] [--step S] [--max-gap S]\n"
     "       pllmeasure overlap TABLE\n"
     "       pllmeasure leeson --f0 HZ --q Q --amp V --rp OHM --pdc W --offset HZ\n"
     "                         [--noise-factor F] [--temp C] [--range PCT]\n"
-    "SIGNAL is a wrdata column (v(out)) or a difference of two (v(outp)-v(outn)).\n";
+    "SIGNAL is a wrdata column (v(out)) or a difference of two (v(outp)-v(outn)).\n"
+    "Exit status: 0 measured, 2 bad input, 3 phase measured but never settled, 1 internal failure.\n";
+
+const int unsettled_status = 3;
 
 // COMMAND LINE
 struct Arguments {
@@ -116,7 +126,7 @@ int phase_command(int argc, char** argv) {
   if (!summary.settled_at) {
     std::fprintf(stderr, "pllmeasure phase: the last error is more than %g ps from the mean, so it never settles\n",
                  band * 1e12);
-    return 1;
+    return unsettled_status;
   }
   print("settled_at_ns", *summary.settled_at * 1e9);
   return 0;
@@ -132,6 +142,61 @@ int edges_command(int argc, char** argv) {
   if (edges.empty()) throw InputError("no edge of " + arguments.positional[1] + " after " + std::to_string(from) + " s");
   print("first_s", edges.front());
   print("count", static_cast<int>(edges.size()));
+  return 0;
+}
+
+int ratio_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 3, {"level", "fast-level", "from", "to"});
+  const auto waveform = read_wrdata(arguments.positional[0]);
+  const double from = arguments.number("from", waveform.time().front());
+  const double to = arguments.number("to", waveform.time().back());
+  if (!(from < to)) throw InputError("--from must be earlier than --to");
+
+  const auto fast = crossings(waveform.time(), waveform.signal(arguments.positional[1]),
+                              arguments.number("fast-level", 0.0), Edge::rising, from, to);
+  const auto slow = crossings(waveform.time(), waveform.signal(arguments.positional[2]), arguments.required("level"),
+                              Edge::rising, from, to);
+  const auto counts = edges_per_period(fast, slow);
+  if (counts.empty()) throw InputError("fewer than two edges of " + arguments.positional[2] + " in the window");
+  print("periods", static_cast<int>(counts.size()));
+  print("ratio_min", *std::min_element(counts.begin(), counts.end()));
+  print("ratio_max", *std::max_element(counts.begin(), counts.end()));
+  return 0;
+}
+
+Series series_of(const std::string& path, const std::string& name, double zero) {
+  const auto waveform = read_wrdata(path);
+  Series series{waveform.time(), waveform.signal(name)};
+  for (double& t : series.time) t -= zero;
+  return series;
+}
+
+int agreement_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 2,
+                                         {"from", "to", "baseline", "model-signal", "transistor-signal", "model-zero",
+                                          "transistor-zero", "period", "step", "max-gap"});
+  Baseline baseline;
+  const std::string kind = arguments.has("baseline") ? arguments.options.at("baseline") : "";
+  if (kind == "initial")
+    baseline = Baseline::initial;
+  else if (kind == "final")
+    baseline = Baseline::final;
+  else
+    throw InputError("--baseline must be initial or final");
+
+  const auto model_signal = arguments.has("model-signal") ? arguments.options.at("model-signal") : "vctrl_v";
+  const auto transistor_signal =
+      arguments.has("transistor-signal") ? arguments.options.at("transistor-signal") : "v(vctrl)";
+  const auto model = series_of(arguments.positional[0], model_signal, arguments.number("model-zero", 0.0));
+  const auto transistor =
+      series_of(arguments.positional[1], transistor_signal, arguments.number("transistor-zero", 0.0));
+  const auto result = compare_series(model, transistor, arguments.required("from"), arguments.required("to"), baseline,
+                                     arguments.number("period", 5e-9), arguments.number("step", 1e-12),
+                                     arguments.number("max-gap", 1e-9));
+  print("agreement_pct", result.percent);
+  print("difference_rms_mv", result.difference_rms * 1e3);
+  print("excursion_rms_mv", result.excursion_rms * 1e3);
+  print("baseline_v", result.baseline);
   return 0;
 }
 
@@ -176,6 +241,8 @@ int main(int argc, char** argv) {
       {"freq", frequency_command},
       {"phase", phase_command},
       {"edges", edges_command},
+      {"ratio", ratio_command},
+      {"agreement", agreement_command},
       {"overlap", overlap_command},
       {"leeson", leeson_command},
   };

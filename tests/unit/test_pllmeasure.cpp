@@ -1,4 +1,5 @@
 #include <sys/wait.h>
+#include <unistd.h>
 
 #include <cmath>
 #include <cstdio>
@@ -14,8 +15,9 @@ struct Run {
   std::string output;
 };
 
-Run pllmeasure(const std::string& arguments) {
-  const std::string command = std::string(TOOLS_DIR) + "/pllmeasure " + arguments + " 2>/dev/null";
+Run pllmeasure(const std::string& arguments, bool whole_command = false) {
+  const std::string command =
+      (whole_command ? "(" + arguments + ")" : std::string(TOOLS_DIR) + "/pllmeasure " + arguments) + " 2>/dev/null";
   std::FILE* pipe = popen(command.c_str(), "r");
   if (!pipe) return {-1, ""};
   std::string output;
@@ -41,6 +43,32 @@ bool only_figures(const Run& run) {
 }
 
 std::string quoted(const std::string& name) { return "'" + case_path(name) + "'"; }
+
+// Reference and feedback clocks, 5 ns period, 50 ps ramps, sampled every 5 ps;
+// the feedback follows the reference by the given error on each cycle.
+void write_clocks(const std::string& path, const std::vector<double>& errors_ps) {
+  std::FILE* file = std::fopen(path.c_str(), "w");
+  std::fprintf(file, "time v(ref) v(fb)\n");
+  const auto clock = [](double t, double start) {
+    const double x = t - start;
+    if (x < -25e-12) return 0.0;
+    if (x < 25e-12) return 1.2 * (x + 25e-12) / 50e-12;
+    if (x < 2.475e-9) return 1.2;
+    if (x < 2.525e-9) return 1.2 * (2.525e-9 - x) / 50e-12;
+    return 0.0;
+  };
+  for (int i = 0; i < static_cast<int>(errors_ps.size()) * 1000 + 1000; ++i) {
+    const double t = i * 5e-12;
+    const int k = static_cast<int>(std::floor((t - 1e-9 + 2e-9) / 5e-9));
+    double reference = 0.0, feedback = 0.0;
+    if (k >= 0 && k < static_cast<int>(errors_ps.size())) {
+      reference = clock(t, 1e-9 + k * 5e-9);
+      feedback = clock(t, 1e-9 + k * 5e-9 + errors_ps[k] * 1e-12);
+    }
+    std::fprintf(file, "%.6e %.6f %.6f\n", t, reference, feedback);
+  }
+  std::fclose(file);
+}
 
 }  // namespace
 
@@ -87,6 +115,55 @@ int main() {
   const auto swapped = pllmeasure("phase " + clocks + " 'v(fb)' 'v(ref)' --level 0.6 --last 4");
   CHECK_NEAR(figure(swapped, "first_error_ps"), -30.0, 0.01);
 
+  // RATIO
+  const auto ratio = pllmeasure("ratio " + clocks + " 'v(p)-v(n)' 'v(ref)' --level 0.6");
+  CHECK(ratio.status == 0);
+  CHECK(only_figures(ratio));
+  CHECK_NEAR(figure(ratio, "periods"), 5, 0);
+  CHECK_NEAR(figure(ratio, "ratio_min"), 2, 0);
+  CHECK_NEAR(figure(ratio, "ratio_max"), 2, 0);
+  const auto inverted = pllmeasure("ratio " + clocks + " 'v(ref)' 'v(p)-v(n)' --level 0 --fast-level 0.6");
+  CHECK(figure(inverted, "ratio_max") <= 1);
+  const auto late_window = pllmeasure("ratio " + clocks + " 'v(p)-v(n)' 'v(ref)' --level 0.6 --from 5e-9");
+  CHECK(figure(late_window, "periods") < 5);
+
+  // UNSETTLED AND FAILED
+  // A loop whose last error jumps by 30 ps still prints its figures, with its
+  // own status, and an internal failure (memory exhausted on a long waveform)
+  // must not be read as either a settled or an unsettled loop.
+  char folder[] = "/tmp/test_pllmeasure_XXXXXX";
+  CHECK(mkdtemp(folder) != nullptr);
+  const std::string settling = std::string(folder) + "/settling.txt";
+  std::vector<double> errors(24, 0.0);
+  write_clocks(settling, errors);
+  const auto steady = pllmeasure("phase " + settling + " 'v(ref)' 'v(fb)' --level 0.6 --last 20");
+  CHECK(steady.status == 0);
+  CHECK_NEAR(figure(steady, "settled_ps"), 0.0, 0.01);
+  errors.back() = 30.0;
+  write_clocks(settling, errors);
+  const auto jumping = pllmeasure("phase " + settling + " 'v(ref)' 'v(fb)' --level 0.6 --last 20");
+  CHECK(jumping.status == 3);
+  CHECK(only_figures(jumping));
+  CHECK_NEAR(figure(jumping, "settled_ps"), 30.0 - 30.0 / 20, 0.01);
+
+  const std::string long_run = std::string(folder) + "/long_run.txt";
+  {
+    std::FILE* file = std::fopen(long_run.c_str(), "w");
+    std::fprintf(file, "time v(ref) v(fb)\n");
+    for (int i = 0; i < 1000000; ++i) std::fprintf(file, "%d %d %d\n", i, i % 7, (i + 1) % 7);
+    std::fclose(file);
+  }
+  const std::string limit = "ulimit -v 16000; ";
+  CHECK(pllmeasure(limit + TOOLS_DIR "/pllmeasure phase " + settling + " 'v(ref)' 'v(fb)' --level 0.6", true).status
+        == 3);
+  const auto exhausted =
+      pllmeasure(limit + TOOLS_DIR "/pllmeasure phase " + long_run + " 'v(ref)' 'v(fb)' --level 3.5", true);
+  CHECK(exhausted.status == 1);
+  CHECK(exhausted.output.empty());
+  std::remove(settling.c_str());
+  std::remove(long_run.c_str());
+  rmdir(folder);
+
   // OVERLAP
   const auto bands = pllmeasure("overlap " + quoted("bands_high_worst.txt"));
   CHECK(bands.status == 0);
@@ -121,6 +198,9 @@ int main() {
       "freq {no_header} 'v(a)'",
       "phase {clocks} 'v(ref)' 'v(fb)'",
       "phase {clocks} 'v(ref)' 'v(fb)' --level 0.6",
+      "ratio {clocks} 'v(p)-v(n)' 'v(ref)'",
+      "ratio {clocks} 'v(p)-v(n)' 'v(ref)' --level 2.0",
+      "ratio {clocks} 'v(p)-v(n)' 'v(x)' --level 0.6",
       "overlap {bands_garbled}",
       "overlap {bands_duplicate}",
       "leeson --f0 6.4e9 --amp 0.6 --rp 300 --pdc 3e-3 --offset 1e6",
