@@ -1,30 +1,50 @@
 .subckt pll ref_in tankp tankn clk_out_p clk_out_n vctrl fref fdiv div64 clk_logic
 + band0 band1 band2 band3 trim0 trim1 trim2 pump_en pfd_rst preset vco_en div_release vdd vss
 
+* LOGIC OUTPUT BUFFERS
+* The logic's outputs reach the analog blocks only through these kit cells, so
+* its own flops never see the bank's switch gates or a long control wire.
+xbuf_band0 band0_drv band0 vdd vss sg13g2_buf_1         $ bank bit 0, 1 unit switch, 21 fF of gates when on, 20 fF of wire
+xbuf_band1 band1_drv band1 vdd vss sg13g2_buf_2         $ bank bit 1, 2 unit switches, 43 fF and 20 fF of wire
+xbuf_band2 band2_drv band2 vdd vss sg13g2_buf_4         $ bank bit 2, 4 unit switches, 85 fF and 20 fF of wire
+xbuf_band3 band3_drv band3 vdd vss sg13g2_buf_8         $ bank bit 3, 8 unit switches, 171 fF and 20 fF of wire
+xbuf_trim0 trim0_drv trim0 vdd vss sg13g2_buf_1         $ pump trim inverter and pass gate
+xbuf_trim1 trim1_drv trim1 vdd vss sg13g2_buf_1         $ pump trim inverter and pass gate
+xbuf_trim2 trim2_drv trim2 vdd vss sg13g2_buf_1         $ pump trim inverter and pass gate
+xbuf_pump_en pump_en_drv pump_en vdd vss sg13g2_buf_1   $ pump enable, one inverter and two nand2 inputs
+xbuf_pfd_rst pfd_rst_drv pfd_rst vdd vss sg13g2_buf_1   $ detector reset nor2 input
+xbuf_preset preset_drv preset vdd vss sg13g2_buf_1      $ preset switch and its inverter
+xbuf_vco_en vco_en_drv vco_en vdd vss sg13g2_buf_2      $ enable inverters of oscillator, dividers and output buffer, 30 fF of wire
+cw_band0 band0_drv vss 20f                 $ wire estimate, 200 um from the logic to the bank
+cw_band1 band1_drv vss 20f
+cw_band2 band2_drv vss 20f
+cw_band3 band3_drv vss 20f
+cw_vco_en vco_en_drv vss 30f               $ wire estimate, 300 um along the oscillator, dividers and buffer
+
 * BIAS
 xbias ib_vco ib_div1 ib_div2 ib_c2s ib_buf ib_cp vmid vdd vss bias
 xvarbias vvar1 vvar2 vvar3 vdd vss varbias
 
 * OSCILLATOR
-xvco tankp tankn vctrl vvar1 vvar2 vvar3 ib_vco vco_en vdd vss vco
-xbank tankp tankn band0 band1 band2 band3 vmid vdd vss bank
+xvco tankp tankn vctrl vvar1 vvar2 vvar3 ib_vco vco_en_drv vdd vss vco
+xbank tankp tankn band0_drv band1_drv band2_drv band3_drv vmid vdd vss bank
 cw_tankp tankp vss 8f                      $ wire estimate, 40 um of Metal5 to the divider and buffer
 cw_tankn tankn vss 8f                      $ wire estimate, 40 um of Metal5 to the divider and buffer
 cw_vctrl vctrl vss 20f                     $ wire estimate, 200 um from the filter to the varactors
 
 * OUTPUT
-xbuf tankp tankn clk_out_p clk_out_n ib_buf vco_en vdd vss outbuf
+xbuf tankp tankn clk_out_p clk_out_n ib_buf vco_en_drv vdd vss outbuf
 
 * DIVIDER
-xdiv1 tankp tankn div1p div1n ib_div1 vco_en vdd vss cmldiv_a
-xdiv2 div1p div1n div2p div2n ib_div2 vco_en vdd vss cmldiv_b
+xdiv1 tankp tankn div1p div1n ib_div1 vco_en_drv vdd vss cmldiv_a
+xdiv2 div1p div1n div2p div2n ib_div2 vco_en_drv vdd vss cmldiv_b
 xc2s div2p div2n div4 ib_c2s vdd vss c2s
 cw_div1p div1p vss 4f                      $ wire estimate, 30 um of Metal2 between the CML stages
 cw_div1n div1n vss 4f
 cw_div2p div2p vss 4f                      $ wire estimate, 30 um of Metal2
 cw_div2n div2n vss 4f
 cw_div4 div4 vss 5f                        $ wire estimate, 40 um of Metal2
-xrelease div_rst div_release vdd vss sg13g2_inv_2
+xrelease div_rst div_release vdd vss sg13g2_inv_2        $ also the logic's buffer for div_release
 xdiv8 div4 div8 div_rst vdd vss tspc2
 xdiv16 div8 div16 div_rst vdd vss tspc2
 xdiv32 div16 fdiv div_rst vdd vss tspc2
@@ -42,7 +62,7 @@ xclk_logic fref_logic clk_logic vss vdd vss tspc2
 cw_fref fref vss 15f                       $ wire estimate, 150 um to the detector and clk_logic
 
 * DETECTOR AND PUMP
-xpfd fref fdiv pfd_rst up upb dn dnb vdd vss pfd
-xcp up upb dn dnb vctrl ib_cp pump_en trim0 trim1 trim2 vdd vss cp
-xlpf vctrl preset vmid vdd vss lpf
+xpfd fref fdiv pfd_rst_drv up upb dn dnb vdd vss pfd
+xcp up upb dn dnb vctrl ib_cp pump_en_drv trim0_drv trim1_drv trim2_drv vdd vss cp
+xlpf vctrl preset_drv vmid vdd vss lpf
 .ends pll

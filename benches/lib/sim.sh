@@ -84,8 +84,8 @@ END
   } > "$file"
 }
 
-write_loop_deck() {  # file band vctrl_preset ref_delay pfd_release stop
-  local file=$1 band=$2 vc=$3 delay=$4 pfd_release=$5 stop=$6
+write_loop_deck() {  # file band vctrl_preset ref_delay pfd_release stop [ref_hz]
+  local file=$1 band=$2 vc=$3 delay=$4 pfd_release=$5 stop=$6 ref_hz=${7:-$reference_hz}
   {
     deck_head "gamlock loop, band $band, preset $vc V"
     cat <<END
@@ -97,14 +97,15 @@ xpll ref_in tankp tankn clk_out_p clk_out_n vctrl fref fdiv div64 clk_logic b0 b
 xcoil tankp tankn vdd coil
 xload clk_out_p clk_out_n vdd_load 0 adc_clock_load
 xsources ref_in b0 b1 b2 b3 t0 t1 t2 pump_en pfd_rst preset vco_en div_release vdd 0 loop_sources
-+ params: ref_delay=$delay release_at=$release_at pfd_release_at=$pfd_release
++ params: ref_delay=$delay ref_hz=$ref_hz release_at=$release_at pfd_release_at=$pfd_release
 + b0=$(( band & 1 ? 1 : 0 )) b1=$(( band & 2 ? 1 : 0 )) b2=$(( band & 4 ? 1 : 0 )) b3=$(( band & 8 ? 1 : 0 ))
 + t0=1 t1=1 t2=0
 cw_div64 div64 0 20f                  $ logic input and 200 um of wire, estimate
 cw_clk_logic clk_logic 0 20f          $ logic clock tree input, estimate
-.ic v(tankp)=$(kick -0.05) v(tankn)=$(kick 0.05) v(vctrl)=$vc $filter_ic
+* The filter's zero capacitor starts at the preset voltage as well.
+.ic v(tankp)=$(kick -0.05) v(tankn)=$(kick 0.05) v(vctrl)=$vc v(xpll.xlpf.zero)=$vc
 .control
-save v(ref_in) v(fref) v(fdiv) v(vctrl) v(tankp) v(tankn) i(vdd) v(vdd)
+save v(ref_in) v(fref) v(fdiv) v(vctrl) v(xpll.xlpf.zero) v(tankp) v(tankn) i(vdd) v(vdd)
 tran $step $stop 0 $step
 let vdiff = v(tankp)-v(tankn)
 let supply_power = -i(vdd)*v(vdd)
@@ -113,7 +114,7 @@ let power_mw = power_w*1000
 echo "power_mw = \$&power_mw"
 set wr_singlescale
 set wr_vecnames
-wrdata ${file%.sp}.dat v(ref_in) v(fref) v(fdiv) v(vctrl) vdiff
+wrdata ${file%.sp}.dat v(ref_in) v(fref) v(fdiv) v(vctrl) v(xpll.xlpf.zero) vdiff
 .endc
 .end
 END
@@ -126,13 +127,15 @@ END
 # steps on f(vctrl). Needs measure, target_hz and vmid. Sets band, preset_v,
 # kvco (MHz/V, from vmid and vmid + 0.15 V), preset_frequency and
 # preset_points (vctrl and frequency of every run in the chosen band).
-oscillator_frequency() {  # band vctrl
+oscillator_run() {  # band vctrl
   local name=osc_b$1_v$2
-  if [ ! -f "$dir/$name.dat" ]; then
-    write_oscillator_deck "$dir/$name.sp" "$1" "$2"
-    simulate "$dir/$name.sp"
-  fi
-  "$measure" freq "$dir/$name.dat" vdiff --from 10e-9 | figure_of freq_hz
+  [ ! -f "$dir/$name.dat" ] || return 0
+  write_oscillator_deck "$dir/$name.sp" "$1" "$2"
+  simulate "$dir/$name.sp"
+}
+oscillator_frequency() {  # band vctrl
+  oscillator_run $1 $2
+  "$measure" freq "$dir/osc_b$1_v$2.dat" vdiff --from 10e-9 | figure_of freq_hz
 }
 
 find_preset() {
@@ -144,14 +147,19 @@ find_preset() {
     if awk -v f=$f -v t=$target_hz 'BEGIN { exit !(f >= t) }'; then band=$trial; fi
   done
   f_band=$(oscillator_frequency $band $vmid)
+  v_b=$(awk -v v=$vmid 'BEGIN { printf "%.4f", v + 0.15 }')
   if [ $band -lt 15 ]; then
+    # The neighbour and the slope point of this band run side by side.
+    local neighbour
+    oscillator_run $((band + 1)) $vmid & neighbour=$!
+    oscillator_run $band $v_b
+    wait $neighbour
     f_next=$(oscillator_frequency $((band + 1)) $vmid)
     band=$(awk -v b=$band -v f=$f_band -v g=$f_next -v t=$target_hz 'BEGIN { print (f - t <= t - g) ? b : b + 1 }')
     f_band=$(oscillator_frequency $band $vmid)
   fi
 
   v_a=$vmid; f_a=$f_band
-  v_b=$(awk -v v=$vmid 'BEGIN { printf "%.4f", v + 0.15 }')
   f_b=$(oscillator_frequency $band $v_b)
   kvco=$(awk -v f=$f_a -v g=$f_b -v a=$v_a -v b=$v_b 'BEGIN { printf "%.1f", (g - f) / (b - a) / 1e6 }')
   preset_points="$v_a $f_a

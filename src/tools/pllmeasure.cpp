@@ -21,7 +21,7 @@ namespace {
 
 const char* const usage =
     "usage: pllmeasure freq FILE SIGNAL [--from S] [--to S] [--level V]\n"
-    "       pllmeasure phase FILE REF FB --level V [--last N] [--band PS] [--series OUT]\n"
+    "       pllmeasure phase FILE REF FB --level V [--last N] [--band PS] [--to S] [--series OUT]\n"
     "       pllmeasure edges FILE SIGNAL --level V [--from S] [--falling 1]\n"
     "       pllmeasure ratio FILE FAST SLOW --level V [--fast-level V] [--from S] [--to S]\n"
     "       pllmeasure agreement MODEL TRANSISTOR --from S --to S --baseline initial|final\n"
@@ -98,15 +98,20 @@ int frequency_command(int argc, char** argv) {
 }
 
 int phase_command(int argc, char** argv) {
-  const auto arguments = parse_arguments(argc, argv, 3, {"level", "last", "band", "series"});
+  const auto arguments = parse_arguments(argc, argv, 3, {"level", "last", "band", "to", "series"});
   const double level = arguments.required("level");
   const int last = arguments.has("last") ? parse_count(arguments.options.at("last"), "--last") : 20;
   const double band = arguments.number("band", 10.0) * 1e-12;
   if (!(band > 0.0)) throw InputError("--band must be positive");
 
   const auto waveform = read_wrdata(arguments.positional[0]);
-  const auto reference = crossings(waveform.time(), waveform.signal(arguments.positional[1]), level, Edge::rising);
-  const auto feedback = crossings(waveform.time(), waveform.signal(arguments.positional[2]), level, Edge::rising);
+  const double from = waveform.time().front();
+  const double to = arguments.number("to", waveform.time().back());
+  if (!(from < to)) throw InputError("--to must be later than the first sample");
+  const auto reference =
+      crossings(waveform.time(), waveform.signal(arguments.positional[1]), level, Edge::rising, from, to);
+  const auto feedback =
+      crossings(waveform.time(), waveform.signal(arguments.positional[2]), level, Edge::rising, from, to);
   const auto pairs = pair_edges(reference, feedback);
   const auto summary = summarize_phase(pairs, last, band);
 

@@ -127,6 +127,10 @@ int main() {
   const auto late_window = pllmeasure("ratio " + clocks + " 'v(p)-v(n)' 'v(ref)' --level 0.6 --from 5e-9");
   CHECK(figure(late_window, "periods") < 5);
 
+  const auto early = pllmeasure("phase " + clocks + " 'v(ref)' 'v(fb)' --level 0.6 --last 2 --to 6e-9");
+  CHECK(early.status == 0);
+  CHECK_NEAR(figure(early, "cycles"), 3, 0);
+
   // UNSETTLED AND FAILED
   // A loop whose last error jumps by 30 ps still prints its figures, with its
   // own status, and an internal failure (memory exhausted on a long waveform)

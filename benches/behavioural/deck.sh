@@ -1,0 +1,73 @@
+# The loop deck with the behavioural oscillator and divider in place of the
+# transistor ones. Expects what benches/lib/sim.sh expects, and band, preset_v,
+# model (the fitted parameters), release_at, reference_hz and step_hz.
+
+# The behavioural oscillator leaves no tank to resolve, so the deck may take
+# steps up to 10 ps, which still puts ten points on every detector edge.
+behavioural_step=10p
+
+write_behavioural_deck() {  # file ref_delay pfd_release stop [step_at]
+  local file=$1 delay=$2 pfd_release=$3 stop=$4 step_at=${5:-1}
+  {
+    deck_head "gamlock loop with the behavioural oscillator and divider, band $band, preset $preset_v V"
+    cat <<END
+.include $stdcells
+.include $root/benches/lib/loop_sources.sp
+.include $root/benches/behavioural/vco_divider.sp
+
+* BIAS
+xbias ib_vco ib_div1 ib_div2 ib_c2s ib_buf ib_cp vmid vdd 0 bias
+xunused0 ib_vco 0 bias_load
+xunused1 ib_div1 0 bias_load
+xunused2 ib_div2 0 bias_load
+xunused3 ib_c2s 0 bias_load
+xunused4 ib_buf 0 bias_load
+
+* LOGIC OUTPUT BUFFERS
+xbuf_trim0 trim0_drv t0 vdd 0 sg13g2_buf_1
+xbuf_trim1 trim1_drv t1 vdd 0 sg13g2_buf_1
+xbuf_trim2 trim2_drv t2 vdd 0 sg13g2_buf_1
+xbuf_pump_en pump_en_drv pump_en vdd 0 sg13g2_buf_1
+xbuf_pfd_rst pfd_rst_drv pfd_rst vdd 0 sg13g2_buf_1
+xbuf_preset preset_drv preset vdd 0 sg13g2_buf_1
+
+* OSCILLATOR AND DIVIDER
+xosc vctrl tankp tankn fdiv div_release vdd 0 vco_divider params: $model
+cw_vctrl vctrl 0 20f                  $ wire estimate, 200 um from the filter to the varactors
+xrelease div_rst div_release vdd 0 sg13g2_inv_2
+xbuf_div64 fdiv_logic fdiv vdd 0 sg13g2_buf_1
+xdiv64 fdiv_logic div64 div_rst vdd 0 tspc2
+cw_fdiv fdiv 0 15f                    $ wire estimate, 150 um to the detector and div64
+cw_div64 div64 0 20f                  $ logic input and 200 um of wire, estimate
+
+* REFERENCE
+xrefbuf ref_in fref vdd 0 refbuf
+xbuf_clk_logic fref_logic fref vdd 0 sg13g2_buf_1
+xclk_logic fref_logic clk_logic 0 vdd 0 tspc2
+cw_fref fref 0 15f                    $ wire estimate, 150 um to the detector and clk_logic
+cw_clk_logic clk_logic 0 20f          $ logic clock tree input, estimate
+
+* DETECTOR AND PUMP
+xpfd fref fdiv pfd_rst_drv up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb vctrl ib_cp pump_en_drv trim0_drv trim1_drv trim2_drv vdd 0 cp
+xlpf vctrl preset_drv vmid vdd 0 lpf
+
+* SOURCES
+xsources ref_in b0 b1 b2 b3 t0 t1 t2 pump_en pfd_rst preset vco_en div_release vdd 0 loop_sources
++ params: ref_delay=$delay ref_hz=$reference_hz step_at=$step_at step_hz=$step_hz
++ release_at=$release_at pfd_release_at=$pfd_release
++ b0=$(( band & 1 ? 1 : 0 )) b1=$(( band & 2 ? 1 : 0 )) b2=$(( band & 4 ? 1 : 0 )) b3=$(( band & 8 ? 1 : 0 ))
++ t0=1 t1=1 t2=0
+.ic v(vctrl)=$preset_v v(xlpf.zero)=$preset_v
+.control
+save v(ref_in) v(fref) v(fdiv) v(vctrl) v(tankp) v(tankn)
+tran 3.1p $stop 0 $behavioural_step
+let vdiff = v(tankp)-v(tankn)
+set wr_singlescale
+set wr_vecnames
+wrdata ${file%.sp}.dat v(ref_in) v(fref) v(fdiv) v(vctrl) vdiff
+.endc
+.end
+END
+  } > "$file"
+}
