@@ -5,8 +5,8 @@ source "$root/benches/lib/sim.sh"
 
 blocks_measure=$root/build/bin/pllmeasure
 osc_step=3.1p                 # 50 steps a cycle at 6.4 GHz
-osc_stop=6.5e-9
-osc_from=3e-9                 # frequency is taken after this
+osc_stop=4.5e-9
+osc_from=1.8e-9               # frequency is taken after this
 window_low_hz=6.24e9
 window_high_hz=6.56e9
 
@@ -115,7 +115,7 @@ run_oscillator_points() {  # name points_file table
 }
 
 # Table rows for every band at both ends of the control range and vmid, then
-# 0.1 V steps in each band wherever its frequency lies within 50 MHz of the
+# 0.1 V steps in each band wherever its frequency lies within 40 MHz of the
 # lock window, so the local gain is resolved where the loop can sit.
 oscillator_table() {  # table [band]
   local table=$1 only=${2:-} band points=$dir/osc_points.txt
@@ -130,7 +130,7 @@ oscillator_table() {  # table [band]
 
   awk -v low=$window_low_hz -v high=$window_high_hz -v top=$(calc "$vdd - 0.3") '
     { v[$1, ++n[$1]] = $2; f[$1, n[$1]] = $3; bands[$1] = 1 }
-    function at(b, x,   i, best) {
+    function at(b, x,   i) {
       for (i = 1; i < n[b]; i++) if (x <= v[b, i + 1] || i == n[b] - 1) break
       return f[b, i] + (f[b, i + 1] - f[b, i]) * (x - v[b, i]) / (v[b, i + 1] - v[b, i])
     }
@@ -138,7 +138,7 @@ oscillator_table() {  # table [band]
     END {
       for (b in bands) for (x = 0.4; x < top - 0.02; x += 0.1) {
         y = at(b, x)
-        if (y > low - 50e6 && y < high + 50e6 && !near_point(b, x)) printf "%d %.2f\n", b, x
+        if (y > low - 40e6 && y < high + 40e6 && !near_point(b, x)) printf "%d %.2f\n", b, x
       }
     }' "$table" | sort -n -k1,1 -k2,2 > "$points"
   [ -s "$points" ] || { echo "blocks: no band reaches the lock window" >&2; return 1; }
@@ -393,8 +393,6 @@ xbuf_div64 fdiv_logic fdiv vdd 0 sg13g2_buf_1
 $(instance xdiv64 tspc2 clk=fdiv_logic q=div64 rst=div_rst)
 cw_div64 div64 0 20f
 cw_fdiv fdiv 0 15f
-END
-    cat <<END
 .ic v(tankp)=$(kick -0.05) v(tankn)=$(kick 0.05)
 .control
 set num_threads=1
@@ -451,30 +449,18 @@ trace_divider() {  # wrdata file: prints tank-to-fdiv delay and release latency 
 }
 
 # NOISE
-# Each timing block is biased at the point where its output crosses, or, for
-# a clocked stage that has no such point, held in one state. Its output noise
-# is integrated and divided by the measured edge slope, which gives the jitter
-# of one edge.
-gate_nodes() {  # the varactor gate nodes: the far ends of the resistors from the vvar taps
-  awk '
-    tolower($1) == ".subckt" && $2 == "vco" { inside = 1; for (i = 3; i <= NF; i++) if ($i ~ /^vvar/) tap[$i] = 1; next }
-    inside && tolower($1) == ".ends" { exit }
-    inside && ($3 in tap) && $0 ~ / rppd / { print $2 }
-    inside && ($2 in tap) && $0 ~ / rppd / { print $3 }' "$netlist"
-}
-
-write_noise_deck() {  # file c2s_input_v
+# The jitter of one edge is the integrated noise voltage over the edge slope at
+# the same node. Static stages are biased at their threshold and referred to
+# their inputs. A clocked stage has no such point, so it is held in one state
+# and the noise of its output node stands in.
+write_block_noise_deck() {  # file c2s_input_v
   local file=$1 c2s_input=$2 half=$(calc "$vdd / 2") node plot=1
   {
     deck_head "gamlock block noise"
     cat <<END
 .include $stdcells
 $(instance xbias bias)
-$(instance xvarbias varbias)
-$(instance xvco vco ib=ib_vco en=vdd)
-$(instance xbank bank band0=0 band1=0 band2=0 band3=0)
-xcoil tankp tankn vdd coil
-vctl vctrl 0 $vmid
+xunused0 ib_vco 0 bias_load
 vnoise noise_in 0 0 ac 1               $ input of every .noise; the analyses report output noise
 rnoise noise_in 0 1k noisy=0
 xunused1 ib_div1 0 bias_load
@@ -528,12 +514,6 @@ END
       echo "noise $1 vnoise dec 10 1k 100g"
       echo "setplot noise$plot"
       echo "wrdata noise_$2.dat onoise_spectrum"
-      plot=$((plot + 2))
-    done
-    for node in $(gate_nodes); do
-      echo "noise v(xvco.$node) vnoise dec 10 100k 10meg"
-      echo "setplot noise$plot"
-      echo "wrdata noise_gate_$node.dat onoise_spectrum"
       plot=$((plot + 2))
     done
     echo ".endc"
@@ -607,7 +587,8 @@ measure_blocks() {
   fi
 
   # PUMP
-  local top=$(calc "$vdd - 0.3")
+  local top
+  top=$(calc "$vdd - 0.3")
   pump_points="0.3 $(calc "0.3 + ($vmid - 0.3) / 2") $vmid $(calc "$vmid + ($top - $vmid) / 2") $top"
   write_pump_deck "$dir/pump.sp"
   simulate "$dir/pump.sp"
@@ -622,26 +603,34 @@ measure_blocks() {
   done
 
   # DETECTOR
-  # A first run finds where the feedback edge falls, the next two sit at the
-  # reference edge and 30 ps after it, and zero charge is interpolated.
-  local guess=3.1e-9 first aligned late offset_1 offset_2 charge_1 charge_2
+  # The first run shows where the feedback edge falls. The second puts it 15 ps
+  # to the other side of the zero-charge point that a nominal 200 uA pump would
+  # give, and zero charge is interpolated between the two.
+  local guess=3.1e-9 first second offset_1 offset_2 charge_1 charge_2 zero second_delay
   first=$(detector_run detector_1 $guess)
-  local aligned_delay=$(calc "$guess + $(figure_of offset_s <<< "$first")")
-  aligned=$(detector_run detector_2 $aligned_delay)
-  late=$(detector_run detector_3 $(calc "$aligned_delay - 30e-12"))
-  offset_1=$(figure_of offset_s <<< "$aligned"); charge_1=$(figure_of charge_c <<< "$aligned")
-  offset_2=$(figure_of offset_s <<< "$late"); charge_2=$(figure_of charge_c <<< "$late")
-  awk -v a=$charge_1 -v b=$charge_2 'BEGIN { exit !(b > a) }' || {
-    echo "blocks: pump charge does not rise with a later feedback edge ($charge_1, $charge_2 C)" >&2; return 1; }
-  local pfd_offset=$(calc "$offset_1 - $charge_1 * ($offset_2 - $offset_1) / ($charge_2 - $charge_1)")
-  local pfd_reset=$(figure_of both_on_s <<< "$aligned")
-  local ref_path=$(figure_of ref_path_s <<< "$aligned")
+  offset_1=$(figure_of offset_s <<< "$first"); charge_1=$(figure_of charge_c <<< "$first")
+  zero=$(calc "$offset_1 - $charge_1 / 200e-6")
+  second_delay=$(awk -v g=$guess -v o=$offset_1 -v z=$zero 'BEGIN { t = (o > z) ? z - 15e-12 : z + 15e-12; printf "%.6e", g + o - t }')
+  second=$(detector_run detector_2 $second_delay)
+  offset_2=$(figure_of offset_s <<< "$second"); charge_2=$(figure_of charge_c <<< "$second")
+  awk -v a=$offset_1 -v b=$offset_2 -v p=$charge_1 -v q=$charge_2 'BEGIN { exit !((b - a) * (q - p) > 0 && (b - a) ^ 2 > 25e-24) }' || {
+    echo "blocks: pump charge does not follow the feedback edge ($offset_1 s: $charge_1 C, $offset_2 s: $charge_2 C)" >&2
+    return 1; }
+  at_zero() {  # figure: its value at zero charge, interpolated between the two runs
+    local a b
+    a=$(figure_of $1 <<< "$first") && b=$(figure_of $1 <<< "$second") || return 1
+    calc "$a + ($b - $a) * $charge_1 / ($charge_1 - $charge_2)"
+  }
+  local pfd_offset pfd_reset ref_path
+  pfd_offset=$(at_zero offset_s)
+  pfd_reset=$(at_zero both_on_s)
+  ref_path=$(at_zero ref_path_s)
 
   # DIVIDER
   write_divider_deck "$dir/divider.sp" $lock_band $vmid
   simulate "$dir/divider.sp"
-  local release=$(figure_line "$dir/divider.log" t_release | awk '{ print $3 }')
-  local divider
+  local release divider
+  release=$(figure_line "$dir/divider.log" t_release | awk '{ print $3 }')
   divider=$(trace_divider "$dir/divider.dat" $release)
 
   # PARAMETER FILE
@@ -674,12 +663,12 @@ measure_blocks() {
   [ -n "$only" ] && return 0
 
   # NOISE
-  write_noise_deck "$dir/noise.sp" $(figure_line "$dir/divider.log" c2s_input_v | awk '{ print $3 }')
+  write_block_noise_deck "$dir/noise.sp" $(figure_line "$dir/divider.log" c2s_input_v | awk '{ print $3 }')
   simulate "$dir/noise.sp"
   local slope_pin slope_fdiv slope_up slope_div2 name
-  slope_pin=$(figure_of slope_pin <<< "$aligned")
-  slope_fdiv=$(figure_of slope_fdiv <<< "$aligned")
-  slope_up=$(figure_of slope_up <<< "$aligned")
+  slope_pin=$(at_zero slope_pin)
+  slope_fdiv=$(at_zero slope_fdiv)
+  slope_up=$(at_zero slope_up)
   slope_div2=$(figure_line "$dir/divider.log" slope_div2 | awk '{ print $3 }')
   edge_psd() {  # variance slope edge_rate: one-sided PSD of a white edge sequence
     calc "2 * $1 / ($2 * $2) / $3"
@@ -698,23 +687,15 @@ measure_blocks() {
   local divider_s2=$(calc "$c2s_v / ($slope_div2 * $slope_div2) + 3 * $tspc_v / ($slope_fdiv * $slope_fdiv)")
 
   # Output buffer edges at the lock point, a sine of the measured amplitude.
-  local lock_row=$(awk -v b=$lock_band -v m=$vmid '$1 == b && $2 == m' "$table")
-  local f_out=$(awk '{ print $3 }' <<< "$lock_row") out_amp=$(awk '{ print $5 }' <<< "$lock_row")
-  local slope_out=$(calc "2 * 3.14159265 * $f_out * $out_amp")
+  local f_out out_amp slope_out
+  read -r _ _ f_out _ out_amp < <(awk -v b=$lock_band -v m=$vmid '$1 == b && $2 == m' "$table")
+  [ -n "$out_amp" ] || { echo "blocks: no oscillator run in band $lock_band at vmid" >&2; return 1; }
+  slope_out=$(calc "2 * 3.14159265 * $f_out * $out_amp")
 
   # The pump is noisy only while both switches are on.
   local white flicker_ratio
   white=$(spot_noise "$dir/pump_noise.dat" 10e6)
   flicker_ratio=$(calc "$(spot_noise "$dir/pump_noise.dat" 10e3) / $white")
-
-  # Every varactor gate is taken to carry an equal share of the gain, so its
-  # noise counts with 1/n^2 against vctrl noise (n gates).
-  local gate count=0 gate_sum=0
-  for gate in $(gate_nodes); do
-    gate_sum=$(calc "$gate_sum + $(spot_noise "$dir/noise_gate_$gate.dat" 1e6)")
-    count=$((count + 1))
-  done
-  [ $count -gt 0 ] || { echo "blocks: no varactor gate found in the vco cell" >&2; return 1; }
 
   {
     echo
@@ -724,7 +705,6 @@ measure_blocks() {
     echo "noise_refbuf_s2hz = $(edge_psd $refbuf_v $slope_pin $reference_hz)"
     echo "noise_div_s2hz = $(calc "2 * $divider_s2 / $reference_hz")"
     echo "noise_pfd_s2hz = $(edge_psd $pfd_v $slope_up $reference_hz)"
-    echo "noise_bias_v2hz = $(calc "$gate_sum / ($count * $count)")"
     echo "noise_outbuf_s2hz = $(edge_psd $outbuf_v $slope_out $f_out)"
   } >> "$params"
 
@@ -735,20 +715,31 @@ measure_blocks() {
     return 1
   fi
   source "$root/benches/lib/isf.sh"
-  local lock_vctrl=$(awk -v b=$lock_band '$1 == b { print $2, $3 }' "$table" | sort -n |
+  local lock_vctrl
+  lock_vctrl=$(awk -v b=$lock_band '$1 == b { print $2, $3 }' "$table" | sort -n |
     awk '{ v[NR] = $1; f[NR] = $2 } END { x = v[1]; for (i = 1; i < NR; i++)
       if ((f[i] - 6.4e9) * (f[i + 1] - 6.4e9) <= 0) { x = v[i] + (6.4e9 - f[i]) * (v[i + 1] - v[i]) / (f[i + 1] - f[i]); break }
       printf "%.3f", x }')
   oscillator_noise $lock_band $lock_vctrl "$dir/oscillator_noise.txt"
 
-  # The ISF figure carries the varactor bias and gate resistors as well. They
-  # are taken out here, because the bias row above counts them with the loop.
-  local isf=$dir/oscillator_noise.txt white
+  # The ISF splits out the bias block, the varactor bias ladder and the gate
+  # resistors, which reach the frequency by pushing. They form the bias row,
+  # referred to vctrl through the local gain at this lock point, and the
+  # oscillator row keeps the rest.
+  local isf=$dir/oscillator_noise.txt white bias_dbc gain
   white=$(figure_of pn_white_1mhz_dbc < "$isf")
-  white=$(awk -v w=$white '$1 ~ /^pn_(varbias|varactor_gate)_dbc$/ && $2 == "=" { bias += 10 ^ ($3 / 10) }
-    END { rest = 10 ^ (w / 10) - bias; if (rest <= 0) exit 1; printf "%.4f", 10 * log(rest) / log(10) }' "$isf") || {
+  bias_dbc=$(awk '$1 ~ /^pn_(bias|varbias|varactor_gate)_dbc$/ && $2 == "=" { sum += 10 ^ ($3 / 10); n++ }
+    END { if (!n) exit 1; printf "%.4f", 10 * log(sum) / log(10) }' "$isf") || {
+    echo "blocks: no bias sources in $isf" >&2; return 1; }
+  white=$(awk -v w=$white -v b=$bias_dbc 'BEGIN { rest = 10 ^ (w / 10) - 10 ^ (b / 10); if (rest <= 0) exit 1
+    printf "%.4f", 10 * log(rest) / log(10) }') || {
     echo "blocks: the bias sources exceed the oscillator's whole 1/f^2 noise in $isf" >&2; return 1; }
+  gain=$(awk -v b=$lock_band '$1 == b { print $2, $3 }' "$table" | sort -n |
+    awk -v x=$lock_vctrl '{ v[NR] = $1; f[NR] = $2 } END { for (i = 1; i < NR - 1; i++) if (x <= v[i + 1]) break
+      printf "%.6e", (f[i + 1] - f[i]) / (v[i + 1] - v[i]) }')
   {
+    echo "# oscillator: ISF estimate in band $lock_band at $lock_vctrl V, its bias sources moved to noise_bias_v2hz"
+    echo "noise_bias_v2hz = $(calc "2 * 10 ^ ($bias_dbc / 10) * 1e12 / ($gain * $gain)")"
     echo "noise_osc_white_dbc = $white"
     echo "noise_osc_flicker_hz = $(figure_of pn_flicker_corner_hz < "$isf")"
   } >> "$params"
