@@ -22,11 +22,12 @@ step=3.1p                     # 50 steps a cycle at 6.4 GHz
 release_at=15e-9              # divider reset released after the oscillator has started
 slice_time=20e-9
 phase_error_ps=100
-# The phase error is within 10 ps of its final value 186 ns after the first
-# edge at the slowest corner. settled_ps takes the last 20 reference cycles, so
-# 320 ns leaves them 34 ns after that point and holds the whole vctrl excursion
-# that the model is compared on.
-settle_time=320e-9
+# settled_ps takes the last 20 reference cycles. The phase error is within
+# 10 ps of its final value by 186 ns at the slowest corner, but its last few ps
+# decay with about 60 ns at tt, which left 1.6 ps after 320 ns. 400 ns brings
+# that under 0.5 ps at tt, with room for the slower tail at ss_hot, and holds
+# the whole vctrl excursion that the model is compared on.
+settle_time=400e-9
 step_after=320e-9             # reference step of the behavioural run, after its first edge
 step_window=480e-9            # behavioural run after the step, to its final vctrl
 ten_cycles=10
@@ -116,7 +117,8 @@ write_behavioural_deck "$dir/behavioural.sp" $b_delay $b_release $b_total $sourc
 start=$(date +%s.%N)
 simulate "$dir/behavioural.sp"
 behavioural_minutes=$(minutes_since $start)
-measure_phase "$dir/behavioural.dat" "$dir/behavioural_phase.txt" --to $(calc "$b_zero + $model_step_at")
+measure_phase "$dir/behavioural.dat" "$dir/behavioural_phase.txt" --to $(calc "$b_zero + $model_step_at") \
+  --series "$dir/behavioural_error.txt"
 lock_error_ps=$(figure_of mean_error_ps < "$dir/behavioural_phase.txt")
 lock_v=$(mean_between "$dir/behavioural.dat" 5 $(calc "$b_zero + $model_step_at - 5e-9") $(calc "$b_zero + $model_step_at"))
 
@@ -141,18 +143,32 @@ if [ ! -x "$model_tool" ]; then
   echo "loop: $model_tool is not built, so the model is not compared" >&2; model_ready=0
 elif [ -z "$model_params" ]; then
   if [ -f "$blocks" ]; then
+    # The block decks go in a folder of their own, because their oscillator
+    # runs are named as the band search's are.
     model_params=$dir/params.txt
-    (source "$blocks" && measure_blocks "$model_params" lock-only $band)
+    mkdir -p "$dir/blocks"
+    [ ! -f "$dir/.spiceinit" ] || cp "$dir/.spiceinit" "$dir/blocks/"
+    (dir=$dir/blocks; source "$blocks"; measure_blocks "$model_params" lock-only $band)
   else
     echo "loop: $blocks is missing, so the model has no parameters" >&2; model_ready=0
   fi
 fi
+# pllmodel exits 1 for a loop that has not settled at --stop as well as for a
+# failure, so 1 is let through. A failed run leaves no whole series, which the
+# agreement refuses. A parameter file that the model cannot read leaves both
+# agreement figures unprinted, so their rows fail while the transistor rows
+# are still judged.
+model_transient() {  # output [options]
+  local out=$1 status=0
+  shift
+  "$model_tool" transient "$model_params" --band $band --vctrl $preset_v --ref-hz $reference_hz \
+    --phase-ps $phase_error_ps --out "$out" "$@" > "${out%.txt}.log" || status=$?
+  [ $status -le 1 ] || { echo "loop: pllmodel transient failed (status $status), so the model is not compared" >&2; return 1; }
+}
 if [ $model_ready = 1 ]; then
-  "$model_tool" transient "$model_params" --band $band --vctrl $preset_v --ref-hz $reference_hz \
-    --phase-ps $phase_error_ps --stop $settle_time --out "$dir/model_phase_step.txt" > "$dir/model_phase_step.log"
-  "$model_tool" transient "$model_params" --band $band --vctrl $preset_v --ref-hz $reference_hz \
-    --phase-ps $phase_error_ps --stop $(calc "$model_step_at + $step_window") --step-at $model_step_at \
-    --step-hz $step_hz --out "$dir/model_reference_step.txt" > "$dir/model_reference_step.log"
+  model_transient "$dir/model_phase_step.txt" --stop $settle_time &&
+    model_transient "$dir/model_reference_step.txt" --stop $(calc "$model_step_at + $step_window") \
+      --step-at $model_step_at --step-hz $step_hz || model_ready=0
 fi
 
 # WAIT FOR THE PHASE STEP
@@ -180,8 +196,6 @@ figure_line "$dir/loop.log" power_mw
 # Cycle by cycle from the first feedback edge, where both start with the same error.
 echo "# behavioural_* figures come from the behavioural run"
 sed -n 's/^\(settled_ps\|mean_error_ps\) = /behavioural_\1 = /p' "$dir/behavioural_phase.txt"
-measure_phase "$dir/behavioural.dat" /dev/null --to $(calc "$b_zero + $settle_time") \
-  --series "$dir/behavioural_error.txt"
 paste <(awk '{ print $2 }' "$dir/behavioural_error.txt") <(awk '{ print $2 }' "$dir/phase_error.txt") |
   awk 'NF == 2 { d = $1 - $2; s += d * d; n++; if (d < 0) d = -d; if (d > m) m = d }
     END { if (n == 0) exit 1; printf "behavioural_error_rms_ps = %.3f\nbehavioural_error_max_ps = %.3f\n", sqrt(s / n), m }'
