@@ -104,7 +104,9 @@ model="f0=$(fitted f0) v0=$(fitted v0) kvco=$(fitted kvco) kvco2=$(fitted kvco2)
 # The same start as the transistor run, settled, then the reference steps to
 # 201 MHz at the start of a source cycle.
 write_behavioural_deck "$dir/behavioural_slice.sp" 5e-9 1 $slice_time
+start=$(date +%s.%N)
 simulate "$dir/behavioural_slice.sp"
+b_slice_seconds=$(awk -v a=$start -v b=$(date +%s.%N) 'BEGIN { print b - a }')
 b_feedback=$("$measure" edges "$dir/behavioural_slice.dat" 'v(fdiv)' --level $vmid | figure_of first_s)
 b_zero=$(calc "$b_feedback - $phase_error_ps * 1e-12")
 b_delay=$(source_delay $b_zero 5e-9)
@@ -114,9 +116,10 @@ model_step_at=$(calc "$step_cycles * 5e-9")
 source_step_at=$(calc "$b_zero - $buffer_delay + $model_step_at")
 b_total=$(calc "$b_zero + $model_step_at + $step_window")
 write_behavioural_deck "$dir/behavioural.sp" $b_delay $b_release $b_total $source_step_at
+echo "behavioural_projected_minutes = $(awk -v s=$b_slice_seconds -v t=$b_total -v w=$slice_time 'BEGIN { printf "%.1f", s * t / w / 60 }')"
 start=$(date +%s.%N)
 simulate "$dir/behavioural.sp"
-behavioural_minutes=$(minutes_since $start)
+echo "behavioural_minutes = $(minutes_since $start)"
 measure_phase "$dir/behavioural.dat" "$dir/behavioural_phase.txt" --to $(calc "$b_zero + $model_step_at") \
   --series "$dir/behavioural_error.txt"
 lock_error_ps=$(figure_of mean_error_ps < "$dir/behavioural_phase.txt")
@@ -175,7 +178,6 @@ fi
 if ! wait $long_pid; then long_pid=; echo "loop: the transistor phase-step run failed" >&2; exit 1; fi
 long_pid=
 echo "phase_step_minutes = $(minutes_since $long_start)"
-echo "behavioural_minutes = $behavioural_minutes"
 
 # SETTLING
 echo "# settled_ps and the phase figures below come from the transistor run"
