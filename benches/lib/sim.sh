@@ -5,15 +5,18 @@ stdcells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 # RUNS
 # A run fails on any ngspice error and on any failed measure, since ngspice
-# keeps a failed measure's old value and goes on.
+# keeps a failed measure's old value and goes on. A failed gmin stepping is
+# only a warning when source stepping then finds the operating point, and a
+# run whose operating point fails in the end is aborted.
 simulate() {
   local deck=$1 log=${1%.sp}.log
   if ! (cd "$(dirname "$deck")" && ngspice -b "$deck" > "$log" 2>&1); then
     echo "ngspice failed on $deck; see $log" >&2; tail -n 5 "$log" >&2; return 1
   fi
-  if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|no such vector|failed!?$' "$log"; then
+  local errors='^(error|fatal)|simulation\(s\) aborted|timestep too small|no such vector|failed!?$'
+  if grep -viE 'gmin stepping failed$' "$log" | grep -qiE "$errors"; then
     echo "ngspice reported an error in $deck:" >&2
-    grep -iE '^(error|fatal)|aborted|timestep too small|no such vector|failed' "$log" | head -n 5 >&2
+    grep -viE 'gmin stepping failed$' "$log" | grep -iE "$errors" | head -n 5 >&2
     return 1
   fi
 }

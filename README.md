@@ -16,23 +16,33 @@ The oscillator is a class-B cross-coupled NMOS pair with a tail mirror, MOS vara
 
 ## Results
 
-Every figure below is from the schematic. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The oscillator and loop figures come from one `signoff run signoff/gamlock.toml` (the run that `make check` makes). The logic, the loop model and the estimators are not built yet, so no figure here comes from the model or from extracted layout.
+Every figure below is from the schematic. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The oscillator figures come from one `signoff run signoff/gamlock.toml` (the run that `make check` makes), and the loop figures from runs of the loop bench by hand (`benches/command.sh benches/loop_bench.sh CORNER`). No figure here comes from extracted layout, and the only model figures are the agreement figures named below.
 
 ### Closed loop
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| settled phase error (largest distance from the mean over the last 20 reference cycles) | 0.017 ps | 0.275 ps | 0.041 ps | at most 2 ps |
-| phase error at the first detector edge | 99.96 ps | 99.96 ps | 99.97 ps | |
-| mean phase error in lock (feedback early) | -14.2 ps | -16.4 ps | -10.4 ps | |
-| error enters and stays within 10 ps, after the first edge | 171 ns | 186 ns | 141 ns | |
-| output frequency in lock | 6.399998 GHz | 6.399969 GHz | 6.399995 GHz | |
-| supply power of every analog block in lock | 14.3 mW | 10.5 mW | 18.5 mW | at most 40 mW at tt |
-| preset band and vctrl | 8, 0.607 V | 6, 0.659 V | 10, 0.591 V | |
-| Kvco at the lock point | 326 MHz/V | 323 MHz/V | 342 MHz/V | |
-| transistor run, 716 ns at 3.1 ps steps | 26 minutes | 24 minutes | 27 minutes | |
+| settled phase error (largest distance from the mean over the last 20 reference cycles) | 1.64 ps | 0.94 ps | FF_SETTLED | at most 2 ps |
+| phase error at the first detector edge | 99.99 ps | 99.99 ps | FF_FIRST | |
+| mean phase error over the last 20 reference cycles (feedback early) | -12.1 ps | -15.6 ps | FF_MEAN | |
+| error enters and stays within 10 ps of that mean, after the first edge | 155 ns | 200 ns | FF_ENTERS | |
+| output frequency over the last 50 ns | 6.400114 GHz | 6.400053 GHz | FF_FREQ | |
+| supply power of every analog block in lock | 14.3 mW | 10.5 mW | FF_POWER | at most 40 mW at tt |
+| preset band and vctrl | 8, 0.607 V | 6, 0.659 V | FF_BAND | |
+| Kvco from vmid to vmid + 0.15 V | 326 MHz/V | 323 MHz/V | FF_KVCO | |
+| ten cycles at 201 MHz: output cycles per feedback cycle | 32 | 32 | FF_RATIO | exactly 32 |
+| ten cycles at 201 MHz: rise of vctrl (of the zero node) | 52.0 mV (4.5 mV) | 48.4 mV (3.2 mV) | FF_RISE | above zero |
+| behavioural run against the transistor run, phase error rms (largest) | 1.2 ps (2.4 ps) | 10.0 ps (13.3 ps) | FF_BEHAV | |
+| transistor phase-step run, projected and actual | 48.1, 36.5 minutes | 51.3, 47.2 minutes | FF_LONG | |
+| ten transistor cycles, projected and actual | 9.5, 7.1 minutes | 8.2, 7.2 minutes | FF_TEN | |
+| behavioural run, actual | 12.1 minutes | 15.3 minutes | FF_BRUN | |
+| whole bench | 40.1 minutes | 54.8 minutes | FF_BENCH | |
 
-The loop bench starts the whole transistor deck from the band and preset voltage that the band search would choose, with the feedback 100 ps behind the reference at the detector, and runs 700 ns after the first feedback edge. With the behavioural oscillator and divider of `benches/behavioural/` in place of the transistor ones (`make loop-behavioural`), the same start settled to 0.18 ps and tracked the transistor run within 3.9 ps, most of it a difference in the static error. That comparison was made at tt on the netlist before the first divider and the output buffer took the tank through cap_cmim, and has not been repeated since.
+The loop bench starts the whole transistor deck from the band and preset voltage that the band search would choose, with the feedback 100 ps behind the reference at the detector, and runs it 400 ns after the first feedback edge. The reference step takes the two-run substitute. The behavioural oscillator and divider of `benches/behavioural/`, fitted at the corner, settle from the same start and then see the reference step from 200 to 201 MHz at 320 ns, and ten reference cycles at 201 MHz run on transistors, started in lock at the behavioural run's vctrl and phase error. Those runs go one after the other beside the transistor run, so the bench has two ngspice processes at a time. The bench fails on a wrong count or a falling vctrl in the ten cycles.
+
+The tt column comes from a first run of 320 ns on the netlist before the oscillator change of the vco branch, with the oscillator runs of the band search already done. The ss_hot column is from the 400 ns run on the same netlist, and the ff_cold column from the 400 ns run after the oscillator change. All runs were made on a machine shared with other simulations, which made them slower than the 24 to 27 minutes that 716 ns took before. At ss_hot the behavioural loop's static error is 6 ps larger than the transistors', which is most of its difference.
+
+The model is not compared by the bench yet. `pllmodel transient` refuses the lock-only parameter file of the block measurements, because it needs rows for every band. By hand at tt, with the whole parameter file of `benches/lib/blocks.sh` and the runs of the tt column, the agreement was 55% for the phase step and 52% for the reference step (doc/notes/loop_model_agreement.md).
 
 ### Oscillator
 
@@ -81,7 +91,7 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the transistor loop at tt, printing its figures (about 30 minutes) |
+| `make loop` | the main job: the transistor loop at tt, printing its figures (40 to 55 minutes on a shared machine) |
 | `make check` | the tests: builds everything, runs the unit tests of the measurement code, runs `signoff run` on every configuration in `signoff/`, and prints the open items (this is what `.ci/run` calls) |
 | `make tank-sweep` | the tank capacitance sweep, rewriting the table behind doc/tank_sweep.md |
 | `make blocks` | every block's testbench at tt (`CORNER=ss_hot` or `ff_cold` for the others) |
