@@ -40,7 +40,7 @@ Every figure below is from the schematic. The corners are tt (1.2 V, 27 °C), ss
 
 The loop bench starts the whole transistor deck from the band and preset voltage that the band search would choose, with the feedback 100 ps behind the reference at the detector, and runs it 400 ns after the first feedback edge. The reference step takes the two-run substitute. The behavioural oscillator and divider of `benches/behavioural/`, fitted at the corner, settle from the same start and then see the reference step from 200 to 201 MHz at 320 ns, and ten reference cycles at 201 MHz run on transistors, started in lock at the behavioural run's vctrl and phase error. Those runs go one after the other beside the transistor run, so the bench has two ngspice processes at a time. The bench fails on a wrong count or a falling vctrl in the ten cycles.
 
-The tt column comes from a first run of 320 ns on the netlist before the oscillator change of the vco branch, with the oscillator runs of the band search already done. The ss_hot column is from the 400 ns run on the same netlist, and the ff_cold column from the 400 ns run after the oscillator change. All runs were made on a machine shared with other simulations, which made them slower than the 24 to 27 minutes that 716 ns took before. At ss_hot the behavioural loop's static error is 6 ps larger than the transistors', which is most of its difference.
+The tt column comes from a first run of 320 ns on the netlist before the oscillator change of the vco branch, with the oscillator runs of the band search already done. The ss_hot column is from the 400 ns run on the same netlist, and the ff_cold column from the 400 ns run after the oscillator change. All runs were made on a machine shared with other simulations, which made them slower than the 24 to 27 minutes that 716 ns took before. At ss_hot the behavioural loop's static error is 6 ps larger than the transistors', which is most of its difference. After the oscillator change the band search at tt chooses band 7 at 0.585 V (386 MHz/V from vmid to vmid + 0.15 V), and the first 20 ns of the loop deck ran, but the whole tt run was not repeated on that netlist.
 
 The model is not compared by the bench yet. `pllmodel transient` refuses the lock-only parameter file of the block measurements, because it needs rows for every band. By hand at tt, with the whole parameter file of `benches/lib/blocks.sh` and the runs of the tt column, the agreement was 55% for the phase step and 52% for the reference step (doc/notes/loop_model_agreement.md).
 
