@@ -22,21 +22,21 @@ Every figure below is from the schematic. The corners are tt (1.2 V, 27 °C), ss
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| settled phase error (largest distance from the mean over the last 20 reference cycles) | 1.64 ps | 0.94 ps | FF_SETTLED | at most 2 ps |
-| phase error at the first detector edge | 99.99 ps | 99.99 ps | FF_FIRST | |
-| mean phase error over the last 20 reference cycles (feedback early) | -12.1 ps | -15.6 ps | FF_MEAN | |
-| error enters and stays within 10 ps of that mean, after the first edge | 155 ns | 200 ns | FF_ENTERS | |
-| output frequency over the last 50 ns | 6.400114 GHz | 6.400053 GHz | FF_FREQ | |
-| supply power of every analog block in lock | 14.3 mW | 10.5 mW | FF_POWER | at most 40 mW at tt |
-| preset band and vctrl | 8, 0.607 V | 6, 0.659 V | FF_BAND | |
-| Kvco from vmid to vmid + 0.15 V | 326 MHz/V | 323 MHz/V | FF_KVCO | |
-| ten cycles at 201 MHz: output cycles per feedback cycle | 32 | 32 | FF_RATIO | exactly 32 |
-| ten cycles at 201 MHz: rise of vctrl (of the zero node) | 52.0 mV (4.5 mV) | 48.4 mV (3.2 mV) | FF_RISE | above zero |
-| behavioural run against the transistor run, phase error rms (largest) | 1.2 ps (2.4 ps) | 10.0 ps (13.3 ps) | FF_BEHAV | |
-| transistor phase-step run, projected and actual | 48.1, 36.5 minutes | 51.3, 47.2 minutes | FF_LONG | |
-| ten transistor cycles, projected and actual | 9.5, 7.1 minutes | 8.2, 7.2 minutes | FF_TEN | |
-| behavioural run, actual | 12.1 minutes | 15.3 minutes | FF_BRUN | |
-| whole bench | 40.1 minutes | 54.8 minutes | FF_BENCH | |
+| settled phase error (largest distance from the mean over the last 20 reference cycles) | 1.64 ps | 0.94 ps | 0.53 ps | at most 2 ps |
+| phase error at the first detector edge | 99.99 ps | 99.99 ps | 99.99 ps | |
+| mean phase error over the last 20 reference cycles (feedback early) | -12.1 ps | -15.6 ps | -12.6 ps | |
+| error enters and stays within 10 ps of that mean, after the first edge | 155 ns | 200 ns | 145 ns | |
+| output frequency over the last 50 ns | 6.400114 GHz | 6.400053 GHz | 6.399927 GHz | |
+| supply power of every analog block in lock | 14.3 mW | 10.5 mW | 18.9 mW | at most 40 mW at tt |
+| preset band and vctrl | 8, 0.607 V | 6, 0.659 V | 11, 0.680 V | |
+| Kvco from vmid to vmid + 0.15 V | 326 MHz/V | 323 MHz/V | 364 MHz/V | |
+| ten cycles at 201 MHz: output cycles per feedback cycle | 32 | 32 | 32 | exactly 32 |
+| ten cycles at 201 MHz: rise of vctrl (of the zero node) | 52.0 mV (4.5 mV) | 48.4 mV (3.2 mV) | 57.9 mV (6.3 mV) | above zero |
+| behavioural run against the transistor run, phase error rms (largest) | 1.2 ps (2.4 ps) | 10.0 ps (13.3 ps) | 2.8 ps (5.0 ps) | |
+| transistor phase-step run, projected and actual | 48.1, 36.5 minutes | 51.3, 47.2 minutes | 57.8, 46.8 minutes | |
+| ten transistor cycles, projected and actual | 9.5, 7.1 minutes | 8.2, 7.2 minutes | 9.2, 9.6 minutes | |
+| behavioural run, actual | 12.1 minutes | 15.3 minutes | 10.7 minutes | |
+| whole bench | 40.1 minutes | 54.8 minutes | 55.2 minutes | |
 
 The loop bench starts the whole transistor deck from the band and preset voltage that the band search would choose, with the feedback 100 ps behind the reference at the detector, and runs it 400 ns after the first feedback edge. The reference step takes the two-run substitute. The behavioural oscillator and divider of `benches/behavioural/`, fitted at the corner, settle from the same start and then see the reference step from 200 to 201 MHz at 320 ns, and ten reference cycles at 201 MHz run on transistors, started in lock at the behavioural run's vctrl and phase error. Those runs go one after the other beside the transistor run, so the bench has two ngspice processes at a time. The bench fails on a wrong count or a falling vctrl in the ten cycles.
 

@@ -18,4 +18,4 @@ The run length had been set for the slow tail of the first cut's settling rather
 
 At tt with the 320 ns run, on the shared machine, the transistor run took 36.5 minutes against 48.1 projected, the ten cycles 7.1 against 9.5, the behavioural run 12.1 minutes, and the whole bench 40.1 minutes with the oscillator runs of the band search already done.
 
-At ss_hot with the 400 ns run, beside another corner's bench, settled_ps was 0.94 ps, the transistor run took 47.2 minutes against 51.3 projected, and the whole bench 54.8 minutes.
+At ss_hot with the 400 ns run, beside another corner's bench, settled_ps was 0.94 ps, the transistor run took 47.2 minutes against 51.3 projected, and the whole bench 54.8 minutes. At ff_cold, on the netlist after the oscillator change and beside the ss_hot bench for its first half, settled_ps was 0.53 ps, the transistor run took 46.8 minutes against 57.8 projected, and the whole bench 55.2 minutes.
