@@ -156,17 +156,16 @@ elif [ -z "$model_params" ]; then
     echo "loop: $blocks is missing, so the model has no parameters" >&2; model_ready=0
   fi
 fi
-# pllmodel exits 1 for a loop that has not settled at --stop as well as for a
-# failure, so 1 is let through. A failed run leaves no whole series, which the
-# agreement refuses. A parameter file that the model cannot read leaves both
-# agreement figures unprinted, so their rows fail while the transistor rows
+# pllmodel exits 3 for a loop that has not settled at --stop, which still leaves
+# a whole series to compare. A parameter file that the model cannot read leaves
+# both agreement figures unprinted, so their rows fail while the transistor rows
 # are still judged.
 model_transient() {  # output [options]
   local out=$1 status=0
   shift
   "$model_tool" transient "$model_params" --band $band --vctrl $preset_v --ref-hz $reference_hz \
     --phase-ps $phase_error_ps --out "$out" "$@" > "${out%.txt}.log" || status=$?
-  [ $status -le 1 ] || { echo "loop: pllmodel transient failed (status $status), so the model is not compared" >&2; return 1; }
+  [ $status = 0 ] || [ $status = 3 ] || { echo "loop: pllmodel transient failed (status $status), so the model is not compared" >&2; return 1; }
 }
 if [ $model_ready = 1 ]; then
   model_transient "$dir/model_phase_step.txt" --stop $settle_time &&

@@ -15,13 +15,13 @@ double trim_scale(int code) {
 }
 
 // READING
-ModelParams ModelParams::read(const std::string& path) {
+ModelParams ModelParams::read(const std::string& path, Bands bands) {
   std::ifstream file(path);
   if (!file) throw InputError(path + ": cannot open");
-  return parse(file, path);
+  return parse(file, path, bands);
 }
 
-ModelParams ModelParams::parse(std::istream& input, const std::string& name) {
+ModelParams ModelParams::parse(std::istream& input, const std::string& name, Bands bands) {
   ModelParams params;
   params.name_ = name;
   std::vector<std::vector<double>> osc_rows;
@@ -68,6 +68,7 @@ ModelParams ModelParams::parse(std::istream& input, const std::string& name) {
   for (int band = 0; band < band_count; ++band) {
     const std::string what = name + ": osc band " + std::to_string(band);
     Curve& curve = params.bands_[band];
+    if (curve.x.empty() && bands == Bands::listed) continue;
     if (curve.x.size() < 3) throw InputError(what + " needs at least 3 rows, found " + std::to_string(curve.x.size()));
     curve.prepare(what);
     if (params.has("vctrl_low") && curve.x.front() > params.scalar("vctrl_low") + 1e-9)
@@ -170,11 +171,13 @@ double ModelParams::Curve::derivative(double at) const {
 // OSCILLATOR
 double ModelParams::frequency(int band, double vctrl) const {
   if (band < 0 || band >= band_count) throw InputError("band " + std::to_string(band) + " is outside 0..15");
+  if (bands_[band].x.empty()) throw InputError(name_ + ": osc band " + std::to_string(band) + " is not in the table");
   return frequency_scale_ * bands_[band].value(vctrl);
 }
 
 double ModelParams::gain(int band, double vctrl) const {
   if (band < 0 || band >= band_count) throw InputError("band " + std::to_string(band) + " is outside 0..15");
+  if (bands_[band].x.empty()) throw InputError(name_ + ": osc band " + std::to_string(band) + " is not in the table");
   return frequency_scale_ * bands_[band].derivative(vctrl);
 }
 

@@ -19,8 +19,10 @@ class ModelParams {
  public:
   static constexpr int band_count = 16;
 
-  static ModelParams read(const std::string& path);
-  static ModelParams parse(std::istream& input, const std::string& name);
+  // A run of one band (the loop comparison's lock-only file) may leave the other bands out.
+  enum class Bands { every, listed };
+  static ModelParams read(const std::string& path, Bands bands = Bands::every);
+  static ModelParams parse(std::istream& input, const std::string& name, Bands bands = Bands::every);
 
   bool has(const std::string& name) const { return scalars_.count(name) > 0; }
   double scalar(const std::string& name) const;

@@ -103,7 +103,7 @@ int transient_command(int argc, char** argv) {
   const auto arguments = parse_arguments(
       argc, argv, 1, {"band", "vctrl", "ref-hz", "phase-ps", "stop", "step-at", "step-hz", "phase-step-at", "phase-step-ps",
                         "out", "phase-out"});
-  const auto params = ModelParams::read(arguments.positional[0]);
+  const auto params = ModelParams::read(arguments.positional[0], ModelParams::Bands::listed);
 
   TransientSetup setup;
   setup.band = parse_count(arguments.text("band"), "--band");
@@ -150,7 +150,7 @@ int transient_command(int argc, char** argv) {
   print("final_freq_ghz", loop.frequency() * 1e-9);
   if (summary.entered < 0.0) {
     std::fprintf(stderr, "pllmodel transient: the phase error is not within 10 ps of its final mean at the end\n");
-    return 1;
+    return 3;  // unsettled, as pllmeasure's phase has it; 1 stays a failure
   }
   print("settle_us", summary.entered * 1e6);
   return 0;

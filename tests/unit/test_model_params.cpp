@@ -85,6 +85,13 @@ int main() {
   CHECK_THROWS(ModelParams::read(case_path("model_unknown_line.txt")));
   CHECK_THROWS(ModelParams::read(case_path("model_missing_band.txt")));
   CHECK_THROWS(ModelParams::read(case_path("model_missing_pump.txt")));
+
+  // A lock-only file may leave bands out, and only those bands are refused
+  const auto listed = ModelParams::read(case_path("model_missing_band.txt"), ModelParams::Bands::listed);
+  CHECK(listed.frequency(12, 0.6) > 5e9);
+  CHECK_THROWS(listed.frequency(11, 0.6));
+  CHECK_THROWS(listed.gain(11, 0.6));
+  CHECK_THROWS(ModelParams::read(case_path("model_missing_pump.txt"), ModelParams::Bands::listed));
   CHECK_THROWS(ModelParams::read(case_path("no_such_file.txt")));
   CHECK_THROWS(from_text(pump + straight_bands() + "vdd = 1.3\n"));                 // given twice
   CHECK_THROWS(from_text(pump + straight_bands() + "osc 16 0.6 6e9\n"));            // no band 16
@@ -100,6 +107,11 @@ int main() {
   CHECK(garbled.output.empty());
   CHECK(run_tool("pllmodel", "linear " + case_path("model_missing_band.txt")).status != 0);
   CHECK(run_tool("pllmodel", "linear " + case_path("model_tt.txt")).status == 0);
+
+  // A run too short to settle exits 3, a band left out of a lock-only file 2
+  const std::string start = " --vctrl 0.6 --ref-hz 200e6 --phase-ps 100 --stop 20e-9 --out /dev/null";
+  CHECK(run_tool("pllmodel", "transient " + case_path("model_missing_band.txt") + " --band 12" + start).status == 3);
+  CHECK(run_tool("pllmodel", "transient " + case_path("model_missing_band.txt") + " --band 11" + start).status == 2);
 
   return check::finish();
 }
