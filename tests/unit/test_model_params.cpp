@@ -108,8 +108,8 @@ int main() {
   CHECK(run_tool("pllmodel", "linear " + case_path("model_missing_band.txt")).status != 0);
   CHECK(run_tool("pllmodel", "linear " + case_path("model_tt.txt")).status == 0);
 
-  // A run too short to settle exits 3, a band left out of a lock-only file 2
-  const std::string start = " --vctrl 0.6 --ref-hz 200e6 --phase-ps 100 --stop 20e-9 --out /dev/null";
+  // A run that cannot settle (band 12 of this table never reaches 6.4 GHz) exits 3, a band left out of a lock-only file 2
+  const std::string start = " --vctrl 0.6 --ref-hz 200e6 --phase-ps 100 --stop 150e-9 --out /dev/null";
   CHECK(run_tool("pllmodel", "transient " + case_path("model_missing_band.txt") + " --band 12" + start).status == 3);
   CHECK(run_tool("pllmodel", "transient " + case_path("model_missing_band.txt") + " --band 11" + start).status == 2);
 
