@@ -2,39 +2,39 @@
 
 ## Symptom
 
-The phase_noise bench gave -99.3 dBc/Hz at 1 MHz at tt (schematic) in band 6 at 6.559 GHz, vctrl 0.669 V, against the -104 dBc/Hz row. Every band that can lock at 6.56 GHz misses the row, and every band at 6.24 GHz meets it.
+`signoff sim signoff/gamlock.toml phase_noise --corner tt` (schematic) gave -99.5 dBc/Hz at 1 MHz in band 6 at 6.565 GHz, vctrl 0.684 V, against the -104 dBc/Hz row. Every band that can lock at 6.56 GHz misses the row, and every band at 6.24 GHz meets it.
 
 | target | band | vctrl | phase noise at 1 MHz | tail gate pushing |
 |---|---|---|---|---|
-| 6.24 GHz | 9 | 0.407 V | -109.6 dBc/Hz | +17 MHz/V |
-| 6.24 GHz | 10 | 0.540 V | -109.4 dBc/Hz | -60 MHz/V |
-| 6.24 GHz | 11 | 0.703 V | -107.9 dBc/Hz | -132 MHz/V |
-| 6.56 GHz | 4 | 0.372 V | -102.8 dBc/Hz | -318 MHz/V |
-| 6.56 GHz | 5 | 0.508 V | -100.7 dBc/Hz | -427 MHz/V |
-| 6.56 GHz | 6 | 0.669 V | -99.3 dBc/Hz | -516 MHz/V |
+| 6.24 GHz | 9 | 0.396 V | -109.4 dBc/Hz | +31 MHz/V |
+| 6.24 GHz | 10 | 0.523 V | -109.2 dBc/Hz | -56 MHz/V |
+| 6.24 GHz | 11 | 0.737 V | -106.7 dBc/Hz | -179 MHz/V |
+| 6.56 GHz | 4 | 0.369 V | -103.1 dBc/Hz | -308 MHz/V |
+| 6.56 GHz | 5 | 0.495 V | -100.9 dBc/Hz | -415 MHz/V |
+| 6.56 GHz | 6 | 0.684 V | -99.5 dBc/Hz | -505 MHz/V |
 
 ## Cause
 
-The tail filter (25 kΩ, 1.9 pF) has its pole at 3.35 MHz, so its resistor's noise, the mirror's and the bias block's reach the tail gate almost whole at 1 MHz. The tail current then moves the frequency through the tank's amplitude and the varactors. The pushing seen at the tail gate runs from +17 to -516 MHz/V over the lock points and is largest at 6.56 GHz and high vctrl. In the worst case the three sources on the tail gate give -103.4 (filter), -104.6 (mirror) and -105.7 dBc/Hz (bias block), and together -99.7 dBc/Hz.
+The tail filter (25 kΩ, 1.9 pF) has its pole at 3.35 MHz, so its resistor's noise, the mirror's and the bias block's reach the tail gate almost whole at 1 MHz. The tail current then moves the frequency through the tank's amplitude and the varactors. The pushing seen at the tail gate runs from +31 to -505 MHz/V over the lock points and is largest at 6.56 GHz and high vctrl. In the worst case the three sources on the tail gate give -103.6 (filter), -104.8 (mirror) and -105.9 dBc/Hz (bias block), and together -99.9 dBc/Hz.
 
-| source (band 6, 6.559 GHz, tt) | dBc/Hz at 1 MHz |
+| source (band 6, 6.565 GHz, tt) | dBc/Hz at 1 MHz |
 |---|---|
-| tail filter | -103.4 |
-| tail mirror | -104.6 |
-| bias block (ib_vco) | -105.7 |
-| varactor gate resistors | -113.7 |
-| pair | -116.9 |
-| coil | -117.0 |
+| tail filter | -103.6 |
+| tail mirror | -104.8 |
+| bias block (ib_vco) | -105.9 |
+| varactor gate resistors | -114.1 |
+| pair | -116.5 |
+| coil | -116.9 |
 | tail device | -119.1 |
-| varactor bias taps | -124.4 |
-| all | -99.3 |
+| varactor bias taps | -124.9 |
+| all | -99.5 |
 | Leeson, F = 3, Q = 8.3, 0.77 V | -111.6 |
 
-The sources of the tank itself (pair, coil, tail device, bank, varactors and loads) add up to -112.5 dBc/Hz, within 1 dB of Leeson's figure, so the miss lies in the bias path and not in the tank.
+The sources of the tank itself (pair, coil, tail device, bank, varactors and loads) add up to -112.3 dBc/Hz, within 1 dB of Leeson's figure, so the miss lies in the bias path and not in the tank.
 
 ## Fix tried
 
-We did not change the oscillator on this branch. A run of the same estimate on a copy of the netlist with the filter capacitor ten times larger (19 pF, pole at 335 kHz), band 6 at vctrl 0.669 V and tt, gave -106.8 dBc/Hz. The tail gate sources fell to -113.6, -114.8 and -115.9 dBc/Hz, and the varactor gate resistors (-113.6) and the coil (-116.0) then come next.
+We did not change the oscillator on this branch. A run of the same estimate (with the tank kicks 3 cycles apart instead of 4) on a copy of the netlist with the filter capacitor ten times larger (19 pF, pole at 335 kHz), band 6 at vctrl 0.669 V and tt, gave -106.8 dBc/Hz. The tail gate sources fell to -113.6, -114.8 and -115.9 dBc/Hz, and the varactor gate resistors (-113.6) and the coil (-116.0) then come next.
 
 ## What the oscillator needs
 
