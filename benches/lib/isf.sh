@@ -102,7 +102,7 @@ isf_sweep_deck() {  # file band vctrl
         g*) for node in xvco.${port}p xvco.${port}n; do
               echo "ik_${node#xvco.} 0 $node pwl($(echo $at 9e-15 | isf_pwl 10e-12))"
             done ;;
-        tailgate) echo "ik_tailgate 0 xvco.gatef pwl($(echo $at 9.5e-15 | isf_pwl 10e-12))" ;;
+        tailgate) echo "ik_tailgate 0 xvco.gatef pwl($(echo $at 40e-15 | isf_pwl 10e-12))" ;;
         bankbias) echo "ik_bankbias 0 vmid pwl($(echo $at 120e-15 | isf_pwl 10e-12))" ;;
       esac
       index=$((index + 1))
@@ -252,7 +252,7 @@ isf_source_of() {  # reads "port device" lines, prints "port device source" or "
     if (device ~ /^xvco\.xpair/) source = tank ? "pair" : "-"
     else if (device ~ /^xvco\.xtail/) source = tank ? "tail" : "-"
     else if (device ~ /^xvco\.x(diode|pass|off|inv)/) source = port == "tailgate" ? "tail_mirror" : "-"
-    else if (device ~ /^xvco\.xc?filt/) source = port == "tailgate" ? "tail_filter" : "-"
+    else if (device ~ /^xvco\.x(c?filt|bypass|dly|rdelay|cdelay)/) source = port == "tailgate" ? "tail_filter" : "-"
     else if (device ~ /^xbias\.xmid/) source = port == "bankbias" ? "bank_bias" : "-"
     else if (device ~ /^xbias\./) source = port == "tailgate" ? "bias" : "-"
     else if (device ~ /^xvarbias\./) source = port ~ /^g[0-9]+$/ ? "varbias" : "-"

@@ -39,7 +39,7 @@ Note the limits of the frozen points:
 | pair | cross-coupled pair | tank ports |
 | tail | tail device | tank ports |
 | tail_mirror | mirror diode, enable switches | tail gate |
-| tail_filter | filter resistor and capacitor | tail gate |
+| tail_filter | filter resistor and capacitor, restart bypass | tail gate |
 | bias | bias block (ib_vco mirror and amplifier) | tail gate |
 | varbias | varactor bias ladder (taps vvar1 to vvar3) | varactor gates |
 | varactor_gate | 20 kΩ gate resistors | varactor gates |
