@@ -36,8 +36,26 @@ The sources of the tank itself (pair, coil, tail device, bank, varactors and loa
 
 We did not change the oscillator on this branch. A run of the same estimate (with the tank kicks 3 cycles apart instead of 4) on a copy of the netlist with the filter capacitor ten times larger (19 pF, pole at 335 kHz), band 6 at vctrl 0.669 V and tt, gave -106.8 dBc/Hz. The tail gate sources fell to -113.6, -114.8 and -115.9 dBc/Hz, and the varactor gate resistors (-113.6) and the coil (-116.0) then come next.
 
+## After the low-noise tail filter
+
+The oscillator then took a 150 kΩ, 9.6 pF tail filter (pole near 95 kHz) with a restart bypass, a mirror ratio of 10 with long channels, new varactor taps and a smaller bank step. The same signoff command at tt then gave -108.2 dBc/Hz, which meets the row. Five bands can lock at each target now, and the worst case is band 5 at 6.560 GHz, vctrl 0.738 V.
+
+| source (band 5, 6.560 GHz, tt) | dBc/Hz at 1 MHz |
+|---|---|
+| varactor gate resistors | -112.2 |
+| tail filter | -116.1 |
+| pair | -117.1 |
+| coil | -117.2 |
+| varactor bias taps | -119.4 |
+| tail device | -119.8 |
+| all | -108.2 |
+| Leeson, F = 3, Q = 8.5, 0.80 V | -112.0 |
+
+The tail gate's pushing is still -424 to -538 MHz/V in every band at 6.56 GHz, so the filter's own resistor stays the second source. The ss_hot figure of -97.5 dBc/Hz (band 6 at 6.242 GHz, vctrl 0.306 V, pushing +501 MHz/V, amplitude 0.58 V) was measured before this change and has not been repeated.
+
 ## What the oscillator needs
 
-- The tail filter's pole well below 1 MHz, at most about 300 kHz, with a bypass for the 0.3 µs restart. Above the pole the resistor's noise at the gate falls as 1/(C·√R), so for a given capacitor a larger resistor lowers both the pole and the noise.
+- The tail filter's pole well below 1 MHz, which the change above provides. Above the pole the resistor's noise at the gate falls as 1/(C·√R), so for a given capacitor a larger resistor lowers both the pole and the noise.
 - Less pushing at 6.56 GHz and high vctrl, for example by tail degeneration, because the tail gate's pushing sets the weight of every bias source.
-- For the design target of -109 dBc/Hz, less noise from the 20 kΩ varactor gate resistors, which reach the gates unfiltered at 1 MHz.
+- For the design target of -109 dBc/Hz, less noise from the 20 kΩ varactor gate resistors, which reach the gates unfiltered at 1 MHz and now lead the table.
+- The amplitude at ss_hot (0.58 V) costs about 3 dB on the tank's own sources against tt.
