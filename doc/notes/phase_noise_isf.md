@@ -14,6 +14,8 @@ The phase_noise bench estimates the oscillator's phase noise at 1 MHz by the met
 
 The bench predicts both ends of every band from three frequency runs, since 1/f² is close to linear in the bank code. Every band whose predicted range comes within half a band step of the target gets one run at the predicted vctrl and a step along the predicted slope. A band whose control range ends more than 5 MHz short of the target cannot lock and is dropped. The estimate's own run must then lie within 20 MHz of the target, or the bench fails.
 
+Each lock point takes about 3 minutes of one core on a shared machine (kick run 1.7, .noise 0.9, slow-port run 0.4). At tt the bench took 21 minutes with six lock points and 31 minutes with the ten of the later bank, so its time limit is 60 minutes.
+
 ## Kicks
 
 The tank run carries 12 differential kicks (5 fC into tankp and out of tankn, about 2% of the tank's charge swing) and 8 common-mode kicks (5 fC into each tank node), 4 cycles apart. Each kick lands a fraction of a cycle later in the cycle than the one before, so the kicks cover the cycle once. Each kick's phase shift is the step in a fit of the zero-crossing times between its neighbours, with a quadratic for the slow drift of the settling bias, leaving out half a cycle after the kick. A Fourier series of up to 5 harmonics is fitted to the shifts. The estimator keeps the ISF as phase shift per coulomb, so the tank's q_max never has to be known.
