@@ -51,7 +51,7 @@ The oscillator then took a 150 kΩ, 9.6 pF tail filter (pole near 95 kHz) with a
 | all | -108.2 |
 | Leeson, F = 3, Q = 8.5, 0.80 V | -112.0 |
 
-The tail gate's pushing is still -424 to -538 MHz/V in every band at 6.56 GHz, so the filter's own resistor stays the second source. At ff_cold the bench was run by hand on the end bands of each target only (bands 13 and 15 at 6.24 GHz, 5 and 9 at 6.56 GHz), to keep within the time left. The worst was -107.8 dBc/Hz in band 9 at 6.560 GHz, vctrl 0.929 V, led by the tail filter (-110.1) and the varactor gate resistors (-115.6). The ss_hot figure of -97.5 dBc/Hz (band 6 at 6.242 GHz, vctrl 0.306 V, pushing +501 MHz/V, amplitude 0.58 V) was measured before this change and has not been repeated.
+The tail gate's pushing is still -424 to -538 MHz/V in every band at 6.56 GHz, so the filter's own resistor stays the second source. At ff_cold the bench was run by hand on the end bands of each target only (bands 13 and 15 at 6.24 GHz, 5 and 9 at 6.56 GHz), to keep within the time left. The worst was -107.8 dBc/Hz in band 9 at 6.560 GHz, vctrl 0.929 V, led by the tail filter (-110.1) and the varactor gate resistors (-115.6), with the tail gate pushing at -914 MHz/V. The ss_hot figure of -97.5 dBc/Hz (band 6 at 6.242 GHz, vctrl 0.306 V, pushing +501 MHz/V, amplitude 0.58 V) was measured before this change and has not been repeated.
 
 ## What the oscillator needs
 
