@@ -64,21 +64,40 @@ for target in $targets; do
 done
 
 # ESTIMATES
-while read -r target band vc; do
-  out=$dir/estimate_${target}_b${band}.txt
-  oscillator_noise $band $vc "$out"
-  f=$(figure_of freq_hz < "$out")
-  within $f $target $tolerance_hz || {
-    echo "phase_noise: band $band at vctrl $vc V runs at $f Hz, not $target Hz" >&2; exit 1; }
-  echo "$target $band $vc $(figure_of pn_1mhz_dbc < "$out") $out"
-done < "$dir/cases.txt" > "$dir/estimates.txt"
+# The tank's own sources move by under 1 dB from band to band, while the bias
+# path follows each band's pushing. The tank kick run and the .noise at 16
+# bias points therefore run once per target, in the band whose lock vctrl lies
+# nearest the middle of the control range. The other bands at that target take
+# its tank sources and add their own slow-port sources.
+vc_middle=$(isf_calc "($vc_low + $vc_high) / 2")
+: > "$dir/estimates.txt"
+for target in $targets; do
+  read -r tank_band tank_vc < <(awk -v t=$target -v m=$vc_middle '$1 == t {
+    d = $3 - m; print (d < 0) ? -d : d, $2, $3 }' "$dir/cases.txt" | sort -k1,1g -k2,2n | head -n 1 | cut -d' ' -f2-)
+  tank_out=$dir/estimate_${target}_b${tank_band}.txt
+  oscillator_noise $tank_band $tank_vc "$tank_out"
+
+  while read -r case_target band vc; do
+    [ "$case_target" = "$target" ] || continue
+    out=$dir/estimate_${target}_b${band}.txt
+    [ "$band" = "$tank_band" ] || oscillator_slow_noise $band $vc "$tank_out" "$out"
+    f=$(figure_of freq_hz < "$out")
+    within $f $target $tolerance_hz || {
+      echo "phase_noise: band $band at vctrl $vc V runs at $f Hz, not $target Hz" >&2; exit 1; }
+    echo "$target $band $vc $(figure_of pn_1mhz_dbc < "$out") $out $tank_band" >> "$dir/estimates.txt"
+  done < "$dir/cases.txt"
+done
 
 # FIGURES
-# The worst case, with its table by source and Leeson's figure beside it
-read -r target band vc pn out < <(sort -k4,4 -g -r "$dir/estimates.txt" | head -n 1)
+# The worst case, with its table by source and Leeson's figure beside it. Its
+# tank sources come from the run in pn_tank_band.
+read -r target band vc pn out tank_band < <(sort -k4,4 -g -r "$dir/estimates.txt" | head -n 1)
 echo "pn_1mhz_dbc = $pn"
 echo "pn_band = $band"
 echo "pn_freq_ghz = $(isf_calc "$(figure_of freq_hz < "$out") / 1e9")"
 echo "pn_vctrl = $vc"
+echo "pn_tank_band = $tank_band"
 grep -E '^(pn_|leeson_|isf_|push_|amp_v|tank_)' "$out" | grep -v '^pn_1mhz_dbc '
-awk '{ printf "case_%s_b%d_dbc = %s\n", ($1 < 6.4e9) ? "low" : "high", $2, $4 }' "$dir/estimates.txt"
+awk '{ range = ($1 < 6.4e9) ? "low" : "high"
+  printf "case_%s_b%d_dbc = %s\n", range, $2, $4
+  if (!(range in shown)) { printf "case_%s_tank_band = %d\n", range, $6; shown[range] = 1 } }' "$dir/estimates.txt"

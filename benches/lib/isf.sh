@@ -113,6 +113,13 @@ isf_sweep_deck() {  # file band vctrl
     echo "set num_threads=1"
     echo "tran 3.1p $(isf_calc "$isf_sweep_settle + $index * $isf_sweep_spacing + 0.5e-9") 0 3.1p"
     echo "let vdiff = v(tankp)-v(tankn)"
+    echo "meas tran vmax max vdiff from=1n to=$isf_sweep_settle"
+    echo "meas tran vmin min vdiff from=1n to=$isf_sweep_settle"
+    echo "meas tran itank avg i(vtank) from=1n to=$isf_sweep_settle"
+    echo "let amp_v = (vmax-vmin)/2"
+    echo "let tank_power_w = itank*$vdd"
+    echo "echo \"amp_v = \$&amp_v\""
+    echo "echo \"tank_power_w = \$&tank_power_w\""
     for port in $isf_ports; do
       case $port in
         g*) echo "let $port = (v(xvco.${port}p)+v(xvco.${port}n))/2" ;;
@@ -122,7 +129,7 @@ isf_sweep_deck() {  # file band vctrl
     done
     echo "set wr_singlescale"
     echo "set wr_vecnames"
-    echo "wrdata ${file%.sp}.dat vdiff $isf_ports"
+    echo "wrdata ${file%.sp}.dat vdiff $isf_ports v(tankp) v(tankn)"
     echo ".endc"
     echo ".end"
   } > "$file"
@@ -184,8 +191,8 @@ END
 # the first point only, since their nodes do not follow the cycle. The tank
 # ports are read at the oscillation frequency and the offset, and their excess
 # at the offset is taken as flicker.
-isf_noise_deck() {  # file band vctrl points white_hz
-  local file=$1 white=$5 table=${1%.sp}.out j phase vp vn port frequency
+isf_noise_deck() {  # file band vctrl points white_hz [slow]
+  local file=$1 white=$5 only=${6:-} table=${1%.sp}.out j phase vp vn port frequency
   : > "$table"
   {
     deck_head "gamlock oscillator noise at frozen bias points, band $2, vctrl $3 V"
@@ -214,7 +221,7 @@ END
     while read -r _ j phase vp vn; do
       echo "alter vfp dc = $vp"
       echo "alter vfn dc = $vn"
-      for port in diff cm p; do
+      [ "$only" = slow ] || for port in diff cm p; do
         for frequency in $white $isf_offset_hz; do
           echo "noise v(out_$port) vin lin 1 $frequency $frequency 1"
           echo "echo block $j $port $frequency >> $table"
@@ -354,6 +361,59 @@ oscillator_noise() {  # band vctrl out
     --sweep "$dir/${name}_sweep.dat" --ports "$(echo $isf_ports | tr ' ' ',')" --sweep-from 1e-9 \
     --noise "$dir/${name}_noise.txt" --white "$white" --offset $isf_offset_hz --low $isf_low_hz --points $isf_points \
     --shifts "$dir/${name}_shifts.txt" > "$dir/${name}_isf.txt"
+  "$measure" leeson --f0 "$frequency" --q "$q" --amp "$amp" --rp "$rp" --pdc "$power" --offset $isf_offset_hz \
+    --temp "$temperature" > "$dir/${name}_leeson.txt"
+
+  {
+    echo "pn_1mhz_dbc = $(figure_of pn_dbc < "$dir/${name}_isf.txt")"
+    echo "pn_white_1mhz_dbc = $(figure_of pn_white_dbc < "$dir/${name}_isf.txt")"
+    echo "pn_flicker_corner_hz = $(figure_of pn_flicker_corner_hz < "$dir/${name}_isf.txt")"
+    echo "leeson_1mhz_dbc = $(figure_of pn_dbc < "$dir/${name}_leeson.txt")"
+    echo "freq_hz = $frequency"
+    echo "amp_v = $amp"
+    echo "tank_power_w = $power"
+    echo "tank_q = $q"
+    echo "tank_rp_ohm = $rp"
+    grep -v '^pn_dbc \|^pn_white_dbc \|^pn_flicker_corner_hz ' "$dir/${name}_isf.txt"
+    echo "estimate_name = $name"
+    echo "white_hz = $white"
+    echo "run_s = $((SECONDS - begin))"
+  } > "$out"
+}
+
+# SHARED TANK RUN
+# A band that takes its tank sources from another band's kick run and .noise
+# still has its own sweep, its own slow-node noise at one bias point and its
+# own tank impedance. The bias point is taken from the sweep's last whole
+# cycle before the first kick.
+oscillator_slow_noise() {  # band vctrl tank_out out
+  local band=$1 vc=$2 tank=$3 out=$4 name=pn_b$1_v$2 frequency white temperature amp power q rp tank_name
+  local begin=$SECONDS
+  temperature=${SIGNOFF_TEMP:-$(awk 'tolower($1) == ".temp" { print $2 }' "$header")}
+  tank_name=$(figure_of estimate_name < "$tank")
+
+  isf_sweep_deck "$dir/${name}_sweep.sp" "$band" "$vc"
+  simulate "$dir/${name}_sweep.sp"
+  frequency=$("$measure" freq "$dir/${name}_sweep.dat" vdiff --from 1e-9 --to $isf_sweep_settle | figure_of freq_hz)
+  amp=$(figure_line "$dir/${name}_sweep.log" amp_v | figure_of amp_v)
+  power=$(figure_line "$dir/${name}_sweep.log" tank_power_w | figure_of tank_power_w)
+  "$isf_tool" points "$dir/${name}_sweep.dat" --columns 'v(tankp),v(tankn)' --count $isf_points --to $isf_sweep_settle |
+    grep '^point 0 ' > "$dir/${name}_slow_points.txt" || { echo "isf: no bias point in $name" >&2; return 1; }
+
+  isf_noise_deck "$dir/${name}_slow.sp" "$band" "$vc" "$dir/${name}_slow_points.txt" "$frequency" slow
+  simulate "$dir/${name}_slow.sp"
+  isf_noise_table "$dir/${name}_slow.out" > "$dir/${name}_slow.txt"
+
+  isf_tank_deck "$dir/${name}_tank.sp" "$band" "$vc" "$frequency"
+  simulate "$dir/${name}_tank.sp"
+  q=$(figure_line "$dir/${name}_tank.log" q | figure_of q)
+  rp=$(figure_line "$dir/${name}_tank.log" rp_ohm | figure_of rp_ohm)
+
+  white=$(figure_of white_hz < "$tank")
+  "$isf_tool" isf --kick-run "$dir/${tank_name}_kicks.dat" --kicks "$dir/${tank_name}_kicks.kicks" \
+    --sweep "$dir/${name}_sweep.dat" --ports "$(echo $isf_ports | tr ' ' ',')" --sweep-from 1e-9 \
+    --noise "$dir/${name}_slow.txt" --tank-noise "$dir/${tank_name}_noise.txt" \
+    --white "$white" --offset $isf_offset_hz --low $isf_low_hz --points $isf_points > "$dir/${name}_isf.txt"
   "$measure" leeson --f0 "$frequency" --q "$q" --amp "$amp" --rp "$rp" --pdc "$power" --offset $isf_offset_hz \
     --temp "$temperature" > "$dir/${name}_leeson.txt"
 

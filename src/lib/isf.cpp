@@ -282,6 +282,26 @@ namespace {
 
 const std::vector<std::string> tank_ports = {"diff", "cm", "p"};
 
+}  // namespace
+
+bool is_tank_port(const std::string& port) {
+  return std::find(tank_ports.begin(), tank_ports.end(), port) != tank_ports.end();
+}
+
+std::vector<NoiseRow> shared_tank_rows(const std::vector<NoiseRow>& tank, const std::vector<NoiseRow>& own) {
+  std::vector<NoiseRow> rows;
+  for (const auto& row : tank)
+    if (is_tank_port(row.port)) rows.push_back(row);
+  if (rows.empty()) throw InputError("no tank-port rows in the shared tank table");
+  const std::size_t tank_count = rows.size();
+  for (const auto& row : own)
+    if (!is_tank_port(row.port)) rows.push_back(row);
+  if (rows.size() == tank_count) throw InputError("no slow-port rows in the band's own table");
+  return rows;
+}
+
+namespace {
+
 bool same_frequency(double a, double b) { return std::fabs(a - b) <= 1e-6 * std::max(std::fabs(a), std::fabs(b)); }
 
 // Low-frequency power a + b / f from two frequencies, split into its flat and 1/f parts.
@@ -313,7 +333,7 @@ PhaseNoise phase_noise(const Isf& differential, const Isf& common, const std::ma
       if (same_frequency(row.frequency, frequencies[i])) index = static_cast<int>(i);
     if (index < 0) throw InputError("noise row at " + std::to_string(row.frequency) + " Hz is at none of the set frequencies");
     const Key key{row.source, row.device};
-    if (std::find(tank_ports.begin(), tank_ports.end(), row.port) != tank_ports.end()) {
+    if (is_tank_port(row.port)) {
       if (row.point >= setup.points) throw InputError("bias point " + std::to_string(row.point) + " out of range");
       if (!tank[key].emplace(std::make_tuple(row.port, row.point, index), row.density).second)
         throw InputError("device " + row.device + " appears twice at port " + row.port + ", point " +

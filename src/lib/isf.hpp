@@ -63,6 +63,12 @@ struct NoiseRow {
 
 std::vector<NoiseRow> read_noise_table(const std::string& path);
 
+bool is_tank_port(const std::string& port);
+
+// The tank-port rows of one table with the slow-port rows of another, for a
+// band whose tank sources are taken from another band's run.
+std::vector<NoiseRow> shared_tank_rows(const std::vector<NoiseRow>& tank, const std::vector<NoiseRow>& own);
+
 struct NoiseSetup {
   int points = 16;        // bias points, at phase 2 pi j / points
   double offset = 1e6;    // Hz

@@ -18,10 +18,11 @@ namespace {
 const char* const usage =
     "usage: pllnoise isf --kick-run FILE --kicks FILE --sweep FILE --ports P1,P2,.. --sweep-from S\n"
     "                    --noise TABLE --white HZ [--offset HZ] [--low HZ] [--points N] [--qmax C]\n"
-    "                    [--shifts OUT]\n"
+    "                    [--shifts OUT] [--tank-noise TABLE]\n"
     "       pllnoise points FILE --columns A,B,.. [--count N] [--signal S] [--to S]\n"
     "The kick run and the sweep are wrdata tables whose differential tank voltage is\n"
-    "the column vdiff (or --signal); the sweep also holds one column per slow port.\n";
+    "the column vdiff (or --signal); the sweep also holds one column per slow port.\n"
+    "With --tank-noise the tank ports' rows come from TABLE and the slow ports' from --noise.\n";
 
 // COMMAND LINE
 struct Arguments {
@@ -82,7 +83,7 @@ int isf_command(int argc, char** argv) {
   const auto arguments = parse_arguments(
       argc, argv, 0,
       {"kick-run", "kicks", "sweep", "ports", "sweep-from", "noise", "white", "offset", "low", "points", "qmax",
-       "shifts", "signal"});
+       "shifts", "signal", "tank-noise"});
   const std::string signal = arguments.has("signal") ? arguments.text("signal") : "vdiff";
   NoiseSetup setup;
   setup.white = arguments.positive("white", 0.0);
@@ -117,7 +118,8 @@ int isf_command(int argc, char** argv) {
   const auto slopes = pushing(sweep, signal, ports, parse_number(arguments.text("sweep-from"), "--sweep-from"));
 
   // PHASE NOISE
-  const auto rows = read_noise_table(arguments.text("noise"));
+  auto rows = read_noise_table(arguments.text("noise"));
+  if (arguments.has("tank-noise")) rows = shared_tank_rows(read_noise_table(arguments.text("tank-noise")), rows);
   const auto noise = phase_noise(differential, common, slopes, rows, setup);
 
   print("pn_dbc", dbc(noise.total()));

@@ -219,6 +219,31 @@ int main() {
     CHECK_NEAR(dbc(noise.sources[1].total()), -113.4679, 0.01);
     CHECK_THROWS(phase_noise(series(0.0, -1.0 / qmax), series(0.0, 0.0), {}, port_rows, setup));
     CHECK_THROWS(pushing(sweep, "vdiff", {"v1", "v3"}, 0.5e-9));
+
+    // SHARED TANK ROWS
+    // The resistor from one table and the tap from another add as powers:
+    // 6.0748e-12 + 4.5e-12 is -109.757 dBc/Hz. At 600 MHz/V the tap is 6 dB
+    // louder and leads instead.
+    std::vector<NoiseRow> tap_rows(port_rows.end() - 2, port_rows.end());
+    std::vector<NoiseRow> other_band = rows;
+    for (auto& row : other_band) row.density *= 4.0;
+    other_band.insert(other_band.end(), tap_rows.begin(), tap_rows.end());
+    const auto shared = shared_tank_rows(rows, tap_rows);
+    CHECK(shared.size() == rows.size() + 2);
+    CHECK(shared_tank_rows(rows, port_rows).size() == shared.size());
+    const auto summed = phase_noise(series(0.0, -1.0 / qmax), series(0.0, 0.0), {{"v1", 300e6}}, shared, setup);
+    CHECK(summed.sources.size() == 2 && summed.sources[0].source == "tank");
+    CHECK_NEAR(dbc(summed.total()), -109.757, 0.01);
+    const auto other_tank = phase_noise(series(0.0, -1.0 / qmax), series(0.0, 0.0), {{"v1", 300e6}},
+                                        shared_tank_rows(rows, other_band), setup);
+    CHECK_NEAR(dbc(other_tank.total()), -109.757, 0.01);
+    const auto louder = phase_noise(series(0.0, -1.0 / qmax), series(0.0, 0.0), {{"v1", 600e6}}, shared, setup);
+    CHECK(louder.sources.size() == 2 && louder.sources[0].source == "taps");
+    CHECK_NEAR(dbc(louder.sources[0].total()), -113.4679 + 6.0206, 0.01);
+    CHECK_NEAR(dbc(louder.total()), 10.0 * std::log10(6.0748e-12 + 4 * 4.5e-12), 0.01);
+    CHECK_THROWS(shared_tank_rows(tap_rows, rows));
+    CHECK_THROWS(shared_tank_rows(rows, {}));
+    CHECK_THROWS(shared_tank_rows({}, tap_rows));
   }
 
   // MISSING OR GARBLED INPUTS

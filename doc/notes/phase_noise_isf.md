@@ -1,20 +1,34 @@
 # Phase noise from the impulse sensitivity function
 
-The phase_noise bench estimates the oscillator's phase noise at 1 MHz by the method of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, IEEE JSSC 33(2), 1998). Each device's noise current is weighted by the tank's impulse sensitivity at the point of the cycle where it flows, so the estimate names the devices that set the figure. It runs in every band that can lock at 6.24 GHz and at 6.56 GHz, and the row takes the worst. The deck is the oscillator deck of the other benches: the bias block with its unused outputs loaded, varbias, vco, bank, coil, first divider, output buffer and converter load, with vctrl behind 8.8 kΩ and C2.
+The phase_noise bench estimates the oscillator's phase noise at 1 MHz by the method of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, IEEE JSSC 33(2), 1998). Each device's noise current is weighted by the tank's impulse sensitivity at the point of the cycle where it flows, so the estimate names the devices that set the figure. It covers every band that can lock at 6.24 GHz and at 6.56 GHz, and the row takes the worst. The deck is the oscillator deck of the other benches: the bias block with its unused outputs loaded, varbias, vco, bank, coil, first divider, output buffer and converter load, with vctrl behind 8.8 kΩ and C2.
 
-## Runs for each band
+## Runs
 
-| run | steps | what it gives |
-|---|---|---|
-| frequency | 50 a cycle, 4 ns | f(band, vctrl) for the band model and the lock point |
-| slow-port kicks | 50 a cycle, 11 ns | frequency sensitivity of the varactor gates, tail gate and vmid |
-| tank kicks | 200 a cycle, 14 ns | ISF of the differential and common-mode tank charge |
-| frozen bias points | .noise at 16 phases | each device's noise current into the tank, and each slow node's noise voltage |
-| tank impedance | .ac, tail off | Q and parallel resistance for Leeson's figure |
+| run | steps | bands | what it gives |
+|---|---|---|---|
+| frequency | 50 a cycle, 4 ns | every candidate | f(band, vctrl) for the band model and the lock point |
+| slow-port kicks | 50 a cycle, 11 ns | every band that can lock | frequency sensitivity of the varactor gates, tail gate and vmid, amplitude and tank power |
+| slow-node .noise | one bias point | every band that can lock | noise voltage of each slow node |
+| tank impedance | .ac, tail off | every band that can lock | Q and parallel resistance for Leeson's figure |
+| tank kicks | 200 a cycle, 14 ns | one for each target | ISF of the differential and common-mode tank charge |
+| frozen bias points | .noise at 16 phases | one for each target | each device's noise current into the tank |
 
 The bench predicts both ends of every band from three frequency runs, since 1/f² is close to linear in the bank code. Every band whose predicted range comes within half a band step of the target gets one run at the predicted vctrl and a step along the predicted slope. A band whose control range ends more than 5 MHz short of the target cannot lock and is dropped. The estimate's own run must then lie within 20 MHz of the target, or the bench fails.
 
-Each lock point takes about 3 minutes of one core on a shared machine (kick run 1.7, .noise 0.9, slow-port run 0.4). At tt the bench took 21 minutes with six lock points and 31 minutes with the ten of the later bank, so its time limit is 60 minutes.
+## Shared tank run
+
+The tank kick run and the 16-point .noise take about 2.6 of the 3 minutes that a full estimate needs at one lock point, so they run only once for each target. They run in the band whose lock vctrl lies nearest the middle of the control range (0.6 V at 1.2 V), and every other band at that target takes its tank sources (pair, tail, varactor, bank, coil, loads) from there. Each band keeps its own slow-port run and its own slow-node .noise, because the bias path's weight is the pushing, which changes by hundreds of MHz/V between bands. The slow nodes' bias point is taken at phase 0 of the slow-port run's last cycle before its first kick. A band's total is the power sum of the shared tank sources and its own slow-port sources (`pllnoise isf --tank-noise`).
+
+This rests on the tank's own sources staying nearly the same over the bands of one target. In the full signoff run at tt (schematic, every band with its own tank run, worst -108.2 dBc/Hz in band 5 at 6.560 GHz), their sum was:
+
+| target | bands | tank sources, dBc/Hz at 1 MHz | spread |
+|---|---|---|---|
+| 6.24 GHz | 9 to 13 | -112.51 to -112.33 | 0.18 dB |
+| 6.56 GHz | 2 to 6 | -113.06 to -112.72 | 0.34 dB |
+
+With the shared tank run the bench took 9 minutes at tt for ten lock points (signoff, schematic), against 31 minutes with a tank run in every band, so its time limit is 25 minutes. It gave -108.6 dBc/Hz in band 5 at 6.560 GHz, vctrl 0.738 V, with the tank sources from band 4. The full run's -108.2 dBc/Hz was made before the tail filter went to 300 kΩ, which lowered the tail filter's share from -116.7 to -119.7 dBc/Hz in band 4, the band that ran in full both times.
+
+The bench prints pn_tank_band with the worst case, and case_low_tank_band and case_high_tank_band for every case of each target. A full estimate in one band (kick run, 16-point .noise and slow-port run) is still what the model bench uses through oscillator_noise.
 
 ## Kicks
 
@@ -53,4 +67,4 @@ Note the limits of the frozen points:
 
 ## Check against an analytic tank
 
-The unit tests build a parallel RLC of 0.4 pF, 300 Ω and 0.6 V with Γ = -sin x and its resistor's 4kT/R. The closed form kT/(R C² V² Δω²) is -112.16 dBc/Hz at 1 MHz, and the estimator gives it within 0.01 dB, both from Γ given directly and from synthetic kicks read through the zero crossings. A flicker case, a common-mode source, slow ports, kicks with negative charge and broken inputs are tested too.
+The unit tests build a parallel RLC of 0.4 pF, 300 Ω and 0.6 V with Γ = -sin x and its resistor's 4kT/R. The closed form kT/(R C² V² Δω²) is -112.16 dBc/Hz at 1 MHz, and the estimator gives it within 0.01 dB, both from Γ given directly and from synthetic kicks read through the zero crossings. A flicker case, a common-mode source, slow ports, tank rows shared from another table, kicks with negative charge and broken inputs are tested too.
