@@ -419,7 +419,7 @@ cw_fdiv fdiv 0 15f
 set num_threads=1
 $(for bit in 0 1 2 3; do echo "alter vb$bit dc = $(level $(( band >> bit & 1 )))"; done)
 alter vctl dc = $vc
-tran $osc_step 7n 0 $osc_step
+tran $osc_step 12n 0 $osc_step
 meas tran t_release when v(div_release)=$half rise=1
 meas tran c2s_input_v avg v(div2p) from=3n to=7n
 meas tran t_div4 when v(div4)=$half rise=1 td=3n
@@ -654,6 +654,15 @@ measure_blocks() {
   release=$(figure_line "$dir/divider.log" t_release | awk '{ print $3 }')
   divider=$(trace_divider "$dir/divider.dat" $release)
 
+  # The table's short runs load the first divider with 10 fF stand-ins and end
+  # before the amplitude has settled. The divider run carries the whole chain
+  # and runs on to 12 ns, so its settled frequency moves every row.
+  local f_chain f_alone chain_offset
+  f_chain=$("$blocks_measure" freq "$dir/divider.dat" tank --from 8e-9 --to 12e-9 | figure_of freq_hz) || return 1
+  f_alone=$(awk -v b=$lock_band -v m=$vmid '$1 == b && $2 == m { print $3 }' "$table")
+  [ -n "$f_alone" ] || { echo "blocks: no oscillator run in band $lock_band at vmid" >&2; return 1; }
+  chain_offset=$(calc "$f_chain - $f_alone")
+
   # PARAMETER FILE
   {
     echo "# transistor runs of every block at vdd $vdd V and $temp_c C (benches/lib/blocks.sh)"
@@ -674,7 +683,8 @@ measure_blocks() {
     echo "restart_s = 0.3e-6                # not measured yet"
     echo "leak_a = 0                        # not measured yet"
     echo
-    awk '{ printf "osc %d %s %.6e\n", $1, $2, $3 }' "$table" | sort -k2,2n -k3,3n
+    echo "# oscillator rows moved by $chain_offset Hz, the settled frequency with the divider chain in band $lock_band at vmid"
+    awk -v d=$chain_offset '{ printf "osc %d %s %.6e\n", $1, $2, $3 + d }' "$table" | sort -k2,2n -k3,3n
     echo
     paste <(awk '$1 == "pump_up" { print $2, $3 }' "$dir/pump.log") \
           <(awk '$1 == "pump_down" { print $2, $3 }' "$dir/pump.log") |
