@@ -32,15 +32,17 @@ First review
      - The bias holds a fraction of vdd across an rppd resistor of R1's type
        and width, so Icp·R1 is a resistor ratio times vdd.
      - Bias testbench: Icp·R1 is 1.813, 1.717 and 1.910 V at tt, ss_hot and
-       ff_cold (within 5.3%). Model bandwidth rows: pending.
+       ff_cold (within 5.3%). Model bench rows bandwidth_low,
+       bandwidth_high and phase_margin at every corner.
    * - 2
      - R1 = 10 kΩ, C1 = 21 pF, C2 = 1.3 pF put the closed-loop bandwidth at
        4.77 MHz, and the gain spread then misses 6 MHz.
      - high
      - R1 = 8.8 kΩ, C1 = 24 pF, C2 = 1.5 pF for 4.2 MHz and 62.7° at nominal
        gain.
-     - Filter testbench (zero and pole). Unit test of the linear analysis on
-       this hand case: pending with the model.
+     - Filter testbench (zero and pole). Unit test test_loop_gain on this
+       hand case (4.77 MHz and 62.9° for the old values, 4.21 MHz and 62.6°
+       for the new).
    * - 3
      - A one-sided binary search leaves the target up to 74 MHz from the
        band's vmid frequency, so the slowest band cannot lock.
@@ -48,14 +50,17 @@ First review
      - After the binary steps the neighbour across the last decision is
        counted and the nearer band is kept.
      - The loop bench picks its preset band by the same rule from transistor
-       runs. Logic bench sweep across a band step: pending with the logic.
+       runs. Logic bench cases sweep_6240 to sweep_6560 and the sweeps next to
+       band 0 and band 15 (nearest band, lock vctrl half a step inside the
+       range), and the logic's own unit bench in Icarus.
    * - 4
      - Band 0 is never counted, so the end-band failure rule can neither
        lock where lock is possible nor end an impossible calibration.
      - high
      - The final neighbour count measures the chosen band itself, retries
        are bounded, and an end band fails to cal_fail (see case 11).
-     - Logic bench cases at both end bands: pending with the logic.
+     - Logic bench cases end_0_outer and end_15_outer (lock), beyond_0 and
+       beyond_15 (cal_fail within a set time, pump tristated).
    * - 5
      - Kit flip-flops cannot give a 150 to 250 ps reset pulse. Both pump
        switches stay on up to 0.55 ns at ss_hot, and 5% mismatch then gives
@@ -64,26 +69,30 @@ First review
      - The reset pulse is budgeted as measured (at most 0.6 ns) and the
        replica amplifier holds the up current to the down current within 2%
        over the control range.
-     - Detector testbench: both-on 429 ps at tt and 607 ps at ss_hot. The
-       pump testbench feeds the pump from an ideal 50 µA, so its match of
-       0.9% at 0.3 V, vmid and vdd - 0.3 V says nothing of the bias block.
-       pfd_cp bench, fed from the bias block, with 10 mismatch samples at
-       every corner (rows static_phase_error and reference_spur).
+     - pfd_cp bench: both-on 350 ps at tt and 496 ps at ss_hot once the
+       reset path became one kit a21oi gate (607 ps before). The pump
+       testbench now feeds the pump from the bias block, and up and down
+       match within 0.75% at 0.3 V, vmid and vdd - 0.3 V at every corner.
+       Rows static_phase_error and reference_spur with 10 mismatch samples
+       at every corner.
    * - 6
      - In standby the reference keeps clocking the detector against a
        stopped feedback, and the pump dumps 0.5 to 1 pC at exit.
      - high
      - The detector has its own reset (pfd_rst), held through standby, and
        the lock detector is frozen and cleared.
-     - The detector's reset input is built and used by the loop bench.
-       Standby run with 100 µs of leakage: pending with the logic and model.
+     - Logic bench cases standby_100us at 195, 200 and 205 MHz (no loss of
+       lock, charge of the first detector cycle after release, relock). The
+       transistor run of the standby exit and the measured droop are not
+       built, and the relock row stays open.
    * - 7
      - The cold-lock budget left out the lock detector and reached 18 µs
        with no settling.
      - medium
      - Shorter waits and counts (8 cycles, 128 and 256), lock after 4 windows
        of 64 cycles, about 13.5 µs in all.
-     - Model cold_lock at 195, 200 and 205 MHz: pending.
+     - Model bench row cold_lock at 195, 200 and 205 MHz at every corner,
+       with its breakdown. Logic bench check of the lock flag's delay.
    * - 8
      - The loop bench's time-out covers its whole command, so a 22 to 30
        minute transistor run fails every loop row at once.
@@ -91,8 +100,9 @@ First review
      - The loop bench measures only what its run needs, times a 20 ns slice
        first and prints the projected and actual minutes, and sets its own
        time-out.
-     - Loop bench (projected_minutes, actual_minutes): 24 to 27 minutes a
-       corner with minutes = 50. The two-run substitute: pending.
+     - Loop bench (projected and actual minutes of each run). The
+       transistor run is cut to 400 ns after the first edge and the
+       reference step takes the two-run substitute.
    * - 9
      - Off bank switches with their nodes at vdd see 1.41 to 1.58 V, and the
        stress bound as written capped the amplitude at 0.12 V.
@@ -109,8 +119,9 @@ First review
      - medium
      - icp_trim is a plain register with one reset value, and the staggered
        varactor bias holds the slope.
-     - Pump testbench (current at trim codes 0, 3 and 7). Model bandwidth at
-       every band and lock point: pending.
+     - Pump testbench (current at trim codes 0, 3 and 7). Model bench rows
+       bandwidth_low, bandwidth_high and phase_margin at every band and lock
+       point with the reset trim.
 
 Second reading
 --------------
@@ -134,9 +145,8 @@ Second reading
      - The immediate cal_fail of an end band applies only after a fresh
        search at the present reference has chosen that band. Any other
        failure in band 0 or 15 starts a search first.
-     - Logic bench: lock in band 15, reference step to 205 MHz, relock in a
-       lower band without cal_fail (and the mirror case in band 0). Pending
-       with the logic.
+     - Logic bench cases moved_up_15, moved_down_0, standby_moved_up_15 and
+       standby_moved_down_0 (relock in another band without cal_fail).
    * - 12
      - Agreement taken as the rms difference over the larger peak excursion
        is diluted by the short vctrl pulse of a phase step: a model whose
@@ -146,8 +156,8 @@ Second reading
      - The rms difference is divided by the rms of the transistors' own
        excursion over the same window, taken from the initial value for the
        phase step and from the final value for the reference step.
-     - Loop bench comparison, with a unit test in which a model that never
-       moves scores 100%. Pending with the model.
+     - Unit test test_agreement (flat 100%, half amplitude 50%, swapped sign
+       200%). Loop bench rows model_phase_step and model_reference_step.
    * - 13
      - The pump bench named no control voltage, so the static error and spur
        could pass at vmid while a sample with more mismatch near 0.3 V
@@ -156,8 +166,8 @@ Second reading
      - Every pfd_cp sample is run at 0.3 V, vmid and vdd - 0.3 V, and the
        worst static error and spur are reported, with the highest measured
        Kvco over all lock points.
-     - Pump testbench and static-offset testbench at the three voltages
-       (typical, no mismatch). pfd_cp with 10 samples: pending.
+     - pfd_cp bench, 10 samples at every corner, three control voltages
+       each (rows static_phase_error and reference_spur).
    * - 14
      - The jitter sources left out the bias block, whose divider sets the
        varactor bias. A 30 kΩ source at 125 °C gives -104 dBc/Hz at 1 MHz
@@ -167,7 +177,9 @@ Second reading
        decoupling. The phase_noise deck includes the transistor bias with
        kicks at its varactor-bias and tail-bias outputs, and the jitter
        estimator lists the bias block and output buffer as sources.
-     - phase_noise bench and jitter estimator: pending.
+     - phase_noise bench by source (bias, varactor bias taps, varactor gate
+       resistors), row phase_noise. The jitter estimator's bias and output
+       buffer terms (model bench, row jitter).
 
 First transistor loop
 ---------------------
