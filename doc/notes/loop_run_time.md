@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The transistor loop ran 700 ns after the first feedback edge at 3.1 ps steps and took 24 to 27 minutes a corner on a quiet machine, after about 4 minutes of oscillator runs for the band search. That left no room for the 200 to 201 MHz reference step, which on transistors projects to about 55 minutes. With every helper's simulations sharing the machine, the first 20 ns slice of the loop deck took three times as long as before, and its projection of the run came out at 48 minutes.
+The transistor loop ran 700 ns after the first feedback edge at 3.1 ps steps and took 24 to 27 minutes a corner on a quiet machine, after about 4 minutes of oscillator runs for the band search. That left no room for the 200 to 201 MHz reference step, which on transistors projects to about 55 minutes. With other simulations sharing the machine, the first 20 ns slice of the loop deck took three times as long as before, and its projection of the run came out at 48 minutes.
 
 ## Cause
 
