@@ -12,12 +12,12 @@ source "$root/benches/lib/sim.sh"
 
 # CORNER FIGURES FROM OTHER BENCHES
 # The smallest oscillator amplitude over the bands (vco bench), and the
-# transistor loop's mean phase error in lock and its lock vctrl (loop bench,
-# sign-off run), typed in because benches share no results.
+# transistor loop's mean phase error in lock and its preset vctrl (loop bench,
+# 400 ns run), typed in because benches share no results.
 case $corner in
-  tt)      amplitude=0.59; loop_error=-14.2; loop_vctrl=0.607 ;;
-  ss_hot)  amplitude=0.39; loop_error=-16.4; loop_vctrl=0.659 ;;
-  ff_cold) amplitude=0.78; loop_error=-10.4; loop_vctrl=0.591 ;;
+  tt)      amplitude=0.66; loop_error=-10.7; loop_vctrl=0.585 ;;
+  ss_hot)  amplitude=0.46; loop_error=-7.6; loop_vctrl=0.594 ;;
+  ff_cold) amplitude=0.85; loop_error=-4.7; loop_vctrl=0.679 ;;
   *) echo "pfd_cp: no typed-in figures for corner $corner" >&2; exit 1 ;;
 esac
 

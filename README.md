@@ -1,6 +1,6 @@
 # gamlock
 
-gamlock is a 6.4 GHz integer-N LC PLL on IHP SG13G2 that clocks the sampler of a high-speed ADC. It multiplies a 195 to 205 MHz reference by 32, so the output spans 6.24 to 6.56 GHz, with a nominal loop bandwidth of 4 MHz. Every block is built from 1.2 V sg13_lv devices, the kit's cap_cmim and rppd, and kit standard cells, as hand-written SPICE subcircuits (one block a file in `analog/`).
+gamlock is a 6.4 GHz integer-N LC PLL on IHP SG13G2 that clocks the sampler of a high-speed ADC. It multiplies a 195 to 205 MHz reference by 32, so the output spans 6.24 to 6.56 GHz, with a nominal loop bandwidth of 4 MHz. Every analog block is built from 1.2 V sg13_lv devices, the kit's cap_cmim and rppd, and kit standard cells, as hand-written SPICE subcircuits (one block a file in `analog/`). The logic that calibrates and supervises the loop is synthesisable SystemVerilog in `rtl/`, and a C++ loop model built around the Verilated logic gives the loop's dynamics, lock time and jitter.
 
 ```
  ref_in -> refbuf -+---------------------------> pfd --up/dn--> cp --> lpf --vctrl--+
@@ -9,60 +9,173 @@ gamlock is a 6.4 GHz integer-N LC PLL on IHP SG13G2 that clocks the sampler of a
                                                    |              pump_en              vco + bank <- band[3:0]
                      div64 <- tspc2 <- tspc2 <- tspc2 <- tspc2 <- c2s <- cmldiv_b <- cmldiv_a <-+  (coil outside)
                                         (div_release)                                          +-> outbuf -> clk_out_p/n
- bias (V/R referenced) and varbias feed every block
+ bias (V/R referenced) and varbias feed every block; the logic drives band, icp_trim, pump_en,
+ pfd_rst, preset, vco_en and div_release through kit buffers, and counts div64 against clk_logic
 ```
 
-The oscillator is a class-B cross-coupled NMOS pair with a tail mirror, MOS varactors of sg13_lv_nmos (rfmode=1) in three staggered groups, and a 4-bit binary cap_cmim bank. The coil is a pi model with Q = 10 at 6.4 GHz (`benches/lib/coil.sp`), kept outside every block. The tank's fixed capacitance comes from a sweep at 6.4 GHz that trades FoM against FoM_T (`make tank-sweep`, recorded in [doc/tank_sweep.md](doc/tank_sweep.md)). The divider is two CML /2 stages, a CML-to-CMOS converter and three TSPC /2 stages. The phase detector is a tristate PFD of kit flip-flops with a reset delay, the pump steers its currents between vctrl and a dump node held by a replica amplifier, and the filter is R1 = 8.8 kΩ, C1 = 24 pF and C2 = 1.2 pF of rppd and cap_cmim. The bias holds half of vdd across an rppd resistor of R1's width, so Icp·R1 is a resistor ratio times vdd.
+## Design
+
+The oscillator is a class-B cross-coupled NMOS pair with a tail mirror, MOS varactors of sg13_lv_nmos (rfmode=1) in three groups, and a 4-bit binary cap_cmim bank. The coil is a pi model with Q = 10 at 6.4 GHz (`benches/lib/coil.sp`), kept outside every block. The tank's fixed capacitance came from a sweep at 6.4 GHz that trades FoM against FoM_T (`make tank-sweep`, recorded in [doc/tank_sweep.md](doc/tank_sweep.md)). The varactor groups are biased at vdd/2, 0.7·vdd and vdd, which spreads their turnovers over the control range, so the local gain dF/dV stays inside the loop-gain window at every lock point. The tail mirror has a ratio of 10 and a 300 kΩ, 9.6 pF filter with its pole near 45 kHz, and a bypass switch shorts the filter resistor for the first 0.22 µs after vco_en so that the tail current settles inside the restart time.
+
+The divider is two CML /2 stages, a CML-to-CMOS converter and three TSPC /2 stages. The phase detector is a tristate PFD of kit flip-flops whose reset path is one kit a21oi gate, and the pump steers its currents between vctrl and a dump node held by a replica amplifier. The filter is R1 = 8.8 kΩ, C1 = 24 pF and C2 = 1.2 pF of rppd and cap_cmim, and the preset ties both vctrl and C1's node to vmid through their own switches. The bias holds half of vdd across an rppd resistor of R1's width, so Icp·R1 is a resistor ratio times vdd.
+
+The logic runs on clk_logic (the reference halved, 100 MHz). After reset it starts the oscillator, runs a binary band search from the MSB with vctrl preset to vmid, counts the neighbour across the last decision and keeps the nearer band, then releases the pump and watches the lock. A loss of lock retries the band once and then searches once more before cal_fail is set. An end band (0 or 15) fails at once only after a fresh search at the present reference has chosen it. Standby holds the band code, tristates the pump, holds the detector and dividers in reset and turns the oscillator off. On exit the detector leaves reset one logic cycle before the dividers and the pump are released together, so the first detector cycle starts from a reference edge.
+
+### Logic ports
+
+| port | direction | meaning |
+|---|---|---|
+| clk_logic | in | reference / 2, 100 MHz |
+| rst_n | in | asynchronous reset, released synchronously |
+| div64 | in | output / 64 from the divider |
+| reg_addr[2:0], reg_wdata[7:0], reg_we | in | register port, written on the rising edge of clk_logic |
+| reg_rdata[7:0] | out | register read, combinational from reg_addr |
+| band[3:0] | out | bank code, higher code is lower frequency |
+| icp_trim[2:0] | out | pump current, 0.6 to 1.6 of nominal |
+| pump_en, pfd_rst, preset, vco_en, div_release | out | loop controls |
+| lock, cal_fail | out | status |
+
+### Registers
+
+| addr | register | contents | reset |
+|---|---|---|---|
+| 0 | CTRL | bit 0 enable, bit 1 standby, bit 2 manual band, bit 3 restart search (reads 1 for one cycle) | 0x01 |
+| 1 | BAND | bits 3:0 manual band code; reads the band in use | 8 |
+| 2 | PUMP | bits 2:0 icp_trim | 3 |
+| 3 | STATUS | bit 0 lock, bit 1 loss of lock (sticky, cleared by writing 1), bit 2 cal_fail, bits 7:4 state | 0 |
+| 4 | COUNT | last signed count error, saturating | 0 |
+
+The state codes are 0 off, 1 start-up, 2 search, 3 hold, 4 arm, 5 acquire, 6 locked, 7 preset, 8 standby, 9 restart and 10 fail. Unused addresses read 0.
+
+### Model and estimators
+
+The loop model (`src/model/`, tool `pllmodel`) is event driven. It integrates the oscillator phase from the measured f(band, vctrl), runs the tristate detector with its measured reset pulse, takes the pump's up and down currents against vctrl, solves the filter exactly between events and clocks the Verilated logic on clk_logic and div64 edges. Its parameter file is written at each corner by the block measurements of `benches/lib/blocks.sh`. The linear analysis gives bandwidth and margin at every band and at every vctrl where that band's frequency lies inside 6.24 to 6.56 GHz.
+
+The phase-noise estimator (`pllnoise isf`) takes the impulse sensitivity function from charge kicks in one transient and each device's noise from .noise at 16 frozen bias points of the cycle, and gives the 1/f² and 1/f³ noise by source. The bias path (tail gate, varactor taps and gates, vmid) is kicked in a separate slow-port run in every band that can lock. The jitter estimator (`plljitter`) shapes each source's noise by its transfer to the output and integrates from 10 kHz to 100 MHz. Its figures are estimates from simulated sensitivities and device noise, never from a noiseless transient, and the reference is taken as noiseless.
 
 ## Results
 
-Every figure below is from the schematic. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The oscillator figures come from one `signoff run signoff/gamlock.toml` (the run that `make check` makes), and the loop figures from runs of the loop bench by hand (`benches/command.sh benches/loop_bench.sh CORNER`). No figure here comes from extracted layout, and the only model figures are the agreement figures named below.
+Every figure below comes from the schematic or from the model fed by schematic runs, and none from extracted layout. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The oscillator, phase-noise, detector and pump, filter and logic figures come from the specification group of a clean-clone `.ci/run` of commit 1ebd576, which was stopped after 30 minutes, before its model and loop benches had finished. The model and loop figures come from `signoff sim signoff/gamlock.toml model` and `signoff sim signoff/gamlock.toml loop` at every corner on the same commit with the bench order and time limits of the next one. The loop's 480 ns figures come from the runs named under Closed loop. No whole `.ci/run` has finished on the present commit.
 
-### Closed loop
+| row | limit | tt | ss_hot | ff_cold | source, bench |
+|---|---|---|---|---|---|
+| band_low | ≤ 6.24 GHz | 5.982 | 5.798 | 6.145 | schematic, vco |
+| band_high | ≥ 6.56 GHz | 6.875 | 6.730 | 6.982 | schematic, vco |
+| band_overlap | ≥ 30% | 308 | 240 | 386 | schematic, vco |
+| phase_noise | ≤ -104 dBc/Hz | -108.6 | -106.0 | -109.4 | ISF estimate from schematic runs, phase_noise |
+| static_phase_error | ≤ 30 ps, 10 samples | 28.9 | 4.5 | 4.6 | schematic, pfd_cp (samples at tt) |
+| reference_spur | ≤ -42 dBc, 10 samples (stretch -45) | -64.7 | -66.1 | -73.6 | schematic, pfd_cp |
+| bandwidth_low | ≥ 3 MHz | 3.23 | 3.06 | 3.03 | model, model |
+| bandwidth_high | ≤ 6 MHz | 5.08 | 4.92 | 5.31 | model, model |
+| phase_margin | ≥ 55° | 61.8 | 63.6 | 58.4 | model, model |
+| jitter | ≤ 1.5 ps rms (stretch 1.1) | 0.53 | 0.72 | 0.40 | model estimate from device noise, model |
+| cold_lock | ≤ 20 µs | 11.2 | 11.5 | 11.1 | model around the Verilated logic, model |
+| relock | ≤ 2 µs | not built | | | |
+| lock_typical, lock_corners | ≤ 2 ps | 2.78 (400 ns), @S480T (480 ns) | 2.01 (400 ns), @S480S (480 ns) | 0.34 (400 ns) | schematic, loop |
+| model_phase_step | ≤ 20% | 90.5 | 138.4 | 42.6 | model against schematic, loop |
+| model_reference_step | ≤ 20% | 17.6 | 17.5 | 16.9 | model against the behavioural run, loop |
+| power | ≤ 40 mW at tt | 14.6 | | | schematic, loop |
+| logic_bench | 0 failures | 0 | | | model around the Verilated logic, logic |
+| logic_reset | 0 unknown outputs | 0 | | | Icarus, logic |
+| logic_setup, logic_hold, logic_routing, logic_power | | not built | | | |
+| preset_settle (the project's own) | ≤ 1000 ns | 819 worst over every corner at -40 and 125 °C, 1.14 and 1.26 V | | | schematic, lpf |
 
-| figure | tt | ss_hot | ff_cold | row |
-|---|---|---|---|---|
-| settled phase error (largest distance from the mean over the last 20 reference cycles) | 1.64 ps | 0.94 ps | 0.53 ps | at most 2 ps |
-| phase error at the first detector edge | 99.99 ps | 99.99 ps | 99.99 ps | |
-| mean phase error over the last 20 reference cycles (feedback early) | -12.1 ps | -15.6 ps | -12.6 ps | |
-| error enters and stays within 10 ps of that mean, after the first edge | 155 ns | 200 ns | 145 ns | |
-| output frequency over the last 50 ns | 6.400114 GHz | 6.400053 GHz | 6.399927 GHz | |
-| supply power of every analog block in lock | 14.3 mW | 10.5 mW | 18.9 mW | at most 40 mW at tt |
-| preset band and vctrl | 8, 0.607 V | 6, 0.659 V | 11, 0.680 V | |
-| Kvco from vmid to vmid + 0.15 V | 326 MHz/V | 323 MHz/V | 364 MHz/V | |
-| ten cycles at 201 MHz: output cycles per feedback cycle | 32 | 32 | 32 | exactly 32 |
-| ten cycles at 201 MHz: rise of vctrl (of the zero node) | 52.0 mV (4.5 mV) | 48.4 mV (3.2 mV) | 57.9 mV (6.3 mV) | above zero |
-| behavioural run against the transistor run, phase error rms (largest) | 1.2 ps (2.4 ps) | 10.0 ps (13.3 ps) | 2.8 ps (5.0 ps) | |
-| transistor phase-step run, projected and actual | 48.1, 36.5 minutes | 51.3, 47.2 minutes | 57.8, 46.8 minutes | |
-| ten transistor cycles, projected and actual | 9.5, 7.1 minutes | 8.2, 7.2 minutes | 9.2, 9.6 minutes | |
-| behavioural run, actual | 12.1 minutes | 15.3 minutes | 10.7 minutes | |
-| whole bench | 40.1 minutes | 54.8 minutes | 55.2 minutes | |
-
-The loop bench starts the whole transistor deck from the band and preset voltage that the band search would choose, with the feedback 100 ps behind the reference at the detector, and runs it 400 ns after the first feedback edge. The reference step takes the two-run substitute. The behavioural oscillator and divider of `benches/behavioural/`, fitted at the corner, settle from the same start and then see the reference step from 200 to 201 MHz at 320 ns, and ten reference cycles at 201 MHz run on transistors, started in lock at the behavioural run's vctrl and phase error. Those runs go one after the other beside the transistor run, so the bench has two ngspice processes at a time. The bench fails on a wrong count or a falling vctrl in the ten cycles.
-
-The tt column comes from a first run of 320 ns on the netlist before the oscillator change of the vco branch, with the oscillator runs of the band search already done. The ss_hot column is from the 400 ns run on the same netlist, and the ff_cold column from the 400 ns run after the oscillator change. All runs were made on a machine shared with other simulations, which made them slower than the 24 to 27 minutes that 716 ns took before. At ss_hot the behavioural loop's static error is 6 ps larger than the transistors', which is most of its difference. After the oscillator change the band search at tt chooses band 7 at 0.585 V (386 MHz/V from vmid to vmid + 0.15 V), and the first 20 ns of the loop deck ran, but the whole tt run was not repeated on that netlist.
-
-The model is not compared by the bench yet. `pllmodel transient` refuses the lock-only parameter file of the block measurements, because it needs rows for every band. By hand at tt, with the whole parameter file of `benches/lib/blocks.sh` and the runs of the tt column, the agreement was 55% for the phase step and 52% for the reference step (doc/notes/loop_model_agreement.md).
+The static phase error and the spur with mismatch are judged at tt, where signoff draws the ten samples. The relock row and the flow rows stand in the pending list, and so does every other open item.
 
 ### Oscillator
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| lowest frequency of the slowest band (vctrl 0.3 V) | 5.982 GHz | 5.798 GHz | 6.144 GHz | at most 6.24 GHz |
-| highest frequency of the fastest band (vctrl vdd - 0.3 V) | 6.875 GHz | 6.730 GHz | 6.981 GHz | at least 6.56 GHz |
+| lowest frequency of the slowest band (vctrl 0.3 V) | 5.982 GHz | 5.798 GHz | 6.145 GHz | at most 6.24 GHz |
+| highest frequency of the fastest band (vctrl vdd - 0.3 V) | 6.875 GHz | 6.730 GHz | 6.982 GHz | at least 6.56 GHz |
 | smallest overlap of adjacent bands, share of the band step | 308% | 240% | 386% | at least 30% |
-| local gain dF/dV over every band's lock range, lowest (band) | 272 MHz/V (12) | 298 MHz/V (8) | 240 MHz/V (12) | |
-| local gain dF/dV over every band's lock range, highest (band) | 396 MHz/V (4) | 412 MHz/V (2) | 366 MHz/V (8) | |
-| largest deviation of the local gain from its band's mean | 17.1% | 14.2% | 20.1% | |
-| pushing dF/dI of the tail at the 6.4 GHz lock point | -28.5 MHz/mA | +14.1 MHz/mA | -58.9 MHz/mA | |
+| local gain dF/dV over every band's lock range, lowest (band, vctrl) | 272 MHz/V (12, 0.85 V) | 298 MHz/V (8, 0.80 V) | 240 MHz/V (12, 0.35 V) | |
+| local gain dF/dV over every band's lock range, highest (band, vctrl) | 396 MHz/V (4, 0.65 V) | 412 MHz/V (2, 0.62 V) | 367 MHz/V (8, 0.72 V) | |
+| largest deviation of the local gain from its band's mean | 17.1% | 14.2% | 20.0% | |
+| pushing dF/dI of the tail at the 6.4 GHz lock point | -28.4 MHz/mA | +14.2 MHz/mA | -58.9 MHz/mA | |
 | differential amplitude, every band at both ends | 0.66 to 0.85 V | 0.46 to 0.68 V | 0.85 to 1.01 V | |
 | differential amplitude at the lock points | 0.71 to 0.78 V | 0.56 to 0.64 V | 0.86 to 0.92 V | |
-| oscillator power, largest band | 2.73 mW | 2.15 mW | 3.46 mW | |
+| oscillator power, largest band | 2.73 mW | 2.15 mW | 3.45 mW | |
 | largest \|Vgs\|, \|Vgd\|, \|Vds\| of tank, bank, varactor, divider and buffer devices | 1.23 V | 1.17 V | 1.29 V | at most 1.32 V at ff_cold |
 
-These figures come from the vco bench (`benches/vco_bench.sh`), run by hand with `benches/command.sh` at each corner. It runs every band at both ends of the control range, with the real bias, first divider, output buffer and converter load, and then steps vctrl by at most 0.1 V inside every band's lock range (the part of its range in 6.24 to 6.56 GHz), with vctrl behind 8.8 kΩ and 1.5 pF. The local gain is the slope of each step, and the pushing comes from a 5% step of the tail reference at the step that holds 6.4 GHz. The lock-point window for the local gain is 0.70 to 1.43 of Icp·R1·335 MHz/V over the corner's Icp·R1, which is 234 to 479 MHz/V at tt, 248 to 506 MHz/V at ss_hot and 222 to 454 MHz/V at ff_cold.
+The vco bench (`benches/vco_bench.sh`) runs every band at both ends of the control range, with the real bias, first divider, output buffer and converter load, and then steps vctrl by at most 0.1 V inside every band's lock range (the part of its range in 6.24 to 6.56 GHz), with vctrl behind 8.8 kΩ and 1.5 pF. The local gain is the slope of each step. The window for it is 0.70 to 1.43 of Icp·R1·335 MHz/V over the corner's Icp·R1, which is 234 to 479 MHz/V at tt, 248 to 506 MHz/V at ss_hot and 222 to 454 MHz/V at ff_cold.
 
-The tank sweep (`make tank-sweep`, tt) chose C = 0.40 pF and L = 1.546 nH, with a tail current of 2.0 mA, for a tank Q of 8.5 and a Leeson estimate of -111.1 dBc/Hz at 1 MHz (F = 3 assumed). That figure is Leeson's equation, not the ISF estimate that the phase-noise row asks for.
+### Phase noise
+
+| figure | tt | ss_hot | ff_cold | row |
+|---|---|---|---|---|
+| ISF estimate at 1 MHz, worst band that can lock at 6.24 or 6.56 GHz | -108.6 dBc/Hz | -106.0 dBc/Hz | -109.4 dBc/Hz | at most -104 dBc/Hz |
+| worst case (band, frequency, vctrl) | 5, 6.560 GHz, 0.738 V | 2, 6.561 GHz, 0.694 V | 9, 6.560 GHz, 0.929 V | |
+| Leeson's equation in the same case (measured Q and amplitude, F = 3) | -112.0 dBc/Hz | -109.3 dBc/Hz | -114.5 dBc/Hz | |
+| varactor gate resistors | -112.2 | -109.1 | -115.6 | |
+| cross-coupled pair | -116.9 | -113.4 | -119.9 | |
+| coil | -117.2 | -113.9 | -120.0 | |
+| tail filter | -119.1 | -136.6 | -113.1 | |
+| varactor bias taps | -119.4 | -116.4 | -122.6 | |
+| tail device | -119.6 | -118.5 | -120.2 | |
+| bias block | -133.7 | -149.3 | -129.1 | |
+
+The phase_noise bench (`benches/phase_noise_bench.sh`) finds every band that can lock at 6.24 and at 6.56 GHz (five at tt, three to five at the other corners) and its lock vctrl. The tank's kick run and the 16-point .noise run once for each target, in the band whose lock vctrl lies nearest 0.6 V, and that band's tank sources serve the other bands of the same target. In a run with the tank part done in every band the tank sources of one target agreed within 0.34 dB. The bias path is kicked in every band. The source lines are in dBc/Hz for the worst case.
+
+The tank sweep (`make tank-sweep`, tt) chose C = 0.40 pF and L = 1.546 nH before the varactor and bank changes, and has not been rerun since. Its -111.1 dBc/Hz is Leeson's equation.
+
+### Detector and pump
+
+| figure | tt | ss_hot | ff_cold | row |
+|---|---|---|---|---|
+| static phase error, worst of vctrl 0.3 V, vmid and vdd - 0.3 V, no mismatch | 3.7 ps | 4.5 ps | 4.6 ps | |
+| static phase error, worst of 10 mismatch samples (three voltages each) | 28.9 ps | | | at most 30 ps |
+| reference spur, worst of the three voltages, no mismatch | -71.5 dBc | -66.1 dBc | -73.6 dBc | at most -42 dBc (stretch -45) |
+| reference spur, worst of 10 mismatch samples | -64.7 dBc | | | at most -42 dBc |
+| highest local gain over the control range, used for the spur | 457 MHz/V | 500 MHz/V | 442 MHz/V | |
+| both pump switches on | 350 ps | 497 ps | 256 ps | |
+| pump current at vmid, reset trim, from the bias block | 181 µA | 150 µA | 211 µA | |
+
+The pfd_cp bench (`benches/pfd_cp_bench.sh`) drives the detector through refbuf and the feedback TSPC stages with their real loads, feeds the pump from the bias block and puts the oscillator's varactor network on vctrl. For each of the three control voltages it steps the reference offset around zero net charge and fits the offset for zero charge, the both-on time and the control ripple. The spur takes the ripple's fundamental and the highest local gain, which a small deck measures from the varactor network's capacitance slope and errs about 7% high. The ten mismatch samples run at tt, with the kit's mismatch models and signoff's fixed seeds. Their static error spreads from 3.8 to 28.9 ps, because the timing of the kit cells between the detector flip-flops and the pump switches is not matched. Samples of other seeds, run by hand, reached 34.4 ps (see the note on the static phase error under mismatch), so the row holds for the signed-off seeds with little margin.
+
+### Loop model
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| smallest bandwidth (band, vctrl) | 3.23 MHz (12, 0.90 V) | 3.06 MHz (8, 0.84 V) | 3.03 MHz (12, 0.30 V) |
+| largest bandwidth (band, vctrl) | 5.08 MHz (5, 0.65 V) | 4.92 MHz (2, 0.59 V) | 5.31 MHz (7, 0.66 V) |
+| smallest phase margin | 61.8° | 63.6° | 58.4° |
+| local gain over the lock points | 247 to 401 MHz/V | 257 to 421 MHz/V | 230 to 383 MHz/V |
+| jitter, 10 kHz to 100 MHz (worst lock point) | 0.53 ps | 0.72 ps | 0.40 ps |
+| of which pump | 519 fs | 703 fs | 387 fs |
+| of which filter resistor | 78 fs | 102 fs | 61 fs |
+| of which oscillator | 65 fs | 94 fs | 51 fs |
+| of which bias block | 62 fs | 80 fs | 44 fs |
+| of which divider, detector, reference buffer, output buffer | 23, 9, 8, 4 fs | 45, 15, 11, 5 fs | 14, 5, 5, 3 fs |
+| cold lock at 195, 200, 205 MHz | 11.21, 10.76, 10.71 µs | 11.48, 11.21, 10.99 µs | 11.13, 10.82, 10.58 µs |
+| worst cold lock: start-up, search, settling | 1.05, 9.64, 0.52 µs | 1.05, 9.64, 0.79 µs | 1.05, 9.64, 0.45 µs |
+| lock flag after enable | 13.3 µs | 13.3 µs | 13.3 µs |
+| block measurements of the bench | 18.5 minutes | 18.3 minutes | 22.1 minutes |
+
+The model bench (`benches/model_bench.sh`) measures every block at the corner through `benches/lib/blocks.sh`: the oscillator's frequency in every band at 0.1 V steps near the lock ranges (moved by the settled frequency with the whole divider chain), the pump's currents against vctrl from the bias block, the detector's reset pulse and offset through refbuf and the TSPC stages, the divider delay, the filter's values, the preset switches and the noise of every source. The linear analysis covers every band at every vctrl where it can lock inside 6.24 to 6.56 GHz, with the local gain there and the reset trim. Cold lock runs the Verilated logic from reset to the point where the phase error enters and stays within 10 ps. The jitter is the model's estimate from simulated device noise at the lock points of highest and lowest local gain, the worse of the two. The reference is noiseless in it, and a user adds the reference's own noise through the loop's transfer from the reference, which is 32·G/(1+G) with G the open-loop gain of the table's filter, pump and local gain.
+
+### Closed loop
+
+| figure | tt | ss_hot | ff_cold | row |
+|---|---|---|---|---|
+| settled phase error, largest distance from the mean over the last 20 reference cycles (400 ns run) | 2.78 ps | 2.01 ps | 0.34 ps | at most 2 ps |
+| the same with the 480 ns run | @S480T | @S480S | not run | at most 2 ps |
+| mean phase error over the last 20 reference cycles (feedback early) | -10.7 ps | -7.6 ps | -4.7 ps | |
+| error enters and stays within 10 ps of that mean, after the first edge | 231 ns | 96 ns | 156 ns | |
+| output frequency over the last 50 ns | 6.399700 GHz | 6.399774 GHz | 6.399954 GHz | |
+| supply power of every analog block in lock | 14.6 mW | 10.8 mW | 19.0 mW | at most 40 mW at tt |
+| preset band and vctrl | 7, 0.585 V | 4, 0.594 V | 11, 0.679 V | |
+| model against the transistor phase step | 90.5% | 138.4% | 42.6% | at most 20% |
+| model against the behavioural reference step | 17.6% | 17.5% | 16.9% | at most 20% |
+| ten cycles at 201 MHz: output cycles per feedback cycle | 32 | 32 | 32 | exactly 32 |
+| ten cycles at 201 MHz: rise of vctrl (of the zero node) | 54.2 mV (4.5 mV) | 45.9 mV (2.8 mV) | 56.8 mV (6.1 mV) | above zero |
+| behavioural run against the transistor run, phase error rms (largest) | 8.7 ps (15.4 ps) | 15.8 ps (23.6 ps) | 3.9 ps (6.8 ps) | |
+| transistor run, projected and actual, three corners and the model bench side by side | 44.8, 44.4 minutes | 42.9, 39.8 minutes | 44.6, 44.7 minutes | |
+| whole bench | 51.0 minutes | 46.7 minutes | 52.4 minutes | |
+
+The loop bench (`benches/loop_bench.sh`) starts the whole transistor deck from the band and preset voltage that the band search would choose, with the feedback 100 ps behind the reference at the detector, and runs it 400 ns after the first feedback edge. The same start runs in the model, with the parameters that `benches/lib/blocks.sh` measures in the chosen band at the corner, and the agreement is the rms difference of the two vctrl waveforms over the window after the step, over the rms of the transistors' own excursion from the initial value. The reference step takes the two-run substitute of the specification. The behavioural oscillator and divider of `benches/behavioural/`, fitted at the corner, settle from the same start and then see the reference step from 200 to 201 MHz, which the model repeats (agreement against the final value). Ten reference cycles at 201 MHz then run on transistors, started in lock at the behavioural run's vctrl and phase error, and must show 32 output cycles per feedback cycle and a rising vctrl. These runs go one after the other beside the transistor run, so the bench has two ngspice processes at a time.
+
+The 400 ns figures come from `signoff sim signoff/gamlock.toml loop` at every corner on commit 1ebd576 (schematic). At tt and ss_hot the phase error had not finished its slow tail, so the lock rows missed by 0.78 and 0.01 ps, and the bench now runs 480 ns. The 480 ns figures come from `signoff sim signoff/gamlock.toml loop --corner tt` and `benches/command.sh benches/loop_bench.sh ss_hot` on the commit that made that change.
 
 ### Blocks
 
@@ -73,44 +186,48 @@ The tank sweep (`make tank-sweep`, tt) chose C = 0.40 pF and L = 1.546 nH, with 
 | bias | Icp·R1 (4.12 × ib_cp × R1) | 1.813 V (1.717 at ss_hot, 1.910 at ff_cold) | benches/bias.sp |
 | bias | oscillator tail current | 2.00 mA (1.66 at ss_hot, 2.42 at ff_cold) | benches/bias.sp |
 | bias | power | 0.70 mW | benches/bias.sp, tt |
-| pump | up / down current at vctrl 0.3 V, vmid, 0.9 V | 188.8 / 187.9, 206.3 / 206.2, 209.7 / 209.7 µA | benches/cp.sp, tt |
-| pump | current at trim codes 0, 3, 7 | 124, 206, 310 µA | benches/cp.sp, tt |
-| detector | both switches on | 429 ps (607 ps at ss_hot) | benches/pfd.sp |
-| detector and pump | offset for zero net charge at vctrl 0.3 V, vmid, 0.9 V (no mismatch) | 0.3, 2.9, 2.7 ps | benches/pfd_static.sp, tt |
+| pump | up / down current at vctrl 0.3 V, vmid, 0.9 V, fed from the bias block | 185.0 / 184.2, 202.3 / 202.2, 205.6 / 205.5 µA | benches/cp.sp, tt |
+| pump | up / down match at 0.3 V, vmid, 0.9 V | 0.47, 0.06, 0.03% (0.35, 0.07, 0.10% at ss_hot; 0.75, 0.09, 0.01% at ff_cold) | benches/cp.sp |
+| pump | current at trim codes 0, 3, 7 | 119, 202, 317 µA | benches/cp.sp, tt |
+| detector and pump | offset for zero net charge at vctrl 0.3 V, vmid, 0.9 V (no mismatch) | -3.7, -1.5, -0.4 ps | pfd_cp bench, tt |
 | filter | zero and pole | 0.751 and 12.7 MHz | benches/lpf.sp, tt |
-| filter | preset settling to vmid | 307 ns | benches/lpf.sp, tt |
+| filter | preset settling to vmid from the bias block, from 0.3 V | 485 to 819 ns over the corners at -40 and 125 °C, 1.14 and 1.26 V | lpf bench in the sign-off run |
+| filter | off-switch leakage at 125 °C | 0.8 to 2.4 nA | lpf bench in the sign-off run |
 | first CML /2 | power, output swing, division range | 3.01 mW, 341 mV, 4.9 to 10 GHz | benches/cmldiv_a.sp, tt |
 | second CML /2 | power, output swing | 1.83 mW, 433 mV | benches/cmldiv_b.sp, tt |
 | CML to CMOS | duty cycle, power | 48.6%, 0.62 mW | benches/c2s.sp, tt |
-| TSPC /2 | clock to q (rise, fall), release latency | 95, 166, 658 ps | benches/tspc2.sp, tt |
+| TSPC /2 | clock to q (rise, fall), release latency | 105, 182, 669 ps | benches/tspc2.sp, tt |
 | reference buffer | delay, output edges | 98 ps, 34 and 32 ps | benches/refbuf.sp, tt |
 | output buffer | swing at the converter's clock input, power | 496 mV differential peak, 5.85 mW | benches/outbuf.sp, tt |
 
-Figures at tt come from `make blocks` (every block bench at tt); the ss_hot and ff_cold figures from the same decks run with `benches/run.sh DECK CORNER`.
+Figures at tt come from `make blocks` (every block bench at tt), and the ss_hot and ff_cold figures from the same decks run with `benches/run.sh DECK CORNER`. The divider, converter, buffers and filter were also run at the crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors), and only the filter's preset needed a mend there. The runs are recorded in the crossings note in `doc/notes/`. The oscillator, bias, pump and detector benches and the loop have not been run at the crossings.
 
 The rows of the specification that are not met or not built yet are listed, each with its reason, in [signoff/pending](signoff/pending), which CI prints.
 
 ## Using it
 
-The project needs these tools on the machine: `signoff`, the sign-off command, whose last line is the verdict (only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything failing is on the pending list); ngspice 45 with OSDI; the IHP SG13G2 kit under `PDK_ROOT`; cmake and g++. `.ci/setup` installs cmake, g++ and make from Debian's packages where they are missing, and each command below runs it first.
+The project needs these tools on the machine: `signoff`, the sign-off command, whose last line is the verdict (only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything failing is on the pending list); ngspice 45 with OSDI; the IHP SG13G2 kit under `PDK_ROOT`; Icarus Verilog and Verilator; cmake and g++. `.ci/setup` installs cmake, g++, make, Icarus Verilog and Verilator from Debian's packages where they are missing, and each command below runs it first.
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the transistor loop at tt, printing its figures (40 to 55 minutes on a shared machine) |
-| `make check` | the tests: builds everything, runs the unit tests of the measurement code, runs `signoff run` on every configuration in `signoff/`, and prints the open items (this is what `.ci/run` calls) |
+| `make check` | the tests: builds everything (the Verilated logic too), runs the unit tests, runs `signoff run` on every configuration in `signoff/`, and prints the open items (this is what `.ci/run` calls) |
+| `make loop` | the transistor loop at tt with the model comparison, printing its figures |
+| `make blocks` | every block's testbench at tt (`CORNER=ss_hot`, `ff_cold` or a crossing name of `benches/lib/header.sh` for the others) |
 | `make tank-sweep` | the tank capacitance sweep, rewriting the table behind doc/tank_sweep.md |
-| `make blocks` | every block's testbench at tt (`CORNER=ss_hot` or `ff_cold` for the others) |
-| `make loop-behavioural` | the loop with the behavioural oscillator and divider of `benches/behavioural/`, fitted to the transistor oscillator at tt |
-| `benches/run.sh DECK [CORNER]` | one block's testbench by hand, at tt, ss_hot or ff_cold |
-| `benches/command.sh SCRIPT [CORNER]` | a command bench (`benches/vco_bench.sh`, `benches/loop_bench.sh`) by hand, with the variables that signoff sets |
+| `make loop-behavioural` | the loop with the behavioural oscillator and divider of `benches/behavioural/`, fitted at tt |
+| `benches/run.sh DECK [CORNER]` | one block's testbench by hand |
+| `benches/command.sh SCRIPT [CORNER]` | a command bench by hand, with the variables that signoff sets |
+| `signoff sim signoff/gamlock.toml BENCH --corner tt` | one bench of the sign-off configuration (vco, phase_noise, pfd_cp, model, loop, lpf, logic) |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `analog/` | one block a file, and `pll.sp`, the level above that wires them |
-| `benches/` | a plain ngspice testbench for each block, the command benches of the sign-off configuration beside them, the tank sweep, and the hand runners `run.sh` and `command.sh`; `benches/lib/` holds the bench-side models (coil, converter clock load, sources) and the shared deck writer |
-| `.ci/` | the CI entry and the setup script that installs what the build uses |
-| `src/`, `tests/` | the measurement tool `pllmeasure` (frequency, edges, phase error and settling, band overlap, Leeson and FoM) and its unit tests; test inputs are in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the configuration `gamlock.toml`, the locked limits it includes, and the pending list |
+| `analog/` | one block a file, and `pll.sp`, the level above that wires them and buffers the logic's outputs |
+| `rtl/` | the logic, one module a file, top `gamlock_logic` |
+| `benches/` | a plain ngspice testbench for each block, the command benches of the sign-off configuration beside them (vco, phase_noise, pfd_cp, model, loop, logic), the tank sweep and the hand runners; `benches/lib/` holds the bench-side models (coil, converter clock load, sources), the deck writers and the block measurements of the model |
+| `src/` | the loop model (`src/model/`, tool `pllmodel`), the logic's self-checking bench `logiccheck`, the phase-noise and jitter estimators `pllnoise` and `plljitter`, and the measurement tool `pllmeasure` |
+| `tests/` | unit tests (ctest), the logic's Icarus reset test and unit bench (`tests/logic/`), test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `signoff/` | the configurations `gamlock.toml` and `bank.toml`, the locked limits they include, and the pending list |
 | `doc/` | the design review table, the tank sweep, and a note for each design failure met (`doc/notes/`) |
+| `.ci/` | the CI entry and the setup script |

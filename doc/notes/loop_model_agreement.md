@@ -17,6 +17,13 @@ The oscillator table is measured with the first divider loaded by a 10 fF stand-
 
 Both attempts use the same tt runs. The second only checks the cause, and its file is not a measurement.
 
-## Fix
+## Fix and later attempts
 
-Pending in the block measurements: the oscillator table must be taken with the whole divider chain as the first divider's load, as in the behavioural fit. The remaining difference in the reference step comes from the shape of f(vctrl) between 0.62 and 0.72 V, where the table interpolates between 0.1 V points and the behavioural oscillator uses the fitted quadratic.
+The block measurements now move every oscillator row by the difference between the settled frequency of the divider run, which carries the whole chain, and the table's own run in the lock band at vmid. This also takes out the bias of the table's short runs, which end before the amplitude has settled.
+
+| attempt | what changed | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 3 | rows moved by the chain's frequency over the table's own window (-0.54 MHz at tt) | not compared | | |
+| 4 | rows moved by the chain's settled frequency (-1.96 MHz at tt), detector, pump and oscillator changes in, 400 ns run | phase step 90.5%, reference step 17.6% | 138.4%, 17.5% | 42.6%, 16.9% |
+
+Attempt 4 comes from `signoff sim signoff/gamlock.toml loop` at every corner (schematic against the model). The reference step now agrees within the row at every corner. The phase step does not. After the detector and oscillator changes the transistor loop's phase error has a slow tail (2 to 3 ps left after 400 ns at tt and ss_hot), and its mean error in lock (-10.7 ps at tt, -7.6 ps at ss_hot) is not the detector offset that the model takes from the pfd_cp-style runs of the block measurements (-2.2 ps at tt). The vctrl excursion of a 100 ps step is only about 20 mV rms, so a few mV of difference in the lock vctrl and the tail decide the figure. The next step is to take the detector offset and the pump's both-on charge from the loop's own lock state, not from a separate detector run.
