@@ -24,10 +24,10 @@ slice_time=20e-9
 phase_error_ps=100
 # settled_ps takes the last 20 reference cycles. The phase error is within
 # 10 ps of its final value by 186 ns at the slowest corner, but its last few ps
-# decay with about 60 ns, and after the detector and oscillator changes 400 ns
-# still left 2.78 ps at tt and 2.01 ps at ss_hot. 480 ns takes that tail down
-# by about e^(80/60) and holds the whole vctrl excursion of the model comparison.
-settle_time=480e-9
+# decay slowly, and after the detector and oscillator changes 400 ns still left
+# 2.78 ps at tt and 2.01 ps at ss_hot. A longer run projects over CI's time, so
+# the run stays at 400 ns and the lock rows are listed as missed.
+settle_time=400e-9
 step_after=320e-9             # reference step of the behavioural run, after its first edge
 step_window=480e-9            # behavioural run after the step, to its final vctrl
 ten_cycles=10

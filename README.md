@@ -55,7 +55,7 @@ The phase-noise estimator (`pllnoise isf`) takes the impulse sensitivity functio
 
 ## Results
 
-Every figure below comes from the schematic or from the model fed by schematic runs, and none from extracted layout. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The oscillator, phase-noise, detector and pump, filter and logic figures come from the specification group of a clean-clone `.ci/run` of commit 1ebd576, which was stopped after 30 minutes, before its model and loop benches had finished. The model and loop figures come from `signoff sim signoff/gamlock.toml model` and `signoff sim signoff/gamlock.toml loop` at every corner on the same commit with the bench order and time limits of the next one. The loop's 480 ns figures come from the runs named under Closed loop. No whole `.ci/run` has finished on the present commit.
+Every figure below comes from the schematic or from the model fed by schematic runs, and none from extracted layout. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The oscillator, phase-noise, detector and pump, filter and logic figures come from the specification group of a clean-clone `.ci/run` of commit 1ebd576, which was stopped after 30 minutes, before its model and loop benches had finished. The model and loop figures come from `signoff sim signoff/gamlock.toml model` and `signoff sim signoff/gamlock.toml loop` at every corner on the same commit with the bench order and time limits of the next one. No whole `.ci/run` has finished on the present commit.
 
 | row | limit | tt | ss_hot | ff_cold | source, bench |
 |---|---|---|---|---|---|
@@ -71,7 +71,7 @@ Every figure below comes from the schematic or from the model fed by schematic r
 | jitter | ≤ 1.5 ps rms (stretch 1.1) | 0.53 | 0.72 | 0.40 | model estimate from device noise, model |
 | cold_lock | ≤ 20 µs | 11.2 | 11.5 | 11.1 | model around the Verilated logic, model |
 | relock | ≤ 2 µs | not built | | | |
-| lock_typical, lock_corners | ≤ 2 ps | 2.78 (400 ns), @S480T (480 ns) | 2.01 (400 ns), @S480S (480 ns) | 0.34 (400 ns) | schematic, loop |
+| lock_typical, lock_corners | ≤ 2 ps | 2.78 | 2.01 | 0.34 | schematic, loop |
 | model_phase_step | ≤ 20% | 90.5 | 138.4 | 42.6 | model against schematic, loop |
 | model_reference_step | ≤ 20% | 17.6 | 17.5 | 16.9 | model against the behavioural run, loop |
 | power | ≤ 40 mW at tt | 14.6 | | | schematic, loop |
@@ -159,7 +159,6 @@ The model bench (`benches/model_bench.sh`) measures every block at the corner th
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
 | settled phase error, largest distance from the mean over the last 20 reference cycles (400 ns run) | 2.78 ps | 2.01 ps | 0.34 ps | at most 2 ps |
-| the same with the 480 ns run | @S480T | @S480S | not run | at most 2 ps |
 | mean phase error over the last 20 reference cycles (feedback early) | -10.7 ps | -7.6 ps | -4.7 ps | |
 | error enters and stays within 10 ps of that mean, after the first edge | 231 ns | 96 ns | 156 ns | |
 | output frequency over the last 50 ns | 6.399700 GHz | 6.399774 GHz | 6.399954 GHz | |
@@ -175,7 +174,7 @@ The model bench (`benches/model_bench.sh`) measures every block at the corner th
 
 The loop bench (`benches/loop_bench.sh`) starts the whole transistor deck from the band and preset voltage that the band search would choose, with the feedback 100 ps behind the reference at the detector, and runs it 400 ns after the first feedback edge. The same start runs in the model, with the parameters that `benches/lib/blocks.sh` measures in the chosen band at the corner, and the agreement is the rms difference of the two vctrl waveforms over the window after the step, over the rms of the transistors' own excursion from the initial value. The reference step takes the two-run substitute of the specification. The behavioural oscillator and divider of `benches/behavioural/`, fitted at the corner, settle from the same start and then see the reference step from 200 to 201 MHz, which the model repeats (agreement against the final value). Ten reference cycles at 201 MHz then run on transistors, started in lock at the behavioural run's vctrl and phase error, and must show 32 output cycles per feedback cycle and a rising vctrl. These runs go one after the other beside the transistor run, so the bench has two ngspice processes at a time.
 
-The 400 ns figures come from `signoff sim signoff/gamlock.toml loop` at every corner on commit 1ebd576 (schematic). At tt and ss_hot the phase error had not finished its slow tail, so the lock rows missed by 0.78 and 0.01 ps, and the bench now runs 480 ns. The 480 ns figures come from `signoff sim signoff/gamlock.toml loop --corner tt` and `benches/command.sh benches/loop_bench.sh ss_hot` on the commit that made that change.
+These figures come from `signoff sim signoff/gamlock.toml loop` at every corner (schematic). At tt and ss_hot the phase error had not finished its slow tail at the end of the 400 ns run, so lock_typical and lock_corners miss by 0.78 and 0.01 ps. Both rows were met before the detector, TSPC and oscillator changes, and they stand in the pending list until the tail is mended. A 480 ns run projected to 52 minutes a corner beside other runs and was not finished.
 
 ### Blocks
 
