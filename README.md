@@ -64,7 +64,7 @@ Every figure below comes from the schematic or from the model fed by schematic r
 | band_overlap | ≥ 30% | 308 | 240 | 386 | schematic, vco |
 | phase_noise | ≤ -104 dBc/Hz | -108.6 | -106.0 | -109.4 | ISF estimate from schematic runs, phase_noise |
 | static_phase_error | ≤ 30 ps, 10 samples | 28.9 | 4.5 | 4.6 | schematic, pfd_cp (samples at tt) |
-| reference_spur | ≤ -42 dBc, 10 samples (stretch -45) | -64.7 | -66.1 | -73.6 | schematic, pfd_cp |
+| reference_spur | ≤ -42 dBc, 10 samples (stretch -45) | -64.7 | -66.7 | -74.0 | schematic, pfd_cp |
 | bandwidth_low | ≥ 3 MHz | 3.23 | 3.06 | 3.03 | model, model |
 | bandwidth_high | ≤ 6 MHz | 5.08 | 4.92 | 5.31 | model, model |
 | phase_margin | ≥ 55° | 61.8 | 63.6 | 58.4 | model, model |
@@ -125,13 +125,13 @@ The tank sweep (`make tank-sweep`, tt) chose C = 0.40 pF and L = 1.546 nH before
 |---|---|---|---|---|
 | static phase error, worst of vctrl 0.3 V, vmid and vdd - 0.3 V, no mismatch | 3.7 ps | 4.5 ps | 4.6 ps | |
 | static phase error, worst of 10 mismatch samples (three voltages each) | 28.9 ps | | | at most 30 ps |
-| reference spur, worst of the three voltages, no mismatch | -71.5 dBc | -66.1 dBc | -73.6 dBc | at most -42 dBc (stretch -45) |
+| reference spur, worst of the three voltages, no mismatch | -71.6 dBc | -66.7 dBc | -74.0 dBc | at most -42 dBc (stretch -45) |
 | reference spur, worst of 10 mismatch samples | -64.7 dBc | | | at most -42 dBc |
-| highest local gain over the control range, used for the spur | 457 MHz/V | 500 MHz/V | 442 MHz/V | |
+| highest local gain over the control range, used for the spur | 450 MHz/V | 464 MHz/V | 426 MHz/V | |
 | both pump switches on | 350 ps | 497 ps | 256 ps | |
 | pump current at vmid, reset trim, from the bias block | 181 µA | 150 µA | 211 µA | |
 
-The pfd_cp bench (`benches/pfd_cp_bench.sh`) drives the detector through refbuf and the feedback TSPC stages with their real loads, feeds the pump from the bias block and puts the oscillator's varactor network on vctrl. For each of the three control voltages it steps the reference offset around zero net charge and fits the offset for zero charge, the both-on time and the control ripple. The spur takes the ripple's fundamental and the highest local gain, which a small deck measures from the varactor network's capacitance slope and errs about 7% high. The ten mismatch samples run at tt, with the kit's mismatch models and signoff's fixed seeds. Their static error spreads from 3.8 to 28.9 ps, because the timing of the kit cells between the detector flip-flops and the pump switches is not matched. Samples of other seeds, run by hand, reached 34.4 ps (see the note on the static phase error under mismatch), so the row holds for the signed-off seeds with little margin.
+The pfd_cp bench (`benches/pfd_cp_bench.sh`) drives the detector through refbuf and the feedback TSPC stages with their real loads, feeds the pump from the bias block and puts the oscillator's varactor network on vctrl. For each of the three control voltages it steps the reference offset around zero net charge and fits the offset for zero charge, the both-on time and the control ripple. The spur takes the ripple's fundamental and the highest local gain, which a small deck measures from the varactor network's capacitance slope and errs about 7% high. The figures without mismatch come from `signoff sim signoff/gamlock.toml pfd_cp --samples 0` with the oscillator amplitudes of the present vco bench. The ten mismatch samples come from the sign-off run, which still used the earlier, smaller amplitudes in the gain deck, and run at tt with the kit's mismatch models and signoff's fixed seeds. Their static error spreads from 3.8 to 28.9 ps, because the timing of the kit cells between the detector flip-flops and the pump switches is not matched. Samples of other seeds, run by hand, reached 34.4 ps (see the note on the static phase error under mismatch), so the row holds for the signed-off seeds with little margin.
 
 ### Loop model
 
