@@ -1,4 +1,3 @@
-#include <sys/wait.h>
 #include <unistd.h>
 
 #include <cmath>
@@ -8,6 +7,7 @@
 
 #include "agreement.hpp"
 #include "check.hpp"
+#include "tool_run.hpp"
 
 namespace {
 
@@ -45,28 +45,9 @@ Agreement reference_step(const std::function<double(double)>& model) {
 }
 
 // TOOL
-struct Run {
-  int status;
-  std::string output;
-};
+using Run = ToolRun;
 
-Run pllmeasure(const std::string& arguments) {
-  const std::string command = std::string(TOOLS_DIR) + "/pllmeasure " + arguments + " 2>/dev/null";
-  std::FILE* pipe = popen(command.c_str(), "r");
-  if (!pipe) return {-1, ""};
-  std::string output;
-  char buffer[256];
-  while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
-  const int status = pclose(pipe);
-  return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, output};
-}
-
-double figure(const Run& run, const std::string& name) {
-  std::istringstream lines(run.output);
-  for (std::string line; std::getline(lines, line);)
-    if (line.rfind(name + " = ", 0) == 0) return std::stod(line.substr(name.size() + 3));
-  return std::nan("");
-}
+Run pllmeasure(const std::string& arguments) { return run_tool("pllmeasure", arguments); }
 
 void write(const std::string& path, const std::string& header, const Series& series) {
   std::FILE* file = std::fopen(path.c_str(), "w");

@@ -1,27 +1,14 @@
-#include <sys/wait.h>
-
 #include <cstdio>
 #include <sstream>
 
 #include "check.hpp"
+#include "tool_run.hpp"
 
 namespace {
 
-struct Run {
-  int status;
-  std::string output;
-};
+using Run = ToolRun;
 
-Run pllnoise(const std::string& arguments) {
-  const std::string command = std::string(TOOLS_DIR) + "/pllnoise " + arguments + " 2>/dev/null";
-  std::FILE* pipe = popen(command.c_str(), "r");
-  if (!pipe) return {-1, ""};
-  std::string output;
-  char buffer[256];
-  while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
-  const int status = pclose(pipe);
-  return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, output};
-}
+Run pllnoise(const std::string& arguments) { return run_tool("pllnoise", arguments); }
 
 std::string quoted(const std::string& name) { return "'" + case_path(name) + "'"; }
 

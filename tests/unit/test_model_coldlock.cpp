@@ -2,7 +2,7 @@
 
 #include "check.hpp"
 #include "cold_lock.hpp"
-#include "test_model_tools.hpp"
+#include "tool_run.hpp"
 
 int main() {
   const ModelParams params = ModelParams::read(case_path("model_tt.txt"));

@@ -1,5 +1,5 @@
 #include "check.hpp"
-#include "test_model_tools.hpp"
+#include "tool_run.hpp"
 
 int main() {
   const std::string params = case_path("model_tt.txt");

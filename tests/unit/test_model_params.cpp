@@ -3,7 +3,7 @@
 
 #include "check.hpp"
 #include "params.hpp"
-#include "test_model_tools.hpp"
+#include "tool_run.hpp"
 
 namespace {
 

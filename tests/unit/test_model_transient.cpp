@@ -5,7 +5,7 @@
 
 #include "analysis.hpp"
 #include "check.hpp"
-#include "test_model_tools.hpp"
+#include "tool_run.hpp"
 
 namespace {
 
