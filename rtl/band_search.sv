@@ -41,6 +41,10 @@ module band_search (
   // The two counts of the pair fall on either side of the target, so the
   // neighbour is nearer when the sum of both errors has the sign of the last
   // binary step's error. A tie keeps the band of that step.
+  // A 128-cycle count resolves 50 MHz at the output, more than a band step, so
+  // steps 1 to 3 can misjudge a band next to the target and leave both bands of
+  // the pair on one side. A neighbour counted on the same side as the last band
+  // therefore moves the search one band further, and that band is counted too.
   assign balance = {window_error[7], window_error} + {last_error[7], last_error};
   assign nearer  = neighbour_above ? balance > 9'sd0 : balance < 9'sd0;
 
@@ -77,7 +81,9 @@ module band_search (
           if (window_done) begin
             settle <= 3'd7;
             phase  <= SETTLE;
-            if (neighbour) begin
+            if (neighbour && reached == neighbour_above && band != (neighbour_above ? 4'd15 : 4'd0)) begin
+              band <= neighbour_above ? band + 4'd1 : band - 4'd1;
+            end else if (neighbour) begin
               if (!nearer) band <= neighbour_above ? band - 4'd1 : band + 4'd1;
               phase <= FOUND;
             end else if (bit_index != 2'd0) begin
