@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := $(wildcard benches/*.sp)
 CORNER ?= tt
 
-.PHONY: all setup build test check loop loop-behavioural blocks signoff tank-sweep clean
+.PHONY: all setup build test check loop loop-transistor loop-behavioural blocks signoff tank-sweep clean
 
 all: build
 
@@ -22,9 +22,14 @@ test: build
 # The whole check that CI runs
 check: test signoff
 
-# The transistor loop at the typical corner, with its figures
+# The loop bench (settling by the two-run substitute) at the typical corner
 loop: build
 	signoff sim signoff/gamlock.toml loop --corner tt
+
+# The whole transistor loop settling from a 100 ps phase error, longer than CI
+# can hold (CORNER=tt, ss_hot or ff_cold; SETTLE_TIME in seconds, 600e-9)
+loop-transistor: build
+	benches/command.sh benches/loop_transistor.sh $(CORNER)
 
 # The same loop with the behavioural oscillator and divider, fitted at tt
 loop-behavioural: build

@@ -126,10 +126,10 @@ END
 }
 
 # RUNS
-# One oscillator run: appends 'band vctrl f amp power tail' to runs.txt (or to
-# the file given) and its stress lines to stress.txt.
-run_point() {  # band vctrl [extra_reference_ua table]
-  local band=$1 vc=$2 extra=${3:-0} table=${4:-$dir/runs.txt} name f amp power tail
+# One oscillator run: writes 'band vctrl f amp power tail' and its stress lines
+# to files of its own, which collect_runs gathers into runs.txt and stress.txt.
+run_point() {  # band vctrl [extra_reference_ua]
+  local band=$1 vc=$2 extra=${3:-0} name f amp power tail
   name=band${band}_vc${vc}_push$extra
   write_deck "$dir/$name.sp" $band $vc $extra
   simulate "$dir/$name.sp"
@@ -138,25 +138,34 @@ run_point() {  # band vctrl [extra_reference_ua table]
   power=$(awk '$1 == "power_mw" && $2 == "=" { print $3 }' "$dir/$name.log")
   tail=$(awk '$1 == "tail_ma" && $2 == "=" { print $3 }' "$dir/$name.log")
   [ -n "$amp" ] && [ -n "$power" ] && [ -n "$tail" ] || { echo "vco: no amplitude, power or tail in $name.log" >&2; exit 1; }
-  echo "$band $vc $f $amp $power $tail" >> "$table"
-  awk -v run=$name '$1 == "stress" { print run, $2, $3, $4, $5 }' "$dir/$name.log" >> "$dir/stress.txt"
+  echo "$band $vc $f $amp $power $tail" > "$dir/$name.row"
+  awk -v run=$name '$1 == "stress" { print run, $2, $3, $4, $5 }' "$dir/$name.log" > "$dir/$name.stress"
+}
+# Two runs at a time, which halves the bench's wall time wherever a core is
+# free: the list of "band vctrl" lines is shared between two streams.
+run_points() {  # list_file
+  local first
+  awk 'NR % 2 == 1' "$1" | while read -r band vc; do run_point $band $vc; done &
+  first=$!
+  awk 'NR % 2 == 0' "$1" | while read -r band vc; do run_point $band $vc; done
+  wait $first
+}
+collect_runs() {
+  cat "$dir"/band*_push0.row | sort -k1,1n -k2,2g > "$dir/runs.txt"
+  cat "$dir"/band*.stress > "$dir/stress.txt"
 }
 frequency_at() {  # band vctrl
   awk -v b=$1 -v v=$2 '$1 == b && $2 == v { print $3; found = 1 } END { exit !found }' "$dir/runs.txt"
 }
 
-: > "$dir/runs.txt"
-: > "$dir/stress.txt"
-: > "$dir/push.txt"
-
 # BAND ENDS
+for band in $(seq 0 15); do echo "$band $vc_low"; echo "$band $vc_high"; done > "$dir/ends.txt"
+run_points "$dir/ends.txt"
+collect_runs
 bands=$dir/bands.txt
-: > "$bands"
 for band in $(seq 0 15); do
-  run_point $band $vc_low
-  run_point $band $vc_high
-  echo "$band $(frequency_at $band $vc_low) $(frequency_at $band $vc_high)" >> "$bands"
-done
+  echo "$band $(frequency_at $band $vc_low) $(frequency_at $band $vc_high)"
+done > "$bands"
 
 # LOCK RANGES
 # The control range is cut into equal steps of at most 0.1 V. A step is run
@@ -166,6 +175,7 @@ done
 grid=$(awk -v a=$vc_low -v b=$vc_high 'BEGIN { n = int((b - a) / 0.1 + 0.999)
   for (k = 1; k < n; k++) printf "%.4f ", a + k * (b - a) / n }')
 mapfile -t band_lines < "$bands"
+: > "$dir/steps.txt"
 for line in "${band_lines[@]}"; do
   read -r band f_low f_high <<< "$line"
   previous=$vc_low
@@ -176,12 +186,14 @@ for line in "${band_lines[@]}"; do
         print (fb >= wl && fa <= wh) ? 1 : 0 }')
     if [ "$needed" = 1 ]; then
       for point in $previous $vc; do
-        frequency_at $band $point > /dev/null || run_point $band $point
+        frequency_at $band $point > /dev/null || grep -qx "$band $point" "$dir/steps.txt" || echo "$band $point" >> "$dir/steps.txt"
       done
     fi
     previous=$vc
   done
 done
+run_points "$dir/steps.txt"
+collect_runs
 
 # Local gain of every step of a band whose two ends are both run
 sort -k1,1n -k2,2g "$dir/runs.txt" | awk -v wl=$lock_low -v wh=$lock_high -v grid="$vc_low $grid $vc_high" '
@@ -203,8 +215,11 @@ read -r push_band push_vc < <(awk '$4 <= 6.4e9 && $5 >= 6.4e9 { d = ($5 - 6.4e9 
     m = ($2 + $3) / 2 - 0.6; if (m < 0) m = -m; if (best == "" || m < best) { best = m; print_line = $1 " " d } }
   END { if (print_line == "") exit 1; print print_line }' "$dir/local_gain.txt") \
   || { echo "vco: no band holds 6.4 GHz" >&2; exit 1; }
-awk -v b=$push_band -v v=$push_vc '$1 == b && $2 == v' "$dir/runs.txt" > "$dir/push.txt"
-run_point $push_band $push_vc $push_ua "$dir/push.txt"
+run_point $push_band $push_vc $push_ua
+{ awk -v b=$push_band -v v=$push_vc '$1 == b && $2 == v' "$dir/runs.txt"
+  cat "$dir/band${push_band}_vc${push_vc}_push$push_ua.row"; } > "$dir/push.txt"
+[ $(wc -l < "$dir/push.txt") = 2 ] || { echo "vco: the pushing runs are not both in push.txt" >&2; exit 1; }
+collect_runs
 
 # FIGURES
 "$measure" overlap "$bands" > "$dir/overlap.txt"

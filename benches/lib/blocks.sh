@@ -118,17 +118,28 @@ END
   } > "$file"
 }
 
-# Appends "band vctrl freq amp out_amp" to the table for every point.
+# Appends "band vctrl freq amp out_amp" to the table for every point. The
+# points are shared between two ngspice processes, which halves the bench's
+# wall time wherever a core is free.
 run_oscillator_points() {  # name points_file table
-  local name=$1 points=$2 table=$3 band vc f line
-  write_oscillator_points "$dir/$name.sp" "$points"
-  run_deck "$dir/$name.sp"
-  while read -r band vc; do
-    f=$("$blocks_measure" freq "$dir/osc_b${band}_v${vc}.dat" vdiff --from $osc_from | figure_of freq_hz)
-    line=$(awk -v b=$band -v v=$vc '$1 == "point" && $2 == b && $3 == v { print $5, $7 }' "$dir/$name.log" | tail -n 1)
-    [ -n "$line" ] || { echo "blocks: no amplitude for band $band at $vc V in $name.log" >&2; return 1; }
-    echo "$band $vc $f $line" >> "$table"
-  done < "$points"
+  local name=$1 points=$2 table=$3 half part band vc f line pids=()
+  half=$(( ($(wc -l < "$points") + 1) / 2 ))
+  head -n $half "$points" > "$dir/${name}_a.txt"
+  tail -n +$((half + 1)) "$points" > "$dir/${name}_b.txt"
+  for part in a b; do
+    [ -s "$dir/${name}_$part.txt" ] || continue
+    write_oscillator_points "$dir/${name}_$part.sp" "$dir/${name}_$part.txt"
+    run_deck "$dir/${name}_$part.sp" & pids+=($!)
+  done
+  for part in "${pids[@]}"; do wait $part || return 1; done
+  for part in a b; do
+    while read -r band vc; do
+      f=$("$blocks_measure" freq "$dir/osc_b${band}_v${vc}.dat" vdiff --from $osc_from | figure_of freq_hz)
+      line=$(awk -v b=$band -v v=$vc '$1 == "point" && $2 == b && $3 == v { print $5, $7 }' "$dir/${name}_$part.log" | tail -n 1)
+      [ -n "$line" ] || { echo "blocks: no amplitude for band $band at $vc V in ${name}_$part.log" >&2; return 1; }
+      echo "$band $vc $f $line" >> "$table"
+    done < "$dir/${name}_$part.txt"
+  done
 }
 
 # Table rows for every band at both ends of the control range and vmid, then
@@ -322,7 +333,7 @@ END
 }
 
 write_detector_deck() {  # file ref_delay
-  local file=$1 delay=$2 half=$(calc "$vdd / 2")
+  local file=$1 delay=$2 half=$(calc "$vdd / 2") low=$(calc "0.3 * $vdd") high=$(calc "0.7 * $vdd")
   {
     deck_head "gamlock detector and pump, reference at $delay s"
     cat <<END
@@ -354,14 +365,21 @@ meas tran up_rise when v(up)=$half rise=1 td=\$&edge_from
 meas tran up_fall when v(up)=$half fall=1 td=\$&edge_from
 meas tran dn_rise when v(dn)=$half rise=1 td=\$&edge_from
 meas tran dn_fall when v(dn)=$half fall=1 td=\$&edge_from
-let rate_fref = deriv(v(fref))
-let rate_fdiv = deriv(v(fdiv))
-let rate_up = deriv(v(up))
-let rate_pin = deriv(v(ref_in))
-meas tran slope_fref find rate_fref at=\$&t_fref
-meas tran slope_fdiv find rate_fdiv at=\$&t_fdiv
-meas tran slope_up find rate_up at=\$&up_rise
-meas tran slope_pin find rate_pin at=\$&t_pin
+* Each edge's slope over 30 to 70 % of vdd. ngspice's deriv fits a
+* polynomial at every point and leaves a stale one where two points coincide
+* ("ft_polyfit failed"), which happened at ss_hot.
+meas tran fref_low when v(fref)=$low rise=1 td=\$&from
+meas tran fref_high when v(fref)=$high rise=1 td=\$&fref_low
+meas tran fdiv_low when v(fdiv)=$low rise=1 td=12n
+meas tran fdiv_high when v(fdiv)=$high rise=1 td=\$&fdiv_low
+meas tran up_low when v(up)=$low rise=1 td=\$&edge_from
+meas tran up_high when v(up)=$high rise=1 td=\$&up_low
+meas tran pin_low when v(ref_in)=$low rise=1 td=\$&pin_from
+meas tran pin_high when v(ref_in)=$high rise=1 td=\$&pin_low
+let slope_fref = ($high-$low)/(fref_high-fref_low)
+let slope_fdiv = ($high-$low)/(fdiv_high-fdiv_low)
+let slope_up = ($high-$low)/(up_high-up_low)
+let slope_pin = ($high-$low)/(pin_high-pin_low)
 let offset_s = t_fdiv - t_fref
 let both_on_s = min(up_fall, dn_fall) - max(up_rise, dn_rise)
 let ref_path_s = t_fref - t_pin
@@ -422,13 +440,15 @@ alter vctl dc = $vc
 tran $osc_step 12n 0 $osc_step
 meas tran t_release when v(div_release)=$half rise=1
 meas tran c2s_input_v avg v(div2p) from=3n to=7n
-meas tran t_div4 when v(div4)=$half rise=1 td=3n
-let rate_div4 = deriv(v(div4))
+* Slopes over 30 to 70 % of vdd and over -50 to +50 mV of the CML swing,
+* which leave out ngspice's deriv (see the detector deck).
+meas tran div4_low when v(div4)=$(calc "0.3 * $vdd") rise=1 td=3n
+meas tran div4_high when v(div4)=$(calc "0.7 * $vdd") rise=1 td=\$&div4_low
+let slope_div4 = $(calc "0.4 * $vdd")/(div4_high-div4_low)
 let div2_diff = v(div2p)-v(div2n)
-let rate_div2 = deriv(div2_diff)
-meas tran slope_div4 find rate_div4 at=\$&t_div4
-meas tran t_div2 when div2_diff=0 rise=1 td=3n
-meas tran slope_div2 find rate_div2 at=\$&t_div2
+meas tran div2_low when div2_diff=-0.05 rise=1 td=3n
+meas tran div2_high when div2_diff=0.05 rise=1 td=\$&div2_low
+let slope_div2 = 0.1/(div2_high-div2_low)
 echo "c2s_input_v = \$&c2s_input_v"
 echo "slope_div4 = \$&slope_div4"
 echo "slope_div2 = \$&slope_div2"

@@ -10,7 +10,7 @@ stdcells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 # run whose operating point fails in the end is aborted.
 simulate() {
   local deck=$1 log=${1%.sp}.log
-  if ! (cd "$(dirname "$deck")" && ngspice -b "$deck" > "$log" 2>&1); then
+  if ! (cd "$(dirname "$deck")" && ngspice -b "$deck" < /dev/null > "$log" 2>&1); then
     echo "ngspice failed on $deck; see $log" >&2; tail -n 5 "$log" >&2; return 1
   fi
   local errors='^(error|fatal)|simulation\(s\) aborted|timestep too small|no such vector|failed!?$'

@@ -1,0 +1,50 @@
+#!/usr/bin/env bash
+# The whole transistor loop from preset codes and voltages with a 100 ps phase
+# error, run until the error has settled: a make target (make loop-transistor),
+# since it takes longer than CI can hold at every corner. The loop bench takes
+# the specification's two-run substitute in its place.
+set -euo pipefail
+
+bench_start=$(date +%s.%N)
+root=$(pwd)
+dir=$(cd "${SIGNOFF_DIR:?run through benches/command.sh, which sets SIGNOFF_DIR}" && pwd)
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+vdd=${SIGNOFF_VDD:?}
+measure=$root/build/bin/pllmeasure
+[ -x "$measure" ] || { echo "loop-transistor: $measure is not built (make build)" >&2; exit 1; }
+
+reference_hz=200e6
+target_hz=$(awk -v f=$reference_hz 'BEGIN { printf "%.6e", 32 * f }')
+step=3.1p                     # 50 steps a cycle at 6.4 GHz
+release_at=15e-9              # divider reset released after the oscillator has started
+slice_time=20e-9
+phase_error_ps=100
+settle_time=${SETTLE_TIME:-600e-9}   # after the first feedback edge
+
+source "$root/benches/lib/sim.sh"
+source "$root/benches/lib/loop.sh"
+
+vmid=$(awk -v v=$vdd 'BEGIN { printf "%.4f", v / 2 }')
+find_preset
+run_slice slice
+read_slice slice
+zero_time=$(calc "$first_feedback - $phase_error_ps * 1e-12")
+total=$(calc "$first_feedback + $settle_time")
+echo "projected_minutes = $(projection $total)"
+write_loop_deck "$dir/loop.sp" $band $preset_v $(source_delay $zero_time 5e-9) $(calc "$zero_time - 1e-9") $total
+start=$(date +%s.%N)
+simulate "$dir/loop.sp"
+echo "run_minutes = $(minutes_since $start)"
+
+echo "# every figure below comes from the whole transistor loop"
+measure_phase "$dir/loop.dat" "$dir/phase.txt" --series "$dir/phase_error.txt"
+cat "$dir/phase.txt"
+output_hz=$("$measure" freq "$dir/loop.dat" vdiff --from $(calc "$total - 50e-9") | figure_of freq_hz)
+echo "output_ghz = $(awk -v f=$output_hz 'BEGIN { printf "%.6f", f / 1e9 }')"
+echo "band = $band"
+echo "preset_v = $preset_v"
+echo "zero_time_s = $zero_time"
+echo "final_vctrl_v = $(mean_between "$dir/loop.dat" 5 $(calc "$total - 5e-9") $total)"
+figure_line "$dir/loop.log" power_mw
+echo "bench_minutes = $(minutes_since $bench_start)"

@@ -19,7 +19,7 @@ The oscillator is a class-B cross-coupled NMOS pair with a tail mirror, MOS vara
 
 The divider is two CML /2 stages, a CML-to-CMOS converter and three TSPC /2 stages. The phase detector is a tristate PFD of kit flip-flops whose reset path is one kit a21oi gate, and the pump steers its currents between vctrl and a dump node held by a replica amplifier. The filter is R1 = 8.8 kΩ, C1 = 24 pF and C2 = 1.2 pF of rppd and cap_cmim, and the preset ties both vctrl and C1's node to vmid through their own switches. The bias holds half of vdd across an rppd resistor of R1's width, so Icp·R1 is a resistor ratio times vdd.
 
-The logic runs on clk_logic (the reference halved, 100 MHz). After reset it starts the oscillator, runs a binary band search from the MSB with vctrl preset to vmid, counts the neighbour across the last decision and keeps the nearer band, then releases the pump and watches the lock. A loss of lock retries the band once and then searches once more before cal_fail is set. An end band (0 or 15) fails at once only after a fresh search at the present reference has chosen it. Standby holds the band code, tristates the pump, holds the detector and dividers in reset and turns the oscillator off. On exit the detector leaves reset one logic cycle before the dividers and the pump are released together, so the first detector cycle starts from a reference edge.
+The logic runs on clk_logic (the reference halved, 100 MHz). After reset it starts the oscillator, runs a binary band search from the MSB with vctrl preset to vmid, counts the neighbour across the last decision and keeps the nearer band, then releases the pump and watches the lock. A 128-cycle count of the binary steps resolves 50 MHz, more than a band step, so when the neighbour's 256-cycle count falls on the same side of the target as the last band, the search counts one band further until the pair straddles the target. A loss of lock retries the band once and then searches once more before cal_fail is set. An end band (0 or 15) fails at once only after a fresh search at the present reference has chosen it. Standby holds the band code, tristates the pump, holds the detector and dividers in reset and turns the oscillator off. On exit the detector leaves reset one logic cycle before the dividers and the pump are released together, so the first detector cycle starts from a reference edge.
 
 ### Logic ports
 

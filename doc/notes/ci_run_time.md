@@ -13,9 +13,11 @@ A clean-clone `.ci/run` on a machine of 8 cores took 3 minutes to build and then
 
 ## Fix
 
-- The loop and model benches come first in `signoff/gamlock.toml`, and their `minutes` are 100 and 70.
+- The loop and model benches come first in `signoff/gamlock.toml`.
 - The phase_noise bench runs its tank kicks and 16-point .noise once for each target frequency.
+- The loop bench takes the two-run substitute for the lock rows as well (note on the lock rows missed at the end of a 400 ns transistor run). The whole-transistor run is the make target `loop-transistor`. The bench now takes 24.5 to 26.1 minutes a corner beside two or three other benches, against 46.7 to 52.4 before.
+- The model bench shares its oscillator table between two ngspice processes, and the vco bench runs two oscillator runs at a time. At tt, run by hand beside the loop benches, the model bench took 9.4 minutes against 13.2 and the vco bench 7.1 against 12.3, with the same figures.
 
 ## Still open
 
-The whole run is expected to take 85 to 100 minutes, against the aim of 30 and the limit of 60. The next cuts are a shorter bench for the bank's fault (an .ac run of the bank alone in place of the vco bench), fewer oscillator points in the model bench outside the lock ranges, and a behavioural reference-step run that does not simulate the transistor detector and pump at 10 ps steps. The item stands in the pending list as ci_time.
+The whole run is expected to take about 45 minutes, under the limit of 60 but over the aim of 30. The item stands in the pending list as ci_time until a clean-clone run gives its time.

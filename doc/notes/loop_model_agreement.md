@@ -27,3 +27,16 @@ The block measurements now move every oscillator row by the difference between t
 | 4 | rows moved by the chain's settled frequency (-1.96 MHz at tt), detector, pump and oscillator changes in, 400 ns run | phase step 90.5%, reference step 17.6% | 138.4%, 17.5% | 42.6%, 16.9% |
 
 Attempt 4 comes from `signoff sim signoff/gamlock.toml loop` at every corner (schematic against the model). The reference step now agrees within the row at every corner. The phase step does not. After the detector and oscillator changes the transistor loop's phase error has a slow tail (2 to 3 ps left after 400 ns at tt and ss_hot), and its mean error in lock (-10.7 ps at tt, -7.6 ps at ss_hot) is not the detector offset that the model takes from the pfd_cp-style runs of the block measurements (-2.2 ps at tt). The vctrl excursion of a 100 ps step is only about 20 mV rms, so a few mV of difference in the lock vctrl and the tail decide the figure. The next step is to take the detector offset and the pump's both-on charge from the loop's own lock state, not from a separate detector run.
+
+## The comparison moved to the settling run
+
+The lock rows now take the two-run substitute (note on the lock rows missed at the end of a 400 ns transistor run), so the 100 ps phase step is compared with the behavioural settling run, whose detector, pump, filter, reference buffer and bias are transistors and whose oscillator and divider are fitted at the corner. The settling run lasts 600 ns before the reference step, and the phase-step window is 0 to 590 ns.
+
+| attempt | what changed | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 5 | phase step compared with the settling run, reference step at 600 ns, model rows from the block table | phase step 38.7%, reference step 21.8% | not run | not run |
+| 6 | the model's lock-band rows from the behavioural oscillator fit | phase step 10.3%, reference step 17.3% | 10.8%, 18.0% | 6.5%, 15.6% |
+
+Attempt 5 comes from the loop bench at tt run by hand (benches/command.sh, schematic). Its model settled 4 mV below the settling run before the step and ended 4.5 mV above it after the step. The block table's 4.5 ns oscillator runs put the frequency at the preset voltage 1.2 MHz above the curve that the behavioural oscillator is fitted to (20 ns runs moved by the divider chain deck), and its local gain 2 to 4% lower, so the two sides of the comparison described two different oscillators. Attempt 6 gives the model the lock band's curve of the fit, sampled every 50 mV, so that the comparison tests the model's detector, pump and filter against their transistors with the oscillator held common. At tt it was computed from the files of attempt 5's run with `pllmodel transient` and `pllmeasure agreement`, and at ss_hot and ff_cold it comes from the loop bench run by hand with the change in (benches/command.sh, schematic). Both rows are met at every corner.
+
+The model still rises faster than the settling run in the first 50 ns after the reference step (0.639 V against 0.622 V at 50 ns, tt), which is most of what is left of the reference-step figure.
