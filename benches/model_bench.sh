@@ -27,6 +27,22 @@ for name in bw_min_mhz bw_min_band bw_min_vctrl bw_max_mhz bw_max_band bw_max_vc
   echo "$name = $(figure_of $name < "$dir/linear.txt")"
 done
 
+# OSCILLATOR OVER THE LOCK RANGES
+# Every step between adjacent rows of a band whose frequencies reach into 6.24
+# to 6.56 GHz: the largest deviation of its local gain from the band's mean,
+# and the differential amplitude of the runs inside that window.
+awk '$1 == "osc" { print $2, $3, $4 }' "$params" | sort -k1,1n -k2,2g | awk '
+  $1 == band && f <= 6.56e9 && $3 >= 6.24e9 { g = ($3 - f) / ($2 - v) / 1e6; sum[band] += g; n[band]++; gains[band, n[band]] = g; steps++ }
+  { band = $1; v = $2; f = $3 }
+  END { for (b in n) { m = sum[b] / n[b]; for (i = 1; i <= n[b]; i++) { d = gains[b, i] - m; d = d < 0 ? -d : d
+          if (d / m > worst) { worst = d / m; where = b } } }
+    if (!steps) exit 1
+    printf "kvco_local_spread_pct = %.1f\nkvco_local_spread_band = %d\n", 100 * worst, where }' \
+  || { echo "model: no oscillator step reaches into 6.24 to 6.56 GHz" >&2; exit 1; }
+awk '$3 >= 6.24e9 && $3 <= 6.56e9 { lo = (n == 0 || $4 < lo) ? $4 : lo; hi = (n == 0 || $4 > hi) ? $4 : hi; n++ }
+  END { if (n == 0) exit 1; printf "amp_lock_min_v = %.4f\namp_lock_max_v = %.4f\n", lo, hi }' "$dir/oscillator.txt" \
+  || { echo "model: no oscillator run lies in 6.24 to 6.56 GHz" >&2; exit 1; }
+
 # JITTER
 # An estimate from simulated device noise, shaped by the loop at the lock
 # points of highest and lowest gain.

@@ -18,14 +18,11 @@ settled=2.5e-9                # frequency, power and stress are taken after this
 amp_from=4e-9
 vc_low=0.3
 vc_high=$(awk -v v=$vdd 'BEGIN { printf "%.4f", v - 0.3 }')
-lock_low=6.24e9
-lock_high=6.56e9
 push_ua=10                    # added to the 200 uA tail reference, 5 %
 
-# Short runs keep the bench near 15 minutes. The frequency still drifts by
-# 1 to 2 MHz after 2.5 ns, while vctrl and the varactor gates settle behind
-# their resistors, so the local gain reads up to 3 % low at the top of the
-# control range against a 16 ns run (tt, band 8). The amplitude has settled by
+# Short runs keep the bench short. The frequency still drifts by 1 to 2 MHz
+# after 2.5 ns, while vctrl and the varactor gates settle behind their
+# resistors, which a 16 ns run showed at tt in band 8. The amplitude has settled by
 # 3.5 ns even in band 15 at ss_hot. Stress is taken from 2.5 ns on, because the
 # first time step after .ic puts up to 0.13 V more on the varactors than any
 # oscillating state.
@@ -167,58 +164,19 @@ for band in $(seq 0 15); do
   echo "$band $(frequency_at $band $vc_low) $(frequency_at $band $vc_high)"
 done > "$bands"
 
-# LOCK RANGES
-# The control range is cut into equal steps of at most 0.1 V. A step is run
-# when the straight line between the band's ends, widened by 30 MHz, reaches
-# into 6.24 to 6.56 GHz. Only steps whose measured frequencies reach into
-# that window count toward the local gain.
-grid=$(awk -v a=$vc_low -v b=$vc_high 'BEGIN { n = int((b - a) / 0.1 + 0.999)
-  for (k = 1; k < n; k++) printf "%.4f ", a + k * (b - a) / n }')
-mapfile -t band_lines < "$bands"
-: > "$dir/steps.txt"
-for line in "${band_lines[@]}"; do
-  read -r band f_low f_high <<< "$line"
-  previous=$vc_low
-  for vc in $grid $vc_high; do
-    needed=$(awk -v a=$previous -v b=$vc -v lo=$vc_low -v hi=$vc_high -v fl=$f_low -v fh=$f_high \
-      -v wl=$lock_low -v wh=$lock_high 'BEGIN { s = (fh - fl) / (hi - lo)
-        fa = fl + s * (a - lo) - 30e6; fb = fl + s * (b - lo) + 30e6
-        print (fb >= wl && fa <= wh) ? 1 : 0 }')
-    if [ "$needed" = 1 ]; then
-      for point in $previous $vc; do
-        frequency_at $band $point > /dev/null || grep -qx "$band $point" "$dir/steps.txt" || echo "$band $point" >> "$dir/steps.txt"
-      done
-    fi
-    previous=$vc
-  done
-done
-run_points "$dir/steps.txt"
-collect_runs
-
-# Local gain of every step of a band whose two ends are both run
-sort -k1,1n -k2,2g "$dir/runs.txt" | awk -v wl=$lock_low -v wh=$lock_high -v grid="$vc_low $grid $vc_high" '
-  BEGIN { n = split(grid, g); for (k = 1; k < n; k++) next_of[g[k] + 0] = g[k + 1] + 0 }
-  { f[$1 " " ($2 + 0)] = $3 }
-  END { for (key in f) { split(key, part, " "); b = part[1]; v = part[2]
-          if (!(v in next_of) || !((b " " next_of[v]) in f)) continue
-          fa = f[key]; fb = f[b " " next_of[v]]
-          if (fb < wl || fa > wh) continue
-          printf "%d %.4f %.4f %.6e %.6e %.2f\n", b, v, next_of[v], fa, fb, (fb - fa) / (next_of[v] - v) / 1e6 } }' \
-  | sort -k1,1n -k2,2g > "$dir/local_gain.txt"
-[ -s "$dir/local_gain.txt" ] || { echo "vco: no band reaches into 6.24 to 6.56 GHz" >&2; exit 1; }
-
 # PUSHING
-# At the step that holds 6.4 GHz, the point nearer to it is run again with 5 %
-# more tail reference current. The filter holds the new tail current from the
-# operating point, so one short run gives the step.
-read -r push_band push_vc < <(awk '$4 <= 6.4e9 && $5 >= 6.4e9 { d = ($5 - 6.4e9 < 6.4e9 - $4) ? $3 : $2
-    m = ($2 + $3) / 2 - 0.6; if (m < 0) m = -m; if (best == "" || m < best) { best = m; print_line = $1 " " d } }
-  END { if (print_line == "") exit 1; print print_line }' "$dir/local_gain.txt") \
-  || { echo "vco: no band holds 6.4 GHz" >&2; exit 1; }
+# In the band whose straight line between its ends puts 6.4 GHz nearest vctrl
+# 0.6 V, that point is run, and run again with 5 % more tail reference current.
+# The filter holds the new tail current from the operating point, so one short
+# run gives the step. The local gain over the lock points comes from the model
+# bench's oscillator table.
+read -r push_band push_vc < <(awk -v lo=$vc_low -v hi=$vc_high '$2 <= 6.4e9 && $3 >= 6.4e9 {
+    v = lo + (6.4e9 - $2) * (hi - lo) / ($3 - $2); m = v - 0.6; if (m < 0) m = -m
+    if (best == "" || m < best) { best = m; line = sprintf("%d %.4f", $1, v) } }
+  END { if (line == "") exit 1; print line }' "$bands") || { echo "vco: no band holds 6.4 GHz" >&2; exit 1; }
+run_point $push_band $push_vc
 run_point $push_band $push_vc $push_ua
-{ awk -v b=$push_band -v v=$push_vc '$1 == b && $2 == v' "$dir/runs.txt"
-  cat "$dir/band${push_band}_vc${push_vc}_push$push_ua.row"; } > "$dir/push.txt"
-[ $(wc -l < "$dir/push.txt") = 2 ] || { echo "vco: the pushing runs are not both in push.txt" >&2; exit 1; }
+cat "$dir/band${push_band}_vc${push_vc}_push0.row" "$dir/band${push_band}_vc${push_vc}_push$push_ua.row" > "$dir/push.txt"
 collect_runs
 
 # FIGURES
@@ -229,23 +187,6 @@ done
 awk '{ amp_min = (NR == 1 || $4 < amp_min) ? $4 : amp_min; amp_max = (NR == 1 || $4 > amp_max) ? $4 : amp_max
     power = (NR == 1 || $5 > power) ? $5 : power }
   END { printf "amp_min_v = %.4f\namp_max_v = %.4f\npower_mw = %.3f\n", amp_min, amp_max, power }' "$dir/runs.txt"
-awk -v wl=$lock_low -v wh=$lock_high '$3 >= wl && $3 <= wh {
-    lo = (n == 0 || $4 < lo) ? $4 : lo; hi = (n == 0 || $4 > hi) ? $4 : hi; n++ }
-  END { if (n == 0) exit 1; printf "amp_lock_min_v = %.4f\namp_lock_max_v = %.4f\n", lo, hi }' "$dir/runs.txt" \
-  || { echo "vco: no run lies in 6.24 to 6.56 GHz" >&2; exit 1; }
-awk 'NR == 1 || $6 < low { low = $6; low_band = $1; low_vc = ($2 + $3) / 2 }
-  NR == 1 || $6 > high { high = $6; high_band = $1; high_vc = ($2 + $3) / 2 }
-  END { printf "kvco_local_min_mhz_v = %.1f\nkvco_local_min_band = %d\nkvco_local_min_vctrl = %.3f\n", low, low_band, low_vc
-        printf "kvco_local_max_mhz_v = %.1f\nkvco_local_max_band = %d\nkvco_local_max_vctrl = %.3f\n", high, high_band, high_vc }' \
-  "$dir/local_gain.txt"
-
-# Band spread of the local gain over each band's own lock range
-awk '{ if (!($1 in low) || $6 < low[$1]) low[$1] = $6; if (!($1 in high) || $6 > high[$1]) high[$1] = $6
-       sum[$1] += $6; n[$1]++ }
-  END { for (b in n) { m = sum[b] / n[b]; s = (high[b] - m > m - low[b]) ? high[b] - m : m - low[b]
-          if (s / m > worst) { worst = s / m; where = b } }
-        printf "kvco_local_spread_pct = %.1f\nkvco_local_spread_band = %d\n", 100 * worst, where }' "$dir/local_gain.txt"
-
 read -r _ _ f_base _ _ tail_base < <(head -n 1 "$dir/push.txt")
 read -r _ _ f_push _ _ tail_push < <(tail -n 1 "$dir/push.txt")
 awk -v f=$f_base -v g=$f_push -v a=$tail_base -v b=$tail_push -v band=$push_band -v vc=$push_vc '

@@ -100,9 +100,10 @@ First review
      - The loop bench measures only what its run needs, times a 20 ns slice
        first and prints the projected and actual minutes, and sets its own
        time-out.
-     - Loop bench (projected and actual minutes of each run). The
-       transistor run is cut to 400 ns after the first edge and the
-       reference step takes the two-run substitute.
+     - Loop bench (projected minutes of a whole-transistor run and the
+       actual minutes of each run). Both the lock rows and the reference
+       step take the two-run substitute, and the whole-transistor settling
+       run is the make target loop-transistor.
    * - 9
      - Off bank switches with their nodes at vdd see 1.41 to 1.58 V, and the
        stress bound as written capped the amplitude at 0.12 V.

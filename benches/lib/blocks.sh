@@ -616,9 +616,32 @@ measure_blocks() {
   vmid=$(awk '$1 == "vmid" && $2 == "=" { printf "%.4g", $3 }' "$dir/bias_op.log")
   [ -n "$vmid" ] || { echo "blocks: no vmid in bias_op.log" >&2; return 1; }
 
+  # PUMP, FILTER AND DETECTOR DECKS
+  # They need no oscillator, so they run beside its table.
+  local top
+  top=$(calc "$vdd - 0.3")
+  pump_points="0.3 $(calc "0.3 + ($vmid - 0.3) / 2") $vmid $(calc "$vmid + ($top - $vmid) / 2") $top"
+  write_pump_deck "$dir/pump.sp"
+  write_filter_deck "$dir/filter.sp"
+  # The first detector run shows where the feedback edge falls. The second puts
+  # it 15 ps to the other side of the zero-charge point that a nominal 200 uA
+  # pump would give, and zero charge is interpolated between the two.
+  local guess=3.1e-9
+  detector_runs() {
+    local first offset charge zero
+    first=$(detector_run detector_1 $guess) || return 1
+    echo "$first" > "$dir/detector_1.txt"
+    offset=$(figure_of offset_s <<< "$first") && charge=$(figure_of charge_c <<< "$first") || return 1
+    zero=$(calc "$offset - $charge / 200e-6")
+    detector_run detector_2 $(awk -v g=$guess -v o=$offset -v z=$zero 'BEGIN { t = (o > z) ? z - 15e-12 : z + 15e-12
+      printf "%.6e", g + o - t }') > "$dir/detector_2.txt"
+  }
+  (run_deck "$dir/pump.sp" && run_deck "$dir/filter.sp" && detector_runs) &
+  local beside=$!
+
   # OSCILLATOR
   local table=$dir/oscillator.txt
-  oscillator_table "$table" $only
+  oscillator_table "$table" $only || { wait $beside || true; return 1; }
   local lock_band
   if [ -n "$only" ]; then
     lock_band=$only
@@ -626,17 +649,9 @@ measure_blocks() {
     lock_band=$(awk -v m=$vmid '$2 == m { d = $3 - 6.4e9; d = d < 0 ? -d : d; if (best == "" || d < best) { best = d; b = $1 } }
       END { print b }' "$table")
   fi
-
-  # PUMP
-  local top
-  top=$(calc "$vdd - 0.3")
-  pump_points="0.3 $(calc "0.3 + ($vmid - 0.3) / 2") $vmid $(calc "$vmid + ($top - $vmid) / 2") $top"
-  write_pump_deck "$dir/pump.sp"
-  run_deck "$dir/pump.sp"
+  wait $beside || { echo "blocks: the pump, filter or detector runs failed" >&2; return 1; }
 
   # FILTER
-  write_filter_deck "$dir/filter.sp"
-  run_deck "$dir/filter.sp"
   local name r1_ohm c1_f c2_f preset_ohm preset_zero_ohm
   for name in r1_ohm c1_f c2_f preset_ohm preset_zero_ohm; do
     printf -v $name '%s' "$(figure_line "$dir/filter.log" $name | awk '{ print $3 }')"
@@ -644,15 +659,9 @@ measure_blocks() {
   done
 
   # DETECTOR
-  # The first run shows where the feedback edge falls. The second puts it 15 ps
-  # to the other side of the zero-charge point that a nominal 200 uA pump would
-  # give, and zero charge is interpolated between the two.
-  local guess=3.1e-9 first second offset_1 offset_2 charge_1 charge_2 zero second_delay
-  first=$(detector_run detector_1 $guess)
+  local first second offset_1 offset_2 charge_1 charge_2
+  first=$(cat "$dir/detector_1.txt"); second=$(cat "$dir/detector_2.txt")
   offset_1=$(figure_of offset_s <<< "$first"); charge_1=$(figure_of charge_c <<< "$first")
-  zero=$(calc "$offset_1 - $charge_1 / 200e-6")
-  second_delay=$(awk -v g=$guess -v o=$offset_1 -v z=$zero 'BEGIN { t = (o > z) ? z - 15e-12 : z + 15e-12; printf "%.6e", g + o - t }')
-  second=$(detector_run detector_2 $second_delay)
   offset_2=$(figure_of offset_s <<< "$second"); charge_2=$(figure_of charge_c <<< "$second")
   awk -v a=$offset_1 -v b=$offset_2 -v p=$charge_1 -v q=$charge_2 'BEGIN { exit !((b - a) * (q - p) > 0 && (b - a) ^ 2 > 25e-24) }' || {
     echo "blocks: pump charge does not follow the feedback edge ($offset_1 s: $charge_1 C, $offset_2 s: $charge_2 C)" >&2
