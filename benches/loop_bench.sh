@@ -73,13 +73,22 @@ b_release=$(calc "$b_zero - 1e-9")
 step_cycles=$(awk -v t=$step_after 'BEGIN { printf "%d", t / 5e-9 + 0.5 }')
 model_step_at=$(calc "$step_cycles * 5e-9")
 source_step_at=$(calc "$b_zero - $buffer_delay + $model_step_at")
-b_total=$(calc "$b_zero + $model_step_at + $step_window")
+step_time=$(calc "$b_zero + $model_step_at")
+b_total=$(calc "$step_time + $step_window")
+# The same deck also runs alone to just after the step time, so that the ten
+# transistor cycles can start from its lock state while the step runs on.
 write_behavioural_deck "$dir/behavioural.sp" $b_delay $b_release $b_total $source_step_at
+write_behavioural_deck "$dir/settling.sp" $b_delay $b_release $(calc "$step_time + 1e-9") $source_step_at
 behavioural_start=$(date +%s.%N)
 export -f simulate
+setsid -w bash -c 'simulate "$1"' _ "$dir/settling.sp" &
+settling_pid=$!
 setsid -w bash -c 'simulate "$1"' _ "$dir/behavioural.sp" &
 behavioural_pid=$!
-stop_behavioural() { [ -z "$behavioural_pid" ] || kill -- -$behavioural_pid 2>/dev/null || true; }
+stop_behavioural() {
+  [ -z "$settling_pid" ] || kill -- -$settling_pid 2>/dev/null || true
+  [ -z "$behavioural_pid" ] || kill -- -$behavioural_pid 2>/dev/null || true
+}
 trap stop_behavioural EXIT
 trap 'exit 1' TERM INT
 
@@ -135,13 +144,12 @@ if [ $model_ready = 1 ]; then
 fi
 
 # WAIT FOR THE SETTLING RUN
-if ! wait $behavioural_pid; then behavioural_pid=; echo "loop: the behavioural settling run failed" >&2; exit 1; fi
-behavioural_pid=
-echo "behavioural_minutes = $(minutes_since $behavioural_start)"
-step_time=$(calc "$b_zero + $model_step_at")
-measure_phase "$dir/behavioural.dat" "$dir/behavioural_phase.txt" --to $step_time --series "$dir/behavioural_error.txt"
+if ! wait $settling_pid; then settling_pid=; echo "loop: the behavioural settling run failed" >&2; exit 1; fi
+settling_pid=
+echo "settling_minutes = $(minutes_since $behavioural_start)"
+measure_phase "$dir/settling.dat" "$dir/behavioural_phase.txt" --to $step_time --series "$dir/behavioural_error.txt"
 lock_error_ps=$(figure_of mean_error_ps < "$dir/behavioural_phase.txt")
-lock_v=$(mean_between "$dir/behavioural.dat" 5 $(calc "$step_time - 5e-9") $step_time)
+lock_v=$(mean_between "$dir/settling.dat" 5 $(calc "$step_time - 5e-9") $step_time)
 
 # TEN CYCLES ON TRANSISTORS
 # Started in lock at the settling run's band, vctrl and phase error, with the
@@ -156,6 +164,11 @@ write_loop_deck "$dir/ten_cycles.sp" $band $lock_v $(source_delay $ten_zero $ste
 start=$(date +%s.%N)
 simulate "$dir/ten_cycles.sp"
 echo "ten_cycles_minutes = $(minutes_since $start)"
+
+# WAIT FOR THE REFERENCE STEP
+if ! wait $behavioural_pid; then behavioural_pid=; echo "loop: the behavioural reference-step run failed" >&2; exit 1; fi
+behavioural_pid=
+echo "behavioural_minutes = $(minutes_since $behavioural_start)"
 
 # SETTLING
 echo "# settled_ps and the phase figures below come from the behavioural settling run, over the 20 cycles before the reference step"
@@ -191,7 +204,7 @@ echo "ref_step_lock_error_ps = $lock_error_ps"
 # AGREEMENT WITH THE MODEL
 if [ $model_ready = 1 ]; then
   echo "# phase_step_pct and ref_step_pct compare the model with the behavioural settling run"
-  "$measure" agreement "$dir/model_phase_step.txt" "$dir/behavioural.dat" --transistor-zero $b_zero \
+  "$measure" agreement "$dir/model_phase_step.txt" "$dir/settling.dat" --transistor-zero $b_zero \
     --from 0 --to $(calc "$model_step_at - 10e-9") --baseline initial > "$dir/agreement_phase.txt"
   echo "phase_step_pct = $(figure_of agreement_pct < "$dir/agreement_phase.txt")"
   echo "phase_step_excursion_mv = $(figure_of excursion_rms_mv < "$dir/agreement_phase.txt")"

@@ -1,5 +1,9 @@
 #!/usr/bin/env bash
 set -euo pipefail
+
+# A lower priority leaves the cores to the loop bench, the longest chain of runs
+# when every bench and corner runs at once.
+renice -n 5 -p $$ > /dev/null
 started=$SECONDS
 
 root=$(pwd)

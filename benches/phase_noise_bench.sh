@@ -1,6 +1,10 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
+# A lower priority leaves the cores to the loop bench, the longest chain of runs
+# when every bench and corner runs at once.
+renice -n 5 -p $$ > /dev/null
+
 root=$(pwd)
 dir=${SIGNOFF_DIR:?run under signoff, which sets SIGNOFF_DIR}
 header=${SIGNOFF_HEADER:?}

@@ -6,18 +6,19 @@ A clean-clone `.ci/run` on a machine of 8 cores took 3 minutes to build and then
 
 ## Cause
 
-- signoff starts the benches in the order of the configuration, and the two longest benches stood last.
-- Every corner of every bench runs at once, so each ngspice process gets a share of a core. The loop's 400 ns transistor run takes about 15 minutes alone and three to four times that beside the rest of the run.
+- signoff starts the runs in the order of the specification's rows, with as many at once as the machine has cores, so the oscillator, phase-noise, detector and pump (ten samples) and model runs start before the loop's. The bench order in the configuration does not change this.
+- Every corner of every bench runs at once, so each ngspice process gets a share of a core. The loop's 400 ns transistor run took about 15 minutes alone and three times as long beside the rest of the run.
 - The phase_noise bench took 31 minutes a corner at tt before its tank runs were shared between the bands of one target (9 minutes after).
 - The faults rerun their rows' benches at every corner after the specification group: the vco bench for bank_bits_crossed and the model bench for filter_r1_half.
 
 ## Fix
 
-- The loop and model benches come first in `signoff/gamlock.toml`.
 - The phase_noise bench runs its tank kicks and 16-point .noise once for each target frequency.
-- The loop bench takes the two-run substitute for the lock rows as well (note on the lock rows missed at the end of a 400 ns transistor run). The whole-transistor run is the make target `loop-transistor`. The bench now takes 24.5 to 26.1 minutes a corner beside two or three other benches, against 46.7 to 52.4 before.
-- The model bench shares its oscillator table between two ngspice processes, and the vco bench runs two oscillator runs at a time. At tt, run by hand beside the loop benches, the model bench took 9.4 minutes against 13.2 and the vco bench 7.1 against 12.3, with the same figures.
+- The loop bench takes the two-run substitute for the lock rows as well (note on the lock rows missed at the end of a 400 ns transistor run). The whole-transistor run is the make target `loop-transistor`.
+- The model bench shares its oscillator table between two ngspice processes and runs its pump, filter and detector decks beside it. The vco bench runs two oscillator runs at a time, and only the band ends and the pushing pair, since the model bench's table already gives the local gain and amplitude over the lock ranges.
+
+A clean-clone `.ci/run` of commit f2ede6c (loop bench substitute, model table and vco runs two at a time, vco bench still stepping the lock ranges) took 53.7 minutes: about 1 minute to build, 36.1 minutes for the specification group and 16.7 minutes for the faults. The loop runs started 11 minutes into the group, behind the runs of the rows before them, and took 23.4 to 23.7 minutes each. In the faults, the model bench ran at every corner beside the vco bench at every corner.
 
 ## Still open
 
-The whole run is expected to take about 45 minutes, under the limit of 60 but over the aim of 30. The item stands in the pending list as ci_time until a clean-clone run gives its time.
+RUN2
