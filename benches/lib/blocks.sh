@@ -119,20 +119,18 @@ END
 }
 
 # Appends "band vctrl freq amp out_amp" to the table for every point. The
-# points are shared between two ngspice processes, which halves the bench's
-# wall time wherever a core is free.
+# points are shared between three ngspice processes, which cuts the bench's
+# wall time wherever cores are free.
 run_oscillator_points() {  # name points_file table
-  local name=$1 points=$2 table=$3 half part band vc f line pids=()
-  half=$(( ($(wc -l < "$points") + 1) / 2 ))
-  head -n $half "$points" > "$dir/${name}_a.txt"
-  tail -n +$((half + 1)) "$points" > "$dir/${name}_b.txt"
-  for part in a b; do
+  local name=$1 points=$2 table=$3 part band vc f line pids=()
+  for part in a b c; do
+    awk -v k=$(( $(printf '%d' "'$part") - 97 )) 'NR % 3 == k' "$points" > "$dir/${name}_$part.txt"
     [ -s "$dir/${name}_$part.txt" ] || continue
     write_oscillator_points "$dir/${name}_$part.sp" "$dir/${name}_$part.txt"
     run_deck "$dir/${name}_$part.sp" & pids+=($!)
   done
   for part in "${pids[@]}"; do wait $part || return 1; done
-  for part in a b; do
+  for part in a b c; do
     while read -r band vc; do
       f=$("$blocks_measure" freq "$dir/osc_b${band}_v${vc}.dat" vdiff --from $osc_from | figure_of freq_hz)
       line=$(awk -v b=$band -v v=$vc '$1 == "point" && $2 == b && $3 == v { print $5, $7 }' "$dir/${name}_$part.log" | tail -n 1)
@@ -651,6 +649,23 @@ measure_blocks() {
   fi
   wait $beside || { echo "blocks: the pump, filter or detector runs failed" >&2; return 1; }
 
+  # OSCILLATOR NOISE
+  # At the lock point nearest 6.4 GHz, beside the divider and noise decks.
+  local lock_vctrl isf_pid=
+  if [ -z "$only" ]; then
+    if [ ! -f "$root/benches/lib/isf.sh" ]; then
+      echo "blocks: benches/lib/isf.sh is missing, so the oscillator noise is not measured" >&2
+      return 1
+    fi
+    source "$root/benches/lib/isf.sh"
+    lock_vctrl=$(awk -v b=$lock_band '$1 == b { print $2, $3 }' "$table" | sort -n |
+      awk '{ v[NR] = $1; f[NR] = $2 } END { x = v[1]; for (i = 1; i < NR; i++)
+        if ((f[i] - 6.4e9) * (f[i + 1] - 6.4e9) <= 0) { x = v[i] + (6.4e9 - f[i]) * (v[i + 1] - v[i]) / (f[i + 1] - f[i]); break }
+        printf "%.3f", x }')
+    oscillator_noise $lock_band $lock_vctrl "$dir/oscillator_noise.txt" > "$dir/oscillator_noise.log" 2>&1 &
+    isf_pid=$!
+  fi
+
   # FILTER
   local name r1_ohm c1_f c2_f preset_ohm preset_zero_ohm
   for name in r1_ohm c1_f c2_f preset_ohm preset_zero_ohm; do
@@ -769,19 +784,7 @@ measure_blocks() {
     echo "noise_outbuf_s2hz = $(edge_psd $outbuf_v $slope_out $f_out)"
   } >> "$params"
 
-  # OSCILLATOR NOISE
-  # At the lock point nearest 6.4 GHz.
-  if [ ! -f "$root/benches/lib/isf.sh" ]; then
-    echo "blocks: benches/lib/isf.sh is missing, so the oscillator noise is not measured" >&2
-    return 1
-  fi
-  source "$root/benches/lib/isf.sh"
-  local lock_vctrl
-  lock_vctrl=$(awk -v b=$lock_band '$1 == b { print $2, $3 }' "$table" | sort -n |
-    awk '{ v[NR] = $1; f[NR] = $2 } END { x = v[1]; for (i = 1; i < NR; i++)
-      if ((f[i] - 6.4e9) * (f[i + 1] - 6.4e9) <= 0) { x = v[i] + (6.4e9 - f[i]) * (v[i + 1] - v[i]) / (f[i + 1] - f[i]); break }
-      printf "%.3f", x }')
-  oscillator_noise $lock_band $lock_vctrl "$dir/oscillator_noise.txt"
+  wait $isf_pid || { cat "$dir/oscillator_noise.log" >&2; echo "blocks: the oscillator noise runs failed" >&2; return 1; }
 
   # The ISF splits out the bias block, the varactor bias ladder and the gate
   # resistors, which reach the frequency by pushing. They form the bias row,

@@ -55,7 +55,7 @@ The phase-noise estimator (`pllnoise isf`) takes the impulse sensitivity functio
 
 ## Results
 
-Every figure below comes from the schematic or from the model fed by schematic runs, and none from extracted layout. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The oscillator, phase-noise, detector and pump, filter and logic figures come from the specification group of a clean-clone `.ci/run` of commit 1ebd576, which was stopped after 30 minutes, before its model and loop benches had finished. The model and loop figures come from `signoff sim signoff/gamlock.toml model` and `signoff sim signoff/gamlock.toml loop` at every corner on the same commit with the bench order and time limits of the next one. No whole `.ci/run` has finished on the present commit.
+Every figure below comes from the schematic or from the model fed by schematic runs, and none from extracted layout. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The figures come from the specification group of a clean-clone `.ci/run` of commit 486bb2d, except where a table names another run.
 
 | row | limit | tt | ss_hot | ff_cold | source, bench |
 |---|---|---|---|---|---|
@@ -149,7 +149,7 @@ The pfd_cp bench (`benches/pfd_cp_bench.sh`) drives the detector through refbuf 
 | cold lock at 195, 200, 205 MHz | 11.21, 13.69, 10.71 µs | 11.48, 11.21, 10.99 µs | 11.13, 10.82, 10.58 µs |
 | worst cold lock: start-up, search, settling | 1.03, 12.04, 0.62 µs | 1.05, 9.64, 0.79 µs | 1.05, 9.64, 0.45 µs |
 | lock flag after enable, worst reference | 15.7 µs | 13.3 µs | 13.3 µs |
-| whole bench, beside every other bench of the run | 13.8 minutes | 13.3 minutes | 15.3 minutes |
+| whole bench, at a lower priority beside every other bench of the run | 22.2 minutes | 21.4 minutes | 23.2 minutes |
 
 The model bench (`benches/model_bench.sh`) measures every block at the corner through `benches/lib/blocks.sh`: the oscillator's frequency and amplitude in every band at 0.1 V steps near the lock ranges (moved by the settled frequency with the whole divider chain, in two ngspice processes, with the pump, filter and detector decks beside them), the pump's currents against vctrl from the bias block, the detector's reset pulse and offset through refbuf and the TSPC stages, the divider delay, the filter's values, the preset switches and the noise of every source. The linear analysis covers every band at every vctrl where it can lock inside 6.24 to 6.56 GHz, with the local gain there and the reset trim. Cold lock runs the Verilated logic from reset to the point where the phase error enters and stays within 10 ps. The jitter is the model's estimate from simulated device noise at the lock points of highest and lowest local gain, the worse of the two. The reference is noiseless in it, and a user adds the reference's own noise through the loop's transfer from the reference, which is 32·G/(1+G) with G the open-loop gain of the table's filter, pump and local gain.
 
@@ -166,12 +166,12 @@ The model bench (`benches/model_bench.sh`) measures every block at the corner th
 | ten transistor cycles at 201 MHz: output cycles per feedback cycle | 32 | 32 | 32 | exactly 32 |
 | ten transistor cycles at 201 MHz: rise of vctrl (of the zero node) | 55.2 mV (5.0 mV) | 50.1 mV (3.3 mV) | 56.8 mV (6.2 mV) | above zero |
 | supply power of every analog block in lock, ten transistor cycles | 14.7 mW | 10.8 mW | 19.0 mW | at most 40 mW at tt |
-| whole-transistor settling run of 600 ns, projected from the bench's 20 ns slice | 73.7 minutes | 67.4 minutes | 77.9 minutes | |
-| settling run, ten transistor cycles, whole bench | 11.2, 5.6, 23.7 minutes | 11.7, 5.0, 23.4 minutes | 10.7, 5.4, 23.7 minutes | |
+| whole-transistor settling run of 600 ns, projected from the bench's 20 ns slice | 69.9 minutes | 69.3 minutes | 108.2 minutes | |
+| settling run, ten transistor cycles, reference-step run, whole bench | 8.1, 7.6, 15.7, 22.8 minutes | 8.4, 6.7, 15.3, 22.9 minutes | 8.2, 7.2, 15.4, 24.4 minutes | |
 
-The loop bench (`benches/loop_bench.sh`) takes the specification's two-run substitute for the closed loop, because a whole-transistor run that settles to 2 ps from a 100 ps phase error needs about 600 ns and projects to over an hour a corner beside the rest of CI (note on the lock rows missed at the end of a 400 ns transistor run). The settling run has the behavioural oscillator and divider of `benches/behavioural/`, fitted at the corner, and every other block on transistors. It starts from the band and preset voltage that the band search would choose, with the feedback 100 ps behind the reference at the detector, settles for 600 ns, and then sees the reference step from 200 to 201 MHz. settled_ps is taken over the 20 cycles before the step. Ten reference cycles at 201 MHz then run with every block on transistors, started in lock at the settling run's vctrl and phase error, and must show 32 output cycles per feedback cycle and a rising vctrl. The model repeats both steps from the same start, with the parameters that `benches/lib/blocks.sh` measures in the chosen band and the lock band's oscillator curve of the behavioural fit, and the agreement is the rms difference of the two vctrl waveforms over the window after each step, over the rms of the settling run's own excursion from the initial value (phase step) or the final value (reference step). The whole-transistor settling run is the make target `loop-transistor`.
+The loop bench (`benches/loop_bench.sh`) takes the specification's two-run substitute for the closed loop, because a whole-transistor run that settles to 2 ps from a 100 ps phase error needs about 600 ns and projects to over an hour a corner beside the rest of CI (note on the lock rows missed at the end of a 400 ns transistor run). The settling run has the behavioural oscillator and divider of `benches/behavioural/`, fitted at the corner, and every other block on transistors. It starts from the band and preset voltage that the band search would choose, with the feedback 100 ps behind the reference at the detector, settles for 600 ns, and then sees the reference step from 200 to 201 MHz. settled_ps is taken over the 20 cycles before the step. Ten reference cycles at 201 MHz then run with every block on transistors, started in lock at the settling run's vctrl and phase error, and must show 32 output cycles per feedback cycle and a rising vctrl. The model repeats both steps from the same start, with the parameters that `benches/lib/blocks.sh` measures in the chosen band and the lock band's oscillator curve of the behavioural fit, and the agreement is the rms difference of the two vctrl waveforms over the window after each step, over the rms of the settling run's own excursion from the initial value (phase step) or the final value (reference step). The settling run also runs on its own to just past the step time, beside the whole run, so that the ten cycles start from its lock state while the reference step is still being simulated. The whole-transistor settling run is the make target `loop-transistor`.
 
-These figures come from the specification group of a clean-clone `.ci/run` on commit f2ede6c (schematic, and the model fed by schematic runs). The whole-transistor run of `make loop-transistor` at tt (600 ns after the first feedback edge, 60 minutes beside other runs) gave settled_ps = 0.75 ps, a mean error of -4.6 ps, 6.399924 GHz over the last 50 ns and 14.64 mW. Its phase error differed from the settling run's by 6.4 ps rms over the 120 cycles, most of it in the undershoot near 120 ns (-15.3 ps on transistors, -28.7 ps in the settling run), and by less than 1.5 ps from 300 ns on.
+These figures come from the specification group of the clean-clone `.ci/run` named above (schematic, and the model fed by schematic runs). The whole-transistor run of `make loop-transistor` at tt (600 ns after the first feedback edge, 60 minutes beside other runs) gave settled_ps = 0.75 ps, a mean error of -4.6 ps, 6.399924 GHz over the last 50 ns and 14.64 mW. Its phase error differed from the settling run's by 6.4 ps rms over the 120 cycles, most of it in the undershoot near 120 ns (-15.3 ps on transistors, -28.7 ps in the settling run), and by less than 1.5 ps from 300 ns on.
 
 ### Blocks
 
@@ -207,7 +207,8 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 | command | what it does |
 |---|---|
 | `make check` | the tests: builds everything (the Verilated logic too), runs the unit tests, runs `signoff run` on every configuration in `signoff/`, and prints the open items (this is what `.ci/run` calls) |
-| `make loop` | the transistor loop at tt with the model comparison, printing its figures |
+| `make loop` | the loop bench at tt (settling run, ten transistor cycles and the model comparison), printing its figures |
+| `make loop-transistor` | the whole transistor loop settling from a 100 ps phase error for 600 ns (`CORNER`, `SETTLE_TIME`), about an hour a corner |
 | `make blocks` | every block's testbench at tt (`CORNER=ss_hot`, `ff_cold` or a crossing name of `benches/lib/header.sh` for the others) |
 | `make tank-sweep` | the tank capacitance sweep, rewriting the table behind doc/tank_sweep.md |
 | `make loop-behavioural` | the loop with the behavioural oscillator and divider of `benches/behavioural/`, fitted at tt |
