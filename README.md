@@ -151,7 +151,7 @@ The pfd_cp bench (`benches/pfd_cp_bench.sh`) drives the detector through refbuf 
 | lock flag after enable, worst reference | 15.7 µs | 13.3 µs | 13.3 µs |
 | whole bench, at a lower priority beside every other bench of the run | 22.2 minutes | 21.4 minutes | 23.2 minutes |
 
-The model bench (`benches/model_bench.sh`) measures every block at the corner through `benches/lib/blocks.sh`: the oscillator's frequency and amplitude in every band at 0.1 V steps near the lock ranges (moved by the settled frequency with the whole divider chain, in two ngspice processes, with the pump, filter and detector decks beside them), the pump's currents against vctrl from the bias block, the detector's reset pulse and offset through refbuf and the TSPC stages, the divider delay, the filter's values, the preset switches and the noise of every source. The linear analysis covers every band at every vctrl where it can lock inside 6.24 to 6.56 GHz, with the local gain there and the reset trim. Cold lock runs the Verilated logic from reset to the point where the phase error enters and stays within 10 ps. The jitter is the model's estimate from simulated device noise at the lock points of highest and lowest local gain, the worse of the two. The reference is noiseless in it, and a user adds the reference's own noise through the loop's transfer from the reference, which is 32·G/(1+G) with G the open-loop gain of the table's filter, pump and local gain.
+The model bench (`benches/model_bench.sh`) measures every block at the corner through `benches/lib/blocks.sh`: the oscillator's frequency and amplitude in every band at 0.1 V steps near the lock ranges (moved by the settled frequency with the whole divider chain, in three ngspice processes, with the pump, filter and detector decks beside them), the pump's currents against vctrl from the bias block, the detector's reset pulse and offset through refbuf and the TSPC stages, the divider delay, the filter's values, the preset switches and the noise of every source. The linear analysis covers every band at every vctrl where it can lock inside 6.24 to 6.56 GHz, with the local gain there and the reset trim. Cold lock runs the Verilated logic from reset to the point where the phase error enters and stays within 10 ps. The jitter is the model's estimate from simulated device noise at the lock points of highest and lowest local gain, the worse of the two. The reference is noiseless in it, and a user adds the reference's own noise through the loop's transfer from the reference, which is 32·G/(1+G) with G the open-loop gain of the table's filter, pump and local gain.
 
 ### Closed loop
 

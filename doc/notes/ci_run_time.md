@@ -15,10 +15,13 @@ A clean-clone `.ci/run` on a machine of 8 cores took 3 minutes to build and then
 
 - The phase_noise bench runs its tank kicks and 16-point .noise once for each target frequency.
 - The loop bench takes the two-run substitute for the lock rows as well (note on the lock rows missed at the end of a 400 ns transistor run). The whole-transistor run is the make target `loop-transistor`.
-- The model bench shares its oscillator table between two ngspice processes and runs its pump, filter and detector decks beside it. The vco bench runs two oscillator runs at a time, and only the band ends and the pushing pair, since the model bench's table already gives the local gain and amplitude over the lock ranges.
+- The model bench shares its oscillator table between three ngspice processes, runs its pump, filter and detector decks beside the table and its oscillator noise beside the divider and noise decks. The vco bench runs two oscillator runs at a time, and only the band ends and the pushing pair, since the model bench's table already gives the local gain and amplitude over the lock ranges.
+- The loop bench runs its settling run on its own to just past the reference step, beside the whole run, so that the ten transistor cycles start sooner. The other transistor benches run at nice 5, so the loop's runs get the cores first.
 
 A clean-clone `.ci/run` of commit f2ede6c (loop bench substitute, model table and vco runs two at a time, vco bench still stepping the lock ranges) took 53.7 minutes: about 1 minute to build, 36.1 minutes for the specification group and 16.7 minutes for the faults. The loop runs started 11 minutes into the group, behind the runs of the rows before them, and took 23.4 to 23.7 minutes each. In the faults, the model bench ran at every corner beside the vco bench at every corner.
 
+A clean-clone run of commit 486bb2d (all of the above except the model bench's third process and its oscillator noise beside the divider) took 61.2 minutes: 38.1 minutes for the specification group and about 22 minutes for the faults, with a model bench run by hand beside its last 6 minutes. Each fault's copy gets 8 / 3 = 2 of signoff's cores, so the model bench of filter_r1_half ran its three corners in two rounds, 11.6 minutes for tt and ss_hot beside the vco runs of bank_bits_crossed, then ff_cold alone.
+
 ## Still open
 
-RUN2
+With the model bench's third process and its oscillator noise beside the divider (commit dee1f1d), the fault stage was repeated by hand on the clean design: the model bench at tt and ss_hot side by side with the vco bench at the same two corners, then both at ff_cold, and the logic bench. It took 13.3 minutes against about 22, so the next clean-clone run is expected near 53 minutes (1.5 to build, 38 for the specification group, about 14 for the faults). That is under the limit of 60 with little margin, and over the aim of 30. The specification group is bound by the cores: its runs add up to about 300 core-minutes, of which the loop bench takes about 40% (band search, settling and reference-step runs, ten transistor cycles and the block measurements at each corner). The item stays in the pending list as ci_time.
