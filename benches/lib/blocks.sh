@@ -122,15 +122,16 @@ END
 # points are shared between three ngspice processes, which cuts the bench's
 # wall time wherever cores are free.
 run_oscillator_points() {  # name points_file table
-  local name=$1 points=$2 table=$3 part band vc f line pids=()
-  for part in a b c; do
-    awk -v k=$(( $(printf '%d' "'$part") - 97 )) 'NR % 3 == k' "$points" > "$dir/${name}_$part.txt"
+  local name=$1 points=$2 table=$3 part band vc f line pid failed=0 pids=()
+  for part in 0 1 2; do
+    awk -v k=$part 'NR % 3 == k' "$points" > "$dir/${name}_$part.txt"
     [ -s "$dir/${name}_$part.txt" ] || continue
     write_oscillator_points "$dir/${name}_$part.sp" "$dir/${name}_$part.txt"
     run_deck "$dir/${name}_$part.sp" & pids+=($!)
   done
-  for part in "${pids[@]}"; do wait $part || return 1; done
-  for part in a b c; do
+  for pid in "${pids[@]}"; do wait $pid || failed=1; done
+  [ $failed = 0 ] || return 1
+  for part in 0 1 2; do
     while read -r band vc; do
       f=$("$blocks_measure" freq "$dir/osc_b${band}_v${vc}.dat" vdiff --from $osc_from | figure_of freq_hz)
       line=$(awk -v b=$band -v v=$vc '$1 == "point" && $2 == b && $3 == v { print $5, $7 }' "$dir/${name}_$part.log" | tail -n 1)
