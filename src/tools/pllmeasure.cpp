@@ -8,6 +8,7 @@
 
 #include "agreement.hpp"
 #include "bands.hpp"
+#include "bank.hpp"
 #include "crossing.hpp"
 #include "frequency.hpp"
 #include "input_error.hpp"
@@ -28,6 +29,7 @@ const char* const usage =
     "                            [--model-signal NAME] [--transistor-signal NAME] [--model-zero S]\n"
     "                            [--transistor-zero S] [--period S] [--step S] [--max-gap S]\n"
     "       pllmeasure overlap TABLE\n"
+    "       pllmeasure bank TABLE [--freq HZ]\n"
     "       pllmeasure leeson --f0 HZ --q Q --amp V --rp OHM --pdc W --offset HZ\n"
     "                         [--noise-factor F] [--temp C] [--range PCT]\n"
     "SIGNAL is a wrdata column (v(out)) or a difference of two (v(outp)-v(outn)).\n"
@@ -216,6 +218,21 @@ int overlap_command(int argc, char** argv) {
   return 0;
 }
 
+int bank_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"freq"});
+  const auto bank = bank_linearity(read_bank_table(arguments.positional[0]), arguments.number("freq", 6.4e9));
+  print("dnl_lsb", bank.dnl);
+  print("dnl_step", bank.worst_step);
+  print("lsb_ff", bank.lsb * 1e15);
+  print("step_min_ff", bank.step_min * 1e15);
+  print("step_max_ff", bank.step_max * 1e15);
+  print("c_off_ff", bank.c_off * 1e15);
+  print("c_on_ff", bank.c_on * 1e15);
+  print("q_code0", bank.q_off);
+  print("q_code15", bank.q_on);
+  return 0;
+}
+
 int leeson_command(int argc, char** argv) {
   const auto arguments =
       parse_arguments(argc, argv, 0, {"f0", "q", "amp", "rp", "pdc", "offset", "noise-factor", "temp", "range"});
@@ -249,6 +266,7 @@ int main(int argc, char** argv) {
       {"ratio", ratio_command},
       {"agreement", agreement_command},
       {"overlap", overlap_command},
+      {"bank", bank_command},
       {"leeson", leeson_command},
   };
   if (argc < 2 || !commands.count(argv[1])) {
