@@ -33,6 +33,8 @@ echo "# code C_F G_S, differential at 6.4 GHz" > bank_codes.txt
 
 * Every plot is destroyed before the next run, so a failed run leaves no
 * admittance of the code before it behind to be written under this code.
+* echo keeps six significant digits, which puts a floor of about 2e-4 LSB
+* under the DNL.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let level0 = supply * ($code % 2)
   let level1 = supply * (floor($code / 2) % 2)
@@ -51,6 +53,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let ran = ran + (cap gt 0) * (conductance gt 0)
 end
 
+* A line starting with Error voids the run, under signoff and in benches/run.sh.
 if ran lt 16
   echo "Error: only $&ran of the 16 band codes gave a positive capacitance and conductance"
 end
