@@ -1,10 +1,12 @@
 BUILD := build
+PYTHON_EXE ?= python3
+BANK_GDS := $(BUILD)/gds/bank.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BLOCK_BENCHES := $(wildcard benches/*.sp)
 CORNER ?= tt
 
-.PHONY: all setup build test check loop loop-transistor loop-behavioural blocks signoff tank-sweep clean
+.PHONY: all setup build layout test check loop loop-transistor loop-behavioural blocks signoff tank-sweep bank-plot clean
 
 all: build
 
@@ -14,6 +16,13 @@ setup:
 build: setup
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD) -j $$(nproc)
+
+# The capacitor bank's GDS, drawn by its script with the kit's PCells
+layout: $(BANK_GDS)
+
+$(BANK_GDS): layout/bank.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/bank.py $@
 
 # Unit tests of the measurement code
 test: build
@@ -35,7 +44,7 @@ loop-transistor: build
 loop-behavioural: build
 	benches/command.sh benches/behavioural/loop.sh tt
 
-signoff: build
+signoff: build layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; exit $$status
 
@@ -48,6 +57,10 @@ tank-sweep: build
 	benches/tank_sweep.sh
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
 	python3 doc/plots/tank_sweep.py
+
+# The bank's layout picture in doc/
+bank-plot: layout
+	$(PYTHON_EXE) doc/plots/bank_layout.py $(BANK_GDS) doc/bank_layout.png
 
 clean:
 	rm -rf $(BUILD)
