@@ -1,12 +1,13 @@
 BUILD := build
 PYTHON_EXE ?= python3
 BANK_GDS := $(BUILD)/gds/bank.gds
+BANK_NETLIST := $(BUILD)/extracted/bank_reduced.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BLOCK_BENCHES := $(wildcard benches/*.sp)
 CORNER ?= tt
 
-.PHONY: all setup build layout test check loop loop-transistor loop-behavioural blocks signoff tank-sweep bank-plot clean
+.PHONY: all setup build layout extract test check loop loop-transistor loop-behavioural blocks signoff tank-sweep bank-plot clean
 
 all: build
 
@@ -23,6 +24,13 @@ layout: $(BANK_GDS)
 $(BANK_GDS): layout/bank.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/bank.py $@
+
+# The bank as Magic extracts it, with its floating pieces folded into the
+# capacitances between real nets and its identical switches merged, for the
+# loop configuration's benches
+extract: build layout
+	signoff extract signoff/bank.toml bank
+	$(BUILD)/bin/netreduce $(BUILD)/extracted/bank.spice $(BANK_NETLIST)
 
 # Unit tests of the measurement code
 test: build
@@ -44,7 +52,7 @@ loop-transistor: build
 loop-behavioural: build
 	benches/command.sh benches/behavioural/loop.sh tt
 
-signoff: build layout
+signoff: build layout extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; exit $$status
 
