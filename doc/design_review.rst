@@ -112,7 +112,8 @@ First review
        to \|Vgs\|, \|Vgd\| and \|Vds\|.
      - Oscillator bench (largest \|Vgs\|, \|Vgd\| and \|Vds\| of the tank,
        bank, varactor, first divider and buffer devices at every corner):
-       1.31 V at ff_cold, after the first divider and the output buffer were
+       1.28 V at ff_cold with the extracted bank (clean-clone CI of commit
+       c5b02b2), after the first divider and the output buffer were
        AC-coupled to the tank.
    * - 10
      - A pump trim keyed to the band does not follow the oscillator gain,

@@ -15,7 +15,7 @@ gamlock is a 6.4 GHz integer-N LC PLL on IHP SG13G2 that clocks the sampler of a
 
 ## Design
 
-The oscillator is a class-B cross-coupled NMOS pair with a tail mirror, MOS varactors of sg13_lv_nmos (rfmode=1) in three groups, and a 4-bit binary cap_cmim bank. The coil is a pi model with Q = 10 at 6.4 GHz (`benches/lib/coil.sp`), kept outside every block. The tank's fixed capacitance came from a sweep at 6.4 GHz that trades FoM against FoM_T (`make tank-sweep`, recorded in [doc/tank_sweep.md](doc/tank_sweep.md)). The varactor groups are biased at vdd/2, 0.7·vdd and vdd, which spreads their turnovers over the control range, so the local gain dF/dV stays inside the loop-gain window at every lock point. The tail mirror has a ratio of 10 and a 300 kΩ, 9.6 pF filter with its pole near 45 kHz, and a bypass switch shorts the filter resistor for the first 0.22 µs after vco_en so that the tail current settles inside the restart time.
+The oscillator is a class-B cross-coupled NMOS pair with a tail mirror, MOS varactors of sg13_lv_nmos (rfmode=1) in three groups, and a 4-bit binary cap_cmim bank, the one drawn block (see Capacitor bank under Results). The coil is a pi model with Q = 10 at 6.4 GHz (`benches/lib/coil.sp`), kept outside every block. The tank's fixed capacitance came from a sweep at 6.4 GHz that trades FoM against FoM_T (`make tank-sweep`, recorded in [doc/tank_sweep.md](doc/tank_sweep.md)). The varactor groups are biased at vdd/2, 0.7·vdd and vdd, which spreads their turnovers over the control range, so the local gain dF/dV stays inside the loop-gain window at every lock point. The tail mirror has a ratio of 10 and a 300 kΩ, 9.6 pF filter with its pole near 45 kHz, and a bypass switch shorts the filter resistor for the first 0.22 µs after vco_en so that the tail current settles inside the restart time.
 
 The divider is two CML /2 stages, a CML-to-CMOS converter and three TSPC /2 stages. The phase detector is a tristate PFD of kit flip-flops whose reset path is one kit a21oi gate, and the pump steers its currents between vctrl and a dump node held by a replica amplifier. The filter is R1 = 8.8 kΩ, C1 = 24 pF and C2 = 1.2 pF of rppd and cap_cmim, and the preset ties both vctrl and C1's node to vmid through their own switches. The bias holds half of vdd across an rppd resistor of R1's width, so Icp·R1 is a resistor ratio times vdd.
 
@@ -55,47 +55,63 @@ The phase-noise estimator (`pllnoise isf`) takes the impulse sensitivity functio
 
 ## Results
 
-Every figure below comes from the schematic or from the model fed by schematic runs, and none from extracted layout. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The figures come from the specification group of a clean-clone `.ci/run` of commit 486bb2d, except where a table names another run.
+The capacitor bank is simulated as extracted from its drawn layout (capacitance only) in every bench of the loop configuration that holds it: vco, phase_noise, model and loop. Every other block is simulated from its schematic, and the pfd_cp bench holds no bank, since its varactor network stands in for the oscillator on vctrl. The source column says whether each figure comes from the model, the schematic or extracted layout. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The figures come from the clean-clone `.ci/run` of commit c5b02b2, except where a table names another run.
 
 | row | limit | tt | ss_hot | ff_cold | source, bench |
 |---|---|---|---|---|---|
-| band_low | ≤ 6.24 GHz | 5.982 | 5.798 | 6.145 | schematic, vco |
-| band_high | ≥ 6.56 GHz | 6.875 | 6.730 | 6.982 | schematic, vco |
-| band_overlap | ≥ 30% | 308 | 240 | 386 | schematic, vco |
-| phase_noise | ≤ -104 dBc/Hz | -108.6 | -106.0 | -109.4 | ISF estimate from schematic runs, phase_noise |
+| band_low | ≤ 6.24 GHz | 5.988 | 5.809 | 6.146 | schematic with the extracted bank, vco |
+| band_high | ≥ 6.56 GHz | 6.783 | 6.639 | 6.889 | schematic with the extracted bank, vco |
+| band_overlap | ≥ 30% | 353 | 278 | 439 | schematic with the extracted bank, vco |
+| phase_noise | ≤ -104 dBc/Hz | -108.6 | -106.3 | -109.5 | ISF estimate from runs of the schematic with the extracted bank, phase_noise |
 | static_phase_error | ≤ 30 ps, 10 samples | 28.9 | 4.5 | 4.6 | schematic, pfd_cp (samples at tt) |
 | reference_spur | ≤ -42 dBc, 10 samples (stretch -45) | -64.9 | -66.7 | -74.0 | schematic, pfd_cp |
-| bandwidth_low | ≥ 3 MHz | 3.23 | 3.06 | 3.03 | model, model |
-| bandwidth_high | ≤ 6 MHz | 5.08 | 4.92 | 5.31 | model, model |
-| phase_margin | ≥ 55° | 61.8 | 63.6 | 58.4 | model, model |
-| jitter | ≤ 1.5 ps rms (stretch 1.1) | 0.53 | 0.72 | 0.40 | model estimate from device noise, model |
-| cold_lock | ≤ 20 µs | 13.7 | 11.5 | 11.1 | model around the Verilated logic, model |
+| bandwidth_low | ≥ 3 MHz | 3.24 | 3.02 | 3.05 | model fed by runs with the extracted bank, model |
+| bandwidth_high | ≤ 6 MHz | 5.22 | 5.02 | 5.24 | model fed by runs with the extracted bank, model |
+| phase_margin | ≥ 55° | 61.8 | 63.5 | 58.5 | model fed by runs with the extracted bank, model |
+| jitter | ≤ 1.5 ps rms (stretch 1.1) | 0.53 | 0.72 | 0.42 | model estimate from device noise, model |
+| cold_lock | ≤ 20 µs | 10.9 | 11.5 | 11.1 | model around the Verilated logic, model |
 | relock | ≤ 2 µs | not built | | | |
-| lock_typical, lock_corners | ≤ 2 ps | 0.95 | 1.46 | 0.16 | settling run (behavioural oscillator and divider, other blocks schematic), loop |
-| model_phase_step | ≤ 20% | 10.3 | 10.8 | 6.5 | model against the settling run, loop |
-| model_reference_step | ≤ 20% | 17.3 | 18.0 | 15.6 | model against the settling run, loop |
-| power | ≤ 40 mW at tt | 14.7 | | | schematic, loop (ten transistor cycles) |
+| lock_typical, lock_corners | ≤ 2 ps | 1.08 | 1.03 | 0.39 | settling run (behavioural oscillator and divider fitted to runs with the extracted bank, other blocks schematic), loop |
+| model_phase_step | ≤ 20% | 9.2 | 14.2 | 9.9 | model against the settling run, loop |
+| model_reference_step | ≤ 20% | 17.4 | 18.0 | 16.1 | model against the settling run, loop |
+| power | ≤ 40 mW at tt | 14.7 | | | schematic with the extracted bank, loop (ten transistor cycles) |
 | logic_bench | 0 failures | 0 | | | model around the Verilated logic, logic |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus, logic |
 | logic_setup, logic_hold, logic_routing, logic_power | | not built | | | |
+| bank_linearity | ≤ 0.5 LSB | 0.042 | 0.040 | 0.045 | extracted, bank (signoff/bank.toml) |
 | preset_settle (the project's own) | ≤ 1000 ns | 819 worst over every corner at -40 and 125 °C, 1.14 and 1.26 V | | | schematic, lpf |
 
 The static phase error and the spur with mismatch are judged at tt, where signoff draws the ten samples. The relock row and the flow rows stand in the pending list, and so does every other open item.
+
+### Capacitor bank
+
+The bank is the one drawn block. `layout/bank.py` draws it with the kit's own PCells for cap_cmim, rppd and the MOS devices (`make layout` writes `build/gds/bank.gds`, which is never committed), and signoff extracts its capacitance with Magic for every bench of `signoff/gamlock.toml`. The two tank rails run on TopMetal2 over the two rows of units, which are mirrored about the differential axis, and leave at the left end toward the core and coil. Each unit has its own switch, one 10 µm finger under the unit on the axis, whose two switch nodes climb straight to the Metal5 bottom plates of their side. The band lines run on Metal4 between the switches and the units, and the bias resistors lie outside the unit rows, reached from the plates on Metal5. The band lines, vmid and the supplies come in at the right end, where the four bit controls sit, and a substrate ring surrounds the bank. The cell measures 99.1 × 93.2 µm (9236 µm²), most of it the 30 bias resistors of 50 kΩ.
+
+![bank layout](doc/bank_layout.png)
+
+| figure | tt | ss_hot | ff_cold | row |
+|---|---|---|---|---|
+| dnl_lsb, largest step error over the mean step | 0.042 LSB | 0.040 LSB | 0.045 LSB | at most 0.5 LSB |
+| mean step (smallest to largest) | 5.10 fF (4.90 to 5.32) | 5.76 fF (5.55 to 5.99) | 4.43 fF (4.25 to 4.63) | |
+| differential capacitance at code 0 and code 15 | 71.7 and 148.3 fF | 75.4 and 161.9 fF | 68.0 and 134.5 fF | |
+| Q at code 0 and code 15 | 60.6 and 44.5 | 66.8 and 29.7 | 55.9 and 58.0 | |
+
+The bank bench (`benches/bank.sp`, in `signoff/bank.toml`) drives the extracted bank alone differentially at 6.4 GHz, with its tank nodes at vdd and vmid through the bias block's 6 kΩ, and writes the admittance at every code. `pllmeasure bank` turns the table into the figures above. The kit's DRC deck finds no violation and LVS matches every device and port. Magic's extraction holds 577 fF of wiring capacitance, 232 fF of it between floating pieces of the bias resistors and the substrate and most of the rest on the mid and band lines, which carry no signal. The drawing raised the capacitance at code 0 by about 17 fF over the schematic and cut the mean step from 5.82 to 5.10 fF at tt. The switches became one finger a unit and the pull-downs on the switch nodes gave way to a pull-down of mid in each bit's control, and the fixed tank capacitor went from 170 to 163 fF to centre the bands again (note on the drawn bank's wiring). Two planted faults live in the bank's configuration. Bits 0 and 1 crossed in both the schematic and the drawing give dnl_lsb = 2.04 at ff_cold and fail bank_linearity, and the last unit of bit 3 on the tankp side left off its Metal5 strap fails LVS. The loop configuration keeps the two faults of the pump filter and the logic. The loop configuration simulates the netlist of `make extract`, in which `netreduce` folds those floating pieces into the capacitances between the nets they touch and merges the identical unit switches (same note). The bank's schematic carried no wire estimates of its own, and the top level's estimates of the tank, band and vctrl wires outside the bank stay.
 
 ### Oscillator
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| lowest frequency of the slowest band (vctrl 0.3 V) | 5.982 GHz | 5.798 GHz | 6.145 GHz | at most 6.24 GHz |
-| highest frequency of the fastest band (vctrl vdd - 0.3 V) | 6.875 GHz | 6.730 GHz | 6.982 GHz | at least 6.56 GHz |
-| smallest overlap of adjacent bands, share of the band step | 308% | 240% | 386% | at least 30% |
-| local gain dF/dV over every lock point, lowest and highest (model bench) | 247 to 401 MHz/V | 257 to 421 MHz/V | 230 to 383 MHz/V | |
-| largest deviation of a step's local gain from its band's mean (model bench, band) | 17.5% (9) | 17.7% (7) | 21.8% (8) | |
-| pushing dF/dI of the tail near the 6.4 GHz lock point (band, vctrl) | -26.6 MHz/mA (7, 0.557 V) | +14.2 MHz/mA (4, 0.569 V) | -59.6 MHz/mA (10, 0.539 V) | |
-| differential amplitude, every band at both ends | 0.66 to 0.85 V | 0.46 to 0.68 V | 0.85 to 1.01 V | |
-| differential amplitude inside 6.24 to 6.56 GHz (model bench) | 0.72 to 0.79 V | 0.57 to 0.64 V | 0.87 to 0.93 V | |
-| oscillator power, largest band | 2.73 mW | 2.15 mW | 3.45 mW | |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| of tank, bank, varactor, divider and buffer devices | 1.23 V | 1.16 V | 1.29 V | at most 1.32 V at ff_cold |
+| lowest frequency of the slowest band (vctrl 0.3 V) | 5.988 GHz | 5.809 GHz | 6.146 GHz | at most 6.24 GHz |
+| highest frequency of the fastest band (vctrl vdd - 0.3 V) | 6.783 GHz | 6.639 GHz | 6.889 GHz | at least 6.56 GHz |
+| smallest overlap of adjacent bands, share of the band step | 353% | 278% | 439% | at least 30% |
+| local gain dF/dV over every lock point, lowest and highest (model bench) | 253 to 412 MHz/V | 253 to 429 MHz/V | 234 to 377 MHz/V | |
+| largest deviation of a step's local gain from its band's mean (model bench, band) | 17.7% (5) | 18.9% (6) | 21.9% (7) | |
+| pushing dF/dI of the tail near the 6.4 GHz lock point (band, vctrl) | -29.0 MHz/mA (6, 0.549 V) | +12.9 MHz/mA (3, 0.590 V) | -58.0 MHz/mA (10, 0.627 V) | |
+| differential amplitude, every band at both ends | 0.65 to 0.84 V | 0.46 to 0.68 V | 0.84 to 1.00 V | |
+| differential amplitude inside 6.24 to 6.56 GHz (model bench) | 0.71 to 0.80 V | 0.57 to 0.66 V | 0.86 to 0.93 V | |
+| oscillator power, largest band | 2.73 mW | 2.14 mW | 3.45 mW | |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| of tank, bank, varactor, divider and buffer devices | 1.23 V | 1.16 V | 1.28 V | at most 1.32 V at ff_cold |
 
 The vco bench (`benches/vco_bench.sh`) runs every band at both ends of the control range, two runs at a time, with the real bias, first divider, output buffer and converter load, and vctrl behind 8.8 kΩ and 1.5 pF. The stress figures come from these runs. The pushing pair runs in the band whose straight line between its ends puts 6.4 GHz nearest vctrl 0.6 V, at that vctrl. The local gain and the amplitude over the lock ranges come from the model bench's oscillator table (0.1 V steps wherever a band lies within 40 MHz of 6.24 to 6.56 GHz). The window for the local gain is 0.70 to 1.43 of Icp·R1·335 MHz/V over the corner's Icp·R1, which is 234 to 479 MHz/V at tt, 248 to 506 MHz/V at ss_hot and 222 to 454 MHz/V at ff_cold.
 
@@ -103,18 +119,19 @@ The vco bench (`benches/vco_bench.sh`) runs every band at both ends of the contr
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| ISF estimate at 1 MHz, worst band that can lock at 6.24 or 6.56 GHz | -108.6 dBc/Hz | -106.0 dBc/Hz | -109.4 dBc/Hz | at most -104 dBc/Hz |
-| worst case (band, frequency, vctrl) | 5, 6.560 GHz, 0.738 V | 2, 6.561 GHz, 0.694 V | 9, 6.560 GHz, 0.929 V | |
-| Leeson's equation in the same case (measured Q and amplitude, F = 3) | -112.0 dBc/Hz | -109.3 dBc/Hz | -114.5 dBc/Hz | |
-| varactor gate resistors | -112.2 | -109.1 | -115.6 | |
-| cross-coupled pair | -116.9 | -113.4 | -119.9 | |
-| coil | -117.2 | -113.9 | -120.0 | |
-| tail filter | -119.1 | -136.6 | -113.1 | |
-| varactor bias taps | -119.4 | -116.4 | -122.6 | |
-| tail device | -119.6 | -118.5 | -120.2 | |
-| bias block | -133.7 | -149.3 | -129.1 | |
+| ISF estimate at 1 MHz, worst band that can lock at 6.24 or 6.56 GHz | -108.6 dBc/Hz | -106.3 dBc/Hz | -109.5 dBc/Hz | at most -104 dBc/Hz |
+| worst case (band, frequency, vctrl) | 4, 6.560 GHz, 0.766 V | 1, 6.560 GHz, 0.753 V | 8, 6.560 GHz, 0.907 V | |
+| Leeson's equation in the same case (measured Q and amplitude, F = 3) | -112.1 dBc/Hz | -109.7 dBc/Hz | -114.5 dBc/Hz | |
+| varactor gate resistors | -112.2 | -109.4 | -115.6 | |
+| cross-coupled pair | -117.1 | -113.8 | -120.0 | |
+| coil | -117.3 | -114.2 | -120.0 | |
+| tail filter | -118.7 | -141.7 | -113.4 | |
+| varactor bias taps | -119.4 | -116.7 | -122.6 | |
+| tail device | -119.6 | -118.3 | -120.3 | |
+| bank switches and wiring | -130.8 | -129.4 | -133.5 | |
+| bias block | -133.3 | -154.4 | -129.4 | |
 
-The phase_noise bench (`benches/phase_noise_bench.sh`) finds every band that can lock at 6.24 and at 6.56 GHz (five at tt, three to five at the other corners) and its lock vctrl. The tank's kick run and the 16-point .noise run once for each target, in the band whose lock vctrl lies nearest 0.6 V, and that band's tank sources serve the other bands of the same target. In a run with the tank part done in every band the tank sources of one target agreed within 0.34 dB. The bias path is kicked in every band. The source lines are in dBc/Hz for the worst case.
+The phase_noise bench (`benches/phase_noise_bench.sh`) finds every band that can lock at 6.24 and at 6.56 GHz (five at tt, two to six at the other corners) and its lock vctrl. The tank's kick run and the 16-point .noise run once for each target, in the band whose lock vctrl lies nearest 0.6 V, and that band's tank sources serve the other bands of the same target. In a run with the tank part done in every band the tank sources of one target agreed within 0.34 dB. The bias path is kicked in every band. The source lines are in dBc/Hz for the worst case.
 
 The tank sweep (`make tank-sweep`, tt) chose C = 0.40 pF and L = 1.546 nH before the varactor and bank changes, and has not been rerun since. Its -111.1 dBc/Hz is Leeson's equation.
 
@@ -136,20 +153,20 @@ The pfd_cp bench (`benches/pfd_cp_bench.sh`) drives the detector through refbuf 
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| smallest bandwidth (band, vctrl) | 3.23 MHz (12, 0.90 V) | 3.06 MHz (8, 0.84 V) | 3.03 MHz (12, 0.30 V) |
-| largest bandwidth (band, vctrl) | 5.08 MHz (5, 0.65 V) | 4.92 MHz (2, 0.59 V) | 5.31 MHz (7, 0.66 V) |
-| smallest phase margin | 61.8° | 63.6° | 58.4° |
-| local gain over the lock points | 247 to 401 MHz/V | 257 to 421 MHz/V | 230 to 383 MHz/V |
-| jitter, 10 kHz to 100 MHz (worst lock point) | 0.53 ps | 0.72 ps | 0.40 ps |
-| of which pump | 519 fs | 703 fs | 387 fs |
-| of which filter resistor | 78 fs | 102 fs | 61 fs |
-| of which oscillator | 65 fs | 94 fs | 51 fs |
-| of which bias block | 62 fs | 80 fs | 44 fs |
-| of which divider, detector, reference buffer, output buffer | 23, 9, 8, 4 fs | 45, 15, 11, 5 fs | 14, 6, 5, 3 fs |
-| cold lock at 195, 200, 205 MHz | 11.21, 13.69, 10.71 µs | 11.48, 11.21, 10.99 µs | 11.13, 10.82, 10.58 µs |
-| worst cold lock: start-up, search, settling | 1.03, 12.04, 0.62 µs | 1.05, 9.64, 0.79 µs | 1.05, 9.64, 0.45 µs |
-| lock flag after enable, worst reference | 15.7 µs | 13.3 µs | 13.3 µs |
-| whole bench, at a lower priority beside every other bench of the run | 22.2 minutes | 21.4 minutes | 23.2 minutes |
+| smallest bandwidth (band, vctrl) | 3.24 MHz (8, 0.30 V) | 3.02 MHz (8, 0.84 V) | 3.05 MHz (11, 0.30 V) |
+| largest bandwidth (band, vctrl) | 5.22 MHz (3, 0.64 V) | 5.02 MHz (0, 0.59 V) | 5.24 MHz (6, 0.67 V) |
+| smallest phase margin | 61.8° | 63.5° | 58.5° |
+| local gain over the lock points | 253 to 412 MHz/V | 253 to 429 MHz/V | 234 to 377 MHz/V |
+| jitter, 10 kHz to 100 MHz (worst lock point) | 0.53 ps | 0.72 ps | 0.42 ps |
+| of which pump | 520 fs | 704 fs | 404 fs |
+| of which filter resistor | 79 fs | 103 fs | 53 fs |
+| of which oscillator | 63 fs | 91 fs | 74 fs |
+| of which bias block | 59 fs | 80 fs | 33 fs |
+| of which divider, detector, reference buffer, output buffer | 23, 9, 8, 4 fs | 46, 15, 11, 5 fs | 12, 4, 4, 3 fs |
+| cold lock at 195, 200, 205 MHz | 10.89, 10.63, 10.60 µs | 11.51, 11.18, 10.85 µs | 11.13, 10.88, 10.66 µs |
+| worst cold lock: start-up, search, settling | 1.05, 9.64, 0.21 µs | 1.05, 9.64, 0.83 µs | 1.05, 9.64, 0.45 µs |
+| lock flag after enable, worst reference | 13.3 µs | 13.3 µs | 13.3 µs |
+| whole bench, at a lower priority beside every other bench of the run | 19.1 minutes | 19.5 minutes | 20.8 minutes |
 
 The model bench (`benches/model_bench.sh`) measures every block at the corner through `benches/lib/blocks.sh`: the oscillator's frequency and amplitude in every band at 0.1 V steps near the lock ranges (moved by the settled frequency with the whole divider chain, in three ngspice processes, with the pump, filter and detector decks beside them), the pump's currents against vctrl from the bias block, the detector's reset pulse and offset through refbuf and the TSPC stages, the divider delay, the filter's values, the preset switches and the noise of every source. The linear analysis covers every band at every vctrl where it can lock inside 6.24 to 6.56 GHz, with the local gain there and the reset trim. Cold lock runs the Verilated logic from reset to the point where the phase error enters and stays within 10 ps. The jitter is the model's estimate from simulated device noise at the lock points of highest and lowest local gain, the worse of the two. The reference is noiseless in it, and a user adds the reference's own noise through the loop's transfer from the reference, which is 32·G/(1+G) with G the open-loop gain of the table's filter, pump and local gain.
 
@@ -157,21 +174,21 @@ The model bench (`benches/model_bench.sh`) measures every block at the corner th
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| settled phase error, largest distance from the mean over the 20 reference cycles before the reference step (settling run) | 0.95 ps | 1.46 ps | 0.16 ps | at most 2 ps |
-| mean phase error over those cycles (feedback early) | -4.4 ps | -4.4 ps | -3.1 ps | |
-| error enters and stays within 10 ps of that mean, after the first edge | 331 ns | 361 ns | 131 ns | |
-| preset band and vctrl, and the settling run's vctrl in lock | 7, 0.585 V, 0.578 V | 4, 0.594 V, 0.585 V | 11, 0.679 V, 0.691 V | |
-| model against the settling run, 100 ps phase step | 10.3% | 10.8% | 6.5% | at most 20% |
-| model against the settling run, 200 to 201 MHz reference step | 17.3% | 18.0% | 15.6% | at most 20% |
+| settled phase error, largest distance from the mean over the 20 reference cycles before the reference step (settling run) | 1.08 ps | 1.03 ps | 0.39 ps | at most 2 ps |
+| mean phase error over those cycles (feedback early) | -4.9 ps | -2.5 ps | -3.5 ps | |
+| error enters and stays within 10 ps of that mean, after the first edge | 346 ns | 311 ns | 256 ns | |
+| preset band and vctrl, and the settling run's vctrl in lock | 6, 0.581 V, 0.572 V | 3, 0.606 V, 0.602 V | 10, 0.651 V, 0.653 V | |
+| model against the settling run, 100 ps phase step | 9.2% | 14.2% | 9.9% | at most 20% |
+| model against the settling run, 200 to 201 MHz reference step | 17.4% | 18.0% | 16.1% | at most 20% |
 | ten transistor cycles at 201 MHz: output cycles per feedback cycle | 32 | 32 | 32 | exactly 32 |
-| ten transistor cycles at 201 MHz: rise of vctrl (of the zero node) | 55.2 mV (5.0 mV) | 50.1 mV (3.3 mV) | 56.8 mV (6.2 mV) | above zero |
+| ten transistor cycles at 201 MHz: rise of vctrl (of the zero node) | 56.7 mV (5.3 mV) | 49.2 mV (3.2 mV) | 63.8 mV (7.2 mV) | above zero |
 | supply power of every analog block in lock, ten transistor cycles | 14.7 mW | 10.8 mW | 19.0 mW | at most 40 mW at tt |
-| whole-transistor settling run of 600 ns, projected from the bench's 20 ns slice | 69.9 minutes | 69.3 minutes | 108.2 minutes | |
-| settling run, ten transistor cycles, reference-step run, whole bench | 8.1, 7.6, 15.7, 22.8 minutes | 8.4, 6.7, 15.3, 22.9 minutes | 8.2, 7.2, 15.4, 24.4 minutes | |
+| whole-transistor settling run of 600 ns, projected from the bench's 20 ns slice | 76.1 minutes | 67.8 minutes | 138.7 minutes | |
+| settling run, ten transistor cycles, reference-step run, whole bench | 8.8, 7.9, 16.7, 23.7 minutes | 9.7, 6.7, 16.4, 23.6 minutes | 8.7, 6.9, 15.6, 26.1 minutes | |
 
 The loop bench (`benches/loop_bench.sh`) takes the specification's two-run substitute for the closed loop, because a whole-transistor run that settles to 2 ps from a 100 ps phase error needs about 600 ns and projects to over an hour a corner beside the rest of CI (note on the lock rows missed at the end of a 400 ns transistor run). The settling run has the behavioural oscillator and divider of `benches/behavioural/`, fitted at the corner, and every other block on transistors. It starts from the band and preset voltage that the band search would choose, with the feedback 100 ps behind the reference at the detector, settles for 600 ns, and then sees the reference step from 200 to 201 MHz. settled_ps is taken over the 20 cycles before the step. Ten reference cycles at 201 MHz then run with every block on transistors, started in lock at the settling run's vctrl and phase error, and must show 32 output cycles per feedback cycle and a rising vctrl. The model repeats both steps from the same start, with the parameters that `benches/lib/blocks.sh` measures in the chosen band and the lock band's oscillator curve of the behavioural fit, and the agreement is the rms difference of the two vctrl waveforms over the window after each step, over the rms of the settling run's own excursion from the initial value (phase step) or the final value (reference step). The settling run also runs on its own to just past the step time, beside the whole run, so that the ten cycles start from its lock state while the reference step is still being simulated. The whole-transistor settling run is the make target `loop-transistor`.
 
-These figures come from the specification group of the clean-clone `.ci/run` named above (schematic, and the model fed by schematic runs). The whole-transistor run of `make loop-transistor` at tt (600 ns after the first feedback edge, 60 minutes beside other runs) gave settled_ps = 0.75 ps, a mean error of -4.6 ps, 6.399924 GHz over the last 50 ns and 14.64 mW. Its phase error differed from the settling run's by 6.4 ps rms over the 120 cycles, most of it in the undershoot near 120 ns (-15.3 ps on transistors, -28.7 ps in the settling run), and by less than 1.5 ps from 300 ns on.
+These figures come from the clean-clone `.ci/run` named above (schematic with the extracted bank, and the model fed by such runs). The whole-transistor run of `make loop-transistor` at tt, made before the bank was drawn and with its schematic, (600 ns after the first feedback edge, 60 minutes beside other runs) gave settled_ps = 0.75 ps, a mean error of -4.6 ps, 6.399924 GHz over the last 50 ns and 14.64 mW. Its phase error differed from the settling run's by 6.4 ps rms over the 120 cycles, most of it in the undershoot near 120 ns (-15.3 ps on transistors, -28.7 ps in the settling run), and by less than 1.5 ps from 300 ns on.
 
 ### Blocks
 
@@ -202,7 +219,7 @@ The rows of the specification that are not met or not built yet are listed, each
 
 ## Using it
 
-The project needs these tools on the machine: `signoff`, the sign-off command, whose last line is the verdict (only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything failing is on the pending list); ngspice 45 with OSDI; the IHP SG13G2 kit under `PDK_ROOT`; Icarus Verilog and Verilator; cmake and g++. `.ci/setup` installs cmake, g++, make, Icarus Verilog and Verilator from Debian's packages where they are missing, and each command below runs it first.
+The project needs these tools on the machine: `signoff`, the sign-off command, whose last line is the verdict (only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything failing is on the pending list); ngspice 45 with OSDI; the IHP SG13G2 kit under `PDK_ROOT`; Icarus Verilog and Verilator; cmake and g++. `.ci/setup` installs cmake, g++, make, Icarus Verilog and Verilator from Debian's packages where they are missing, and KLayout's Python module (for the bank's layout script, run with `PYTHON_EXE`, default python3) from PyPI where it is missing, and each command below runs it first.
 
 | command | what it does |
 |---|---|
@@ -210,6 +227,10 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 | `make loop` | the loop bench at tt (settling run, ten transistor cycles and the model comparison), printing its figures |
 | `make loop-transistor` | the whole transistor loop settling from a 100 ps phase error for 600 ns (`CORNER`, `SETTLE_TIME`), about an hour a corner |
 | `make blocks` | every block's testbench at tt (`CORNER=ss_hot`, `ff_cold` or a crossing name of `benches/lib/header.sh` for the others) |
+| `make layout` | draws the capacitor bank into `build/gds/bank.gds` with `layout/bank.py` |
+| `make extract` | extracts the bank with `signoff extract` and writes the reduced netlist that the loop configuration simulates |
+| `make bank-plot` | redraws doc/bank_layout.png from the GDS |
+| `signoff run signoff/bank.toml` | the bank's own sign-off: DRC, LVS, extraction, the bank bench at every corner and the two bank faults, in about a minute |
 | `make tank-sweep` | the tank capacitance sweep, rewriting the table behind doc/tank_sweep.md |
 | `make loop-behavioural` | the loop with the behavioural oscillator and divider of `benches/behavioural/`, fitted at tt |
 | `benches/run.sh DECK [CORNER]` | one block's testbench by hand |
@@ -222,9 +243,10 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 |---|---|
 | `analog/` | one block a file, and `pll.sp`, the level above that wires them and buffers the logic's outputs |
 | `rtl/` | the logic, one module a file, top `gamlock_logic` |
-| `benches/` | a plain ngspice testbench for each block, the command benches of the sign-off configuration beside them (vco, phase_noise, pfd_cp, model, loop, logic), the tank sweep and the hand runners; `benches/lib/` holds the bench-side models (coil, converter clock load, sources), the deck writers and the block measurements of the model |
-| `src/` | the loop model (`src/model/`, tool `pllmodel`), the logic's self-checking bench `logiccheck`, the phase-noise and jitter estimators `pllnoise` and `plljitter`, and the measurement tool `pllmeasure` |
+| `layout/` | `bank.py`, the klayout.db script that draws the capacitor bank with the kit's PCells |
+| `benches/` | a plain ngspice testbench for each block, the command benches of the sign-off configuration beside them (vco, phase_noise, pfd_cp, model, loop, logic), the bank bench, the tank sweep and the hand runners; `benches/lib/` holds the bench-side models (coil, converter clock load, sources), the deck writers and the block measurements of the model |
+| `src/` | the loop model (`src/model/`, tool `pllmodel`), the logic's self-checking bench `logiccheck`, the phase-noise and jitter estimators `pllnoise` and `plljitter`, the measurement tool `pllmeasure` (also the bank's DNL, step and Q), and `netreduce`, which reduces the bank's extracted netlist |
 | `tests/` | unit tests (ctest), the logic's Icarus reset test and unit bench (`tests/logic/`), test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | the configurations `gamlock.toml` and `bank.toml`, the locked limits they include, and the pending list |
-| `doc/` | the design review table, the tank sweep, and a note for each design failure met (`doc/notes/`) |
+| `doc/` | the design review table, the tank sweep, the bank's layout picture with its script (`doc/plots/`), and a note for each design failure met (`doc/notes/`) |
 | `.ci/` | the CI entry and the setup script |

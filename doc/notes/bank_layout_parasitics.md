@@ -38,6 +38,6 @@ vco bench with the extracted bank (`signoff sim signoff/gamlock.toml vco`), pres
 
 ## Run time of the extracted bank
 
-With the extraction included as Magic writes it, one oscillator deck of the model bench (three 4.5 ns points at tt, run alone) took 19.3 s against 14.1 s with the schematic bank, and the clean-clone CI of that commit took 71.5 minutes. Of the difference, about 12% came from the 15 unit switches as separate devices and the rest from 356 wiring capacitors, 162 of them on 30 floating pieces of the bias resistors that touch only capacitors.
+With the extraction included as Magic writes it, one oscillator deck of the model bench (three 4.5 ns points at tt, run alone) took 19.3 s against 14.1 s with the schematic bank, and the clean-clone CI of that drawing (commit 5dabfab) took 71.5 minutes. Of the difference, about 12% came from the 15 unit switches as separate devices and the rest from 356 wiring capacitors, 162 of them on 30 floating pieces of the bias resistors that touch only capacitors.
 
 `make extract` now writes the netlist that the loop configuration simulates (`extracted` in `signoff/gamlock.toml`). `netreduce` removes each floating piece by the star-mesh transform, which keeps every capacitance between the remaining nets exact, sums parallel capacitors, and merges identical transistor lines into one with m. The bank's own configuration still judges Magic's netlist as it is. The same deck took 14.4 s with the reduced netlist, and its amplitudes differed from the full extraction's by 0.03% or less. The reduced netlist holds 341 of Magic's 577 fF, because the capacitance of the floating pieces to the substrate reaches no net that carries signal.

@@ -22,6 +22,10 @@ A clean-clone `.ci/run` of commit f2ede6c (loop bench substitute, model table an
 
 A clean-clone run of commit 486bb2d (all of the above except the model bench's third process and its oscillator noise beside the divider) took 61.2 minutes: 38.1 minutes for the specification group and about 22 minutes for the faults, with a model bench run by hand beside its last 6 minutes. Each fault's copy gets 8 / 3 = 2 of signoff's cores, so the model bench of filter_r1_half ran its three corners in two rounds, 11.6 minutes for tt and ss_hot beside the vco runs of bank_bits_crossed, then ff_cold alone.
 
+The clean-clone run after commit 9820f11 (the model bench's third process and its oscillator noise beside the divider) took 52.5 minutes.
+
+The drawn bank then came into every bench that holds the oscillator. A clean-clone run of commit 5dabfab, with the extraction as Magic writes it, took 71.5 minutes: 58.5 for the specification group and 11 for the faults. Each oscillator deck ran about 37% slower, and the model and loop benches, which start last, took 34 to 37 minutes a corner. The loop configuration now simulates the reduced netlist of `make extract`, whose decks run within 2% of the schematic's (note on the drawn bank's wiring), and the crossed-bits fault moved to the bank's own configuration, where the bank bench catches it in seconds instead of the vco bench at every corner. A clean-clone run of commit c5b02b2 took 45.5 minutes: under 2 minutes for the build and the bank's configuration, 36.8 for the specification group and 7.8 for the faults. The loop runs started 9 to 10 minutes into the group and took 23.6 to 26.1 minutes.
+
 ## Still open
 
-With the model bench's third process and its oscillator noise beside the divider (commit dee1f1d), the fault stage was repeated by hand on the clean design: the model bench at tt and ss_hot side by side with the vco bench at the same two corners, then both at ff_cold, and the logic bench. It took 13.3 minutes against about 22, so the next clean-clone run is expected near 53 minutes (1.5 to build, 38 for the specification group, about 14 for the faults). That is under the limit of 60 with little margin, and over the aim of 30. The specification group is bound by the cores: its runs add up to about 300 core-minutes, of which the loop bench takes about 40% (band search, settling and reference-step runs, ten transistor cycles and the block measurements at each corner). The item stays in the pending list as ci_time.
+The run is under the limit of 60 minutes and over the aim of 30. The specification group is bound by the cores, and the loop bench starts behind the runs of the rows before it and takes about 24 minutes a corner (band search, fit, settling and reference-step runs, ten transistor cycles and the block measurements). The item stays in the pending list as ci_time.
