@@ -96,7 +96,22 @@ The bank is the one drawn block. `layout/bank.py` draws it with the kit's own PC
 | differential capacitance at code 0 and code 15 | 71.7 and 148.3 fF | 75.4 and 161.9 fF | 68.0 and 134.5 fF | |
 | Q at code 0 and code 15 | 60.6 and 44.5 | 66.8 and 29.7 | 55.9 and 58.0 | |
 
-The bank bench (`benches/bank.sp`, in `signoff/bank.toml`) drives the extracted bank alone differentially at 6.4 GHz, with its tank nodes at vdd and vmid through the bias block's 6 kΩ, and writes the admittance at every code. `pllmeasure bank` turns the table into the figures above. The kit's DRC deck finds no violation and LVS matches every device and port. Magic's extraction holds 577 fF of wiring capacitance, 232 fF of it between floating pieces of the bias resistors and the substrate and most of the rest on the mid and band lines, which carry no signal. The drawing raised the capacitance at code 0 by about 17 fF over the schematic and cut the mean step from 5.82 to 5.10 fF at tt. The switches became one finger a unit and the pull-downs on the switch nodes gave way to a pull-down of mid in each bit's control, and the fixed tank capacitor went from 170 to 163 fF to centre the bands again (note on the drawn bank's wiring). Two planted faults live in the bank's configuration. Bits 0 and 1 crossed in both the schematic and the drawing give dnl_lsb = 2.04 at ff_cold and fail bank_linearity, and the last unit of bit 3 on the tankp side left off its Metal5 strap fails LVS. The loop configuration keeps the two faults of the pump filter and the logic. The loop configuration simulates the netlist of `make extract`, in which `netreduce` folds those floating pieces into the capacitances between the nets they touch and merges the identical unit switches (same note). The bank's schematic carried no wire estimates of its own, and the top level's estimates of the tank, band and vctrl wires outside the bank stay.
+The bank bench (`benches/bank.sp`, in `signoff/bank.toml`) drives the extracted bank alone differentially at 6.4 GHz, with its tank nodes at vdd and vmid through the bias block's 6 kΩ, and writes the admittance at every code. `pllmeasure bank` turns the table into the figures above. The kit's DRC deck finds no violation and LVS matches every device and port. Magic's extraction holds 577 fF of wiring capacitance, 232 fF of it between floating pieces of the bias resistors and the substrate and most of the rest on the mid and band lines, which carry no signal. The drawing raised the capacitance at code 0 by about 17 fF over the schematic and cut the mean step from 5.82 to 5.10 fF at tt. The switches became one finger a unit and the pull-downs on the switch nodes gave way to a pull-down of mid in each bit's control, and the fixed tank capacitor went from 170 to 163 fF to centre the bands again (note on the drawn bank's wiring). The rows that the bank bears on moved as below, from the clean-clone CI of commit 486bb2d (schematic bank, 170 fF tank capacitor) to that of c5b02b2 (extracted bank, 163 fF). Every row still holds at every corner.
+
+| row | 486bb2d, tt / ss_hot / ff_cold | c5b02b2, tt / ss_hot / ff_cold |
+|---|---|---|
+| band_low | 5.982 / 5.798 / 6.145 GHz | 5.988 / 5.809 / 6.146 GHz |
+| band_high | 6.875 / 6.730 / 6.982 GHz | 6.783 / 6.639 / 6.889 GHz |
+| band_overlap | 308 / 240 / 386% | 353 / 278 / 439% |
+| phase_noise | -108.6 / -106.0 / -109.4 dBc/Hz | -108.6 / -106.3 / -109.5 dBc/Hz |
+| bandwidth_low | 3.23 / 3.06 / 3.03 MHz | 3.24 / 3.02 / 3.05 MHz |
+| cold_lock | 13.7 / 11.5 / 11.1 µs | 10.9 / 11.5 / 11.1 µs |
+| lock_typical, lock_corners | 0.95 / 1.46 / 0.16 ps | 1.08 / 1.03 / 0.39 ps |
+| model_phase_step | 10.3 / 10.8 / 6.5% | 9.2 / 14.2 / 9.9% |
+| model_reference_step | 17.3 / 18.0 / 15.6% | 17.4 / 18.0 / 16.1% |
+| power | 14.7 mW | 14.7 mW |
+
+Two planted faults live in the bank's configuration. Bits 0 and 1 crossed in both the schematic and the drawing give dnl_lsb = 2.04 at ff_cold and fail bank_linearity, and the last unit of bit 3 on the tankp side left off its Metal5 strap fails LVS. The loop configuration keeps the two faults of the pump filter and the logic. The loop configuration simulates the netlist of `make extract`, in which `netreduce` folds those floating pieces into the capacitances between the nets they touch and merges the identical unit switches (same note). The bank's schematic carried no wire estimates of its own, and the top level's estimates of the tank, band and vctrl wires outside the bank stay.
 
 ### Oscillator
 
