@@ -14,8 +14,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
     "TopVia2": (133, 0), "TopMetal2": (134, 0),
     "Metal3.pin": (30, 2), "TopMetal2.pin": (134, 2),
 }
@@ -62,8 +61,8 @@ class Drawing:
             self.pcells[key] = cell.cell_index()
         return self.pcells[key]
 
-    def place(self, name, x, y, trans=db.DTrans(), rotation=0, **params):
-        placement = trans * db.DTrans(rotation, False, db.DVector(x, y))
+    def place(self, name, x, y, trans=db.DTrans(), **params):
+        placement = trans * db.DTrans(db.DVector(x, y))
         self.top.insert(db.DCellInstArray(self.pcell(name, **params), placement))
 
     def label(self, layer, text, x, y, size=0.3):

@@ -3,7 +3,6 @@
 #include <algorithm>
 #include <fstream>
 #include <set>
-#include <sstream>
 
 #include "input_error.hpp"
 #include "parse.hpp"
@@ -15,10 +14,7 @@ std::vector<BandRange> read_band_table(const std::string& path) {
   std::vector<BandRange> bands;
   std::string line;
   for (int number = 1; std::getline(file, line); ++number) {
-    const std::string text = line.substr(0, line.find('#'));
-    std::istringstream fields(text);
-    std::vector<std::string> words;
-    for (std::string word; fields >> word;) words.push_back(word);
+    const auto words = fields_of(line);
     if (words.empty()) continue;
 
     const std::string where = path + ":" + std::to_string(number);

@@ -3,7 +3,6 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
-#include <sstream>
 
 #include "input_error.hpp"
 #include "parse.hpp"
@@ -21,9 +20,7 @@ std::vector<BankCode> read_bank_table(const std::string& path) {
   std::vector<BankCode> codes;
   std::string line;
   for (int number = 1; std::getline(file, line); ++number) {
-    std::istringstream fields(line.substr(0, line.find('#')));
-    std::vector<std::string> words;
-    for (std::string word; fields >> word;) words.push_back(word);
+    const auto words = fields_of(line);
     if (words.empty()) continue;
 
     const std::string where = path + ":" + std::to_string(number);

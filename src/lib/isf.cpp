@@ -4,7 +4,6 @@
 #include <cmath>
 #include <fstream>
 #include <set>
-#include <sstream>
 #include <tuple>
 
 #include "crossing.hpp"
@@ -14,13 +13,6 @@
 namespace {
 
 constexpr double two_pi = 6.283185307179586;
-
-std::vector<std::string> fields_of(const std::string& line) {
-  std::istringstream stream(line.substr(0, line.find('#')));
-  std::vector<std::string> fields;
-  for (std::string field; stream >> field;) fields.push_back(field);
-  return fields;
-}
 
 // LEAST SQUARES
 // Normal equations with partial pivoting. The systems here have at most a

@@ -3,6 +3,7 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
+#include <sstream>
 
 #include "input_error.hpp"
 
@@ -13,6 +14,13 @@ double parse_number(const std::string& text, const std::string& what) {
   if (text.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
     throw InputError(what + ": '" + text + "' is not a finite number");
   return value;
+}
+
+std::vector<std::string> fields_of(const std::string& line) {
+  std::istringstream stream(line.substr(0, line.find('#')));
+  std::vector<std::string> fields;
+  for (std::string field; stream >> field;) fields.push_back(field);
+  return fields;
 }
 
 int parse_count(const std::string& text, const std::string& what) {

@@ -4,7 +4,6 @@
 #include <cmath>
 #include <fstream>
 #include <numeric>
-#include <sstream>
 
 #include "input_error.hpp"
 #include "parse.hpp"
@@ -30,9 +29,7 @@ ModelParams ModelParams::parse(std::istream& input, const std::string& name, Ban
   std::string line;
   for (int number = 1; std::getline(input, line); ++number) {
     const std::string text = line.substr(0, line.find('#'));
-    std::istringstream fields(text);
-    std::vector<std::string> words;
-    for (std::string word; fields >> word;) words.push_back(word);
+    const auto words = fields_of(text);
     if (words.empty()) continue;
     const std::string where = name + ":" + std::to_string(number);
 

@@ -167,9 +167,7 @@ CaseFile read_case_file(const std::string& path) {
   CaseFile cases;
   std::string line;
   for (int number = 1; std::getline(file, line); ++number) {
-    std::istringstream fields(line.substr(0, line.find('#')));
-    std::vector<std::string> words;
-    for (std::string word; fields >> word;) words.push_back(word);
+    const auto words = fields_of(line);
     if (words.empty()) continue;
     const std::string where = path + ":" + std::to_string(number);
     if (words[0] == "params") {
