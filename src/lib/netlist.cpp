@@ -174,14 +174,6 @@ int eliminate_floating_nets(Subcircuit& circuit) {
   return static_cast<int>(floating.size());
 }
 
-void merge_parallel_capacitors(Subcircuit& circuit) {
-  std::map<std::pair<std::string, std::string>, double> coupling;
-  for (const auto& capacitor : circuit.capacitors)
-    if (capacitor.first != capacitor.second) coupling[ordered(capacitor.first, capacitor.second)] += capacitor.farads;
-  circuit.capacitors.clear();
-  for (const auto& [pair, farads] : coupling) circuit.capacitors.push_back({pair.first, pair.second, farads});
-}
-
 void merge_parallel_transistors(Subcircuit& circuit) {
   std::vector<std::string> order;
   std::map<std::string, double> count;
@@ -220,7 +212,6 @@ Reduction reduce(Subcircuit& circuit) {
   for (const auto& device : circuit.devices) result.transistors_before += is_transistor(words(device));
 
   result.floating_nets = eliminate_floating_nets(circuit);
-  merge_parallel_capacitors(circuit);
   merge_parallel_transistors(circuit);
 
   result.capacitors_after = static_cast<int>(circuit.capacitors.size());

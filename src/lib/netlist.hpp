@@ -38,9 +38,9 @@ std::string write_subcircuit(const Subcircuit& circuit);
 
 // Nets that touch only capacitors (and a resistor to ground that keeps them
 // from floating) are removed by the star-mesh transform, which keeps every
-// capacitance between the remaining nets exact.
+// capacitance between the remaining nets exact. Parallel capacitors come out
+// as one.
 int eliminate_floating_nets(Subcircuit& circuit);
-void merge_parallel_capacitors(Subcircuit& circuit);
 // Identical transistor lines (same nets, model and sizes) become one with m.
 void merge_parallel_transistors(Subcircuit& circuit);
 
