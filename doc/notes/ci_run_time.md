@@ -24,8 +24,8 @@ A clean-clone run of commit 486bb2d (all of the above except the model bench's t
 
 The clean-clone run after commit 9820f11 (the model bench's third process and its oscillator noise beside the divider) took 52.5 minutes.
 
-The drawn bank then came into every bench that holds the oscillator. A clean-clone run of commit 5dabfab, with the extraction as Magic writes it, took 71.5 minutes: 58.5 for the specification group and 11 for the faults. Each oscillator deck ran about 37% slower, and the model and loop benches, which start last, took 34 to 37 minutes a corner. The loop configuration now simulates the reduced netlist of `make extract`, whose decks run within 2% of the schematic's (note on the drawn bank's wiring), and the crossed-bits fault moved to the bank's own configuration, where the bank bench catches it in seconds instead of the vco bench at every corner. A clean-clone run of commit c5b02b2 took 45.5 minutes: under 2 minutes for the build and the bank's configuration, 36.8 for the specification group and 7.8 for the faults. The loop runs started 9 to 10 minutes into the group and took 23.6 to 26.1 minutes.
+The drawn bank then came into every bench that holds the oscillator. A clean-clone run of commit 5dabfab, with the extraction as Magic writes it, took 71.5 minutes: 58.5 for the specification group and 11 for the faults. Each oscillator deck ran about 37% slower, and the model and loop benches, which start last, took 34 to 37 minutes a corner. The loop configuration now simulates the reduced netlist of `make extract`, whose decks run within 2% of the schematic's (note on the drawn bank's wiring), and the crossed-bits fault moved to the bank's own configuration, where the bank bench catches it in seconds instead of the vco bench at every corner. A clean-clone run of commit c5b02b2 took 45.5 minutes: under 2 minutes for the build and the bank's configuration, 36.8 for the specification group and 7.8 for the faults. The loop runs started 9 to 10 minutes into the group and took 23.6 to 26.1 minutes. A clean-clone run of commit a07c224, the same design with its file parsing shared, gave the same figures in 54.1 minutes: 43.2 for the specification group and 9.7 for the faults. Runs of one design on this machine therefore spread by about 9 minutes.
 
 ## Still open
 
-The run is under the limit of 60 minutes and over the aim of 30. The specification group is bound by the cores, and the loop bench starts behind the runs of the rows before it and takes about 24 minutes a corner (band search, fit, settling and reference-step runs, ten transistor cycles and the block measurements). The item stays in the pending list as ci_time.
+The run is under the limit of 60 minutes, with little margin in the slower of the two runs, and over the aim of 30. The specification group is bound by the cores, and the loop bench starts behind the runs of the rows before it and takes about 24 minutes a corner (band search, fit, settling and reference-step runs, ten transistor cycles and the block measurements). The item stays in the pending list as ci_time.
