@@ -39,9 +39,10 @@ test: build
 # The whole check that CI runs
 check: test signoff
 
-# The loop bench (settling by the two-run substitute) at the typical corner
-loop: build
-	signoff sim signoff/gamlock.toml loop --corner tt
+# The loop bench (settling by the two-run substitute) at a corner, with its
+# stages shown as they start and a summary at the end (CORNER=tt, ss_hot or ff_cold)
+loop: build extract
+	benches/loop_run.sh $(CORNER)
 
 # The whole transistor loop settling from a 100 ps phase error, longer than CI
 # can hold (CORNER=tt, ss_hot or ff_cold; SETTLE_TIME in seconds, 600e-9)
@@ -56,8 +57,10 @@ signoff: build layout extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; exit $$status
 
-# Every block's own testbench at one corner (CORNER=tt, ss_hot or ff_cold)
+# Every block's own testbench at one corner (CORNER=tt, ss_hot, ff_cold or a
+# crossing of benches/lib/header.sh)
 blocks: setup
+	@benches/lib/header.sh $(CORNER) > /dev/null
 	@for deck in $(BLOCK_BENCHES); do echo "== $$deck"; benches/run.sh $$deck $(CORNER) || exit 1; done
 
 # Tank capacitance sweep at 6.4 GHz; its recorded result is doc/tank_sweep.md

@@ -2,11 +2,14 @@
 # Runs a command bench by hand at one corner, with the variables signoff sets:
 # benches/command.sh SCRIPT [CORNER] [FOLDER]
 set -eu
+[ $# -ge 1 ] || { echo "usage: benches/command.sh SCRIPT [CORNER] [FOLDER]" >&2; exit 2; }
 script=$1; corner=${2:-tt}
 root=$(cd "$(dirname "$0")/.." && pwd)
+header=$("$root/benches/lib/header.sh" "$corner")
 folder=$(realpath -m "${3:-$root/build/run/$(basename "$script" .sh)_$corner}")
+
 mkdir -p "$folder"
-"$root/benches/lib/header.sh" "$corner" > "$folder/header.spice"
+printf "%s\n" "$header" > "$folder/header.spice"
 for cell in "$root"/analog/*.sp; do [ "$(basename "$cell")" = pll.sp ] || cat "$cell"; done > "$folder/cells.spice"
 cp "$root/benches/lib/spiceinit" "$folder/.spiceinit"
 vdd=$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$folder/header.spice")

@@ -5,33 +5,48 @@
 # the specification's two-run substitute in its place.
 set -euo pipefail
 
-bench_start=$(date +%s.%N)
 root=$(pwd)
 dir=$(cd "${SIGNOFF_DIR:?run through benches/command.sh, which sets SIGNOFF_DIR}" && pwd)
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 vdd=${SIGNOFF_VDD:?}
+corner=${SIGNOFF_CORNER:-}
 measure=$root/build/bin/pllmeasure
-[ -x "$measure" ] || { echo "loop-transistor: $measure is not built (make build)" >&2; exit 1; }
+model_tool=$root/build/bin/pllmodel
+for tool in "$measure" "$model_tool"; do
+  [ -x "$tool" ] || { echo "loop-transistor: $tool is not built (make build)" >&2; exit 1; }
+done
 
 reference_hz=200e6
-target_hz=$(awk -v f=$reference_hz 'BEGIN { printf "%.6e", 32 * f }')
+target_hz=6.4e9
 step=3.1p                     # 50 steps a cycle at 6.4 GHz
-release_at=15e-9              # divider reset released after the oscillator has started
-slice_time=20e-9
+release_at=6e-9               # divider reset released once the oscillator's amplitude has settled
+slice_time=7.5e-9
 phase_error_ps=100
 settle_time=${SETTLE_TIME:-600e-9}   # after the first feedback edge
 
 source "$root/benches/lib/sim.sh"
 source "$root/benches/lib/loop.sh"
 
-vmid=$(awk -v v=$vdd 'BEGIN { printf "%.4f", v / 2 }')
-find_preset
+# BAND AND PRESET VOLTAGE
+# As the loop bench: the band search on the oscillator test circuit, and the
+# preset voltage where the model's curve of that band crosses 6.4 GHz.
+: > "$dir/progress.txt"
+progress "blocks and band search"
+params=$dir/params.txt
+mkdir -p "$dir/blocks"
+[ ! -f "$dir/.spiceinit" ] || cp "$dir/.spiceinit" "$dir/blocks/"
+(dir=$dir/blocks; source "$root/benches/lib/blocks.sh"; measure_blocks "$params" loop $target_hz)
+band=$(figure_of search_band < "$params")
+vmid=$(figure_of vmid < "$params")
+preset_v=$(printf '%.4f' $("$model_tool" curve "$params" --band $band --lock-hz $target_hz | figure_of lock_vctrl))
+progress "transistor slice"
 run_slice slice
 read_slice slice
 zero_time=$(calc "$first_feedback - $phase_error_ps * 1e-12")
 total=$(calc "$first_feedback + $settle_time")
 echo "projected_minutes = $(projection $total)"
+progress "whole transistor loop" "$(projection $total)"
 write_loop_deck "$dir/loop.sp" $band $preset_v $(source_delay $zero_time 5e-9) $(calc "$zero_time - 1e-9") $total
 start=$(date +%s.%N)
 simulate "$dir/loop.sp"
@@ -47,4 +62,4 @@ echo "preset_v = $preset_v"
 echo "zero_time_s = $zero_time"
 echo "final_vctrl_v = $(mean_between "$dir/loop.dat" 5 $(calc "$total - 5e-9") $total)"
 figure_line "$dir/loop.log" power_mw
-echo "bench_minutes = $(minutes_since $bench_start)"
+bench_minutes

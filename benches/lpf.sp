@@ -21,6 +21,10 @@ cpre preset 0 5f
 x1 vctrl preset vmid vdd 0 lpf
 cvar vctrl 0 0.3p                                        $ varactors' control side
 iprobe 0 vctrl dc 0 ac 1
+* The preset is off in the ac analysis, so vctrl and the zero node see only the
+* off switches' leakage to vmid. rdc gives them an operating point at -40 C as well.
+* Beside the 0.6 Mohm of C1 and C2 at 10 kHz it moves no figure by 0.01 %.
+rdc vctrl vmid 1g
 
 * OFF-STATE LEAKAGE
 * A second filter with its preset held low and vctrl forced by a source gives the
@@ -67,9 +71,7 @@ echo "preset_error_mv = $&preset_error_mv"
 echo "vmid_dip_mv = $&vmid_dip_mv"
 
 * SWITCH LEAKAGE AT THE ENDS OF THE CONTROL RANGE
-* The first filter's preset is held on here. With its vctrl floating, the operating
-* point can fail at -40 C and fall back to an unsettled transient, which spoils the
-* nanoamp reading.
+* The first filter's preset is held on here, so that its vctrl sits at vmid.
 let vsupply = v(vdd)[0]
 alter vpre dc = $&vsupply
 op

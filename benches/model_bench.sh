@@ -70,4 +70,4 @@ for name in band startup_us search_us settle_us lock_flag_us cal_fail; do
   echo "cold_lock_$name = $(figure_of $name < "$dir/coldlock_$worst.txt")"
 done
 
-echo "wall_minutes = $(calc "($SECONDS - $started) / 60")"
+bench_minutes

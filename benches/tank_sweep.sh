@@ -10,100 +10,70 @@ f0=6.4e9
 amplitude_target=0.7          # V, differential peak
 noise_factor=3                # Leeson's F, assumed
 iterations=3                  # tail current corrections toward the target amplitude
-capacitances="0.30 0.35 0.40 0.45 0.50 0.55 0.65"   # pF, differential, band 8 at vctrl 0.6 V
+# pF, differential, at band 8 and vctrl 0.6 V. Points given as arguments replace the list.
+capacitances=${*:-"0.30 0.35 0.40 0.45 0.50 0.55 0.65"}
 
 mkdir -p "$dir"
 cp "$root/benches/lib/spiceinit" "$dir/.spiceinit"
-"$root/benches/lib/header.sh" tt > "$dir/header.sp"
+header=$dir/header.sp
+netlist=$dir/cells.spice
+"$root/benches/lib/header.sh" tt > "$header"
 export PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$dir
+source "$root/benches/lib/sim.sh"
 
-# The oscillator cell without its fixed capacitor, which each point replaces
-sed '/^xpad /d' "$root/analog/vco.sp" > "$dir/vco_cells.sp"
-multiplier() { awk -v d=$1 '$1 == d { for (i = 2; i <= NF; i++) if ($i ~ /^m=/) print substr($i, 3) }' "$dir/vco_cells.sp"; }
+# CELLS
+# The oscillator cell loses its fixed capacitor, which each point replaces.
+{
+  sed '/^xpad /d' "$root/analog/vco.sp"
+  for cell in bank varbias bias cmldiv_a outbuf; do cat "$root/analog/$cell.sp"; done
+} > "$netlist"
+multiplier() { awk -v d=$1 '$1 == d { for (i = 2; i <= NF; i++) if ($i ~ /^m=/) print substr($i, 3) }' "$root/analog/vco.sp"; }
 mirror_ratio=$(awk -v t=$(multiplier xtail) -v d=$(multiplier xdiode) 'BEGIN { print t / d }')
-vdd=$(awk '$1 == ".param" { split($2, a, "="); if (a[1] == "vdd") print a[2] }' "$dir/header.sp")
-
-# RUNS
-simulate() {
-  local deck=$1 log=${1%.sp}.log
-  if ! (cd "$dir" && ngspice -b "$deck" > "$log" 2>&1); then
-    echo "tank_sweep: ngspice failed on $deck" >&2; tail -n 5 "$log" >&2; exit 1
-  fi
-  if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|failed!?$' "$log"; then
-    echo "tank_sweep: ngspice reported an error in $deck" >&2
-    grep -iE '^(error|fatal)|aborted|timestep too small|failed' "$log" | head -n 5 >&2; exit 1
-  fi
-}
-value_of() { awk -v n="$2" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' "$1"; }
+vdd=$(awk '$1 == ".param" { split($2, a, "="); if (a[1] == "vdd") print a[2] }' "$header")
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 
 # TANK
-# The oscillator and bank cells with their loads: the first divider, and the
-# output buffer driving the converter's clock input. The padding capacitor sets
-# the total capacitance of each point.
-write_tank() {  # padding_ff lcoil_h band vctrl enable itail_a
-  local padding=$1 lcoil=$2 band=$3 vc=$4 enable=$5 itail=$6
-  local side level
-  side=$(calc "sqrt($padding / 1.5)")
-  level() { [ "$1" = 0 ] && echo 0 || echo "{vdd}"; }
+# The oscillator test circuit with the point's coil and padding capacitor. The
+# tail reference comes from a source of its own, so the bias block's oscillator
+# output goes into a stand-in load.
+tank_lines() {  # padding_ff coil_h band vctrl enable itail_a
+  local padding=$1 coil=$2 band=$3 vc=$4 enable=$5 itail=$6 side
   cat <<END
-.include $dir/header.sp
-.include $dir/vco_cells.sp
-.include $root/analog/bank.sp
-.include $root/analog/cmldiv_a.sp
-.include $root/analog/outbuf.sp
-.include $root/benches/lib/adc_clock_load.sp
-.include $root/benches/lib/coil.sp
-vdd vdd 0 {vdd}
-vsupply vdd vdd_tank 0
-vctrl vctrl 0 $vc
-vvar1 vvar1 0 $(calc "0.5 * $vdd")
-vvar2 vvar2 0 $(calc "0.7 * $vdd")
-vvar3 vvar3 0 $vdd
-vmid vmid 0 {vdd/2}
-ven en 0 $(level $enable)
-vb0 band0 0 $(level $(( band & 1 )))
-vb1 band1 0 $(level $(( band & 2 )))
-vb2 band2 0 $(level $(( band & 4 )))
-vb3 band3 0 $(level $(( band & 8 )))
-ib vdd ib $(calc "$itail / $mirror_ratio")
-idiv vdd ib_div 50u
-ibuf vdd ib_buf 50u
-xvco tankp tankn vctrl vvar1 vvar2 vvar3 ib en vdd 0 vco
-xbank tankp tankn band0 band1 band2 band3 vmid vdd 0 bank
-xdiv tankp tankn divp divn ib_div en vdd 0 cmldiv_a
-xbuf tankp tankn clk_out_p clk_out_n ib_buf en vdd 0 outbuf
-xload clk_out_p clk_out_n vdd 0 adc_clock_load
-cw_divp divp 0 10f                    $ next divider stage, estimate
-cw_divn divn 0 10f
-cw_tankp tankp 0 8f                   $ wire estimate, 40 um of Metal5
-cw_tankn tankn 0 8f
+vtank vdd ct 0
+vosc vdd vdd_osc 0
+vib ib_source ib_ref 0
+iref vdd ib_source $(calc "$itail / $mirror_ratio")
+xspare ib_spare 0 bias_load
 END
+  oscillator_lines $band $vc en=$([ $enable = 1 ] && echo vdd || echo 0) ct=ct vdd_osc=vdd_osc \
+      ib_out=ib_spare ib_in=ib_ref | awk -v l=$coil '$1 == "xosc" { $0 = $0 " coil_l=" l } 1'
+  side=$(calc "sqrt($padding / 1.5)")
   [ "$padding" = 0 ] || echo "xpad tankp tankn cap_cmim w=${side}u l=${side}u"
-  [ "$lcoil" = 0 ] || echo "xcoil tankp tankn vdd_tank coil l=$lcoil"
 }
 
-# The cells' own capacitance at band 8 and vctrl 0.6 V, from the admittance at 6.4 GHz
-write_tank 0 0 8 0.6 1 1.6e-3 > "$dir/cells.inc"
-cat > "$dir/cells.sp" <<END
-tank cells alone
-.include $dir/cells.inc
-rdcp vdd tankp 1k
-rdcn vdd tankn 1k
-ltp vdd tankp 1m
-ltn vdd tankn 1m
+# CELL CAPACITANCE
+# The cells' own capacitance at band 8 and vctrl 0.6 V, from the admittance at
+# 6.4 GHz less that of a second coil alone, which is driven the same way.
+probe_coil=1.546n
+{
+  deck_head "tank cells alone"
+  tank_lines 0 $probe_coil 8 0.6 1 1.6e-3
+  cat <<END
+xprobe probep proben vdd coil l=$probe_coil
 iac tankn tankp dc 0 ac 1
+iac_probe proben probep dc 0 ac 1
 .control
 set num_threads=1
 ac lin 1 $f0 $f0
-let y = 1/(v(tankp)-v(tankn))
+let y = 1/(v(tankp)-v(tankn)) - 1/(v(probep)-v(proben))
 let c_ff = imag(y)/(2*pi*$f0)*1e15
 echo "c_ff = \$&c_ff"
 .endc
 .end
 END
+} > "$dir/cells.sp"
 simulate "$dir/cells.sp"
-cells_ff=$(value_of "$dir/cells.log" c_ff)
+cells_ff=$(figure_of c_ff < "$dir/cells.log")
 
 # POINTS
 table=$dir/table.txt
@@ -119,10 +89,10 @@ for c_pf in $capacitances; do
   name=c$c_pf
 
   # Small-signal tank with the tail off, so the pair adds its capacitance but no gain
-  write_tank "$padding" "$lcoil" 8 0.6 0 1.6e-3 > "$dir/$name.inc"
-  cat > "$dir/${name}_ac.sp" <<END
-tank impedance, $c_pf pF
-.include $dir/$name.inc
+  {
+    deck_head "tank impedance, $c_pf pF"
+    tank_lines "$padding" "$lcoil" 8 0.6 0 1.6e-3
+    cat <<END
 iac tankn tankp dc 0 ac 1
 .control
 set num_threads=1
@@ -134,6 +104,7 @@ wrdata $dir/${name}_ac.dat zmag
 .endc
 .end
 END
+  } > "$dir/${name}_ac.sp"
   simulate "$dir/${name}_ac.sp"
   read -r rp q < <(awk 'NR > 1 { f[++n] = $1; z[n] = $2; if ($2 > zmax) { zmax = $2; k = n } }
     END {
@@ -147,24 +118,21 @@ END
   itail=$(calc "$amplitude_target * 3.14159265 / (4 * $rp) * 1.5")
   oscillate() {  # tag band vctrl: prints f_hz amp_v power_w
     local deck=$dir/${name}_$1.sp
-    local period
-    period=$(calc "1 / $f0")
     {
-      echo "oscillator, $c_pf pF, band $2, vctrl $3 V"
-      write_tank "$padding" "$lcoil" "$2" "$3" 1 "$itail"
+      deck_head "oscillator, $c_pf pF, band $2, vctrl $3 V"
+      tank_lines "$padding" "$lcoil" "$2" "$3" 1 "$itail"
       cat <<END
-ikick tankn tankp pulse(0 0.5m 0.1n 20p 20p 60p 1)
+.options method=trap
 .control
 set num_threads=1
-option method=trap
-tran $(calc "$period / 50") 20n 0 $(calc "$period / 50")
+tran $osc_step $osc_stop 0 $osc_step
 let vdiff = v(tankp)-v(tankn)
-meas tran vmax max vdiff from=16n to=20n
-meas tran vmin min vdiff from=16n to=20n
-meas tran isupply avg i(vsupply) from=16n to=20n
-let amp_v = (vmax - vmin)/2
-let power_w = (isupply + $(calc "$itail / $mirror_ratio"))*$vdd
-echo "amp_v = \$&amp_v"
+meas tran first_rise when vdiff=0 rise=1 from=$osc_from to=$osc_stop
+meas tran last_rise when vdiff=0 rise=last from=$osc_from to=$osc_stop
+meas tran itank avg i(vtank) from=\$&first_rise to=\$&last_rise
+meas tran iosc avg i(vosc) from=\$&first_rise to=\$&last_rise
+meas tran ibias avg i(vib) from=\$&first_rise to=\$&last_rise
+let power_w = (itank+iosc+ibias)*$vdd
 echo "power_w = \$&power_w"
 set wr_singlescale
 set wr_vecnames
@@ -174,10 +142,9 @@ wrdata $dir/${name}_$1.dat vdiff
 END
     } > "$deck"
     simulate "$deck"
-    local f
-    "$measure" freq "$dir/${name}_$1.dat" vdiff --from 12e-9 > "$dir/${name}_$1.freq"
-    f=$(value_of "$dir/${name}_$1.freq" freq_hz)
-    echo "$f $(value_of "${deck%.sp}.log" amp_v) $(value_of "${deck%.sp}.log" power_w)"
+    oscillator_measure "$dir/${name}_$1.dat" > "$dir/${name}_$1.freq"
+    echo "$(figure_of freq_hz < "$dir/${name}_$1.freq") $(figure_of amp_v < "$dir/${name}_$1.freq")" \
+      "$(figure_of power_w < "${deck%.sp}.log")"
   }
   for ((k = 0; k < iterations; k++)); do
     oscillate mid 8 0.6 > "$dir/point.txt"
@@ -193,7 +160,7 @@ END
   range=$(calc "200 * ($f_high - $f_low) / ($f_high + $f_low)")
   "$measure" leeson --f0 "$f" --q "$q" --amp "$amp" --rp "$rp" --pdc "$power" \
       --offset 1e6 --noise-factor $noise_factor --temp 27 --range "$range" > "$dir/point.txt"
-  pn=$(value_of "$dir/point.txt" pn_dbc); fom=$(value_of "$dir/point.txt" fom_db); fom_t=$(value_of "$dir/point.txt" fom_t_db)
+  pn=$(figure_of pn_dbc < "$dir/point.txt"); fom=$(figure_of fom_db < "$dir/point.txt"); fom_t=$(figure_of fom_t_db < "$dir/point.txt")
 
   printf "%-6s %-6.3f %-5.2f %-6.0f %-6.3f %-6.3f %-7.4f %-6.3f %-6.3f %-6.3f %-5.1f %-8.2f %-6.1f %-6.1f\n" \
     "$c_pf" "$(calc "$lcoil * 1e9")" "$q" "$rp" "$(calc "$itail * 1e3")" "$amp" "$(calc "$f / 1e9")" \

@@ -16,31 +16,28 @@ header=$(realpath "$header"); netlist=$(realpath "$netlist")
 
 source "$root/benches/lib/sim.sh"
 
-step=3.1p                     # 50 steps a cycle at 6.4 GHz
-stop=5.5e-9
-settled=2.5e-9                # frequency, power and stress are taken after this
-amp_from=4e-9
 vc_low=0.3
 vc_high=$(awk -v v=$vdd 'BEGIN { printf "%.4f", v - 0.3 }')
 push_ua=10                    # added to the 200 uA tail reference, 5 %
 
-# Short runs keep the bench short. The frequency still drifts by 1 to 2 MHz
-# after 2.5 ns, while vctrl and the varactor gates settle behind their
-# resistors, which a 16 ns run showed at tt in band 8. The amplitude has settled by
-# 3.5 ns even in band 15 at ss_hot. Stress is taken from 2.5 ns on, because the
+# Stress is taken from 2.5 ns on, after the start-up transient, because the
 # first time step after .ic puts up to 0.13 V more on the varactors than any
 # oscillating state.
+stress_from=2.5e-9
 
 # STRESSED DEVICES
 # name:drain:gate:source
-devices="pair_p:tankp:tankn:xvco.tail pair_n:tankn:tankp:xvco.tail tail:xvco.tail:xvco.gatef:0
-bank0_switch:xbank.sp0:band0:xbank.sn0 bank1_switch:xbank.sp1:band1:xbank.sn1
-bank2_switch:xbank.sp2:band2:xbank.sn2 bank3_switch:xbank.sp3:band3:xbank.sn3
-bank3_pulldown:xbank.sp3:band3:0
-varactor1_p:vctrl:xvco.g1p:vctrl varactor2_p:vctrl:xvco.g2p:vctrl varactor3_p:vctrl:xvco.g3p:vctrl
-divider_master_p:xdiv1.trackm:xdiv1.clkp:xdiv1.tailm divider_master_n:xdiv1.holdm:xdiv1.clkn:xdiv1.tailm
-divider_slave_p:xdiv1.holds:xdiv1.clkp:xdiv1.tails divider_slave_n:xdiv1.tracks:xdiv1.clkn:xdiv1.tails
-buffer_p:clk_out_n:xbuf.gatep:xbuf.tail buffer_n:clk_out_p:xbuf.gaten:xbuf.tail"
+devices="pair_p:tankp:tankn:xosc.xvco.tail pair_n:tankn:tankp:xosc.xvco.tail tail:xosc.xvco.tail:xosc.xvco.gatef:0
+bank0_switch:xosc.xbank.sp0:band0:xosc.xbank.sn0 bank1_switch:xosc.xbank.sp1:band1:xosc.xbank.sn1
+bank2_switch:xosc.xbank.sp2:band2:xosc.xbank.sn2 bank3_switch:xosc.xbank.sp3:band3:xosc.xbank.sn3
+bank3_pulldown:xosc.xbank.sp3:band3:0
+varactor1_p:xosc.vctrl:xosc.xvco.g1p:xosc.vctrl varactor2_p:xosc.vctrl:xosc.xvco.g2p:xosc.vctrl
+varactor3_p:xosc.vctrl:xosc.xvco.g3p:xosc.vctrl
+divider_master_p:xosc.xdiv1.trackm:xosc.xdiv1.clkp:xosc.xdiv1.tailm
+divider_master_n:xosc.xdiv1.holdm:xosc.xdiv1.clkn:xosc.xdiv1.tailm
+divider_slave_p:xosc.xdiv1.holds:xosc.xdiv1.clkp:xosc.xdiv1.tails
+divider_slave_n:xosc.xdiv1.tracks:xosc.xdiv1.clkn:xosc.xdiv1.tails
+buffer_p:xosc.clk_out_n:xosc.xbuf.gatep:xosc.xbuf.tail buffer_n:xosc.clk_out_p:xosc.xbuf.gaten:xosc.xbuf.tail"
 
 voltage() { [ "$1" = 0 ] && echo 0 || echo "v($1)"; }
 stress_lines() {
@@ -52,68 +49,44 @@ stress_lines() {
 let gs = abs($gate-$source)
 let gd = abs($gate-$drain)
 let ds = abs($drain-$source)
-meas tran vgs max gs from=$settled to=$stop
-meas tran vgd max gd from=$settled to=$stop
-meas tran vds max ds from=$settled to=$stop
+meas tran vgs max gs from=$stress_from to=$osc_stop
+meas tran vgd max gd from=$stress_from to=$osc_stop
+meas tran vds max ds from=$stress_from to=$osc_stop
 echo "stress $name \$&vgs \$&vgd \$&vds"
 END
   done
 }
 
 # DECK
+# The coil's centre tap, the oscillator supply and the bias reference run
+# through ammeters, and ipush adds to the reference for the pushing step. The
+# centre-tap current ripples at twice the oscillation frequency, so currents are
+# averaged over whole cycles. A part cycle at the ends of a 1 ns window moves the
+# tail current by up to 2 %.
 write_deck() {  # file band vctrl extra_reference_ua
-  local file=$1 band=$2 vc=$3 extra=$4 bit
+  local file=$1 band=$2 vc=$3 extra=$4
   {
+    deck_head "gamlock oscillator bench, band $band, vctrl $vc V"
     cat <<END
-gamlock oscillator bench, band $band, vctrl $vc V
-.include $header
-.include $netlist
-.include $root/benches/lib/coil.sp
-.include $root/benches/lib/bias_load.sp
-.include $root/benches/lib/adc_clock_load.sp
-vdd vdd 0 {vdd}
 vtank vdd ct 0
 vosc vdd vdd_osc 0
 vib ib_bias ib_vco 0
 ipush vdd ib_vco ${extra}u
-xbias ib_bias ib_div1 ib_div2 ib_c2s ib_buf ib_cp vmid vdd 0 bias
-xunused2 ib_div2 0 bias_load
-xunused3 ib_c2s 0 bias_load
-xunused4 ib_cp 0 bias_load
-xvarbias vvar1 vvar2 vvar3 vdd 0 varbias
-xvco tankp tankn vctrl vvar1 vvar2 vvar3 ib_vco vdd vdd_osc 0 vco
-xbank tankp tankn band0 band1 band2 band3 vmid vdd_osc 0 bank
-xcoil tankp tankn ct coil
-cw_tankp tankp 0 8f                   $ wire estimate, 40 um of Metal5 to the divider and buffer
-cw_tankn tankn 0 8f
-xdiv1 tankp tankn div1p div1n ib_div1 vdd vdd 0 cmldiv_a
-cw_div1p div1p 0 10f                  $ next divider stage, estimate
-cw_div1n div1n 0 10f
-xbuf tankp tankn clk_out_p clk_out_n ib_buf vdd vdd 0 outbuf
-xload clk_out_p clk_out_n vdd 0 adc_clock_load
-vctl vctrl_source 0 $vc
-rctl vctrl_source vctrl 8.8k          $ filter resistor as the source impedance
-cctl vctrl 0 1.5p
 END
-    for bit in 0 1 2 3; do
-      echo "vb$bit band$bit 0 $(( band >> bit & 1 ? 1 : 0 ))"
-    done | sed 's/ 1$/ {vdd}/'
+    oscillator_lines $band $vc ct=ct vdd_osc=vdd_osc ib_out=ib_bias ib_in=ib_vco
     cat <<END
-.ic v(tankp)=$(kick -0.05) v(tankn)=$(kick 0.05)
 .options method=trap
 .control
 set num_threads=1
-tran $step $stop 0 $step
+tran $osc_step $osc_stop 0 $osc_step
 let vdiff = v(tankp)-v(tankn)
-meas tran vmax max vdiff from=$amp_from to=$stop
-meas tran vmin min vdiff from=$amp_from to=$stop
-meas tran itank avg i(vtank) from=$settled to=$stop
-meas tran iosc avg i(vosc) from=$settled to=$stop
-meas tran ibias avg i(vib) from=$settled to=$stop
-let amp_v = (vmax-vmin)/2
+meas tran first_rise when vdiff=0 rise=1 from=$osc_from to=$osc_stop
+meas tran last_rise when vdiff=0 rise=last from=$osc_from to=$osc_stop
+meas tran itank avg i(vtank) from=\$&first_rise to=\$&last_rise
+meas tran iosc avg i(vosc) from=\$&first_rise to=\$&last_rise
+meas tran ibias avg i(vib) from=\$&first_rise to=\$&last_rise
 let power_mw = (itank+iosc+ibias)*$vdd*1000
 let tail_ma = itank*1000
-echo "amp_v = \$&amp_v"
 echo "power_mw = \$&power_mw"
 echo "tail_ma = \$&tail_ma"
 $(stress_lines)
@@ -134,11 +107,11 @@ run_point() {  # band vctrl [extra_reference_ua]
   name=band${band}_vc${vc}_push$extra
   write_deck "$dir/$name.sp" $band $vc $extra
   simulate "$dir/$name.sp"
-  f=$("$measure" freq "$dir/$name.dat" vdiff --from $settled | figure_of freq_hz)
-  amp=$(awk '$1 == "amp_v" && $2 == "=" { print $3 }' "$dir/$name.log")
-  power=$(awk '$1 == "power_mw" && $2 == "=" { print $3 }' "$dir/$name.log")
-  tail=$(awk '$1 == "tail_ma" && $2 == "=" { print $3 }' "$dir/$name.log")
-  [ -n "$amp" ] && [ -n "$power" ] && [ -n "$tail" ] || { echo "vco: no amplitude, power or tail in $name.log" >&2; exit 1; }
+  oscillator_measure "$dir/$name.dat" > "$dir/$name.freq"
+  f=$(figure_of freq_hz < "$dir/$name.freq")
+  amp=$(figure_of amp_v < "$dir/$name.freq")
+  power=$(figure_of power_mw < "$dir/$name.log")
+  tail=$(figure_of tail_ma < "$dir/$name.log")
   echo "$band $vc $f $amp $power $tail" > "$dir/$name.row"
   awk -v run=$name '$1 == "stress" { print run, $2, $3, $4, $5 }' "$dir/$name.log" > "$dir/$name.stress"
 }
@@ -207,3 +180,5 @@ awk '{ split($2, part, "_"); group = part[1]; sub(/[0-9]+$/, "", group)
        for (c = 3; c <= 5; c++) if ($c > worst[group]) worst[group] = $c }
   END { n = split("pair tail bank varactor divider buffer", order)
         for (i = 1; i <= n; i++) if (order[i] in worst) printf "stress_%s_v = %.4f\n", order[i], worst[order[i]] }' "$dir/stress.txt"
+
+bench_minutes

@@ -7,7 +7,10 @@ No simulation was run for the review. Each finding below was accepted and the
 plan carries its fix. A second reading of the plan raised four more cases,
 listed after the first ten with what the design does about each. The first
 transistor loop was then read as a designer would read it, with short
-oscillator runs at tt and ss_hot, and gave findings 15 to 17.
+oscillator runs at tt and ss_hot, and gave findings 15 to 17. The landed
+design with the model and the drawn bank was read the same way, with the
+kit's mismatch files, one run of the oscillator's enable and tail path at
+ff_cold and a clean-clone CI run, and gave findings 18 to 24.
 
 Severity is high where a row of the specification fails at some corner, and
 medium where a bench or budget would miss it.
@@ -228,5 +231,98 @@ First transistor loop
        their loads, feeds the pump from the bias block and puts the
        varactor network on vctrl. Its error without mismatch must agree
        with the loop's within 2 ps before mismatch is trusted.
-     - pfd_cp bench (static_error_nomismatch_ps beside the loop's mean
-       error), rows static_phase_error and reference_spur with 10 samples.
+     - pfd_cp bench, rows static_phase_error and reference_spur with 10
+       samples. The bench's error without mismatch at the loop's lock vctrl
+       is not printed at present, because that vctrl came from another
+       bench (finding 23). The comparison with the loop comes back with the
+       bench's own lock point (finding 18) and stands open in the pending
+       list as pfd_cp_agreement.
+
+Model and drawn bank
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 18
+     - The static phase error holds only for the signed-off seeds. Five
+       hand-run samples at tt gave 15.7 to 34.4 ps (mean 23.6, σ 7.9) and
+       one at ss_hot 36.1 ps, against 30 ps. The note on its cause took the
+       kit's mismatch as not shrinking with area, which holds only for the
+       2 nm length and 4 nm width spreads.
+     - high
+     - The pump switches are driven by the project's own drivers, at least
+       ten times the W·L of the kit cell devices and longer than minimum,
+       with one common turn-off node, and the both-on time is cut. The
+       spread is judged by its σ over many seeds.
+     - Not built yet: the drivers, the run of at least 30 seeds at tt and
+       ss_hot and the corrected note stand in the pending list (standby
+       and detector work). The pfd_cp bench's 10 samples (row
+       static_phase_error) still run in CI.
+   * - 19
+     - The loop bench gave the model the behavioural oscillator's curve, so
+       the agreement rows covered only the detector, pump and filter. The
+       model's own table sat 1.2 MHz higher with 2 to 4% less local gain.
+     - high
+     - The model runs on its own parameter file, unmodified, and the
+       behavioural oscillator takes the model's own curve of the band with
+       the divider figures of the same block runs. The whole-transistor
+       loop is run at every corner outside CI.
+     - loop bench rows model_phase_step and model_reference_step on the
+       unmodified file, and osc_model_ghz, osc_behavioural_ghz and their
+       local gains printed side by side. The recorded make loop-transistor
+       at three corners is not run yet and stands in the pending list.
+   * - 20
+     - The restart bypass is an RC one-shot from vco_en. After a 0.25 µs
+       standby at ff_cold it never closes, and the tail carries 1.40 mA at
+       div_release against 1.98 mA, recovering over 2.9 µs.
+     - medium
+     - The bypass is driven by the logic for the whole restart, and the tail
+       filter is in a defined state in standby.
+     - Not built yet: the standby path, its transistor run of a 0.25 µs
+       standby at ff_cold and the logic and model cases stand in the pending
+       list (standby, relock).
+   * - 21
+     - The model releases the dividers at the reference edge, so its first
+       feedback edge comes 0.655 ns late where the transistors take 1.0 to
+       1.6 ns, and it held leak_a = 0 and restart_s = 0.3 µs typed in.
+     - medium
+     - The model takes the delay from the reference edge to the first
+       feedback edge, the restart time and the leakage on vctrl from short
+       transistor decks at the corner.
+     - Not built yet: the three decks and relock_us stand in the pending
+       list (model_inputs, relock). leak_a has left the parameter file, and
+       restart_s feeds no printed figure until then.
+   * - 22
+     - CI took 45 to 55 minutes on 8 cores and about 350 core-minutes, so a
+       2-core machine could not land within 120 minutes.
+     - high
+     - CI's cost is budgeted in core-minutes, at most 150 for the whole run,
+       and each bench measures only what its rows need, once.
+     - Every bench prints cpu_minutes and wall_minutes. The note on CI run
+       time records each clean-clone run with its command, commit and CPU.
+   * - 23
+     - The pfd_cp bench held a per-corner amplitude, loop error and lock
+       vctrl typed in from a run that no longer existed, and printed the
+       loop's -10.7 ps as loop_mean_error_ps.
+     - medium
+     - A bench measures every figure it uses at its corner, in its own run.
+     - pfd_cp bench: the amplitude comes from its own run of the
+       oscillator test circuit, and the loop's figures are gone.
+   * - 24
+     - The oscillator was measured in seven test circuits with different
+       loads on vctrl, and the model's table and the behavioural fit
+       differed by 1.2 MHz.
+     - medium
+     - One test circuit with the real loads serves every bench, and a
+       frequency is taken only after the amplitude has settled.
+     - benches/lib/oscillator_circuit.sp in the vco, phase_noise, model,
+       loop and pfd_cp benches and the tank sweep, and pllmeasure freq
+       --settled in each of them. Loop bench figures osc_model_ghz and
+       osc_behavioural_ghz.

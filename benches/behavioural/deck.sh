@@ -1,10 +1,33 @@
 # The loop deck with the behavioural oscillator and divider in place of the
 # transistor ones. Expects what benches/lib/sim.sh expects, and band, preset_v,
-# model (the fitted parameters), release_at, reference_hz and step_hz.
+# release_at, reference_hz and step_hz.
 
 # The behavioural oscillator leaves no tank to resolve, so the deck may take
-# steps up to 10 ps, which still puts ten points on every detector edge.
-behavioural_step=10p
+# steps up to 20 ps. vctrl then follows the 10 ps run within 0.05 mV, and the
+# phase figures, timed by the cubic through the samples around each edge, move
+# by under 0.1 ps (note on the loop bench's cost).
+behavioural_step=20p
+
+# BEHAVIOURAL OSCILLATOR
+# Its f(vctrl) is the loop model's own curve of the band, every 10 mV, and its
+# amplitude, varactor load, divider delay, release latency and edge come from
+# the same block runs as the model's parameters, so that the settling run and
+# the model describe one oscillator. Writes oscillator_curve.inc and sets model.
+behavioural_oscillator() {  # params blocks_folder
+  local params=$1 blocks=$2 f0 amp cvar
+  "${model_tool:-$root/build/bin/pllmodel}" curve "$params" --band $band --step 0.01 > "$dir/oscillator_curve.txt"
+  awk '$1 == "curve" { n++; line = line sep $2 ", " $3; sep = ", "; if (n % 4 == 0) { lines = lines "\n+ " line; line = ""; sep = ", " } }
+    END { if (n < 2) exit 1; if (line != "") lines = lines "\n+ " line
+      sub(/^\n\+ /, "", lines); gsub(/\n\+ , /, ",\n+ ", lines)
+      print ".func oscillator_hz(v) { pwl(v, " lines ") }" }' "$dir/oscillator_curve.txt" > "$dir/oscillator_curve.inc" || {
+    echo "behavioural: no curve of band $band in $params" >&2; return 1; }
+  f0=$("${model_tool:-$root/build/bin/pllmodel}" curve "$params" --band $band --lock-hz $target_hz | figure_of lock_freq_hz)
+  amp=$(awk -v b=$band -v v=$preset_v '$1 == b { d = $2 - v; d = d < 0 ? -d : d; if (best == "" || d < best) { best = d; a = $4 } }
+    END { if (a == "") exit 1; print a }' "$blocks/oscillator.txt") || { echo "behavioural: no amplitude of band $band" >&2; return 1; }
+  cvar=$(figure_line "$blocks/filter.log" varactor_side_f | figure_of varactor_side_f)
+  model="f0=$f0 amp=$amp cvar=$cvar delay=$(figure_of tank_to_fdiv_s < "$blocks/divider.txt")
++ latency=$(figure_of release_latency_s < "$blocks/divider.txt") rise=$(figure_of fdiv_rise_s < "$blocks/divider.txt")"
+}
 
 write_behavioural_deck() {  # file ref_delay pfd_release stop [step_at]
   local file=$1 delay=$2 pfd_release=$3 stop=$4 step_at=${5:-1}
@@ -13,6 +36,7 @@ write_behavioural_deck() {  # file ref_delay pfd_release stop [step_at]
     cat <<END
 .include $stdcells
 .include $root/benches/lib/loop_sources.sp
+.include $dir/oscillator_curve.inc
 .include $root/benches/behavioural/vco_divider.sp
 
 * BIAS
@@ -60,14 +84,49 @@ xsources ref_in b0 b1 b2 b3 t0 t1 t2 pump_en pfd_rst preset vco_en div_release v
 + t0=1 t1=1 t2=0
 .ic v(vctrl)=$preset_v v(xlpf.zero)=$preset_v
 .control
-save v(ref_in) v(fref) v(fdiv) v(vctrl) v(tankp) v(tankn)
-tran 3.1p $stop 0 $behavioural_step
-let vdiff = v(tankp)-v(tankn)
+save v(ref_in) v(fref) v(fdiv) v(vctrl)
+tran $behavioural_step $stop 0 $behavioural_step
 set wr_singlescale
 set wr_vecnames
-wrdata ${file%.sp}.dat v(ref_in) v(fref) v(fdiv) v(vctrl) vdiff
+wrdata ${file%.sp}.dat v(ref_in) v(fref) v(fdiv) v(vctrl)
 .endc
 .end
 END
   } > "$file"
+}
+
+# OSCILLATOR CHECK
+# The behavioural oscillator alone, vctrl held at the preset voltage for 10 ns
+# and 10 mV above it for 10 ns more, for its frequency and local gain.
+write_behavioural_gain_deck() {  # file
+  local file=$1 above
+  above=$(awk -v v=$preset_v 'BEGIN { printf "%.4f", v + 0.01 }')
+  {
+    echo "gamlock behavioural oscillator at $preset_v and $above V"
+    echo ".include $dir/oscillator_curve.inc"
+    echo ".include $root/benches/behavioural/vco_divider.sp"
+    echo "vdd vdd 0 $vdd"
+    echo "vctl vctrl 0 pwl(0 $preset_v 10n $preset_v 10.01n $above)"
+    echo "vrelease div_release 0 $vdd"
+    echo "xosc vctrl tankp tankn fdiv div_release vdd 0 vco_divider params: $model"
+    cat <<END
+.control
+set num_threads=1
+tran 1p 20n 0 1p
+let vdiff = v(tankp)-v(tankn)
+set wr_singlescale
+set wr_vecnames
+wrdata ${file%.sp}.dat vdiff
+.endc
+.end
+END
+  } > "$file"
+}
+
+behavioural_gain_figures() {  # wrdata file of that deck: frequency and local gain lines
+  local low high
+  low=$("$measure" freq "$1" vdiff --from 2e-9 --to 10e-9 | figure_of freq_hz)
+  high=$("$measure" freq "$1" vdiff --from 12e-9 --to 20e-9 | figure_of freq_hz)
+  echo "osc_behavioural_ghz = $(awk -v f=$low 'BEGIN { printf "%.6f", f / 1e9 }')"
+  echo "osc_behavioural_gain_mhz_v = $(awk -v a=$low -v b=$high 'BEGIN { printf "%.2f", (b - a) / 0.01 / 1e6 }')"
 }

@@ -1,59 +1,68 @@
 #!/usr/bin/env bash
+# The settling run of the loop bench on its own, held for settle_time after the
+# first feedback edge, for comparing with a whole-transistor run by hand
+# (TRANSISTOR_SERIES, the phase_error.txt of make loop-transistor).
 set -euo pipefail
 
 root=$(pwd)
-dir=$(cd "${SIGNOFF_DIR:?run under signoff, which sets SIGNOFF_DIR}" && pwd)
+dir=$(cd "${SIGNOFF_DIR:?run through benches/command.sh, which sets SIGNOFF_DIR}" && pwd)
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 vdd=${SIGNOFF_VDD:?}
+corner=${SIGNOFF_CORNER:-}
 measure=$root/build/bin/pllmeasure
-[ -x "$measure" ] || { echo "loop: $measure is not built (make build)" >&2; exit 1; }
+model_tool=$root/build/bin/pllmodel
+for tool in "$measure" "$model_tool"; do
+  [ -x "$tool" ] || { echo "loop: $tool is not built (make build)" >&2; exit 1; }
+done
 
 reference_hz=200e6
 step_hz=201e6
-release_at=15e-9
-settle_time=700e-9
-slice_time=20e-9
+target_hz=6.4e9
+release_at=6e-9
+settle_time=${SETTLE_TIME:-600e-9}
+slice_time=7.5e-9
 phase_error_ps=100
-transistor_series=${TRANSISTOR_SERIES:-}   # phase_error.txt of a transistor loop run, compared if given
+transistor_series=${TRANSISTOR_SERIES:-}
 
 source "$root/benches/lib/sim.sh"
+source "$root/benches/lib/loop.sh"
 source "$root/benches/behavioural/deck.sh"
+: > "$dir/progress.txt"
 
-# FIT
-bash -e -o pipefail "$root/benches/behavioural/fit.sh" > "$dir/fit.txt"
-fitted() { figure_of "$1" < "$dir/fit.txt"; }
-band=$(fitted band)
-preset_v=$(fitted preset_v)
-model="f0=$(fitted f0) v0=$(fitted v0) kvco=$(fitted kvco) kvco2=$(fitted kvco2) cvar=$(fitted cvar)
-+ amp=$(fitted amp) delay=$(fitted delay) latency=$(fitted latency) rise=$(fitted rise)"
-vmid=$(awk -v v=$vdd 'BEGIN { printf "%.4f", v / 2 }')
+# BLOCKS AND BEHAVIOURAL OSCILLATOR
+progress "blocks and band search"
+params=$dir/params.txt
+mkdir -p "$dir/blocks"
+[ ! -f "$dir/.spiceinit" ] || cp "$dir/.spiceinit" "$dir/blocks/"
+(dir=$dir/blocks; source "$root/benches/lib/blocks.sh"; measure_blocks "$params" loop $target_hz)
+band=$(figure_of search_band < "$params")
+vmid=$(figure_of vmid < "$params")
+preset_v=$(printf '%.4f' $("$model_tool" curve "$params" --band $band --lock-hz $target_hz | figure_of lock_vctrl))
+behavioural_oscillator "$params" "$dir/blocks"
 
 # SLICE
 # As in the transistor loop: the slice gives the first feedback edge and the
 # reference buffer's delay, and the long run starts 100 ps behind at the detector.
 write_behavioural_deck "$dir/behavioural_slice.sp" 5e-9 1 $slice_time
-simulate "$dir/behavioural_slice.sp"
+timed_simulate "$dir/behavioural_slice.sp"
 first_feedback=$("$measure" edges "$dir/behavioural_slice.dat" 'v(fdiv)' --level $vmid | figure_of first_s)
 buffered_edge=$("$measure" edges "$dir/behavioural_slice.dat" 'v(fref)' --level $vmid | figure_of first_s)
-ref_delay=$(awk -v f=$first_feedback -v b=$buffered_edge -v e=$phase_error_ps 'BEGIN {
-  d = 5e-9 + f - e * 1e-12 - b; while (d > 5e-9) d -= 5e-9; while (d <= 0) d += 5e-9; printf "%.6e", d }')
-pfd_release=$(awk -v f=$first_feedback -v e=$phase_error_ps 'BEGIN { printf "%.6e", f - e * 1e-12 - 1e-9 }')
-total=$(awk -v r=$first_feedback -v s=$settle_time 'BEGIN { printf "%.6e", r + s }')
+buffer_delay=$(calc "$buffered_edge - 5e-9")
+zero=$(calc "$first_feedback - $phase_error_ps * 1e-12")
+total=$(calc "$first_feedback + $settle_time")
 
 # LONG RUN
-write_behavioural_deck "$dir/behavioural_loop.sp" $ref_delay $pfd_release $total
-start=$(date +%s.%N)
+progress "settling run, behavioural oscillator" "$(calc_minutes "$(slice_pace behavioural_slice) * $total")"
+write_behavioural_deck "$dir/behavioural_loop.sp" $(source_delay $zero 5e-9) $(calc "$zero - 1e-9") $total
+start=$SECONDS
 simulate "$dir/behavioural_loop.sp"
-echo "run_minutes = $(awk -v a=$start -v b=$(date +%s.%N) 'BEGIN { printf "%.2f", (b - a) / 60 }')"
+echo "run_minutes = $(calc_minutes "$SECONDS - $start")"
 
-status=0
-"$measure" phase "$dir/behavioural_loop.dat" 'v(fref)' 'v(fdiv)' --level $vmid --last 20 \
-  --series "$dir/phase_error.txt" > "$dir/phase.txt" || status=$?
-[ $status -eq 0 ] || [ $status -eq 3 ] || exit $status
+measure_phase "$dir/behavioural_loop.dat" "$dir/phase.txt" --series "$dir/phase_error.txt"
 cat "$dir/phase.txt"
-"$measure" freq "$dir/behavioural_loop.dat" vdiff --from $(awk -v t=$total 'BEGIN { print t - 50e-9 }') |
-  sed 's/^freq_hz/output_hz/'
+"$measure" freq "$dir/behavioural_loop.dat" 'v(fdiv)' --level $vmid --from $(calc "$total - 100e-9") |
+  awk '$1 == "freq_hz" { printf "output_ghz = %.6f\n", 32 * $3 / 1e9 }'
 echo "band = $band"
 echo "preset_v = $preset_v"
 
@@ -67,3 +76,4 @@ if [ -n "$transistor_series" ]; then
       END { if (n == 0) exit 1
         printf "compared_cycles = %d\nseries_rms_ps = %.3f\nseries_max_ps = %.3f\n", n, sqrt(s / n), m }'
 fi
+bench_minutes

@@ -3,31 +3,11 @@
 
 source "$root/benches/lib/sim.sh"
 
-blocks_measure=$root/build/bin/pllmeasure
-osc_step=3.1p                 # 50 steps a cycle at 6.4 GHz
-osc_stop=4.5e-9
-osc_from=1.8e-9               # frequency is taken after this
+measure=${measure:-$root/build/bin/pllmeasure}
 window_low_hz=6.24e9
 window_high_hz=6.56e9
 
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
-
-# RUNS
-# As simulate, except that warnings are left out of the check. At ff_cold the
-# detector's operating point prints "gmin stepping failed" on the way to the
-# source stepping that then converges, and a real failure still ends in an
-# error or an aborted analysis.
-run_deck() {  # deck
-  local deck=$1 log=${1%.sp}.log
-  if ! (cd "$(dirname "$deck")" && ngspice -b "$deck" > "$log" 2>&1); then
-    echo "ngspice failed on $deck; see $log" >&2; tail -n 5 "$log" >&2; return 1
-  fi
-  if grep -v '^Warning:' "$log" | grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|no such vector|failed!?$'; then
-    echo "ngspice reported an error in $deck:" >&2
-    grep -v '^Warning:' "$log" | grep -iE '^(error|fatal)|aborted|timestep too small|no such vector|failed' | head -n 5 >&2
-    return 1
-  fi
-}
 
 # INSTANCES
 # An instance takes its nodes from the cell's own port list, so a port added
@@ -56,45 +36,13 @@ instance() {  # name cell [port=node ...]
 level() { awk -v v=$vdd -v b=$1 'BEGIN { printf "%.4f", b ? v : 0 }'; }
 
 # OSCILLATOR
-# The oscillator with its real loads: bias block and varactor bias, the first
-# divider, the output buffer into the converter's clock input. vctrl is held
-# through the filter resistor with C2 beside it, so the tank's ripple on vctrl
-# is as in the loop.
-oscillator_cells() {
-  cat <<END
-$(instance xbias bias)
-$(instance xvarbias varbias)
-$(instance xvco vco ib=ib_vco en=vdd)
-$(instance xbank bank)
-xcoil tankp tankn vdd coil
-$(instance xdiv1 cmldiv_a inp=tankp inn=tankn outp=div1p outn=div1n ib=ib_div1 en=vdd)
-$(instance xbuf outbuf inp=tankp inn=tankn outp=clk_out_p outn=clk_out_n ib=ib_buf en=vdd)
-xload clk_out_p clk_out_n vdd_load 0 adc_clock_load
-xunused2 ib_div2 0 bias_load
-xunused3 ib_c2s 0 bias_load
-xunused4 ib_cp 0 bias_load
-cw_tankp tankp 0 8f                   $ the top level's tank wire estimate
-cw_tankn tankn 0 8f
-cw_div1p div1p 0 10f                  $ next divider stage, estimate
-cw_div1n div1n 0 10f
-cw_vctrl vctrl 0 20f
-vctl vctrl_source 0 $vmid
-rctl vctrl_source vctrl 8.8k
-cctl vctrl 0 1.2p                     $ the filter's C2; the varactors bring their own
-vb0 band0 0 0
-vb1 band1 0 0
-vb2 band2 0 0
-vb3 band3 0 0
-END
-}
-
-# One ngspice process runs every point of the list ("band vctrl" pairs).
+# One ngspice process runs every point of the list ("band vctrl" pairs) in the
+# oscillator test circuit, each from its own kick.
 write_oscillator_points() {  # file points_file
   local file=$1 points=$2 band vc bit
   {
     deck_head "gamlock oscillator points"
-    oscillator_cells
-    echo ".ic v(tankp)=$(kick -0.05) v(tankn)=$(kick 0.05)"
+    oscillator_lines 0 $vmid
     echo ".control"
     echo "set num_threads=1"
     echo "set wr_singlescale"
@@ -105,10 +53,9 @@ write_oscillator_points() {  # file points_file
 alter vctl dc = $vc
 tran $osc_step $osc_stop 0 $osc_step
 let vdiff = v(tankp)-v(tankn)
-let vout = v(clk_out_p)-v(clk_out_n)
-meas tran osc_max max vdiff from=$osc_from to=$osc_stop
+let vout = v(xosc.clk_out_p)-v(xosc.clk_out_n)
 meas tran out_max max vout from=$osc_from to=$osc_stop
-echo "point $band $vc amp \$&osc_max out \$&out_max"
+echo "point $band $vc out \$&out_max"
 wrdata osc_b${band}_v${vc}.dat vdiff
 destroy all
 END
@@ -119,43 +66,50 @@ END
 }
 
 # Appends "band vctrl freq amp out_amp" to the table for every point. The
-# points are shared between three ngspice processes, which cuts the bench's
-# wall time wherever cores are free.
+# points are shared between up to three ngspice processes, which cuts the
+# bench's wall time wherever cores are free and costs no CPU.
 run_oscillator_points() {  # name points_file table
-  local name=$1 points=$2 table=$3 part band vc f line pid failed=0 pids=()
+  local name=$1 points=$2 table=$3 part band vc line pid failed=0 pids=() figures
   for part in 0 1 2; do
     awk -v k=$part 'NR % 3 == k' "$points" > "$dir/${name}_$part.txt"
     [ -s "$dir/${name}_$part.txt" ] || continue
     write_oscillator_points "$dir/${name}_$part.sp" "$dir/${name}_$part.txt"
-    run_deck "$dir/${name}_$part.sp" & pids+=($!)
+    simulate "$dir/${name}_$part.sp" & pids+=($!)
   done
   for pid in "${pids[@]}"; do wait $pid || failed=1; done
   [ $failed = 0 ] || return 1
   for part in 0 1 2; do
+    [ -s "$dir/${name}_$part.txt" ] || continue
     while read -r band vc; do
-      f=$("$blocks_measure" freq "$dir/osc_b${band}_v${vc}.dat" vdiff --from $osc_from | figure_of freq_hz)
-      line=$(awk -v b=$band -v v=$vc '$1 == "point" && $2 == b && $3 == v { print $5, $7 }' "$dir/${name}_$part.log" | tail -n 1)
-      [ -n "$line" ] || { echo "blocks: no amplitude for band $band at $vc V in ${name}_$part.log" >&2; return 1; }
-      echo "$band $vc $f $line" >> "$table"
+      figures=$(oscillator_measure "$dir/osc_b${band}_v${vc}.dat") || {
+        echo "blocks: band $band at $vc V has no settled frequency" >&2; return 1; }
+      line=$(awk -v b=$band -v v=$vc '$1 == "point" && $2 == b && $3 == v { print $5 }' "$dir/${name}_$part.log" | tail -n 1)
+      [ -n "$line" ] || { echo "blocks: no output swing for band $band at $vc V in ${name}_$part.log" >&2; return 1; }
+      echo "$band $vc $(figure_of freq_hz <<< "$figures") $(figure_of amp_v <<< "$figures") $line" >> "$table"
     done < "$dir/${name}_$part.txt"
   done
 }
 
 # Table rows for every band at both ends of the control range and vmid, then
 # 0.1 V steps in each band wherever its frequency lies within 40 MHz of the
-# lock window, so the local gain is resolved where the loop can sit.
+# lock window, so the local gain is resolved where the loop can sit. With a
+# band given, only that band's rows are run, and rows already in the table
+# are kept.
 oscillator_table() {  # table [band]
   local table=$1 only=${2:-} band points=$dir/osc_points.txt
-  local ends="0.3 $vmid $(calc "$vdd - 0.3")"
-  : > "$table"
+  local ends="0.3 $vmid $(calc "$vdd - 0.3")" vc
+  touch "$table"
   : > "$points"
   for band in $(seq 0 15); do
     [ -z "$only" ] || [ "$band" = "$only" ] || continue
-    for vc in $ends; do echo "$band $vc" >> "$points"; done
+    for vc in $ends; do
+      awk -v b=$band -v v=$vc '$1 == b && $2 == v { found = 1 } END { exit !found }' "$table" || echo "$band $vc" >> "$points"
+    done
   done
-  run_oscillator_points osc_coarse "$points" "$table"
+  [ ! -s "$points" ] || run_oscillator_points osc_coarse "$points" "$table"
 
-  awk -v low=$window_low_hz -v high=$window_high_hz -v top=$(calc "$vdd - 0.3") '
+  awk -v low=$window_low_hz -v high=$window_high_hz -v top=$(calc "$vdd - 0.3") -v only="$only" '
+    only != "" && $1 != only { next }
     { v[$1, ++n[$1]] = $2; f[$1, n[$1]] = $3; bands[$1] = 1 }
     function at(b, x,   i) {
       for (i = 1; i < n[b]; i++) if (x <= v[b, i + 1] || i == n[b] - 1) break
@@ -167,9 +121,62 @@ oscillator_table() {  # table [band]
         y = at(b, x)
         if (y > low - 40e6 && y < high + 40e6 && !near_point(b, x)) printf "%d %.2f\n", b, x
       }
-    }' "$table" | sort -n -k1,1 -k2,2 > "$points"
-  [ -s "$points" ] || { echo "blocks: no band reaches the lock window" >&2; return 1; }
-  run_oscillator_points osc_fine "$points" "$table"
+    }' <(sort -k1,1n -k2,2g "$table") | sort -n -k1,1 -k2,2 > "$points"
+  [ -s "$points" ] || [ -n "$only" ] || { echo "blocks: no band reaches the lock window" >&2; return 1; }
+  [ ! -s "$points" ] || run_oscillator_points osc_fine "$points" "$table"
+}
+
+# BAND SEARCH
+# As the logic searches: binary from the MSB at vmid, then the neighbour across
+# the last decision, and the band whose vmid frequency lies nearer the target
+# is kept. Higher codes lower the frequency. Sets search_band.
+band_search() {  # table target_hz
+  local table=$1 target=$2 band=0 bit trial other
+  vmid_frequency() { awk -v b=$1 -v v=$vmid '$1 == b && $2 == v { print $3 }' "$table"; }
+  at_vmid() {  # band: runs it at vmid unless the table has it
+    [ -n "$(vmid_frequency $1)" ] && return 0
+    echo "$1 $vmid" > "$dir/search_$1.txt"
+    run_oscillator_points search_$1 "$dir/search_$1.txt" "$table"
+  }
+  for bit in 8 4 2 1; do
+    trial=$((band | bit))
+    at_vmid $trial
+    awk -v f=$(vmid_frequency $trial) -v t=$target 'BEGIN { exit !(f >= t) }' && band=$trial
+  done
+  at_vmid $band
+  if awk -v f=$(vmid_frequency $band) -v t=$target 'BEGIN { exit !(f >= t) }'; then other=$((band + 1)); else other=$((band - 1)); fi
+  search_band=$band
+  [ $other -ge 0 ] && [ $other -le 15 ] || return 0
+  at_vmid $other
+  search_band=$(awk -v b=$band -v f=$(vmid_frequency $band) -v o=$other -v g=$(vmid_frequency $other) -v t=$target '
+    BEGIN { d = f - t; e = g - t; print ((d < 0 ? -d : d) <= (e < 0 ? -e : e)) ? b : o }')
+}
+
+# DIVIDER CHAIN
+# The oscillator with the whole divider, as the loop has it, for the divider's
+# own timing.
+divider_chain_cells() {
+  cat <<END
+$(instance xbias bias)
+$(instance xvarbias varbias)
+$(instance xvco vco ib=ib_vco en=vdd)
+$(instance xbank bank)
+xcoil tankp tankn vdd coil
+$(instance xdiv1 cmldiv_a inp=tankp inn=tankn outp=div1p outn=div1n ib=ib_div1 en=vdd)
+$(instance xbuf outbuf inp=tankp inn=tankn outp=clk_out_p outn=clk_out_n ib=ib_buf en=vdd)
+xload clk_out_p clk_out_n vdd_load 0 adc_clock_load
+xunused4 ib_cp 0 bias_load
+cw_tankp tankp 0 8f                   $ the top level's tank wire estimate
+cw_tankn tankn 0 8f
+cw_vctrl vctrl 0 20f
+vctl vctrl_source 0 $vmid
+rctl vctrl_source vctrl 8.8k
+cctl vctrl 0 1.2p                     $ the filter's C2; the varactors bring their own
+vb0 band0 0 0
+vb1 band1 0 0
+vb2 band2 0 0
+vb3 band3 0 0
+END
 }
 
 # BIAS AND PUMP
@@ -237,68 +244,6 @@ noise v(vctrl,hold) vhold dec 20 1k 1g
 setplot noise1
 set wr_singlescale
 wrdata pump_noise.dat onoise_spectrum
-.endc
-.end
-END
-  } > "$file"
-}
-
-# FILTER
-# Two filters side by side: one alone gives R1, C1 and C2 from its admittance,
-# the other carries the oscillator on vctrl, whose extra capacitance is the
-# varactors' control side and goes into C2.
-write_filter_deck() {  # file
-  local file=$1
-  {
-    deck_head "gamlock filter values and preset switch"
-    cat <<END
-$(instance xbias bias)
-$(instance xvarbias varbias)
-xunused1 ib_div1 0 bias_load
-xunused2 ib_div2 0 bias_load
-xunused3 ib_c2s 0 bias_load
-xunused4 ib_buf 0 bias_load
-xunused5 ib_cp 0 bias_load
-$(instance xfilter lpf vctrl=alone preset=off)
-$(instance xloaded lpf vctrl=vctrl preset=off)
-$(instance xvco vco ib=ib_vco en=vdd)
-$(instance xbank bank band0=0 band1=0 band2=0 band3=0)
-xcoil tankp tankn vdd coil
-cw_vctrl vctrl 0 20f
-voff off 0 0
-vpin pin 0 {vdd}
-vfix fix 0 $vmid
-rfix1 fix alone 1g noisy=0            $ dc path only
-rfix2 fix vctrl 1g noisy=0
-iac1 0 alone dc 0 ac 1
-iac2 0 vctrl dc 0 ac 1
-* vctrl and the zero node are both held 10 mV above vmid, so R1 carries no
-* current and each preset switch is measured alone.
-$(instance xpreset lpf vctrl=held preset=pin vmid=vmid_src)
-vmid_src vmid_src 0 $vmid
-vheld held 0 $(calc "$vmid + 0.01")
-vzero xpreset.zero 0 $(calc "$vmid + 0.01")
-.control
-set num_threads=1
-op
-let preset_ohm = 0.01/(-i(vheld))
-let preset_zero_ohm = 0.01/(-i(vzero))
-echo "preset_ohm = \$&preset_ohm"
-echo "preset_zero_ohm = \$&preset_zero_ohm"
-ac lin 1 100meg 100meg
-let y_high = 1/v(alone)
-let r1_ohm = 1/real(y_high)
-let c2_filter = imag(y_high)/(2*pi*100e6)
-let c_side = imag(1/v(vctrl) - y_high)/(2*pi*100e6)
-let c2_f = c2_filter + c_side
-set c2_filter = "\$&c2_filter"
-echo "r1_ohm = \$&r1_ohm"
-echo "c2_f = \$&c2_f"
-echo "varactor_side_f = \$&c_side"
-ac lin 1 1k 1k
-let c_total = imag(1/v(alone))/(2*pi*1e3)
-let c1_f = c_total - \$c2_filter
-echo "c1_f = \$&c1_f"
 .endc
 .end
 END
@@ -398,7 +343,7 @@ END
 
 detector_run() {  # name ref_delay: prints the run's figures
   write_detector_deck "$dir/$1.sp" "$2"
-  run_deck "$dir/$1.sp"
+  simulate "$dir/$1.sp"
   grep -E '^[a-z_]+ = ' "$dir/$1.log"
 }
 
@@ -412,7 +357,7 @@ write_divider_deck() {  # file band vctrl
   {
     deck_head "gamlock divider from the oscillator, band $band, vctrl $vc V"
     echo ".include $stdcells"
-    oscillator_cells | grep -v '^cw_div1' | grep -v '^xunused[23] '
+    divider_chain_cells
     cat <<END
 $(instance xdiv2 cmldiv_b inp=div1p inn=div1n outp=div2p outn=div2n ib=ib_div2 en=vdd)
 $(instance xc2s c2s inp=div2p inn=div2n out=div4 ib=ib_c2s)
@@ -431,13 +376,18 @@ xbuf_div64 fdiv_logic fdiv vdd 0 sg13g2_buf_1
 $(instance xdiv64 tspc2 clk=fdiv_logic q=div64 rst=div_rst)
 cw_div64 div64 0 20f
 cw_fdiv fdiv 0 15f
+xflop flop flopb fdiv vdd vdd vdd 0 sg13g2_dfrbp_1   $ detector input
 .ic v(tankp)=$(kick -0.05) v(tankn)=$(kick 0.05)
 .control
 set num_threads=1
 $(for bit in 0 1 2 3; do echo "alter vb$bit dc = $(level $(( band >> bit & 1 )))"; done)
 alter vctl dc = $vc
-tran $osc_step 12n 0 $osc_step
+tran $osc_step 8n 0 $osc_step
 meas tran t_release when v(div_release)=$half rise=1
+meas tran fdiv_low when v(fdiv)=$(calc "0.1 * $vdd") rise=1 td=\$&t_release
+meas tran fdiv_high when v(fdiv)=$(calc "0.9 * $vdd") rise=1 td=\$&fdiv_low
+let fdiv_rise_s = fdiv_high-fdiv_low
+echo "fdiv_rise_s = \$&fdiv_rise_s"
 meas tran c2s_input_v avg v(div2p) from=3n to=7n
 * Slopes over 30 to 70 % of vdd and over -50 to +50 mV of the CML swing,
 * which leave out ngspice's deriv (see the detector deck).
@@ -573,45 +523,25 @@ spot_noise() {  # spectrum file frequency: V^2/Hz there
     END { if (!found) exit 1 }' "$1"
 }
 
-write_bias_deck() {  # file
-  {
-    deck_head "gamlock bias operating point"
-    cat <<END
-$(instance xbias bias)
-xunused0 ib_vco 0 bias_load
-xunused1 ib_div1 0 bias_load
-xunused2 ib_div2 0 bias_load
-xunused3 ib_c2s 0 bias_load
-xunused4 ib_buf 0 bias_load
-xunused5 ib_cp 0 bias_load
-.control
-set num_threads=1
-op
-echo "vmid = \$&v(vmid)"
-.endc
-.end
-END
-  } > "$1"
-}
-
 # MODEL PARAMETERS
-# measure_blocks PARAMS [lock-only BAND] writes the parameter file of the
-# corner. The lock-only form measures what the loop comparison needs: that
-# band's oscillator points, the pump, detector, divider and filter.
+# measure_blocks PARAMS [loop TARGET_HZ] writes the parameter file of the
+# corner. The loop form measures what the loop comparison needs: the band that
+# the search chooses for the target and that band's oscillator rows, the pump,
+# detector, divider and filter. It sets lock_band.
 measure_blocks() {
-  local params=$1 only=
+  local params=$1 search_target=
   if [ $# -gt 1 ]; then
-    [ "$2" = lock-only ] && [ -n "${3:-}" ] || { echo "measure_blocks: expected PARAMS [lock-only BAND]" >&2; return 2; }
-    only=$3
+    [ "$2" = loop ] && [ -n "${3:-}" ] || { echo "measure_blocks: expected PARAMS [loop TARGET_HZ]" >&2; return 2; }
+    search_target=$3
   fi
-  [ -x "$blocks_measure" ] || { echo "blocks: $blocks_measure is not built" >&2; return 1; }
+  [ -x "$measure" ] || { echo "blocks: $measure is not built" >&2; return 1; }
   local reference_hz=200e6 temp_c
   temp_c=$(awk '$1 == ".temp" { print $2 }' "$header")
   [ -n "$temp_c" ] || { echo "blocks: no .temp in $header" >&2; return 1; }
 
   # BIAS
-  write_bias_deck "$dir/bias_op.sp"
-  run_deck "$dir/bias_op.sp"
+  plain_deck "$root/benches/blocks/bias_op.sp" "$dir/bias_op.sp"
+  simulate "$dir/bias_op.sp"
   vmid=$(awk '$1 == "vmid" && $2 == "=" { printf "%.4g", $3 }' "$dir/bias_op.log")
   [ -n "$vmid" ] || { echo "blocks: no vmid in bias_op.log" >&2; return 1; }
 
@@ -621,7 +551,7 @@ measure_blocks() {
   top=$(calc "$vdd - 0.3")
   pump_points="0.3 $(calc "0.3 + ($vmid - 0.3) / 2") $vmid $(calc "$vmid + ($top - $vmid) / 2") $top"
   write_pump_deck "$dir/pump.sp"
-  write_filter_deck "$dir/filter.sp"
+  plain_deck "$root/benches/blocks/filter_values.sp" "$dir/filter.sp" vmid=$vmid
   # The first detector run shows where the feedback edge falls. The second puts
   # it 15 ps to the other side of the zero-charge point that a nominal 200 uA
   # pump would give, and zero charge is interpolated between the two.
@@ -635,25 +565,25 @@ measure_blocks() {
     detector_run detector_2 $(awk -v g=$guess -v o=$offset -v z=$zero 'BEGIN { t = (o > z) ? z - 15e-12 : z + 15e-12
       printf "%.6e", g + o - t }') > "$dir/detector_2.txt"
   }
-  (run_deck "$dir/pump.sp" && run_deck "$dir/filter.sp" && detector_runs) &
+  (simulate "$dir/pump.sp" && simulate "$dir/filter.sp" && detector_runs) &
   local beside=$!
 
   # OSCILLATOR
   local table=$dir/oscillator.txt
-  oscillator_table "$table" $only || { wait $beside || true; return 1; }
-  local lock_band
-  if [ -n "$only" ]; then
-    lock_band=$only
+  : > "$table"
+  if [ -n "$search_target" ]; then
+    band_search "$table" $search_target && lock_band=$search_band && oscillator_table "$table" $lock_band
   else
-    lock_band=$(awk -v m=$vmid '$2 == m { d = $3 - 6.4e9; d = d < 0 ? -d : d; if (best == "" || d < best) { best = d; b = $1 } }
-      END { print b }' "$table")
-  fi
+    oscillator_table "$table" &&
+      lock_band=$(awk -v m=$vmid '$2 == m { d = $3 - 6.4e9; d = d < 0 ? -d : d; if (best == "" || d < best) { best = d; b = $1 } }
+        END { print b }' "$table")
+  fi || { wait $beside || true; return 1; }
   wait $beside || { echo "blocks: the pump, filter or detector runs failed" >&2; return 1; }
 
   # OSCILLATOR NOISE
   # At the lock point nearest 6.4 GHz, beside the divider and noise decks.
   local lock_vctrl isf_pid=
-  if [ -z "$only" ]; then
+  if [ -z "$search_target" ]; then
     if [ ! -f "$root/benches/lib/isf.sh" ]; then
       echo "blocks: benches/lib/isf.sh is missing, so the oscillator noise is not measured" >&2
       return 1
@@ -694,19 +624,12 @@ measure_blocks() {
 
   # DIVIDER
   write_divider_deck "$dir/divider.sp" $lock_band $vmid
-  run_deck "$dir/divider.sp"
+  simulate "$dir/divider.sp"
   local release divider
   release=$(figure_line "$dir/divider.log" t_release | awk '{ print $3 }')
   divider=$(trace_divider "$dir/divider.dat" $release)
-
-  # The table's short runs load the first divider with 10 fF stand-ins and end
-  # before the amplitude has settled. The divider run carries the whole chain
-  # and runs on to 12 ns, so its settled frequency moves every row.
-  local f_chain f_alone chain_offset
-  f_chain=$("$blocks_measure" freq "$dir/divider.dat" tank --from 8e-9 --to 12e-9 | figure_of freq_hz) || return 1
-  f_alone=$(awk -v b=$lock_band -v m=$vmid '$1 == b && $2 == m { print $3 }' "$table")
-  [ -n "$f_alone" ] || { echo "blocks: no oscillator run in band $lock_band at vmid" >&2; return 1; }
-  chain_offset=$(calc "$f_chain - $f_alone")
+  echo "$divider" > "$dir/divider.txt"
+  figure_line "$dir/divider.log" fdiv_rise_s >> "$dir/divider.txt"
 
   # PARAMETER FILE
   {
@@ -725,11 +648,12 @@ measure_blocks() {
     echo "pfd_offset_s = $pfd_offset"
     echo "divider_delay_s = $(calc "$(figure_of tank_to_fdiv_s <<< "$divider") - $ref_path")"
     echo "release_latency_s = $(figure_of release_latency_s <<< "$divider")"
-    echo "restart_s = 0.3e-6                # not measured yet"
-    echo "leak_a = 0                        # not measured yet"
+    echo "restart_s = 0.3e-6                # not measured yet; feeds no printed figure"
+    [ -z "$search_target" ] || echo "search_band = $lock_band"
     echo
-    echo "# oscillator rows moved by $chain_offset Hz, the settled frequency with the divider chain in band $lock_band at vmid"
-    awk -v d=$chain_offset '{ printf "osc %d %s %.6e\n", $1, $2, $3 + d }' "$table" | sort -k2,2n -k3,3n
+    echo "# oscillator test circuit, frequency once the amplitude has settled"
+    awk -v b=$lock_band -v lock="$search_target" 'lock == "" || $1 == b { printf "osc %d %s %.6e\n", $1, $2, $3 }' "$table" |
+      sort -k2,2n -k3,3g
     echo
     paste <(awk '$1 == "pump_up" { print $2, $3 }' "$dir/pump.log") \
           <(awk '$1 == "pump_down" { print $2, $3 }' "$dir/pump.log") |
@@ -737,11 +661,11 @@ measure_blocks() {
   } > "$params"
   [ $(grep -c '^pump ' "$params") = $(wc -w <<< "$pump_points") ] || {
     echo "blocks: pump currents missing from pump.log" >&2; return 1; }
-  [ -n "$only" ] && return 0
+  [ -n "$search_target" ] && return 0
 
   # NOISE
   write_block_noise_deck "$dir/noise.sp" $(figure_line "$dir/divider.log" c2s_input_v | awk '{ print $3 }')
-  run_deck "$dir/noise.sp"
+  simulate "$dir/noise.sp"
   local slope_pin slope_fdiv slope_up slope_div2 name
   slope_pin=$(at_zero slope_pin)
   slope_fdiv=$(at_zero slope_fdiv)

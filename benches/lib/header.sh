@@ -3,21 +3,37 @@
 # Under signoff the same lines come from $SIGNOFF_HEADER.
 set -eu
 corner=${1:-tt}
-models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
-case $corner in
-  tt)      mos=tt; passive=typ; dio=tt; vdd=1.2;  temp=27 ;;
-  ss_hot)  mos=ss; passive=wcs; dio=ss; vdd=1.14; temp=125 ;;
-  ff_cold) mos=ff; passive=bcs; dio=ff; vdd=1.26; temp=-40 ;;
 
-  # CROSSINGS
-  ss_cold_wcs) mos=ss; passive=wcs; dio=ss; vdd=1.14; temp=-40 ;;
-  ss_cold_bcs) mos=ss; passive=bcs; dio=ss; vdd=1.14; temp=-40 ;;
-  ff_hot_low)  mos=ff; passive=bcs; dio=ff; vdd=1.14; temp=125 ;;
-  ff_hot_low_wcs) mos=ff; passive=wcs; dio=ff; vdd=1.14; temp=125 ;;
-  ss_bcs)      mos=ss; passive=bcs; dio=ss; vdd=1.14; temp=125 ;;
-  ff_wcs)      mos=ff; passive=wcs; dio=ff; vdd=1.26; temp=-40 ;;
-  *) echo "header.sh: unknown corner $corner" >&2; exit 2 ;;
-esac
+# LOCKED CORNERS
+#         mos  passive  dio  vdd   temp
+locked='
+tt        tt   typ      tt   1.2   27
+ss_hot    ss   wcs      ss   1.14  125
+ff_cold   ff   bcs      ff   1.26  -40'
+
+# CROSSINGS
+crossings='
+ss_cold_wcs     ss  wcs  ss  1.14  -40
+ss_cold_bcs     ss  bcs  ss  1.14  -40
+ff_hot_low      ff  bcs  ff  1.14  125
+ff_hot_low_wcs  ff  wcs  ff  1.14  125
+ss_bcs          ss  bcs  ss  1.14  125
+ff_wcs          ff  wcs  ff  1.26  -40'
+
+names() { awk 'NF { printf "%s%s", sep, $1; sep = " " }' <<< "$1"; }
+
+row=$(awk -v name="$corner" '$1 == name' <<< "$locked$crossings")
+if [ -z "$row" ]; then
+  {
+    echo "header.sh: unknown corner '$corner'"
+    echo "  locked corners: $(names "$locked")"
+    echo "  crossings: $(names "$crossings")"
+  } >&2
+  exit 2
+fi
+read -r _ mos passive dio vdd temp <<< "$row"
+
+models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 cat <<END
 .lib $models/cornerMOSlv.lib mos_$mos
 .lib $models/cornerMOShv.lib mos_$mos

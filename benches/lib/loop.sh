@@ -4,7 +4,19 @@
 # release_at and slice_time.
 
 calc() { awk "BEGIN { printf \"%.6e\", $1 }"; }
+calc_minutes() { awk "BEGIN { printf \"%.1f\", ($1) / 60 }"; }
 minutes_since() { awk -v a=$1 -v b=$(date +%s.%N) 'BEGIN { printf "%.1f", (b - a) / 60 }'; }
+
+# PROGRESS
+# A line a stage, with the bench's minutes so far and the stage's projection
+# where a slice gives one, in progress.txt and on standard error.
+progress() {  # stage [projected_minutes]
+  local line
+  line=$(printf 'loop %s %6.1f min  %s' "${corner:-}" "$(calc_minutes $SECONDS)" "$1")
+  [ -z "${2:-}" ] || line="$line (projected $2 min)"
+  echo "$line" >> "$dir/progress.txt"
+  echo "$line" >&2
+}
 value_at() {  # file column time: linear between samples
   awk -v c=$2 -v t=$3 'NR > 1 { if ($1 >= t && n) { printf "%.6f", p + (t - s) * ($c - p) / ($1 - s); done = 1; exit }
     s = $1; p = $c; n = 1 } END { if (!done) exit 1 }' "$1"
@@ -24,12 +36,17 @@ measure_phase() {  # file output [options]: an unsettled loop (status 3) still g
 # the first feedback edge after release, the reference buffer's delay and the
 # seconds that the deck takes. run_slice may run in the background, and
 # read_slice then sets first_feedback, buffer_delay and slice_seconds.
+timed_simulate() {  # deck: simulate, and write the seconds it took beside the deck
+  local start=$(date +%s.%N)
+  simulate "$1"
+  awk -v a=$start -v b=$(date +%s.%N) 'BEGIN { print b - a }' > "${1%.sp}.seconds"
+}
+slice_pace() {  # name: seconds per simulated second of a slice run
+  awk -v s=$(cat "$dir/$1.seconds") -v w=$slice_time 'BEGIN { printf "%.6e", s / w }'
+}
 run_slice() {  # name
-  local start
   write_loop_deck "$dir/$1.sp" $band $preset_v 5e-9 1 $slice_time
-  start=$(date +%s.%N)
-  simulate "$dir/$1.sp"
-  awk -v a=$start -v b=$(date +%s.%N) 'BEGIN { print b - a }' > "$dir/$1.seconds"
+  timed_simulate "$dir/$1.sp"
 }
 read_slice() {  # name
   local buffered_edge

@@ -4,3 +4,16 @@
 
 // Mean frequency over the rising edges given: (n - 1) / (t_last - t_first).
 double mean_frequency(const std::vector<double>& edges);
+
+// Half the peak-to-peak swing of the samples with from <= time <= to.
+double amplitude(const std::vector<double>& time, const std::vector<double>& value, double from, double to);
+
+// The amplitudes of the two halves of [from, to], for judging whether an
+// oscillator has settled before its frequency is taken.
+struct AmplitudeHalves {
+  double first;
+  double second;
+  double change_pct() const;  // |second - first| over second, in percent
+};
+AmplitudeHalves amplitude_halves(const std::vector<double>& time, const std::vector<double>& value, double from,
+                                 double to);

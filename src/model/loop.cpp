@@ -25,7 +25,8 @@ FilterValues filter_values(const ModelParams& params) {
 Loop::Loop(const ModelParams& params, double reference_hz)
     : params_(params), filter_(filter_values(params)), reference_hz_(reference_hz) {
   if (!(reference_hz > 0.0)) throw InputError("reference frequency must be positive");
-  leak_a_ = params.scalar("leak_a");
+  // Leakage on vctrl is drawn only where a bench has measured it.
+  leak_a_ = params.has("leak_a") ? params.scalar("leak_a") : 0.0;
   pfd_reset_s_ = params.scalar("pfd_reset_s");
   const double offset = params.scalar("pfd_offset_s");
   reference_delay_ = std::max(0.0, offset);

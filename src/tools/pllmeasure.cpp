@@ -21,7 +21,7 @@
 namespace {
 
 const char* const usage =
-    "usage: pllmeasure freq FILE SIGNAL [--from S] [--to S] [--level V]\n"
+    "usage: pllmeasure freq FILE SIGNAL [--from S] [--to S] [--level V] [--settled PCT]\n"
     "       pllmeasure phase FILE REF FB --level V [--last N] [--band PS] [--to S] [--series OUT]\n"
     "       pllmeasure edges FILE SIGNAL --level V [--from S] [--falling 1]\n"
     "       pllmeasure ratio FILE FAST SLOW --level V [--fast-level V] [--from S] [--to S]\n"
@@ -85,7 +85,7 @@ void print(const char* name, int value) { std::printf("%s = %d\n", name, value);
 
 // SUBCOMMANDS
 int frequency_command(int argc, char** argv) {
-  const auto arguments = parse_arguments(argc, argv, 2, {"from", "to", "level"});
+  const auto arguments = parse_arguments(argc, argv, 2, {"from", "to", "level", "settled"});
   const auto waveform = read_wrdata(arguments.positional[0]);
   const auto signal = waveform.signal(arguments.positional[1]);
   const double from = arguments.number("from", waveform.time().front());
@@ -96,6 +96,18 @@ int frequency_command(int argc, char** argv) {
   const double frequency = mean_frequency(edges);
   print("freq_hz", frequency);
   print("cycles", static_cast<int>(edges.size()) - 1);
+
+  // An oscillator's frequency counts only once its amplitude has settled: the
+  // two halves of the window must swing alike.
+  if (arguments.has("settled")) {
+    const double limit = arguments.positive("settled");
+    const auto halves = amplitude_halves(waveform.time(), signal, from, to);
+    print("amp_v", halves.second);
+    print("amp_change_pct", halves.change_pct());
+    if (halves.change_pct() > limit)
+      throw InputError("the amplitude moves by " + std::to_string(halves.change_pct()) +
+                       "% across the window, more than " + std::to_string(limit) + "%: not settled");
+  }
   return 0;
 }
 
@@ -111,9 +123,9 @@ int phase_command(int argc, char** argv) {
   const double to = arguments.number("to", waveform.time().back());
   if (!(from < to)) throw InputError("--to must be later than the first sample");
   const auto reference =
-      crossings(waveform.time(), waveform.signal(arguments.positional[1]), level, Edge::rising, from, to);
+      smooth_crossings(waveform.time(), waveform.signal(arguments.positional[1]), level, Edge::rising, from, to);
   const auto feedback =
-      crossings(waveform.time(), waveform.signal(arguments.positional[2]), level, Edge::rising, from, to);
+      smooth_crossings(waveform.time(), waveform.signal(arguments.positional[2]), level, Edge::rising, from, to);
   const auto pairs = pair_edges(reference, feedback);
   const auto summary = summarize_phase(pairs, last, band);
 
@@ -144,7 +156,7 @@ int edges_command(int argc, char** argv) {
   const auto waveform = read_wrdata(arguments.positional[0]);
   const double from = arguments.number("from", waveform.time().front());
   const Edge edge = arguments.number("falling", 0.0) != 0.0 ? Edge::falling : Edge::rising;
-  const auto edges = crossings(waveform.time(), waveform.signal(arguments.positional[1]), arguments.required("level"),
+  const auto edges = smooth_crossings(waveform.time(), waveform.signal(arguments.positional[1]), arguments.required("level"),
                                edge, from);
   if (edges.empty()) throw InputError("no edge of " + arguments.positional[1] + " after " + std::to_string(from) + " s");
   print("first_s", edges.front());

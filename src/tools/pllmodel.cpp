@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <exception>
@@ -17,6 +18,7 @@ namespace {
 const char* const usage =
     "usage: pllmodel linear PARAMS\n"
     "       pllmodel coldlock PARAMS --ref-hz F [--stop S]\n"
+    "       pllmodel curve PARAMS --band B [--step V] [--lock-hz F]\n"
     "       pllmodel transient PARAMS --band B --vctrl V --ref-hz F --phase-ps P --stop S\n"
     "                          [--step-at T --step-hz F2] [--phase-step-at T --phase-step-ps P2]\n"
     "                          --out FILE [--phase-out FILE]\n";
@@ -96,6 +98,36 @@ int linear_command(int argc, char** argv) {
   print("kvco_max_band", summary.kvco_max.band);
   print("kvco_max_vctrl", summary.kvco_max.vctrl);
   print("lock_points", summary.points);
+  return 0;
+}
+
+// The model's own f(vctrl) of one band, sampled for a behavioural oscillator
+// that must describe the same oscillator, and its lock point.
+int curve_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"band", "step", "lock-hz"});
+  const auto params = ModelParams::read(arguments.positional[0], ModelParams::Bands::listed);
+  const int band = parse_count(arguments.text("band"), "--band");
+  if (band >= ModelParams::band_count) throw InputError("--band must lie in 0..15");
+  const double step = arguments.number("step", 0.01);
+  if (!(step > 0.0)) throw InputError("--step must be positive");
+  const double low = params.scalar("vctrl_low");
+  const double high = params.scalar("vctrl_high");
+
+  if (arguments.has("lock-hz")) {
+    const double target = arguments.required("lock-hz");
+    const double vctrl = params.lock_vctrl(band, target);
+    if (std::isnan(vctrl))
+      throw InputError("band " + std::to_string(band) + " does not reach " + arguments.text("lock-hz") + " Hz");
+    print("lock_vctrl", vctrl);
+    print("lock_freq_hz", params.frequency(band, vctrl));
+    print("lock_gain_hz_v", params.gain(band, vctrl));
+  }
+
+  const int count = static_cast<int>(std::ceil((high - low) / step - 1e-9));
+  for (int i = 0; i <= count; ++i) {
+    const double vctrl = std::min(low + i * step, high);
+    std::printf("curve %.6f %.9e %.9e\n", vctrl, params.frequency(band, vctrl), params.gain(band, vctrl));
+  }
   return 0;
 }
 
@@ -190,6 +222,7 @@ int main(int argc, char** argv) {
       {"linear", linear_command},
       {"coldlock", coldlock_command},
       {"transient", transient_command},
+      {"curve", curve_command},
   };
   if (argc < 2 || !commands.count(argv[1])) {
     std::fputs(usage, stderr);

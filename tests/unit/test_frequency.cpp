@@ -25,6 +25,24 @@ int main() {
   CHECK(window.size() == 8);
   CHECK_NEAR(mean_frequency(window), frequency, 1e-5 * frequency);
 
+  // AMPLITUDE
+  // The sine swings 1 V about 0.3 V; a copy whose swing grows by half over its
+  // run has not settled, and its later half swings the more.
+  CHECK_NEAR(amplitude(time, value, 5e-9, 10e-9), 1.0, 2e-3);
+  CHECK(amplitude_halves(time, value, 5e-9, 10e-9).change_pct() < 0.2);
+  std::vector<double> growing;
+  for (std::size_t i = 0; i < time.size(); ++i) growing.push_back(0.3 + (value[i] - 0.3) * (1.0 + 0.5 * i / time.size()));
+  const double run = time.size() * step;
+  const auto halves = amplitude_halves(time, growing, 2e-9, 12e-9);
+  CHECK(halves.second > halves.first);
+  CHECK_NEAR(halves.change_pct(), 100.0 * (1.0 - (1.0 + 0.5 * 7e-9 / run) / (1.0 + 0.5 * 12e-9 / run)), 2.5);
+  std::vector<double> shrinking(growing.rbegin(), growing.rend());
+  const auto falling = amplitude_halves(time, shrinking, 0.0, 10e-9);
+  CHECK(falling.first > falling.second);
+  CHECK_THROWS(amplitude(time, value, 30e-9, 40e-9));
+  CHECK_THROWS(amplitude_halves(time, value, 10e-9, 5e-9));
+  CHECK_THROWS(amplitude_halves(time, std::vector<double>(time.size(), 0.3), 5e-9, 10e-9).change_pct());
+
   // TOO FEW EDGES
   CHECK_THROWS(mean_frequency({1e-9, 2e-9}));
   CHECK_THROWS(mean_frequency(crossings(time, value, 1.5, Edge::rising)));

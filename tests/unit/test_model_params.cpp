@@ -113,5 +113,21 @@ int main() {
   CHECK(run_tool("pllmodel", "transient " + case_path("model_missing_band.txt") + " --band 12" + start).status == 3);
   CHECK(run_tool("pllmodel", "transient " + case_path("model_missing_band.txt") + " --band 11" + start).status == 2);
 
+  // CURVE
+  // Band 5 of the table runs 6.441951 GHz at 0.3 V and 6.557672 GHz at 0.6 V,
+  // about 386 MHz/V, so 6.5 GHz lies near 0.45 V and 6.6 GHz near 0.71 V.
+  const ToolRun curve = run_tool("pllmodel", "curve " + case_path("model_tt.txt") + " --band 5 --step 0.1 --lock-hz 6.5e9");
+  CHECK(curve.status == 0);
+  CHECK_NEAR(figure(curve, "lock_vctrl"), 0.451, 0.003);
+  CHECK_NEAR(figure(curve, "lock_freq_hz"), 6.5e9, 1e3);
+  CHECK_NEAR(figure(curve, "lock_gain_hz_v"), 386e6, 5e6);
+  CHECK(curve.output.find("curve 0.300000 6.441951000e+09") != std::string::npos);
+  CHECK(curve.output.find("curve 0.900000 6.673428000e+09") != std::string::npos);
+  CHECK(curve.output.find("curve 1.000000") == std::string::npos);
+  CHECK(run_tool("pllmodel", "curve " + case_path("model_tt.txt") + " --band 5 --lock-hz 6.8e9").status == 2);
+  CHECK(run_tool("pllmodel", "curve " + case_path("model_tt.txt") + " --band 5 --step 0").status == 2);
+  CHECK(run_tool("pllmodel", "curve " + case_path("model_missing_band.txt") + " --band 11").status == 2);
+  CHECK(run_tool("pllmodel", "curve " + case_path("model_garbled.txt") + " --band 5").status == 2);
+
   return check::finish();
 }
