@@ -23,7 +23,7 @@ step_hz=201e6
 target_hz=6.4e9
 step=3.1p                     # 50 steps a cycle at 6.4 GHz
 release_at=6e-9               # divider reset released once the oscillator's amplitude has settled
-slice_time=7.5e-9             # past the first feedback edge
+slice_time=12.5e-9            # past the second feedback edge
 phase_error_ps=100
 # The phase error after a 100 ps step undershoots by about 20 ps and comes back
 # with the loop's slow pole near the zero, about 160 ns, so the last 20 cycles

@@ -13,16 +13,21 @@ mkdir -p "$root/build"
 # RUN
 echo "loop bench at $corner: signoff's output goes to $log"
 started=$(date +%s)
-signoff sim signoff/gamlock.toml loop --corner "$corner" > "$log" 2>&1 &
+# signoff runs in a session of its own, so that an interrupt here stops every
+# run under it.
+setsid signoff sim signoff/gamlock.toml loop --corner "$corner" > "$log" 2>&1 &
 run=$!
-trap 'kill $run 2>/dev/null || true' INT TERM
+follower=
+trap 'kill -- -$run 2>/dev/null; [ -z "$follower" ] || kill $follower 2>/dev/null; exit 130' INT TERM
 
 # PROGRESS
 # signoff empties the run folder first, so only a progress file written after
 # the start counts.
 while kill -0 $run 2>/dev/null; do
   if [ -f "$folder/progress.txt" ] && [ "$(stat -c %Y "$folder/progress.txt")" -ge "$started" ]; then
-    tail -n +1 -f --pid=$run "$folder/progress.txt"
+    tail -n +1 -f --pid=$run "$folder/progress.txt" &
+    follower=$!
+    wait $follower
     break
   fi
   sleep 2

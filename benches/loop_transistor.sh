@@ -21,7 +21,7 @@ reference_hz=200e6
 target_hz=6.4e9
 step=3.1p                     # 50 steps a cycle at 6.4 GHz
 release_at=6e-9               # divider reset released once the oscillator's amplitude has settled
-slice_time=7.5e-9
+slice_time=12.5e-9
 phase_error_ps=100
 settle_time=${SETTLE_TIME:-600e-9}   # after the first feedback edge
 

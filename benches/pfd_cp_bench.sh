@@ -10,20 +10,11 @@ dir=$(cd "${SIGNOFF_DIR:?run under signoff, which sets SIGNOFF_DIR}" && pwd)
 header=$(realpath "${SIGNOFF_HEADER:?}")
 netlist=$(realpath "${SIGNOFF_NETLIST:?}")
 vdd=${SIGNOFF_VDD:?}
-corner=${SIGNOFF_CORNER:?}
+
+measure=$root/build/bin/pllmeasure
+[ -x "$measure" ] || { echo "pfd_cp: $measure is not built" >&2; exit 1; }
 
 source "$root/benches/lib/sim.sh"
-
-# CORNER FIGURES FROM OTHER BENCHES
-# The smallest oscillator amplitude over the bands (vco bench), and the
-# transistor loop's mean phase error in lock and its preset vctrl (loop bench,
-# 400 ns run), typed in because benches share no results.
-case $corner in
-  tt)      amplitude=0.66; loop_error=-10.7; loop_vctrl=0.585 ;;
-  ss_hot)  amplitude=0.46; loop_error=-7.6; loop_vctrl=0.594 ;;
-  ff_cold) amplitude=0.85; loop_error=-4.7; loop_vctrl=0.679 ;;
-  *) echo "pfd_cp: no typed-in figures for corner $corner" >&2; exit 1 ;;
-esac
 
 reference_hz=200e6
 period=5e-9
@@ -48,7 +39,9 @@ reference_edges() {  # shifts in ps, one a cycle: PWL points of 150 ps edges
 }
 
 # Every run writes the same netlist and changes only the .param line, so a
-# mismatch sample draws the same devices in every run.
+# mismatch sample draws the same devices in every run. A run keeps only the
+# vectors that the measurements read, which saves a few percent of its time and
+# changes no figure.
 write_deck() {  # file level reference_shifts stop pump_load
   local file=$1
   {
@@ -127,6 +120,7 @@ xlpf vctrl preset vmid vdd 0 lpf
 .control
 set num_threads=1
 option trtol=1
+save v(vdd) v(fref) v(fdiv) v(vctrl) i(vcharge) v(xcp.upgate) v(xcp.dngate)
 tran 10p $4
 END
     cat
@@ -245,15 +239,41 @@ for level in $levels; do
   zero="" both_on=""
 done
 
+# OSCILLATOR AMPLITUDE
+# The varactor network below is driven at the smallest swing of any band, where
+# its capacitance turns over most sharply: band 15 at vctrl 0.3 V, the lowest
+# frequency. That point lies below the lock range, so the spur errs high. Under
+# mismatch the run draws this sample's devices.
+amp_band=15
+amp_vctrl=0.3
+{
+  deck_head "gamlock oscillator amplitude, band $amp_band, vctrl $amp_vctrl V"
+  oscillator_lines $amp_band $amp_vctrl
+  cat <<END
+.control
+set num_threads=1
+save v(tankp) v(tankn)
+tran $osc_step $osc_stop 0 $osc_step
+let vdiff = v(tankp)-v(tankn)
+set wr_singlescale
+set wr_vecnames
+wrdata $dir/amplitude.dat vdiff
+.endc
+.end
+END
+} > "$dir/amplitude.sp"
+simulate "$dir/amplitude.sp"
+oscillator_measure "$dir/amplitude.dat" > "$dir/amplitude.txt"
+amplitude=$(figure_of amp_v < "$dir/amplitude.txt")
+echo "osc_amp_v = $amplitude"
+
 # OSCILLATOR GAIN
 # The varactor network alone, its tank nodes driven by a 6.4 GHz differential
-# sine of the corner's smallest oscillator amplitude, at which the capacitance
-# turns over most sharply. The fundamental current gives the effective
+# sine of that amplitude. The fundamental current gives the effective
 # capacitance at each vctrl, and the coil's inductance turns its local slope
 # into Kvco at 6.56 GHz, the highest lock frequency (Kvco grows as f cubed).
-# At tt and 6.4 GHz it reads about 7% above the loop bench's secant at the
-# lock point. The deck differs from the detector decks, so under mismatch it
-# draws its own sample.
+# The deck differs from the detector decks, so under mismatch it draws its
+# own sample.
 inductance=$(awk '/^\.subckt coil/ { for (i = 1; i <= NF; i++) if ($i ~ /^l=/) { sub(/^l=/, "", $i); sub(/n$/, "e-9", $i); print $i } }' \
   "$root/benches/lib/coil.sp")
 gain_points=$(awk -v v=$vdd 'BEGIN { for (k = 0; k <= 12; k++) printf "%.4f ", 0.3 + k * (v - 0.6) / 12 }')
@@ -270,6 +290,7 @@ vtankn tankn 0 sin({vdd} $(awk -v a=$amplitude 'BEGIN { print a / 2 }') 6.4g 0 0
 vctl vctrl 0 0.6
 .control
 set num_threads=1
+save i(vtankp)
 foreach level $gain_points
   alter vctl dc=\$level
   tran 3.1p 1.57n 0 3.1p
@@ -295,11 +316,10 @@ read -r kvco kvco_at < <(awk -v l=$inductance '$1 == "gain_point" { n++; v[n] = 
 [ -n "$kvco_at" ] || { echo "pfd_cp: no oscillator gain from $dir/gain.log" >&2; exit 1; }
 
 # FIGURES
-# Errors are signed as the loop's (feedback early is negative). The figure
-# without mismatch is taken at the loop's lock vctrl, through the three levels,
-# to sit beside the loop's own. Under mismatch it is this sample's figure.
-printf "%s" "$results" | awk -v kvco=$kvco -v f=$reference_hz -v lv=$loop_vctrl '
-  { n++; v[n] = $1; z[n] = $2; icp[n] = $3; ripple[n] = $4; both[n] = $5 }
+# Errors are signed as the loop's (feedback early is negative). Under mismatch
+# they are this sample's figures.
+printf "%s" "$results" | awk -v kvco=$kvco -v f=$reference_hz '
+  { n++; z[n] = $2; icp[n] = $3; ripple[n] = $4; both[n] = $5 }
   END {
     split("0p3 mid high", name, " ")
     for (k = 1; k <= n; k++) {
@@ -312,16 +332,9 @@ printf "%s" "$results" | awk -v kvco=$kvco -v f=$reference_hz -v lv=$loop_vctrl 
       worst = (k == 1 || (z[k] < 0 ? -z[k] : z[k]) > worst) ? (z[k] < 0 ? -z[k] : z[k]) : worst
       top = (k == 1 || spur > top) ? spur : top
     }
-    at = 0
-    for (k = 1; k <= n; k++) {
-      term = z[k]
-      for (j = 1; j <= n; j++) if (j != k) term *= (lv - v[j]) / (v[k] - v[j])
-      at += term
-    }
-    printf "static_error_nomismatch_ps = %.2f\n", at
     printf "static_error_ps = %.2f\n", worst
     printf "spur_dbc = %.2f\n", top
   }'
-echo "loop_mean_error_ps = $loop_error"
 echo "kvco_max_mhz_v = $kvco"
 echo "kvco_max_vctrl = $kvco_at"
+bench_minutes

@@ -33,9 +33,11 @@ measure_phase() {  # file output [options]: an unsettled loop (status 3) still g
 
 # SLICE
 # A short run of the whole transistor deck with the detector held, which gives
-# the first feedback edge after release, the reference buffer's delay and the
-# seconds that the deck takes. run_slice may run in the background, and
-# read_slice then sets first_feedback, buffer_delay and slice_seconds.
+# the feedback edges after release, the reference buffer's delay and the
+# seconds that the deck takes. read_slice then sets first_feedback,
+# buffer_delay and slice_seconds. The first edge after release came 237 ps
+# late against the edges that follow it at ff_cold, so first_feedback is the
+# second edge, where the divider runs as in lock.
 timed_simulate() {  # deck: simulate, and write the seconds it took beside the deck
   local start=$(date +%s.%N)
   simulate "$1"
@@ -52,6 +54,8 @@ read_slice() {  # name
   local buffered_edge
   slice_seconds=$(cat "$dir/$1.seconds")
   first_feedback=$("$measure" edges "$dir/$1.dat" 'v(fdiv)' --level $vmid | figure_of first_s)
+  first_feedback=$("$measure" edges "$dir/$1.dat" 'v(fdiv)' --level $vmid --from $(calc "$first_feedback + 1e-9") |
+    figure_of first_s)
   buffered_edge=$("$measure" edges "$dir/$1.dat" 'v(fref)' --level $vmid | figure_of first_s)
   buffer_delay=$(calc "$buffered_edge - 5e-9")
 }

@@ -55,7 +55,7 @@ The phase-noise estimator (`pllnoise isf`) takes the impulse sensitivity functio
 
 ## Results
 
-The capacitor bank is simulated as extracted from its drawn layout (capacitance only) in every bench of the loop configuration that holds it: vco, phase_noise, model and loop. Every other block is simulated from its schematic, and the pfd_cp bench holds no bank, since its varactor network stands in for the oscillator on vctrl. The source column says whether each figure comes from the model, the schematic or extracted layout. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The figures come from the clean-clone `.ci/run` of commit c5b02b2, except where a table names another run.
+The capacitor bank is simulated as extracted from its drawn layout (capacitance only) in every bench of the loop configuration that holds it: vco, phase_noise, model, loop and pfd_cp. Every other block is simulated from its schematic. The source column says whether each figure comes from the model, the schematic or extracted layout. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The figures come from the clean-clone `.ci/run` of commit c5b02b2, except where a table names another run.
 
 | row | limit | tt | ss_hot | ff_cold | source, bench |
 |---|---|---|---|---|---|
@@ -128,7 +128,7 @@ Two planted faults live in the bank's configuration. Bits 0 and 1 crossed in bot
 | oscillator power, largest band | 2.73 mW | 2.14 mW | 3.45 mW | |
 | largest \|Vgs\|, \|Vgd\|, \|Vds\| of tank, bank, varactor, divider and buffer devices | 1.23 V | 1.16 V | 1.28 V | at most 1.32 V at ff_cold |
 
-The vco bench (`benches/vco_bench.sh`) runs every band at both ends of the control range, two runs at a time, with the real bias, first divider, output buffer and converter load, and vctrl behind 8.8 kΩ and 1.5 pF. The stress figures come from these runs. The pushing pair runs in the band whose straight line between its ends puts 6.4 GHz nearest vctrl 0.6 V, at that vctrl. The local gain and the amplitude over the lock ranges come from the model bench's oscillator table (0.1 V steps wherever a band lies within 40 MHz of 6.24 to 6.56 GHz). The window for the local gain is 0.70 to 1.43 of Icp·R1·335 MHz/V over the corner's Icp·R1, which is 234 to 479 MHz/V at tt, 248 to 506 MHz/V at ss_hot and 222 to 454 MHz/V at ff_cold.
+Every bench that measures the oscillator uses one test circuit, `benches/lib/oscillator_circuit.sp`: the bias block, the varactor bias, the oscillator, the bank and the coil, the first divider with an estimate of its next stage, and the output buffer into the converter's clock load, with vctrl behind R1 (8.8 kΩ) and C2 (1.2 pF) beside the varactors. Every run starts from a 50 mV kick and lasts 4 ns at 3.1 ps steps, and its frequency is taken from 3 ns on, once the amplitude has settled, which `pllmeasure freq --settled` checks. The slow nodes (vctrl and the varactor gates behind their resistors) still drift by about 0.2 MHz/ns there, so the settled oscillator in the loop runs about 3 MHz lower at the same vctrl (note on the one oscillator test circuit). The vco bench (`benches/vco_bench.sh`) runs every band at both ends of the control range, two runs at a time. The stress figures come from these runs. The pushing pair runs in the band whose straight line between its ends puts 6.4 GHz nearest vctrl 0.6 V, at that vctrl. The local gain and the amplitude over the lock ranges come from the model bench's oscillator table (0.1 V steps wherever a band lies within 40 MHz of 6.24 to 6.56 GHz). The window for the local gain is 0.70 to 1.43 of Icp·R1·335 MHz/V over the corner's Icp·R1, which is 234 to 479 MHz/V at tt, 248 to 506 MHz/V at ss_hot and 222 to 454 MHz/V at ff_cold.
 
 ### Phase noise
 
@@ -162,7 +162,7 @@ The tank sweep (`make tank-sweep`, tt) chose C = 0.40 pF and L = 1.546 nH before
 | both pump switches on | 350 ps | 497 ps | 256 ps | |
 | pump current at vmid, reset trim, from the bias block | 181 µA | 150 µA | 211 µA | |
 
-The pfd_cp bench (`benches/pfd_cp_bench.sh`) drives the detector through refbuf and the feedback TSPC stages with their real loads, feeds the pump from the bias block and puts the oscillator's varactor network on vctrl. For each of the three control voltages it steps the reference offset around zero net charge and fits the offset for zero charge, the both-on time and the control ripple. The spur takes the ripple's fundamental and the highest local gain, which a small deck measures from the varactor network's capacitance slope and errs about 7% high. The figures without mismatch come from `signoff sim signoff/gamlock.toml pfd_cp --samples 0` with the oscillator amplitudes of the present vco bench. The ten mismatch samples come from the clean-clone CI run named under Results, and run at tt with the kit's mismatch models and signoff's fixed seeds. Their static error spreads from 3.8 to 28.9 ps, because the timing of the kit cells between the detector flip-flops and the pump switches is not matched. Samples of other seeds, run by hand, reached 34.4 ps (see the note on the static phase error under mismatch), so the row holds for the signed-off seeds with little margin.
+The pfd_cp bench (`benches/pfd_cp_bench.sh`) drives the detector through refbuf and the feedback TSPC stages with their real loads, feeds the pump from the bias block and puts the oscillator's varactor network on vctrl. For each of the three control voltages it steps the reference offset around zero net charge and fits the offset for zero charge, the both-on time and the control ripple. The spur takes the ripple's fundamental and the highest local gain, which a small deck measures from the varactor network's capacitance slope at 6.56 GHz, driven at the swing of one run of the oscillator test circuit in band 15 at 0.3 V, the smallest swing of every band (osc_amp_v). The figures without mismatch come from `signoff sim signoff/gamlock.toml pfd_cp --samples 0`. The ten mismatch samples come from the clean-clone CI run named under Results, and run at tt with the kit's mismatch models and signoff's fixed seeds. Their static error spreads from 3.8 to 28.9 ps, because the timing of the kit cells between the detector flip-flops and the pump switches is not matched. Samples of other seeds, run by hand, reached 34.4 ps (see the note on the static phase error under mismatch), so the row holds for the signed-off seeds with little margin.
 
 ### Loop model
 
@@ -183,7 +183,7 @@ The pfd_cp bench (`benches/pfd_cp_bench.sh`) drives the detector through refbuf 
 | lock flag after enable, worst reference | 13.3 µs | 13.3 µs | 13.3 µs |
 | whole bench, at a lower priority beside every other bench of the run | 19.1 minutes | 19.5 minutes | 20.8 minutes |
 
-The model bench (`benches/model_bench.sh`) measures every block at the corner through `benches/lib/blocks.sh`: the oscillator's frequency and amplitude in every band at 0.1 V steps near the lock ranges (moved by the settled frequency with the whole divider chain, in three ngspice processes, with the pump, filter and detector decks beside them), the pump's currents against vctrl from the bias block, the detector's reset pulse and offset through refbuf and the TSPC stages, the divider delay, the filter's values, the preset switches and the noise of every source. The linear analysis covers every band at every vctrl where it can lock inside 6.24 to 6.56 GHz, with the local gain there and the reset trim. Cold lock runs the Verilated logic from reset to the point where the phase error enters and stays within 10 ps. The jitter is the model's estimate from simulated device noise at the lock points of highest and lowest local gain, the worse of the two. The reference is noiseless in it, and a user adds the reference's own noise through the loop's transfer from the reference, which is 32·G/(1+G) with G the open-loop gain of the table's filter, pump and local gain.
+The model bench (`benches/model_bench.sh`) measures every block at the corner through `benches/lib/blocks.sh`: the oscillator's frequency and amplitude in every band at 0.1 V steps near the lock ranges (runs of the oscillator test circuit, shared between three ngspice processes, with the pump, filter and detector decks beside them), the pump's currents against vctrl from the bias block, the detector's reset pulse and offset through refbuf and the TSPC stages, the divider delay, the filter's values, the preset switches and the noise of every source. The linear analysis covers every band at every vctrl where it can lock inside 6.24 to 6.56 GHz, with the local gain there and the reset trim. Cold lock runs the Verilated logic from reset to the point where the phase error enters and stays within 10 ps. The jitter is the model's estimate from simulated device noise at the lock points of highest and lowest local gain, the worse of the two. The reference is noiseless in it, and a user adds the reference's own noise through the loop's transfer from the reference, which is 32·G/(1+G) with G the open-loop gain of the table's filter, pump and local gain.
 
 ### Closed loop
 
@@ -201,7 +201,7 @@ The model bench (`benches/model_bench.sh`) measures every block at the corner th
 | whole-transistor settling run of 600 ns, projected from the bench's 20 ns slice | 76.1 minutes | 67.8 minutes | 138.7 minutes | |
 | settling run, ten transistor cycles, reference-step run, whole bench | 8.8, 7.9, 16.7, 23.7 minutes | 9.7, 6.7, 16.4, 23.6 minutes | 8.7, 6.9, 15.6, 26.1 minutes | |
 
-The loop bench (`benches/loop_bench.sh`) takes the specification's two-run substitute for the closed loop, because a whole-transistor run that settles to 2 ps from a 100 ps phase error needs about 600 ns and projects to over an hour a corner beside the rest of CI (note on the lock rows missed at the end of a 400 ns transistor run). The settling run has the behavioural oscillator and divider of `benches/behavioural/`, fitted at the corner, and every other block on transistors. It starts from the band and preset voltage that the band search would choose, with the feedback 100 ps behind the reference at the detector, settles for 600 ns, and then sees the reference step from 200 to 201 MHz. settled_ps is taken over the 20 cycles before the step. Ten reference cycles at 201 MHz then run with every block on transistors, started in lock at the settling run's vctrl and phase error, and must show 32 output cycles per feedback cycle and a rising vctrl. The model repeats both steps from the same start, with the parameters that `benches/lib/blocks.sh` measures in the chosen band and the lock band's oscillator curve of the behavioural fit, and the agreement is the rms difference of the two vctrl waveforms over the window after each step, over the rms of the settling run's own excursion from the initial value (phase step) or the final value (reference step). The settling run also runs on its own to just past the step time, beside the whole run, so that the ten cycles start from its lock state while the reference step is still being simulated. The whole-transistor settling run is the make target `loop-transistor`.
+The loop bench (`benches/loop_bench.sh`) takes the specification's two-run substitute for the closed loop, because a whole-transistor run that settles to 2 ps from a 100 ps phase error needs about 600 ns and projects to over an hour a corner beside the rest of CI (note on the lock rows missed at the end of a 400 ns transistor run). It first measures the blocks at the corner into the model's parameter file (`measure_blocks PARAMS loop 6.4e9` of `benches/lib/blocks.sh`): the band search of the logic on the oscillator test circuit, the chosen band's rows at 0.1 V steps, the pump, filter, detector and divider. The preset voltage is where the model's curve of that band crosses 6.4 GHz. The settling run has the behavioural oscillator and divider of `benches/behavioural/` and every other block on transistors. The behavioural oscillator's f(vctrl) is the model's own curve of the band, every 10 mV, and its amplitude, varactor load, divider delay, release latency and edge come from the same block runs, so the model and the settling run describe one oscillator. A short run of the behavioural oscillator alone prints its frequency and local gain at the preset voltage beside the model's, and the bench stops if they differ by more than 0.5 MHz or 1% of local gain. The settling run starts with the feedback 100 ps behind the reference at the detector, settles for 600 ns, and then sees the reference step from 200 to 201 MHz. settled_ps is taken over the 20 cycles before the step. Ten reference cycles at 201 MHz then run with every block on transistors, started in lock at the settling run's vctrl and phase error, and must show 32 output cycles per feedback cycle and a rising vctrl. The model repeats both steps from the same start on its own parameter file, unmodified, and the agreement is the rms difference of the two vctrl waveforms over the window after each step, over the rms of the settling run's own excursion from the initial value (phase step) or the final value (reference step). The whole-transistor settling run is the make target `loop-transistor`. `make loop` runs the bench at a corner under signoff, shows each stage with the minutes so far and its projection, and ends with a summary: whether the loop locked, the band, output frequency, lock vctrl, mean phase error, settled ripple and settling time, and the files that hold the waveforms with their columns.
 
 These figures come from the clean-clone `.ci/run` named above (schematic with the extracted bank, and the model fed by such runs). The whole-transistor run of `make loop-transistor` at tt, made before the bank was drawn and with its schematic, (600 ns after the first feedback edge, 60 minutes beside other runs) gave settled_ps = 0.75 ps, a mean error of -4.6 ps, 6.399924 GHz over the last 50 ns and 14.64 mW. Its phase error differed from the settling run's by 6.4 ps rms over the 120 cycles, most of it in the undershoot near 120 ns (-15.3 ps on transistors, -28.7 ps in the settling run), and by less than 1.5 ps from 300 ns on.
 
@@ -239,7 +239,7 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 | command | what it does |
 |---|---|
 | `make check` | the tests: builds everything (the Verilated logic too), runs the unit tests, runs `signoff run` on every configuration in `signoff/`, and prints the open items (this is what `.ci/run` calls) |
-| `make loop` | the loop bench at tt (settling run, ten transistor cycles and the model comparison), printing its figures |
+| `make loop` | the loop bench at a corner (`CORNER`, default tt): band search, settling run, ten transistor cycles and the model comparison, with a line for each stage as it starts and a summary at the end, about 15 minutes at tt on an idle machine |
 | `make loop-transistor` | the whole transistor loop settling from a 100 ps phase error for 600 ns (`CORNER`, `SETTLE_TIME`), about an hour a corner |
 | `make blocks` | every block's testbench at tt (`CORNER=ss_hot`, `ff_cold` or a crossing name of `benches/lib/header.sh` for the others) |
 | `make layout` | draws the capacitor bank into `build/gds/bank.gds` with `layout/bank.py` |
