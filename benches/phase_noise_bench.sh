@@ -18,8 +18,8 @@ source "$root/benches/lib/sim.sh"
 source "$root/benches/lib/isf.sh"
 
 targets="6.24e9 6.56e9"
-vc_low=0.3
-vc_high=$(isf_calc "$vdd - 0.3")
+vc_low=0.3000                 # written as the lock search writes it, so that a lock point at an end reuses its run
+vc_high=$(awk -v v=$vdd 'BEGIN { printf "%.4f", v - 0.3 }')
 lock_tolerance_hz=5e6         # a band whose control range ends further from the target cannot lock
 tolerance_hz=20e6              # the estimate's own run may sit this far from the lock point
 
@@ -105,3 +105,5 @@ grep -E '^(pn_|leeson_|isf_|push_|amp_v|tank_)' "$out" | grep -v '^pn_1mhz_dbc '
 awk '{ range = ($1 < 6.4e9) ? "low" : "high"
   printf "case_%s_b%d_dbc = %s\n", range, $2, $4
   if (!(range in shown)) { printf "case_%s_tank_band = %d\n", range, $6; shown[range] = 1 } }' "$dir/estimates.txt"
+
+bench_minutes

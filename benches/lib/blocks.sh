@@ -581,7 +581,10 @@ measure_blocks() {
   wait $beside || { echo "blocks: the pump, filter or detector runs failed" >&2; return 1; }
 
   # OSCILLATOR NOISE
-  # At the lock point nearest 6.4 GHz, beside the divider and noise decks.
+  # At the lock point nearest 6.4 GHz, beside the divider and noise decks. The
+  # quick form (8 bias points, 50 steps a cycle in the kick run) reads 0.2 dB
+  # above the phase_noise bench's form at tt, and the oscillator carries about
+  # 63 fs of the 0.53 ps jitter there.
   local lock_vctrl isf_pid=
   if [ -z "$search_target" ]; then
     if [ ! -f "$root/benches/lib/isf.sh" ]; then
@@ -593,7 +596,7 @@ measure_blocks() {
       awk '{ v[NR] = $1; f[NR] = $2 } END { x = v[1]; for (i = 1; i < NR; i++)
         if ((f[i] - 6.4e9) * (f[i + 1] - 6.4e9) <= 0) { x = v[i] + (6.4e9 - f[i]) * (v[i + 1] - v[i]) / (f[i + 1] - f[i]); break }
         printf "%.3f", x }')
-    oscillator_noise $lock_band $lock_vctrl "$dir/oscillator_noise.txt" > "$dir/oscillator_noise.log" 2>&1 &
+    oscillator_noise_quick $lock_band $lock_vctrl "$dir/oscillator_noise.txt" > "$dir/oscillator_noise.log" 2>&1 &
     isf_pid=$!
   fi
 

@@ -6,53 +6,43 @@ isf_tool=$root/build/bin/pllnoise
 measure=${measure:-$root/build/bin/pllmeasure}
 [ -x "$isf_tool" ] || { echo "isf: $isf_tool is not built" >&2; exit 1; }
 
-# The varactor taps are read from the varbias subcircuit, so that a tap added
-# there reaches every deck here. Tap vvarK biases the vco's gates gKp and gKn.
-isf_taps=$(awk 'tolower($1) == ".subckt" && $2 == "varbias" { for (i = 3; i <= NF; i++) if ($i ~ /^vvar[0-9]+$/) print $i }' "$netlist" | tr '\n' ' ')
-[ -n "$isf_taps" ] || { echo "isf: no vvar ports on the varbias subcircuit in $netlist" >&2; exit 1; }
+# The varactor taps are read from the test circuit's varbias instance, so that a
+# tap added there reaches every deck here. Tap vvarK biases the vco's gates gKp
+# and gKn.
+isf_taps=$(awk '$1 == "xvarbias" { for (i = 2; i <= NF; i++) if ($i ~ /^vvar[0-9]+$/) print $i }' \
+  "$root/benches/lib/oscillator_circuit.sp" | tr '\n' ' ')
+[ -n "$isf_taps" ] || { echo "isf: no vvar taps on xvarbias in oscillator_circuit.sp" >&2; exit 1; }
 isf_ports="$(for tap in $isf_taps; do echo -n "g${tap#vvar} "; done)tailgate bankbias"
 
 isf_offset_hz=1e6
 isf_low_hz=1e5
-isf_points=16
-isf_kick_charge=5e-15         # about 2% of the tank's charge swing
+isf_points=${isf_points:-16}                # frozen bias points over the cycle
+isf_kick_charge=5e-15                       # about 2% of the tank's charge swing
 isf_kick_width=4e-12
-isf_diff_kicks=12
-isf_cm_kicks=8
-isf_kick_spacing=4            # cycles between kicks
-isf_kick_start=1.6e-9
+isf_diff_kicks=${isf_diff_kicks:-12}
+isf_cm_kicks=${isf_cm_kicks:-8}
+isf_kick_spacing=${isf_kick_spacing:-3}     # cycles between kicks
+isf_kick_steps=${isf_kick_steps:-100}       # steps a cycle, see below
+isf_kick_start=${isf_kick_start:-1.6e-9}
 isf_sweep_settle=3e-9
 isf_sweep_spacing=1.5e-9
 
 isf_calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 
 # DECKS
-isf_body() {  # band vctrl [enable]
-  local band=$1 vc=$2 enable=${3:-vdd} bit
-  cat <<END
-xbias ib_vco ib_div1 ib_div2 ib_c2s ib_buf ib_cp vmid vdd 0 bias
-xvarbias $isf_taps vdd 0 varbias
-xvco tankp tankn vctrl $isf_taps ib_vco $enable vdd 0 vco
-xbank tankp tankn band0 band1 band2 band3 vmid vdd 0 bank
-vtank vdd tap 0
-xcoil tankp tankn tap coil
-xdiv1 tankp tankn div1p div1n ib_div1 vdd vdd 0 cmldiv_a
-xbuf tankp tankn clk_out_p clk_out_n ib_buf vdd vdd 0 outbuf
-xload clk_out_p clk_out_n vdd_load 0 adc_clock_load
-xunused2 ib_div2 0 bias_load
-xunused3 ib_c2s 0 bias_load
-xunused4 ib_cp 0 bias_load
-cw_tankp tankp 0 8f                   $ the top level's tank wire estimate
-cw_tankn tankn 0 8f
-cw_div1p div1p 0 10f                  $ next divider stage, estimate
-cw_div1n div1n 0 10f
-vctl vctrl_source 0 $vc
-rctl vctrl_source vctrl 8.8k noisy=0  $ loop filter, counted in the jitter estimate
-cctl vctrl 0 1.2p                     $ C2 holds vctrl as the loop does
-END
-  for bit in 0 1 2 3; do
-    echo "vb$bit band$bit 0 $(( band >> bit & 1 ? 1 : 0 ))"
-  done | sed 's/ 1$/ {vdd}/'
+# The oscillator test circuit, with the coil's centre tap fed through vtank to
+# read the tank power.
+isf_body() {  # band vctrl [port=node ...]
+  oscillator_lines "$@" ct=tap
+  echo "vtank vdd tap 0"
+}
+
+isf_node() {  # slow port: the node that it kicks and reads
+  case $1 in
+    g*) echo "xosc.xvco.${1}p xosc.xvco.${1}n" ;;
+    tailgate) echo xosc.xvco.gatef ;;
+    bankbias) echo xosc.vmid ;;
+  esac
 }
 
 isf_pwl() {  # width: "time charge" lines on stdin -> triangular pulses of those charges
@@ -61,7 +51,7 @@ isf_pwl() {  # width: "time charge" lines on stdin -> triangular pulses of those
 }
 
 # FREQUENCY
-# 50 steps a cycle, frequency over the last 2.5 ns of 4 ns.
+# The standard oscillator run, measured by oscillator_measure.
 isf_frequency() {  # band vctrl
   local name=freq_b$1_v$2
   if [ ! -f "$dir/$name.dat" ]; then
@@ -69,11 +59,9 @@ isf_frequency() {  # band vctrl
       deck_head "gamlock oscillator frequency, band $1, vctrl $2 V"
       isf_body "$1" "$2"
       cat <<END
-.ic v(tankp)=$(kick -0.05) v(tankn)=$(kick 0.05)
-.options method=trap
 .control
 set num_threads=1
-tran 3.1p 4n 0 3.1p
+tran $osc_step $osc_stop 0 $osc_step
 let vdiff = v(tankp)-v(tankn)
 set wr_singlescale
 set wr_vecnames
@@ -84,48 +72,49 @@ END
     } > "$dir/$name.sp"
     simulate "$dir/$name.sp"
   fi
-  "$measure" freq "$dir/$name.dat" vdiff --from 1.5e-9 | figure_of freq_hz
+  oscillator_measure "$dir/$name.dat" | figure_of freq_hz
 }
 
 # SLOW PORTS
 # Charge kicks on the varactor gates (both sides of a group), the tail gate
 # and vmid, 1.5 ns apart at 50 steps a cycle. Each node keeps its step for
 # several nanoseconds, and the frequency follows it at once.
+# The tail gate's step moves the frequency by only 0.3 to 6 MHz, and through the
+# amplitude, which takes about 1 ns to follow. The fit therefore reads its
+# pushing 30 to 60% low, and any change to the timing here moves the tail
+# filter's share by several dB (Phase-noise bench run time, Pushing).
+isf_sweep_charge() {  # port: charge of its kick on each node
+  case $1 in
+    g*) echo 9e-15 ;;
+    tailgate) echo 40e-15 ;;
+    bankbias) echo 120e-15 ;;
+  esac
+}
+
 isf_sweep_deck() {  # file band vctrl
-  local file=$1 port index=0 at node
+  local file=$1 port index=0 at node nodes
   {
     deck_head "gamlock oscillator slow-port kicks, band $2, vctrl $3 V"
     isf_body "$2" "$3"
     for port in $isf_ports; do
       at=$(isf_calc "$isf_sweep_settle + $index * $isf_sweep_spacing")
-      case $port in
-        g*) for node in xvco.${port}p xvco.${port}n; do
-              echo "ik_${node#xvco.} 0 $node pwl($(echo $at 9e-15 | isf_pwl 10e-12))"
-            done ;;
-        tailgate) echo "ik_tailgate 0 xvco.gatef pwl($(echo $at 40e-15 | isf_pwl 10e-12))" ;;
-        bankbias) echo "ik_bankbias 0 vmid pwl($(echo $at 120e-15 | isf_pwl 10e-12))" ;;
-      esac
+      for node in $(isf_node $port); do
+        echo "ik_${node##*.} 0 $node pwl($(echo $at $(isf_sweep_charge $port) | isf_pwl 10e-12))"
+      done
       index=$((index + 1))
     done
-    echo ".ic v(tankp)=$(kick -0.05) v(tankn)=$(kick 0.05)"
-    echo ".options method=trap"
     echo ".control"
     echo "set num_threads=1"
-    echo "tran 3.1p $(isf_calc "$isf_sweep_settle + $index * $isf_sweep_spacing + 0.5e-9") 0 3.1p"
+    echo "tran $osc_step $(isf_calc "$isf_sweep_settle + $index * $isf_sweep_spacing + 0.5e-9") 0 $osc_step"
     echo "let vdiff = v(tankp)-v(tankn)"
-    echo "meas tran vmax max vdiff from=1n to=$isf_sweep_settle"
-    echo "meas tran vmin min vdiff from=1n to=$isf_sweep_settle"
-    echo "meas tran itank avg i(vtank) from=1n to=$isf_sweep_settle"
-    echo "let amp_v = (vmax-vmin)/2"
-    echo "let tank_power_w = itank*$vdd"
-    echo "echo \"amp_v = \$&amp_v\""
-    echo "echo \"tank_power_w = \$&tank_power_w\""
+    isf_swing_lines $isf_sweep_settle
     for port in $isf_ports; do
-      case $port in
-        g*) echo "let $port = (v(xvco.${port}p)+v(xvco.${port}n))/2" ;;
-        tailgate) echo "let tailgate = v(xvco.gatef)" ;;
-        bankbias) echo "let bankbias = v(vmid)" ;;
-      esac
+      nodes=($(isf_node $port))
+      if [ ${#nodes[@]} = 2 ]; then
+        echo "let $port = (v(${nodes[0]})+v(${nodes[1]}))/2"
+      else
+        echo "let $port = v(${nodes[0]})"
+      fi
     done
     echo "set wr_singlescale"
     echo "set wr_vecnames"
@@ -135,11 +124,27 @@ isf_sweep_deck() {  # file band vctrl
   } > "$file"
 }
 
+# Amplitude and tank power from 1 ns to the first kick.
+isf_swing_lines() {  # end
+  cat <<END
+meas tran vmax max vdiff from=1n to=$1
+meas tran vmin min vdiff from=1n to=$1
+meas tran itank avg i(vtank) from=1n to=$1
+let amp_v = (vmax-vmin)/2
+let tank_power_w = itank*$vdd
+echo "amp_v = \$&amp_v"
+echo "tank_power_w = \$&tank_power_w"
+END
+}
+
 # KICK RUN
-# 200 steps a cycle. Each differential kick lands 1/12 of a cycle later in
-# the cycle than the one before, then each common-mode kick 1/8.
+# Each differential kick lands 1/12 of a cycle later in the cycle than the one
+# before, then each common-mode kick 1/8. The run takes 100 steps a cycle, half
+# those of a jitter run. Against 200 steps and 4 cycles between kicks the
+# estimate moved by at most 0.15 dB at any corner and band (Phase-noise bench
+# run time).
 isf_kick_deck() {  # file band vctrl period
-  local file=$1 period=$4 k at
+  local file=$1 period=$4 k at node stop step
   : > "${file%.sp}.kicks"
   at=$isf_kick_start
   for k in $(seq 1 $isf_diff_kicks); do
@@ -150,9 +155,8 @@ isf_kick_deck() {  # file band vctrl period
     echo "kick cm $at $isf_kick_charge" >> "${file%.sp}.kicks"
     at=$(isf_calc "$at + ($isf_kick_spacing + 1 / $isf_cm_kicks) * $period")
   done
-  local stop step
   stop=$(isf_calc "$at + $period")
-  step=$(isf_calc "$period / 200")
+  step=$(isf_calc "$period / $isf_kick_steps")
   {
     deck_head "gamlock oscillator kicks, band $2, vctrl $3 V"
     isf_body "$2" "$3"
@@ -161,19 +165,11 @@ isf_kick_deck() {  # file band vctrl period
       echo "ikick_$node 0 $node pwl($(awk '$2 == "cm" { print $3, $4 }' "${file%.sp}.kicks" | isf_pwl $isf_kick_width))"
     done
     cat <<END
-.ic v(tankp)=$(kick -0.05) v(tankn)=$(kick 0.05)
-.options method=trap
 .control
 set num_threads=1
 tran $step $stop 0 $step
 let vdiff = v(tankp)-v(tankn)
-meas tran vmax max vdiff from=1n to=$isf_kick_start
-meas tran vmin min vdiff from=1n to=$isf_kick_start
-meas tran itank avg i(vtank) from=1n to=$isf_kick_start
-let amp_v = (vmax-vmin)/2
-let tank_power_w = itank*$vdd
-echo "amp_v = \$&amp_v"
-echo "tank_power_w = \$&tank_power_w"
+$(isf_swing_lines $isf_kick_start)
 set wr_singlescale
 set wr_vecnames
 wrdata ${file%.sp}.dat vdiff v(tankp) v(tankn)
@@ -185,14 +181,18 @@ END
 
 # BIAS POINTS
 # The tank nodes are held by ideal sources at the kick run's voltages at each
-# of the 16 phases, and every other node takes its operating point there. The
-# sources then absorb the noise current that each device pushes into the
-# tank, which is the current that the kicks stand for. Slow ports are read at
-# the first point only, since their nodes do not follow the cycle. The tank
-# ports are read at the oscillation frequency and the offset, and their excess
-# at the offset is taken as flicker.
+# phase, and every other node takes its operating point there. The sources
+# then absorb the noise current that each device pushes into the tank, which
+# is the current that the kicks stand for. Slow ports are read at the first
+# point only, since their nodes do not follow the cycle. The tank ports are
+# read at the oscillation frequency and the offset, and their excess at the
+# offset is taken as flicker.
+# Every .noise run solves its own operating point, which costs far more than a
+# frequency, so each run takes both of its frequencies. A run of two or more
+# frequencies ends in its integrated plot, and the densities are in the plot
+# before it.
 isf_noise_deck() {  # file band vctrl points white_hz [slow]
-  local file=$1 white=$5 only=${6:-} table=${1%.sp}.out j phase vp vn port frequency
+  local file=$1 white=$5 only=${6:-} table=${1%.sp}.out j phase vp vn port nodes range
   : > "$table"
   {
     deck_head "gamlock oscillator noise at frozen bias points, band $2, vctrl $3 V"
@@ -209,36 +209,31 @@ hcn out_cm cm_half vfn 0.5
 hpp out_p 0 vfp 1
 END
     for port in $isf_ports; do
-      case $port in
-        g*) echo "e${port}p ${port}_half 0 xvco.${port}p 0 0.5"
-            echo "e${port}n out_$port ${port}_half xvco.${port}n 0 0.5" ;;
-        tailgate) echo "etailgate out_tailgate 0 xvco.gatef 0 1" ;;
-        bankbias) echo "ebankbias out_bankbias 0 vmid 0 1" ;;
-      esac
+      nodes=($(isf_node $port))
+      if [ ${#nodes[@]} = 2 ]; then
+        echo "e${port}p ${port}_half 0 ${nodes[0]} 0 0.5"
+        echo "e${port}n out_$port ${port}_half ${nodes[1]} 0 0.5"
+      else
+        echo "e$port out_$port 0 ${nodes[0]} 0 1"
+      fi
     done
     echo ".control"
     echo "set num_threads=1"
+    echo "set numdgt=10"
     while read -r _ j phase vp vn; do
       echo "alter vfp dc = $vp"
       echo "alter vfn dc = $vn"
-      [ "$only" = slow ] || for port in diff cm p; do
-        for frequency in $white $isf_offset_hz; do
-          echo "noise v(out_$port) vin lin 1 $frequency $frequency 1"
-          echo "echo block $j $port $frequency >> $table"
-          echo "print all >> $table"
-          echo "destroy all"
-        done
+      for port in diff cm p $isf_ports; do
+        case $port in
+          diff|cm|p) [ "$only" != slow ] || continue; range="$isf_offset_hz $white" ;;
+          *) [ "$j" = 0 ] || continue; range="$isf_low_hz $isf_offset_hz" ;;
+        esac
+        echo "noise v(out_$port) vin lin 2 $range 1"
+        echo "setplot previous"
+        echo "echo block $j $port >> $table"
+        echo "print line all >> $table"
+        echo "destroy all"
       done
-      if [ "$j" = 0 ]; then
-        for port in $isf_ports; do
-          for frequency in $isf_offset_hz $isf_low_hz; do
-            echo "noise v(out_$port) vin lin 1 $frequency $frequency 1"
-            echo "echo block $j $port $frequency >> $table"
-            echo "print all >> $table"
-            echo "destroy all"
-          done
-        done
-      fi
     done < "$4"
     echo ".endc"
     echo ".end"
@@ -251,10 +246,13 @@ END
 # The deck writes the figures to their own file, because the log interleaves
 # solver notes with them.
 # Each device is given a source, and a source belongs either to the tank ports
-# or to one slow port, so that nothing is counted twice.
+# or to one slow port, so that nothing is counted twice. Every noisy device
+# lies inside the test circuit's instance xosc, and a device elsewhere stops
+# the estimate rather than going uncounted.
 isf_source_of() {  # reads "port device" lines, prints "port device source" or "port device -"
   awk '{
     port = $1; device = $2; source = "-"
+    if (!sub(/^xosc\./, "", device)) { print "isf: noise source " $2 " is outside xosc" > "/dev/stderr"; exit 1 }
     tank = (port == "diff" || port == "cm" || port == "p")
     if (device ~ /^xvco\.xpair/) source = tank ? "pair" : "-"
     else if (device ~ /^xvco\.xtail/) source = tank ? "tail" : "-"
@@ -270,36 +268,47 @@ isf_source_of() {  # reads "port device" lines, prints "port device source" or "
     else if (device ~ /^x(div1|buf|load)\./) source = tank ? "loads" : "-"
     else if (device ~ /^xunused/) source = "-"
     else if (tank) source = "other"
-    print port, device, source
+    print port, $2, source
   }'
 }
 
 isf_noise_table() {  # figures written by the noise deck
   awk '
-    function flush(   name, rest, cut, total, device) {
-      for (name in value) {
+    function values(text, into) {
+      sub(/^[^(]*\([ \t]*/, "", text); sub(/[ \t]*\)[ \t]*$/, "", text)
+      return split(text, into, /[ \t]+/)
+    }
+    function fail(why) { print "isf: " why " in " FILENAME > "/dev/stderr"; failed = 1; exit 1 }
+    function flush(   name, rest, cut, total, device, k) {
+      if (point == "") return
+      if (!frequencies) fail("no frequencies for point " point ", port " port)
+      for (name in count) {
         total = 1
         for (cut = 0; (rest = index(substr(name, cut + 1), "_")) > 0; ) {
           cut += rest
-          if (substr(name, 1, cut - 1) in value) { total = 0; break }
+          if (substr(name, 1, cut - 1) in count) { total = 0; break }
         }
         if (!total) continue
+        if (count[name] != frequencies) fail("a short vector for " name)
         device = name
         if (device ~ /^n\./) { sub(/^n\./, "", device); sub(/\.[^.]*$/, "", device) }
         else sub(/^[a-z]\./, "", device)
-        print point, port, frequency, device, value[name] * value[name]
+        for (k = 1; k <= frequencies; k++) print port, device, point, frequency[k], value[name, k] * value[name, k]
+        rows++
       }
-      delete value
+      delete count; delete value; frequencies = 0
     }
-    $1 == "block" { flush(); point = $2; port = $3; frequency = $4; next }
-    /^onoise_/ && / = / && point != "" {
+    $1 == "block" { flush(); point = $2; port = $3; next }
+    /^frequency = \(/ { frequencies = values($0, frequency); next }
+    /^onoise_/ && / = \(/ && point != "" {
       split($0, part, " = "); name = substr(part[1], 8)
-      if (name != "spectrum") value[name] = part[2] + 0
+      if (name == "spectrum") next
+      count[name] = values(part[2], list)
+      for (k = 1; k <= count[name]; k++) value[name, k] = list[k] + 0
     }
-    END { flush() }' "$1" |
-  awk '{ print $2, $4, $1, $3, $5 }' > "${1%.out}.raw"
-  awk '{ print $1, $2 }' "${1%.out}.raw" | isf_source_of | paste -d' ' - "${1%.out}.raw" |
-    awk '$3 != "-" { print "noise", $6, $1, $7, $3, $2, $8 }'
+    END { if (failed) exit 1; flush(); if (!rows) fail("no noise figures") }' "$1" > "${1%.out}.raw" || return 1
+  awk '{ print $1, $2 }' "${1%.out}.raw" | isf_source_of > "${1%.out}.sources" || return 1
+  paste -d' ' "${1%.out}.sources" "${1%.out}.raw" | awk '$3 != "-" { print "noise", $6, $1, $7, $3, $2, $8 }'
 }
 
 # TANK
@@ -308,7 +317,7 @@ isf_tank_deck() {  # file band vctrl frequency
   local file=$1
   {
     deck_head "gamlock tank impedance, band $2, vctrl $3 V"
-    isf_body "$2" "$3" 0
+    isf_body "$2" "$3" en=0
     cat <<END
 iac tankn tankp dc 0 ac 1
 .control
@@ -329,56 +338,81 @@ END
 }
 
 # ESTIMATE
-oscillator_noise() {  # band vctrl out
-  local band=$1 vc=$2 out=$3 name=pn_b$1_v$2 frequency period white temperature amp power q rp
-  local begin=$SECONDS
-  temperature=${SIGNOFF_TEMP:-$(awk 'tolower($1) == ".temp" { print $2 }' "$header")}
+# The sweep and the tank impedance that every estimate has of its own. The
+# frequency is taken from the sweep before its first kick. Sets the caller's
+# frequency, q and rp.
+isf_sweep_and_tank() {  # name band vctrl
+  local name=$1
+  isf_sweep_deck "$dir/${name}_sweep.sp" "$2" "$3"
+  simulate "$dir/${name}_sweep.sp" || return 1
+  frequency=$("$measure" freq "$dir/${name}_sweep.dat" vdiff --from 1e-9 --to $isf_sweep_settle | figure_of freq_hz) ||
+    return 1
 
-  isf_sweep_deck "$dir/${name}_sweep.sp" "$band" "$vc"
-  simulate "$dir/${name}_sweep.sp"
-  frequency=$("$measure" freq "$dir/${name}_sweep.dat" vdiff --from 1e-9 --to $isf_sweep_settle | figure_of freq_hz)
-  period=$(isf_calc "1 / $frequency")
+  isf_tank_deck "$dir/${name}_tank.sp" "$2" "$3" "$frequency"
+  simulate "$dir/${name}_tank.sp" || return 1
+  q=$(figure_line "$dir/${name}_tank.log" q | figure_of q) &&
+    rp=$(figure_line "$dir/${name}_tank.log" rp_ohm | figure_of rp_ohm)
+}
+
+isf_swing() {  # log: sets the caller's amp and power
+  amp=$(figure_line "$1" amp_v | figure_of amp_v) && power=$(figure_line "$1" tank_power_w | figure_of tank_power_w)
+}
+
+isf_figures() {  # name: the estimate's figures, from its ISF output and the caller's
+  local name=$1 temperature
+  temperature=${SIGNOFF_TEMP:-$(awk 'tolower($1) == ".temp" { print $2 }' "$header")}
+  "$measure" leeson --f0 "$frequency" --q "$q" --amp "$amp" --rp "$rp" --pdc "$power" --offset $isf_offset_hz \
+    --temp "$temperature" > "$dir/${name}_leeson.txt" || return 1
+  echo "pn_1mhz_dbc = $(figure_of pn_dbc < "$dir/${name}_isf.txt")"
+  echo "pn_white_1mhz_dbc = $(figure_of pn_white_dbc < "$dir/${name}_isf.txt")"
+  echo "pn_flicker_corner_hz = $(figure_of pn_flicker_corner_hz < "$dir/${name}_isf.txt")"
+  echo "leeson_1mhz_dbc = $(figure_of pn_dbc < "$dir/${name}_leeson.txt")"
+  echo "freq_hz = $frequency"
+  echo "amp_v = $amp"
+  echo "tank_power_w = $power"
+  echo "tank_q = $q"
+  echo "tank_rp_ohm = $rp"
+  grep -v '^pn_dbc \|^pn_white_dbc \|^pn_flicker_corner_hz ' "$dir/${name}_isf.txt"
+}
+
+# The full estimate at one lock point: sweep, kick run, .noise at the bias
+# points and tank impedance.
+oscillator_noise() {  # band vctrl out
+  local band=$1 vc=$2 out=$3 name=pn_b$1_v$2 frequency amp power q rp white
+  local begin=$SECONDS
+  isf_sweep_and_tank $name $band $vc || return 1
   white=$(isf_calc "$frequency")
 
-  isf_kick_deck "$dir/${name}_kicks.sp" "$band" "$vc" "$period"
-  simulate "$dir/${name}_kicks.sp"
-  amp=$(figure_line "$dir/${name}_kicks.log" amp_v | figure_of amp_v)
-  power=$(figure_line "$dir/${name}_kicks.log" tank_power_w | figure_of tank_power_w)
+  isf_kick_deck "$dir/${name}_kicks.sp" "$band" "$vc" "$(isf_calc "1 / $frequency")"
+  simulate "$dir/${name}_kicks.sp" || return 1
+  isf_swing "$dir/${name}_kicks.log" || return 1
   "$isf_tool" points "$dir/${name}_kicks.dat" --columns 'v(tankp),v(tankn)' --count $isf_points --to $isf_kick_start |
     grep '^point ' > "$dir/${name}_points.txt"
   [ "$(wc -l < "$dir/${name}_points.txt")" = $isf_points ] || { echo "isf: no bias points in $name" >&2; return 1; }
 
   isf_noise_deck "$dir/${name}_noise.sp" "$band" "$vc" "$dir/${name}_points.txt" "$white"
-  simulate "$dir/${name}_noise.sp"
-  isf_noise_table "$dir/${name}_noise.out" > "$dir/${name}_noise.txt"
-
-  isf_tank_deck "$dir/${name}_tank.sp" "$band" "$vc" "$frequency"
-  simulate "$dir/${name}_tank.sp"
-  q=$(figure_line "$dir/${name}_tank.log" q | figure_of q)
-  rp=$(figure_line "$dir/${name}_tank.log" rp_ohm | figure_of rp_ohm)
+  simulate "$dir/${name}_noise.sp" || return 1
+  isf_noise_table "$dir/${name}_noise.out" > "$dir/${name}_noise.txt" || return 1
 
   "$isf_tool" isf --kick-run "$dir/${name}_kicks.dat" --kicks "$dir/${name}_kicks.kicks" \
     --sweep "$dir/${name}_sweep.dat" --ports "$(echo $isf_ports | tr ' ' ',')" --sweep-from 1e-9 \
     --noise "$dir/${name}_noise.txt" --white "$white" --offset $isf_offset_hz --low $isf_low_hz --points $isf_points \
-    --shifts "$dir/${name}_shifts.txt" > "$dir/${name}_isf.txt"
-  "$measure" leeson --f0 "$frequency" --q "$q" --amp "$amp" --rp "$rp" --pdc "$power" --offset $isf_offset_hz \
-    --temp "$temperature" > "$dir/${name}_leeson.txt"
-
+    --shifts "$dir/${name}_shifts.txt" > "$dir/${name}_isf.txt" || return 1
   {
-    echo "pn_1mhz_dbc = $(figure_of pn_dbc < "$dir/${name}_isf.txt")"
-    echo "pn_white_1mhz_dbc = $(figure_of pn_white_dbc < "$dir/${name}_isf.txt")"
-    echo "pn_flicker_corner_hz = $(figure_of pn_flicker_corner_hz < "$dir/${name}_isf.txt")"
-    echo "leeson_1mhz_dbc = $(figure_of pn_dbc < "$dir/${name}_leeson.txt")"
-    echo "freq_hz = $frequency"
-    echo "amp_v = $amp"
-    echo "tank_power_w = $power"
-    echo "tank_q = $q"
-    echo "tank_rp_ohm = $rp"
-    grep -v '^pn_dbc \|^pn_white_dbc \|^pn_flicker_corner_hz ' "$dir/${name}_isf.txt"
+    isf_figures $name || return 1
     echo "estimate_name = $name"
     echo "white_hz = $white"
+    echo "bias_points = $isf_points"
     echo "run_s = $((SECONDS - begin))"
   } > "$out"
+}
+
+# The same estimate for a caller that can take a few tenths of a dB, such as
+# the model bench's jitter budget: 8 bias points and 50 steps a cycle in the
+# kick run.
+oscillator_noise_quick() {  # band vctrl out
+  local isf_points=8 isf_kick_steps=50
+  oscillator_noise "$@"
 }
 
 # SHARED TANK RUN
@@ -387,47 +421,24 @@ oscillator_noise() {  # band vctrl out
 # own tank impedance. The bias point is taken from the sweep's last whole
 # cycle before the first kick.
 oscillator_slow_noise() {  # band vctrl tank_out out
-  local band=$1 vc=$2 tank=$3 out=$4 name=pn_b$1_v$2 frequency white temperature amp power q rp tank_name
+  local band=$1 vc=$2 tank=$3 out=$4 name=pn_b$1_v$2 frequency amp power q rp tank_name white points
   local begin=$SECONDS
-  temperature=${SIGNOFF_TEMP:-$(awk 'tolower($1) == ".temp" { print $2 }' "$header")}
-  tank_name=$(figure_of estimate_name < "$tank")
+  tank_name=$(figure_of estimate_name < "$tank") && white=$(figure_of white_hz < "$tank") &&
+    points=$(figure_of bias_points < "$tank") || return 1
+  isf_sweep_and_tank $name $band $vc && isf_swing "$dir/${name}_sweep.log" || return 1
 
-  isf_sweep_deck "$dir/${name}_sweep.sp" "$band" "$vc"
-  simulate "$dir/${name}_sweep.sp"
-  frequency=$("$measure" freq "$dir/${name}_sweep.dat" vdiff --from 1e-9 --to $isf_sweep_settle | figure_of freq_hz)
-  amp=$(figure_line "$dir/${name}_sweep.log" amp_v | figure_of amp_v)
-  power=$(figure_line "$dir/${name}_sweep.log" tank_power_w | figure_of tank_power_w)
-  "$isf_tool" points "$dir/${name}_sweep.dat" --columns 'v(tankp),v(tankn)' --count $isf_points --to $isf_sweep_settle |
+  "$isf_tool" points "$dir/${name}_sweep.dat" --columns 'v(tankp),v(tankn)' --count $points --to $isf_sweep_settle |
     grep '^point 0 ' > "$dir/${name}_slow_points.txt" || { echo "isf: no bias point in $name" >&2; return 1; }
-
   isf_noise_deck "$dir/${name}_slow.sp" "$band" "$vc" "$dir/${name}_slow_points.txt" "$frequency" slow
-  simulate "$dir/${name}_slow.sp"
-  isf_noise_table "$dir/${name}_slow.out" > "$dir/${name}_slow.txt"
+  simulate "$dir/${name}_slow.sp" || return 1
+  isf_noise_table "$dir/${name}_slow.out" > "$dir/${name}_slow.txt" || return 1
 
-  isf_tank_deck "$dir/${name}_tank.sp" "$band" "$vc" "$frequency"
-  simulate "$dir/${name}_tank.sp"
-  q=$(figure_line "$dir/${name}_tank.log" q | figure_of q)
-  rp=$(figure_line "$dir/${name}_tank.log" rp_ohm | figure_of rp_ohm)
-
-  white=$(figure_of white_hz < "$tank")
   "$isf_tool" isf --kick-run "$dir/${tank_name}_kicks.dat" --kicks "$dir/${tank_name}_kicks.kicks" \
     --sweep "$dir/${name}_sweep.dat" --ports "$(echo $isf_ports | tr ' ' ',')" --sweep-from 1e-9 \
     --noise "$dir/${name}_slow.txt" --tank-noise "$dir/${tank_name}_noise.txt" \
-    --white "$white" --offset $isf_offset_hz --low $isf_low_hz --points $isf_points > "$dir/${name}_isf.txt"
-  "$measure" leeson --f0 "$frequency" --q "$q" --amp "$amp" --rp "$rp" --pdc "$power" --offset $isf_offset_hz \
-    --temp "$temperature" > "$dir/${name}_leeson.txt"
-
+    --white "$white" --offset $isf_offset_hz --low $isf_low_hz --points $points > "$dir/${name}_isf.txt" || return 1
   {
-    echo "pn_1mhz_dbc = $(figure_of pn_dbc < "$dir/${name}_isf.txt")"
-    echo "pn_white_1mhz_dbc = $(figure_of pn_white_dbc < "$dir/${name}_isf.txt")"
-    echo "pn_flicker_corner_hz = $(figure_of pn_flicker_corner_hz < "$dir/${name}_isf.txt")"
-    echo "leeson_1mhz_dbc = $(figure_of pn_dbc < "$dir/${name}_leeson.txt")"
-    echo "freq_hz = $frequency"
-    echo "amp_v = $amp"
-    echo "tank_power_w = $power"
-    echo "tank_q = $q"
-    echo "tank_rp_ohm = $rp"
-    grep -v '^pn_dbc \|^pn_white_dbc \|^pn_flicker_corner_hz ' "$dir/${name}_isf.txt"
+    isf_figures $name || return 1
     echo "run_s = $((SECONDS - begin))"
   } > "$out"
 }
