@@ -46,11 +46,11 @@ loop: build extract
 
 # The whole transistor loop settling from a 100 ps phase error, longer than CI
 # can hold (CORNER=tt, ss_hot or ff_cold; SETTLE_TIME in seconds, 600e-9)
-loop-transistor: build
+loop-transistor: build extract
 	benches/command.sh benches/loop_transistor.sh $(CORNER)
 
 # The same loop with the behavioural oscillator and divider, fitted at tt
-loop-behavioural: build
+loop-behavioural: build extract
 	benches/command.sh benches/behavioural/loop.sh tt
 
 signoff: build layout extract

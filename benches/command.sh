@@ -6,11 +6,19 @@ set -eu
 script=$1; corner=${2:-tt}
 root=$(cd "$(dirname "$0")/.." && pwd)
 header=$("$root/benches/lib/header.sh" "$corner")
+# The bank as the loop configuration simulates it: extracted from its layout
+bank=$root/build/extracted/bank_reduced.spice
+[ -f "$bank" ] || { echo "command.sh: no $bank; run make extract" >&2; exit 1; }
 folder=$(realpath -m "${3:-$root/build/run/$(basename "$script" .sh)_$corner}")
 
 mkdir -p "$folder"
 printf "%s\n" "$header" > "$folder/header.spice"
-for cell in "$root"/analog/*.sp; do [ "$(basename "$cell")" = pll.sp ] || cat "$cell"; done > "$folder/cells.spice"
+{
+  for cell in "$root"/analog/*.sp; do
+    case $(basename "$cell") in pll.sp|bank.sp) ;; *) cat "$cell" ;; esac
+  done
+  cat "$bank"
+} > "$folder/cells.spice"
 cp "$root/benches/lib/spiceinit" "$folder/.spiceinit"
 vdd=$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$folder/header.spice")
 temp=$(awk '/^\.temp/ { print $2 }' "$folder/header.spice")

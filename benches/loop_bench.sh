@@ -64,8 +64,8 @@ write_behavioural_gain_deck "$dir/behavioural_gain.sp"
 simulate "$dir/behavioural_gain.sp"
 
 # SLICES
-# The transistor slice holds the detector and gives the first feedback edge
-# after release and the reference buffer's delay, which place the ten cycles'
+# The transistor slice holds the detector and gives the feedback edges after
+# release and the reference buffer's delay, which place the ten cycles'
 # reference. The behavioural slice does the same for the settling run.
 progress "transistor slice"
 run_slice slice

@@ -3,8 +3,18 @@
 usage: $PYTHON_EXE layout/bank.py OUT.gds
 """
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library writes some cells, preprocessed, to a fixed file name
+# in the temporary folder and deletes it once loaded, so two drawings at once
+# (the bank's two faults) could delete each other's file. Each drawing loads
+# them in a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="bank_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 
 KIT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api/source/python")]

@@ -106,7 +106,7 @@ oscillator_table() {  # table [band]
       awk -v b=$band -v v=$vc '$1 == b && $2 == v { found = 1 } END { exit !found }' "$table" || echo "$band $vc" >> "$points"
     done
   done
-  [ ! -s "$points" ] || run_oscillator_points osc_coarse "$points" "$table"
+  [ ! -s "$points" ] || run_oscillator_points osc_coarse "$points" "$table" || return 1
 
   awk -v low=$window_low_hz -v high=$window_high_hz -v top=$(calc "$vdd - 0.3") -v only="$only" '
     only != "" && $1 != only { next }
@@ -123,31 +123,32 @@ oscillator_table() {  # table [band]
       }
     }' <(sort -k1,1n -k2,2g "$table") | sort -n -k1,1 -k2,2 > "$points"
   [ -s "$points" ] || [ -n "$only" ] || { echo "blocks: no band reaches the lock window" >&2; return 1; }
-  [ ! -s "$points" ] || run_oscillator_points osc_fine "$points" "$table"
+  [ ! -s "$points" ] || run_oscillator_points osc_fine "$points" "$table" || return 1
 }
 
 # BAND SEARCH
 # As the logic searches: binary from the MSB at vmid, then the neighbour across
 # the last decision, and the band whose vmid frequency lies nearer the target
-# is kept. Higher codes lower the frequency. Sets search_band.
+# is kept. Higher codes lower the frequency. Sets search_band. The function
+# runs inside && lists, where errexit is off, so every step checks itself.
 band_search() {  # table target_hz
   local table=$1 target=$2 band=0 bit trial other
   vmid_frequency() { awk -v b=$1 -v v=$vmid '$1 == b && $2 == v { print $3 }' "$table"; }
   at_vmid() {  # band: runs it at vmid unless the table has it
     [ -n "$(vmid_frequency $1)" ] && return 0
     echo "$1 $vmid" > "$dir/search_$1.txt"
-    run_oscillator_points search_$1 "$dir/search_$1.txt" "$table"
+    run_oscillator_points search_$1 "$dir/search_$1.txt" "$table" && [ -n "$(vmid_frequency $1)" ]
   }
   for bit in 8 4 2 1; do
     trial=$((band | bit))
-    at_vmid $trial
+    at_vmid $trial || return 1
     awk -v f=$(vmid_frequency $trial) -v t=$target 'BEGIN { exit !(f >= t) }' && band=$trial
   done
-  at_vmid $band
+  at_vmid $band || return 1
   if awk -v f=$(vmid_frequency $band) -v t=$target 'BEGIN { exit !(f >= t) }'; then other=$((band + 1)); else other=$((band - 1)); fi
   search_band=$band
   [ $other -ge 0 ] && [ $other -le 15 ] || return 0
-  at_vmid $other
+  at_vmid $other || return 1
   search_band=$(awk -v b=$band -v f=$(vmid_frequency $band) -v o=$other -v g=$(vmid_frequency $other) -v t=$target '
     BEGIN { d = f - t; e = g - t; print ((d < 0 ? -d : d) <= (e < 0 ? -e : e)) ? b : o }')
 }

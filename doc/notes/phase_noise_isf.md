@@ -1,17 +1,17 @@
 # Phase noise from the impulse sensitivity function
 
-The phase_noise bench estimates the oscillator's phase noise at 1 MHz by the method of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, IEEE JSSC 33(2), 1998). Each device's noise current is weighted by the tank's impulse sensitivity at the point of the cycle where it flows, so the estimate names the devices that set the figure. It covers every band that can lock at 6.24 GHz and at 6.56 GHz, and the row takes the worst. The deck is the oscillator deck of the other benches: the bias block with its unused outputs loaded, varbias, vco, bank, coil, first divider, output buffer and converter load, with vctrl behind 8.8 kΩ and C2.
+The phase_noise bench estimates the oscillator's phase noise at 1 MHz by the method of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, IEEE JSSC 33(2), 1998). Each device's noise current is weighted by the tank's impulse sensitivity at the point of the cycle where it flows, so the estimate names the devices that set the figure. It covers every band that can lock at 6.24 GHz and at 6.56 GHz, and the row takes the worst. The decks instance the one oscillator test circuit (`benches/lib/oscillator_circuit.sp`) that every oscillator bench uses, with vctrl behind 8.8 kΩ and C2.
 
 ## Runs
 
 | run | steps | bands | what it gives |
 |---|---|---|---|
-| frequency | 50 a cycle, 4 ns | every candidate | f(band, vctrl) for the band model and the lock point |
+| frequency | 50 a cycle, 3.5 ns, frequency from 2.5 ns on once the amplitude has settled | every candidate | f(band, vctrl) for the band model and the lock point |
 | slow-port kicks | 50 a cycle, 11 ns | every band that can lock | frequency sensitivity of the varactor gates, tail gate and vmid, amplitude and tank power |
 | slow-node .noise | one bias point | every band that can lock | noise voltage of each slow node |
 | tank impedance | .ac, tail off | every band that can lock | Q and parallel resistance for Leeson's figure |
-| tank kicks | 200 a cycle, 14 ns | one for each target | ISF of the differential and common-mode tank charge |
-| frozen bias points | .noise at 16 phases | one for each target | each device's noise current into the tank |
+| tank kicks | 100 a cycle, kicks 3 cycles apart | one for each target | ISF of the differential and common-mode tank charge |
+| frozen bias points | .noise at 16 phases, both frequencies in one call | one for each target | each device's noise current into the tank |
 
 The bench predicts both ends of every band from three frequency runs, since 1/f² is close to linear in the bank code. Every band whose predicted range comes within half a band step of the target gets one run at the predicted vctrl and a step along the predicted slope. A band whose control range ends more than 5 MHz short of the target cannot lock and is dropped. The estimate's own run must then lie within 20 MHz of the target, or the bench fails.
 
@@ -28,11 +28,11 @@ This rests on the tank's own sources staying nearly the same over the bands of o
 
 With the shared tank run the bench took 9 minutes at tt for ten lock points (signoff, schematic), against 31 minutes with a tank run in every band, so its time limit is 25 minutes. It gave -108.6 dBc/Hz in band 5 at 6.560 GHz, vctrl 0.738 V, with the tank sources from band 4. The full run's -108.2 dBc/Hz was made before the tail filter went to 300 kΩ, which lowered the tail filter's share from -116.7 to -119.7 dBc/Hz in band 4, the band that ran in full both times.
 
-The bench prints pn_tank_band with the worst case, and case_low_tank_band and case_high_tank_band for every case of each target. A full estimate in one band (kick run, 16-point .noise and slow-port run) is still what the model bench uses through oscillator_noise.
+The bench prints pn_tank_band with the worst case, and case_low_tank_band and case_high_tank_band for every case of each target. The model bench uses oscillator_noise_quick in one band (8 bias points and 50 steps a cycle in the kick run), which reads 0.2 dB above the full form at tt. The kick run took 200 steps a cycle and kicks 4 cycles apart until the note on the phase_noise bench's cost, which gives the figures of the lighter run against the kit notes' 200 steps a cycle for jitter.
 
 ## Kicks
 
-The tank run carries 12 differential kicks (5 fC into tankp and out of tankn, about 2% of the tank's charge swing) and 8 common-mode kicks (5 fC into each tank node), 4 cycles apart. Each kick lands a fraction of a cycle later in the cycle than the one before, so the kicks cover the cycle once. Each kick's phase shift is the step in a fit of the zero-crossing times between its neighbours, with a quadratic for the slow drift of the settling bias, leaving out half a cycle after the kick. A Fourier series of up to 5 harmonics is fitted to the shifts. The estimator keeps the ISF as phase shift per coulomb, so the tank's q_max never has to be known.
+The tank run carries 12 differential kicks (5 fC into tankp and out of tankn, about 2% of the tank's charge swing) and 8 common-mode kicks (5 fC into each tank node), 3 cycles apart. Each kick lands a fraction of a cycle later in the cycle than the one before, so the kicks cover the cycle once. Each kick's phase shift is the step in a fit of the zero-crossing times between its neighbours, with a quadratic for the slow drift of the settling bias, leaving out half a cycle after the kick. A Fourier series of up to 5 harmonics is fitted to the shifts. The estimator keeps the ISF as phase shift per coulomb, so the tank's q_max never has to be known.
 
 The varactor bias, tail gate and vmid change the frequency, not the phase, and their nodes hold a step for nanoseconds. They are kicked in a separate run, and the cycle frequency is fitted against the cycle-averaged node voltages. The varactor gates of a group are kicked together, because the tap's noise reaches both gates.
 
