@@ -40,20 +40,8 @@ source "$root/benches/behavioural/deck.sh"
 : > "$dir/progress.txt"
 
 # BLOCKS AND BAND SEARCH
-# The band search of the logic on the oscillator test circuit, the chosen
-# band's oscillator rows, the pump, filter, detector and divider, all at this
-# corner, into the model's parameter file. The block decks run in a folder of
-# their own.
 progress "blocks and band search"
-params=$dir/params.txt
-mkdir -p "$dir/blocks"
-[ ! -f "$dir/.spiceinit" ] || cp "$dir/.spiceinit" "$dir/blocks/"
-(dir=$dir/blocks; source "$root/benches/lib/blocks.sh"; measure_blocks "$params" loop $target_hz)
-band=$(figure_of search_band < "$params")
-vmid=$(figure_of vmid < "$params")
-"$model_tool" curve "$params" --band $band --lock-hz $target_hz > "$dir/lock_point.txt"
-preset_v=$(figure_of lock_vctrl < "$dir/lock_point.txt")
-preset_v=$(printf '%.4f' $preset_v)
+loop_blocks
 
 # BEHAVIOURAL OSCILLATOR
 # The model's own curve and the behavioural oscillator must describe one

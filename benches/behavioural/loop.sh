@@ -32,13 +32,7 @@ source "$root/benches/behavioural/deck.sh"
 
 # BLOCKS AND BEHAVIOURAL OSCILLATOR
 progress "blocks and band search"
-params=$dir/params.txt
-mkdir -p "$dir/blocks"
-[ ! -f "$dir/.spiceinit" ] || cp "$dir/.spiceinit" "$dir/blocks/"
-(dir=$dir/blocks; source "$root/benches/lib/blocks.sh"; measure_blocks "$params" loop $target_hz)
-band=$(figure_of search_band < "$params")
-vmid=$(figure_of vmid < "$params")
-preset_v=$(printf '%.4f' $("$model_tool" curve "$params" --band $band --lock-hz $target_hz | figure_of lock_vctrl))
+loop_blocks
 behavioural_oscillator "$params" "$dir/blocks"
 
 # SLICE

@@ -31,6 +31,23 @@ measure_phase() {  # file output [options]: an unsettled loop (status 3) still g
   [ $status -eq 0 ] || [ $status -eq 3 ] || { echo "loop: pllmeasure phase failed on $file" >&2; return 1; }
 }
 
+# BLOCKS AND PRESET
+# The corner's block measurements into the model's parameter file, in a folder
+# of their own: the band search of the logic on the oscillator test circuit,
+# the chosen band's rows, the pump, filter, detector and divider. Sets params,
+# band, vmid and preset_v, where the model's curve of the band crosses
+# target_hz. Expects model_tool and target_hz.
+loop_blocks() {
+  params=$dir/params.txt
+  mkdir -p "$dir/blocks"
+  [ ! -f "$dir/.spiceinit" ] || cp "$dir/.spiceinit" "$dir/blocks/"
+  (dir=$dir/blocks; source "$root/benches/lib/blocks.sh"; measure_blocks "$params" loop $target_hz)
+  band=$(figure_of search_band < "$params")
+  vmid=$(figure_of vmid < "$params")
+  "$model_tool" curve "$params" --band $band --lock-hz $target_hz > "$dir/lock_point.txt"
+  preset_v=$(printf '%.4f' $(figure_of lock_vctrl < "$dir/lock_point.txt"))
+}
+
 # SLICE
 # A short run of the whole transistor deck with the detector held, which gives
 # the feedback edges after release, the reference buffer's delay and the

@@ -1,20 +1,5 @@
 #include "crossing.hpp"
 
-std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value,
-                              double level, Edge edge, double from, double to) {
-  const double sign = edge == Edge::rising ? 1.0 : -1.0;
-  std::vector<double> result;
-  for (std::size_t i = 1; i < time.size(); ++i) {
-    const double before = sign * (value[i - 1] - level);
-    const double after = sign * (value[i] - level);
-    if (!(before < 0.0 && after >= 0.0)) continue;
-
-    const double t = time[i - 1] + (time[i] - time[i - 1]) * before / (before - after);
-    if (t >= from && t <= to) result.push_back(t);
-  }
-  return result;
-}
-
 namespace {
 
 // The cubic through four samples, evaluated at t.
@@ -29,10 +14,8 @@ double lagrange(const double* times, const double* values, double t) {
   return sum;
 }
 
-}  // namespace
-
-std::vector<double> smooth_crossings(const std::vector<double>& time, const std::vector<double>& value,
-                                     double level, Edge edge, double from, double to) {
+std::vector<double> find_crossings(const std::vector<double>& time, const std::vector<double>& value, double level,
+                                   Edge edge, double from, double to, bool cubic) {
   const double sign = edge == Edge::rising ? 1.0 : -1.0;
   std::vector<double> result;
   for (std::size_t i = 1; i < time.size(); ++i) {
@@ -41,11 +24,10 @@ std::vector<double> smooth_crossings(const std::vector<double>& time, const std:
     if (!(before < 0.0 && after >= 0.0)) continue;
 
     double t = time[i - 1] + (time[i] - time[i - 1]) * before / (before - after);
-    if (i >= 2 && i + 1 < time.size()) {
+    if (cubic && i >= 2 && i + 1 < time.size()) {
       const double times[4] = {time[i - 2], time[i - 1], time[i], time[i + 1]};
       const double values[4] = {sign * (value[i - 2] - level), before, after, sign * (value[i + 1] - level)};
-      const bool monotone = values[0] <= values[1] && values[2] <= values[3];
-      if (monotone) {
+      if (values[0] <= values[1] && values[2] <= values[3]) {
         double low = times[1];
         double high = times[2];
         for (int step = 0; step < 60; ++step) {
@@ -58,4 +40,16 @@ std::vector<double> smooth_crossings(const std::vector<double>& time, const std:
     if (t >= from && t <= to) result.push_back(t);
   }
   return result;
+}
+
+}  // namespace
+
+std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value,
+                              double level, Edge edge, double from, double to) {
+  return find_crossings(time, value, level, edge, from, to, false);
+}
+
+std::vector<double> smooth_crossings(const std::vector<double>& time, const std::vector<double>& value,
+                                     double level, Edge edge, double from, double to) {
+  return find_crossings(time, value, level, edge, from, to, true);
 }

@@ -1,4 +1,4 @@
-# CI over its time limit
+# CI run time
 
 ## Symptom
 
@@ -26,6 +26,63 @@ The clean-clone run after commit 9820f11 (the model bench's third process and it
 
 The drawn bank then came into every bench that holds the oscillator. A clean-clone run of commit 5dabfab, with the extraction as Magic writes it, took 71.5 minutes: 58.5 for the specification group and 11 for the faults. Each oscillator deck ran about 37% slower, and the model and loop benches, which start last, took 34 to 37 minutes a corner. The loop configuration now simulates the reduced netlist of `make extract`, whose decks run within 2% of the schematic's (note on the drawn bank's wiring), and the crossed-bits fault moved to the bank's own configuration, where the bank bench catches it in seconds instead of the vco bench at every corner. A clean-clone run of commit c5b02b2 took 45.5 minutes: under 2 minutes for the build and the bank's configuration, 36.8 for the specification group and 7.8 for the faults. The loop runs started 9 to 10 minutes into the group and took 23.6 to 26.1 minutes. A clean-clone run of commit a07c224, the same design with its file parsing shared, gave the same figures in 54.1 minutes: 43.2 for the specification group and 9.7 for the faults. Runs of one design on this machine therefore spread by about 9 minutes.
 
+## Budget in core-minutes
+
+A machine may have only 2 cores, and a CI run that has not finished in 120 minutes does not land, so the whole run is budgeted by its CPU: at most 150 core-minutes (aim 100), never over 200. On 8 cores the run above was bound by the cores the whole way and used about 350 core-minutes (clean clone of commit e637a36, from the machine's CPU counters), which would take 175 minutes or more on 2 cores. Every run below is a clean clone of main beside shared/, started as
+
+    d=$(mktemp -d); git clone -q . "$d/main" && ln -s "$(realpath ../shared)" "$d/shared" && cd "$d/main" && HOME=$(mktemp -d) CI=true /usr/bin/time -f "%e s wall, %U s user, %S s system" bash .ci/run
+
+on this machine's 8 cores, and `.ci/run` prints the same total from bash's `times` as its last figure line. Each bench prints cpu_minutes (its own CPU and that of every run it waited for) beside wall_minutes, and the table takes them from the benches' command.log files.
+
+| bench | runs | e637a36 (by bench, one tt run each) | b921cf7 | a355c94 |
+|---|---|---|---|---|
+| loop | 3 corners | 44.9 a run, about 135 | 16.1, 15.3, 16.1 (47.5) | 14.1, 14.1, 14.2 (42.4) |
+| model | 3 corners | 18.4 a run, about 55 | 12.1, 11.7, 14.6 (38.5) | 10.4, 10.1, 12.7 (33.1) |
+| model, fault filter_r1_half | 3 corners | about 55 | 12.4, 12.7, 15.6 (40.7) | 8.8, 8.6, 10.7 (28.2) |
+| pfd_cp | 3 corners and 10 samples at tt | 2.7 a run, about 35 | 2.1 to 2.9 a run (30.3) | 1.7 to 2.5 a run (26.8) |
+| phase_noise | 3 corners | 11.7 a run, about 35 | 7.4, 5.1, 7.6 (20.0) | 6.5, 4.8, 6.7 (17.9) |
+| vco | 3 corners | 7.2 a run, about 22 | 4.5, 4.2, 4.5 (13.2) | 3.9, 3.7, 3.9 (11.5) |
+| build, unit tests, bank configuration, lpf, logic and its fault | | | about 8 | about 7 |
+| whole run | | about 350 | 198.3 (32.4 minutes wall) | 167.1 (27.2 minutes wall) |
+
+The e637a36 figures per run are one `signoff sim` of each bench at tt on that commit; the run totals multiply them out. Between b921cf7 and a355c94 only the oscillator window changed, which takes an eighth off the oscillator decks, yet every bench ran 10 to 15% faster, the detector and pump bench too, so the same run spreads by about 10% on this machine. Commit b921cf7's run ended in SIGNOFF FAIL of the bank's configuration, because the two bank faults drew the bank at the same time (note on the bank drawing that failed in one fault copy); its gamlock configuration gave SIGNOFF OPEN with both faults caught.
+
+## What was done
+
+- One oscillator test circuit, and one run definition for it, in every bench that measures the oscillator (note on the one oscillator test circuit). The loop bench's band search and the behavioural oscillator share the model's own block runs, and the chain and fit decks are gone (note on the loop bench within the CI budget).
+- The loop bench's settling run is one run, not one to the step and another through it. The dividers are released at 6 ns and the slice is 12.5 ns. The behavioural runs step at most 20 ps.
+- The phase_noise bench and the model bench's oscillator noise take a lighter kick run and both .noise frequencies in one call (note on the phase_noise bench's cost).
+- The vco bench's runs are 3.5 ns, and its currents are averaged over whole cycles (note on the vco bench on the test circuit).
+- Oscillator runs take their frequency from 2.5 ns on, once the amplitude has settled, which cut an eighth off every oscillator deck.
+
+## Levers measured and not taken
+
+- The behavioural runs at 25 and 40 ps steps, and 40 ps with trtol 1: settled_ps moved by 0.26 to 2.7 ps (note on the loop bench within the CI budget).
+- The pfd_cp staircase at larger steps, one settling cycle instead of two, a two-point fit and a calibration at 50 ps steps: each moved the static error by more than 0.1 ps or the spur by more than 0.2 dB (note on the pfd_cp bench's cost).
+- The phase_noise bench with 8 bias points, later kicks, one tank run for both targets, and shorter sweeps: each moved pn_1mhz_dbc by more than 0.2 dB, or would by its sum (note on the phase_noise bench's cost).
+- One detector run in the model's block measurements in place of two, with the pump current for the slope: the zero-charge offset moved by 0.46 ps at ss_hot and 0.75 ps at ff_cold, and the both-on time by 0.7 and 0.9%.
+- KLU in the transient decks: 3 to 4% faster on an oscillator deck and on the loop slice, with the same figures; not worth a change.
+- A current pulse in place of the 50 mV kick: the amplitude rose monotonically but settled no sooner.
+
+## Rows that moved
+
+Against the clean-clone run of commit c5b02b2 (the README's figures before this work), these rows moved by more than 1% (0.1 ps for phase error, 0.2 dB for noise and spur) in the run of a355c94. Every row that was met is still met.
+
+| row | c5b02b2, tt / ss_hot / ff_cold | a355c94 | cause |
+|---|---|---|---|
+| lock_typical, lock_corners | 1.08 / 1.03 / 0.39 ps | 0.90 / 0.75 / 0.64 ps | the behavioural oscillator follows the model's curve of the one test circuit and the preset vctrl is where that curve crosses 6.4 GHz (0.563, 0.595 and 0.644 V against 0.581, 0.606 and 0.651 V), and the settling run steps 20 ps |
+| model_phase_step | 9.2 / 14.2 / 9.9% | 11.6 / 14.7 / 11.0% | the model runs on its own parameter file, so the comparison now covers the oscillator's measured curve and the divider delay of the block runs |
+| model_reference_step | 17.4 / 18.0 / 16.1% | 17.0 / 18.2 / 15.6% | as model_phase_step |
+| cold_lock | 10.9 / 11.5 / 11.1 µs | 11.06 / 11.52 / 11.19 µs | the table of the test circuit moves the lock points, and the settling part at tt grows from 0.21 to 0.37 µs |
+
+In the run of b921cf7, whose table took the frequency over 3 to 4 ns, cold_lock at ff_cold was 13.5 µs: at 200 MHz the search counted one band further (12.0 µs of search against 9.6), because its last two bands fell on the same side of the target. With the window of 2.5 to 3.5 ns it is 11.19 µs again.
+
 ## Still open
 
-The run is under the limit of 60 minutes, with little margin in the slower of the two runs, and over the aim of 30. The specification group is bound by the cores, and the loop bench starts behind the runs of the rows before it and takes about 24 minutes a corner (band search, fit, settling and reference-step runs, ten transistor cycles and the block measurements). The item stays in the pending list as ci_time.
+The whole run uses 167 core-minutes (a355c94), under the 200 that no run may exceed and over the budget of 150. On 2 cores that is about 85 minutes, which lands within the 120 minutes, and on 8 cores it took 27 minutes. The shares above show where the rest is bound:
+
+- The model bench runs six times, at three corners and again for the fault filter_r1_half, which must move a row of the model and so reruns bandwidth_low's bench at every corner. Two thirds of each run is the oscillator table, 87 points at tt of 3.5 ns each, one per 0.1 V step of every band near the lock window, which the bandwidth and margin rows need at every lock point.
+- The loop bench's settling run (5.6 to 6.2 CPU minutes) and its ten transistor cycles (4.7 to 5.1) are the specification's two-run substitute at every corner.
+- The detector and pump bench runs thirteen times, ten of them the mismatch samples of the static error and spur rows.
+
+Each remaining lever that we measured moved a row's figure by more than the 1% (0.1 ps, 0.2 dB) that a cost cut may move it. The item stays in the pending list as ci_time with the figures of the last run.
