@@ -5,7 +5,7 @@
 # The behavioural oscillator leaves no tank to resolve, so the deck may take
 # steps up to 20 ps. vctrl then follows the 10 ps run within 0.05 mV, and the
 # phase figures, timed by the cubic through the samples around each edge, move
-# by under 0.1 ps (note on the loop bench's cost).
+# by under 0.1 ps (note on the loop bench within the CI budget).
 behavioural_step=20p
 
 # BEHAVIOURAL OSCILLATOR

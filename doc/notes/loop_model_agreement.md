@@ -40,3 +40,13 @@ The lock rows now take the two-run substitute (note on the lock rows missed at t
 Attempt 5 comes from the loop bench at tt run by hand (benches/command.sh, schematic). Its model settled 4 mV below the settling run before the step and ended 4.5 mV above it after the step. The block table's 4.5 ns oscillator runs put the frequency at the preset voltage 1.2 MHz above the curve that the behavioural oscillator is fitted to (20 ns runs moved by the divider chain deck), and its local gain 2 to 4% lower, so the two sides of the comparison described two different oscillators. Attempt 6 gives the model the lock band's curve of the fit, sampled every 50 mV, so that the comparison tests the model's detector, pump and filter against their transistors with the oscillator held common. At tt it was computed from the files of attempt 5's run with `pllmodel transient` and `pllmeasure agreement`, and at ss_hot and ff_cold it comes from the loop bench run by hand with the change in (benches/command.sh, schematic). Both rows are met at every corner.
 
 The model still rises faster than the settling run in the first 50 ns after the reference step (0.639 V against 0.622 V at 50 ns, tt), which is most of what is left of the reference-step figure.
+
+## The model on its own parameter file
+
+Attempt 6 held the model's oscillator common with the settling run by giving the model the fit's curve, so the rows covered only the detector, pump and filter (review finding 19). The block measurements now run on the one oscillator test circuit and take their frequency once the amplitude has settled (note on the one oscillator test circuit), and the behavioural oscillator takes the model's own curve of the band with the divider figures of the same block runs. The model runs on the parameter file as measured.
+
+| attempt | what changed | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 7 | model on its own parameter file, behavioural oscillator on the model's curve | phase step 11.6%, reference step 17.0% | 14.7%, 18.2% | 11.0%, 15.6% |
+
+Attempt 7 comes from the clean-clone CI run of commit a355c94. At the preset vctrl the model's curve and the behavioural oscillator differ by 11, 29 and 3 kHz and by 0.3, 0.5 and 0.4% of local gain at tt, ss_hot and ff_cold, and the bench stops if they differ by more than 0.5 MHz or 1%. The whole-transistor loop with the model beside it is not rerun yet (pending list, loop_transistor_corners).
