@@ -34,18 +34,18 @@ A machine may have only 2 cores, and a CI run that has not finished in 120 minut
 
 on this machine's 8 cores, and `.ci/run` prints the same total from bash's `times` as its last figure line. Each bench prints cpu_minutes (its own CPU and that of every run it waited for) beside wall_minutes, and the table takes them from the benches' command.log files.
 
-| bench | runs | e637a36 (by bench, one tt run each) | b921cf7 | a355c94 |
-|---|---|---|---|---|
-| loop | 3 corners | 44.9 a run, about 135 | 16.1, 15.3, 16.1 (47.5) | 14.1, 14.1, 14.2 (42.4) |
-| model | 3 corners | 18.4 a run, about 55 | 12.1, 11.7, 14.6 (38.5) | 10.4, 10.1, 12.7 (33.1) |
-| model, fault filter_r1_half | 3 corners | about 55 | 12.4, 12.7, 15.6 (40.7) | 8.8, 8.6, 10.7 (28.2) |
-| pfd_cp | 3 corners and 10 samples at tt | 2.7 a run, about 35 | 2.1 to 2.9 a run (30.3) | 1.7 to 2.5 a run (26.8) |
-| phase_noise | 3 corners | 11.7 a run, about 35 | 7.4, 5.1, 7.6 (20.0) | 6.5, 4.8, 6.7 (17.9) |
-| vco | 3 corners | 7.2 a run, about 22 | 4.5, 4.2, 4.5 (13.2) | 3.9, 3.7, 3.9 (11.5) |
-| build, unit tests, bank configuration, lpf, logic and its fault | | | about 8 | about 7 |
-| whole run | | about 350 | 198.3 (32.4 minutes wall) | 167.1 (27.2 minutes wall) |
+| bench | runs | e637a36 (by bench, one tt run each) | b921cf7 | a355c94 | ce7817f |
+|---|---|---|---|---|---|
+| loop | 3 corners | 44.9 a run, about 135 | 16.1, 15.3, 16.1 (47.5) | 14.1, 14.1, 14.2 (42.4) | 19.1, 19.0, 19.1 (57.2) |
+| model | 3 corners | 18.4 a run, about 55 | 12.1, 11.7, 14.6 (38.5) | 10.4, 10.1, 12.7 (33.1) | 14.5, 13.9, 16.7 (45.1) |
+| model, fault filter_r1_half | 3 corners | about 55 | 12.4, 12.7, 15.6 (40.7) | 8.8, 8.6, 10.7 (28.2) | 13.6, 13.4, 16.8 (43.7) |
+| pfd_cp | 3 corners and 10 samples at tt | 2.7 a run, about 35 | 2.1 to 2.9 a run (30.3) | 1.7 to 2.5 a run (26.8) | 2.5 to 3.2 a run (34.4) |
+| phase_noise | 3 corners | 11.7 a run, about 35 | 7.4, 5.1, 7.6 (20.0) | 6.5, 4.8, 6.7 (17.9) | 8.7, 5.9, 8.9 (23.6) |
+| vco | 3 corners | 7.2 a run, about 22 | 4.5, 4.2, 4.5 (13.2) | 3.9, 3.7, 3.9 (11.5) | 5.0, 4.8, 5.1 (14.8) |
+| build, unit tests, bank configuration, lpf, logic and its fault | | | about 8 | about 7 | about 10 |
+| whole run | | about 350 | 198.3 (32.4 minutes wall) | 167.1 (27.2 minutes wall) | 228.8 (39.2 minutes wall) |
 
-The e637a36 figures per run are one `signoff sim` of each bench at tt on that commit; the run totals multiply them out. Between b921cf7 and a355c94 only the oscillator window changed, which takes an eighth off the oscillator decks, yet every bench ran 10 to 15% faster, the detector and pump bench too, so the same run spreads by about 10% on this machine. Commit b921cf7's run ended in SIGNOFF FAIL of the bank's configuration, because the two bank faults drew the bank at the same time (note on the bank drawing that failed in one fault copy); its gamlock configuration gave SIGNOFF OPEN with both faults caught.
+The e637a36 figures per run are one `signoff sim` of each bench at tt on that commit; the run totals multiply them out. Between b921cf7 and a355c94 only the oscillator window changed, which takes an eighth off the oscillator decks, yet every bench ran 10 to 15% faster, the detector and pump bench too. Commit ce7817f changed no deck (the loop scripts share one block step, and the crossing search one loop), and its run printed every figure of a355c94's to the last digit, yet every bench took 30 to 40% more CPU. The same run therefore spreads from 167 to 229 core-minutes on this machine, with the host's load and not with the design. Commit b921cf7's run ended in SIGNOFF FAIL of the bank's configuration, because the two bank faults drew the bank at the same time (note on the bank drawing that failed in one fault copy); its gamlock configuration gave SIGNOFF OPEN with both faults caught.
 
 ## What was done
 
@@ -79,10 +79,10 @@ In the run of b921cf7, whose table took the frequency over 3 to 4 ns, cold_lock 
 
 ## Still open
 
-The whole run uses 167 core-minutes (a355c94), under the 200 that no run may exceed and over the budget of 150. On 2 cores that is about 85 minutes, which lands within the 120 minutes, and on 8 cores it took 27 minutes. The shares above show where the rest is bound:
+The budget is not held. The design of a355c94 used 167 and 229 core-minutes in two clean-clone runs, over the 150 of the budget in both and over the 200 that no run may exceed in the second. On 2 cores the second would take about 115 minutes, too close to the 120 within which a run must land, and on 8 cores it took 39 minutes against the 30 that the budget keeps. The shares above show where the CPU is bound:
 
 - The model bench runs six times, at three corners and again for the fault filter_r1_half, which must move a row of the model and so reruns bandwidth_low's bench at every corner. Two thirds of each run is the oscillator table, 87 points at tt of 3.5 ns each, one per 0.1 V step of every band near the lock window, which the bandwidth and margin rows need at every lock point.
 - The loop bench's settling run (5.6 to 6.2 CPU minutes) and its ten transistor cycles (4.7 to 5.1) are the specification's two-run substitute at every corner.
 - The detector and pump bench runs thirteen times, ten of them the mismatch samples of the static error and spur rows.
 
-Each remaining lever that we measured moved a row's figure by more than the 1% (0.1 ps, 0.2 dB) that a cost cut may move it. The item stays in the pending list as ci_time with the figures of the last run.
+Each remaining lever that we measured moved a row's figure by more than the 1% (0.1 ps, 0.2 dB) that a cost cut may move it. What is left to weigh is in the structure of the benches: fewer oscillator runs in the model's table (its 0.1 V steps in bands whose ends lie outside the window), one detector run in the block measurements with a better first guess, and the ten transistor cycles started sooner after release. The item stays in the pending list as ci_time with the figures of the three runs.
