@@ -100,9 +100,9 @@ First review
      - The loop bench's time-out covers its whole command, so a 22 to 30
        minute transistor run fails every loop row at once.
      - medium
-     - The loop bench measures only what its run needs, times a 20 ns slice
-       first and prints the projected and actual minutes, and sets its own
-       time-out.
+     - The loop bench measures only what its run needs, times a 12.5 ns
+       slice of the transistor deck first and prints the projected and
+       actual minutes, and sets its own time-out.
      - Loop bench (projected minutes of a whole-transistor run and the
        actual minutes of each run). Both the lock rows and the reference
        step take the two-run substitute, and the whole-transistor settling

@@ -248,7 +248,7 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 | `make bank-plot` | redraws doc/bank_layout.png from the GDS |
 | `signoff run signoff/bank.toml` | the bank's own sign-off: DRC, LVS, extraction, the bank bench at every corner and the two bank faults, in about a minute |
 | `make tank-sweep` | the tank capacitance sweep, rewriting the table behind doc/tank_sweep.md |
-| `make loop-behavioural` | the loop with the behavioural oscillator and divider of `benches/behavioural/`, fitted at tt |
+| `make loop-behavioural` | the settling run of the loop bench on its own at tt, with the behavioural oscillator on the model's curve, for comparing with `make loop-transistor` (`TRANSISTOR_SERIES`) |
 | `benches/run.sh DECK [CORNER]` | one block's testbench by hand |
 | `benches/command.sh SCRIPT [CORNER]` | a command bench by hand, with the variables that signoff sets and the bank as `make extract` leaves it; an unknown corner stops with the list of known ones |
 | `signoff sim signoff/gamlock.toml BENCH --corner tt` | one bench of the sign-off configuration (vco, phase_noise, pfd_cp, model, loop, lpf, logic) |
