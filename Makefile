@@ -49,7 +49,8 @@ loop: build extract
 loop-transistor: build extract
 	benches/command.sh benches/loop_transistor.sh $(CORNER)
 
-# The same loop with the behavioural oscillator and divider, fitted at tt
+# The loop bench's settling run on its own at tt, with the behavioural
+# oscillator on the model's curve (TRANSISTOR_SERIES to compare)
 loop-behavioural: build extract
 	benches/command.sh benches/behavioural/loop.sh tt
 

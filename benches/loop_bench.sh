@@ -112,7 +112,8 @@ write_loop_deck "$dir/ten_cycles.sp" $band $lock_v $(source_delay $ten_zero $ste
   $ten_total $step_hz
 start=$SECONDS
 simulate "$dir/ten_cycles.sp"
-ten_minutes=$(calc_minutes "$SECONDS - $start")
+ten_seconds=$((SECONDS - start))
+ten_minutes=$(calc_minutes $ten_seconds)
 progress "figures"
 
 # SETTLING
@@ -170,7 +171,7 @@ echo "ref_step_excursion_mv = $(figure_of excursion_rms_mv < "$dir/agreement_ref
 echo "behavioural_minutes = $behavioural_minutes"
 echo "ten_cycles_minutes = $ten_minutes"
 echo "# the projection is of a whole-transistor run to ${whole_time} s at the ten cycles' pace"
-echo "whole_transistor_projected_minutes = $(calc_minutes "($SECONDS - $start) * ($first_feedback + $whole_time) / $ten_total")"
+echo "whole_transistor_projected_minutes = $(calc_minutes "$ten_seconds * ($first_feedback + $whole_time) / $ten_total")"
 bench_minutes
 progress "done"
 
