@@ -23,7 +23,10 @@ simulate() {  # deck [measure that may fail ...]
   deck=$(realpath "$1") || return 1
   log=${deck%.sp}.log
   shift
-  (cd "$(dirname "$deck")" && ngspice -b "$(basename "$deck")" < /dev/null > "$log" 2>&1) || status=$?
+  # The run's CPU seconds (user and system) go beside the log, so that a
+  # bench's cost can be read deck by deck.
+  local TIMEFORMAT='%U %S'
+  { time (cd "$(dirname "$deck")" && ngspice -b "$(basename "$deck")" < /dev/null > "$log" 2>&1) ; } 2> "${deck%.sp}.cpu" || status=$?
   local found
   found=$(awk -v allowed="$*" '
     function zero(word) { return word ~ /^-?0(\.0*)?(e[-+]?0+)?$/ }
