@@ -66,8 +66,8 @@ plain_deck() {  # source file [name=value ...]
 # vctrl and the varactor gates still drift by about 0.2 MHz/ns there, as they
 # settle behind R1 and the gate resistors, so every bench takes the same window.
 osc_step=3.1p                 # 50 steps a cycle at 6.4 GHz
-osc_stop=3.5e-9
-osc_from=2.5e-9               # the swing settles within 0.7 % over the next 1 ns even at ss_hot
+osc_stop=3.0e-9
+osc_from=2.5e-9               # the swing moves by 0.4 % across the window at ss_hot, band 15 at 0.3 V
 osc_settled_pct=1
 
 oscillator_lines() {  # band vctrl [port=node ...]: the test circuit, its sources and its kick

@@ -11,6 +11,8 @@
 namespace {
 
 const std::set<std::string> transistor_models = {"sg13_lv_nmos", "sg13_lv_pmos"};
+// Kit devices whose instances scale by m, so that parallel copies merge exactly.
+const std::set<std::string> scalable_models = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"};
 
 std::vector<std::string> words(const std::string& line) {
   std::istringstream stream(line);
@@ -49,6 +51,12 @@ std::vector<std::string> device_nets(const std::vector<std::string>& fields) {
 bool is_transistor(const std::vector<std::string>& fields) {
   for (const auto& field : fields)
     if (transistor_models.count(field)) return true;
+  return false;
+}
+
+bool is_scalable(const std::vector<std::string>& fields) {
+  for (const auto& field : fields)
+    if (scalable_models.count(field)) return true;
   return false;
 }
 
@@ -174,13 +182,13 @@ int eliminate_floating_nets(Subcircuit& circuit) {
   return static_cast<int>(floating.size());
 }
 
-void merge_parallel_transistors(Subcircuit& circuit) {
+void merge_parallel_devices(Subcircuit& circuit) {
   std::vector<std::string> order;
   std::map<std::string, double> count;
   std::vector<std::string> devices;
   for (const auto& device : circuit.devices) {
     auto fields = words(device);
-    if (!is_transistor(fields)) {
+    if (!is_scalable(fields)) {
       devices.push_back(device);
       continue;
     }
@@ -210,12 +218,14 @@ Reduction reduce(Subcircuit& circuit) {
   result.capacitors_before = static_cast<int>(circuit.capacitors.size());
   for (const auto& capacitor : circuit.capacitors) result.farads_before += capacitor.farads;
   for (const auto& device : circuit.devices) result.transistors_before += is_transistor(words(device));
+  result.devices_before = static_cast<int>(circuit.devices.size());
 
   result.floating_nets = eliminate_floating_nets(circuit);
-  merge_parallel_transistors(circuit);
+  merge_parallel_devices(circuit);
 
   result.capacitors_after = static_cast<int>(circuit.capacitors.size());
   for (const auto& capacitor : circuit.capacitors) result.farads_after += capacitor.farads;
   for (const auto& device : circuit.devices) result.transistors_after += is_transistor(words(device));
+  result.devices_after = static_cast<int>(circuit.devices.size());
   return result;
 }

@@ -29,6 +29,8 @@ struct Reduction {
   int capacitors_after = 0;
   int transistors_before = 0;
   int transistors_after = 0;
+  int devices_before = 0;
+  int devices_after = 0;
   double farads_before = 0.0;
   double farads_after = 0.0;
 };
@@ -41,7 +43,8 @@ std::string write_subcircuit(const Subcircuit& circuit);
 // capacitance between the remaining nets exact. Parallel capacitors come out
 // as one.
 int eliminate_floating_nets(Subcircuit& circuit);
-// Identical transistor lines (same nets, model and sizes) become one with m.
-void merge_parallel_transistors(Subcircuit& circuit);
+// Identical lines of a kit transistor, rppd or cap_cmim (same nets, model and
+// sizes) become one with m, which ngspice scales exactly.
+void merge_parallel_devices(Subcircuit& circuit);
 
 Reduction reduce(Subcircuit& circuit);

@@ -25,6 +25,7 @@ int main(int argc, char** argv) {
     std::printf("capacitors = %d of %d\n", result.capacitors_after, result.capacitors_before);
     std::printf("wiring_ff = %.6g of %.6g\n", result.farads_after * 1e15, result.farads_before * 1e15);
     std::printf("transistor_lines = %d of %d\n", result.transistors_after, result.transistors_before);
+    std::printf("device_lines = %d of %d\n", result.devices_after, result.devices_before);
     return 0;
   } catch (const InputError& error) {
     std::fprintf(stderr, "netreduce: %s\n", error.what());

@@ -66,8 +66,12 @@ int main() {
   CHECK(text.find("w=10u l=0.13u m=3") != std::string::npos);
   CHECK(text.find("w=5u l=0.13u m=1") != std::string::npos);
   CHECK(text.find("sg13_lv_pmos w=1u l=0.13u m=4") != std::string::npos);
-  CHECK(text.find("X7 a b vss rppd") != std::string::npos);
-  CHECK(text.find("X8 a b vss rppd") != std::string::npos);
+  CHECK(merged.devices_before == 12);
+  CHECK(merged.devices_after == 7);
+  CHECK(text.find("a b vss rppd l=24u w=0.5u b=3 m=2") != std::string::npos);
+  CHECK(text.find("a b vss rppd l=12u w=0.5u b=3 m=1") != std::string::npos);
+  CHECK(text.find("a vss cap_cmim l=3.5u w=3.5u m=2") != std::string::npos);
+  CHECK(text.find("X9 b q sg13g2_inv_1") != std::string::npos);
 
   // GARBLED INPUT
   CHECK(throws("netlist_garbled.spice"));

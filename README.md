@@ -111,7 +111,7 @@ The bank bench (`benches/bank.sp`, in `signoff/bank.toml`) drives the extracted 
 | model_reference_step | 17.3 / 18.0 / 15.6% | 17.4 / 18.0 / 16.1% |
 | power | 14.7 mW | 14.7 mW |
 
-Two planted faults live in the bank's configuration. Bits 0 and 1 crossed in both the schematic and the drawing give dnl_lsb = 2.04 at ff_cold and fail bank_linearity, and the last unit of bit 3 on the tankp side left off its Metal5 strap fails LVS. The loop configuration keeps the two faults of the pump filter and the logic. The loop configuration simulates the netlist of `make extract`, in which `netreduce` folds those floating pieces into the capacitances between the nets they touch and merges the identical unit switches (same note). The bank's schematic carried no wire estimates of its own, and the top level's estimates of the tank, band and vctrl wires outside the bank stay.
+Two planted faults live in the bank's configuration. Bits 0 and 1 crossed in both the schematic and the drawing give dnl_lsb = 2.04 at ff_cold and fail bank_linearity, and the last unit of bit 3 on the tankp side left off its Metal5 strap fails LVS. The loop configuration keeps the two faults of the pump filter and the logic. The loop configuration simulates the netlist of `make extract`, in which `netreduce` folds those floating pieces into the capacitances between the nets they touch and merges the identical unit switches, resistors and capacitors, which ngspice scales exactly by m (same note). The bank's schematic carried no wire estimates of its own, and the top level's estimates of the tank, band and vctrl wires outside the bank stay.
 
 ### Oscillator
 

@@ -40,4 +40,6 @@ vco bench with the extracted bank (`signoff sim signoff/gamlock.toml vco`), pres
 
 With the extraction included as Magic writes it, one oscillator deck of the model bench (three 4.5 ns points at tt, run alone) took 19.3 s against 14.1 s with the schematic bank, and the clean-clone CI of that drawing (commit 5dabfab) took 71.5 minutes. Of the difference, about 12% came from the 15 unit switches as separate devices and the rest from 356 wiring capacitors, 162 of them on 30 floating pieces of the bias resistors that touch only capacitors.
 
-`make extract` now writes the netlist that the loop configuration simulates (`extracted` in `signoff/gamlock.toml`). `netreduce` removes each floating piece by the star-mesh transform, which keeps every capacitance between the remaining nets exact, sums parallel capacitors, and merges identical transistor lines into one with m. The bank's own configuration still judges Magic's netlist as it is. The same deck took 14.4 s with the reduced netlist, and its amplitudes differed from the full extraction's by 0.03% or less. The reduced netlist holds 341 of Magic's 577 fF, because the capacitance of the floating pieces to the substrate reaches no net that carries signal.
+`make extract` now writes the netlist that the loop configuration simulates (`extracted` in `signoff/gamlock.toml`). `netreduce` removes each floating piece by the star-mesh transform, which keeps every capacitance between the remaining nets exact, sums parallel capacitors, and merges identical lines of a kit transistor, rppd or cap_cmim into one with m. The bank's own configuration still judges Magic's netlist as it is. The same deck took 14.4 s with the reduced netlist, and its amplitudes differed from the full extraction's by 0.03% or less. The reduced netlist holds 341 of Magic's 577 fF, because the capacitance of the floating pieces to the substrate reaches no net that carries signal.
+
+The 15 unit switches each carry two rppd bias resistors and two cap_cmim, so after the switches were merged the netlist still held 30 of each, in groups of 1, 2, 4 and 8 on the same nets. Merging those too leaves 36 device lines of 91. One oscillator point at tt (band 8, 0.6 V, 3.5 ns) gave the same frequency to nine digits and the same amplitude to eight, and ran about 4% faster over three runs each (3.82 to 4.06 s of CPU against 3.99 to 4.18 s).
