@@ -128,7 +128,7 @@ Two planted faults live in the bank's configuration. Bits 0 and 1 crossed in bot
 | oscillator power, largest band | 2.72 mW | 2.13 mW | 3.44 mW | |
 | largest \|Vgs\|, \|Vgd\|, \|Vds\| of tank, bank, varactor, divider and buffer devices | 1.23 V | 1.16 V | 1.28 V | at most 1.32 V at ff_cold |
 
-Every bench that measures the oscillator uses one test circuit, `benches/lib/oscillator_circuit.sp`: the bias block, the varactor bias, the oscillator, the bank and the coil, the first divider with an estimate of its next stage, and the output buffer into the converter's clock load, with vctrl behind R1 (8.8 kΩ) and C2 (1.2 pF) beside the varactors. Every run starts from a 50 mV kick and lasts 3.5 ns at 3.1 ps steps, and its frequency is taken from 2.5 ns on, once the amplitude has settled, which `pllmeasure freq --settled` checks. The slow nodes (vctrl and the varactor gates behind their resistors) still drift by about 0.2 MHz/ns there, so the settled oscillator in the loop runs about 3 MHz lower at the same vctrl (note on the one oscillator test circuit). The vco bench (`benches/vco_bench.sh`) runs every band at both ends of the control range, two runs at a time. The stress figures come from these runs. The pushing pair runs in the band whose straight line between its ends puts 6.4 GHz nearest vctrl 0.6 V, at that vctrl. The local gain and the amplitude over the lock ranges come from the model bench's oscillator table (0.1 V steps wherever a band lies within 40 MHz of 6.24 to 6.56 GHz). The window for the local gain is 0.70 to 1.43 of Icp·R1·335 MHz/V over the corner's Icp·R1, which is 234 to 479 MHz/V at tt, 248 to 506 MHz/V at ss_hot and 222 to 454 MHz/V at ff_cold.
+Every bench that measures the oscillator uses one test circuit, `benches/lib/oscillator_circuit.sp`: the bias block, the varactor bias, the oscillator, the bank and the coil, the first divider with an estimate of its next stage, and the output buffer into the converter's clock load, with vctrl behind R1 (8.8 kΩ) and C2 (1.2 pF) beside the varactors. Every run starts from a 50 mV kick and lasts 3.0 ns at 3.1 ps steps, and its frequency is taken from 2.5 ns on, once the amplitude has settled, which `pllmeasure freq --settled` checks. The slow nodes (vctrl and the varactor gates behind their resistors) still drift by about 0.2 MHz/ns there, so the settled oscillator in the loop runs about 3 MHz lower at the same vctrl (note on the one oscillator test circuit). The vco bench (`benches/vco_bench.sh`) runs every band at both ends of the control range, two runs at a time. The stress figures come from these runs. The pushing pair runs in the band whose straight line between its ends puts 6.4 GHz nearest vctrl 0.6 V, at that vctrl. The local gain and the amplitude over the lock ranges come from the model bench's oscillator table (0.1 V steps wherever a band lies within 40 MHz of 6.24 to 6.56 GHz). The window for the local gain is 0.70 to 1.43 of Icp·R1·335 MHz/V over the corner's Icp·R1, which is 234 to 479 MHz/V at tt, 248 to 506 MHz/V at ss_hot and 222 to 454 MHz/V at ff_cold.
 
 ### Phase noise
 

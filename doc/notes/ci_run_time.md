@@ -52,7 +52,7 @@ The e637a36 figures per run are one `signoff sim` of each bench at tt on that co
 - One oscillator test circuit, and one run definition for it, in every bench that measures the oscillator (note on the one oscillator test circuit). The loop bench's band search and the behavioural oscillator share the model's own block runs, and the chain and fit decks are gone (note on the loop bench within the CI budget).
 - The loop bench's settling run is one run, not one to the step and another through it. The dividers are released at 6 ns and the slice is 12.5 ns. The behavioural runs step at most 20 ps.
 - The phase_noise bench and the model bench's oscillator noise take a lighter kick run and both .noise frequencies in one call (note on the phase_noise bench's cost).
-- The vco bench's runs are 3.5 ns, and its currents are averaged over whole cycles (note on the vco bench on the test circuit).
+- The vco bench's runs are 3.0 ns, and its currents are averaged over whole cycles (note on the vco bench on the test circuit).
 - Oscillator runs take their frequency from 2.5 ns on, once the amplitude has settled, which cut an eighth off every oscillator deck.
 
 ## Levers measured and not taken

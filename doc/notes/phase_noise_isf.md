@@ -6,7 +6,7 @@ The phase_noise bench estimates the oscillator's phase noise at 1 MHz by the met
 
 | run | steps | bands | what it gives |
 |---|---|---|---|
-| frequency | 50 a cycle, 3.5 ns, frequency from 2.5 ns on once the amplitude has settled | every candidate | f(band, vctrl) for the band model and the lock point |
+| frequency | 50 a cycle, 3.0 ns, frequency from 2.5 ns on once the amplitude has settled | every candidate | f(band, vctrl) for the band model and the lock point |
 | slow-port kicks | 50 a cycle, 11 ns | every band that can lock | frequency sensitivity of the varactor gates, tail gate and vmid, amplitude and tank power |
 | slow-node .noise | one bias point | every band that can lock | noise voltage of each slow node |
 | tank impedance | .ac, tail off | every band that can lock | Q and parallel resistance for Leeson's figure |
