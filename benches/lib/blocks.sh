@@ -255,7 +255,9 @@ END
 # The reference reaches the detector through refbuf with the clk_logic stage
 # beside it, and the feedback through the last divider stage with the div64
 # stage beside it, so both inputs have their own edges and loads. vctrl is held
-# at vmid, and the pump charge is taken over one reference cycle.
+# at vmid, and the pump charge is taken over one reference cycle. The divider
+# clock's first edge is at time zero, because the deck sits at its operating
+# point until then and a lead time costs steps without moving a figure.
 detector_paths() {
   cat <<END
 vref ref_src 0 pulse(0 {vdd} {ref_delay} 150p 150p {2.5n-150p} 5n)
@@ -264,10 +266,10 @@ $(instance xrefbuf refbuf in=ref_in out=fref)
 xbuf_clk_logic fref_logic fref vdd 0 sg13g2_buf_1
 $(instance xclk_logic tspc2 clk=fref_logic q=clk_logic rst=0)
 cw_fref fref 0 15f
-vclk clk_src 0 pulse(0 {vdd} 0.5n 150p 150p {1.25n-150p} 2.5n)
+vclk clk_src 0 pulse(0 {vdd} 0 150p 150p {1.25n-150p} 2.5n)
 rclk clk_src clk_in 50
 $(instance xclkbuf refbuf in=clk_in out=div16)
-vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+vrst rst_src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 rrst rst_src div_rst 200
 $(instance xdiv32 tspc2 clk=div16 q=fdiv rst=div_rst)
 xbuf_div64 fdiv_logic fdiv vdd 0 sg13g2_buf_1
@@ -297,8 +299,9 @@ vhold hold 0 $vmid
 rsense hold vctrl 1
 .control
 set num_threads=1
-tran 5p 16n 0 5p
-meas tran t_fdiv when v(fdiv)=$half rise=1 td=12n
+save v(fref) v(fdiv) v(ref_in) v(up) v(dn) i(vhold)
+tran 5p 15.5n 0 5p
+meas tran t_fdiv when v(fdiv)=$half rise=1 td=11.5n
 let from = t_fdiv - 2.5n
 let to = t_fdiv + 2.5n
 meas tran t_fref when v(fref)=$half rise=1 td=\$&from
@@ -315,7 +318,7 @@ meas tran dn_fall when v(dn)=$half fall=1 td=\$&edge_from
 * ("ft_polyfit failed"), which happened at ss_hot.
 meas tran fref_low when v(fref)=$low rise=1 td=\$&from
 meas tran fref_high when v(fref)=$high rise=1 td=\$&fref_low
-meas tran fdiv_low when v(fdiv)=$low rise=1 td=12n
+meas tran fdiv_low when v(fdiv)=$low rise=1 td=11.5n
 meas tran fdiv_high when v(fdiv)=$high rise=1 td=\$&fdiv_low
 meas tran up_low when v(up)=$low rise=1 td=\$&edge_from
 meas tran up_high when v(up)=$high rise=1 td=\$&up_low
@@ -555,8 +558,11 @@ measure_blocks() {
   plain_deck "$root/benches/blocks/filter_values.sp" "$dir/filter.sp" vmid=$vmid
   # The first detector run shows where the feedback edge falls. The second puts
   # it 15 ps to the other side of the zero-charge point that a nominal 200 uA
-  # pump would give, and zero charge is interpolated between the two.
-  local guess=3.1e-9
+  # pump would give, and zero charge is interpolated between the two. The runs
+  # stay apart, because the pump's charge depends on the offsets of the cycles
+  # before it. A second point taken later in the first run moved pfd_offset_s
+  # by up to 0.38 ps.
+  local guess=2.6e-9
   detector_runs() {
     local first offset charge zero
     first=$(detector_run detector_1 $guess) || return 1
