@@ -40,6 +40,13 @@ divider_slave_n:xosc.xdiv1.tracks:xosc.xdiv1.clkn:xosc.xdiv1.tails
 buffer_p:xosc.clk_out_n:xosc.xbuf.gatep:xosc.xbuf.tail buffer_n:xosc.clk_out_p:xosc.xbuf.gaten:xosc.xbuf.tail"
 
 voltage() { [ "$1" = 0 ] && echo 0 || echo "v($1)"; }
+stress_nodes() {  # every node that the stress lines read, once
+  local device name drain gate source node
+  for device in $devices; do
+    IFS=: read -r name drain gate source <<< "$device"
+    for node in $drain $gate $source; do [ "$node" = 0 ] || echo "v($node)"; done
+  done | sort -u | tr '\n' ' '
+}
 stress_lines() {
   local device name drain gate source
   for device in $devices; do
@@ -78,6 +85,7 @@ END
 .options method=trap
 .control
 set num_threads=1
+save v(tankp) v(tankn) i(vtank) i(vosc) i(vib) $(stress_nodes)
 tran $osc_step $osc_stop 0 $osc_step
 let vdiff = v(tankp)-v(tankn)
 meas tran first_rise when vdiff=0 rise=1 from=$osc_from to=$osc_stop

@@ -3,9 +3,10 @@
 # release_at, reference_hz and step_hz.
 
 # The behavioural oscillator leaves no tank to resolve, so the deck may take
-# steps up to 20 ps. vctrl then follows the 10 ps run within 0.05 mV, and the
-# phase figures, timed by the cubic through the samples around each edge, move
-# by under 0.1 ps (note on the loop bench within the CI budget).
+# steps up to 20 ps. vctrl then follows the 10 ps run within 0.05 mV, and
+# settled_ps, timed by the cubic through the samples around each edge, moves by
+# 0.08 ps and the mean error by 0.3 ps (note on the loop bench within the CI
+# budget).
 behavioural_step=20p
 
 # BEHAVIOURAL OSCILLATOR

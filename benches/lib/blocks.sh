@@ -47,6 +47,7 @@ write_oscillator_points() {  # file points_file
     echo "set num_threads=1"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
+    echo "save v(tankp) v(tankn) v(xosc.clk_out_p) v(xosc.clk_out_n)"
     while read -r band vc; do
       for bit in 0 1 2 3; do echo "alter vb$bit dc = $(level $(( band >> bit & 1 )))"; done
       cat <<END
@@ -386,6 +387,7 @@ xflop flop flopb fdiv vdd vdd vdd 0 sg13g2_dfrbp_1   $ detector input
 set num_threads=1
 $(for bit in 0 1 2 3; do echo "alter vb$bit dc = $(level $(( band >> bit & 1 )))"; done)
 alter vctl dc = $vc
+save v(tankp) v(tankn) v(div1p) v(div1n) v(div2p) v(div2n) v(div4) v(div8) v(div16) v(fdiv) v(div_release)
 tran $osc_step 8n 0 $osc_step
 meas tran t_release when v(div_release)=$half rise=1
 meas tran fdiv_low when v(fdiv)=$(calc "0.1 * $vdd") rise=1 td=\$&t_release

@@ -61,6 +61,7 @@ isf_frequency() {  # band vctrl
       cat <<END
 .control
 set num_threads=1
+save v(tankp) v(tankn)
 tran $osc_step $osc_stop 0 $osc_step
 let vdiff = v(tankp)-v(tankn)
 set wr_singlescale
@@ -105,6 +106,7 @@ isf_sweep_deck() {  # file band vctrl
     done
     echo ".control"
     echo "set num_threads=1"
+    echo "save v(tankp) v(tankn) i(vtank)$(for port in $isf_ports; do for node in $(isf_node $port); do echo -n " v($node)"; done; done)"
     echo "tran $osc_step $(isf_calc "$isf_sweep_settle + $index * $isf_sweep_spacing + 0.5e-9") 0 $osc_step"
     echo "let vdiff = v(tankp)-v(tankn)"
     isf_swing_lines $isf_sweep_settle
@@ -167,6 +169,7 @@ isf_kick_deck() {  # file band vctrl period
     cat <<END
 .control
 set num_threads=1
+save v(tankp) v(tankn) i(vtank)
 tran $step $stop 0 $step
 let vdiff = v(tankp)-v(tankn)
 $(isf_swing_lines $isf_kick_start)
