@@ -55,25 +55,25 @@ The phase-noise estimator (`pllnoise isf`) takes the impulse sensitivity functio
 
 ## Results
 
-The capacitor bank is simulated as extracted from its drawn layout (capacitance only) in every bench of the loop configuration that holds it: vco, phase_noise, model, loop and pfd_cp. Every other block is simulated from its schematic. The source column says whether each figure comes from the model, the schematic or extracted layout. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The figures come from the clean-clone `.ci/run` of commit a355c94, except where a table names another run.
+The capacitor bank is simulated as extracted from its drawn layout (capacitance only) in every bench of the loop configuration that holds it: vco, phase_noise, model, loop and pfd_cp. Every other block is simulated from its schematic. The source column says whether each figure comes from the model, the schematic or extracted layout. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The figures come from the clean-clone `.ci/run` of commit 519435b, except where a table names another run.
 
 | row | limit | tt | ss_hot | ff_cold | source, bench |
 |---|---|---|---|---|---|
 | band_low | ≤ 6.24 GHz | 5.988 | 5.809 | 6.146 | schematic with the extracted bank, vco |
 | band_high | ≥ 6.56 GHz | 6.783 | 6.639 | 6.890 | schematic with the extracted bank, vco |
-| band_overlap | ≥ 30% | 353 | 278 | 439 | schematic with the extracted bank, vco |
+| band_overlap | ≥ 30% | 353 | 277 | 438 | schematic with the extracted bank, vco |
 | phase_noise | ≤ -104 dBc/Hz | -108.5 | -106.3 | -109.6 | ISF estimate from runs of the schematic with the extracted bank, phase_noise |
 | static_phase_error | ≤ 30 ps, 10 samples | 28.9 | 4.5 | 4.6 | schematic, pfd_cp (samples at tt) |
-| reference_spur | ≤ -42 dBc, 10 samples (stretch -45) | -64.9 | -66.7 | -74.0 | schematic, pfd_cp |
-| bandwidth_low | ≥ 3 MHz | 3.25 | 3.02 | 3.03 | model fed by runs with the extracted bank, model |
-| bandwidth_high | ≤ 6 MHz | 5.21 | 5.03 | 5.25 | model fed by runs with the extracted bank, model |
-| phase_margin | ≥ 55° | 61.9 | 63.5 | 58.4 | model fed by runs with the extracted bank, model |
+| reference_spur | ≤ -42 dBc, 10 samples (stretch -45) | -64.9 | -66.8 | -73.9 | schematic, pfd_cp |
+| bandwidth_low | ≥ 3 MHz | 3.24 | 3.03 | 3.02 | model fed by runs with the extracted bank, model |
+| bandwidth_high | ≤ 6 MHz | 5.23 | 5.04 | 5.27 | model fed by runs with the extracted bank, model |
+| phase_margin | ≥ 55° | 61.8 | 63.5 | 58.3 | model fed by runs with the extracted bank, model |
 | jitter | ≤ 1.5 ps rms (stretch 1.1) | 0.53 | 0.72 | 0.42 | model estimate from device noise, model |
 | cold_lock | ≤ 20 µs | 11.1 | 11.5 | 11.2 | model around the Verilated logic, model |
 | relock | ≤ 2 µs | not built | | | |
-| lock_typical, lock_corners | ≤ 2 ps | 0.90 | 0.75 | 0.64 | settling run (behavioural oscillator on the model's curve of runs with the extracted bank, other blocks schematic), loop |
+| lock_typical, lock_corners | ≤ 2 ps | 0.90 | 0.76 | 0.68 | settling run (behavioural oscillator on the model's curve of runs with the extracted bank, other blocks schematic), loop |
 | model_phase_step | ≤ 20% | 11.6 | 14.7 | 11.0 | model on its own parameter file against the settling run, loop |
-| model_reference_step | ≤ 20% | 17.0 | 18.2 | 15.6 | model on its own parameter file against the settling run, loop |
+| model_reference_step | ≤ 20% | 17.0 | 18.2 | 15.7 | model on its own parameter file against the settling run, loop |
 | power | ≤ 40 mW at tt | 14.7 | | | schematic with the extracted bank, loop (ten transistor cycles) |
 | logic_bench | 0 failures | 0 | | | model around the Verilated logic, logic |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus, logic |
@@ -119,10 +119,10 @@ Two planted faults live in the bank's configuration. Bits 0 and 1 crossed in bot
 |---|---|---|---|---|
 | lowest frequency of the slowest band (vctrl 0.3 V) | 5.988 GHz | 5.809 GHz | 6.146 GHz | at most 6.24 GHz |
 | highest frequency of the fastest band (vctrl vdd - 0.3 V) | 6.783 GHz | 6.639 GHz | 6.890 GHz | at least 6.56 GHz |
-| smallest overlap of adjacent bands, share of the band step | 353% | 278% | 439% | at least 30% |
-| local gain dF/dV over every lock point, lowest and highest (model bench) | 253 to 411 MHz/V | 253 to 430 MHz/V | 232 to 378 MHz/V | |
-| largest deviation of a step's local gain from its band's mean (model bench, band) | 17.7% (7) | 19.0% (6) | 22.0% (7) | |
-| pushing dF/dI of the tail near the 6.4 GHz lock point (band, vctrl) | -28.9 MHz/mA (6, 0.549 V) | +12.7 MHz/mA (3, 0.590 V) | -59.0 MHz/mA (10, 0.626 V) | |
+| smallest overlap of adjacent bands, share of the band step | 353% | 277% | 438% | at least 30% |
+| local gain dF/dV over every lock point, lowest and highest (model bench) | 252 to 413 MHz/V | 254 to 431 MHz/V | 231 to 379 MHz/V | |
+| largest deviation of a step's local gain from its band's mean (model bench, band) | 17.9% (7) | 19.4% (6) | 21.9% (7) | |
+| pushing dF/dI of the tail near the 6.4 GHz lock point (band, vctrl) | -28.7 MHz/mA (6, 0.549 V) | +12.4 MHz/mA (3, 0.589 V) | -59.1 MHz/mA (10, 0.625 V) | |
 | differential amplitude, every band at both ends | 0.65 to 0.84 V | 0.46 to 0.68 V | 0.84 to 1.00 V | |
 | differential amplitude inside 6.24 to 6.56 GHz (model bench) | 0.70 to 0.79 V | 0.56 to 0.65 V | 0.85 to 0.93 V | |
 | oscillator power, largest band | 2.72 mW | 2.13 mW | 3.44 mW | |
@@ -134,16 +134,16 @@ Every bench that measures the oscillator uses one test circuit, `benches/lib/osc
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| ISF estimate at 1 MHz, worst band that can lock at 6.24 or 6.56 GHz | -108.6 dBc/Hz | -106.3 dBc/Hz | -109.5 dBc/Hz | at most -104 dBc/Hz |
-| worst case (band, frequency, vctrl) | 4, 6.560 GHz, 0.766 V | 1, 6.560 GHz, 0.753 V | 8, 6.560 GHz, 0.907 V | |
+| ISF estimate at 1 MHz, worst band that can lock at 6.24 or 6.56 GHz | -108.5 dBc/Hz | -106.3 dBc/Hz | -109.6 dBc/Hz | at most -104 dBc/Hz |
+| worst case (band, frequency, vctrl) | 4, 6.560 GHz, 0.765 V | 1, 6.560 GHz, 0.753 V | 8, 6.560 GHz, 0.906 V | |
 | Leeson's equation in the same case (measured Q and amplitude, F = 3) | -112.1 dBc/Hz | -109.7 dBc/Hz | -114.5 dBc/Hz | |
 | varactor gate resistors | -112.2 | -109.4 | -115.6 | |
-| cross-coupled pair | -117.1 | -113.8 | -120.0 | |
-| coil | -117.3 | -114.2 | -120.0 | |
-| tail filter | -118.7 | -141.7 | -113.4 | |
+| cross-coupled pair | -116.9 | -113.8 | -120.7 | |
+| coil | -117.0 | -114.0 | -119.6 | |
+| tail filter | -118.7 | -141.8 | -113.4 | |
 | varactor bias taps | -119.4 | -116.7 | -122.6 | |
-| tail device | -119.6 | -118.3 | -120.3 | |
-| bank switches and wiring | -130.8 | -129.4 | -133.5 | |
+| tail device | -119.6 | -118.5 | -120.9 | |
+| bank switches and wiring | -130.6 | -129.2 | -133.9 | |
 | bias block | -133.3 | -154.4 | -129.4 | |
 
 The phase_noise bench (`benches/phase_noise_bench.sh`) finds every band that can lock at 6.24 and at 6.56 GHz (five at tt, two to six at the other corners) and its lock vctrl. The tank's kick run and the 16-point .noise run once for each target, in the band whose lock vctrl lies nearest 0.6 V, and that band's tank sources serve the other bands of the same target. In a run with the tank part done in every band the tank sources of one target agreed within 0.34 dB. The bias path is kicked in every band. The source lines are in dBc/Hz for the worst case.
@@ -168,12 +168,12 @@ The pfd_cp bench (`benches/pfd_cp_bench.sh`) drives the detector through refbuf 
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| smallest bandwidth (band, vctrl) | 3.25 MHz (8, 0.30 V) | 3.02 MHz (8, 0.84 V) | 3.03 MHz (12, 0.30 V) |
-| largest bandwidth (band, vctrl) | 5.21 MHz (3, 0.64 V) | 5.03 MHz (0, 0.59 V) | 5.25 MHz (6, 0.67 V) |
-| smallest phase margin | 61.9° | 63.5° | 58.4° |
-| local gain over the lock points | 253 to 411 MHz/V | 253 to 430 MHz/V | 232 to 378 MHz/V |
+| smallest bandwidth (band, vctrl) | 3.24 MHz (8, 0.30 V) | 3.03 MHz (8, 0.84 V) | 3.02 MHz (12, 0.30 V) |
+| largest bandwidth (band, vctrl) | 5.23 MHz (3, 0.64 V) | 5.04 MHz (0, 0.59 V) | 5.27 MHz (6, 0.67 V) |
+| smallest phase margin | 61.8° | 63.5° | 58.3° |
+| local gain over the lock points | 252 to 413 MHz/V | 254 to 431 MHz/V | 231 to 379 MHz/V |
 | jitter, 10 kHz to 100 MHz (worst lock point) | 0.53 ps | 0.72 ps | 0.42 ps |
-| of which pump | 520 fs | 704 fs | 404 fs |
+| of which pump | 520 fs | 704 fs | 405 fs |
 | of which filter resistor | 79 fs | 103 fs | 53 fs |
 | of which oscillator | 65 fs | 92 fs | 77 fs |
 | of which bias block | 59 fs | 80 fs | 33 fs |
@@ -181,7 +181,7 @@ The pfd_cp bench (`benches/pfd_cp_bench.sh`) drives the detector through refbuf 
 | cold lock at 195, 200, 205 MHz | 11.06, 10.76, 10.62 µs | 11.52, 11.19, 10.86 µs | 11.19, 10.89, 10.67 µs |
 | worst cold lock: start-up, search, settling | 1.05, 9.64, 0.37 µs | 1.05, 9.64, 0.84 µs | 1.05, 9.64, 0.50 µs |
 | lock flag after enable, worst reference | 13.3 µs | 13.3 µs | 13.3 µs |
-| whole bench, CPU | 10.4 minutes | 10.1 minutes | 12.7 minutes |
+| whole bench, CPU | 10.3 minutes | 9.6 minutes | 12.1 minutes |
 
 The model bench (`benches/model_bench.sh`) measures every block at the corner through `benches/lib/blocks.sh`: the oscillator's frequency and amplitude in every band at 0.1 V steps near the lock ranges (runs of the oscillator test circuit, shared between three ngspice processes, with the pump, filter and detector decks beside them), the pump's currents against vctrl from the bias block, the detector's reset pulse and offset through refbuf and the TSPC stages, the divider delay, the filter's values, the preset switches and the noise of every source. The linear analysis covers every band at every vctrl where it can lock inside 6.24 to 6.56 GHz, with the local gain there and the reset trim. Cold lock runs the Verilated logic from reset to the point where the phase error enters and stays within 10 ps. The jitter is the model's estimate from simulated device noise at the lock points of highest and lowest local gain, the worse of the two. The reference is noiseless in it, and a user adds the reference's own noise through the loop's transfer from the reference, which is 32·G/(1+G) with G the open-loop gain of the table's filter, pump and local gain.
 
@@ -189,18 +189,18 @@ The model bench (`benches/model_bench.sh`) measures every block at the corner th
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| settled phase error, largest distance from the mean over the 20 reference cycles before the reference step (settling run) | 0.90 ps | 0.75 ps | 0.64 ps | at most 2 ps |
-| mean phase error over those cycles (feedback early) | -3.3 ps | -1.2 ps | -2.9 ps | |
-| model's curve and behavioural oscillator at the preset vctrl: frequency, local gain | 6.400000 and 6.399989 GHz, 364.0 and 365.2 MHz/V | 6.400000 and 6.399971 GHz, 402.3 and 400.1 MHz/V | 6.400000 and 6.400003 GHz, 352.6 and 354.0 MHz/V | within 0.5 MHz and 1% |
-| error enters and stays within 10 ps of that mean, after the first edge | 277 ns | 232 ns | 277 ns | |
-| band, preset vctrl where the model's curve crosses 6.4 GHz, and the settling run's vctrl in lock | 6, 0.563 V, 0.562 V | 3, 0.595 V, 0.595 V | 10, 0.644 V, 0.644 V | |
+| settled phase error, largest distance from the mean over the 20 reference cycles before the reference step (settling run) | 0.90 ps | 0.76 ps | 0.68 ps | at most 2 ps |
+| mean phase error over those cycles (feedback early) | -3.3 ps | -1.3 ps | -3.1 ps | |
+| model's curve and behavioural oscillator at the preset vctrl: frequency, local gain | 6.400000 and 6.400013 GHz, 364.3 and 365.5 MHz/V | 6.400000 and 6.400001 GHz, 402.4 and 400.1 MHz/V | 6.400000 and 6.399988 GHz, 353.1 and 354.6 MHz/V | within 0.5 MHz and 1% |
+| error enters and stays within 10 ps of that mean, after the first edge | 277 ns | 237 ns | 272 ns | |
+| band, preset vctrl where the model's curve crosses 6.4 GHz, and the settling run's vctrl in lock | 6, 0.562 V, 0.562 V | 3, 0.595 V, 0.594 V | 10, 0.644 V, 0.644 V | |
 | model on its own parameter file against the settling run, 100 ps phase step | 11.6% | 14.7% | 11.0% | at most 20% |
-| model on its own parameter file against the settling run, 200 to 201 MHz reference step | 17.0% | 18.2% | 15.6% | at most 20% |
+| model on its own parameter file against the settling run, 200 to 201 MHz reference step | 17.0% | 18.2% | 15.7% | at most 20% |
 | ten transistor cycles at 201 MHz: output cycles per feedback cycle | 32 | 32 | 32 | exactly 32 |
-| ten transistor cycles at 201 MHz: rise of vctrl (of the zero node) | 60.5 mV (5.7 mV) | 55.7 mV (3.9 mV) | 68.3 mV (8.2 mV) | above zero |
+| ten transistor cycles at 201 MHz: rise of vctrl (of the zero node) | 60.7 mV (5.7 mV) | 55.9 mV (3.9 mV) | 68.3 mV (8.2 mV) | above zero |
 | supply power of every analog block in lock, ten transistor cycles | 14.7 mW | 10.8 mW | 19.0 mW | at most 40 mW at tt |
-| whole-transistor settling run of 600 ns, projected at the ten cycles' pace | 49.8 minutes | 45.9 minutes | 50.4 minutes | |
-| settling and reference-step run, ten transistor cycles, whole bench (wall, CPU) | 5.7, 5.1, 13.5, 14.1 minutes | 6.2, 4.7, 13.4, 14.1 minutes | 5.6, 5.1, 13.4, 14.2 minutes | |
+| whole-transistor settling run of 600 ns, projected at the ten cycles' pace | 64.9 minutes | 58.4 minutes | 60.1 minutes | |
+| settling and reference-step run, ten transistor cycles, whole bench (wall, CPU) | 6.9, 6.6, 16.9, 17.6 minutes | 6.7, 6.0, 15.9, 16.7 minutes | 6.8, 6.1, 16.3, 17.2 minutes | |
 
 The loop bench (`benches/loop_bench.sh`) takes the specification's two-run substitute for the closed loop, because a whole-transistor run that settles to 2 ps from a 100 ps phase error needs about 600 ns and projects to over an hour a corner beside the rest of CI (note on the lock rows missed at the end of a 400 ns transistor run). It first measures the blocks at the corner into the model's parameter file (`measure_blocks PARAMS loop 6.4e9` of `benches/lib/blocks.sh`): the band search of the logic on the oscillator test circuit, the chosen band's rows at 0.1 V steps, the pump, filter, detector and divider. The preset voltage is where the model's curve of that band crosses 6.4 GHz. The settling run has the behavioural oscillator and divider of `benches/behavioural/` and every other block on transistors. The behavioural oscillator's f(vctrl) is the model's own curve of the band, every 10 mV, and its amplitude, varactor load, divider delay, release latency and edge come from the same block runs, so the model and the settling run describe one oscillator. A short run of the behavioural oscillator alone prints its frequency and local gain at the preset voltage beside the model's, and the bench stops if they differ by more than 0.5 MHz or 1% of local gain. The settling run starts with the feedback 100 ps behind the reference at the detector, settles for 600 ns, and then sees the reference step from 200 to 201 MHz. settled_ps is taken over the 20 cycles before the step. Ten reference cycles at 201 MHz then run with every block on transistors, started in lock at the settling run's vctrl and phase error, and must show 32 output cycles per feedback cycle and a rising vctrl. The model repeats both steps from the same start on its own parameter file, unmodified, and the agreement is the rms difference of the two vctrl waveforms over the window after each step, over the rms of the settling run's own excursion from the initial value (phase step) or the final value (reference step). The whole-transistor settling run is the make target `loop-transistor`. `make loop` runs the bench at a corner under signoff, shows each stage with the minutes so far and its projection, and ends with a summary: whether the loop locked, the band, output frequency, lock vctrl, mean phase error, settled ripple and settling time, and the files that hold the waveforms with their columns.
 
@@ -239,7 +239,7 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 
 | command | what it does |
 |---|---|
-| `make check` | the tests: builds everything (the Verilated logic too), runs the unit tests, runs `signoff run` on every configuration in `signoff/`, and prints the open items (this is what `.ci/run` calls, which then prints the run's CPU); 27 and 39 minutes on 8 cores and 167 and 229 core-minutes in two runs of the same design (commits a355c94 and ce7817f), so 85 to 115 minutes on 2; the budget of 150 core-minutes is not held yet (pending list, ci_time) |
+| `make check` | the tests: builds everything (the Verilated logic too), runs the unit tests, runs `signoff run` on every configuration in `signoff/`, and prints the open items (this is what `.ci/run` calls, which then prints the run's CPU); 31 minutes on 8 cores and 175 core-minutes in the run of commit 519435b (167 and 229 for the same earlier design, a355c94 and ce7817f), so about 90 minutes on 2; the budget of 150 core-minutes is not held yet (pending list, ci_time) |
 | `make loop` | the loop bench at a corner (`CORNER`, default tt): band search, settling run, ten transistor cycles and the model comparison, with a line for each stage as it starts and a summary at the end, about 15 minutes at tt on an idle machine |
 | `make loop-transistor` | the whole transistor loop settling from a 100 ps phase error for 600 ns (`CORNER`, `SETTLE_TIME`), about an hour a corner |
 | `make blocks` | every block's testbench at tt (`CORNER=ss_hot`, `ff_cold` or a crossing name of `benches/lib/header.sh` for the others) |

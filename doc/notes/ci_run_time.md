@@ -34,34 +34,42 @@ A machine may have only 2 cores, and a CI run that has not finished in 120 minut
 
 on this machine's 8 cores, and `.ci/run` prints the same total from bash's `times` as its last figure line. Each bench prints cpu_minutes (its own CPU and that of every run it waited for) beside wall_minutes, and the table takes them from the benches' command.log files.
 
-| bench | runs | e637a36 (by bench, one tt run each) | b921cf7 | a355c94 | ce7817f |
-|---|---|---|---|---|---|
-| loop | 3 corners | 44.9 a run, about 135 | 16.1, 15.3, 16.1 (47.5) | 14.1, 14.1, 14.2 (42.4) | 19.1, 19.0, 19.1 (57.2) |
-| model | 3 corners | 18.4 a run, about 55 | 12.1, 11.7, 14.6 (38.5) | 10.4, 10.1, 12.7 (33.1) | 14.5, 13.9, 16.7 (45.1) |
-| model, fault filter_r1_half | 3 corners | about 55 | 12.4, 12.7, 15.6 (40.7) | 8.8, 8.6, 10.7 (28.2) | 13.6, 13.4, 16.8 (43.7) |
-| pfd_cp | 3 corners and 10 samples at tt | 2.7 a run, about 35 | 2.1 to 2.9 a run (30.3) | 1.7 to 2.5 a run (26.8) | 2.5 to 3.2 a run (34.4) |
-| phase_noise | 3 corners | 11.7 a run, about 35 | 7.4, 5.1, 7.6 (20.0) | 6.5, 4.8, 6.7 (17.9) | 8.7, 5.9, 8.9 (23.6) |
-| vco | 3 corners | 7.2 a run, about 22 | 4.5, 4.2, 4.5 (13.2) | 3.9, 3.7, 3.9 (11.5) | 5.0, 4.8, 5.1 (14.8) |
-| build, unit tests, bank configuration, lpf, logic and its fault | | | about 8 | about 7 | about 10 |
-| whole run | | about 350 | 198.3 (32.4 minutes wall) | 167.1 (27.2 minutes wall) | 228.8 (39.2 minutes wall) |
+| bench | runs | e637a36 (by bench, one tt run each) | b921cf7 | a355c94 | ce7817f | 519435b |
+|---|---|---|---|---|---|---|
+| loop | 3 corners | 44.9 a run, about 135 | 16.1, 15.3, 16.1 (47.5) | 14.1, 14.1, 14.2 (42.4) | 19.1, 19.0, 19.1 (57.2) | 17.6, 16.7, 17.2 (51.4) |
+| model | 3 corners | 18.4 a run, about 55 | 12.1, 11.7, 14.6 (38.5) | 10.4, 10.1, 12.7 (33.1) | 14.5, 13.9, 16.7 (45.1) | 10.3, 9.6, 12.1 (32.0) |
+| model, fault filter_r1_half | 3 corners | about 55 | 12.4, 12.7, 15.6 (40.7) | 8.8, 8.6, 10.7 (28.2) | 13.6, 13.4, 16.8 (43.7) | 8.2, 7.6, 10.0 (25.8) |
+| pfd_cp | 3 corners and 10 samples at tt | 2.7 a run, about 35 | 2.1 to 2.9 a run (30.3) | 1.7 to 2.5 a run (26.8) | 2.5 to 3.2 a run (34.4) | 2.1 to 2.8 a run (29.9) |
+| phase_noise | 3 corners | 11.7 a run, about 35 | 7.4, 5.1, 7.6 (20.0) | 6.5, 4.8, 6.7 (17.9) | 8.7, 5.9, 8.9 (23.6) | 6.3, 4.8, 6.7 (17.7) |
+| vco | 3 corners | 7.2 a run, about 22 | 4.5, 4.2, 4.5 (13.2) | 3.9, 3.7, 3.9 (11.5) | 5.0, 4.8, 5.1 (14.8) | 3.5, 3.3, 3.5 (10.3) |
+| build, unit tests, bank configuration, lpf, logic and its fault | | | about 8 | about 7 | about 10 | about 8 |
+| whole run | | about 350 | 198.3 (32.4 minutes wall) | 167.1 (27.2 minutes wall) | 228.8 (39.2 minutes wall) | 174.8 (30.6 minutes wall) |
 
 The e637a36 figures per run are one `signoff sim` of each bench at tt on that commit; the run totals multiply them out. Between b921cf7 and a355c94 only the oscillator window changed, which takes an eighth off the oscillator decks, yet every bench ran 10 to 15% faster, the detector and pump bench too. Commit ce7817f changed no deck (the loop scripts share one block step, and the crossing search one loop), and its run printed every figure of a355c94's to the last digit, yet every bench took 30 to 40% more CPU. The same run therefore spreads from 167 to 229 core-minutes on this machine, with the host's load and not with the design. Commit b921cf7's run ended in SIGNOFF FAIL of the bank's configuration, because the two bank faults drew the bank at the same time (note on the bank drawing that failed in one fault copy); its gamlock configuration gave SIGNOFF OPEN with both faults caught.
+
+Commit 519435b takes the oscillator runs to 3.0 ns, saves only the vectors that each oscillator, divider, ISF and vco deck reads, merges the bank's parallel resistors and capacitors, and starts the detector runs sooner (below). Its run was green, and its figures moved from a355c94's by no more than the allowed 1% (0.1 ps for phase error, 0.2 dB for noise and spur). It used 174.8 core-minutes, more than a355c94's 167.1. The pfd_cp bench, whose decks did not change, took 29.9 core-minutes against 26.8, so the host was about 12% slower during this run. Scaled by that, the run stands near 157 against 167. The two long runs of the loop bench, the settling run and the ten transistor cycles, did not change either, and took 401 to 410 and 358 to 396 CPU seconds against 265 and 258 when each ran with little beside it.
 
 ## What was done
 
 - One oscillator test circuit, and one run definition for it, in every bench that measures the oscillator (note on the one oscillator test circuit). The loop bench's band search and the behavioural oscillator share the model's own block runs, and the chain and fit decks are gone (note on the loop bench within the CI budget).
 - The loop bench's settling run is one run, not one to the step and another through it. The dividers are released at 6 ns and the slice is 12.5 ns. The behavioural runs step at most 20 ps.
 - The phase_noise bench and the model bench's oscillator noise take a lighter kick run and both .noise frequencies in one call (note on the phase_noise bench's cost).
-- The vco bench's runs are 3.0 ns, and its currents are averaged over whole cycles (note on the vco bench on the test circuit).
-- Oscillator runs take their frequency from 2.5 ns on, once the amplitude has settled, which cut an eighth off every oscillator deck.
+- The vco bench's currents are averaged over whole cycles (note on the vco bench on the test circuit).
+- Oscillator runs take their frequency from 2.5 ns on, once the amplitude has settled, which cut an eighth off every oscillator deck. They now end at 3.0 ns instead of 3.5 ns, which takes a seventh more off. On the model bench's tables of ce7817f read over the shorter window, the model's rows moved by 0.4% at most (note on the one oscillator test circuit).
+- Every oscillator, divider, ISF and vco deck saves only the vectors that its measurements read. ngspice otherwise keeps every node voltage and device current of every step, internal nodes of the OSDI devices included. One oscillator point ran 10% faster in four runs of each in turn on an idle machine (4.7 to 5.1 s of CPU against 5.1 to 5.8 s), and the vco and phase_noise benches at ss_hot printed the same figures to the last digit.
+- `netreduce` merges the bank's parallel rppd and cap_cmim into lines with m, as it merged the switches: 36 device lines of 91, the same frequency to nine digits and about 4% faster (note on the drawn bank's wiring).
+- The detector runs start the divider clock at time zero and save six vectors: the same figures and 6% less CPU (note on the cost of the detector runs).
 
 ## Levers measured and not taken
 
 - The behavioural runs at 25 and 40 ps steps, and 40 ps with trtol 1: settled_ps moved by 0.26 to 2.7 ps (note on the loop bench within the CI budget).
 - The pfd_cp staircase at larger steps, one settling cycle instead of two, a two-point fit and a calibration at 50 ps steps: each moved the static error by more than 0.1 ps or the spur by more than 0.2 dB (note on the pfd_cp bench's cost).
 - The phase_noise bench with 8 bias points, later kicks, one tank run for both targets, and shorter sweeps: each moved pn_1mhz_dbc by more than 0.2 dB, or would by its sum (note on the phase_noise bench's cost).
-- One detector run in the model's block measurements in place of two, with the pump current for the slope: the zero-charge offset moved by 0.46 ps at ss_hot and 0.75 ps at ff_cold, and the both-on time by 0.7 and 0.9%.
-- KLU in the transient decks: 3 to 4% faster on an oscillator deck and on the loop slice, with the same figures; not worth a change.
+- One detector run in the model's block measurements in place of two: with the pump current for the slope the zero-charge offset moved by 0.46 ps at ss_hot and 0.75 ps at ff_cold, and with the second point in a later cycle of the same run by up to 0.38 ps, because the pump's charge in a cycle depends on the offsets of the cycles before it. A largest step of 10 ps moved it by up to 1.01 ps (note on the cost of the detector runs).
+- The pfd_cp decks started 1 ns sooner: at ff_cold a staircase's zero moved by 0.18 ps and its pump current by 2.2%, because the decks run with trtol 1 and follow every change of their time points. A calibration that stops at its last measurement saves under 1% (same note).
+- A step bound for the settling run: a Verilog-A model, compiled by openvaf and loaded with pre_osdi, whose $bound_step allowed 100 ps steps between windows around the reference and feedback edges and 20 ps inside them. The run's CPU fell by 34 to 39% (265 to 174 s at tt, the two decks side by side) and its time points by about half, and a check on the run's own samples showed every edge and pump pulse inside a window. But settled_ps moved by -0.08, +0.06 and +0.14 ps at tt, ss_hot and ff_cold, the mean error by -0.10, -0.16 and +0.21 ps, and ref_step_pct by 1.1% at ff_cold. The unchanged 20 ps deck moved settled_ps by 0.16 and 0.26 ps when only one breakpoint was added, which moves no node but shifts where the steps fall, so the settling run's phase figures spread by more than the 0.1 ps that a lever may move them. The model and its check are not kept.
+- A narrower margin for the model's 0.1 V rows, 20 MHz around the lock window instead of 40: bw_max_mhz moved by 2.5% at tt, because the cubic's slopes at the window's edge come from the rows outside it.
+- KLU in the transient decks: 3 to 4% faster on an oscillator deck and on the loop slice, with the same figures, which is within the spread of one deck's CPU from run to run here (below). A second check, on the detector deck, found no change at all.
 - A current pulse in place of the 50 mV kick: the amplitude rose monotonically but settled no sooner.
 
 ## Rows that moved
@@ -75,14 +83,20 @@ Against the clean-clone run of commit c5b02b2 (the README's figures before this 
 | model_reference_step | 17.4 / 18.0 / 16.1% | 17.0 / 18.2 / 15.6% | as model_phase_step |
 | cold_lock | 10.9 / 11.5 / 11.1 µs | 11.06 / 11.52 / 11.19 µs | the table of the test circuit moves the lock points, and the settling part at tt grows from 0.21 to 0.37 µs |
 
+In the run of 519435b no row moved by more than that from a355c94. The largest moves were lock_corners at ff_cold (0.64 to 0.68 ps, within 0.1 ps), model_reference_step at ff_cold (+0.6%), bandwidth_high (+0.3 to +0.4%) and bandwidth_low (-0.2 to +0.3%). The static errors were the same to the last digit and the spurs within 0.02 dB.
+
 In the run of b921cf7, whose table took the frequency over 3 to 4 ns, cold_lock at ff_cold was 13.5 µs: at 200 MHz the search counted one band further (12.0 µs of search against 9.6), because its last two bands fell on the same side of the target. With the window of 2.5 to 3.5 ns it is 11.19 µs again.
+
+## CPU on this machine
+
+This machine's CPU counters follow its load as much as the design. One oscillator point took 4.2 to 6.6 s of CPU in six runs in turn on an otherwise idle machine. The ten transistor cycles of the loop bench at tt took 258 s with four other benches beside them, 458 s beside about seventeen other ngspice processes, and 396 s in the CI run of 519435b. The pfd_cp bench, unchanged, took 26.8, 34.4 and 29.9 core-minutes in the three runs of the table. A single run therefore resolves a change of 10% in a bench only against a bench that did not change in the same run.
 
 ## Still open
 
-The budget is not held. The design of a355c94 used 167 and 229 core-minutes in two clean-clone runs, over the 150 of the budget in both and over the 200 that no run may exceed in the second. On 2 cores the second would take about 115 minutes, too close to the 120 within which a run must land, and on 8 cores it took 39 minutes against the 30 that the budget keeps. The shares above show where the CPU is bound:
+The budget is not held. The last run, of commit 519435b, used 174.8 core-minutes, over the 150 of the budget and under the 200 that no run may exceed. The design of a355c94 used 167 and 229 in two runs, and on a host as loaded as the second the design of 519435b would stand near 215 by the scaling above, over that bound. On 2 cores the run of 519435b would take about 90 minutes. The shares above show where the CPU is bound:
 
-- The model bench runs six times, at three corners and again for the fault filter_r1_half, which must move a row of the model and so reruns bandwidth_low's bench at every corner. Two thirds of each run is the oscillator table, 87 points at tt of 3.5 ns each, one per 0.1 V step of every band near the lock window, which the bandwidth and margin rows need at every lock point.
-- The loop bench's settling run (5.6 to 6.2 CPU minutes) and its ten transistor cycles (4.7 to 5.1) are the specification's two-run substitute at every corner.
-- The detector and pump bench runs thirteen times, ten of them the mismatch samples of the static error and spur rows.
+- The model bench runs six times, at three corners and again for the fault filter_r1_half, which must move a row of the model and so reruns bandwidth_low's bench at every corner. Most of each run is the oscillator table, 87 points at tt of 3.0 ns each, one per 0.1 V step of every band near the lock window, which the bandwidth and margin rows need at every lock point. A narrower margin around the window moved bw_max_mhz by 2.5%.
+- The loop bench's settling run (6.7 to 6.9 CPU minutes in the last run) and its ten transistor cycles (6.0 to 6.6) are the specification's two-run substitute at every corner. The settling run's phase figures spread by 0.16 to 0.26 ps with the placement of its steps alone, so no change to that run can be shown to hold them within 0.1 ps.
+- The detector and pump bench runs thirteen times, ten of them the mismatch samples of the static error and spur rows. Its staircases run with trtol 1 and move by 0.18 ps with a shift of their start.
 
-Each remaining lever that we measured moved a row's figure by more than the 1% (0.1 ps, 0.2 dB) that a cost cut may move it. What is left to weigh is in the structure of the benches: fewer oscillator runs in the model's table (its 0.1 V steps in bands whose ends lie outside the window), one detector run in the block measurements with a better first guess, and the ten transistor cycles started sooner after release. The item stays in the pending list as ci_time with the figures of the three runs.
+Three attempts are recorded: the benches rebuilt around one oscillator test circuit and one settling run (b921cf7, 198.3), oscillator runs of 3.5 ns (a355c94, 167.1), and oscillator runs of 3.0 ns with decks that save only what they read (519435b, 174.8 on a host about 12% slower). What is left to weigh is the ten transistor cycles started sooner after release, and with the slice in the same run (a pause, a change of the reference's phase and a resume, which the detector deck showed to leave figures unchanged), worth about a seventh of the transistor time. The item stays in the pending list as ci_time.
