@@ -68,8 +68,8 @@ END
 # The coil's centre tap, the oscillator supply and the bias reference run
 # through ammeters, and ipush adds to the reference for the pushing step. The
 # centre-tap current ripples at twice the oscillation frequency, so currents are
-# averaged over whole cycles. A part cycle at the ends of a 1 ns window moves the
-# tail current by up to 2 %.
+# averaged over whole cycles. A part cycle at the ends of the window moved the
+# tail current by up to 2 % when the window was 1 ns, and it is 0.5 ns now.
 write_deck() {  # file band vctrl extra_reference_ua
   local file=$1 band=$2 vc=$3 extra=$4
   {

@@ -48,17 +48,13 @@ std::vector<std::string> device_nets(const std::vector<std::string>& fields) {
   return {fields.begin() + 1, fields.begin() + static_cast<long>(end) - 1};
 }
 
-bool is_transistor(const std::vector<std::string>& fields) {
+bool uses_model(const std::vector<std::string>& fields, const std::set<std::string>& models) {
   for (const auto& field : fields)
-    if (transistor_models.count(field)) return true;
+    if (models.count(field)) return true;
   return false;
 }
 
-bool is_scalable(const std::vector<std::string>& fields) {
-  for (const auto& field : fields)
-    if (scalable_models.count(field)) return true;
-  return false;
-}
+bool is_transistor(const std::vector<std::string>& fields) { return uses_model(fields, transistor_models); }
 
 std::pair<std::string, std::string> ordered(const std::string& a, const std::string& b) {
   return a < b ? std::make_pair(a, b) : std::make_pair(b, a);
@@ -188,7 +184,7 @@ void merge_parallel_devices(Subcircuit& circuit) {
   std::vector<std::string> devices;
   for (const auto& device : circuit.devices) {
     auto fields = words(device);
-    if (!is_scalable(fields)) {
+    if (!uses_model(fields, scalable_models)) {
       devices.push_back(device);
       continue;
     }
