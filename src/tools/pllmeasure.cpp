@@ -10,6 +10,7 @@
 #include "bands.hpp"
 #include "bank.hpp"
 #include "crossing.hpp"
+#include "flow_report.hpp"
 #include "frequency.hpp"
 #include "input_error.hpp"
 #include "leeson.hpp"
@@ -32,6 +33,7 @@ const char* const usage =
     "       pllmeasure bank TABLE [--freq HZ]\n"
     "       pllmeasure leeson --f0 HZ --q Q --amp V --rp OHM --pdc W --offset HZ\n"
     "                         [--noise-factor F] [--temp C] [--range PCT]\n"
+    "       pllmeasure flow --slow REPORT --fast REPORT --typical REPORT --route LOG\n"
     "SIGNAL is a wrdata column (v(out)) or a difference of two (v(outp)-v(outn)).\n"
     "Exit status: 0 measured, 2 bad input, 3 phase measured but never settled, 1 internal failure.\n";
 
@@ -268,6 +270,25 @@ int leeson_command(int argc, char** argv) {
   return 0;
 }
 
+int flow_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"slow", "fast", "typical", "route"});
+  for (const char* name : {"slow", "fast", "typical", "route"})
+    if (!arguments.has(name)) throw InputError(std::string("--") + name + " is required");
+  const auto figures = flow_figures(read_corner_report(arguments.options.at("slow")),
+                                    read_corner_report(arguments.options.at("fast")),
+                                    read_corner_report(arguments.options.at("typical")),
+                                    route_violations(arguments.options.at("route")));
+  print("setup_slack_ns", figures.setup_slack_ns);
+  print("hold_slack_ns", figures.hold_slack_ns);
+  print("route_violations", figures.route_violations);
+  print("rule_violations", figures.rule_violations);
+  print("power_mw", figures.power_mw);
+  print("cells", figures.cells);
+  print("area_um2", figures.area_um2);
+  print("utilisation_pct", figures.utilisation_pct);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -280,6 +301,7 @@ int main(int argc, char** argv) {
       {"overlap", overlap_command},
       {"bank", bank_command},
       {"leeson", leeson_command},
+      {"flow", flow_command},
   };
   if (argc < 2 || !commands.count(argv[1])) {
     std::fputs(usage, stderr);
