@@ -23,19 +23,12 @@ pfd_release=1.5e-9
 measured="2 3 4"              # cycles on the offset staircase, after two to settle
 stop=24.7e-9
 step_ps=10                    # offsets of the staircase around its centre
-vmid=$(awk -v v=$vdd 'BEGIN { printf "%.4f", v / 2 }')
-levels="0.3 $vmid $(awk -v v=$vdd 'BEGIN { printf "%.4f", v - 0.3 }')"
+levels=$("$measure" pump-levels --vdd $vdd --margin 0.3)
+read -r _ vmid _ <<< "$levels"
 
 # DECK
 reference_edges() {  # shifts in ps, one a cycle: PWL points of 150 ps edges
-  awk -v shifts="$1" -v p=$period 'BEGIN {
-    n = split(shifts, s, ",")
-    printf "0 0"
-    for (k = 1; k <= n; k++) {
-      t = 2e-9 + (k - 1) * p + s[k] * 1e-12
-      printf " %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0", t, t + 150e-12, t + p / 2, t + p / 2 + 150e-12
-    }
-  }'
+  "$measure" reference-pwl "$1" --start 2e-9 --period $period --ramp 150e-12
 }
 
 # Every run writes the same netlist and changes only the .param line, so a
@@ -43,7 +36,8 @@ reference_edges() {  # shifts in ps, one a cycle: PWL points of 150 ps edges
 # vectors that the measurements read, which saves a few percent of its time and
 # changes no figure.
 write_deck() {  # file level reference_shifts stop pump_load
-  local file=$1
+  local file=$1 edges
+  edges=$(reference_edges $3)
   {
     cat <<END
 gamlock detector and pump at vctrl $2 V
@@ -73,7 +67,7 @@ rven_vco vco_en_src vco_en 200
 cw_vctrl vctrl 0 20f                 $ the top level's vctrl wire estimate
 
 * REFERENCE
-vref ref_src 0 pwl($(reference_edges $3))
+vref ref_src 0 pwl($edges)
 rref ref_src ref_in 50               $ pin driver impedance
 xrefbuf ref_in fref vdd 0 refbuf
 xbuf_clk_logic fref_logic fref vdd 0 sg13g2_buf_1
@@ -134,12 +128,11 @@ END
 # prints its offset at the detector's inputs, net pump charge, the in-phase and
 # quadrature parts of the vctrl ripple at the reference frequency (a straight
 # line through the end points removed) and the time both switches are on.
+windows=$("$measure" cycle-windows --cycles "$measured" --period $period --lead 0.4e-9)
 cycle_lines() {
   local k from to
   echo "let half = 0.5*v(vdd)[0]"
-  for k in $measured; do
-    from=$(awk -v k=$k -v p=$period 'BEGIN { printf "%.5e", k * p - 0.4e-9 }')
-    to=$(awk -v k=$k -v p=$period 'BEGIN { printf "%.5e", (k + 1) * p - 0.4e-9 }')
+  while read -r k from to; do
     cat <<END
 meas tran ref_edge when v(fref)=\$&half rise=1 td=$from
 meas tran fb_edge when v(fdiv)=\$&half rise=1 td=$from
@@ -164,7 +157,7 @@ let ripple_q_mv = 2e3*sum_q/($to - $from)
 let both_on_ps = 1e12*(both_to - both_from)
 echo "cycle $k \$&offset_ps \$&charge_fc \$&ripple_i_mv \$&ripple_q_mv \$&both_on_ps"
 END
-  done
+  done <<< "$windows"
 }
 
 # CALIBRATION AND PUMP CURRENTS
@@ -195,48 +188,35 @@ echo "dn_ua_mid = \$&dn_ua"
 echo "pump_mismatch_pct_mid = \$&mismatch"
 END
 simulate "$dir/calibration.sp"
-first_offset=$(figure_line "$dir/calibration.log" first_offset_ps | awk '{ print $3 }')
+first_offset=$(figure_line "$dir/calibration.log" first_offset_ps)
+first_offset=${first_offset#* = }
 for name in up_ua_mid dn_ua_mid pump_mismatch_pct_mid; do figure_line "$dir/calibration.log" $name; done
 
 # OFFSET STAIRCASE AT EACH CONTROL VOLTAGE
 # Cycles 0 and 1 sit at the centre, and the measured cycles step through it.
 # A straight line through the measured cycles gives zero net charge, the pump
-# current (its slope) and the ripple there.
-fit() {  # cycle lines on stdin: zero_ps icp_ua ripple_mv both_on_ps
-  awk '$1 == "cycle" { n++; o[n] = $3; q[n] = $4; ri[n] = $5; rq[n] = $6; b[n] = $7 }
-    function line(y,   i, mo, my, sxx, sxy) {
-      for (i = 1; i <= n; i++) { mo += o[i] / n; my += y[i] / n }
-      for (i = 1; i <= n; i++) { sxx += (o[i] - mo)^2; sxy += (o[i] - mo) * (y[i] - my) }
-      slope = sxy / sxx; return my - slope * mo
-    }
-    END {
-      if (n < 3) exit 1
-      a = line(q); b_q = slope; zero = -a / b_q
-      a = line(ri); vi = a + slope * zero
-      a = line(rq); vq = a + slope * zero
-      a = line(b); width = a + slope * zero
-      printf "%.3f %.2f %.4f %.1f\n", zero, 1000 * b_q, sqrt(vi^2 + vq^2), width
-    }'
-}
-
+# current (its slope) and the ripple there. A zero outside the staircase moves
+# its centre there for a second run.
 centre=-5
 results=""
+names=(0p3 mid high)
+index=0
+declare -A fit
 for level in $levels; do
   for attempt in 1 2; do
-    shifts=$(awk -v f=$first_offset -v c=$centre -v d=$step_ps 'BEGIN {
-      printf "%.2f,%.2f,%.2f,%.2f,%.2f", f - c, f - c, f - c + d, f - c, f - c - d }')
+    shifts=$("$measure" staircase-shifts --first $first_offset --centre $centre --step $step_ps)
     write_deck "$dir/level_$level.sp" $level $shifts $stop < <(cycle_lines)
     simulate "$dir/level_$level.sp"
     grep "^cycle" "$dir/level_$level.log" > "$dir/level_$level.cycles"
-    read -r zero icp ripple both_on < <(fit < "$dir/level_$level.cycles") || true
-    [ -n "$both_on" ] || { echo "pfd_cp: the staircase at $level V gave no zero crossing" >&2; exit 1; }
-    inside=$(awk -v z=$zero -v c=$centre -v d=$step_ps 'BEGIN { print (z > c - 2.5 * d && z < c + 2.5 * d) }')
-    centre=$zero
-    [ "$inside" = 1 ] && break
+    fitted=$("$measure" staircase-fit "$dir/level_$level.cycles" --centre $centre --step $step_ps) ||
+      { echo "pfd_cp: the staircase at $level V gave no zero crossing" >&2; exit 1; }
+    while read -r name _ value; do fit[$name]=$value; done <<< "$fitted"
+    centre=${fit[zero_ps]}
+    [ "${fit[zero_inside]}" = 1 ] && break
   done
-  results="$results$level $zero $icp $ripple $both_on
+  results+="${names[index]} ${fit[zero_ps]} ${fit[icp_ua]} ${fit[ripple_mv]} ${fit[both_on_ps]}
 "
-  zero="" both_on=""
+  index=$((index + 1))
 done
 
 # OSCILLATOR AMPLITUDE
@@ -274,9 +254,9 @@ echo "osc_amp_v = $amplitude"
 # into Kvco at 6.56 GHz, the highest lock frequency (Kvco grows as f cubed).
 # The deck differs from the detector decks, so under mismatch it draws its
 # own sample.
-inductance=$(awk '/^\.subckt coil/ { for (i = 1; i <= NF; i++) if ($i ~ /^l=/) { sub(/^l=/, "", $i); sub(/n$/, "e-9", $i); print $i } }' \
-  "$root/benches/lib/coil.sp")
-gain_points=$(awk -v v=$vdd 'BEGIN { for (k = 0; k <= 12; k++) printf "%.4f ", 0.3 + k * (v - 0.6) / 12 }')
+inductance=$(sed -n '/^\.subckt coil /{s/.* l=\([^ ]*\).*/\1/;s/n$/e-9/;p}' "$root/benches/lib/coil.sp")
+gain_points=$("$measure" vctrl-sweep --vdd $vdd --margin 0.3 --steps 12)
+drive=$("$measure" drive-amplitude --swing $amplitude)
 cat > "$dir/gain.sp" <<END
 gamlock varactor gain
 .include $header
@@ -285,8 +265,8 @@ vdd vdd 0 {vdd}
 xvarbias vvar1 vvar2 vvar3 vdd 0 varbias
 xvco tankp tankn vctrl vvar1 vvar2 vvar3 ib 0 vdd 0 vco
 iib vdd ib 50u
-vtankp tankp 0 sin({vdd} $(awk -v a=$amplitude 'BEGIN { print a / 2 }') 6.4g 0 0 0)
-vtankn tankn 0 sin({vdd} $(awk -v a=$amplitude 'BEGIN { print a / 2 }') 6.4g 0 0 180)
+vtankp tankp 0 sin({vdd} $drive 6.4g 0 0 0)
+vtankn tankn 0 sin({vdd} $drive 6.4g 0 0 180)
 vctl vctrl 0 0.6
 .control
 set num_threads=1
@@ -296,7 +276,7 @@ foreach level $gain_points
   tran 3.1p 1.57n 0 3.1p
   let in_phase = i(vtankp)*cos(2*pi*6.4e9*time)
   meas tran sum_i integ in_phase from=0.78125n to=1.5625n
-  let c_side = -sum_i/($(awk -v a=$amplitude 'BEGIN { print a / 2 }')*pi*6.4e9*0.78125e-9)
+  let c_side = -sum_i/($drive*pi*6.4e9*0.78125e-9)
   echo "gain_point \$level \$&c_side"
   destroy all
 end
@@ -304,37 +284,13 @@ end
 .end
 END
 simulate "$dir/gain.sp"
-read -r kvco kvco_at < <(awk -v l=$inductance '$1 == "gain_point" { n++; v[n] = $2; c[n] = $3 }
-  END {
-    if (n < 13) exit 1
-    for (k = 1; k < n; k++) {
-      g = -2 * 3.14159265 ^ 2 * 6.56e9 ^ 3 * l * 0.5 * (c[k + 1] - c[k]) / (v[k + 1] - v[k])
-      if (g > best) { best = g; at = 0.5 * (v[k] + v[k + 1]) }
-    }
-    printf "%.1f %.3f\n", best / 1e6, at
-  }' "$dir/gain.log") || true
-[ -n "$kvco_at" ] || { echo "pfd_cp: no oscillator gain from $dir/gain.log" >&2; exit 1; }
+gain=$("$measure" varactor-gain "$dir/gain.log" --inductance "$inductance" --freq 6.56e9 --points 13) ||
+  { echo "pfd_cp: no oscillator gain from $dir/gain.log" >&2; exit 1; }
+kvco=$(figure_of kvco_max_mhz_v <<< "$gain")
 
 # FIGURES
 # Errors are signed as the loop's (feedback early is negative). Under mismatch
 # they are this sample's figures.
-printf "%s" "$results" | awk -v kvco=$kvco -v f=$reference_hz '
-  { n++; z[n] = $2; icp[n] = $3; ripple[n] = $4; both[n] = $5 }
-  END {
-    split("0p3 mid high", name, " ")
-    for (k = 1; k <= n; k++) {
-      spur = 20 * log(kvco * 1e6 * ripple[k] * 1e-3 / (2 * f)) / log(10)
-      printf "static_error_ps_%s = %.2f\n", name[k], z[k]
-      printf "spur_dbc_%s = %.2f\n", name[k], spur
-      printf "icp_ua_%s = %.1f\n", name[k], icp[k]
-      printf "ripple_mv_%s = %.4f\n", name[k], ripple[k]
-      printf "both_on_ps_%s = %.1f\n", name[k], both[k]
-      worst = (k == 1 || (z[k] < 0 ? -z[k] : z[k]) > worst) ? (z[k] < 0 ? -z[k] : z[k]) : worst
-      top = (k == 1 || spur > top) ? spur : top
-    }
-    printf "static_error_ps = %.2f\n", worst
-    printf "spur_dbc = %.2f\n", top
-  }'
-echo "kvco_max_mhz_v = $kvco"
-echo "kvco_max_vctrl = $kvco_at"
+"$measure" pump-figures <(printf "%s" "$results") --kvco $kvco --ref $reference_hz
+echo "$gain"
 bench_minutes

@@ -18,49 +18,43 @@ source "$root/benches/lib/sim.sh"
 source "$root/benches/lib/isf.sh"
 
 targets="6.24e9 6.56e9"
-vc_low=0.3000                 # written as the lock search writes it, so that a lock point at an end reuses its run
-vc_high=$(awk -v v=$vdd 'BEGIN { printf "%.4f", v - 0.3 }')
+# Both ends are written as the lock search writes them, so that a lock point at
+# an end reuses its run.
+control=$("$measure" control-range --vdd $vdd)
+vc_low=$(figure_of vctrl_low <<< "$control")
+vc_high=$(figure_of vctrl_high <<< "$control")
 lock_tolerance_hz=5e6         # a band whose control range ends further from the target cannot lock
 tolerance_hz=20e6              # the estimate's own run may sit this far from the lock point
 
 # BAND MODEL
 # 1/f^2 is nearly linear in the bank code, and the control range adds the same
 # amount to every band. Three runs predict both ends of every band.
-y_low4=$(isf_calc "1 / $(isf_frequency 4 $vc_low)^2")
-y_low12=$(isf_calc "1 / $(isf_frequency 12 $vc_low)^2")
-y_high8=$(isf_calc "1 / $(isf_frequency 8 $vc_high)^2")
-predict() {  # band end(low|high)
-  awk -v b=$1 -v a=$y_low4 -v c=$y_low12 -v h=$y_high8 -v e=$2 'BEGIN {
-    s = (c - a) / 8; y = a + s * (b - 4); if (e == "high") y += h - (a + s * 4)
-    printf "%.6g", 1 / sqrt(y) }'
-}
+f_low4=$(isf_frequency 4 $vc_low)
+f_low12=$(isf_frequency 12 $vc_low)
+f_high8=$(isf_frequency 8 $vc_high)
+model=$("$measure" band-model 4:low:$f_low4 12:low:$f_low12 8:high:$f_high8)
+declare -A predicted
+while read -r band low high; do predicted[$band,low]=$low; predicted[$band,high]=$high; done <<< "$model"
 
 # LOCK POINT
 # One run at the predicted vctrl, then a step along the predicted slope. A band
-# whose end of the control range falls short of the target cannot lock.
-within() { awk -v f=$1 -v t=$2 -v tol=$3 'BEGIN { exit !(f - t <= tol && t - f <= tol) }'; }
+# whose target lies well beyond its predicted ends, or whose end of the control
+# range falls short of the target, cannot lock.
 lock_vctrl() {  # band target: prints vctrl, or nothing when the band cannot lock
-  local band=$1 target=$2 f_low f_high v1 f1
-  f_low=$(predict $band low); f_high=$(predict $band high)
-  v1=$(awk -v a=$f_low -v b=$f_high -v t=$target -v lo=$vc_low -v hi=$vc_high 'BEGIN {
-    v = lo + (t - a) / (b - a) * (hi - lo); printf "%.4f", (v < lo) ? lo : (v > hi) ? hi : v }')
-  f1=$(isf_frequency $band $v1)
-  awk -v v=$v1 -v f=$f1 -v t=$target -v a=$f_low -v b=$f_high -v lo=$vc_low -v hi=$vc_high -v tol=$lock_tolerance_hz 'BEGIN {
-    k = (b - a) / (hi - lo); x = v + (t - f) / k
-    if (x < lo || x > hi) {
-      e = (x < lo) ? lo : hi; fe = f + (e - v) * k
-      if (fe - t > tol || t - fe > tol) exit
-      x = e
-    }
-    printf "%.4f\n", x }'
+  local band=$1 target=$2 search start v1 f1 step
+  search="--f-low ${predicted[$band,low]} --f-high ${predicted[$band,high]} --target $target"
+  search+=" --vctrl-low $vc_low --vctrl-high $vc_high"
+  start=$("$measure" lock-start $search) || return 1
+  [ -n "$start" ] || return 0
+  v1=$(figure_of vctrl <<< "$start") && f1=$(isf_frequency $band $v1) || return 1
+  step=$("$measure" lock-refine $search --vctrl $v1 --freq $f1 --tolerance $lock_tolerance_hz) || return 1
+  [ -z "$step" ] || figure_of vctrl <<< "$step"
 }
 
 # CASES
 : > "$dir/cases.txt"
 for target in $targets; do
   for band in $(seq 0 15); do
-    awk -v a=$(predict $band low) -v b=$(predict $band high) -v t=$target 'BEGIN {
-      step = 0.5 * (b - a) / 3; exit !(t > a - step && t < b + step) }' || continue
     vc=$(lock_vctrl $band $target)
     [ -n "$vc" ] && echo "$target $band $vc" >> "$dir/cases.txt"
   done
@@ -73,11 +67,11 @@ done
 # bias points therefore run once per target, in the band whose lock vctrl lies
 # nearest the middle of the control range. The other bands at that target take
 # its tank sources and add their own slow-port sources.
-vc_middle=$(isf_calc "($vc_low + $vc_high) / 2")
 : > "$dir/estimates.txt"
 for target in $targets; do
-  read -r tank_band tank_vc < <(awk -v t=$target -v m=$vc_middle '$1 == t {
-    d = $3 - m; print (d < 0) ? -d : d, $2, $3 }' "$dir/cases.txt" | sort -k1,1g -k2,2n | head -n 1 | cut -d' ' -f2-)
+  middle=$("$measure" middle-case "$dir/cases.txt" --target $target --vctrl-low $vc_low --vctrl-high $vc_high)
+  tank_band=$(figure_of band <<< "$middle")
+  tank_vc=$(figure_of vctrl <<< "$middle")
   tank_out=$dir/estimate_${target}_b${tank_band}.txt
   oscillator_noise $tank_band $tank_vc "$tank_out"
 
@@ -86,7 +80,7 @@ for target in $targets; do
     out=$dir/estimate_${target}_b${band}.txt
     [ "$band" = "$tank_band" ] || oscillator_slow_noise $band $vc "$tank_out" "$out"
     f=$(figure_of freq_hz < "$out")
-    within $f $target $tolerance_hz || {
+    "$measure" frequency-error --freq $f --target $target --tolerance $tolerance_hz > /dev/null || {
       echo "phase_noise: band $band at vctrl $vc V runs at $f Hz, not $target Hz" >&2; exit 1; }
     echo "$target $band $vc $(figure_of pn_1mhz_dbc < "$out") $out $tank_band" >> "$dir/estimates.txt"
   done < "$dir/cases.txt"
@@ -95,15 +89,14 @@ done
 # FIGURES
 # The worst case, with its table by source and Leeson's figure beside it. Its
 # tank sources come from the run in pn_tank_band.
-read -r target band vc pn out tank_band < <(sort -k4,4 -g -r "$dir/estimates.txt" | head -n 1)
+worst=$("$measure" worst-estimate "$dir/estimates.txt")
+read -r band vc pn out tank_band freq_ghz <<< "$worst"
 echo "pn_1mhz_dbc = $pn"
 echo "pn_band = $band"
-echo "pn_freq_ghz = $(isf_calc "$(figure_of freq_hz < "$out") / 1e9")"
+echo "pn_freq_ghz = $freq_ghz"
 echo "pn_vctrl = $vc"
 echo "pn_tank_band = $tank_band"
 grep -E '^(pn_|leeson_|isf_|push_|amp_v|tank_)' "$out" | grep -v '^pn_1mhz_dbc '
-awk '{ range = ($1 < 6.4e9) ? "low" : "high"
-  printf "case_%s_b%d_dbc = %s\n", range, $2, $4
-  if (!(range in shown)) { printf "case_%s_tank_band = %d\n", range, $6; shown[range] = 1 } }' "$dir/estimates.txt"
+"$measure" case-figures "$dir/estimates.txt" --centre 6.4e9
 
 bench_minutes

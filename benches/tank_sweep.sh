@@ -27,28 +27,38 @@ source "$root/benches/lib/sim.sh"
   sed '/^xpad /d' "$root/analog/vco.sp"
   for cell in bank varbias bias cmldiv_a outbuf; do cat "$root/analog/$cell.sp"; done
 } > "$netlist"
-multiplier() { awk -v d=$1 '$1 == d { for (i = 2; i <= NF; i++) if ($i ~ /^m=/) print substr($i, 3) }' "$root/analog/vco.sp"; }
-mirror_ratio=$(awk -v t=$(multiplier xtail) -v d=$(multiplier xdiode) 'BEGIN { print t / d }')
-vdd=$(awk '$1 == ".param" { split($2, a, "="); if (a[1] == "vdd") print a[2] }' "$header")
-calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+multiplier() {  # device: its m= in the oscillator cell
+  local words word
+  while read -r -a words; do
+    [ "${words[0]:-}" = "$1" ] || continue
+    for word in "${words[@]:1}"; do
+      if [[ $word == m=* ]]; then echo "${word#m=}"; fi
+    done
+  done < "$root/analog/vco.sp"
+}
+tail_m=$(multiplier xtail)
+diode_m=$(multiplier xdiode)
+vdd=$(while read -r keyword value _; do
+  if [[ $keyword == .param && $value == vdd=* ]]; then echo "${value#vdd=}"; fi
+done < "$header")
 
 # TANK
 # The oscillator test circuit with the point's coil and padding capacitor. The
 # tail reference comes from a source of its own, so the bias block's oscillator
 # output goes into a stand-in load.
-tank_lines() {  # padding_ff coil_h band vctrl enable itail_a
-  local padding=$1 coil=$2 band=$3 vc=$4 enable=$5 itail=$6 side
+tank_lines() {  # pad_side_um coil_h band vctrl enable itail_a, no padding capacitor at side 0
+  local side=$1 coil=$2 band=$3 vc=$4 enable=$5 itail=$6 reference
+  reference=$("$measure" tail-reference --itail $itail --tail-m $tail_m --diode-m $diode_m | figure_of iref_a)
   cat <<END
 vtank vdd ct 0
 vosc vdd vdd_osc 0
 vib ib_source ib_ref 0
-iref vdd ib_source $(calc "$itail / $mirror_ratio")
+iref vdd ib_source $reference
 xspare ib_spare 0 bias_load
 END
   oscillator_lines $band $vc en=$([ $enable = 1 ] && echo vdd || echo 0) ct=ct vdd_osc=vdd_osc \
-      ib_out=ib_spare ib_in=ib_ref | awk -v l=$coil '$1 == "xosc" { $0 = $0 " coil_l=" l } 1'
-  side=$(calc "sqrt($padding / 1.5)")
-  [ "$padding" = 0 ] || echo "xpad tankp tankn cap_cmim w=${side}u l=${side}u"
+      ib_out=ib_spare ib_in=ib_ref | sed "s/^xosc .*/& coil_l=$coil/"
+  [ "$side" = 0 ] || echo "xpad tankp tankn cap_cmim w=${side}u l=${side}u"
 }
 
 # CELL CAPACITANCE
@@ -80,23 +90,26 @@ table=$dir/table.txt
 printf "%-6s %-6s %-5s %-6s %-6s %-6s %-7s %-6s %-6s %-6s %-5s %-8s %-6s %-6s\n" \
   c_pf l_nh q rp_ohm i_ma amp_v f_ghz p_mw flo_ghz fhi_ghz ftr_pct pn_dbc fom fom_t > "$table"
 
+span=$("$measure" tank-span --freq $f0 --span 0.4)
+unit() { figure_of $1 < "$dir/figures.txt"; }  # the point's figures in the table's units
 for c_pf in $capacitances; do
-  padding=$(calc "$c_pf * 1000 - $cells_ff")
-  if awk -v p=$padding 'BEGIN { exit !(p < 0) }'; then
+  point=$("$measure" tank-point --c-pf $c_pf --cells-ff $cells_ff --f0 $f0)
+  if [ -z "$point" ]; then
     echo "tank_sweep: $c_pf pF is below the cells' own $cells_ff fF, skipped" >&2; continue
   fi
-  lcoil=$(calc "1 / ((2 * 3.14159265 * $f0)^2 * $c_pf * 1e-12)")
+  side=$(figure_of pad_side_um <<< "$point")
+  lcoil=$(figure_of coil_h <<< "$point")
   name=c$c_pf
 
   # Small-signal tank with the tail off, so the pair adds its capacitance but no gain
   {
     deck_head "tank impedance, $c_pf pF"
-    tank_lines "$padding" "$lcoil" 8 0.6 0 1.6e-3
+    tank_lines "$side" "$lcoil" 8 0.6 0 1.6e-3
     cat <<END
 iac tankn tankp dc 0 ac 1
 .control
 set num_threads=1
-ac lin 801 $(calc "0.6 * $f0") $(calc "1.4 * $f0")
+ac lin 801 $(figure_of from_hz <<< "$span") $(figure_of to_hz <<< "$span")
 let zmag = mag(v(tankp)-v(tankn))
 set wr_singlescale
 set wr_vecnames
@@ -106,21 +119,17 @@ wrdata $dir/${name}_ac.dat zmag
 END
   } > "$dir/${name}_ac.sp"
   simulate "$dir/${name}_ac.sp"
-  read -r rp q < <(awk 'NR > 1 { f[++n] = $1; z[n] = $2; if ($2 > zmax) { zmax = $2; k = n } }
-    END {
-      h = zmax / sqrt(2)
-      for (i = k; i > 1 && z[i] > h; i--) ; lo = f[i] + (h - z[i]) * (f[i+1] - f[i]) / (z[i+1] - z[i])
-      for (j = k; j < n && z[j] > h; j++) ; hi = f[j-1] + (h - z[j-1]) * (f[j] - f[j-1]) / (z[j] - z[j-1])
-      printf "%.2f %.3f\n", zmax, f[k] / (hi - lo)
-    }' "$dir/${name}_ac.dat")
+  "$measure" tank-q "$dir/${name}_ac.dat" > "$dir/point.txt"
+  rp=$(figure_of rp_ohm < "$dir/point.txt")
+  q=$(figure_of q < "$dir/point.txt")
 
   # Tail current toward the target amplitude, then the two ends of the tuning range
-  itail=$(calc "$amplitude_target * 3.14159265 / (4 * $rp) * 1.5")
+  itail=$("$measure" tail-current --amp-target $amplitude_target --rp $rp | figure_of itail_a)
   oscillate() {  # tag band vctrl: prints f_hz amp_v power_w
     local deck=$dir/${name}_$1.sp
     {
       deck_head "oscillator, $c_pf pF, band $2, vctrl $3 V"
-      tank_lines "$padding" "$lcoil" "$2" "$3" 1 "$itail"
+      tank_lines "$side" "$lcoil" "$2" "$3" 1 "$itail"
       cat <<END
 .options method=trap
 .control
@@ -150,21 +159,23 @@ END
     oscillate mid 8 0.6 > "$dir/point.txt"
     read -r f amp power < "$dir/point.txt"
     if [ $k -lt $((iterations - 1)) ]; then
-      itail=$(calc "$itail * (($amplitude_target / $amp > 2) ? 2 : ($amplitude_target / $amp < 0.5) ? 0.5 : $amplitude_target / $amp)")
+      itail=$("$measure" tail-current --amp-target $amplitude_target --itail $itail --amp $amp | figure_of itail_a)
     fi
   done
   oscillate high 0 0.9 > "$dir/point.txt"
   read -r f_high _ _ < "$dir/point.txt"
   oscillate low 15 0.3 > "$dir/point.txt"
   read -r f_low _ _ < "$dir/point.txt"
-  range=$(calc "200 * ($f_high - $f_low) / ($f_high + $f_low)")
+  "$measure" tank-figures --coil-h $lcoil --itail $itail --freq $f --power $power --f-low $f_low --f-high $f_high \
+    > "$dir/figures.txt"
+  range=$(figure_of range_pct < "$dir/figures.txt")
   "$measure" leeson --f0 "$f" --q "$q" --amp "$amp" --rp "$rp" --pdc "$power" \
       --offset 1e6 --noise-factor $noise_factor --temp 27 --range "$range" > "$dir/point.txt"
   pn=$(figure_of pn_dbc < "$dir/point.txt"); fom=$(figure_of fom_db < "$dir/point.txt"); fom_t=$(figure_of fom_t_db < "$dir/point.txt")
 
   printf "%-6s %-6.3f %-5.2f %-6.0f %-6.3f %-6.3f %-7.4f %-6.3f %-6.3f %-6.3f %-5.1f %-8.2f %-6.1f %-6.1f\n" \
-    "$c_pf" "$(calc "$lcoil * 1e9")" "$q" "$rp" "$(calc "$itail * 1e3")" "$amp" "$(calc "$f / 1e9")" \
-    "$(calc "$power * 1e3")" "$(calc "$f_low / 1e9")" "$(calc "$f_high / 1e9")" "$range" "$pn" "$fom" "$fom_t" >> "$table"
+    "$c_pf" "$(unit l_nh)" "$q" "$rp" "$(unit i_ma)" "$amp" "$(unit f_ghz)" \
+    "$(unit p_mw)" "$(unit flo_ghz)" "$(unit fhi_ghz)" "$range" "$pn" "$fom" "$fom_t" >> "$table"
 done
 
 # CHOICE
@@ -173,6 +184,4 @@ done
 # (1.2 dB) and the amplitude and Q at the slow corner.
 echo "cells_ff = $cells_ff"
 cat "$table"
-awk 'NR > 1 && $9 <= 5.95 && $10 >= 6.90 && $12 <= -111 && (best == "" || $14 > best) { best = $14; c = $1; l = $2; i = $5 }
-  END { if (c == "") { print "chosen = none"; exit 1 } print "chosen_c_pf = " c; print "chosen_l_nh = " l; print "chosen_itail_ma = " i }' "$table" \
-  | tee "$dir/choice.txt"
+"$measure" tank-choice "$table" --f-low 5.95 --f-high 6.90 --pn -111 | tee "$dir/choice.txt"

@@ -17,7 +17,7 @@ header=$(realpath "$header"); netlist=$(realpath "$netlist")
 source "$root/benches/lib/sim.sh"
 
 vc_low=0.3
-vc_high=$(awk -v v=$vdd 'BEGIN { printf "%.4f", v - 0.3 }')
+vc_high=$("$measure" control-range --vdd $vdd | figure_of vctrl_high)
 push_ua=10                    # added to the 200 uA tail reference, 5 %
 
 # Stress is taken from 2.5 ns on, after the start-up transient, because the
@@ -121,15 +121,17 @@ run_point() {  # band vctrl [extra_reference_ua]
   power=$(figure_of power_mw < "$dir/$name.log")
   tail=$(figure_of tail_ma < "$dir/$name.log")
   echo "$band $vc $f $amp $power $tail" > "$dir/$name.row"
-  awk -v run=$name '$1 == "stress" { print run, $2, $3, $4, $5 }' "$dir/$name.log" > "$dir/$name.stress"
+  while read -r word device gs gd ds _; do
+    if [ "$word" = stress ]; then echo "$name $device $gs $gd $ds"; fi
+  done < "$dir/$name.log" > "$dir/$name.stress"
 }
 # Two runs at a time, which halves the bench's wall time wherever a core is
 # free: the list of "band vctrl" lines is shared between two streams.
 run_points() {  # list_file
   local first
-  awk 'NR % 2 == 1' "$1" | while read -r band vc; do run_point $band $vc; done &
+  sed -n '1~2p' "$1" | while read -r band vc; do run_point $band $vc; done &
   first=$!
-  awk 'NR % 2 == 0' "$1" | while read -r band vc; do run_point $band $vc; done
+  sed -n '2~2p' "$1" | while read -r band vc; do run_point $band $vc; done
   wait $first
 }
 collect_runs() {
@@ -137,7 +139,11 @@ collect_runs() {
   cat "$dir"/band*.stress > "$dir/stress.txt"
 }
 frequency_at() {  # band vctrl
-  awk -v b=$1 -v v=$2 '$1 == b && $2 == v { print $3; found = 1 } END { exit !found }' "$dir/runs.txt"
+  local band vc f rest
+  while read -r band vc f rest; do
+    if [ "$band $vc" = "$1 $2" ]; then echo $f; return 0; fi
+  done < "$dir/runs.txt"
+  return 1
 }
 
 # BAND ENDS
@@ -155,10 +161,10 @@ done > "$bands"
 # The filter holds the new tail current from the operating point, so one short
 # run gives the step. The local gain over the lock points comes from the model
 # bench's oscillator table.
-read -r push_band push_vc < <(awk -v lo=$vc_low -v hi=$vc_high '$2 <= 6.4e9 && $3 >= 6.4e9 {
-    v = lo + (6.4e9 - $2) * (hi - lo) / ($3 - $2); m = v - 0.6; if (m < 0) m = -m
-    if (best == "" || m < best) { best = m; line = sprintf("%d %.4f", $1, v) } }
-  END { if (line == "") exit 1; print line }' "$bands") || { echo "vco: no band holds 6.4 GHz" >&2; exit 1; }
+push=$("$measure" pushing-point "$bands" --vctrl-low $vc_low --vctrl-high $vc_high --freq 6.4e9 --vctrl 0.6) ||
+  { echo "vco: no band holds 6.4 GHz" >&2; exit 1; }
+push_band=$(figure_of band <<< "$push")
+push_vc=$(figure_of vctrl <<< "$push")
 run_point $push_band $push_vc
 run_point $push_band $push_vc $push_ua
 cat "$dir/band${push_band}_vc${push_vc}_push0.row" "$dir/band${push_band}_vc${push_vc}_push$push_ua.row" > "$dir/push.txt"
@@ -169,24 +175,11 @@ collect_runs
 for name in f_low_ghz f_high_ghz overlap_pct; do
   echo "$name = $(figure_of $name < "$dir/overlap.txt")"
 done
-awk '{ amp_min = (NR == 1 || $4 < amp_min) ? $4 : amp_min; amp_max = (NR == 1 || $4 > amp_max) ? $4 : amp_max
-    power = (NR == 1 || $5 > power) ? $5 : power }
-  END { printf "amp_min_v = %.4f\namp_max_v = %.4f\npower_mw = %.3f\n", amp_min, amp_max, power }' "$dir/runs.txt"
-read -r _ _ f_base _ _ tail_base < <(head -n 1 "$dir/push.txt")
-read -r _ _ f_push _ _ tail_push < <(tail -n 1 "$dir/push.txt")
-awk -v f=$f_base -v g=$f_push -v a=$tail_base -v b=$tail_push -v band=$push_band -v vc=$push_vc '
-  BEGIN { if (b - a < 0.01) { print "vco: the bias step did not move the tail current" > "/dev/stderr"; exit 1 }
-    printf "pushing_mhz_ma = %.2f\npushing_band = %d\npushing_vctrl = %.4f\ntail_ma = %.4f\n", (g - f) / (b - a) / 1e6, band, vc, a }'
+"$measure" run-extremes "$dir/runs.txt"
+"$measure" pushing "$dir/push.txt"
 
 # The worst of each kind, then the worst of each device group. The run and
 # device behind every worst value are kept in worst.txt.
-awk '{ for (c = 3; c <= 5; c++) if ($c > worst[c]) { worst[c] = $c; where[c] = $2 " in " $1 } }
-  END { split("vgs vgd vds", kind)
-        for (c = 3; c <= 5; c++) printf "stress_%s_v = %.4f\n", kind[c - 2], worst[c]
-        for (c = 3; c <= 5; c++) printf "%s %.4f %s\n", kind[c - 2], worst[c], where[c] > "'"$dir/worst.txt"'" }' "$dir/stress.txt"
-awk '{ split($2, part, "_"); group = part[1]; sub(/[0-9]+$/, "", group)
-       for (c = 3; c <= 5; c++) if ($c > worst[group]) worst[group] = $c }
-  END { n = split("pair tail bank varactor divider buffer", order)
-        for (i = 1; i <= n; i++) if (order[i] in worst) printf "stress_%s_v = %.4f\n", order[i], worst[order[i]] }' "$dir/stress.txt"
+"$measure" stress-worst "$dir/stress.txt" --where "$dir/worst.txt"
 
 bench_minutes

@@ -9,8 +9,12 @@ measure=${measure:-$root/build/bin/pllmeasure}
 # The varactor taps are read from the test circuit's varbias instance, so that a
 # tap added there reaches every deck here. Tap vvarK biases the vco's gates gKp
 # and gKn.
-isf_taps=$(awk '$1 == "xvarbias" { for (i = 2; i <= NF; i++) if ($i ~ /^vvar[0-9]+$/) print $i }' \
-  "$root/benches/lib/oscillator_circuit.sp" | tr '\n' ' ')
+isf_taps=$(while read -r -a words; do
+    [ "${words[0]:-}" = xvarbias ] || continue
+    for word in "${words[@]:1}"; do
+      if [[ $word =~ ^vvar[0-9]+$ ]]; then echo -n "$word "; fi
+    done
+  done < "$root/benches/lib/oscillator_circuit.sp")
 [ -n "$isf_taps" ] || { echo "isf: no vvar taps on xvarbias in oscillator_circuit.sp" >&2; exit 1; }
 isf_ports="$(for tap in $isf_taps; do echo -n "g${tap#vvar} "; done)tailgate bankbias"
 
@@ -26,8 +30,6 @@ isf_kick_steps=${isf_kick_steps:-100}       # steps a cycle, see below
 isf_kick_start=${isf_kick_start:-1.6e-9}
 isf_sweep_settle=3e-9
 isf_sweep_spacing=1.5e-9
-
-isf_calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 
 # DECKS
 # The oscillator test circuit, with the coil's centre tap fed through vtank to
@@ -46,8 +48,7 @@ isf_node() {  # slow port: the node that it kicks and reads
 }
 
 isf_pwl() {  # width: "time charge" lines on stdin -> triangular pulses of those charges
-  awk -v w=$1 'BEGIN { printf "0 0" }
-    { printf " %.6g 0 %.6g %.6g %.6g 0", $1 - w / 2, $1, 2 * $2 / w, $1 + w / 2 }'
+  "$measure" triangle-pwl /dev/stdin --width $1
 }
 
 # FREQUENCY
@@ -93,21 +94,22 @@ isf_sweep_charge() {  # port: charge of its kick on each node
 }
 
 isf_sweep_deck() {  # file band vctrl
-  local file=$1 port index=0 at node nodes
+  local file=$1 port index=0 node nodes times
+  times=($("$measure" sweep-schedule --settle $isf_sweep_settle --spacing $isf_sweep_spacing \
+    --ports $(wc -w <<< "$isf_ports") --hold 0.5e-9)) || return 1
   {
     deck_head "gamlock oscillator slow-port kicks, band $2, vctrl $3 V"
     isf_body "$2" "$3"
     for port in $isf_ports; do
-      at=$(isf_calc "$isf_sweep_settle + $index * $isf_sweep_spacing")
       for node in $(isf_node $port); do
-        echo "ik_${node##*.} 0 $node pwl($(echo $at $(isf_sweep_charge $port) | isf_pwl 10e-12))"
+        echo "ik_${node##*.} 0 $node pwl($(echo ${times[index]} $(isf_sweep_charge $port) | isf_pwl 10e-12))"
       done
       index=$((index + 1))
     done
     echo ".control"
     echo "set num_threads=1"
     echo "save v(tankp) v(tankn) i(vtank)$(for port in $isf_ports; do for node in $(isf_node $port); do echo -n " v($node)"; done; done)"
-    echo "tran $osc_step $(isf_calc "$isf_sweep_settle + $index * $isf_sweep_spacing + 0.5e-9") 0 $osc_step"
+    echo "tran $osc_step ${times[index]} 0 $osc_step"
     echo "let vdiff = v(tankp)-v(tankn)"
     isf_swing_lines $isf_sweep_settle
     for port in $isf_ports; do
@@ -146,25 +148,17 @@ END
 # estimate moved by at most 0.15 dB at any corner and band (Phase-noise bench
 # run time).
 isf_kick_deck() {  # file band vctrl period
-  local file=$1 period=$4 k at node stop step
-  : > "${file%.sp}.kicks"
-  at=$isf_kick_start
-  for k in $(seq 1 $isf_diff_kicks); do
-    echo "kick diff $at $isf_kick_charge" >> "${file%.sp}.kicks"
-    at=$(isf_calc "$at + ($isf_kick_spacing + 1 / $isf_diff_kicks) * $period")
-  done
-  for k in $(seq 1 $isf_cm_kicks); do
-    echo "kick cm $at $isf_kick_charge" >> "${file%.sp}.kicks"
-    at=$(isf_calc "$at + ($isf_kick_spacing + 1 / $isf_cm_kicks) * $period")
-  done
-  stop=$(isf_calc "$at + $period")
-  step=$(isf_calc "$period / $isf_kick_steps")
+  local file=$1 node schedule stop step
+  schedule=$("$measure" kick-schedule --start $isf_kick_start --period $4 --spacing $isf_kick_spacing \
+    --diff $isf_diff_kicks --cm $isf_cm_kicks --charge $isf_kick_charge --steps $isf_kick_steps \
+    --kicks "${file%.sp}.kicks") || return 1
+  stop=$(figure_of stop_s <<< "$schedule") && step=$(figure_of step_s <<< "$schedule") || return 1
   {
     deck_head "gamlock oscillator kicks, band $2, vctrl $3 V"
     isf_body "$2" "$3"
-    echo "ikick_diff tankn tankp pwl($(awk '$2 == "diff" { print $3, $4 }' "${file%.sp}.kicks" | isf_pwl $isf_kick_width))"
+    echo "ikick_diff tankn tankp pwl($(sed -n 's/^kick diff //p' "${file%.sp}.kicks" | isf_pwl $isf_kick_width))"
     for node in tankp tankn; do
-      echo "ikick_$node 0 $node pwl($(awk '$2 == "cm" { print $3, $4 }' "${file%.sp}.kicks" | isf_pwl $isf_kick_width))"
+      echo "ikick_$node 0 $node pwl($(sed -n 's/^kick cm //p' "${file%.sp}.kicks" | isf_pwl $isf_kick_width))"
     done
     cat <<END
 .control
@@ -193,7 +187,9 @@ END
 # Every .noise run solves its own operating point, which costs far more than a
 # frequency, so each run takes both of its frequencies. A run of two or more
 # frequencies ends in its integrated plot, and the densities are in the plot
-# before it.
+# before it. The deck writes the figures to their own file, because the log
+# interleaves solver notes with them, and pllmeasure noise-table turns them
+# into densities by source.
 isf_noise_deck() {  # file band vctrl points white_hz [slow]
   local file=$1 white=$5 only=${6:-} table=${1%.sp}.out j phase vp vn port nodes range
   : > "$table"
@@ -243,81 +239,11 @@ END
   } > "$file"
 }
 
-# NOISE TABLE
-# ngspice prints every device's total and its parts (name_flicker, name_igig
-# and so on). A name that extends another name of the block by "_..." is a part.
-# The deck writes the figures to their own file, because the log interleaves
-# solver notes with them.
-# Each device is given a source, and a source belongs either to the tank ports
-# or to one slow port, so that nothing is counted twice. Every noisy device
-# lies inside the test circuit's instance xosc, and a device elsewhere stops
-# the estimate rather than going uncounted.
-isf_source_of() {  # reads "port device" lines, prints "port device source" or "port device -"
-  awk '{
-    port = $1; device = $2; source = "-"
-    if (!sub(/^xosc\./, "", device)) { print "isf: noise source " $2 " is outside xosc" > "/dev/stderr"; exit 1 }
-    tank = (port == "diff" || port == "cm" || port == "p")
-    if (device ~ /^xvco\.xpair/) source = tank ? "pair" : "-"
-    else if (device ~ /^xvco\.xtail/) source = tank ? "tail" : "-"
-    else if (device ~ /^xvco\.x(diode|pass|off|inv)/) source = port == "tailgate" ? "tail_mirror" : "-"
-    else if (device ~ /^xvco\.x(c?filt|bypass|dly|rdelay|cdelay)/) source = port == "tailgate" ? "tail_filter" : "-"
-    else if (device ~ /^xbias\.xmid/) source = port == "bankbias" ? "bank_bias" : "-"
-    else if (device ~ /^xbias\./) source = port == "tailgate" ? "bias" : "-"
-    else if (device ~ /^xvarbias\./) source = port ~ /^g[0-9]+$/ ? "varbias" : "-"
-    else if (device ~ /^xvco\.xrb/) source = port ~ /^g[0-9]+$/ ? "varactor_gate" : "-"
-    else if (device ~ /^xvco\.x(var|cc)/) source = tank ? "varactor" : "-"
-    else if (device ~ /^xbank\./) source = tank ? "bank" : port == "bankbias" ? "bank_bias" : "-"
-    else if (device ~ /^xcoil\./) source = tank ? "coil" : "-"
-    else if (device ~ /^x(div1|buf|load)\./) source = tank ? "loads" : "-"
-    else if (device ~ /^xunused/) source = "-"
-    else if (tank) source = "other"
-    print port, $2, source
-  }'
-}
-
-isf_noise_table() {  # figures written by the noise deck
-  awk '
-    function values(text, into) {
-      sub(/^[^(]*\([ \t]*/, "", text); sub(/[ \t]*\)[ \t]*$/, "", text)
-      return split(text, into, /[ \t]+/)
-    }
-    function fail(why) { print "isf: " why " in " FILENAME > "/dev/stderr"; failed = 1; exit 1 }
-    function flush(   name, rest, cut, total, device, k) {
-      if (point == "") return
-      if (!frequencies) fail("no frequencies for point " point ", port " port)
-      for (name in count) {
-        total = 1
-        for (cut = 0; (rest = index(substr(name, cut + 1), "_")) > 0; ) {
-          cut += rest
-          if (substr(name, 1, cut - 1) in count) { total = 0; break }
-        }
-        if (!total) continue
-        if (count[name] != frequencies) fail("a short vector for " name)
-        device = name
-        if (device ~ /^n\./) { sub(/^n\./, "", device); sub(/\.[^.]*$/, "", device) }
-        else sub(/^[a-z]\./, "", device)
-        for (k = 1; k <= frequencies; k++) print port, device, point, frequency[k], value[name, k] * value[name, k]
-        rows++
-      }
-      delete count; delete value; frequencies = 0
-    }
-    $1 == "block" { flush(); point = $2; port = $3; next }
-    /^frequency = \(/ { frequencies = values($0, frequency); next }
-    /^onoise_/ && / = \(/ && point != "" {
-      split($0, part, " = "); name = substr(part[1], 8)
-      if (name == "spectrum") next
-      count[name] = values(part[2], list)
-      for (k = 1; k <= count[name]; k++) value[name, k] = list[k] + 0
-    }
-    END { if (failed) exit 1; flush(); if (!rows) fail("no noise figures") }' "$1" > "${1%.out}.raw" || return 1
-  awk '{ print $1, $2 }' "${1%.out}.raw" | isf_source_of > "${1%.out}.sources" || return 1
-  paste -d' ' "${1%.out}.sources" "${1%.out}.raw" | awk '$3 != "-" { print "noise", $6, $1, $7, $3, $2, $8 }'
-}
-
 # TANK
 # Small-signal impedance with the tail off, for Leeson's Q and parallel resistance.
 isf_tank_deck() {  # file band vctrl frequency
-  local file=$1
+  local file=$1 span
+  span=$("$measure" tank-span --freq $4 --span 0.2) || return 1
   {
     deck_head "gamlock tank impedance, band $2, vctrl $3 V"
     isf_body "$2" "$3" en=0
@@ -325,7 +251,7 @@ isf_tank_deck() {  # file band vctrl frequency
 iac tankn tankp dc 0 ac 1
 .control
 set num_threads=1
-ac lin 401 $(isf_calc "0.8 * $4") $(isf_calc "1.2 * $4")
+ac lin 401 $(figure_of from_hz <<< "$span") $(figure_of to_hz <<< "$span")
 let zmag = mag(v(tankp)-v(tankn))
 meas ac rp_ohm max zmag
 let zhalf = rp_ohm/sqrt(2)
@@ -362,8 +288,10 @@ isf_swing() {  # log: sets the caller's amp and power
 }
 
 isf_figures() {  # name: the estimate's figures, from its ISF output and the caller's
-  local name=$1 temperature
-  temperature=${SIGNOFF_TEMP:-$(awk 'tolower($1) == ".temp" { print $2 }' "$header")}
+  local name=$1 temperature keyword value
+  temperature=${SIGNOFF_TEMP:-$(while read -r keyword value _; do
+    if [ "${keyword,,}" = .temp ]; then echo "$value"; fi
+  done < "$header")}
   "$measure" leeson --f0 "$frequency" --q "$q" --amp "$amp" --rp "$rp" --pdc "$power" --offset $isf_offset_hz \
     --temp "$temperature" > "$dir/${name}_leeson.txt" || return 1
   echo "pn_1mhz_dbc = $(figure_of pn_dbc < "$dir/${name}_isf.txt")"
@@ -381,12 +309,12 @@ isf_figures() {  # name: the estimate's figures, from its ISF output and the cal
 # The full estimate at one lock point: sweep, kick run, .noise at the bias
 # points and tank impedance.
 oscillator_noise() {  # band vctrl out
-  local band=$1 vc=$2 out=$3 name=pn_b$1_v$2 frequency amp power q rp white
+  local band=$1 vc=$2 out=$3 name=pn_b$1_v$2 frequency amp power q rp cycle white
   local begin=$SECONDS
   isf_sweep_and_tank $name $band $vc || return 1
-  white=$(isf_calc "$frequency")
+  cycle=$("$measure" cycle --freq "$frequency") && white=$(figure_of freq_hz <<< "$cycle") || return 1
 
-  isf_kick_deck "$dir/${name}_kicks.sp" "$band" "$vc" "$(isf_calc "1 / $frequency")"
+  isf_kick_deck "$dir/${name}_kicks.sp" "$band" "$vc" "$(figure_of period_s <<< "$cycle")" || return 1
   simulate "$dir/${name}_kicks.sp" || return 1
   isf_swing "$dir/${name}_kicks.log" || return 1
   "$isf_tool" points "$dir/${name}_kicks.dat" --columns 'v(tankp),v(tankn)' --count $isf_points --to $isf_kick_start |
@@ -395,7 +323,7 @@ oscillator_noise() {  # band vctrl out
 
   isf_noise_deck "$dir/${name}_noise.sp" "$band" "$vc" "$dir/${name}_points.txt" "$white"
   simulate "$dir/${name}_noise.sp" || return 1
-  isf_noise_table "$dir/${name}_noise.out" > "$dir/${name}_noise.txt" || return 1
+  "$measure" noise-table "$dir/${name}_noise.out" > "$dir/${name}_noise.txt" || return 1
 
   "$isf_tool" isf --kick-run "$dir/${name}_kicks.dat" --kicks "$dir/${name}_kicks.kicks" \
     --sweep "$dir/${name}_sweep.dat" --ports "$(echo $isf_ports | tr ' ' ',')" --sweep-from 1e-9 \
@@ -434,7 +362,7 @@ oscillator_slow_noise() {  # band vctrl tank_out out
     grep '^point 0 ' > "$dir/${name}_slow_points.txt" || { echo "isf: no bias point in $name" >&2; return 1; }
   isf_noise_deck "$dir/${name}_slow.sp" "$band" "$vc" "$dir/${name}_slow_points.txt" "$frequency" slow
   simulate "$dir/${name}_slow.sp" || return 1
-  isf_noise_table "$dir/${name}_slow.out" > "$dir/${name}_slow.txt" || return 1
+  "$measure" noise-table "$dir/${name}_slow.out" > "$dir/${name}_slow.txt" || return 1
 
   "$isf_tool" isf --kick-run "$dir/${tank_name}_kicks.dat" --kicks "$dir/${tank_name}_kicks.kicks" \
     --sweep "$dir/${name}_sweep.dat" --ports "$(echo $isf_ports | tr ' ' ',')" --sweep-from 1e-9 \

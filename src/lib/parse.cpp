@@ -2,6 +2,7 @@
 
 #include <cerrno>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <sstream>
 
@@ -30,4 +31,13 @@ int parse_count(const std::string& text, const std::string& what) {
   if (text.empty() || *end != '\0' || errno == ERANGE || value < 0 || value > 1000000000)
     throw InputError(what + ": '" + text + "' is not a whole number");
   return static_cast<int>(value);
+}
+
+std::string plain_number(double value) {
+  char text[32];
+  if (value == std::floor(value) && std::fabs(value) < 9.2e18)
+    std::snprintf(text, sizeof text, "%lld", static_cast<long long>(value));
+  else
+    std::snprintf(text, sizeof text, "%.6g", value);
+  return text;
 }

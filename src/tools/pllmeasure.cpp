@@ -18,6 +18,8 @@
 #include "phase.hpp"
 #include "ratio.hpp"
 #include "wrdata.hpp"
+#include "pump_figures.hpp"
+#include "oscillator_figures.hpp"
 
 namespace {
 
@@ -34,6 +36,41 @@ const char* const usage =
     "       pllmeasure leeson --f0 HZ --q Q --amp V --rp OHM --pdc W --offset HZ\n"
     "                         [--noise-factor F] [--temp C] [--range PCT]\n"
     "       pllmeasure flow --slow REPORT --fast REPORT --typical REPORT --route LOG\n"
+    "       pllmeasure pump-levels --vdd V --margin V\n"
+    "       pllmeasure vctrl-sweep --vdd V --margin V --steps N\n"
+    "       pllmeasure staircase-shifts --first PS --centre PS --step PS\n"
+    "       pllmeasure reference-pwl SHIFTS --start S --period S --ramp S\n"
+    "       pllmeasure cycle-windows --cycles 'K ...' --period S --lead S\n"
+    "       pllmeasure staircase-fit CYCLES --centre PS --step PS\n"
+    "       pllmeasure drive-amplitude --swing V\n"
+    "       pllmeasure varactor-gain LOG --inductance H --freq HZ --points N\n"
+    "       pllmeasure pump-figures TABLE --kvco MHZ_PER_V --ref HZ\n"
+    "       pllmeasure control-range --vdd V\n"
+    "       pllmeasure pushing-point BANDS --vctrl-low V --vctrl-high V [--freq HZ] [--vctrl V]\n"
+    "       pllmeasure run-extremes RUNS\n"
+    "       pllmeasure pushing PUSH\n"
+    "       pllmeasure stress-worst STRESS [--where OUT]\n"
+    "       pllmeasure band-model BAND:low:HZ BAND:low:HZ BAND:high:HZ\n"
+    "       pllmeasure lock-start --f-low HZ --f-high HZ --target HZ --vctrl-low V --vctrl-high V\n"
+    "       pllmeasure lock-refine --f-low HZ --f-high HZ --target HZ --vctrl-low V --vctrl-high V\n"
+    "                              --vctrl V --freq HZ --tolerance HZ\n"
+    "       pllmeasure middle-case CASES --target HZ --vctrl-low V --vctrl-high V\n"
+    "       pllmeasure frequency-error --freq HZ --target HZ --tolerance HZ\n"
+    "       pllmeasure worst-estimate ESTIMATES\n"
+    "       pllmeasure case-figures ESTIMATES [--centre HZ]\n"
+    "       pllmeasure cycle --freq HZ\n"
+    "       pllmeasure tank-span --freq HZ --span FRACTION\n"
+    "       pllmeasure sweep-schedule --settle S --spacing S --ports N --hold S\n"
+    "       pllmeasure kick-schedule --start S --period S --spacing CYCLES --diff N --cm N --charge C\n"
+    "                                --steps N --kicks OUT\n"
+    "       pllmeasure triangle-pwl PULSES --width S\n"
+    "       pllmeasure noise-table NOISE_OUT\n"
+    "       pllmeasure tank-point --c-pf PF --cells-ff FF --f0 HZ\n"
+    "       pllmeasure tank-q TABLE\n"
+    "       pllmeasure tail-current --amp-target V (--rp OHM | --itail A --amp V)\n"
+    "       pllmeasure tail-reference --itail A --tail-m M --diode-m M\n"
+    "       pllmeasure tank-figures --coil-h H --itail A --freq HZ --power W --f-low HZ --f-high HZ\n"
+    "       pllmeasure tank-choice TABLE --f-low GHZ --f-high GHZ --pn DBC\n"
     "SIGNAL is a wrdata column (v(out)) or a difference of two (v(outp)-v(outn)).\n"
     "Exit status: 0 measured, 2 bad input, 3 phase measured but never settled, 1 internal failure.\n";
 
@@ -289,6 +326,383 @@ int flow_command(int argc, char** argv) {
   return 0;
 }
 
+// DETECTOR AND PUMP BENCH
+int required_count(const Arguments& arguments, const std::string& name) {
+  if (!arguments.has(name)) throw InputError("--" + name + " is required");
+  return parse_count(arguments.options.at(name), "--" + name);
+}
+
+// The lowest level keeps its short form, because the levels name the bench's files.
+int pump_levels_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"vdd", "margin"});
+  const auto levels = pump_levels(arguments.positive("vdd"), arguments.positive("margin"));
+  std::printf("%s %.4f %.4f\n", plain_number(levels.low).c_str(), levels.mid, levels.high);
+  return 0;
+}
+
+int vctrl_sweep_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"vdd", "margin", "steps"});
+  for (double level : control_sweep(arguments.positive("vdd"), arguments.positive("margin"),
+                                    required_count(arguments, "steps")))
+    std::printf("%.4f ", level);
+  std::printf("\n");
+  return 0;
+}
+
+int staircase_shifts_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"first", "centre", "step"});
+  const auto shifts = staircase_shifts(arguments.required("first"), arguments.required("centre"),
+                                       arguments.positive("step"));
+  for (std::size_t k = 0; k < shifts.size(); ++k) std::printf(k ? ",%.2f" : "%.2f", shifts[k]);
+  std::printf("\n");
+  return 0;
+}
+
+int reference_pwl_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"start", "period", "ramp"});
+  const auto points = reference_pwl(parse_shifts(arguments.positional[0]), arguments.required("start"),
+                                    arguments.positive("period"), arguments.positive("ramp"));
+  std::printf("0 0");
+  for (const auto& point : points) std::printf(" %.5e %s", point.time, point.high ? "{vdd}" : "0");
+  std::printf("\n");
+  return 0;
+}
+
+int cycle_windows_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"cycles", "period", "lead"});
+  std::vector<int> cycles;
+  for (const auto& word : fields_of(arguments.has("cycles") ? arguments.options.at("cycles") : ""))
+    cycles.push_back(parse_count(word, "--cycles"));
+  if (cycles.empty()) throw InputError("--cycles needs at least one cycle");
+  const double period = arguments.positive("period");
+  const double lead = arguments.required("lead");
+  for (int cycle : cycles) {
+    const auto window = cycle_window(cycle, period, lead);
+    std::printf("%d %.5e %.5e\n", cycle, window.from, window.to);
+  }
+  return 0;
+}
+
+int staircase_fit_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"centre", "step"});
+  const double centre = arguments.required("centre");
+  const double step = arguments.positive("step");
+  const auto fit = fit_staircase(read_staircase(arguments.positional[0]));
+
+  char zero[32];
+  std::snprintf(zero, sizeof zero, "%.3f", fit.zero_ps);
+  std::printf("zero_ps = %s\n", zero);
+  std::printf("icp_ua = %.2f\n", fit.icp_ua);
+  std::printf("ripple_mv = %.4f\n", fit.ripple_mv);
+  std::printf("both_on_ps = %.1f\n", fit.both_on_ps);
+
+  // The next staircase is centred on the zero as printed, so the test takes that value too.
+  print("zero_inside", zero_inside(parse_number(zero, "zero_ps"), centre, step) ? 1 : 0);
+  return 0;
+}
+
+int drive_amplitude_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"swing"});
+  std::printf("%s\n", plain_number(arguments.positive("swing") / 2).c_str());
+  return 0;
+}
+
+int varactor_gain_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"inductance", "freq", "points"});
+  const auto points = read_gain_points(arguments.positional[0]);
+  const int expected = required_count(arguments, "points");
+  if (static_cast<int>(points.size()) != expected)
+    throw InputError(arguments.positional[0] + ": " + std::to_string(points.size()) + " gain points, expected " +
+                     std::to_string(expected));
+  const auto gain = largest_gain(points, arguments.positive("inductance"), arguments.positive("freq"));
+  std::printf("kvco_max_mhz_v = %.1f\n", gain.kvco / 1e6);
+  std::printf("kvco_max_vctrl = %.3f\n", gain.vctrl);
+  return 0;
+}
+
+int pump_figures_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"kvco", "ref"});
+  const auto levels = read_pump_levels(arguments.positional[0]);
+  const auto figures = pump_figures(levels, arguments.positive("kvco"), arguments.positive("ref"));
+  for (std::size_t k = 0; k < levels.size(); ++k) {
+    const char* name = levels[k].name.c_str();
+    std::printf("static_error_ps_%s = %.2f\n", name, levels[k].zero_ps);
+    std::printf("spur_dbc_%s = %.2f\n", name, figures.spur_dbc[k]);
+    std::printf("icp_ua_%s = %.1f\n", name, levels[k].icp_ua);
+    std::printf("ripple_mv_%s = %.4f\n", name, levels[k].ripple_mv);
+    std::printf("both_on_ps_%s = %.1f\n", name, levels[k].both_on_ps);
+  }
+  std::printf("static_error_ps = %.2f\n", figures.worst_error_ps);
+  std::printf("spur_dbc = %.2f\n", figures.worst_spur_dbc);
+  return 0;
+}
+
+// OSCILLATOR BENCHES
+int control_range_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"vdd"});
+  const double margin = 0.3;   // V from each rail
+  std::printf("vctrl_low = %.4f\nvctrl_high = %.4f\n", margin, arguments.positive("vdd") - margin);
+  return 0;
+}
+
+int pushing_point_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"vctrl-low", "vctrl-high", "freq", "vctrl"});
+  const auto point = pushing_point(read_band_ends(arguments.positional[0]), arguments.required("vctrl-low"),
+                                   arguments.required("vctrl-high"), arguments.number("freq", 6.4e9),
+                                   arguments.number("vctrl", 0.6));
+  std::printf("band = %d\nvctrl = %.4f\n", point.band, point.vctrl);
+  return 0;
+}
+
+int run_extremes_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {});
+  const auto extremes = run_extremes(read_oscillator_runs(arguments.positional[0]));
+  std::printf("amp_min_v = %.4f\namp_max_v = %.4f\npower_mw = %.3f\n", extremes.amplitude_min, extremes.amplitude_max,
+              extremes.power_max);
+  return 0;
+}
+
+int pushing_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {});
+  const auto runs = read_oscillator_runs(arguments.positional[0]);
+  if (runs.size() != 2) throw InputError(arguments.positional[0] + ": expected the base run and the pushed run");
+  const auto& base = runs[0];
+  std::printf("pushing_mhz_ma = %.2f\npushing_band = %d\npushing_vctrl = %.4f\ntail_ma = %.4f\n",
+              pushing_mhz_per_ma(base, runs[1]), base.band, base.vctrl, base.tail);
+  return 0;
+}
+
+int stress_worst_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"where"});
+  const auto rows = read_stress(arguments.positional[0]);
+  const auto kinds = worst_by_kind(rows);
+  const auto groups = worst_by_group(rows);
+  for (const auto& worst : kinds) std::printf("stress_%s_v = %.4f\n", worst.kind.c_str(), worst.value);
+  for (const auto& [group, value] : groups) std::printf("stress_%s_v = %.4f\n", group.c_str(), value);
+
+  if (arguments.has("where")) {
+    const std::string path = arguments.options.at("where");
+    std::FILE* where = std::fopen(path.c_str(), "w");
+    if (!where) throw InputError(path + ": cannot write");
+    for (const auto& worst : kinds)
+      std::fprintf(where, "%s %.4f %s in %s\n", worst.kind.c_str(), worst.value, worst.device.c_str(),
+                   worst.run.c_str());
+    if (std::fclose(where) != 0) throw InputError(path + ": write failed");
+  }
+  return 0;
+}
+
+EndRun end_run(const std::string& text, const std::string& end) {
+  const auto first = text.find(':');
+  const auto second = text.find(':', first == std::string::npos ? first : first + 1);
+  if (second == std::string::npos || text.substr(first + 1, second - first - 1) != end)
+    throw InputError("'" + text + "' is not BAND:" + end + ":HZ");
+  return {parse_count(text.substr(0, first), text + " band"),
+          parse_number(text.substr(second + 1), text + " frequency")};
+}
+
+int band_model_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 3, {});
+  const BandModel model(end_run(arguments.positional[0], "low"), end_run(arguments.positional[1], "low"),
+                        end_run(arguments.positional[2], "high"));
+  for (int band = 0; band < bank_codes; ++band)
+    std::printf("%d %.6g %.6g\n", band, model.frequency(band, false), model.frequency(band, true));
+  return 0;
+}
+
+LockSearch lock_search(const Arguments& arguments) {
+  return {arguments.positive("f-low"), arguments.positive("f-high"), arguments.positive("target"),
+          arguments.required("vctrl-low"), arguments.required("vctrl-high")};
+}
+
+// Nothing is printed when the band cannot lock.
+int lock_start_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"f-low", "f-high", "target", "vctrl-low", "vctrl-high"});
+  if (const auto vctrl = lock_start(lock_search(arguments))) std::printf("vctrl = %.4f\n", *vctrl);
+  return 0;
+}
+
+int lock_refine_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(
+      argc, argv, 0, {"f-low", "f-high", "target", "vctrl-low", "vctrl-high", "vctrl", "freq", "tolerance"});
+  const auto vctrl = lock_refine(lock_search(arguments), arguments.required("vctrl"), arguments.positive("freq"),
+                                 arguments.required("tolerance"));
+  if (vctrl) std::printf("vctrl = %.4f\n", *vctrl);
+  return 0;
+}
+
+int middle_case_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"target", "vctrl-low", "vctrl-high"});
+  const double middle = six_digits((arguments.required("vctrl-low") + arguments.required("vctrl-high")) / 2);
+  const auto chosen = middle_case(read_lock_cases(arguments.positional[0]), arguments.positive("target"), middle);
+  std::printf("band = %d\nvctrl = %s\n", chosen.band, chosen.vctrl.c_str());
+  return 0;
+}
+
+int frequency_error_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"freq", "target", "tolerance"});
+  const double error = arguments.required("freq") - arguments.required("target");
+  const double tolerance = arguments.required("tolerance");
+  print("error_hz", error);
+  if (error > tolerance || -error > tolerance)
+    throw InputError("the frequency is " + six_digit_text(error) + " Hz from its target, more than " +
+                     six_digit_text(tolerance) + " Hz");
+  return 0;
+}
+
+// The row less its target, then the estimate's frequency in GHz
+int worst_estimate_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {});
+  const auto estimates = read_estimates(arguments.positional[0]);
+  const auto& worst = worst_estimate(estimates);
+  std::printf("%d %s %s %s %d %.6g\n", worst.band, worst.vctrl.c_str(), worst.noise.c_str(), worst.file.c_str(),
+              worst.tank_band, figure_in(worst.file, "freq_hz") / 1e9);
+  return 0;
+}
+
+int case_figures_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"centre"});
+  for (const auto& line : case_figures(read_estimates(arguments.positional[0]), arguments.number("centre", 6.4e9)))
+    std::printf("%s\n", line.c_str());
+  return 0;
+}
+
+// ISF DECKS
+int cycle_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"freq"});
+  const double frequency = arguments.positive("freq");
+  std::printf("freq_hz = %.6g\nperiod_s = %.6g\n", frequency, 1 / frequency);
+  return 0;
+}
+
+int tank_span_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"freq", "span"});
+  const double frequency = arguments.positive("freq");
+  const double span = arguments.positive("span");
+  if (!(span < 1.0)) throw InputError("--span must be below 1");
+  std::printf("from_hz = %.6g\nto_hz = %.6g\n", (1 - span) * frequency, (1 + span) * frequency);
+  return 0;
+}
+
+int sweep_schedule_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"settle", "spacing", "ports", "hold"});
+  if (!arguments.has("ports")) throw InputError("--ports is required");
+  for (double time : sweep_times(arguments.positive("settle"), arguments.positive("spacing"),
+                                 parse_count(arguments.options.at("ports"), "--ports"), arguments.required("hold")))
+    std::printf("%.6g\n", time);
+  return 0;
+}
+
+// The first kick keeps the start time and every kick the charge as given.
+int kick_schedule_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0,
+                                         {"start", "period", "spacing", "diff", "cm", "charge", "steps", "kicks"});
+  for (const char* name : {"diff", "cm", "steps", "kicks"})
+    if (!arguments.has(name)) throw InputError(std::string("--") + name + " is required");
+  const double period = arguments.positive("period");
+  const int steps = parse_count(arguments.options.at("steps"), "--steps");
+  if (steps < 1) throw InputError("--steps must be at least 1");
+  if (arguments.required("charge") == 0.0) throw InputError("--charge must not be zero");
+  const auto times = kick_times(arguments.positive("start"), period, arguments.required("spacing"),
+                                parse_count(arguments.options.at("diff"), "--diff"),
+                                parse_count(arguments.options.at("cm"), "--cm"));
+
+  const std::string path = arguments.options.at("kicks");
+  std::FILE* kicks = std::fopen(path.c_str(), "w");
+  if (!kicks) throw InputError(path + ": cannot write");
+  const std::string charge = arguments.options.at("charge");
+  bool first = true;
+  for (const auto& [port, list] : {std::pair{"diff", times.differential}, std::pair{"cm", times.common}})
+    for (double time : list) {
+      const std::string text = first ? arguments.options.at("start") : six_digit_text(time);
+      std::fprintf(kicks, "kick %s %s %s\n", port, text.c_str(), charge.c_str());
+      first = false;
+    }
+  if (std::fclose(kicks) != 0) throw InputError(path + ": write failed");
+  std::printf("stop_s = %.6g\nstep_s = %.6g\n", times.stop, six_digits(period / steps));
+  return 0;
+}
+
+// "time charge" lines in, the pwl source's text out
+int triangle_pwl_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"width"});
+  std::printf("%s\n", triangle_pwl(read_pulses(arguments.positional[0]), arguments.positive("width")).c_str());
+  return 0;
+}
+
+// The noise deck's figures in, "noise POINT PORT FREQ SOURCE DEVICE DENSITY" out
+int noise_table_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {});
+  for (const auto& row : read_noise_densities(arguments.positional[0])) {
+    const std::string source = noise_source(row.port, row.device);
+    if (source == "-") continue;
+    std::printf("noise %s %s %s %s %s %s\n", row.point.c_str(), row.port.c_str(), row.frequency.c_str(),
+                source.c_str(), row.device.c_str(), plain_number(row.density).c_str());
+  }
+  return 0;
+}
+
+// TANK SWEEP
+// Nothing is printed when the cells alone exceed the capacitance.
+int tank_point_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"c-pf", "cells-ff", "f0"});
+  const auto point = tank_point(arguments.positive("c-pf"), arguments.required("cells-ff"), arguments.positive("f0"));
+  if (point.padding < 0.0) return 0;
+  std::printf("padding_ff = %.6g\npad_side_um = %.6g\ncoil_h = %.6g\n", point.padding, point.side, point.coil);
+  return 0;
+}
+
+int tank_q_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {});
+  const auto resonance = tank_resonance(arguments.positional[0]);
+  std::printf("rp_ohm = %.2f\nq = %.3f\n", resonance.resistance, resonance.q);
+  return 0;
+}
+
+int tail_current_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"amp-target", "rp", "itail", "amp"});
+  const double target = arguments.positive("amp-target");
+  if (arguments.has("rp") == (arguments.has("itail") || arguments.has("amp")))
+    throw InputError("give either --rp or --itail and --amp");
+  const double itail = arguments.has("rp")
+                           ? tail_start(target, arguments.positive("rp"))
+                           : tail_correction(arguments.positive("itail"), target, arguments.positive("amp"));
+  std::printf("itail_a = %.6g\n", itail);
+  return 0;
+}
+
+int tail_reference_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"itail", "tail-m", "diode-m"});
+  std::printf("iref_a = %.6g\n",
+              tail_reference(arguments.positive("itail"), arguments.positive("tail-m"), arguments.positive("diode-m")));
+  return 0;
+}
+
+int tank_figures_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"coil-h", "itail", "freq", "power", "f-low", "f-high"});
+  const double f_low = arguments.positive("f-low"), f_high = arguments.positive("f-high");
+  std::printf("l_nh = %.6g\ni_ma = %.6g\nf_ghz = %.6g\np_mw = %.6g\nflo_ghz = %.6g\nfhi_ghz = %.6g\nrange_pct = %.6g\n",
+              arguments.positive("coil-h") * 1e9, arguments.positive("itail") * 1e3, arguments.positive("freq") / 1e9,
+              arguments.positive("power") * 1e3, f_low / 1e9, f_high / 1e9, tuning_range_pct(f_low, f_high));
+  return 0;
+}
+
+int tank_choice_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"f-low", "f-high", "pn"});
+  const double f_low = arguments.required("f-low"), f_high = arguments.required("f-high");
+  const double pn = arguments.required("pn");
+  const auto choice = choose_tank(arguments.positional[0], f_low, f_high, pn);
+  if (!choice) {
+    std::printf("chosen = none\n");
+    std::fprintf(stderr, "pllmeasure tank-choice: no point covers %g to %g GHz at %g dBc/Hz or below\n", f_low, f_high,
+                 pn);
+    return 2;
+  }
+  std::printf("chosen_c_pf = %s\nchosen_l_nh = %s\nchosen_itail_ma = %s\n", choice->capacitance.c_str(),
+              choice->coil.c_str(), choice->tail.c_str());
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -302,6 +716,39 @@ int main(int argc, char** argv) {
       {"bank", bank_command},
       {"leeson", leeson_command},
       {"flow", flow_command},
+      {"pump-levels", pump_levels_command},
+      {"vctrl-sweep", vctrl_sweep_command},
+      {"staircase-shifts", staircase_shifts_command},
+      {"reference-pwl", reference_pwl_command},
+      {"cycle-windows", cycle_windows_command},
+      {"staircase-fit", staircase_fit_command},
+      {"drive-amplitude", drive_amplitude_command},
+      {"varactor-gain", varactor_gain_command},
+      {"pump-figures", pump_figures_command},
+      {"control-range", control_range_command},
+      {"pushing-point", pushing_point_command},
+      {"run-extremes", run_extremes_command},
+      {"pushing", pushing_command},
+      {"stress-worst", stress_worst_command},
+      {"band-model", band_model_command},
+      {"lock-start", lock_start_command},
+      {"lock-refine", lock_refine_command},
+      {"middle-case", middle_case_command},
+      {"frequency-error", frequency_error_command},
+      {"worst-estimate", worst_estimate_command},
+      {"case-figures", case_figures_command},
+      {"cycle", cycle_command},
+      {"tank-span", tank_span_command},
+      {"sweep-schedule", sweep_schedule_command},
+      {"kick-schedule", kick_schedule_command},
+      {"triangle-pwl", triangle_pwl_command},
+      {"noise-table", noise_table_command},
+      {"tank-point", tank_point_command},
+      {"tank-q", tank_q_command},
+      {"tail-current", tail_current_command},
+      {"tail-reference", tail_reference_command},
+      {"tank-figures", tank_figures_command},
+      {"tank-choice", tank_choice_command},
   };
   if (argc < 2 || !commands.count(argv[1])) {
     std::fputs(usage, stderr);
