@@ -58,7 +58,7 @@ simulate "$dir/behavioural_gain.sp"
 progress "transistor slice"
 run_slice slice
 read_slice slice
-write_behavioural_deck "$dir/behavioural_slice.sp" 5e-9 1 $slice_time
+write_behavioural_deck "$dir/behavioural_slice.sp" $slice_delay 1 $slice_time
 timed_simulate "$dir/behavioural_slice.sp"
 b_feedback=$("$measure" edges "$dir/behavioural_slice.dat" 'v(fdiv)' --level $vmid | figure_of first_s)
 
@@ -66,19 +66,20 @@ b_feedback=$("$measure" edges "$dir/behavioural_slice.dat" 'v(fdiv)' --level $vm
 # From the same start as a transistor run would take: the feedback 100 ps
 # behind the reference at the detector. The reference steps to 201 MHz at the
 # start of a source cycle once the loop has settled.
-b_zero=$(calc "$b_feedback - $phase_error_ps * 1e-12")
-b_delay=$(source_delay $b_zero 5e-9)
-b_release=$(calc "$b_zero - 1e-9")
-step_cycles=$(awk -v t=$step_after 'BEGIN { printf "%d", t / 5e-9 + 0.5 }')
-model_step_at=$(calc "$step_cycles * 5e-9")
-source_step_at=$(calc "$b_zero - $buffer_delay + $model_step_at")
-step_time=$(calc "$b_zero + $model_step_at")
-b_total=$(calc "$step_time + $step_window")
-write_behavioural_deck "$dir/behavioural.sp" $b_delay $b_release $b_total $source_step_at
-progress "settling run and reference step, behavioural oscillator" "$(calc_minutes "$(slice_pace behavioural_slice) * $b_total")"
+declare -A settling
+measure_into settling loop-times --feedback-edge $b_feedback --buffered-edge $buffered_edge \
+  --slice-delay $slice_delay --phase-error-ps $phase_error_ps --ref-hz $reference_hz \
+  --step-after $step_after --step-window $step_window --output-window 100e-9
+b_zero=${settling[zero_s]}
+model_step_at=${settling[step_at_s]}
+step_time=${settling[step_time_s]}
+write_behavioural_deck "$dir/behavioural.sp" ${settling[ref_delay_s]} ${settling[pfd_release_s]} ${settling[stop_s]} \
+  ${settling[source_step_at_s]}
+progress "settling run and reference step, behavioural oscillator" \
+  "$(projection behavioural_slice ${settling[stop_s]})"
 start=$SECONDS
 simulate "$dir/behavioural.sp"
-behavioural_minutes=$(calc_minutes "$SECONDS - $start")
+behavioural_minutes=$(minutes_of $((SECONDS - start)))
 
 # MODEL
 # pllmodel exits 3 for a loop that has not settled at --stop, which still leaves
@@ -92,28 +93,29 @@ model_transient() {  # output [options]
   [ $status = 0 ] || [ $status = 3 ] || { echo "loop: pllmodel transient failed (status $status)" >&2; return 1; }
 }
 model_transient "$dir/model_phase_step.txt" --stop $model_step_at
-model_transient "$dir/model_reference_step.txt" --stop $(calc "$model_step_at + $step_window") \
+model_transient "$dir/model_reference_step.txt" --stop ${settling[model_stop_s]} \
   --step-at $model_step_at --step-hz $step_hz
 
 # LOCK STATE
 measure_phase "$dir/behavioural.dat" "$dir/behavioural_phase.txt" --to $step_time --series "$dir/behavioural_error.txt"
 lock_error_ps=$(figure_of mean_error_ps < "$dir/behavioural_phase.txt")
-lock_v=$(mean_between "$dir/behavioural.dat" 5 $(calc "$step_time - 5e-9") $step_time)
+lock_v=$("$measure" window-mean "$dir/behavioural.dat" 'v(vctrl)' --from ${settling[last_cycle_from_s]} --to $step_time |
+  figure_of mean)
 
 # TEN CYCLES ON TRANSISTORS
 # Started in lock at the settling run's band, vctrl and phase error, with the
 # reference already at 201 MHz. The higher reference needs a higher frequency,
 # so the pump must put net charge up and vctrl must rise.
-step_period=$(calc "1 / $step_hz")
-ten_zero=$(calc "$first_feedback - $lock_error_ps * 1e-12")
-ten_total=$(calc "$ten_zero + $ten_cycles * $step_period + 1e-9")
-progress "ten transistor cycles at 201 MHz" "$(projection $ten_total)"
-write_loop_deck "$dir/ten_cycles.sp" $band $lock_v $(source_delay $ten_zero $step_period) $(calc "$ten_zero - 1e-9") \
-  $ten_total $step_hz
+declare -A ten_run
+measure_into ten_run loop-times --feedback-edge $first_feedback --buffered-edge $buffered_edge \
+  --slice-delay $slice_delay --phase-error-ps $lock_error_ps --ref-hz $step_hz --cycles $ten_cycles
+progress "ten transistor cycles at 201 MHz" "$(projection slice ${ten_run[stop_s]})"
+write_loop_deck "$dir/ten_cycles.sp" $band $lock_v ${ten_run[ref_delay_s]} ${ten_run[pfd_release_s]} \
+  ${ten_run[stop_s]} $step_hz
 start=$SECONDS
 simulate "$dir/ten_cycles.sp"
 ten_seconds=$((SECONDS - start))
-ten_minutes=$(calc_minutes $ten_seconds)
+ten_minutes=$(minutes_of $ten_seconds)
 progress "figures"
 
 # SETTLING
@@ -122,14 +124,15 @@ cat "$dir/behavioural_phase.txt"
 echo "band = $band"
 echo "preset_v = $preset_v"
 echo "lock_v = $lock_v"
-"$measure" freq "$dir/behavioural.dat" 'v(fdiv)' --level $vmid --from $(calc "$step_time - 100e-9") --to $step_time |
-  awk '$1 == "freq_hz" { printf "output_ghz = %.6f\n", 32 * $3 / 1e9 }'
+output_hz=$("$measure" freq "$dir/behavioural.dat" 'v(fdiv)' --level $vmid --from ${settling[output_from_s]} \
+  --to $step_time | figure_of freq_hz)
+"$measure" output-freq --hz $output_hz --ratio 32
 
 # OSCILLATOR, MODEL AGAINST BEHAVIOURAL
 echo "# the model's own curve and the behavioural oscillator at the preset vctrl"
 {
-  echo "osc_model_ghz = $(awk -v f=$(figure_of lock_freq_hz < "$dir/lock_point.txt") 'BEGIN { printf "%.6f", f / 1e9 }')"
-  echo "osc_model_gain_mhz_v = $(awk -v k=$(figure_of lock_gain_hz_v < "$dir/lock_point.txt") 'BEGIN { printf "%.2f", k / 1e6 }')"
+  "$measure" tuning --name osc_model --hz $(figure_of lock_freq_hz < "$dir/lock_point.txt") \
+    --gain-hz-v $(figure_of lock_gain_hz_v < "$dir/lock_point.txt")
   behavioural_gain_figures "$dir/behavioural_gain.dat"
 } | tee "$dir/oscillators.txt"
 
@@ -137,32 +140,33 @@ echo "# the model's own curve and the behavioural oscillator at the preset vctrl
 echo "# power_mw and the ref_step_* figures come from the ten transistor cycles at 201 MHz"
 figure_line "$dir/ten_cycles.log" power_mw
 ten=$dir/ten_cycles.dat
-"$measure" ratio "$ten" vdiff 'v(fdiv)' --level $vmid --from $(calc "$ten_zero - 0.5e-9") > "$dir/ratio.txt"
+early=${ten_run[before_first_s]}       # before the first pump pulse
+late=${ten_run[last_middle_s]}         # in the middle of the last cycle
+"$measure" ratio "$ten" vdiff 'v(fdiv)' --level $vmid --from $early > "$dir/ratio.txt"
 periods=$(figure_of periods < "$dir/ratio.txt")
 ratio_min=$(figure_of ratio_min < "$dir/ratio.txt")
 ratio_max=$(figure_of ratio_max < "$dir/ratio.txt")
-count_ok=$(awk -v p=$periods -v a=$ratio_min -v b=$ratio_max -v n=$ten_cycles 'BEGIN { print (p >= n - 1 && a == 32 && b == 32) ? 1 : 0 }')
-# vctrl before the first pump pulse and in the middle of the last cycle
-early=$(calc "$ten_zero - 0.5e-9")
-late=$(calc "$ten_zero + ($ten_cycles - 0.5) * $step_period")
-correction=$(awk -v a=$(value_at "$ten" 5 $early) -v b=$(value_at "$ten" 5 $late) 'BEGIN { printf "%.6f", b - a }')
-zero_rise=$(awk -v a=$(value_at "$ten" 6 $early) -v b=$(value_at "$ten" 6 $late) 'BEGIN { printf "%.6f", b - a }')
+count_ok=$("$measure" count-check --periods $periods --ratio-min $ratio_min --ratio-max $ratio_max \
+  --cycles $ten_cycles --ratio 32 | figure_of count_ok)
+declare -A correction zero_rise
+measure_into correction rise "$ten" 'v(vctrl)' --from $early --to $late
+measure_into zero_rise rise "$ten" 'v(xpll.xlpf.zero)' --from $early --to $late
 echo "ref_step_periods = $periods"
 echo "ref_step_ratio_min = $ratio_min"
 echo "ref_step_ratio_max = $ratio_max"
 echo "ref_step_count_ok = $count_ok"
-echo "ref_step_correction_v = $correction"
-echo "ref_step_zero_v = $zero_rise"
+echo "ref_step_correction_v = ${correction[rise]}"
+echo "ref_step_zero_v = ${zero_rise[rise]}"
 echo "ref_step_lock_error_ps = $lock_error_ps"
 
 # AGREEMENT WITH THE MODEL
 echo "# phase_step_pct and ref_step_pct compare the model on its own parameter file with the behavioural settling run"
 "$measure" agreement "$dir/model_phase_step.txt" "$dir/behavioural.dat" --transistor-zero $b_zero \
-  --from 0 --to $(calc "$model_step_at - 10e-9") --baseline initial > "$dir/agreement_phase.txt"
+  --from 0 --to ${settling[phase_step_to_s]} --baseline initial > "$dir/agreement_phase.txt"
 echo "phase_step_pct = $(figure_of agreement_pct < "$dir/agreement_phase.txt")"
 echo "phase_step_excursion_mv = $(figure_of excursion_rms_mv < "$dir/agreement_phase.txt")"
 "$measure" agreement "$dir/model_reference_step.txt" "$dir/behavioural.dat" --transistor-zero $b_zero \
-  --from $model_step_at --to $(calc "$model_step_at + $step_window - 10e-9") --baseline final \
+  --from $model_step_at --to ${settling[reference_step_to_s]} --baseline final \
   > "$dir/agreement_reference.txt"
 echo "ref_step_pct = $(figure_of agreement_pct < "$dir/agreement_reference.txt")"
 echo "ref_step_excursion_mv = $(figure_of excursion_rms_mv < "$dir/agreement_reference.txt")"
@@ -170,20 +174,26 @@ echo "ref_step_excursion_mv = $(figure_of excursion_rms_mv < "$dir/agreement_ref
 # RUN TIME
 echo "behavioural_minutes = $behavioural_minutes"
 echo "ten_cycles_minutes = $ten_minutes"
+whole_minutes=$("$measure" projection --seconds $ten_seconds --simulated ${ten_run[stop_s]} \
+  --feedback-edge $first_feedback --hold $whole_time | figure_of projected_minutes)
 echo "# the projection is of a whole-transistor run to ${whole_time} s at the ten cycles' pace"
-echo "whole_transistor_projected_minutes = $(calc_minutes "$ten_seconds * ($first_feedback + $whole_time) / $ten_total")"
+echo "whole_transistor_projected_minutes = $whole_minutes"
 bench_minutes
 progress "done"
 
 # The comparison holds only where both sides describe one oscillator.
-if ! awk -v a=$(figure_of osc_model_ghz < "$dir/oscillators.txt") -v b=$(figure_of osc_behavioural_ghz < "$dir/oscillators.txt") \
-    -v g=$(figure_of osc_model_gain_mhz_v < "$dir/oscillators.txt") -v h=$(figure_of osc_behavioural_gain_mhz_v < "$dir/oscillators.txt") \
-    'BEGIN { d = (a - b) * 1e3; e = (g - h) / g; exit !(d * d < 0.25 && e * e < 1e-4) }'; then
+oscillators=$dir/oscillators.txt
+tuning_match=$("$measure" tuning-match --model-ghz $(figure_of osc_model_ghz < "$oscillators") \
+  --model-gain-mhz-v $(figure_of osc_model_gain_mhz_v < "$oscillators") \
+  --behavioural-ghz $(figure_of osc_behavioural_ghz < "$oscillators") \
+  --behavioural-gain-mhz-v $(figure_of osc_behavioural_gain_mhz_v < "$oscillators") | figure_of tuning_match)
+if [ $tuning_match != 1 ]; then
   echo "loop: the behavioural oscillator and the model's curve differ by more than 0.5 MHz or 1% of local gain" >&2; exit 1
 fi
 if [ $count_ok != 1 ]; then
   echo "loop: $ratio_min to $ratio_max output cycles per feedback cycle at 201 MHz, not 32" >&2; exit 1
 fi
-if ! awk -v c=$correction -v z=$zero_rise 'BEGIN { exit !(c > 0 && z > 0) }'; then
-  echo "loop: vctrl moved by $correction V and the zero node by $zero_rise V at 201 MHz, not up" >&2; exit 1
+if [ ${correction[rising]} != 1 ] || [ ${zero_rise[rising]} != 1 ]; then
+  echo "loop: vctrl moved by ${correction[rise]} V and the zero node by ${zero_rise[rise]} V at 201 MHz, not up" >&2
+  exit 1
 fi

@@ -36,7 +36,13 @@ status=0
 wait $run || status=$?
 
 # SUMMARY
-figure() { awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { print (v == "") ? "(not printed)" : v }' "$folder/command.log" 2>/dev/null; }
+figure() {  # name: its last value in command.log
+  local name equals value rest found=
+  while read -r name equals value rest || [ -n "$name" ]; do
+    [ "$name" != "$1" ] || [ "$equals" != "=" ] || found=$value
+  done < "$folder/command.log"
+  echo "${found:-(not printed)}"
+}
 echo
 echo "SUMMARY, loop at $corner"
 if grep -q '^row lock_corners, met' "$log"; then

@@ -37,23 +37,31 @@ loop_blocks
 progress "transistor slice"
 run_slice slice
 read_slice slice
-zero_time=$(calc "$first_feedback - $phase_error_ps * 1e-12")
-total=$(calc "$first_feedback + $settle_time")
-echo "projected_minutes = $(projection $total)"
-progress "whole transistor loop" "$(projection $total)"
-write_loop_deck "$dir/loop.sp" $band $preset_v $(source_delay $zero_time 5e-9) $(calc "$zero_time - 1e-9") $total
+declare -A run
+measure_into run loop-times --feedback-edge $first_feedback --buffered-edge $buffered_edge \
+  --slice-delay $slice_delay --phase-error-ps $phase_error_ps --ref-hz $reference_hz --hold $settle_time \
+  --output-window 50e-9
+zero_time=${run[zero_s]}
+total=${run[stop_s]}
+projected=$(projection slice $total)
+echo "projected_minutes = $projected"
+progress "whole transistor loop" "$projected"
+write_loop_deck "$dir/loop.sp" $band $preset_v ${run[ref_delay_s]} ${run[pfd_release_s]} $total
 start=$(date +%s.%N)
 simulate "$dir/loop.sp"
-echo "run_minutes = $(minutes_since $start)"
+run_minutes=$("$measure" elapsed --since $start | figure_of minutes)
+echo "run_minutes = $run_minutes"
 
 echo "# every figure below comes from the whole transistor loop"
 measure_phase "$dir/loop.dat" "$dir/phase.txt" --series "$dir/phase_error.txt"
 cat "$dir/phase.txt"
-output_hz=$("$measure" freq "$dir/loop.dat" vdiff --from $(calc "$total - 50e-9") | figure_of freq_hz)
-echo "output_ghz = $(awk -v f=$output_hz 'BEGIN { printf "%.6f", f / 1e9 }')"
+output_hz=$("$measure" freq "$dir/loop.dat" vdiff --from ${run[output_from_s]} | figure_of freq_hz)
+"$measure" output-freq --hz $output_hz
 echo "band = $band"
 echo "preset_v = $preset_v"
 echo "zero_time_s = $zero_time"
-echo "final_vctrl_v = $(mean_between "$dir/loop.dat" 5 $(calc "$total - 5e-9") $total)"
+final_vctrl=$("$measure" window-mean "$dir/loop.dat" 'v(vctrl)' --from ${run[last_cycle_from_s]} --to $total |
+  figure_of mean)
+echo "final_vctrl_v = $final_vctrl"
 figure_line "$dir/loop.log" power_mw
 bench_minutes

@@ -1,6 +1,6 @@
 # The loop deck with the behavioural oscillator and divider in place of the
-# transistor ones. Expects what benches/lib/sim.sh expects, and band, preset_v,
-# release_at, reference_hz and step_hz.
+# transistor ones. Expects what benches/lib/sim.sh expects, and measure, band,
+# preset_v, release_at, reference_hz and step_hz.
 
 # The behavioural oscillator leaves no tank to resolve, so the deck may take
 # steps up to 20 ps. vctrl then follows the 10 ps run within 0.05 mV, and
@@ -17,14 +17,11 @@ behavioural_step=20p
 behavioural_oscillator() {  # params blocks_folder
   local params=$1 blocks=$2 f0 amp cvar
   "${model_tool:-$root/build/bin/pllmodel}" curve "$params" --band $band --step 0.01 > "$dir/oscillator_curve.txt"
-  awk '$1 == "curve" { n++; line = line sep $2 ", " $3; sep = ", "; if (n % 4 == 0) { lines = lines "\n+ " line; line = ""; sep = ", " } }
-    END { if (n < 2) exit 1; if (line != "") lines = lines "\n+ " line
-      sub(/^\n\+ /, "", lines); gsub(/\n\+ , /, ",\n+ ", lines)
-      print ".func oscillator_hz(v) { pwl(v, " lines ") }" }' "$dir/oscillator_curve.txt" > "$dir/oscillator_curve.inc" || {
+  "$measure" curve-pwl "$dir/oscillator_curve.txt" > "$dir/oscillator_curve.inc" || {
     echo "behavioural: no curve of band $band in $params" >&2; return 1; }
   f0=$("${model_tool:-$root/build/bin/pllmodel}" curve "$params" --band $band --lock-hz $target_hz | figure_of lock_freq_hz)
-  amp=$(awk -v b=$band -v v=$preset_v '$1 == b { d = $2 - v; d = d < 0 ? -d : d; if (best == "" || d < best) { best = d; a = $4 } }
-    END { if (a == "") exit 1; print a }' "$blocks/oscillator.txt") || { echo "behavioural: no amplitude of band $band" >&2; return 1; }
+  amp=$("$measure" nearest-amplitude "$blocks/oscillator.txt" --band $band --vctrl $preset_v | figure_of amp_v) || {
+    echo "behavioural: no amplitude of band $band" >&2; return 1; }
   cvar=$(figure_line "$blocks/filter.log" varactor_side_f | figure_of varactor_side_f)
   model="f0=$f0 amp=$amp cvar=$cvar delay=$(figure_of tank_to_fdiv_s < "$blocks/divider.txt")
 + latency=$(figure_of release_latency_s < "$blocks/divider.txt") rise=$(figure_of fdiv_rise_s < "$blocks/divider.txt")"
@@ -101,7 +98,7 @@ END
 # and 10 mV above it for 10 ns more, for its frequency and local gain.
 write_behavioural_gain_deck() {  # file
   local file=$1 above
-  above=$(awk -v v=$preset_v 'BEGIN { printf "%.4f", v + 0.01 }')
+  above=$("$measure" vctrl-step --vctrl $preset_v --step-v 0.01 | figure_of vctrl_v)
   {
     echo "gamlock behavioural oscillator at $preset_v and $above V"
     echo ".include $dir/oscillator_curve.inc"
@@ -128,6 +125,5 @@ behavioural_gain_figures() {  # wrdata file of that deck: frequency and local ga
   local low high
   low=$("$measure" freq "$1" vdiff --from 2e-9 --to 10e-9 | figure_of freq_hz)
   high=$("$measure" freq "$1" vdiff --from 12e-9 --to 20e-9 | figure_of freq_hz)
-  echo "osc_behavioural_ghz = $(awk -v f=$low 'BEGIN { printf "%.6f", f / 1e9 }')"
-  echo "osc_behavioural_gain_mhz_v = $(awk -v a=$low -v b=$high 'BEGIN { printf "%.2f", (b - a) / 0.01 / 1e6 }')"
+  "$measure" tuning --name osc_behavioural --hz $low --high-hz $high --step-v 0.01
 }

@@ -38,25 +38,28 @@ behavioural_oscillator "$params" "$dir/blocks"
 # SLICE
 # As in the transistor loop: the slice gives the first feedback edge and the
 # reference buffer's delay, and the long run starts 100 ps behind at the detector.
-write_behavioural_deck "$dir/behavioural_slice.sp" 5e-9 1 $slice_time
+write_behavioural_deck "$dir/behavioural_slice.sp" $slice_delay 1 $slice_time
 timed_simulate "$dir/behavioural_slice.sp"
 first_feedback=$("$measure" edges "$dir/behavioural_slice.dat" 'v(fdiv)' --level $vmid | figure_of first_s)
 buffered_edge=$("$measure" edges "$dir/behavioural_slice.dat" 'v(fref)' --level $vmid | figure_of first_s)
-buffer_delay=$(calc "$buffered_edge - 5e-9")
-zero=$(calc "$first_feedback - $phase_error_ps * 1e-12")
-total=$(calc "$first_feedback + $settle_time")
+declare -A run
+measure_into run loop-times --feedback-edge $first_feedback --buffered-edge $buffered_edge \
+  --slice-delay $slice_delay --phase-error-ps $phase_error_ps --ref-hz $reference_hz --hold $settle_time \
+  --output-window 100e-9
+total=${run[stop_s]}
 
 # LONG RUN
-progress "settling run, behavioural oscillator" "$(calc_minutes "$(slice_pace behavioural_slice) * $total")"
-write_behavioural_deck "$dir/behavioural_loop.sp" $(source_delay $zero 5e-9) $(calc "$zero - 1e-9") $total
+progress "settling run, behavioural oscillator" "$(projection behavioural_slice $total)"
+write_behavioural_deck "$dir/behavioural_loop.sp" ${run[ref_delay_s]} ${run[pfd_release_s]} $total
 start=$SECONDS
 simulate "$dir/behavioural_loop.sp"
-echo "run_minutes = $(calc_minutes "$SECONDS - $start")"
+echo "run_minutes = $(minutes_of $((SECONDS - start)))"
 
 measure_phase "$dir/behavioural_loop.dat" "$dir/phase.txt" --series "$dir/phase_error.txt"
 cat "$dir/phase.txt"
-"$measure" freq "$dir/behavioural_loop.dat" 'v(fdiv)' --level $vmid --from $(calc "$total - 100e-9") |
-  awk '$1 == "freq_hz" { printf "output_ghz = %.6f\n", 32 * $3 / 1e9 }'
+output_hz=$("$measure" freq "$dir/behavioural_loop.dat" 'v(fdiv)' --level $vmid --from ${run[output_from_s]} |
+  figure_of freq_hz)
+"$measure" output-freq --hz $output_hz --ratio 32
 echo "band = $band"
 echo "preset_v = $preset_v"
 
@@ -65,9 +68,6 @@ echo "preset_v = $preset_v"
 # the same error.
 if [ -n "$transistor_series" ]; then
   [ -f "$transistor_series" ] || { echo "loop: no file $transistor_series" >&2; exit 1; }
-  paste <(awk '{ print $2 }' "$dir/phase_error.txt") <(awk '{ print $2 }' "$transistor_series") |
-    awk 'NF == 2 { d = $1 - $2; s += d * d; n++; if (d < 0) d = -d; if (d > m) m = d }
-      END { if (n == 0) exit 1
-        printf "compared_cycles = %d\nseries_rms_ps = %.3f\nseries_max_ps = %.3f\n", n, sqrt(s / n), m }'
+  "$measure" series-difference "$dir/phase_error.txt" "$transistor_series"
 fi
 bench_minutes

@@ -20,6 +20,8 @@
 #include "wrdata.hpp"
 #include "pump_figures.hpp"
 #include "oscillator_figures.hpp"
+#include <chrono>
+#include "loop_figures.hpp"
 
 namespace {
 
@@ -71,6 +73,23 @@ const char* const usage =
     "       pllmeasure tail-reference --itail A --tail-m M --diode-m M\n"
     "       pllmeasure tank-figures --coil-h H --itail A --freq HZ --power W --f-low HZ --f-high HZ\n"
     "       pllmeasure tank-choice TABLE --f-low GHZ --f-high GHZ --pn DBC\n"
+    "       pllmeasure next-edge FILE SIGNAL --level V --gap S\n"
+    "       pllmeasure loop-times --feedback-edge S --buffered-edge S --slice-delay S --phase-error-ps PS\n"
+    "                             --ref-hz HZ [--hold S --output-window S | --cycles N |\n"
+    "                             --step-after S --step-window S --output-window S]\n"
+    "       pllmeasure window-mean FILE SIGNAL --from S --to S\n"
+    "       pllmeasure rise FILE SIGNAL --from S --to S\n"
+    "       pllmeasure output-freq --hz HZ [--ratio N]\n"
+    "       pllmeasure tuning --name NAME --hz HZ (--gain-hz-v K | --high-hz HZ --step-v V)\n"
+    "       pllmeasure tuning-match --model-ghz GHZ --model-gain-mhz-v K --behavioural-ghz GHZ\n"
+    "                               --behavioural-gain-mhz-v K\n"
+    "       pllmeasure vctrl-step --vctrl V --step-v V\n"
+    "       pllmeasure curve-pwl CURVE\n"
+    "       pllmeasure nearest-amplitude TABLE --band B --vctrl V\n"
+    "       pllmeasure count-check --periods N --ratio-min N --ratio-max N --cycles N --ratio N\n"
+    "       pllmeasure series-difference SERIES SERIES\n"
+    "       pllmeasure elapsed (--seconds S | --since EPOCH_S)\n"
+    "       pllmeasure projection --seconds S --simulated S (--stop S | --feedback-edge S --hold S)\n"
     "SIGNAL is a wrdata column (v(out)) or a difference of two (v(outp)-v(outn)).\n"
     "Exit status: 0 measured, 2 bad input, 3 phase measured but never settled, 1 internal failure.\n";
 
@@ -703,6 +722,180 @@ int tank_choice_command(int argc, char** argv) {
   return 0;
 }
 
+// LOOP BENCH
+void print_as(const std::string& name, const char* format, double value) {
+  std::printf("%s = ", name.c_str());
+  std::printf(format, value);
+  std::printf("\n");
+}
+
+int next_edge_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 2, {"level", "gap"});
+  const auto waveform = read_wrdata(arguments.positional[0]);
+  const auto edges = smooth_crossings(waveform.time(), waveform.signal(arguments.positional[1]),
+                                      arguments.required("level"), Edge::rising);
+  const double gap = arguments.positive("gap");
+  const auto next = std::find_if(edges.begin(), edges.end(),
+                                 [&](double edge) { return edge >= edges.front() + gap; });
+  if (next == edges.end()) throw InputError("no edge of " + arguments.positional[1] + " after the first one");
+  print("next_s", *next);
+  return 0;
+}
+
+int loop_times_command(int argc, char** argv) {
+  const auto arguments =
+      parse_arguments(argc, argv, 0,
+                      {"feedback-edge", "buffered-edge", "slice-delay", "phase-error-ps", "ref-hz", "hold",
+                       "output-window", "cycles", "step-after", "step-window"});
+  const bool held = arguments.has("hold");
+  const bool counted = arguments.has("cycles");
+  const bool stepped = arguments.has("step-after");
+  if (held + counted + stepped != 1) throw InputError("give one of --hold, --cycles and --step-after");
+  if (counted && arguments.has("output-window")) throw InputError("--output-window goes with --hold or --step-after");
+  if (!stepped && arguments.has("step-window")) throw InputError("--step-window goes with --step-after");
+
+  const double feedback_edge = arguments.required("feedback-edge");
+  const auto start = loop_start(feedback_edge, arguments.required("buffered-edge"), arguments.required("slice-delay"),
+                                arguments.required("phase-error-ps"), arguments.positive("ref-hz"));
+  std::vector<std::pair<const char*, double>> times = {{"buffer_delay_s", start.buffer_delay},
+                                                       {"zero_s", start.zero},
+                                                       {"period_s", start.period},
+                                                       {"ref_delay_s", start.reference_delay},
+                                                       {"pfd_release_s", start.detector_release}};
+  if (held) {
+    const auto run = held_run(start, feedback_edge, arguments.positive("hold"), arguments.positive("output-window"));
+    times.insert(times.end(), {{"stop_s", run.stop}, {"output_from_s", run.output_from},
+                               {"last_cycle_from_s", run.last_cycle_from}});
+  } else if (counted) {
+    const auto run = cycle_run(start, parse_count(arguments.options.at("cycles"), "--cycles"));
+    times.insert(times.end(), {{"stop_s", run.stop}, {"before_first_s", run.before_first},
+                               {"last_middle_s", run.last_middle}});
+  } else {
+    const auto run = stepped_run(start, arguments.positive("step-after"), arguments.positive("step-window"),
+                                 arguments.positive("output-window"));
+    times.insert(times.end(), {{"step_at_s", run.model_step_at},
+                               {"source_step_at_s", run.source_step_at},
+                               {"step_time_s", run.step_time},
+                               {"stop_s", run.stop},
+                               {"model_stop_s", run.model_stop},
+                               {"output_from_s", run.output_from},
+                               {"last_cycle_from_s", run.last_cycle_from},
+                               {"phase_step_to_s", run.phase_step_to},
+                               {"reference_step_to_s", run.reference_step_to}});
+  }
+  for (const auto& [name, time] : times) print_as(name, "%.6e", time);
+  return 0;
+}
+
+int window_mean_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 2, {"from", "to"});
+  const auto series = series_of(arguments.positional[0], arguments.positional[1], 0.0);
+  print_as("mean", "%.6f", window_mean(series, arguments.required("from"), arguments.required("to")));
+  return 0;
+}
+
+// rising is judged on the change as printed.
+int rise_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 2, {"from", "to"});
+  const auto series = series_of(arguments.positional[0], arguments.positional[1], 0.0);
+  const double rise = printed_rise(series, arguments.required("from"), arguments.required("to"));
+  print_as("rise", "%.6f", rise);
+  print("rising", as_printed("%.6f", rise) > 0.0 ? 1 : 0);
+  return 0;
+}
+
+int output_freq_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"hz", "ratio"});
+  print_as("output_ghz", "%.6f", arguments.number("ratio", 1.0) * arguments.positive("hz") / 1e9);
+  return 0;
+}
+
+int tuning_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"name", "hz", "gain-hz-v", "high-hz", "step-v"});
+  if (!arguments.has("name")) throw InputError("--name is required");
+  if (arguments.has("gain-hz-v") == arguments.has("high-hz"))
+    throw InputError("give one of --gain-hz-v and --high-hz with --step-v");
+  const std::string name = arguments.options.at("name");
+  const double frequency = arguments.positive("hz");
+  const double gain = arguments.has("gain-hz-v")
+                          ? arguments.required("gain-hz-v")
+                          : tuning_gain(frequency, arguments.positive("high-hz"), arguments.required("step-v"));
+  print_as(name + "_ghz", "%.6f", frequency / 1e9);
+  print_as(name + "_gain_mhz_v", "%.2f", gain / 1e6);
+  return 0;
+}
+
+int tuning_match_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(
+      argc, argv, 0, {"model-ghz", "model-gain-mhz-v", "behavioural-ghz", "behavioural-gain-mhz-v"});
+  const bool match = tunings_match(arguments.required("model-ghz"), arguments.required("model-gain-mhz-v"),
+                                   arguments.required("behavioural-ghz"), arguments.required("behavioural-gain-mhz-v"));
+  print("tuning_match", match ? 1 : 0);
+  return 0;
+}
+
+int vctrl_step_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"vctrl", "step-v"});
+  print_as("vctrl_v", "%.4f", arguments.required("vctrl") + arguments.required("step-v"));
+  return 0;
+}
+
+int curve_pwl_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {});
+  std::printf("%s\n", oscillator_function(arguments.positional[0]).c_str());
+  return 0;
+}
+
+int nearest_amplitude_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"band", "vctrl"});
+  if (!arguments.has("band")) throw InputError("--band is required");
+  const int band = parse_count(arguments.options.at("band"), "--band");
+  std::printf("amp_v = %s\n", nearest_amplitude(arguments.positional[0], band, arguments.required("vctrl")).c_str());
+  return 0;
+}
+
+int count_check_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"periods", "ratio-min", "ratio-max", "cycles", "ratio"});
+  const bool ok = count_ok(arguments.required("periods"), arguments.required("ratio-min"),
+                           arguments.required("ratio-max"), arguments.required("cycles"), arguments.required("ratio"));
+  print("count_ok", ok ? 1 : 0);
+  return 0;
+}
+
+int series_difference_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 2, {});
+  const auto difference =
+      series_difference(read_error_series(arguments.positional[0]), read_error_series(arguments.positional[1]));
+  print("compared_cycles", difference.cycles);
+  print_as("series_rms_ps", "%.3f", difference.rms);
+  print_as("series_max_ps", "%.3f", difference.max);
+  return 0;
+}
+
+int elapsed_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"seconds", "since"});
+  if (arguments.has("seconds") == arguments.has("since")) throw InputError("give one of --seconds and --since");
+  if (arguments.has("seconds")) {
+    print_as("minutes", "%.1f", arguments.required("seconds") / 60);
+    return 0;
+  }
+  const double now = std::chrono::duration<double>(std::chrono::system_clock::now().time_since_epoch()).count();
+  const double seconds = now - arguments.required("since");
+  print_as("seconds", "%.6g", seconds);
+  print_as("minutes", "%.1f", seconds / 60);
+  return 0;
+}
+
+int projection_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"seconds", "simulated", "stop", "feedback-edge", "hold"});
+  if (arguments.has("stop") == arguments.has("hold")) throw InputError("give one of --stop and --hold");
+  const double stop = arguments.has("stop") ? arguments.required("stop")
+                                            : arguments.required("feedback-edge") + arguments.required("hold");
+  print_as("projected_minutes", "%.1f",
+           projected_minutes(arguments.required("seconds"), arguments.required("simulated"), stop));
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -749,6 +942,20 @@ int main(int argc, char** argv) {
       {"tail-reference", tail_reference_command},
       {"tank-figures", tank_figures_command},
       {"tank-choice", tank_choice_command},
+      {"next-edge", next_edge_command},
+      {"loop-times", loop_times_command},
+      {"window-mean", window_mean_command},
+      {"rise", rise_command},
+      {"output-freq", output_freq_command},
+      {"tuning", tuning_command},
+      {"tuning-match", tuning_match_command},
+      {"vctrl-step", vctrl_step_command},
+      {"curve-pwl", curve_pwl_command},
+      {"nearest-amplitude", nearest_amplitude_command},
+      {"count-check", count_check_command},
+      {"series-difference", series_difference_command},
+      {"elapsed", elapsed_command},
+      {"projection", projection_command},
   };
   if (argc < 2 || !commands.count(argv[1])) {
     std::fputs(usage, stderr);
