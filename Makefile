@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := $(wildcard benches/*.sp)
 CORNER ?= tt
 
-.PHONY: all setup build layout extract test check loop loop-transistor loop-behavioural blocks signoff tank-sweep bank-plot clean
+.PHONY: all setup build layout extract test check loop loop-transistor loop-behavioural blocks flow signoff tank-sweep bank-plot clean
 
 all: build
 
@@ -53,6 +53,11 @@ loop-transistor: build extract
 # oscillator on the model's curve (TRANSISTOR_SERIES to compare)
 loop-behavioural: build extract
 	benches/command.sh benches/behavioural/loop.sh tt
+
+# The logic through the stock OpenROAD flow, with the flow bench's figures
+# (work in build/flow)
+flow: build
+	benches/flow_bench.sh
 
 signoff: build layout extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
