@@ -77,11 +77,14 @@ The capacitor bank is simulated as extracted from its drawn layout (capacitance 
 | power | ≤ 40 mW at tt | 14.7 | | | schematic with the extracted bank, loop (ten transistor cycles) |
 | logic_bench | 0 failures | 0 | | | model around the Verilated logic, logic |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus, logic |
-| logic_setup, logic_hold, logic_routing, logic_power | | not built | | | |
+| logic_setup | ≥ 0 ns | 1.83 | | | routed logic at the kit's slow and fast Liberty corners with a 5% derate, flow |
+| logic_hold | ≥ 0 ns | 0.067 | | | routed logic at the kit's slow and fast Liberty corners with a 5% derate, flow |
+| logic_routing | 0 violations | 0 | | | routed logic, flow |
+| logic_power | ≤ 2 mW | 1.21 | | | routed logic at the typical Liberty corner, 100 MHz, flow |
 | bank_linearity | ≤ 0.5 LSB | 0.042 | 0.040 | 0.045 | extracted, bank (signoff/bank.toml) |
 | preset_settle (the project's own) | ≤ 1000 ns | 819 worst over every corner at -40 and 125 °C, 1.14 and 1.26 V | | | schematic, lpf |
 
-The static phase error and the spur with mismatch are judged at tt, where signoff draws the ten samples. The relock row and the flow rows stand in the pending list, and so does every other open item.
+The static phase error and the spur with mismatch are judged at tt, where signoff draws the ten samples. The flow rows have no transistor corner and are printed under tt. The power goal, the analog power at tt and the routed logic's together, is 15.9 mW against 40 mW. The relock row stands in the pending list, and so does every other open item.
 
 ### Capacitor bank
 
@@ -206,6 +209,20 @@ The loop bench (`benches/loop_bench.sh`) takes the specification's two-run subst
 
 These figures come from the clean-clone `.ci/run` named above (schematic with the extracted bank, and the model fed by such runs). The whole-transistor run of `make loop-transistor` at tt, made before the bank was drawn and with its schematic, (600 ns after the first feedback edge, 60 minutes beside other runs) gave settled_ps = 0.75 ps, a mean error of -4.6 ps, 6.399924 GHz over the last 50 ns and 14.64 mW. Its phase error differed from the settling run's by 6.4 ps rms over the 120 cycles, most of it in the undershoot near 120 ns (-15.3 ps on transistors, -28.7 ps in the settling run), and by less than 1.5 ps from 300 ns on.
 
+### Routed logic
+
+The logic goes through the kit's stock OpenROAD flow (`flow/run.sh`, with `flow/config.mk` and `flow/constraint.sdc`), which repairs it at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners. The flow bench (`benches/flow_bench.sh`) times the routed design with its extracted parasitics, one corner to a session, with a 5% derate, and takes the power at the typical corner in lock: both clocks at 100 MHz, every other net toggling on 10% of the clock cycles. clk_logic is 100 MHz, div64 is timed at its fastest during the band search (9.2 ns), and the register port has 3 ns outside the logic on each side. The figures come from the `signoff sim` run of the flow bench at commit 176114e (note on the logic flow).
+
+| figure | value |
+|---|---|
+| setup slack, worst of slow and fast | 1.83 ns |
+| hold slack, worst of slow and fast | 0.067 ns |
+| routing violations, max slew, capacitance and fanout violations | 0, 0 |
+| power at typical, 100 MHz | 1.21 mW |
+| standard cells (fill left out) | 1,226 |
+| cell area, utilisation | 17,289 µm², 27% |
+| flow CPU | 7.9 minutes, one thread |
+
 ### Blocks
 
 | block | figure | value | run |
@@ -235,7 +252,7 @@ The rows of the specification that are not met or not built yet are listed, each
 
 ## Using it
 
-The project needs these tools on the machine: `signoff`, the sign-off command, whose last line is the verdict (only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything failing is on the pending list); ngspice 45 with OSDI; the IHP SG13G2 kit under `PDK_ROOT`; Icarus Verilog and Verilator; cmake and g++. `.ci/setup` installs cmake, g++, make, Icarus Verilog and Verilator from Debian's packages where they are missing, and KLayout's Python module (for the bank's layout script, run with `PYTHON_EXE`, default python3) from PyPI where it is missing, and each command below runs it first.
+The project needs these tools on the machine: `signoff`, the sign-off command, whose last line is the verdict (only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything failing is on the pending list); ngspice 45 with OSDI; the IHP SG13G2 kit under `PDK_ROOT`; OpenROAD, Yosys with read_slang and OpenROAD-flow-scripts (at `FLOW_HOME`, default /opt/orfs/flow); Icarus Verilog and Verilator; cmake and g++. `.ci/setup` installs cmake, g++, make, Icarus Verilog and Verilator from Debian's packages where they are missing, and KLayout's Python module (for the bank's layout script, run with `PYTHON_EXE`, default python3) from PyPI where it is missing, and each command below runs it first.
 
 | command | what it does |
 |---|---|
@@ -247,11 +264,12 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 | `make extract` | extracts the bank with `signoff extract` and writes the reduced netlist that the loop configuration simulates |
 | `make bank-plot` | redraws doc/bank_layout.png from the GDS |
 | `signoff run signoff/bank.toml` | the bank's own sign-off: DRC, LVS, extraction, the bank bench at every corner and the two bank faults, in about a minute |
+| `make flow` | the logic through the OpenROAD flow and the flow bench's figures, in `build/flow`, about 8 minutes |
 | `make tank-sweep` | the tank capacitance sweep, rewriting the table behind doc/tank_sweep.md |
 | `make loop-behavioural` | the settling run of the loop bench on its own at tt, with the behavioural oscillator on the model's curve, for comparing with `make loop-transistor` (`TRANSISTOR_SERIES`) |
 | `benches/run.sh DECK [CORNER]` | one block's testbench by hand |
 | `benches/command.sh SCRIPT [CORNER]` | a command bench by hand, with the variables that signoff sets and the bank as `make extract` leaves it; an unknown corner stops with the list of known ones |
-| `signoff sim signoff/gamlock.toml BENCH --corner tt` | one bench of the sign-off configuration (vco, phase_noise, pfd_cp, model, loop, lpf, logic) |
+| `signoff sim signoff/gamlock.toml BENCH --corner tt` | one bench of the sign-off configuration (vco, phase_noise, pfd_cp, model, loop, lpf, logic, flow) |
 
 ## Layout of the repository
 
@@ -259,9 +277,10 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 |---|---|
 | `analog/` | one block a file, and `pll.sp`, the level above that wires them and buffers the logic's outputs |
 | `rtl/` | the logic, one module a file, top `gamlock_logic` |
+| `flow/` | the logic's OpenROAD flow: the script that runs the stock flow, its configuration and constraints, and the report of each corner |
 | `layout/` | `bank.py`, the klayout.db script that draws the capacitor bank with the kit's PCells |
-| `benches/` | a plain ngspice testbench for each block, the command benches of the sign-off configuration beside them (vco, phase_noise, pfd_cp, model, loop, logic), the bank bench, the tank sweep and the hand runners; `benches/lib/` holds the bench-side models (coil, converter clock load, sources), the deck writers and the block measurements of the model |
-| `src/` | the loop model (`src/model/`, tool `pllmodel`), the logic's self-checking bench `logiccheck`, the phase-noise and jitter estimators `pllnoise` and `plljitter`, the measurement tool `pllmeasure` (also the bank's DNL, step and Q), and `netreduce`, which reduces the bank's extracted netlist |
+| `benches/` | a plain ngspice testbench for each block, the command benches of the sign-off configuration beside them (vco, phase_noise, pfd_cp, model, loop, logic, flow), the bank bench, the tank sweep and the hand runners; `benches/lib/` holds the bench-side models (coil, converter clock load, sources), the deck writers and the block measurements of the model |
+| `src/` | the loop model (`src/model/`, tool `pllmodel`), the logic's self-checking bench `logiccheck`, the phase-noise and jitter estimators `pllnoise` and `plljitter`, the measurement tool `pllmeasure`, which computes every figure that a bench script takes from a simulation or report (crossings, interpolations, noise integrals, fits, the spur, the bank's DNL, step and Q, the flow's slack and power), and `netreduce`, which reduces the bank's extracted netlist |
 | `tests/` | unit tests (ctest), the logic's Icarus reset test and unit bench (`tests/logic/`), test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | the configurations `gamlock.toml` and `bank.toml`, the locked limits they include, and the pending list |
 | `doc/` | the design review table, the tank sweep, the bank's layout picture with its script (`doc/plots/`), and a note for each design failure met (`doc/notes/`) |
