@@ -20,8 +20,8 @@ printf "%s\n" "$header" > "$folder/header.spice"
   cat "$bank"
 } > "$folder/cells.spice"
 cp "$root/benches/lib/spiceinit" "$folder/.spiceinit"
-vdd=$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$folder/header.spice")
-temp=$(awk '/^\.temp/ { print $2 }' "$folder/header.spice")
+vdd=$(sed -n '/^\.param vdd=/s/.*=//p' "$folder/header.spice")
+temp=$(grep '^\.temp' "$folder/header.spice" | while read -r _ value _; do echo "$value"; done)
 cd "$root"
 SIGNOFF_DIR=$folder SIGNOFF_HEADER=$folder/header.spice SIGNOFF_NETLIST=$folder/cells.spice \
 SIGNOFF_CORNER=$corner SIGNOFF_VDD=$vdd SIGNOFF_TEMP=$temp SPICE_USERINIT_DIR=$folder PDK=ihp-sg13g2 \

@@ -12,10 +12,12 @@ done
 
 # figure NAME LOG: the one integer printed as 'NAME = N' in LOG
 figure() {
-  local value
-  value=$(awk -v name="$1" '$1 == name && $2 == "=" && $3 ~ /^[0-9]+$/ && NF == 3 { print $3 }' "$2")
-  [ "$(printf '%s\n' "$value" | grep -c .)" = 1 ] || { echo "logic: no single '$1 = N' line in $2" >&2; return 1; }
-  echo "$value"
+  local name equals value rest values=()
+  while read -r name equals value rest || [ -n "$name" ]; do
+    [[ $name == "$1" && $equals == "=" && $value =~ ^[0-9]+$ && -z $rest ]] && values+=("$value")
+  done < "$2"
+  [ ${#values[@]} = 1 ] || { echo "logic: no single '$1 = N' line in $2" >&2; return 1; }
+  echo "${values[0]}"
 }
 
 # RESET TEST

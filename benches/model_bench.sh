@@ -22,7 +22,7 @@ source "$root/benches/lib/blocks.sh"
 # BLOCKS
 params=$dir/model_params.txt
 measure_blocks "$params"
-echo "blocks_minutes = $(calc "($SECONDS - $started) / 60")"
+echo "blocks_minutes = $("$measure" elapsed-minutes --seconds $((SECONDS - started)) | figure_of minutes)"
 
 # LINEAR ANALYSIS
 "$model" linear "$params" > "$dir/linear.txt"
@@ -35,16 +35,9 @@ done
 # Every step between adjacent rows of a band whose frequencies reach into 6.24
 # to 6.56 GHz: the largest deviation of its local gain from the band's mean,
 # and the differential amplitude of the runs inside that window.
-awk '$1 == "osc" { print $2, $3, $4 }' "$params" | sort -k1,1n -k2,2g | awk '
-  $1 == band && f <= 6.56e9 && $3 >= 6.24e9 { g = ($3 - f) / ($2 - v) / 1e6; sum[band] += g; n[band]++; gains[band, n[band]] = g; steps++ }
-  { band = $1; v = $2; f = $3 }
-  END { for (b in n) { m = sum[b] / n[b]; for (i = 1; i <= n[b]; i++) { d = gains[b, i] - m; d = d < 0 ? -d : d
-          if (d / m > worst) { worst = d / m; where = b } } }
-    if (!steps) exit 1
-    printf "kvco_local_spread_pct = %.1f\nkvco_local_spread_band = %d\n", 100 * worst, where }' \
+"$measure" gain-spread "$params" --low $window_low_hz --high $window_high_hz \
   || { echo "model: no oscillator step reaches into 6.24 to 6.56 GHz" >&2; exit 1; }
-awk '$3 >= 6.24e9 && $3 <= 6.56e9 { lo = (n == 0 || $4 < lo) ? $4 : lo; hi = (n == 0 || $4 > hi) ? $4 : hi; n++ }
-  END { if (n == 0) exit 1; printf "amp_lock_min_v = %.4f\namp_lock_max_v = %.4f\n", lo, hi }' "$dir/oscillator.txt" \
+"$measure" amp-range "$dir/oscillator.txt" --low $window_low_hz --high $window_high_hz \
   || { echo "model: no oscillator run lies in 6.24 to 6.56 GHz" >&2; exit 1; }
 
 # JITTER
@@ -54,18 +47,15 @@ awk '$3 >= 6.24e9 && $3 <= 6.56e9 { lo = (n == 0 || $4 < lo) ? $4 : lo; hi = (n 
 grep -E '^jitter_[a-z_]+ = ' "$dir/jitter.txt"
 
 # COLD LOCK
-worst=
+# The slowest of three reference frequencies is given in full.
+runs=()
 for reference in 195e6 200e6 205e6; do
   "$model" coldlock "$params" --ref-hz $reference > "$dir/coldlock_$reference.txt"
-  lock=$(figure_of cold_lock_us < "$dir/coldlock_$reference.txt")
-  megahertz=$(calc "$reference / 1e6")
-  echo "cold_lock_${megahertz}mhz_us = $lock"
-  if [ -z "$worst" ] || awk -v a=$lock -v b=$(figure_of cold_lock_us < "$dir/coldlock_$worst.txt") 'BEGIN { exit !(a > b) }'; then
-    worst=$reference
-  fi
+  runs+=("$reference" "$dir/coldlock_$reference.txt")
 done
-echo "cold_lock_us = $(figure_of cold_lock_us < "$dir/coldlock_$worst.txt")"
-echo "cold_lock_ref_mhz = $(calc "$worst / 1e6")"
+summary=$("$measure" cold-lock-worst "${runs[@]}")
+grep -v '^worst_ref_hz = ' <<< "$summary"
+worst=$(figure_of worst_ref_hz <<< "$summary")
 for name in band startup_us search_us settle_us lock_flag_us cal_fail; do
   echo "cold_lock_$name = $(figure_of $name < "$dir/coldlock_$worst.txt")"
 done

@@ -7,33 +7,56 @@ measure=${measure:-$root/build/bin/pllmeasure}
 window_low_hz=6.24e9
 window_high_hz=6.56e9
 
-calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
-
 # INSTANCES
 # An instance takes its nodes from the cell's own port list, so a port added
 # to a cell reaches every deck here under its own name. Arguments after the
 # cell rename ports (port=node).
 instance() {  # name cell [port=node ...]
-  local name=$1 cell=$2; shift 2
-  awk -v name="$name" -v cell="$cell" -v renames="$*" '
-    BEGIN { n = split(renames, pairs, " ")
-            for (i = 1; i <= n; i++) { split(pairs[i], kv, "="); node[kv[1]] = kv[2] }
-            if (!("vss" in node)) node["vss"] = "0" }
-    tolower($1) == ".subckt" && $2 == cell && !count { inside = 1; for (i = 3; i <= NF; i++) ports[++count] = $i; next }
-    inside && $1 == "+" { for (i = 2; i <= NF; i++) ports[++count] = $i; next }
-    inside { inside = 0 }
-    END {
-      if (!count) { print "instance: no subcircuit " cell > "/dev/stderr"; exit 1 }
-      line = name
-      for (i = 1; i <= count; i++) {
-        if (ports[i] ~ /=/) break
-        line = line " " ((ports[i] in node) ? node[ports[i]] : ports[i])
-      }
-      print line " " cell
-    }' "$netlist"
+  local name=$1 cell=$2 pair key value port inside=0 first line
+  local -a words ports=()
+  local -A node=([vss]=0)
+  shift 2
+  for pair in "$@"; do
+    key=${pair%%=*} value=
+    [[ $pair != *=* ]] || { value=${pair#*=}; value=${value%%=*}; }
+    [ -z "$key" ] || node[$key]=$value
+  done
+
+  # The first .subckt line of the cell and its continuation lines
+  while read -r -a words; do
+    if [ $inside = 1 ] && [ "${words[0]:-}" = + ]; then ports+=("${words[@]:1}"); continue; fi
+    inside=0
+    [ ${#ports[@]} = 0 ] || break
+    first=${words[0]:-}
+    [[ ${first,,} == .subckt && ${words[1]:-} == "$cell" ]] && { ports=("${words[@]:2}"); inside=1; }
+  done < "$netlist"
+  [ ${#ports[@]} != 0 ] || { echo "instance: no subcircuit $cell" >&2; return 1; }
+
+  line=$name
+  for port in "${ports[@]}"; do
+    [[ $port != *=* ]] || break
+    if [ -n "${node[$port]+set}" ]; then line+=" ${node[$port]}"; else line+=" $port"; fi
+  done
+  echo "$line $cell"
 }
 
-level() { awk -v v=$vdd -v b=$1 'BEGIN { printf "%.4f", b ? v : 0 }'; }
+# Deck levels from vdd and vmid, as bench-levels prints them
+level_of() {  # name
+  figure_of "$1" <<< "$levels"
+}
+
+level() {  # band bit: its source level
+  if [ "$1" = 1 ]; then level_of bit_high_v; else level_of bit_low_v; fi
+}
+
+# Rows of the oscillator table ("band vctrl freq amp out_amp") at one point
+table_row() {  # table band vctrl
+  local band vc rest
+  while read -r band vc rest; do
+    [[ $band == "$2" && $vc == "$3" ]] && echo "$band $vc $rest"
+  done < "$1"
+  return 0
+}
 
 # OSCILLATOR
 # One ngspice process runs every point of the list ("band vctrl" pairs) in the
@@ -72,7 +95,7 @@ END
 run_oscillator_points() {  # name points_file table
   local name=$1 points=$2 table=$3 part band vc line pid failed=0 pids=() figures
   for part in 0 1 2; do
-    awk -v k=$part 'NR % 3 == k' "$points" > "$dir/${name}_$part.txt"
+    sed -n "$part~3p" "$points" > "$dir/${name}_$part.txt"
     [ -s "$dir/${name}_$part.txt" ] || continue
     write_oscillator_points "$dir/${name}_$part.sp" "$dir/${name}_$part.txt"
     simulate "$dir/${name}_$part.sp" & pids+=($!)
@@ -84,11 +107,19 @@ run_oscillator_points() {  # name points_file table
     while read -r band vc; do
       figures=$(oscillator_measure "$dir/osc_b${band}_v${vc}.dat") || {
         echo "blocks: band $band at $vc V has no settled frequency" >&2; return 1; }
-      line=$(awk -v b=$band -v v=$vc '$1 == "point" && $2 == b && $3 == v { print $5 }' "$dir/${name}_$part.log" | tail -n 1)
+      line=$(point_swing "$dir/${name}_$part.log" $band $vc)
       [ -n "$line" ] || { echo "blocks: no output swing for band $band at $vc V in ${name}_$part.log" >&2; return 1; }
       echo "$band $vc $(figure_of freq_hz <<< "$figures") $(figure_of amp_v <<< "$figures") $line" >> "$table"
     done < "$dir/${name}_$part.txt"
   done
+}
+
+point_swing() {  # log band vctrl: the last output swing echoed for the point
+  local word band vc out value rest last=
+  while read -r word band vc out value rest; do
+    [[ $word == point && $band == "$2" && $vc == "$3" ]] && last=$value
+  done < <(grep -a -E '^[[:space:]]*point[[:space:]]' "$1")
+  echo "$last"
 }
 
 # Table rows for every band at both ends of the control range and vmid, then
@@ -98,31 +129,19 @@ run_oscillator_points() {  # name points_file table
 # are kept.
 oscillator_table() {  # table [band]
   local table=$1 only=${2:-} band points=$dir/osc_points.txt
-  local ends="0.3 $vmid $(calc "$vdd - 0.3")" vc
+  local ends="0.3 $vmid $(level_of vctrl_high_v)" vc
   touch "$table"
   : > "$points"
   for band in $(seq 0 15); do
     [ -z "$only" ] || [ "$band" = "$only" ] || continue
     for vc in $ends; do
-      awk -v b=$band -v v=$vc '$1 == b && $2 == v { found = 1 } END { exit !found }' "$table" || echo "$band $vc" >> "$points"
+      [ -n "$(table_row "$table" $band $vc)" ] || echo "$band $vc" >> "$points"
     done
   done
   [ ! -s "$points" ] || run_oscillator_points osc_coarse "$points" "$table" || return 1
 
-  awk -v low=$window_low_hz -v high=$window_high_hz -v top=$(calc "$vdd - 0.3") -v only="$only" '
-    only != "" && $1 != only { next }
-    { v[$1, ++n[$1]] = $2; f[$1, n[$1]] = $3; bands[$1] = 1 }
-    function at(b, x,   i) {
-      for (i = 1; i < n[b]; i++) if (x <= v[b, i + 1] || i == n[b] - 1) break
-      return f[b, i] + (f[b, i + 1] - f[b, i]) * (x - v[b, i]) / (v[b, i + 1] - v[b, i])
-    }
-    function near_point(b, x,   i) { for (i = 1; i <= n[b]; i++) if (x - v[b, i] < 0.03 && v[b, i] - x < 0.03) return 1; return 0 }
-    END {
-      for (b in bands) for (x = 0.4; x < top - 0.02; x += 0.1) {
-        y = at(b, x)
-        if (y > low - 40e6 && y < high + 40e6 && !near_point(b, x)) printf "%d %.2f\n", b, x
-      }
-    }' <(sort -k1,1n -k2,2g "$table") | sort -n -k1,1 -k2,2 > "$points"
+  "$measure" window-points "$table" --low $window_low_hz --high $window_high_hz --top $(level_of vctrl_high_v) \
+    ${only:+--band $only} > "$points" || return 1
   [ -s "$points" ] || [ -n "$only" ] || { echo "blocks: no band reaches the lock window" >&2; return 1; }
   [ ! -s "$points" ] || run_oscillator_points osc_fine "$points" "$table" || return 1
 }
@@ -130,28 +149,21 @@ oscillator_table() {  # table [band]
 # BAND SEARCH
 # As the logic searches: binary from the MSB at vmid, then the neighbour across
 # the last decision, and the band whose vmid frequency lies nearer the target
-# is kept. Higher codes lower the frequency. Sets search_band. The function
-# runs inside && lists, where errexit is off, so every step checks itself.
+# is kept (pllmeasure band-search). The tool names each band that it still
+# needs at vmid, and that band is run before it is asked again. Sets
+# search_band. The function runs inside && lists, where errexit is off, so
+# every step checks itself.
 band_search() {  # table target_hz
-  local table=$1 target=$2 band=0 bit trial other
-  vmid_frequency() { awk -v b=$1 -v v=$vmid '$1 == b && $2 == v { print $3 }' "$table"; }
-  at_vmid() {  # band: runs it at vmid unless the table has it
-    [ -n "$(vmid_frequency $1)" ] && return 0
-    echo "$1 $vmid" > "$dir/search_$1.txt"
-    run_oscillator_points search_$1 "$dir/search_$1.txt" "$table" && [ -n "$(vmid_frequency $1)" ]
-  }
-  for bit in 8 4 2 1; do
-    trial=$((band | bit))
-    at_vmid $trial || return 1
-    awk -v f=$(vmid_frequency $trial) -v t=$target 'BEGIN { exit !(f >= t) }' && band=$trial
+  local table=$1 target=$2 step band last=
+  while step=$("$measure" band-search "$table" --target $target --vmid $vmid); do
+    search_band=$(figure_of search_band <<< "$step" 2> /dev/null) && return 0
+    band=$(figure_of run_band <<< "$step") || return 1
+    [ "$band" != "$last" ] || { echo "blocks: band $band has no run at vmid in $table" >&2; return 1; }
+    last=$band
+    echo "$band $vmid" > "$dir/search_$band.txt"
+    run_oscillator_points search_$band "$dir/search_$band.txt" "$table" || return 1
   done
-  at_vmid $band || return 1
-  if awk -v f=$(vmid_frequency $band) -v t=$target 'BEGIN { exit !(f >= t) }'; then other=$((band + 1)); else other=$((band - 1)); fi
-  search_band=$band
-  [ $other -ge 0 ] && [ $other -le 15 ] || return 0
-  at_vmid $other || return 1
-  search_band=$(awk -v b=$band -v f=$(vmid_frequency $band) -v o=$other -v g=$(vmid_frequency $other) -v t=$target '
-    BEGIN { d = f - t; e = g - t; print ((d < 0 ? -d : d) <= (e < 0 ? -e : e)) ? b : o }')
+  return 1
 }
 
 # DIVIDER CHAIN
@@ -281,7 +293,7 @@ END
 }
 
 write_detector_deck() {  # file ref_delay
-  local file=$1 delay=$2 half=$(calc "$vdd / 2") low=$(calc "0.3 * $vdd") high=$(calc "0.7 * $vdd")
+  local file=$1 delay=$2 half=$(level_of half_v) low=$(level_of low_v) high=$(level_of high_v)
   {
     deck_head "gamlock detector and pump, reference at $delay s"
     cat <<END
@@ -358,7 +370,7 @@ detector_run() {  # name ref_delay: prints the run's figures
 # caused it: TSPC stages on their clock's rising edge, C2S on its input's
 # rising difference, CML stages on their input's falling difference.
 write_divider_deck() {  # file band vctrl
-  local file=$1 band=$2 vc=$3 bit half=$(calc "$vdd / 2")
+  local file=$1 band=$2 vc=$3 bit half=$(level_of half_v)
   {
     deck_head "gamlock divider from the oscillator, band $band, vctrl $vc V"
     echo ".include $stdcells"
@@ -390,16 +402,16 @@ alter vctl dc = $vc
 save v(tankp) v(tankn) v(div1p) v(div1n) v(div2p) v(div2n) v(div4) v(div8) v(div16) v(fdiv) v(div_release)
 tran $osc_step 8n 0 $osc_step
 meas tran t_release when v(div_release)=$half rise=1
-meas tran fdiv_low when v(fdiv)=$(calc "0.1 * $vdd") rise=1 td=\$&t_release
-meas tran fdiv_high when v(fdiv)=$(calc "0.9 * $vdd") rise=1 td=\$&fdiv_low
+meas tran fdiv_low when v(fdiv)=$(level_of rise_low_v) rise=1 td=\$&t_release
+meas tran fdiv_high when v(fdiv)=$(level_of rise_high_v) rise=1 td=\$&fdiv_low
 let fdiv_rise_s = fdiv_high-fdiv_low
 echo "fdiv_rise_s = \$&fdiv_rise_s"
 meas tran c2s_input_v avg v(div2p) from=3n to=7n
 * Slopes over 30 to 70 % of vdd and over -50 to +50 mV of the CML swing,
 * which leave out ngspice's deriv (see the detector deck).
-meas tran div4_low when v(div4)=$(calc "0.3 * $vdd") rise=1 td=3n
-meas tran div4_high when v(div4)=$(calc "0.7 * $vdd") rise=1 td=\$&div4_low
-let slope_div4 = $(calc "0.4 * $vdd")/(div4_high-div4_low)
+meas tran div4_low when v(div4)=$(level_of low_v) rise=1 td=3n
+meas tran div4_high when v(div4)=$(level_of high_v) rise=1 td=\$&div4_low
+let slope_div4 = $(level_of swing_v)/(div4_high-div4_low)
 let div2_diff = v(div2p)-v(div2n)
 meas tran div2_low when div2_diff=-0.05 rise=1 td=3n
 meas tran div2_high when div2_diff=0.05 rise=1 td=\$&div2_low
@@ -420,28 +432,8 @@ END
   } > "$file"
 }
 
-# Crossing times of one column of a wrdata file, linearly interpolated.
-crossing_times() {  # file column level rise|fall
-  awk -v name="$2" -v level=$3 -v kind=$4 '
-    NR == 1 { for (i = 1; i <= NF; i++) if ($i == name) c = i; if (!c) exit 1; next }
-    { t = $1; y = $c - level
-      if (seen && ((kind == "rise" && last < 0 && y >= 0) || (kind == "fall" && last > 0 && y <= 0)))
-        printf "%.15e\n", last_t + (t - last_t) * last / (last - y)
-      last = y; last_t = t; seen = 1 }' "$1"
-}
-
-trace_divider() {  # wrdata file: prints tank-to-fdiv delay and release latency figures
-  local file=$1 release=$2 half=$(calc "$vdd / 2") t stage name level kind
-  t=$(crossing_times "$file" "v(fdiv)" $half rise | awk -v r=$release '$1 > r { print; exit }')
-  [ -n "$t" ] || { echo "blocks: no fdiv edge after release in $file" >&2; return 1; }
-  local fdiv_edge=$t
-  for stage in "v(div16) $half rise" "v(div8) $half rise" "v(div4) $half rise" "div2 0 rise" "div1 0 fall" "tank 0 fall"; do
-    read -r name level kind <<< "$stage"
-    t=$(crossing_times "$file" "$name" $level $kind | awk -v e=$t '$1 < e { last = $1 } END { if (last == "") exit 1; print last }') || {
-      echo "blocks: no $name edge before $t in $file" >&2; return 1; }
-  done
-  echo "tank_to_fdiv_s = $(calc "$fdiv_edge - $t")"
-  echo "release_latency_s = $(calc "$fdiv_edge - $release")"
+trace_divider() {  # wrdata file release: prints tank-to-fdiv delay and release latency figures
+  "$measure" divider-trace "$1" --release "$2" --level $(level_of half_v)
 }
 
 # NOISE
@@ -450,7 +442,7 @@ trace_divider() {  # wrdata file: prints tank-to-fdiv delay and release latency 
 # their inputs. A clocked stage has no such point, so it is held in one state
 # and the noise of its output node stands in.
 write_block_noise_deck() {  # file c2s_input_v
-  local file=$1 c2s_input=$2 half=$(calc "$vdd / 2") node plot=1
+  local file=$1 c2s_input=$2 half=$(level_of half_v) node plot=1
   {
     deck_head "gamlock block noise"
     cat <<END
@@ -518,15 +510,11 @@ END
 }
 
 integrated_noise() {  # spectrum file [f_max f_min]: V^2 over that range or the whole file
-  awk -v top=${2:-1e300} -v bottom=${3:-0} 'NF == 2 && $1 + 0 > 0 && $1 <= top && $1 >= bottom { s = $2 * $2; if (seen) total += 0.5 * (s + last) * ($1 - f); f = $1; last = s; seen = 1 }
-    END { if (!seen) exit 1; printf "%.6e\n", total }' "$1"
+  "$measure" noise-integral "$1" ${2:+--to $2} ${3:+--from $3} | figure_of noise_v2
 }
 
 spot_noise() {  # spectrum file frequency: V^2/Hz there
-  awk -v at=$2 'NF == 2 && $1 + 0 > 0 { if ($1 >= at && seen) { r = (log(at) - log(f)) / (log($1) - log(f))
-      printf "%.6e\n", exp(log(last) + r * (log($2 * $2) - log(last))); found = 1; exit }
-      f = $1; last = $2 * $2; seen = 1 }
-    END { if (!found) exit 1 }' "$1"
+  "$measure" noise-at "$1" --freq $2 | figure_of noise_v2hz
 }
 
 # MODEL PARAMETERS
@@ -541,21 +529,24 @@ measure_blocks() {
     search_target=$3
   fi
   [ -x "$measure" ] || { echo "blocks: $measure is not built" >&2; return 1; }
-  local reference_hz=200e6 temp_c
-  temp_c=$(awk '$1 == ".temp" { print $2 }' "$header")
+  local reference_hz=200e6 temp_c word value rest
+  temp_c=$(while read -r word value rest; do [ "$word" != .temp ] || echo "$value"; done < "$header")
   [ -n "$temp_c" ] || { echo "blocks: no .temp in $header" >&2; return 1; }
 
   # BIAS
   plain_deck "$root/benches/blocks/bias_op.sp" "$dir/bias_op.sp"
   simulate "$dir/bias_op.sp"
-  vmid=$(awk '$1 == "vmid" && $2 == "=" { printf "%.4g", $3 }' "$dir/bias_op.log")
-  [ -n "$vmid" ] || { echo "blocks: no vmid in bias_op.log" >&2; return 1; }
+  local measured_vmid levels
+  measured_vmid=$(figure_of vmid < "$dir/bias_op.log" 2> /dev/null) || {
+    echo "blocks: no vmid in bias_op.log" >&2; return 1; }
+  levels=$("$measure" bench-levels --vdd $vdd --vmid "$measured_vmid")
+  vmid=$(level_of vmid)
 
   # PUMP, FILTER AND DETECTOR DECKS
   # They need no oscillator, so they run beside its table.
   local top
-  top=$(calc "$vdd - 0.3")
-  pump_points="0.3 $(calc "0.3 + ($vmid - 0.3) / 2") $vmid $(calc "$vmid + ($top - $vmid) / 2") $top"
+  top=$(level_of vctrl_high_v)
+  pump_points=$(level_of pump_vctrl_v)
   write_pump_deck "$dir/pump.sp"
   plain_deck "$root/benches/blocks/filter_values.sp" "$dir/filter.sp" vmid=$vmid
   # The first detector run shows where the feedback edge falls. The second puts
@@ -566,26 +557,28 @@ measure_blocks() {
   # by up to 0.38 ps.
   local guess=2.6e-9
   detector_runs() {
-    local first offset charge zero
+    local first offset charge delay
     first=$(detector_run detector_1 $guess) || return 1
     echo "$first" > "$dir/detector_1.txt"
     offset=$(figure_of offset_s <<< "$first") && charge=$(figure_of charge_c <<< "$first") || return 1
-    zero=$(calc "$offset - $charge / 200e-6")
-    detector_run detector_2 $(awk -v g=$guess -v o=$offset -v z=$zero 'BEGIN { t = (o > z) ? z - 15e-12 : z + 15e-12
-      printf "%.6e", g + o - t }') > "$dir/detector_2.txt"
+    delay=$("$measure" detector-delay --delay $guess --offset $offset --charge $charge --pump 200e-6 --step 15e-12 |
+      figure_of ref_delay_s) || return 1
+    detector_run detector_2 $delay > "$dir/detector_2.txt"
   }
   (simulate "$dir/pump.sp" && simulate "$dir/filter.sp" && detector_runs) &
   local beside=$!
 
   # OSCILLATOR
-  local table=$dir/oscillator.txt
+  # Without a search, the lock band is the one whose vmid run lies nearest
+  # 6.4 GHz, and the lock point is where that band reaches 6.4 GHz.
+  local table=$dir/oscillator.txt lock
   : > "$table"
   if [ -n "$search_target" ]; then
     band_search "$table" $search_target && lock_band=$search_band && oscillator_table "$table" $lock_band
   else
     oscillator_table "$table" &&
-      lock_band=$(awk -v m=$vmid '$2 == m { d = $3 - 6.4e9; d = d < 0 ? -d : d; if (best == "" || d < best) { best = d; b = $1 } }
-        END { print b }' "$table")
+      lock=$("$measure" lock-point "$table" --vmid $vmid --freq 6.4e9) &&
+      lock_band=$(figure_of lock_band <<< "$lock")
   fi || { wait $beside || true; return 1; }
   wait $beside || { echo "blocks: the pump, filter or detector runs failed" >&2; return 1; }
 
@@ -601,10 +594,7 @@ measure_blocks() {
       return 1
     fi
     source "$root/benches/lib/isf.sh"
-    lock_vctrl=$(awk -v b=$lock_band '$1 == b { print $2, $3 }' "$table" | sort -n |
-      awk '{ v[NR] = $1; f[NR] = $2 } END { x = v[1]; for (i = 1; i < NR; i++)
-        if ((f[i] - 6.4e9) * (f[i + 1] - 6.4e9) <= 0) { x = v[i] + (6.4e9 - f[i]) * (v[i + 1] - v[i]) / (f[i + 1] - f[i]); break }
-        printf "%.3f", x }')
+    lock_vctrl=$(figure_of lock_vctrl <<< "$lock")
     oscillator_noise_quick $lock_band $lock_vctrl "$dir/oscillator_noise.txt" > "$dir/oscillator_noise.log" 2>&1 &
     isf_pid=$!
   fi
@@ -612,22 +602,20 @@ measure_blocks() {
   # FILTER
   local name r1_ohm c1_f c2_f preset_ohm preset_zero_ohm
   for name in r1_ohm c1_f c2_f preset_ohm preset_zero_ohm; do
-    printf -v $name '%s' "$(figure_line "$dir/filter.log" $name | awk '{ print $3 }')"
+    printf -v $name '%s' "$(figure_line "$dir/filter.log" $name | cut -d ' ' -f 3)"
     [ -n "${!name}" ] || return 1
   done
 
   # DETECTOR
-  local first second offset_1 offset_2 charge_1 charge_2
+  local first second offset_1 offset_2 charge_1 charge_2 zero_charge
   first=$(cat "$dir/detector_1.txt"); second=$(cat "$dir/detector_2.txt")
   offset_1=$(figure_of offset_s <<< "$first"); charge_1=$(figure_of charge_c <<< "$first")
   offset_2=$(figure_of offset_s <<< "$second"); charge_2=$(figure_of charge_c <<< "$second")
-  awk -v a=$offset_1 -v b=$offset_2 -v p=$charge_1 -v q=$charge_2 'BEGIN { exit !((b - a) * (q - p) > 0 && (b - a) ^ 2 > 25e-24) }' || {
+  zero_charge=$("$measure" zero-charge "$dir/detector_1.txt" "$dir/detector_2.txt") || {
     echo "blocks: pump charge does not follow the feedback edge ($offset_1 s: $charge_1 C, $offset_2 s: $charge_2 C)" >&2
     return 1; }
   at_zero() {  # figure: its value at zero charge, interpolated between the two runs
-    local a b
-    a=$(figure_of $1 <<< "$first") && b=$(figure_of $1 <<< "$second") || return 1
-    calc "$a + ($b - $a) * $charge_1 / ($charge_1 - $charge_2)"
+    figure_of $1 <<< "$zero_charge"
   }
   local pfd_offset pfd_reset ref_path
   pfd_offset=$(at_zero offset_s)
@@ -637,11 +625,14 @@ measure_blocks() {
   # DIVIDER
   write_divider_deck "$dir/divider.sp" $lock_band $vmid
   simulate "$dir/divider.sp"
-  local release divider
-  release=$(figure_line "$dir/divider.log" t_release | awk '{ print $3 }')
-  divider=$(trace_divider "$dir/divider.dat" $release)
+  local release divider tank_to_fdiv divider_delay
+  release=$(figure_line "$dir/divider.log" t_release | cut -d ' ' -f 3)
+  divider=$(trace_divider "$dir/divider.dat" "$release")
   echo "$divider" > "$dir/divider.txt"
   figure_line "$dir/divider.log" fdiv_rise_s >> "$dir/divider.txt"
+  tank_to_fdiv=$(figure_of tank_to_fdiv_s <<< "$divider")
+  divider_delay=$("$measure" divider-delay --tank-to-fdiv $tank_to_fdiv --ref-path $ref_path |
+    figure_of divider_delay_s)
 
   # PARAMETER FILE
   {
@@ -658,65 +649,65 @@ measure_blocks() {
     echo "preset_zero_ohm = $preset_zero_ohm"
     echo "pfd_reset_s = $pfd_reset"
     echo "pfd_offset_s = $pfd_offset"
-    echo "divider_delay_s = $(calc "$(figure_of tank_to_fdiv_s <<< "$divider") - $ref_path")"
+    echo "divider_delay_s = $divider_delay"
     echo "release_latency_s = $(figure_of release_latency_s <<< "$divider")"
     echo "restart_s = 0.3e-6                # not measured yet; feeds no printed figure"
     [ -z "$search_target" ] || echo "search_band = $lock_band"
     echo
     echo "# oscillator test circuit, frequency once the amplitude has settled"
-    awk -v b=$lock_band -v lock="$search_target" 'lock == "" || $1 == b { printf "osc %d %s %.6e\n", $1, $2, $3 }' "$table" |
-      sort -k2,2n -k3,3g
+    "$measure" oscillator-rows "$table" ${search_target:+--band $lock_band}
     echo
-    paste <(awk '$1 == "pump_up" { print $2, $3 }' "$dir/pump.log") \
-          <(awk '$1 == "pump_down" { print $2, $3 }' "$dir/pump.log") |
-      awk '$1 == $3 { printf "pump %s %.6e %.6e\n", $1, $2, $4; n++ } END { exit n == 0 }'
+    "$measure" pump-rows "$dir/pump.log"
   } > "$params"
   [ $(grep -c '^pump ' "$params") = $(wc -w <<< "$pump_points") ] || {
     echo "blocks: pump currents missing from pump.log" >&2; return 1; }
   [ -n "$search_target" ] && return 0
 
   # NOISE
-  write_block_noise_deck "$dir/noise.sp" $(figure_line "$dir/divider.log" c2s_input_v | awk '{ print $3 }')
+  write_block_noise_deck "$dir/noise.sp" $(figure_line "$dir/divider.log" c2s_input_v | cut -d ' ' -f 3)
   simulate "$dir/noise.sp"
   local slope_pin slope_fdiv slope_up slope_div2 name
   slope_pin=$(at_zero slope_pin)
   slope_fdiv=$(at_zero slope_fdiv)
   slope_up=$(at_zero slope_up)
-  slope_div2=$(figure_line "$dir/divider.log" slope_div2 | awk '{ print $3 }')
+  slope_div2=$(figure_line "$dir/divider.log" slope_div2 | cut -d ' ' -f 3)
   edge_psd() {  # variance slope edge_rate: one-sided PSD of a white edge sequence
-    calc "2 * $1 / ($2 * $2) / $3"
+    "$measure" edge-psd --noise $1 --slope $2 --rate $3 | figure_of psd_s2hz
   }
 
   # Input noise of the static stages is taken from half the reference rate,
   # where the sampled noise folds into a white level, up to 2 GHz, about the
   # bandwidth of their input edges. Below, C2S is AC-coupled and its referred
   # noise grows without reaching the edge, and above, the same holds for both.
-  local refbuf_v c2s_v tspc_v pfd_v outbuf_v
+  # The divider's edge carries the C2S edge and the three TSPC stages after it.
+  local refbuf_v c2s_v tspc_v pfd_v outbuf_v divider_psd
   refbuf_v=$(integrated_noise "$dir/noise_refbuf.dat" 2e9 100e6)
   c2s_v=$(integrated_noise "$dir/noise_c2s.dat" 2e9 100e6)
   tspc_v=$(integrated_noise "$dir/noise_tspc.dat")
   pfd_v=$(integrated_noise "$dir/noise_pfd.dat")
   outbuf_v=$(integrated_noise "$dir/noise_outbuf.dat")
-  local divider_s2=$(calc "$c2s_v / ($slope_div2 * $slope_div2) + 3 * $tspc_v / ($slope_fdiv * $slope_fdiv)")
+  divider_psd=$("$measure" divider-psd --c2s $c2s_v --c2s-slope $slope_div2 --tspc $tspc_v --tspc-slope $slope_fdiv \
+    --tspc-stages 3 --rate $reference_hz | figure_of psd_s2hz)
 
   # Output buffer edges at the lock point, a sine of the measured amplitude.
   local f_out out_amp slope_out
-  read -r _ _ f_out _ out_amp < <(awk -v b=$lock_band -v m=$vmid '$1 == b && $2 == m' "$table")
+  read -r _ _ f_out _ out_amp < <(table_row "$table" $lock_band $vmid)
   [ -n "$out_amp" ] || { echo "blocks: no oscillator run in band $lock_band at vmid" >&2; return 1; }
-  slope_out=$(calc "2 * 3.14159265 * $f_out * $out_amp")
+  slope_out=$("$measure" sine-slope --freq $f_out --amp $out_amp | figure_of slope_v_s)
 
   # The pump is noisy only while both switches are on.
-  local white flicker_ratio
+  local white low pump
   white=$(spot_noise "$dir/pump_noise.dat" 10e6)
-  flicker_ratio=$(calc "$(spot_noise "$dir/pump_noise.dat" 10e3) / $white")
+  low=$(spot_noise "$dir/pump_noise.dat" 10e3)
+  pump=$("$measure" pump-noise --white $white --low $low --low-freq 10e3 --both-on $pfd_reset --rate $reference_hz)
 
   {
     echo
     echo "# noise: simulated device noise, .noise at operating points"
-    echo "noise_pump_a2hz = $(calc "$white * $pfd_reset * $reference_hz")"
-    echo "noise_pump_flicker_hz = $(calc "($flicker_ratio > 1 ? $flicker_ratio - 1 : 0) * 10e3")"
+    echo "noise_pump_a2hz = $(figure_of noise_pump_a2hz <<< "$pump")"
+    echo "noise_pump_flicker_hz = $(figure_of noise_pump_flicker_hz <<< "$pump")"
     echo "noise_refbuf_s2hz = $(edge_psd $refbuf_v $slope_pin $reference_hz)"
-    echo "noise_div_s2hz = $(calc "2 * $divider_s2 / $reference_hz")"
+    echo "noise_div_s2hz = $divider_psd"
     echo "noise_pfd_s2hz = $(edge_psd $pfd_v $slope_up $reference_hz)"
     echo "noise_outbuf_s2hz = $(edge_psd $outbuf_v $slope_out $f_out)"
   } >> "$params"
@@ -727,21 +718,17 @@ measure_blocks() {
   # resistors, which reach the frequency by pushing. They form the bias row,
   # referred to vctrl through the local gain at this lock point, and the
   # oscillator row keeps the rest.
-  local isf=$dir/oscillator_noise.txt white bias_dbc gain
+  local isf=$dir/oscillator_noise.txt white bias_dbc gain split
   white=$(figure_of pn_white_1mhz_dbc < "$isf")
-  bias_dbc=$(awk '$1 ~ /^pn_(bias|varbias|varactor_gate)_dbc$/ && $2 == "=" { sum += 10 ^ ($3 / 10); n++ }
-    END { if (!n) exit 1; printf "%.4f", 10 * log(sum) / log(10) }' "$isf") || {
+  bias_dbc=$("$measure" bias-noise "$isf" | figure_of bias_dbc 2> /dev/null) || {
     echo "blocks: no bias sources in $isf" >&2; return 1; }
-  white=$(awk -v w=$white -v b=$bias_dbc 'BEGIN { rest = 10 ^ (w / 10) - 10 ^ (b / 10); if (rest <= 0) exit 1
-    printf "%.4f", 10 * log(rest) / log(10) }') || {
+  gain=$(figure_of lock_gain_hz_v <<< "$lock")
+  split=$("$measure" noise-split --white $white --bias $bias_dbc --gain $gain --offset 1e6) || {
     echo "blocks: the bias sources exceed the oscillator's whole 1/f^2 noise in $isf" >&2; return 1; }
-  gain=$(awk -v b=$lock_band '$1 == b { print $2, $3 }' "$table" | sort -n |
-    awk -v x=$lock_vctrl '{ v[NR] = $1; f[NR] = $2 } END { for (i = 1; i < NR - 1; i++) if (x <= v[i + 1]) break
-      printf "%.6e", (f[i + 1] - f[i]) / (v[i + 1] - v[i]) }')
   {
     echo "# oscillator: ISF estimate in band $lock_band at $lock_vctrl V, its bias sources moved to noise_bias_v2hz"
-    echo "noise_bias_v2hz = $(calc "2 * 10 ^ ($bias_dbc / 10) * 1e12 / ($gain * $gain)")"
-    echo "noise_osc_white_dbc = $white"
+    echo "noise_bias_v2hz = $(figure_of noise_bias_v2hz <<< "$split")"
+    echo "noise_osc_white_dbc = $(figure_of noise_osc_white_dbc <<< "$split")"
     echo "noise_osc_flicker_hz = $(figure_of pn_flicker_corner_hz < "$isf")"
   } >> "$params"
 }

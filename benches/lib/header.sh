@@ -20,9 +20,16 @@ ff_hot_low_wcs  ff  wcs  ff  1.14  125
 ss_bcs          ss  bcs  ss  1.14  125
 ff_wcs          ff  wcs  ff  1.26  -40'
 
-names() { awk 'NF { printf "%s%s", sep, $1; sep = " " }' <<< "$1"; }
+names() {  # table: the first word of each row, on one line
+  local first rest list=()
+  while read -r first rest; do [ -z "$first" ] || list+=("$first"); done <<< "$1"
+  echo "${list[*]}"
+}
 
-row=$(awk -v name="$corner" '$1 == name' <<< "$locked$crossings")
+row=
+while read -r name rest; do
+  if [ "$name" = "$corner" ]; then row="$name $rest"; break; fi
+done <<< "$locked$crossings"
 if [ -z "$row" ]; then
   {
     echo "header.sh: unknown corner '$corner'"

@@ -28,44 +28,88 @@ simulate() {  # deck [measure that may fail ...]
   local TIMEFORMAT='%U %S'
   { time (cd "$(dirname "$deck")" && ngspice -b "$(basename "$deck")" < /dev/null > "$log" 2>&1) ; } 2> "${deck%.sp}.cpu" || status=$?
   local found
-  found=$(awk -v allowed="$*" '
-    function zero(word) { return word ~ /^-?0(\.0*)?(e[-+]?0+)?$/ }
-    function measure(name) {
-      if (!(name in may_fail) || line ~ /no such vector/) print
-    }
-    BEGIN { count = split(tolower(allowed), names, " "); for (i = 1; i <= count; i++) may_fail[names[i]] = 1 }
-
-    { line = tolower($0); sub(/^[ \t]+/, "", line); sub(/[ \t\r]+$/, "", line); split(line, word, /[ \t]+/) }
-
-    # FAILED MEASURES
-    line ~ /^error: measure / { measure(word[3]); next }
-    line ~ /^\.?meas(ure)? .*failed!$/ { measure(word[3]); next }
-    line ~ /^measure \047[^\047]*\047 +failed$/ { name = word[2]; gsub(/\047/, "", name); measure(name); next }
-    line ~ /^[a-z_][a-z0-9_]* *= *failed$/ { name = line; sub(/ *=.*/, "", name); measure(name); next }
-    line ~ /^[a-z_][a-z0-9_]* *= *[^ ]+ +(at|with|from)= *[^ ]+/ {
-      result = line; gsub(/ *= */, "=", result); split(result, part, /[ \t]+/)
-      value = substr(part[1], index(part[1], "=") + 1)
-      name = substr(part[1], 1, index(part[1], "=") - 1)
-      split(part[2], place, "="); split(part[3], end, "=")
-      empty = place[2] == "nan" || end[2] == "nan"
-      empty = empty || zero(value) && (place[1] == "at" || place[1] == "with") && zero(place[2])
-      empty = empty || place[1] == "from" && end[1] == "to" && place[2] + 0 > end[2] + 0
-      if (empty) measure(name)
-      next
-    }
-
-    # OPERATING POINT
-    line ~ /gmin stepping failed$/ { next }
-    line ~ /transient op/ { print; next }
-
-    # ERRORS
-    line ~ /^(error|fatal)|simulation\(s\) aborted|timestep too small|failed!?$/ { print; next }
-    line ~ /no such vector|no such variable|is not available or has zero length|can\047t parse/ { print; next }
-    line ~ /^undefined parameter|ic on non-existent node/ { print; next }
-  ' "$log") || { echo "simulate: no log of $deck to check" >&2; return 1; }
+  found=$(log_problems "$log" "$@") || { echo "simulate: no log of $deck to check" >&2; return 1; }
   if [ -n "$found" ] || [ $status != 0 ]; then
     echo "ngspice run of $deck failed (exit status $status); see $log" >&2
     if [ -n "$found" ]; then head -n 5 <<< "$found" >&2; else tail -n 5 "$log" >&2; fi
     return 1
   fi
+}
+
+# LOG CHECK
+# log_problems LOG [MEASURE ...] prints the lines of the log that fail the run.
+# grep picks every line that one of the rules below can match, and the rules
+# are then taken in order, the first that matches deciding.
+log_problems() {  # log [measure that may fail ...]
+  local log=$1 name original line result key value place at end to
+  local -a words
+  local -A may_fail=()
+  shift
+  [ -r "$log" ] || return 1
+  for name in "${@,,}"; do [ -z "$name" ] || may_fail[$name]=1; done
+
+  local quote="'"
+  local zero='^-?0(\.0*)?(e[-+]?0+)?$'
+  local error_measure='^error: measure '
+  local meas_failed='^\.?meas(ure)? .*failed!$'
+  local quoted_failed="^measure $quote[^$quote]*$quote +failed$"
+  local param_failed='^[a-z_][a-z0-9_]* *= *failed$'
+  local empty_result='^[a-z_][a-z0-9_]* *= *[^ ]+ +(at|with|from)= *[^ ]+'
+  local errors='^(error|fatal)|simulation\(s\) aborted|timestep too small|failed!?$'
+  local missing="no such vector|no such variable|is not available or has zero length|can${quote}t parse"
+  local undefined='^undefined parameter|ic on non-existent node'
+  local candidate="error|fatal|failed|(at|with|from)=|transient op|aborted|timestep too small|no such"
+  candidate+="|is not available|can${quote}t parse|undefined parameter|ic on non-existent"
+
+  # A failed measure fails the run unless it may fail, and a missing vector
+  # fails it always.
+  failed_measure() {  # name
+    [ -n "$1" ] && [ -n "${may_fail[$1]:-}" ] && [[ $line != *"no such vector"* ]] && return
+    printf '%s\n' "$original"
+  }
+  # a word split at '=' into key and value, the value empty without one
+  split_word() {  # word
+    key=${1%%=*} value=
+    [[ $1 != *=* ]] || { value=${1#*=}; value=${value%%=*}; }
+  }
+
+  while IFS= read -r original || [ -n "$original" ]; do
+    line=${original,,}
+    line=${line#"${line%%[! $'\t']*}"}
+    line=${line%"${line##*[! $'\t\r']}"}
+    read -r -a words <<< "$line"
+
+    # FAILED MEASURES
+    if [[ $line =~ $error_measure || $line =~ $meas_failed ]]; then
+      failed_measure "${words[2]:-}"
+    elif [[ $line =~ $quoted_failed ]]; then
+      name=${words[1]:-}
+      failed_measure "${name//$quote/}"
+    elif [[ $line =~ $param_failed ]]; then
+      failed_measure "${line%%[ =]*}"
+    elif [[ $line =~ $empty_result ]]; then
+      # A result with an empty window: its value and position are zero, a
+      # position is nan, or the window starts after it ends.
+      result=$line
+      while [[ $result == *" ="* || $result == *"= "* ]]; do result=${result//" ="/=}; result=${result//"= "/=}; done
+      read -r -a words <<< "$result"
+      split_word "${words[0]}"; name=$key result=$value
+      split_word "${words[1]:-}"; place=$key at=$value
+      split_word "${words[2]:-}"; end=$key to=$value
+      if [[ $at == nan || $to == nan ]] || [[ $result =~ $zero && $place =~ ^(at|with)$ && $at =~ $zero ]] ||
+         { [ "$place" = from ] && [ "$end" = to ] && printf '%s\n' "$to" "$at" | LC_ALL=C sort -g -C -u; }; then
+        failed_measure "$name"
+      fi
+
+    # OPERATING POINT
+    elif [[ $line == *"gmin stepping failed" ]]; then
+      continue
+    elif [[ $line == *"transient op"* ]]; then
+      printf '%s\n' "$original"
+
+    # ERRORS
+    elif [[ $line =~ $errors || $line =~ $missing || $line =~ $undefined ]]; then
+      printf '%s\n' "$original"
+    fi
+  done < <(grep -a -i -E "$candidate" "$log")
 }

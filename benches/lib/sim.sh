@@ -10,25 +10,33 @@ source "$root/benches/lib/ngspice.sh"
 # every run that it has waited for, which is what the CI budget counts.
 bench_minutes() {
   times > "$dir/.times"
-  awk -v wall=$SECONDS 'function seconds(t) { split(t, p, "m"); return p[1] * 60 + p[2] }
-    { for (i = 1; i <= NF; i++) cpu += seconds($i) }
-    END { printf "wall_minutes = %.2f\ncpu_minutes = %.2f\n", wall / 60, cpu / 60 }' "$dir/.times"
+  "${measure:-$root/build/bin/pllmeasure}" run-time "$dir/.times" --wall-seconds $SECONDS
 }
 
 # FIGURES
 figure_of() {  # name: the value of 'name = value' on stdin
-  awk -v n="$1" '$1 == n && $2 == "=" { print $3; found = 1 } END { exit !found }' || {
-    echo "no figure $1 in the measurement's output" >&2; return 1; }
+  local name equals value rest found=1
+  while read -r name equals value rest || [ -n "$name" ]; do
+    [[ $name == "$1" && $equals == "=" ]] || continue
+    echo "$value"
+    found=0
+  done
+  [ $found = 0 ] || { echo "no figure $1 in the measurement's output" >&2; return 1; }
 }
 figure_line() {  # log name: prints 'name = value' from an echo in the log
-  local value
-  value=$(awk -v n="$2" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' "$1") || {
-    echo "no figure $2 in $1" >&2; return 1; }
-  echo "$2 = $value"
+  local name equals value rest last=
+  [ -r "$1" ] || { echo "no figure $2 in $1" >&2; return 1; }
+  while read -r name equals value rest || [ -n "$name" ]; do
+    [[ $name == "$2" && $equals == "=" ]] && last=$value
+  done < "$1"
+  [ -n "$last" ] || { echo "no figure $2 in $1" >&2; return 1; }
+  echo "$2 = $last"
 }
 
 # DECKS
-kick() { awk -v v=$vdd -v d=$1 'BEGIN { printf "%.4f", v + d }'; }  # tank start offset
+kick() {  # tank start offset from vdd
+  "${measure:-$root/build/bin/pllmeasure}" tank-kick --vdd $vdd --offset $1 | figure_of tank_v
+}
 deck_head() {  # title
   echo "$1"
   deck_includes
@@ -86,7 +94,8 @@ oscillator_measure() {  # wrdata file with vdiff: freq_hz, cycles, amp_v and amp
 }
 
 write_loop_deck() {  # file band vctrl_preset ref_delay pfd_release stop [ref_hz]
-  local file=$1 band=$2 vc=$3 delay=$4 pfd_release=$5 stop=$6 ref_hz=${7:-$reference_hz}
+  local file=$1 band=$2 vc=$3 delay=$4 pfd_release=$5 stop=$6 ref_hz=${7:-$reference_hz} power_from
+  power_from=$("${measure:-$root/build/bin/pllmeasure}" power-window --stop $stop | figure_of from_s)
   {
     deck_head "gamlock loop, band $band, preset $vc V"
     cat <<END
@@ -110,7 +119,7 @@ save v(ref_in) v(fref) v(fdiv) v(vctrl) v(xpll.xlpf.zero) v(tankp) v(tankn) i(vd
 tran $step $stop 0 $step
 let vdiff = v(tankp)-v(tankn)
 let supply_power = -i(vdd)*v(vdd)
-meas tran power_w avg supply_power from=$(awk -v s=$stop 'BEGIN { printf "%.6e", s * 0.8 }') to=$stop
+meas tran power_w avg supply_power from=$power_from to=$stop
 let power_mw = power_w*1000
 echo "power_mw = \$&power_mw"
 set wr_singlescale

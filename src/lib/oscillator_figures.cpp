@@ -86,8 +86,8 @@ PushingPoint pushing_point(const std::vector<BandEnds>& bands, double vctrl_low,
 }
 
 // OSCILLATOR RUNS
-std::vector<OscillatorRun> read_oscillator_runs(const std::string& path) {
-  std::vector<OscillatorRun> runs;
+std::vector<VcoRun> read_vco_runs(const std::string& path) {
+  std::vector<VcoRun> runs;
   for_each_row(path, "band vctrl f_hz amp_v power_mw tail_ma", [&](const Row& words, const std::string& where) {
     runs.push_back({parse_count(words[0], where + " band"), parse_number(words[1], where + " vctrl"),
                     parse_number(words[2], where + " f_hz"), parse_number(words[3], where + " amp_v"),
@@ -96,7 +96,7 @@ std::vector<OscillatorRun> read_oscillator_runs(const std::string& path) {
   return runs;
 }
 
-RunExtremes run_extremes(const std::vector<OscillatorRun>& runs) {
+RunExtremes run_extremes(const std::vector<VcoRun>& runs) {
   if (runs.empty()) throw InputError("no oscillator runs");
   RunExtremes extremes{runs.front().amplitude, runs.front().amplitude, runs.front().power};
   for (const auto& run : runs) {
@@ -107,7 +107,7 @@ RunExtremes run_extremes(const std::vector<OscillatorRun>& runs) {
   return extremes;
 }
 
-double pushing_mhz_per_ma(const OscillatorRun& base, const OscillatorRun& pushed) {
+double pushing_mhz_per_ma(const VcoRun& base, const VcoRun& pushed) {
   if (pushed.tail - base.tail < 0.01) throw InputError("the bias step did not move the tail current");
   return (pushed.frequency - base.frequency) / (pushed.tail - base.tail) / 1e6;
 }

@@ -33,7 +33,7 @@ PushingPoint pushing_point(const std::vector<BandEnds>& bands, double vctrl_low,
 
 // OSCILLATOR RUNS
 // One line per run: "band vctrl f_hz amp_v power_mw tail_ma".
-struct OscillatorRun {
+struct VcoRun {
   int band;
   double vctrl;
   double frequency;   // Hz
@@ -42,7 +42,7 @@ struct OscillatorRun {
   double tail;        // mA
 };
 
-std::vector<OscillatorRun> read_oscillator_runs(const std::string& path);
+std::vector<VcoRun> read_vco_runs(const std::string& path);
 
 struct RunExtremes {
   double amplitude_min;   // V
@@ -50,10 +50,10 @@ struct RunExtremes {
   double power_max;       // mW
 };
 
-RunExtremes run_extremes(const std::vector<OscillatorRun>& runs);
+RunExtremes run_extremes(const std::vector<VcoRun>& runs);
 
 // Frequency step over tail current step, MHz/mA. The tail must move by 0.01 mA.
-double pushing_mhz_per_ma(const OscillatorRun& base, const OscillatorRun& pushed);
+double pushing_mhz_per_ma(const VcoRun& base, const VcoRun& pushed);
 
 // STRESS
 // One line per device and run: "run device vgs vgd vds", each the largest

@@ -22,6 +22,8 @@
 #include "oscillator_figures.hpp"
 #include <chrono>
 #include "loop_figures.hpp"
+#include <limits>
+#include "block_figures.hpp"
 
 namespace {
 
@@ -90,6 +92,31 @@ const char* const usage =
     "       pllmeasure series-difference SERIES SERIES\n"
     "       pllmeasure elapsed (--seconds S | --since EPOCH_S)\n"
     "       pllmeasure projection --seconds S --simulated S (--stop S | --feedback-edge S --hold S)\n"
+    "       pllmeasure tank-kick --vdd V --offset V\n"
+    "       pllmeasure power-window --stop S\n"
+    "       pllmeasure run-time TIMES --wall-seconds S\n"
+    "       pllmeasure elapsed-minutes --seconds S\n"
+    "       pllmeasure bench-levels --vdd V [--vmid V]\n"
+    "       pllmeasure window-points TABLE --low HZ --high HZ --top V [--band N]\n"
+    "       pllmeasure band-search TABLE --target HZ --vmid V\n"
+    "       pllmeasure lock-point TABLE --vmid V --freq HZ\n"
+    "       pllmeasure oscillator-rows TABLE [--band N]\n"
+    "       pllmeasure pump-rows LOG\n"
+    "       pllmeasure detector-delay --delay S --offset S --charge C --pump A --step S\n"
+    "       pllmeasure zero-charge FIGURES FIGURES\n"
+    "       pllmeasure divider-trace FILE --release S --level V\n"
+    "       pllmeasure divider-delay --tank-to-fdiv S --ref-path S\n"
+    "       pllmeasure noise-integral SPECTRUM [--from HZ] [--to HZ]\n"
+    "       pllmeasure noise-at SPECTRUM --freq HZ\n"
+    "       pllmeasure edge-psd --noise V2 --slope V/S --rate HZ\n"
+    "       pllmeasure sine-slope --freq HZ --amp V\n"
+    "       pllmeasure divider-psd --c2s V2 --c2s-slope V/S --tspc V2 --tspc-slope V/S --tspc-stages N --rate HZ\n"
+    "       pllmeasure pump-noise --white A2HZ --low A2HZ --low-freq HZ --both-on S --rate HZ\n"
+    "       pllmeasure bias-noise FIGURES\n"
+    "       pllmeasure noise-split --white DBC --bias DBC --gain HZ/V --offset HZ\n"
+    "       pllmeasure gain-spread PARAMS --low HZ --high HZ\n"
+    "       pllmeasure amp-range TABLE --low HZ --high HZ\n"
+    "       pllmeasure cold-lock-worst REF_HZ FIGURES [REF_HZ FIGURES ...]\n"
     "SIGNAL is a wrdata column (v(out)) or a difference of two (v(outp)-v(outn)).\n"
     "Exit status: 0 measured, 2 bad input, 3 phase measured but never settled, 1 internal failure.\n";
 
@@ -475,7 +502,7 @@ int pushing_point_command(int argc, char** argv) {
 
 int run_extremes_command(int argc, char** argv) {
   const auto arguments = parse_arguments(argc, argv, 1, {});
-  const auto extremes = run_extremes(read_oscillator_runs(arguments.positional[0]));
+  const auto extremes = run_extremes(read_vco_runs(arguments.positional[0]));
   std::printf("amp_min_v = %.4f\namp_max_v = %.4f\npower_mw = %.3f\n", extremes.amplitude_min, extremes.amplitude_max,
               extremes.power_max);
   return 0;
@@ -483,7 +510,7 @@ int run_extremes_command(int argc, char** argv) {
 
 int pushing_command(int argc, char** argv) {
   const auto arguments = parse_arguments(argc, argv, 1, {});
-  const auto runs = read_oscillator_runs(arguments.positional[0]);
+  const auto runs = read_vco_runs(arguments.positional[0]);
   if (runs.size() != 2) throw InputError(arguments.positional[0] + ": expected the base run and the pushed run");
   const auto& base = runs[0];
   std::printf("pushing_mhz_ma = %.2f\npushing_band = %d\npushing_vctrl = %.4f\ntail_ma = %.4f\n",
@@ -896,6 +923,268 @@ int projection_command(int argc, char** argv) {
   return 0;
 }
 
+// BLOCK FIGURES
+// Each prints its figures at the digits that the benches write them with.
+void print_as(const char* name, const char* format, double value) {
+  std::printf("%s = %s\n", name, printed(format, value).c_str());
+}
+
+int band_option(const Arguments& arguments) {
+  return arguments.has("band") ? parse_count(arguments.options.at("band"), "--band") : -1;
+}
+
+int tank_kick_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"vdd", "offset"});
+  print_as("tank_v", "%.4f", arguments.required("vdd") + arguments.required("offset"));
+  return 0;
+}
+
+// The supply power is averaged over the last fifth of the run.
+int power_window_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"stop"});
+  print_as("from_s", "%.6e", 0.8 * arguments.positive("stop"));
+  return 0;
+}
+
+int run_time_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"wall-seconds"});
+  const double wall = arguments.required("wall-seconds");
+  const double cpu = cpu_seconds(arguments.positional[0]);
+  print_as("wall_minutes", "%.2f", wall / 60);
+  print_as("cpu_minutes", "%.2f", cpu / 60);
+  return 0;
+}
+
+int elapsed_minutes_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"seconds"});
+  print_as("minutes", "%.6g", arguments.required("seconds") / 60);
+  return 0;
+}
+
+int bench_levels_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"vdd", "vmid"});
+  const auto levels = bench_levels(arguments.positive("vdd"));
+
+  // vmid goes to the decks at four digits and the top of the range at six,
+  // and the pump points are placed between those written values.
+  double vmid = 0.0;
+  std::vector<double> points;
+  if (arguments.has("vmid")) {
+    vmid = as_printed(arguments.required("vmid"), "%.4g");
+    points = pump_points(vmid, as_printed(levels.vctrl_high, "%.6g"));
+  }
+
+  print_as("bit_low_v", "%.4f", levels.bit_low);
+  print_as("bit_high_v", "%.4f", levels.bit_high);
+  print_as("half_v", "%.6g", levels.half);
+  print_as("low_v", "%.6g", levels.low);
+  print_as("high_v", "%.6g", levels.high);
+  print_as("rise_low_v", "%.6g", levels.rise_low);
+  print_as("rise_high_v", "%.6g", levels.rise_high);
+  print_as("swing_v", "%.6g", levels.swing);
+  print_as("vctrl_high_v", "%.6g", levels.vctrl_high);
+  if (arguments.has("vmid")) print_as("vmid", "%.4g", vmid);
+  for (const double point : points) print_as("pump_vctrl_v", "%.6g", point);
+  return 0;
+}
+
+int window_points_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"low", "high", "top", "band"});
+  const auto points = fine_points(read_oscillator_table(arguments.positional[0]), arguments.positive("low"),
+                                  arguments.positive("high"), arguments.positive("top"), band_option(arguments));
+  for (const auto& point : points) std::printf("%d %.2f\n", point.band, point.vctrl);
+  return 0;
+}
+
+int band_search_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"target", "vmid"});
+  const auto step = band_search(read_oscillator_table(arguments.positional[0]), arguments.required("vmid"),
+                                arguments.positive("target"));
+  print(step.needs_run ? "run_band" : "search_band", step.band);
+  return 0;
+}
+
+int lock_point_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"vmid", "freq"});
+  const auto runs = read_oscillator_table(arguments.positional[0]);
+  const double target = arguments.positive("freq");
+  const int band = nearest_band(runs, arguments.required("vmid"), target);
+
+  // The gain is taken at the lock vctrl as the oscillator noise decks get it.
+  const double vctrl = as_printed(lock_vctrl(runs, band, target), "%.3f");
+  const double gain = local_gain(runs, band, vctrl);
+  print("lock_band", band);
+  print_as("lock_vctrl", "%.3f", vctrl);
+  print_as("lock_gain_hz_v", "%.6e", gain);
+  return 0;
+}
+
+int oscillator_rows_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"band"});
+  auto runs = read_oscillator_table(arguments.positional[0]);
+  sort_runs(runs);
+  const int band = band_option(arguments);
+  for (const auto& run : runs)
+    if (band < 0 || run.band == band) std::printf("osc %d %s %.6e\n", run.band, run.vctrl_text.c_str(), run.frequency);
+  return 0;
+}
+
+int pump_rows_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {});
+  for (const auto& row : read_pump_rows(arguments.positional[0]))
+    std::printf("pump %s %.6e %.6e\n", row.vctrl_text.c_str(), row.up, row.down);
+  return 0;
+}
+
+int detector_delay_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"delay", "offset", "charge", "pump", "step"});
+  const double offset = arguments.required("offset");
+  const double zero =
+      as_printed(zero_charge_offset(offset, arguments.required("charge"), arguments.positive("pump")), "%.6g");
+  const double delay = second_run_delay(arguments.required("delay"), offset, zero, arguments.positive("step"));
+  print_as("zero_offset_s", "%.6g", zero);
+  print_as("ref_delay_s", "%.6e", delay);
+  return 0;
+}
+
+int zero_charge_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 2, {});
+  const auto figures =
+      zero_charge_figures(read_figures(arguments.positional[0]), read_figures(arguments.positional[1]));
+  for (const auto& [name, value] : figures) print_as(name.c_str(), "%.6g", value);
+  return 0;
+}
+
+int divider_trace_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"release", "level"});
+  const auto& path = arguments.positional[0];
+  DividerTiming timing;
+  try {
+    timing = trace_divider(read_wrdata(path), arguments.required("release"), arguments.required("level"));
+  } catch (const InputError& error) {
+    throw InputError(std::string(error.what()) + " in " + path);
+  }
+  print_as("tank_to_fdiv_s", "%.6g", timing.tank_to_fdiv);
+  print_as("release_latency_s", "%.6g", timing.release_latency);
+  return 0;
+}
+
+// The divider's own delay leaves out the reference buffer's path, which the
+// detector runs see as well.
+int divider_delay_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"tank-to-fdiv", "ref-path"});
+  print_as("divider_delay_s", "%.6g", arguments.required("tank-to-fdiv") - arguments.required("ref-path"));
+  return 0;
+}
+
+int noise_integral_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"from", "to"});
+  const double from = arguments.number("from", 0.0);
+  const double to = arguments.number("to", std::numeric_limits<double>::infinity());
+  if (!(from < to)) throw InputError("--from must be below --to");
+  print_as("noise_v2", "%.6e", integrated_noise(read_noise_spectrum(arguments.positional[0]), from, to));
+  return 0;
+}
+
+int noise_at_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"freq"});
+  print_as("noise_v2hz", "%.6e", spot_noise(read_noise_spectrum(arguments.positional[0]), arguments.positive("freq")));
+  return 0;
+}
+
+int edge_psd_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"noise", "slope", "rate"});
+  print_as("psd_s2hz", "%.6g",
+           edge_psd(arguments.required("noise"), arguments.required("slope"), arguments.positive("rate")));
+  return 0;
+}
+
+int sine_slope_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"freq", "amp"});
+  print_as("slope_v_s", "%.6g", sine_slope(arguments.positive("freq"), arguments.positive("amp")));
+  return 0;
+}
+
+int divider_psd_command(int argc, char** argv) {
+  const auto arguments =
+      parse_arguments(argc, argv, 0, {"c2s", "c2s-slope", "tspc", "tspc-slope", "tspc-stages", "rate"});
+  if (!arguments.has("tspc-stages")) throw InputError("--tspc-stages is required");
+  const auto noise = divider_noise(arguments.required("c2s"), arguments.required("c2s-slope"),
+                                   arguments.required("tspc"), arguments.required("tspc-slope"),
+                                   parse_count(arguments.options.at("tspc-stages"), "--tspc-stages"),
+                                   arguments.positive("rate"));
+  print_as("variance_s2", "%.6g", noise.variance);
+  print_as("psd_s2hz", "%.6g", noise.psd);
+  return 0;
+}
+
+int pump_noise_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"white", "low", "low-freq", "both-on", "rate"});
+  const auto noise = pump_noise(arguments.required("white"), arguments.required("low"),
+                                arguments.positive("low-freq"), arguments.required("both-on"),
+                                arguments.positive("rate"));
+  print_as("flicker_ratio", "%.6g", noise.flicker_ratio);
+  print_as("noise_pump_a2hz", "%.6g", noise.white);
+  print_as("noise_pump_flicker_hz", "%.6g", noise.flicker_corner);
+  return 0;
+}
+
+int bias_noise_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {});
+  print_as("bias_dbc", "%.4f", bias_noise_dbc(read_figures(arguments.positional[0])));
+  return 0;
+}
+
+int noise_split_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"white", "bias", "gain", "offset"});
+  const auto split = split_oscillator_noise(arguments.required("white"), arguments.required("bias"),
+                                            arguments.required("gain"), arguments.positive("offset"));
+  print_as("noise_bias_v2hz", "%.6g", split.bias_v2hz);
+  print_as("noise_osc_white_dbc", "%.4f", split.white_dbc);
+  return 0;
+}
+
+int gain_spread_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"low", "high"});
+  const auto spread = local_gain_spread(read_oscillator_parameters(arguments.positional[0]),
+                                        arguments.positive("low"), arguments.positive("high"));
+  print_as("kvco_local_spread_pct", "%.1f", 100 * spread.fraction);
+  print("kvco_local_spread_band", spread.band);
+  return 0;
+}
+
+int amp_range_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"low", "high"});
+  const auto range = lock_amplitude_range(read_oscillator_table(arguments.positional[0]), arguments.positive("low"),
+                                          arguments.positive("high"));
+  print_as("amp_lock_min_v", "%.4f", range.low);
+  print_as("amp_lock_max_v", "%.4f", range.high);
+  return 0;
+}
+
+int cold_lock_worst_command(int argc, char** argv) {
+  if (argc < 4 || argc % 2 != 0) throw InputError("expected pairs of REF_HZ FIGURES");
+  const auto arguments = parse_arguments(argc, argv, argc - 2, {});
+  std::vector<double> references;
+  std::vector<Figures> runs;
+  std::vector<double> lock_times;
+  for (std::size_t i = 0; i < arguments.positional.size(); i += 2) {
+    references.push_back(parse_number(arguments.positional[i], "REF_HZ"));
+    if (!(references.back() > 0.0)) throw InputError("REF_HZ must be positive");
+    runs.push_back(read_figures(arguments.positional[i + 1]));
+    lock_times.push_back(runs.back().number("cold_lock_us"));
+  }
+  const std::size_t slowest = slowest_lock(lock_times);
+
+  for (std::size_t i = 0; i < runs.size(); ++i)
+    std::printf("cold_lock_%smhz_us = %s\n", printed("%.6g", references[i] / 1e6).c_str(),
+                runs[i].text("cold_lock_us").c_str());
+  std::printf("cold_lock_us = %s\n", runs[slowest].text("cold_lock_us").c_str());
+  print_as("cold_lock_ref_mhz", "%.6g", references[slowest] / 1e6);
+  std::printf("worst_ref_hz = %s\n", arguments.positional[2 * slowest].c_str());
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -956,6 +1245,31 @@ int main(int argc, char** argv) {
       {"series-difference", series_difference_command},
       {"elapsed", elapsed_command},
       {"projection", projection_command},
+      {"tank-kick", tank_kick_command},
+      {"power-window", power_window_command},
+      {"run-time", run_time_command},
+      {"elapsed-minutes", elapsed_minutes_command},
+      {"bench-levels", bench_levels_command},
+      {"window-points", window_points_command},
+      {"band-search", band_search_command},
+      {"lock-point", lock_point_command},
+      {"oscillator-rows", oscillator_rows_command},
+      {"pump-rows", pump_rows_command},
+      {"detector-delay", detector_delay_command},
+      {"zero-charge", zero_charge_command},
+      {"divider-trace", divider_trace_command},
+      {"divider-delay", divider_delay_command},
+      {"noise-integral", noise_integral_command},
+      {"noise-at", noise_at_command},
+      {"edge-psd", edge_psd_command},
+      {"sine-slope", sine_slope_command},
+      {"divider-psd", divider_psd_command},
+      {"pump-noise", pump_noise_command},
+      {"bias-noise", bias_noise_command},
+      {"noise-split", noise_split_command},
+      {"gain-spread", gain_spread_command},
+      {"amp-range", amp_range_command},
+      {"cold-lock-worst", cold_lock_worst_command},
   };
   if (argc < 2 || !commands.count(argv[1])) {
     std::fputs(usage, stderr);

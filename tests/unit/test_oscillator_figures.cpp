@@ -62,7 +62,7 @@ int main() {
   CHECK_THROWS(read_band_ends(table("bands_short.txt", "0 6.5e9 6.7e9\n1 6.4e9\n")));
 
   // OSCILLATOR RUNS
-  std::vector<OscillatorRun> runs = {
+  std::vector<VcoRun> runs = {
       {0, 0.3, 6.5e9, 0.70, 2.70, 2.06}, {0, 0.9, 6.7e9, 0.90, 2.90, 2.07}, {15, 0.3, 6.0e9, 0.60, 2.75, 2.05}};
   for (int pass = 0; pass < 2; ++pass) {
     const auto extremes = run_extremes(runs);
@@ -72,11 +72,11 @@ int main() {
     runs.assign(runs.rbegin(), runs.rend());
   }
   CHECK_THROWS(run_extremes({}));
-  CHECK_THROWS(read_oscillator_runs(case_path("oscillator_runs_garbled.txt")));
+  CHECK_THROWS(read_vco_runs(case_path("oscillator_runs_garbled.txt")));
 
   // 3 MHz lower for 0.1 mA more: -30 MHz/mA
-  const OscillatorRun base{6, 0.5487, 6.400e9, 0.75, 2.71, 2.0};
-  const OscillatorRun pushed{6, 0.5487, 6.397e9, 0.78, 2.83, 2.1};
+  const VcoRun base{6, 0.5487, 6.400e9, 0.75, 2.71, 2.0};
+  const VcoRun pushed{6, 0.5487, 6.397e9, 0.78, 2.83, 2.1};
   CHECK_NEAR(pushing_mhz_per_ma(base, pushed), -30.0, 1e-9);
   CHECK_THROWS(pushing_mhz_per_ma(base, base));
   CHECK_THROWS(pushing_mhz_per_ma(pushed, base));
