@@ -7,5 +7,5 @@ double parse_number(const std::string& text, const std::string& what);
 int parse_count(const std::string& text, const std::string& what);
 // The words of a line, up to a # comment
 std::vector<std::string> fields_of(const std::string& line);
-// A number as awk prints it: whole values in full, others to six digits
+// Whole values in full, others to six significant digits
 std::string plain_number(double value);

@@ -55,7 +55,7 @@ The phase-noise estimator (`pllnoise isf`) takes the impulse sensitivity functio
 
 ## Results
 
-The capacitor bank is simulated as extracted from its drawn layout (capacitance only) in every bench of the loop configuration that holds it: vco, phase_noise, model, loop and pfd_cp. Every other block is simulated from its schematic. The source column says whether each figure comes from the model, the schematic or extracted layout. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The figures come from the clean-clone `.ci/run` of commit 519435b, except where a table names another run.
+The capacitor bank is simulated as extracted from its drawn layout (capacitance only) in every bench of the loop configuration that holds it: vco, phase_noise, model, loop and pfd_cp. Every other block is simulated from its schematic. The source column says whether each figure comes from the model, the schematic or extracted layout. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The figures come from the clean-clone `.ci/run` of commit 519435b, except where a table names another run. The clean-clone run of commit 1b27d98, in which the benches' arithmetic had moved from awk into `pllmeasure`, printed every one of them to the last digit.
 
 | row | limit | tt | ss_hot | ff_cold | source, bench |
 |---|---|---|---|---|---|
@@ -211,7 +211,7 @@ These figures come from the clean-clone `.ci/run` named above (schematic with th
 
 ### Routed logic
 
-The logic goes through the kit's stock OpenROAD flow (`flow/run.sh`, with `flow/config.mk` and `flow/constraint.sdc`), which repairs it at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners. The flow bench (`benches/flow_bench.sh`) times the routed design with its extracted parasitics, one corner to a session, with a 5% derate, and takes the power at the typical corner in lock: both clocks at 100 MHz, every other net toggling on 10% of the clock cycles. clk_logic is 100 MHz, div64 is timed at its fastest during the band search (9.2 ns), and the register port has 3 ns outside the logic on each side. The figures come from the `signoff sim` run of the flow bench at commit 176114e (note on the logic flow).
+The logic goes through the kit's stock OpenROAD flow (`flow/run.sh`, with `flow/config.mk` and `flow/constraint.sdc`), which repairs it at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners. The flow bench (`benches/flow_bench.sh`) times the routed design with its extracted parasitics, one corner to a session, with a 5% derate, and takes the power at the typical corner in lock: both clocks at 100 MHz, every other net toggling on 10% of the clock cycles. clk_logic is 100 MHz, div64 is timed at its fastest during the band search (9.2 ns), and the register port has 3 ns outside the logic on each side. The figures come from the flow bench in the clean-clone `.ci/run` of commit 1b27d98, which printed the same figures as a `signoff sim` run of commit 176114e (note on the logic flow).
 
 | figure | value |
 |---|---|
@@ -221,7 +221,7 @@ The logic goes through the kit's stock OpenROAD flow (`flow/run.sh`, with `flow/
 | power at typical, 100 MHz | 1.21 mW |
 | standard cells (fill left out) | 1,226 |
 | cell area, utilisation | 17,289 µm², 27% |
-| flow CPU | 7.9 minutes, one thread |
+| flow CPU | 6.4 minutes, one thread |
 
 ### Blocks
 
@@ -256,7 +256,7 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 
 | command | what it does |
 |---|---|
-| `make check` | the tests: builds everything (the Verilated logic too), runs the unit tests, runs `signoff run` on every configuration in `signoff/`, and prints the open items (this is what `.ci/run` calls, which then prints the run's CPU); 31 and 33 minutes on 8 cores and 175 and 188 core-minutes in two runs of one design (commits 519435b and 07d0485), so 90 to 95 minutes on 2; the budget of 150 core-minutes is not held yet (pending list, ci_time) |
+| `make check` | the tests: builds everything (the Verilated logic too), runs the unit tests, runs `signoff run` on every configuration in `signoff/`, and prints the open items (this is what `.ci/run` calls, which then prints the run's CPU); 23 and 27 minutes on 8 cores and 146 and 163 core-minutes in two runs of commit 1b27d98, so about 75 to 85 minutes on 2; the budget of 150 core-minutes is held in one run of the two (pending list, ci_time) |
 | `make loop` | the loop bench at a corner (`CORNER`, default tt): band search, settling run, ten transistor cycles and the model comparison, with a line for each stage as it starts and a summary at the end, about 15 minutes at tt on an idle machine |
 | `make loop-transistor` | the whole transistor loop settling from a 100 ps phase error for 600 ns (`CORNER`, `SETTLE_TIME`), about an hour a corner |
 | `make blocks` | every block's testbench at tt (`CORNER=ss_hot`, `ff_cold` or a crossing name of `benches/lib/header.sh` for the others) |
@@ -264,7 +264,7 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 | `make extract` | extracts the bank with `signoff extract` and writes the reduced netlist that the loop configuration simulates |
 | `make bank-plot` | redraws doc/bank_layout.png from the GDS |
 | `signoff run signoff/bank.toml` | the bank's own sign-off: DRC, LVS, extraction, the bank bench at every corner and the two bank faults, in about a minute |
-| `make flow` | the logic through the OpenROAD flow and the flow bench's figures, in `build/flow`, about 8 minutes |
+| `make flow` | the logic through the OpenROAD flow and the flow bench's figures, in `build/flow`, 6 to 8 minutes |
 | `make tank-sweep` | the tank capacitance sweep, rewriting the table behind doc/tank_sweep.md |
 | `make loop-behavioural` | the settling run of the loop bench on its own at tt, with the behavioural oscillator on the model's curve, for comparing with `make loop-transistor` (`TRANSISTOR_SERIES`) |
 | `benches/run.sh DECK [CORNER]` | one block's testbench by hand |

@@ -34,20 +34,23 @@ A machine may have only 2 cores, and a CI run that has not finished in 120 minut
 
 on this machine's 8 cores, and `.ci/run` prints the same total from bash's `times` as its last figure line. Each bench prints cpu_minutes (its own CPU and that of every run it waited for) beside wall_minutes, and the table takes them from the benches' command.log files.
 
-| bench | runs | e637a36 (by bench, one tt run each) | b921cf7 | a355c94 | ce7817f | 519435b | 07d0485 |
-|---|---|---|---|---|---|---|---|
-| loop | 3 corners | 44.9 a run, about 135 | 16.1, 15.3, 16.1 (47.5) | 14.1, 14.1, 14.2 (42.4) | 19.1, 19.0, 19.1 (57.2) | 17.6, 16.7, 17.2 (51.4) | 18.7, 17.9, 18.7 (55.3) |
-| model | 3 corners | 18.4 a run, about 55 | 12.1, 11.7, 14.6 (38.5) | 10.4, 10.1, 12.7 (33.1) | 14.5, 13.9, 16.7 (45.1) | 10.3, 9.6, 12.1 (32.0) | 11.1, 10.5, 13.5 (35.0) |
-| model, fault filter_r1_half | 3 corners | about 55 | 12.4, 12.7, 15.6 (40.7) | 8.8, 8.6, 10.7 (28.2) | 13.6, 13.4, 16.8 (43.7) | 8.2, 7.6, 10.0 (25.8) | 11.2, 10.8, 13.4 (35.4) |
-| pfd_cp | 3 corners and 10 samples at tt | 2.7 a run, about 35 | 2.1 to 2.9 a run (30.3) | 1.7 to 2.5 a run (26.8) | 2.5 to 3.2 a run (34.4) | 2.1 to 2.8 a run (29.9) | 1.8 to 2.5 a run (27.6) |
-| phase_noise | 3 corners | 11.7 a run, about 35 | 7.4, 5.1, 7.6 (20.0) | 6.5, 4.8, 6.7 (17.9) | 8.7, 5.9, 8.9 (23.6) | 6.3, 4.8, 6.7 (17.7) | 6.0, 4.2, 6.2 (16.4) |
-| vco | 3 corners | 7.2 a run, about 22 | 4.5, 4.2, 4.5 (13.2) | 3.9, 3.7, 3.9 (11.5) | 5.0, 4.8, 5.1 (14.8) | 3.5, 3.3, 3.5 (10.3) | 3.3, 3.1, 3.3 (9.7) |
-| build, unit tests, bank configuration, lpf, logic and its fault | | | about 8 | about 7 | about 10 | about 8 | about 9 |
-| whole run | | about 350 | 198.3 (32.4 minutes wall) | 167.1 (27.2 minutes wall) | 228.8 (39.2 minutes wall) | 174.8 (30.6 minutes wall) | 188.0 (32.5 minutes wall) |
+| bench | runs | e637a36 (by bench, one tt run each) | b921cf7 | a355c94 | ce7817f | 519435b | 07d0485 | 1b27d98 | 1b27d98, second run |
+|---|---|---|---|---|---|---|---|---|---|
+| loop | 3 corners | 44.9 a run, about 135 | 16.1, 15.3, 16.1 (47.5) | 14.1, 14.1, 14.2 (42.4) | 19.1, 19.0, 19.1 (57.2) | 17.6, 16.7, 17.2 (51.4) | 18.7, 17.9, 18.7 (55.3) | 12.0, 11.8, 12.5 (36.3) | 15.4, 15.0, 15.8 (46.3) |
+| model | 3 corners | 18.4 a run, about 55 | 12.1, 11.7, 14.6 (38.5) | 10.4, 10.1, 12.7 (33.1) | 14.5, 13.9, 16.7 (45.1) | 10.3, 9.6, 12.1 (32.0) | 11.1, 10.5, 13.5 (35.0) | 8.1, 7.7, 9.5 (25.2) | 9.4, 8.8, 11.3 (29.5) |
+| model, fault filter_r1_half | 3 corners | about 55 | 12.4, 12.7, 15.6 (40.7) | 8.8, 8.6, 10.7 (28.2) | 13.6, 13.4, 16.8 (43.7) | 8.2, 7.6, 10.0 (25.8) | 11.2, 10.8, 13.4 (35.4) | 7.6, 7.2, 9.2 (24.0) | 8.1, 7.5, 9.5 (25.1) |
+| pfd_cp | 3 corners and 10 samples at tt | 2.7 a run, about 35 | 2.1 to 2.9 a run (30.3) | 1.7 to 2.5 a run (26.8) | 2.5 to 3.2 a run (34.4) | 2.1 to 2.8 a run (29.9) | 1.8 to 2.5 a run (27.6) | 1.7 to 2.6 a run (24.4) | 1.5 to 2.3 a run (24.5) |
+| phase_noise | 3 corners | 11.7 a run, about 35 | 7.4, 5.1, 7.6 (20.0) | 6.5, 4.8, 6.7 (17.9) | 8.7, 5.9, 8.9 (23.6) | 6.3, 4.8, 6.7 (17.7) | 6.0, 4.2, 6.2 (16.4) | 5.5, 3.6, 5.4 (14.4) | 4.9, 3.3, 5.1 (13.3) |
+| vco | 3 corners | 7.2 a run, about 22 | 4.5, 4.2, 4.5 (13.2) | 3.9, 3.7, 3.9 (11.5) | 5.0, 4.8, 5.1 (14.8) | 3.5, 3.3, 3.5 (10.3) | 3.3, 3.1, 3.3 (9.7) | 2.6, 2.5, 2.7 (7.8) | 2.2, 2.1, 2.2 (6.4) |
+| flow | no corners | | | | | | | 6.4 | 8.0 |
+| build, unit tests, bank configuration, lpf, logic and its fault | | | about 8 | about 7 | about 10 | about 8 | about 9 | about 8 | about 9 |
+| whole run | | about 350 | 198.3 (32.4 minutes wall) | 167.1 (27.2 minutes wall) | 228.8 (39.2 minutes wall) | 174.8 (30.6 minutes wall) | 188.0 (32.5 minutes wall) | 146.1 (23.1 minutes wall) | 162.5 (26.9 minutes wall) |
 
 The e637a36 figures per run are one `signoff sim` of each bench at tt on that commit; the run totals multiply them out. Between b921cf7 and a355c94 only the oscillator window changed, which takes an eighth off the oscillator decks, yet every bench ran 10 to 15% faster, the detector and pump bench too. Commit ce7817f changed no deck (the loop scripts share one block step, and the crossing search one loop), and its run printed every figure of a355c94's to the last digit, yet every bench took 30 to 40% more CPU. The same run therefore spreads from 167 to 229 core-minutes on this machine, with the host's load and not with the design. Commit b921cf7's run ended in SIGNOFF FAIL of the bank's configuration, because the two bank faults drew the bank at the same time (note on the bank drawing that failed in one fault copy); its gamlock configuration gave SIGNOFF OPEN with both faults caught.
 
 Commit 519435b takes the oscillator runs to 3.0 ns, saves only the vectors that each oscillator, divider, ISF and vco deck reads, merges the bank's parallel resistors and capacitors, and starts the detector runs sooner (below). Its run was green, and its figures moved from a355c94's by no more than the allowed 1% (0.1 ps for phase error, 0.2 dB for noise and spur). It used 174.8 core-minutes, more than a355c94's 167.1. The pfd_cp bench, whose decks did not change, took 29.9 core-minutes against 26.8, so the host was about 12% slower during this run. Scaled by that, the run stands near 157 against 167. Commit 07d0485 changed only documents, and its run printed every figure of 519435b's to the last digit in 188.0 core-minutes. In that run the fault's three model runs took 35.4 core-minutes against 25.8, while the unchanged pfd_cp bench took less than before. The two long runs of the loop bench, the settling run and the ten transistor cycles, did not change either, and took 401 to 410 and 358 to 396 CPU seconds against 265 and 258 when each ran with little beside it.
+
+Commit 1b27d98 moves every computation of the bench scripts from awk into `pllmeasure` and adds the flow bench. Both of its clean-clone runs were green and printed every figure of 07d0485's to the last digit (692 figure lines in the 26 bench logs, the time figures left out), with the four flow rows beside them. The first used 146.1 core-minutes and the second 162.5. The flow bench took 6.4 and 8.0 of them. Both runs used less CPU than the runs of 519435b and 07d0485, although no deck changed. The unchanged pfd_cp decks took 24.4 and 24.5 core-minutes, 10 to 20% less than in those runs, and the loop bench took 36.3 and 46.3 in two runs of one commit.
 
 ## What was done
 
@@ -93,10 +96,10 @@ This machine's CPU counters follow its load as much as the design. One oscillato
 
 ## Still open
 
-The budget is not held. The design of commit 519435b used 174.8 and 188.0 core-minutes in two runs (the second of 07d0485), over the 150 of the budget and under the 200 that no run may exceed. The design of a355c94 used 167 and 229 in two runs, and on a host as loaded as the second the design of 519435b would stand near 215 by the scaling above, over that bound. On 2 cores its runs would take about 90 to 95 minutes. The shares above show where the CPU is bound:
+The budget is not held. The design of commit 519435b used 174.8 and 188.0 core-minutes in two runs (the second of 07d0485), over the 150 of the budget and under the 200 that no run may exceed. The same analog benches with the flow bench beside them (1b27d98) used 146.1 and 162.5 in two runs, so one run of two stayed within the budget. The design of a355c94 used 167 and 229 in two runs, and on a host as loaded as the second the design of 519435b would stand near 215 by the scaling above, over that bound. On 2 cores its runs would take about 90 to 95 minutes. The shares above show where the CPU is bound:
 
 - The model bench runs six times, at three corners and again for the fault filter_r1_half, which must move a row of the model and so reruns bandwidth_low's bench at every corner. Most of each run is the oscillator table, 87 points at tt of 3.0 ns each, one per 0.1 V step of every band near the lock window, which the bandwidth and margin rows need at every lock point. A narrower margin around the window moved bw_max_mhz by 2.5%.
 - The loop bench's settling run (6.7 to 6.9 CPU minutes in the last run) and its ten transistor cycles (6.0 to 6.6) are the specification's two-run substitute at every corner. The settling run's phase figures spread by 0.16 to 0.26 ps with the placement of its steps alone, so no change to that run can be shown to hold them within 0.1 ps.
 - The detector and pump bench runs thirteen times, ten of them the mismatch samples of the static error and spur rows. Its staircases run with trtol 1 and move by 0.18 ps with a shift of their start.
 
-Three attempts are recorded: the benches rebuilt around one oscillator test circuit and one settling run (b921cf7, 198.3), oscillator runs of 3.5 ns (a355c94, 167.1), and oscillator runs of 3.0 ns with decks that save only what they read (519435b and 07d0485, 174.8 and 188.0). What is left to weigh is the ten transistor cycles started sooner after release, and with the slice in the same run (a pause, a change of the reference's phase and a resume, which the detector deck showed to leave figures unchanged), worth about a seventh of the transistor time. The item stays in the pending list as ci_time.
+Three attempts are recorded: the benches rebuilt around one oscillator test circuit and one settling run (b921cf7, 198.3), oscillator runs of 3.5 ns (a355c94, 167.1), and oscillator runs of 3.0 ns with decks that save only what they read (519435b and 07d0485, 174.8 and 188.0). The flow bench adds 6 to 8 core-minutes, with one thread and a sparse core that cut its routing CPU by a quarter (note on the logic flow). What is left to weigh is the ten transistor cycles started sooner after release, and with the slice in the same run (a pause, a change of the reference's phase and a resume, which the detector deck showed to leave figures unchanged), worth about a seventh of the transistor time. The item stays in the pending list as ci_time.

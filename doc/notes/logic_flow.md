@@ -26,11 +26,11 @@ The detailed router spent most of the flow's CPU on Metal2 spacing and shorts ar
 | 40% utilisation, layer adjustment 0.5 | 639 s |
 | 40% utilisation, placement density 0.75 | 682 s |
 
-Each run used one thread (NUM_CORES = 1) on a machine that was running other simulations. A run with every core (40% utilisation) took 718 s of CPU in 342 s wall, so the flow runs with one thread beside the benches. The project keeps 25% utilisation, at which the flow bench used 7.9 CPU minutes in its `signoff sim` run.
+Each run used one thread (NUM_CORES = 1) on a machine that was running other simulations. A run with every core (40% utilisation) took 718 s of CPU in 342 s wall, so the flow runs with one thread beside the benches. The project keeps 25% utilisation.
 
 ## Results
 
-The `signoff sim` run of commit 176114e gave these figures. The flow bench prints them from its own run in CI.
+The flow bench gave these figures in the clean-clone `.ci/run` of commit 1b27d98, with 6.4 CPU minutes, and the same figures in a `signoff sim` run of commit 176114e, with 7.9.
 
 | figure | value |
 |---|---|
