@@ -211,7 +211,7 @@ These figures come from the clean-clone `.ci/run` named above (schematic with th
 
 ### Routed logic
 
-The logic goes through the kit's stock OpenROAD flow (`flow/run.sh`, with `flow/config.mk` and `flow/constraint.sdc`), which repairs it at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners. The flow bench (`benches/flow_bench.sh`) times the routed design with its extracted parasitics, one corner to a session, with a 5% derate, and takes the power at the typical corner in lock: both clocks at 100 MHz, every other net toggling on 10% of the clock cycles. clk_logic is 100 MHz, div64 is timed at its fastest during the band search (9.2 ns), and the register port has 3 ns outside the logic on each side. The figures come from the flow bench in the clean-clone `.ci/run` of commit 1b27d98, which printed the same figures as a `signoff sim` run of commit 176114e (note on the logic flow).
+The logic goes through the kit's stock OpenROAD flow (`flow/run.sh`, with `flow/config.mk` and `flow/constraint.sdc`), which repairs it at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners. The flow bench (`benches/flow_bench.sh`) times the routed design with its extracted parasitics, one corner to a session, with a 5% derate, and takes the power at the typical corner in lock: both clocks at 100 MHz, every other net toggling on 10% of the clock cycles. clk_logic is 100 MHz, div64 is timed at its fastest during the band search (9.2 ns), and the register port has 3 ns outside the logic on each side. The figures come from the flow bench in the two clean-clone `.ci/run`s of commit 1b27d98, which printed the same figures as each other and as a `signoff sim` run of commit 176114e (note on the logic flow).
 
 | figure | value |
 |---|---|
@@ -221,7 +221,7 @@ The logic goes through the kit's stock OpenROAD flow (`flow/run.sh`, with `flow/
 | power at typical, 100 MHz | 1.21 mW |
 | standard cells (fill left out) | 1,226 |
 | cell area, utilisation | 17,289 µm², 27% |
-| flow CPU | 6.4 minutes, one thread |
+| flow CPU, one thread | 6.4 and 8.0 minutes in the two runs of 1b27d98 |
 
 ### Blocks
 

@@ -30,7 +30,7 @@ Each run used one thread (NUM_CORES = 1) on a machine that was running other sim
 
 ## Results
 
-The flow bench gave these figures in the clean-clone `.ci/run` of commit 1b27d98, with 6.4 CPU minutes, and the same figures in a `signoff sim` run of commit 176114e, with 7.9.
+The flow bench gave these figures in both clean-clone `.ci/run`s of commit 1b27d98, with 6.4 and 8.0 CPU minutes, and the same figures in a `signoff sim` run of commit 176114e, with 7.9.
 
 | figure | value |
 |---|---|
