@@ -4,7 +4,6 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
-#include <fstream>
 #include <limits>
 
 #include "crossing.hpp"
@@ -12,18 +11,6 @@
 #include "parse.hpp"
 
 namespace {
-
-// Calls row(words, where) for every line of the file that has words
-template <typename Row>
-void read_rows(const std::string& path, Row row) {
-  std::ifstream file(path);
-  if (!file) throw InputError(path + ": cannot open");
-  std::string line;
-  for (int number = 1; std::getline(file, line); ++number) {
-    const auto words = fields_of(line);
-    if (!words.empty()) row(words, path + ":" + std::to_string(number));
-  }
-}
 
 double decibels(double ratio) { return 10.0 * std::log(ratio) / std::log(10.0); }
 
@@ -68,14 +55,6 @@ void check_unique(const std::vector<OscillatorRun>& runs, const std::string& pat
 }  // namespace
 
 // PRINTED FIGURES
-std::string printed(const char* format, double value) {
-  char text[64];
-  std::snprintf(text, sizeof text, format, value);
-  return text;
-}
-
-double as_printed(double value, const char* format) { return std::strtod(printed(format, value).c_str(), nullptr); }
-
 bool Figures::has(const std::string& name) const {
   return std::any_of(entries.begin(), entries.end(), [&](const auto& entry) { return entry.first == name; });
 }
@@ -95,7 +74,7 @@ double Figures::number(const std::string& name) const { return parse_number(text
 
 Figures read_figures(const std::string& path) {
   Figures figures{path, {}};
-  read_rows(path, [&](const std::vector<std::string>& words, const std::string&) {
+  for_each_line(path, [&](const std::vector<std::string>& words, const std::string&) {
     if (words.size() >= 3 && words[1] == "=") figures.entries.emplace_back(words[0], words[2]);
   });
   return figures;
@@ -125,7 +104,7 @@ std::vector<double> pump_points(double vmid, double vctrl_high) {
 // OSCILLATOR TABLE
 std::vector<OscillatorRun> read_oscillator_table(const std::string& path) {
   std::vector<OscillatorRun> runs;
-  read_rows(path, [&](const std::vector<std::string>& words, const std::string& where) {
+  for_each_line(path, [&](const std::vector<std::string>& words, const std::string& where) {
     if (words.size() != 5) throw InputError(where + ": expected 'band vctrl freq_hz amp_v out_amp_v'");
     auto run = run_of(words, 0, where);
     run.amplitude = parse_number(words[3], where + " amp_v");
@@ -138,7 +117,7 @@ std::vector<OscillatorRun> read_oscillator_table(const std::string& path) {
 
 std::vector<OscillatorRun> read_oscillator_parameters(const std::string& path) {
   std::vector<OscillatorRun> runs;
-  read_rows(path, [&](const std::vector<std::string>& words, const std::string& where) {
+  for_each_line(path, [&](const std::vector<std::string>& words, const std::string& where) {
     if (words[0] != "osc") return;
     if (words.size() != 4) throw InputError(where + ": expected 'osc band vctrl freq_hz'");
     runs.push_back(run_of(words, 1, where));
@@ -297,7 +276,7 @@ DividerTiming trace_divider(const Waveform& waveform, double release, double hal
 // NOISE
 std::vector<SpectrumPoint> read_noise_spectrum(const std::string& path) {
   std::vector<SpectrumPoint> spectrum;
-  read_rows(path, [&](const std::vector<std::string>& words, const std::string& where) {
+  for_each_line(path, [&](const std::vector<std::string>& words, const std::string& where) {
     if (words.size() != 2) throw InputError(where + ": expected 'frequency density'");
     const double frequency = parse_number(words[0], where + " frequency");
     const double density = parse_number(words[1], where + " density");
@@ -347,7 +326,7 @@ DividerNoise divider_noise(double c2s_variance, double c2s_slope, double tspc_va
   DividerNoise noise;
   noise.variance =
       c2s_variance / (c2s_slope * c2s_slope) + tspc_stages * tspc_variance / (tspc_slope * tspc_slope);
-  noise.psd = 2 * as_printed(noise.variance, "%.6g") / rate;
+  noise.psd = 2 * as_printed("%.6g", noise.variance) / rate;
   return noise;
 }
 
@@ -356,7 +335,7 @@ PumpNoise pump_noise(double white, double low, double low_frequency, double both
   PumpNoise noise;
   noise.white = white * both_on * rate;
   noise.flicker_ratio = low / white;
-  const double ratio = as_printed(noise.flicker_ratio, "%.6g");
+  const double ratio = as_printed("%.6g", noise.flicker_ratio);
   noise.flicker_corner = (ratio > 1 ? ratio - 1 : 0) * low_frequency;
   return noise;
 }
@@ -445,7 +424,7 @@ std::size_t slowest_lock(const std::vector<double>& lock_times) {
 // PARAMETER FILE ROWS
 std::vector<PumpRow> read_pump_rows(const std::string& path) {
   std::vector<std::vector<std::string>> up, down;
-  read_rows(path, [&](const std::vector<std::string>& words, const std::string&) {
+  for_each_line(path, [&](const std::vector<std::string>& words, const std::string&) {
     if (words.size() < 3) return;
     if (words[0] == "pump_up") up.push_back(words);
     if (words[0] == "pump_down") down.push_back(words);
@@ -464,7 +443,7 @@ std::vector<PumpRow> read_pump_rows(const std::string& path) {
 // RUN TIME
 double cpu_seconds(const std::string& times_path) {
   double total = 0.0;
-  read_rows(times_path, [&](const std::vector<std::string>& words, const std::string& where) {
+  for_each_line(times_path, [&](const std::vector<std::string>& words, const std::string& where) {
     for (const auto& field : words) {
       const auto m = field.find('m');
       if (m == std::string::npos || field.size() < m + 3 || field.back() != 's')

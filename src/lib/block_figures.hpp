@@ -7,13 +7,6 @@
 
 #include "wrdata.hpp"
 
-// PRINTED FIGURES
-// A figure that later steps read back from text is carried at the digits it
-// is printed with, so a figure does not depend on whether it passed through a
-// file on its way.
-double as_printed(double value, const char* format);
-std::string printed(const char* format, double value);
-
 // 'name = value' lines in file order; every other line is skipped. A name
 // given twice is an error, because no reader could tell which one holds.
 struct Figures {

@@ -9,25 +9,6 @@
 #include "input_error.hpp"
 #include "parse.hpp"
 
-namespace {
-
-// Every line of a text file as its words, with the file and line for messages
-template <typename Row>
-void read_lines(const std::string& path, Row&& row) {
-  std::ifstream file(path);
-  if (!file) throw InputError(path + ": cannot open");
-  std::string line;
-  for (int number = 1; std::getline(file, line); ++number) row(fields_of(line), path + ":" + std::to_string(number));
-}
-
-}  // namespace
-
-double as_printed(const char* format, double value) {
-  char text[64];
-  std::snprintf(text, sizeof text, format, value);
-  return std::strtod(text, nullptr);
-}
-
 double printed_time(double seconds) { return as_printed("%.6e", seconds); }
 
 // RUN TIMES
@@ -125,8 +106,8 @@ bool tunings_match(double model_ghz, double model_gain_mhz_v, double behavioural
 std::string oscillator_function(const std::string& curve_path) {
   std::string points;
   int count = 0;
-  read_lines(curve_path, [&](const std::vector<std::string>& words, const std::string& where) {
-    if (words.empty() || words[0] != "curve") return;
+  for_each_line(curve_path, [&](const std::vector<std::string>& words, const std::string& where) {
+    if (words[0] != "curve") return;
     if (words.size() < 3) throw InputError(where + ": expected 'curve vctrl hz'");
     parse_number(words[1], where + " vctrl");
     parse_number(words[2], where + " hz");
@@ -141,8 +122,7 @@ std::string oscillator_function(const std::string& curve_path) {
 std::string nearest_amplitude(const std::string& table_path, int band, double vctrl) {
   std::string amplitude;
   double nearest = 0.0;
-  read_lines(table_path, [&](const std::vector<std::string>& words, const std::string& where) {
-    if (words.empty()) return;
+  for_each_line(table_path, [&](const std::vector<std::string>& words, const std::string& where) {
     if (words.size() < 4) throw InputError(where + ": expected 'band vctrl freq_hz amp_v'");
     if (parse_count(words[0], where + " band") != band) return;
     const double distance = std::fabs(parse_number(words[1], where + " vctrl") - vctrl);
@@ -163,12 +143,18 @@ bool count_ok(double periods, double ratio_min, double ratio_max, double cycles,
 
 // PHASE ERROR SERIES
 std::vector<double> read_error_series(const std::string& path) {
+  // One line a cycle, so a blank line is an error here too.
+  std::ifstream file(path);
+  if (!file) throw InputError(path + ": cannot open");
   std::vector<double> errors;
-  read_lines(path, [&](const std::vector<std::string>& words, const std::string& where) {
+  std::string line;
+  for (int number = 1; std::getline(file, line); ++number) {
+    const std::string where = path + ":" + std::to_string(number);
+    const auto words = fields_of(line);
     if (words.size() != 2) throw InputError(where + ": expected 'reference_ns error_ps'");
     parse_number(words[0], where + " reference_ns");
     errors.push_back(parse_number(words[1], where + " error_ps"));
-  });
+  }
   return errors;
 }
 

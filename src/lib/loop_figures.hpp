@@ -6,10 +6,8 @@
 #include "agreement.hpp"
 
 // PRINTED VALUES
-// A value printed with format and read back. Every time below is derived from
-// the printed times before it, because the decks and the bench's windows take
-// the printed values.
-double as_printed(const char* format, double value);
+// Every time below is derived from the printed times before it, because the
+// decks and the bench's windows take the printed values.
 double printed_time(double seconds);  // %.6e, as in the decks
 
 // RUN TIMES

@@ -19,17 +19,6 @@ constexpr double tank_pi = 3.14159265;
 using Row = std::vector<std::string>;
 using Take = std::function<void(const Row&, const std::string&)>;
 
-// Every non-blank line of a file, as its words and its place for messages
-void for_each_line(const std::string& path, const Take& take) {
-  std::ifstream file(path);
-  if (!file) throw InputError(path + ": cannot open");
-  std::string line;
-  for (int number = 1; std::getline(file, line); ++number) {
-    const auto words = fields_of(line);
-    if (!words.empty()) take(words, path + ":" + std::to_string(number));
-  }
-}
-
 // The same, each line holding exactly the words of the table's format
 void for_each_row(const std::string& path, const std::string& format, const Take& take) {
   const std::size_t count = fields_of(format).size();
@@ -49,13 +38,9 @@ double interpolate(double x0, double y0, double x1, double y1, double y) {
 }  // namespace
 
 // NUMBER TEXT
-std::string six_digit_text(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.6g", value);
-  return text;
-}
+std::string six_digit_text(double value) { return printed("%.6g", value); }
 
-double six_digits(double value) { return std::strtod(six_digit_text(value).c_str(), nullptr); }
+double six_digits(double value) { return as_printed("%.6g", value); }
 
 // BAND ENDS
 std::vector<BandEnds> read_band_ends(const std::string& path) {

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <sstream>
 
 #include "input_error.hpp"
@@ -40,4 +41,23 @@ std::string plain_number(double value) {
   else
     std::snprintf(text, sizeof text, "%.6g", value);
   return text;
+}
+
+std::string printed(const char* format, double value) {
+  char text[64];
+  std::snprintf(text, sizeof text, format, value);
+  return text;
+}
+
+double as_printed(const char* format, double value) { return std::strtod(printed(format, value).c_str(), nullptr); }
+
+void for_each_line(const std::string& path,
+                   const std::function<void(const std::vector<std::string>&, const std::string&)>& take) {
+  std::ifstream file(path);
+  if (!file) throw InputError(path + ": cannot open");
+  std::string line;
+  for (int number = 1; std::getline(file, line); ++number) {
+    const auto words = fields_of(line);
+    if (!words.empty()) take(words, path + ":" + std::to_string(number));
+  }
 }

@@ -2,7 +2,6 @@
 
 #include <cmath>
 #include <cstdio>
-#include <fstream>
 #include <sstream>
 
 #include "input_error.hpp"
@@ -37,21 +36,15 @@ Line least_squares(const std::vector<double>& x, const std::vector<double>& y) {
 // The lines of a file whose first word is the given key, split into words
 std::vector<std::vector<std::string>> keyed_lines(const std::string& path, const std::string& key,
                                                   std::size_t words_per_line, bool others_allowed) {
-  std::ifstream file(path);
-  if (!file) throw InputError(path + ": cannot open");
-
   std::vector<std::vector<std::string>> lines;
-  std::string line;
-  for (int number = 1; std::getline(file, line); ++number) {
-    const auto words = fields_of(line);
-    if (words.empty()) continue;
+  for_each_line(path, [&](const std::vector<std::string>& words, const std::string& where) {
     const bool keyed = key.empty() || words[0] == key;
-    if (!keyed && others_allowed) continue;
+    if (!keyed && others_allowed) return;
     if (!keyed || words.size() != words_per_line)
-      throw InputError(path + ":" + std::to_string(number) + ": expected " + std::to_string(words_per_line) +
-                       " words" + (key.empty() ? "" : " starting with '" + key + "'"));
+      throw InputError(where + ": expected " + std::to_string(words_per_line) + " words" +
+                       (key.empty() ? "" : " starting with '" + key + "'"));
     lines.push_back(words);
-  }
+  });
   return lines;
 }
 

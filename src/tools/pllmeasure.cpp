@@ -970,8 +970,8 @@ int bench_levels_command(int argc, char** argv) {
   double vmid = 0.0;
   std::vector<double> points;
   if (arguments.has("vmid")) {
-    vmid = as_printed(arguments.required("vmid"), "%.4g");
-    points = pump_points(vmid, as_printed(levels.vctrl_high, "%.6g"));
+    vmid = as_printed("%.4g", arguments.required("vmid"));
+    points = pump_points(vmid, as_printed("%.6g", levels.vctrl_high));
   }
 
   print_as("bit_low_v", "%.4f", levels.bit_low);
@@ -1011,7 +1011,7 @@ int lock_point_command(int argc, char** argv) {
   const int band = nearest_band(runs, arguments.required("vmid"), target);
 
   // The gain is taken at the lock vctrl as the oscillator noise decks get it.
-  const double vctrl = as_printed(lock_vctrl(runs, band, target), "%.3f");
+  const double vctrl = as_printed("%.3f", lock_vctrl(runs, band, target));
   const double gain = local_gain(runs, band, vctrl);
   print("lock_band", band);
   print_as("lock_vctrl", "%.3f", vctrl);
@@ -1040,7 +1040,7 @@ int detector_delay_command(int argc, char** argv) {
   const auto arguments = parse_arguments(argc, argv, 0, {"delay", "offset", "charge", "pump", "step"});
   const double offset = arguments.required("offset");
   const double zero =
-      as_printed(zero_charge_offset(offset, arguments.required("charge"), arguments.positive("pump")), "%.6g");
+      as_printed("%.6g", zero_charge_offset(offset, arguments.required("charge"), arguments.positive("pump")));
   const double delay = second_run_delay(arguments.required("delay"), offset, zero, arguments.positive("step"));
   print_as("zero_offset_s", "%.6g", zero);
   print_as("ref_delay_s", "%.6e", delay);

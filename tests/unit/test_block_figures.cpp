@@ -9,6 +9,7 @@
 
 #include "block_figures.hpp"
 #include "check.hpp"
+#include "parse.hpp"
 #include "tool_run.hpp"
 
 namespace {
@@ -95,8 +96,8 @@ int main() {
   };
 
   // PRINTED FIGURES
-  CHECK(as_printed(0.5612345, "%.4g") == 0.5612);
-  CHECK(as_printed(2.5e-9 + 1.23456789e-12, "%.6e") == 2.501235e-9);
+  CHECK(as_printed("%.4g", 0.5612345) == 0.5612);
+  CHECK(as_printed("%.6e", 2.5e-9 + 1.23456789e-12) == 2.501235e-9);
   CHECK(printed("%.4f", 1.15) == "1.1500");
 
   const auto detector = read_figures(case_path("blocks_detector_1.txt"));

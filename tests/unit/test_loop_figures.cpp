@@ -6,6 +6,7 @@
 #include <string>
 
 #include "check.hpp"
+#include "parse.hpp"
 #include "loop_figures.hpp"
 #include "tool_run.hpp"
 
