@@ -50,7 +50,7 @@ The e637a36 figures per run are one `signoff sim` of each bench at tt on that co
 
 Commit 519435b takes the oscillator runs to 3.0 ns, saves only the vectors that each oscillator, divider, ISF and vco deck reads, merges the bank's parallel resistors and capacitors, and starts the detector runs sooner (below). Its run was green, and its figures moved from a355c94's by no more than the allowed 1% (0.1 ps for phase error, 0.2 dB for noise and spur). It used 174.8 core-minutes, more than a355c94's 167.1. The pfd_cp bench, whose decks did not change, took 29.9 core-minutes against 26.8, so the host was about 12% slower during this run. Scaled by that, the run stands near 157 against 167. Commit 07d0485 changed only documents, and its run printed every figure of 519435b's to the last digit in 188.0 core-minutes. In that run the fault's three model runs took 35.4 core-minutes against 25.8, while the unchanged pfd_cp bench took less than before. The two long runs of the loop bench, the settling run and the ten transistor cycles, did not change either, and took 401 to 410 and 358 to 396 CPU seconds against 265 and 258 when each ran with little beside it.
 
-Commit 1b27d98 moves every computation of the bench scripts from awk into `pllmeasure` and adds the flow bench. Both of its clean-clone runs were green and printed every figure of 07d0485's to the last digit (692 figure lines in the 26 bench logs, the time figures left out), with the four flow rows beside them. The first used 146.1 core-minutes and the second 162.5. The flow bench took 6.4 and 8.0 of them. A third run, of commit bf428b3 (documents and a comment after 1b27d98), was green with the same figures in 165.2 core-minutes, 7.8 of them the flow bench's. Both runs used less CPU than the runs of 519435b and 07d0485, although no deck changed. The unchanged pfd_cp decks took 24.4 and 24.5 core-minutes, 10 to 20% less than in those runs, and the loop bench took 36.3 and 46.3 in two runs of one commit.
+Commit 1b27d98 moves every computation of the bench scripts from awk into `pllmeasure` and adds the flow bench. Both of its clean-clone runs were green and printed every figure of 07d0485's to the last digit (692 figure lines in the 26 bench logs, the time figures left out), with the four flow rows beside them. The first used 146.1 core-minutes and the second 162.5. The flow bench took 6.4 and 8.0 of them. A third run, of commit bf428b3 (documents and a comment after 1b27d98), was green with the same figures in 165.2 core-minutes, 7.8 of them the flow bench's, and a fourth, of commit 43a73d0 (the figure files' line reader and number formatting shared), in 160.8. Both runs used less CPU than the runs of 519435b and 07d0485, although no deck changed. The unchanged pfd_cp decks took 24.4 and 24.5 core-minutes, 10 to 20% less than in those runs, and the loop bench took 36.3 and 46.3 in two runs of one commit.
 
 ## What was done
 
@@ -96,7 +96,7 @@ This machine's CPU counters follow its load as much as the design. One oscillato
 
 ## Still open
 
-The budget is not held. The design of commit 519435b used 174.8 and 188.0 core-minutes in two runs (the second of 07d0485), over the 150 of the budget and under the 200 that no run may exceed. The same analog benches with the flow bench beside them (1b27d98) used 146.1, 162.5 and 165.2 in three runs, so one run of three stayed within the budget. The design of a355c94 used 167 and 229 in two runs, and on a host as loaded as the second the design of 519435b would stand near 215 by the scaling above, over that bound. On 2 cores its runs would take about 90 to 95 minutes. The shares above show where the CPU is bound:
+The budget is not held. The design of commit 519435b used 174.8 and 188.0 core-minutes in two runs (the second of 07d0485), over the 150 of the budget and under the 200 that no run may exceed. The same analog benches with the flow bench beside them (1b27d98) used 146.1, 162.5, 165.2 and 160.8 in four runs, so one run of four stayed within the budget. The design of a355c94 used 167 and 229 in two runs, and on a host as loaded as the second the design of 519435b would stand near 215 by the scaling above, over that bound. On 2 cores its runs would take about 90 to 95 minutes. The shares above show where the CPU is bound:
 
 - The model bench runs six times, at three corners and again for the fault filter_r1_half, which must move a row of the model and so reruns bandwidth_low's bench at every corner. Most of each run is the oscillator table, 87 points at tt of 3.0 ns each, one per 0.1 V step of every band near the lock window, which the bandwidth and margin rows need at every lock point. A narrower margin around the window moved bw_max_mhz by 2.5%.
 - The loop bench's settling run (6.7 to 6.9 CPU minutes in the last run) and its ten transistor cycles (6.0 to 6.6) are the specification's two-run substitute at every corner. The settling run's phase figures spread by 0.16 to 0.26 ps with the placement of its steps alone, so no change to that run can be shown to hold them within 0.1 ps.
