@@ -1,10 +1,33 @@
-.subckt cp up upb dn dnb vctrl ib en trim0 trim1 trim2 vdd vss
+.subckt cp upb dnb turnoff turnoffb vctrl ib trim0 trim1 trim2 vdd vss
 * SWITCH DRIVERS
-xinven enb en vdd vss sg13g2_inv_1
-xupout upgate up en vdd vss sg13g2_nand2_1                $ low sends the up current to vctrl
-xupdump updumpgate upb enb vdd vss sg13g2_nor2_1          $ low sends the up current to the dump
-xdnout dngate dnb enb vdd vss sg13g2_nor2_1               $ high pulls the down current from vctrl
-xdndump dndumpgate dn en vdd vss sg13g2_nand2_1           $ high pulls the down current from the dump
+* The detector's two requests and its common turn-off node reach each output
+* switch through one NOR2, and the up side through one inverter more. Every
+* driver device is ten times the kit cells' W*L and longer than minimum, since
+* a delay difference between the up and down paths is a static phase error.
+xdnp1 dnp1 turnoff vdd vdd sg13_lv_pmos w=12u l=0.2u ng=2
+xdnp2 dngate dnb dnp1 vdd sg13_lv_pmos w=12u l=0.2u ng=2     $ the request next to the output, for its edge
+xdnn1 dngate dnb vss vss sg13_lv_nmos w=5u l=0.2u ng=1
+xdnn2 dngate turnoff vss vss sg13_lv_nmos w=5u l=0.2u ng=1
+xupp1 upp1 turnoff vdd vdd sg13_lv_pmos w=12u l=0.2u ng=2
+xupp2 upon upb upp1 vdd sg13_lv_pmos w=12u l=0.2u ng=2
+xupn1 upon upb vss vss sg13_lv_nmos w=8u l=0.2u ng=1
+xupn2 upon turnoff vss vss sg13_lv_nmos w=8u l=0.2u ng=1
+xupin upgate upon vss vss sg13_lv_nmos w=6u l=0.2u ng=1      $ low sends the up current to vctrl
+xupip upgate upon vdd vdd sg13_lv_pmos w=12u l=0.2u ng=1
+
+* DUMP SWITCH DRIVERS
+* Each source keeps a path at both ends of a pulse. The dump switch opens one
+* stage after its output switch has closed, and closes again one stage before
+* the output switch opens, since a source left without a path charges its own
+* node and then empties it into vctrl.
+xudp1 udp1 upgate vdd vdd sg13_lv_pmos w=12u l=0.2u ng=2
+xudp2 updumpgate turnoff udp1 vdd sg13_lv_pmos w=12u l=0.2u ng=2  $ low sends the up current to the dump
+xudn1 updumpgate upgate vss vss sg13_lv_nmos w=5u l=0.2u ng=1
+xudn2 updumpgate turnoff vss vss sg13_lv_nmos w=5u l=0.2u ng=1
+xddn1 ddn1 dngate vss vss sg13_lv_nmos w=10u l=0.2u ng=2
+xddn2 dndumpgate turnoffb ddn1 vss sg13_lv_nmos w=10u l=0.2u ng=2  $ high pulls the down current from the dump
+xddp1 dndumpgate dngate vdd vdd sg13_lv_pmos w=8u l=0.2u ng=1
+xddp2 dndumpgate turnoffb vdd vdd sg13_lv_pmos w=8u l=0.2u ng=1
 
 * REFERENCE
 * The diode has 36 fingers where the ratios ask for 35, because the output fingers sit at a higher drain voltage and carry 3% more.
@@ -74,16 +97,16 @@ xccomp pgate replica cap_cmim w=18u l=18u                 $ 0.5 pF
 * DUMP BUFFER
 * The buffer absorbs the difference of the up and down currents while both sit on the dump. Its offset from vctrl
 * moves charge into the filter at every pulse (about 1.5 ps of static error per mV), so it runs at 22 uA a tail for gm.
-xa2nt a2ns ib vss vss sg13_lv_nmos w=16u l=1u ng=16      $ 22 uA
-xa2n1 a2nl vctrl a2ns vss sg13_lv_nmos w=8u l=1u ng=2      $ NMOS pair, active in the upper part of the range, large for offset
-xa2n2 dump dump a2ns vss sg13_lv_nmos w=8u l=1u ng=2
-xa2pl1 a2nl a2nl vdd vdd sg13_lv_pmos w=8u l=2u ng=2      $ 2 um long for output resistance, wide for offset
-xa2pl2 dump a2nl vdd vdd sg13_lv_pmos w=8u l=2u ng=2
-xa2pt a2ps pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4   $ 22 uA
-xa2p1 a2pl vctrl a2ps vdd sg13_lv_pmos w=8u l=1u ng=2      $ PMOS pair, active in the lower part of the range, large for offset
-xa2p2 dump dump a2ps vdd sg13_lv_pmos w=8u l=1u ng=2
-xa2nl1 a2pl a2pl vss vss sg13_lv_nmos w=4u l=4u ng=1      $ 4 um long for output resistance and offset
-xa2nl2 dump a2pl vss vss sg13_lv_nmos w=4u l=4u ng=1
+xa2nt a2ns ib vss vss sg13_lv_nmos w=48u l=1u ng=48      $ 67 uA
+xa2n1 a2nl vctrl a2ns vss sg13_lv_nmos w=32u l=1u ng=8      $ NMOS pair, active in the upper part of the range, large for offset
+xa2n2 dump dump a2ns vss sg13_lv_nmos w=32u l=1u ng=8
+xa2pl1 a2nl a2nl vdd vdd sg13_lv_pmos w=24u l=2u ng=6      $ 2 um long for output resistance, wide for offset
+xa2pl2 dump a2nl vdd vdd sg13_lv_pmos w=24u l=2u ng=6
+xa2pt a2ps pbias vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12  $ 67 uA
+xa2p1 a2pl vctrl a2ps vdd sg13_lv_pmos w=32u l=1u ng=8      $ PMOS pair, active in the lower part of the range, large for offset
+xa2p2 dump dump a2ps vdd sg13_lv_pmos w=32u l=1u ng=8
+xa2nl1 a2pl a2pl vss vss sg13_lv_nmos w=12u l=4u ng=3      $ 4 um long for output resistance and offset
+xa2nl2 dump a2pl vss vss sg13_lv_nmos w=12u l=4u ng=3
 xcdump dump vss cap_cmim w=26u l=26u                      $ 1 pF holds the dump node while the buffer slews
 cw_dump dump vss 4f                                       $ wire estimate, 40 um of Metal2 to the buffer
 .ends cp

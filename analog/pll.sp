@@ -11,8 +11,8 @@ xbuf_band3 band3_drv band3 vdd vss sg13g2_buf_8         $ bank bit 3, 8 unit swi
 xbuf_trim0 trim0_drv trim0 vdd vss sg13g2_buf_1         $ pump trim inverter and pass gate
 xbuf_trim1 trim1_drv trim1 vdd vss sg13g2_buf_1         $ pump trim inverter and pass gate
 xbuf_trim2 trim2_drv trim2 vdd vss sg13g2_buf_1         $ pump trim inverter and pass gate
-xbuf_pump_en pump_en_drv pump_en vdd vss sg13g2_buf_1   $ pump enable, one inverter and two nand2 inputs
-xbuf_pfd_rst pfd_rst_drv pfd_rst vdd vss sg13g2_buf_1   $ detector reset nor2 input
+xbuf_pump_en pump_en_drv pump_en vdd vss sg13g2_buf_1   $ pump enable, one nand2 input of the detector
+xbuf_pfd_rst pfd_rst_drv pfd_rst vdd vss sg13g2_buf_1   $ detector reset inverter
 xbuf_preset preset_drv preset vdd vss sg13g2_buf_1      $ preset switch and its inverter
 xbuf_vco_en vco_en_drv vco_en vdd vss sg13g2_buf_2      $ enable inverters of oscillator, dividers and output buffer, 30 fF of wire
 cw_band0 band0_drv vss 20f                 $ wire estimate, 200 um from the logic to the bank
@@ -62,7 +62,7 @@ xclk_logic fref_logic clk_logic vss vdd vss tspc2
 cw_fref fref vss 15f                       $ wire estimate, 150 um to the detector and clk_logic
 
 * DETECTOR AND PUMP
-xpfd fref fdiv pfd_rst_drv up upb dn dnb vdd vss pfd
-xcp up upb dn dnb vctrl ib_cp pump_en_drv trim0_drv trim1_drv trim2_drv vdd vss cp
+xpfd fref fdiv pfd_rst_drv pump_en_drv upb dnb turnoff turnoffb vdd vss pfd
+xcp upb dnb turnoff turnoffb vctrl ib_cp trim0_drv trim1_drv trim2_drv vdd vss cp
 xlpf vctrl preset_drv vmid vdd vss lpf
 .ends pll

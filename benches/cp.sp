@@ -26,28 +26,28 @@ vhigh high 0 {vdd}
 
 * STATIC PUMP
 * Logic levels behind 1 kohm, output held by a measurement source.
-vup upsrc 0 0
 vupb upbsrc 0 {vdd}
-vdn dnsrc 0 0
 vdnb dnbsrc 0 {vdd}
+voff offsrc 0 0
+voffb offbsrc 0 {vdd}
 vtrim0 t0src 0 {vdd}
 vtrim1 t1src 0 {vdd}
 vtrim2 t2src 0 0
-rup upsrc up1 1k
 rupb upbsrc upb1 1k
-rdn dnsrc dn1 1k
 rdnb dnbsrc dnb1 1k
+roff offsrc off1 1k
+roffb offbsrc offb1 1k
 rtrim0 t0src trim0 1k
 rtrim1 t1src trim1 1k
 rtrim2 t2src trim2 1k
 vhold hold 0 {vdd/2}
-x1 up1 upb1 dn1 dnb1 hold ib1 high trim0 trim1 trim2 vdd 0 cp
+x1 upb1 dnb1 off1 offb1 hold ib1 trim0 trim1 trim2 vdd 0 cp
 
 * DETECTOR, PUMP AND FILTER
 .param enlevel={vdd} rstlevel=0 vstart={vdd/2}
 ven ensrc 0 {enlevel}
 ren ensrc en2 1k
-vrst rstsrc 0 {rstlevel}
+vrst rstsrc 0 pwl(0 {vdd} 0.5n {vdd} 0.55n {rstlevel})     $ the latches start cleared
 rrst rstsrc rst2 1k
 vref refsrc 0 pulse(0 {vdd} 2n 30p 30p 2.47n 5n)
 rref refsrc ref 200
@@ -55,8 +55,8 @@ cref ref 0 5f
 vfb fbsrc 0 pulse(0 {vdd} 2n 30p 30p 2.47n 5n)
 rfb fbsrc fb 200
 cfb fb 0 5f
-x2 ref fb rst2 up2 upb2 dn2 dnb2 vdd 0 pfd
-x3 up2 upb2 dn2 dnb2 pumpout ib2 en2 high high low vdd 0 cp
+x2 ref fb rst2 en2 upb2 dnb2 off2 offb2 vdd 0 pfd
+x3 upb2 dnb2 off2 offb2 pumpout ib2 high high low vdd 0 cp
 vcharge pumpout vctrl 0
 x4 vctrl low vmid vdd 0 lpf
 cvar vctrl 0 0.3p                                        $ varactors' control side
@@ -91,17 +91,13 @@ foreach index 1 2 3
     set name = high
   end
   alter vhold dc = $level
-  alter vup dc = $supply
   alter vupb dc = 0
-  alter vdn dc = 0
   alter vdnb dc = $supply
   op
   let up_ua = 1e6*i(vhold)
   set up_text = "$&up_ua"
   destroy all
-  alter vup dc = 0
   alter vupb dc = $supply
-  alter vdn dc = $supply
   alter vdnb dc = 0
   op
   let dn_ua = -1e6*i(vhold)

@@ -101,8 +101,8 @@ rt1 t1_src trim1 200
 rt2 t2_src trim2 200
 vpreset preset_src 0 0
 rpreset preset_src preset 200
-xpfd fref fdiv pfd_rst up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb pumpout ib_cp pump_en trim0 trim1 trim2 vdd 0 cp
+xpfd fref fdiv pfd_rst pump_en upb dnb turnoff turnoffb vdd 0 pfd
+xcp upb dnb turnoff turnoffb pumpout ib_cp trim0 trim1 trim2 vdd 0 cp
 vcharge pumpout ${5:-vctrl} 0
 vhold hold 0 {level}
 xlpf vctrl preset vmid vdd 0 lpf

@@ -16,6 +16,7 @@ xload_div2 ib_div2 0 bias_load
 xload_c2s ib_c2s 0 bias_load
 xload_buf ib_buf 0 bias_load
 vlow low 0 0
+vrst rst 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)               $ the latches start cleared
 vhigh high 0 {vdd}
 
 * CLOCKS
@@ -27,8 +28,8 @@ rfb fbsrc fb 200
 cfb fb 0 5f
 
 * DETECTOR, PUMP AND FILTER
-x1 ref fb low up upb dn dnb vdd 0 pfd
-x2 up upb dn dnb pumpout ib high high high low vdd 0 cp
+x1 ref fb rst high upb dnb off offb vdd 0 pfd
+x2 upb dnb off offb pumpout ib high high low vdd 0 cp
 vcharge pumpout vctrl 0
 x3 vctrl low vmid vdd 0 lpf
 cvar vctrl 0 0.3p                                        $ varactors' control side

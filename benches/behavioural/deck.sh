@@ -70,8 +70,8 @@ cw_fref fref 0 15f                    $ wire estimate, 150 um to the detector an
 cw_clk_logic clk_logic 0 20f          $ logic clock tree input, estimate
 
 * DETECTOR AND PUMP
-xpfd fref fdiv pfd_rst_drv up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb vctrl ib_cp pump_en_drv trim0_drv trim1_drv trim2_drv vdd 0 cp
+xpfd fref fdiv pfd_rst_drv pump_en_drv upb dnb turnoff turnoffb vdd 0 pfd
+xcp upb dnb turnoff turnoffb vctrl ib_cp trim0_drv trim1_drv trim2_drv vdd 0 cp
 xlpf vctrl preset_drv vmid vdd 0 lpf
 
 * SOURCES

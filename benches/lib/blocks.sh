@@ -206,16 +206,15 @@ xunused2 ib_div1 0 bias_load
 xunused3 ib_div2 0 bias_load
 xunused4 ib_c2s 0 bias_load
 xunused5 ib_buf 0 bias_load
-$(instance xcp cp ib=ib_cp en=pump_en trim0=t0 trim1=t1 trim2=t2)
-vup up_src 0 0
-vupb upb_src 0 0
-vdn dn_src 0 0
-vdnb dnb_src 0 0
-rup up_src up 1k
+$(instance xcp cp ib=ib_cp trim0=t0 trim1=t1 trim2=t2)
+vupb upb_src 0 {vdd}
+vdnb dnb_src 0 {vdd}
+voff turnoff_src 0 0
+voffb turnoffb_src 0 {vdd}
 rupb upb_src upb 1k
-rdn dn_src dn 1k
 rdnb dnb_src dnb 1k
-ven pump_en 0 {vdd}
+roff turnoff_src turnoff 1k
+roffb turnoffb_src turnoffb 1k
 * reset trim code 3
 vt0 t0 0 {vdd}
 vt1 t1 0 {vdd}
@@ -228,17 +227,13 @@ END
     for vc in $pump_points; do
       cat <<END
 alter vhold dc = $vc
-alter vup dc = $vdd
 alter vupb dc = 0
-alter vdn dc = 0
 alter vdnb dc = $vdd
 op
 let up_a = i(vhold)
 echo "pump_up $vc \$&up_a"
 destroy all
-alter vup dc = 0
 alter vupb dc = $vdd
-alter vdn dc = $vdd
 alter vdnb dc = 0
 op
 let down_a = -i(vhold)
@@ -249,9 +244,7 @@ END
     # Both switches on at vmid, as during the reset pulse in lock.
     cat <<END
 alter vhold dc = $vmid
-alter vup dc = $vdd
 alter vupb dc = 0
-alter vdn dc = $vdd
 alter vdnb dc = 0
 op
 noise v(vctrl,hold) vhold dec 20 1k 1g
@@ -306,13 +299,13 @@ xunused3 ib_div2 0 bias_load
 xunused4 ib_c2s 0 bias_load
 xunused5 ib_buf 0 bias_load
 $(detector_paths)
-$(instance xpfd pfd ref=fref fb=fdiv rst=0)
-$(instance xcp cp ib=ib_cp en=vdd trim0=vdd trim1=vdd trim2=0)
+$(instance xpfd pfd ref=fref fb=fdiv rst=div_rst en=vdd)
+$(instance xcp cp ib=ib_cp trim0=vdd trim1=vdd trim2=0)
 vhold hold 0 $vmid
 rsense hold vctrl 1
 .control
 set num_threads=1
-save v(fref) v(fdiv) v(ref_in) v(up) v(dn) i(vhold)
+save v(fref) v(fdiv) v(ref_in) v(xcp.upgate) v(xcp.dngate) i(vhold)
 tran 5p 15.5n 0 5p
 meas tran t_fdiv when v(fdiv)=$half rise=1 td=11.5n
 let from = t_fdiv - 2.5n
@@ -322,10 +315,10 @@ let pin_from = t_fref - 1n
 let edge_from = min(t_fref, t_fdiv) - 0.5n
 meas tran t_pin when v(ref_in)=$half rise=1 td=\$&pin_from
 meas tran charge integ i(vhold) from=\$&from to=\$&to
-meas tran up_rise when v(up)=$half rise=1 td=\$&edge_from
-meas tran up_fall when v(up)=$half fall=1 td=\$&edge_from
-meas tran dn_rise when v(dn)=$half rise=1 td=\$&edge_from
-meas tran dn_fall when v(dn)=$half fall=1 td=\$&edge_from
+meas tran up_on when v(xcp.upgate)=$half fall=1 td=\$&edge_from
+meas tran up_off when v(xcp.upgate)=$half rise=1 td=\$&edge_from
+meas tran dn_on when v(xcp.dngate)=$half rise=1 td=\$&edge_from
+meas tran dn_off when v(xcp.dngate)=$half fall=1 td=\$&edge_from
 * Each edge's slope over 30 to 70 % of vdd. ngspice's deriv fits a
 * polynomial at every point and leaves a stale one where two points coincide
 * ("ft_polyfit failed"), which happened at ss_hot.
@@ -333,16 +326,16 @@ meas tran fref_low when v(fref)=$low rise=1 td=\$&from
 meas tran fref_high when v(fref)=$high rise=1 td=\$&fref_low
 meas tran fdiv_low when v(fdiv)=$low rise=1 td=11.5n
 meas tran fdiv_high when v(fdiv)=$high rise=1 td=\$&fdiv_low
-meas tran up_low when v(up)=$low rise=1 td=\$&edge_from
-meas tran up_high when v(up)=$high rise=1 td=\$&up_low
+meas tran gate_low when v(xcp.dngate)=$low rise=1 td=\$&edge_from
+meas tran gate_high when v(xcp.dngate)=$high rise=1 td=\$&gate_low
 meas tran pin_low when v(ref_in)=$low rise=1 td=\$&pin_from
 meas tran pin_high when v(ref_in)=$high rise=1 td=\$&pin_low
 let slope_fref = ($high-$low)/(fref_high-fref_low)
 let slope_fdiv = ($high-$low)/(fdiv_high-fdiv_low)
-let slope_up = ($high-$low)/(up_high-up_low)
+let slope_gate = ($high-$low)/(gate_high-gate_low)
 let slope_pin = ($high-$low)/(pin_high-pin_low)
 let offset_s = t_fdiv - t_fref
-let both_on_s = min(up_fall, dn_fall) - max(up_rise, dn_rise)
+let both_on_s = min(up_off, dn_off) - max(up_on, dn_on)
 let ref_path_s = t_fref - t_pin
 echo "offset_s = \$&offset_s"
 echo "charge_c = \$&charge"
@@ -350,7 +343,7 @@ echo "both_on_s = \$&both_on_s"
 echo "ref_path_s = \$&ref_path_s"
 echo "slope_fref = \$&slope_fref"
 echo "slope_fdiv = \$&slope_fdiv"
-echo "slope_up = \$&slope_up"
+echo "slope_gate = \$&slope_gate"
 echo "slope_pin = \$&slope_pin"
 .endc
 .end
@@ -472,9 +465,9 @@ $(instance xntspc tspc2 clk=0 q=ntspc rst=vdd)
 xntspc_load ntspc_logic ntspc vdd 0 sg13g2_buf_1
 cw_ntspc ntspc 0 15f
 
-* DETECTOR HELD WITH BOTH OUTPUTS LOW
-$(instance xnpfd pfd ref=0 fb=0 rst=0 up=nup upb=nupb dn=ndn dnb=ndnb)
-$(instance xncp cp up=nup upb=nupb dn=ndn dnb=ndnb vctrl=ncp_out ib=ib_cp en=vdd trim0=vdd trim1=vdd trim2=0)
+* DETECTOR HELD IN RESET, BOTH SWITCHES OFF
+$(instance xnpfd pfd ref=0 fb=0 rst=vdd en=vdd upb=nupb dnb=ndnb turnoff=noff turnoffb=noffb)
+$(instance xncp cp upb=nupb dnb=ndnb turnoff=noff turnoffb=noffb vctrl=ncp_out ib=ib_cp trim0=vdd trim1=vdd trim2=0)
 vncp ncp_out 0 $vmid
 
 * OUTPUT BUFFER WITH A BALANCED INPUT
@@ -497,7 +490,7 @@ END
     echo "setplot noise3"
     echo "wrdata noise_c2s.dat inoise_spectrum"
     plot=5
-    for node in "v(ntspc) tspc" "v(nup) pfd" "v(nout_p,nout_n) outbuf"; do
+    for node in "v(ntspc) tspc" "v(xncp.dngate) pfd" "v(nout_p,nout_n) outbuf"; do
       set -- $node
       echo "noise $1 vnoise dec 10 1k 100g"
       echo "setplot noise$plot"
@@ -666,10 +659,10 @@ measure_blocks() {
   # NOISE
   write_block_noise_deck "$dir/noise.sp" $(figure_line "$dir/divider.log" c2s_input_v | cut -d ' ' -f 3)
   simulate "$dir/noise.sp"
-  local slope_pin slope_fdiv slope_up slope_div2 name
+  local slope_pin slope_fdiv slope_gate slope_div2 name
   slope_pin=$(at_zero slope_pin)
   slope_fdiv=$(at_zero slope_fdiv)
-  slope_up=$(at_zero slope_up)
+  slope_gate=$(at_zero slope_gate)
   slope_div2=$(figure_line "$dir/divider.log" slope_div2 | cut -d ' ' -f 3)
   edge_psd() {  # variance slope edge_rate: one-sided PSD of a white edge sequence
     "$measure" edge-psd --noise $1 --slope $2 --rate $3 | figure_of psd_s2hz
@@ -708,7 +701,7 @@ measure_blocks() {
     echo "noise_pump_flicker_hz = $(figure_of noise_pump_flicker_hz <<< "$pump")"
     echo "noise_refbuf_s2hz = $(edge_psd $refbuf_v $slope_pin $reference_hz)"
     echo "noise_div_s2hz = $divider_psd"
-    echo "noise_pfd_s2hz = $(edge_psd $pfd_v $slope_up $reference_hz)"
+    echo "noise_pfd_s2hz = $(edge_psd $pfd_v $slope_gate $reference_hz)"
     echo "noise_outbuf_s2hz = $(edge_psd $outbuf_v $slope_out $f_out)"
   } >> "$params"
 
