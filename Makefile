@@ -54,6 +54,13 @@ loop-transistor: build extract
 loop-behavioural: build extract
 	benches/command.sh benches/behavioural/loop.sh tt
 
+# The pfd_cp bench over SEEDS mismatch samples at a corner, held to three cores
+# (SEED_CPUS, 0-2), with the spread of the static error in build/pfd_seeds_CORNER.txt
+SEEDS ?= 30
+.PHONY: pfd-seeds
+pfd-seeds: build extract
+	benches/pfd_cp_seeds.sh $(CORNER) $(SEEDS)
+
 # The logic through the stock OpenROAD flow, with the flow bench's figures
 # (work in build/flow)
 flow: build

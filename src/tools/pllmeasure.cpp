@@ -24,6 +24,7 @@
 #include "loop_figures.hpp"
 #include <limits>
 #include "block_figures.hpp"
+#include "seed_spread.hpp"
 
 namespace {
 
@@ -117,6 +118,7 @@ const char* const usage =
     "       pllmeasure gain-spread PARAMS --low HZ --high HZ\n"
     "       pllmeasure amp-range TABLE --low HZ --high HZ\n"
     "       pllmeasure cold-lock-worst REF_HZ FIGURES [REF_HZ FIGURES ...]\n"
+    "       pllmeasure seed-spread SAMPLE LOG SAMPLE LOG [SAMPLE LOG ...]\n"
     "SIGNAL is a wrdata column (v(out)) or a difference of two (v(outp)-v(outn)).\n"
     "Exit status: 0 measured, 2 bad input, 3 phase measured but never settled, 1 internal failure.\n";
 
@@ -1185,6 +1187,56 @@ int cold_lock_worst_command(int argc, char** argv) {
   return 0;
 }
 
+
+// MISMATCH SAMPLES
+void print_spread(const std::string& name, const std::vector<double>& values) {
+  const auto spread = spread_of(values);
+  print_as(name + "_mean", "%.2f", spread.mean);
+  print_as(name + "_sigma", "%.2f", spread.sigma);
+  print_as(name + "_worst", "%.2f", spread.worst);
+  print_as(name + "_mean_3sigma", "%.2f", spread.tail);
+}
+
+int seed_spread_command(int argc, char** argv) {
+  if (argc < 6 || argc % 2 != 0) throw InputError("expected two or more pairs of SAMPLE LOG");
+  const auto arguments = parse_arguments(argc, argv, argc - 2, {});
+
+  // Every sample is read before anything is printed, so a bad one leaves no
+  // half table in the summary file.
+  std::vector<PumpSample> samples;
+  std::set<int> numbers;
+  for (std::size_t i = 0; i < arguments.positional.size(); i += 2) {
+    const int number = parse_count(arguments.positional[i], "SAMPLE");
+    if (!numbers.insert(number).second) throw InputError("sample " + arguments.positional[i] + " is given twice");
+    samples.push_back(read_pump_sample(number, arguments.positional[i + 1]));
+  }
+
+  std::vector<double> worst, mismatch;
+  std::vector<std::vector<double>> errors(error_levels.size());
+  std::string rows;
+  for (const auto& sample : samples) {
+    worst.push_back(sample.worst_ps);
+    mismatch.push_back(sample.mismatch_pct);
+    rows += std::to_string(sample.number) + " " + sample.worst_text + " " + sample.worst_level;
+    for (std::size_t k = 0; k < error_levels.size(); ++k) {
+      errors[k].push_back(sample.errors_ps[k]);
+      rows += " " + sample.error_texts[k];
+    }
+    rows += " " + sample.mismatch_text + " " + sample.both_on_text + "\n";
+  }
+  const bool correlated = samples.size() >= 3;
+  const double mid_correlation = correlated ? correlation(errors[1], mismatch) : 0.0;
+
+  std::printf("# sample static_error_ps worst_at");
+  for (const auto& level : error_levels) std::printf(" static_error_ps_%s", level.c_str());
+  std::printf(" pump_mismatch_pct_mid both_on_ps_mid\n%s", rows.c_str());
+  print("samples", static_cast<int>(samples.size()));
+  print_spread("static_error_ps", worst);
+  for (std::size_t k = 0; k < error_levels.size(); ++k) print_spread("static_error_ps_" + error_levels[k], errors[k]);
+  if (correlated) print_as("mid_mismatch_correlation", "%.3f", mid_correlation);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -1270,6 +1322,7 @@ int main(int argc, char** argv) {
       {"gain-spread", gain_spread_command},
       {"amp-range", amp_range_command},
       {"cold-lock-worst", cold_lock_worst_command},
+      {"seed-spread", seed_spread_command},
   };
   if (argc < 2 || !commands.count(argv[1])) {
     std::fputs(usage, stderr);
