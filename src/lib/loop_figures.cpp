@@ -143,12 +143,15 @@ bool count_ok(double periods, double ratio_min, double ratio_max, double cycles,
 
 // PHASE ERROR SERIES
 std::vector<double> read_error_series(const std::string& path) {
-  // One line a cycle, so a blank line is an error here too.
+  // One line a cycle, so a blank line is an error here too. Only a line that
+  // starts with # (the header that pllmeasure phase writes) is skipped.
   std::ifstream file(path);
   if (!file) throw InputError(path + ": cannot open");
   std::vector<double> errors;
   std::string line;
   for (int number = 1; std::getline(file, line); ++number) {
+    const auto first = line.find_first_not_of(" \t");
+    if (first != std::string::npos && line[first] == '#') continue;
     const std::string where = path + ":" + std::to_string(number);
     const auto words = fields_of(line);
     if (words.size() != 2) throw InputError(where + ": expected 'reference_ns error_ps'");

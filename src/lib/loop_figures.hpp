@@ -94,7 +94,8 @@ struct SeriesDifference {
   double max;  // largest magnitude
 };
 
-// The error column of "reference_ns error_ps" lines, one a cycle
+// The error column of "reference_ns error_ps" lines, one a cycle, skipping
+// lines that start with #
 std::vector<double> read_error_series(const std::string& path);
 
 SeriesDifference series_difference(const std::vector<double>& first, const std::vector<double>& second);

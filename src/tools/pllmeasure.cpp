@@ -218,6 +218,7 @@ int phase_command(int argc, char** argv) {
     const std::string path = arguments.options.at("series");
     std::FILE* series = std::fopen(path.c_str(), "w");
     if (!series) throw InputError(path + ": cannot write");
+    std::fprintf(series, "# reference_ns error_ps\n");
     for (const auto& pair : pairs) std::fprintf(series, "%.6f %.4f\n", pair.reference * 1e9, pair.error() * 1e12);
     if (std::fclose(series) != 0) throw InputError(path + ": write failed");
   }

@@ -147,7 +147,8 @@ int main() {
   CHECK(!count_ok(10, 32, 33, 10, 32));
 
   // ERROR SERIES
-  // The second cycle differs by 2 ps, and only three cycles are in both.
+  // The second cycle differs by 2 ps, and only three cycles are in both. The
+  // longer series starts with the header line of pllmeasure phase.
   const auto longer = read_error_series(case_path("loop_error_long.txt"));
   const auto shorter = read_error_series(case_path("loop_error_short.txt"));
   CHECK(longer.size() == 4);

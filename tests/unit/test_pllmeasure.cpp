@@ -3,6 +3,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <regex>
 #include <sstream>
 
@@ -140,15 +141,36 @@ int main() {
   const std::string settling = std::string(folder) + "/settling.txt";
   std::vector<double> errors(24, 0.0);
   write_clocks(settling, errors);
-  const auto steady = pllmeasure("phase " + settling + " 'v(ref)' 'v(fb)' --level 0.6 --last 20");
+  const std::string steady_series = std::string(folder) + "/steady_series.txt";
+  const std::string jumping_series = std::string(folder) + "/jumping_series.txt";
+  const auto steady =
+      pllmeasure("phase " + settling + " 'v(ref)' 'v(fb)' --level 0.6 --last 20 --series " + steady_series);
   CHECK(steady.status == 0);
   CHECK_NEAR(figure(steady, "settled_ps"), 0.0, 0.01);
   errors.back() = 30.0;
   write_clocks(settling, errors);
-  const auto jumping = pllmeasure("phase " + settling + " 'v(ref)' 'v(fb)' --level 0.6 --last 20");
+  const auto jumping =
+      pllmeasure("phase " + settling + " 'v(ref)' 'v(fb)' --level 0.6 --last 20 --series " + jumping_series);
   CHECK(jumping.status == 3);
   CHECK(only_figures(jumping));
   CHECK_NEAR(figure(jumping, "settled_ps"), 30.0 - 30.0 / 20, 0.01);
+
+  // SERIES FILES
+  // The header line comes first and series-difference skips it. Only the last
+  // cycle differs, by 30 ps, in either order.
+  std::ifstream written(jumping_series);
+  std::string header;
+  std::getline(written, header);
+  CHECK(header == "# reference_ns error_ps");
+  for (const auto& pair : {steady_series + " " + jumping_series, jumping_series + " " + steady_series}) {
+    const auto difference = pllmeasure("series-difference " + pair);
+    CHECK(difference.status == 0);
+    CHECK(only_figures(difference));
+    const double cycles = figure(difference, "compared_cycles");
+    CHECK(cycles >= 20);
+    CHECK_NEAR(figure(difference, "series_max_ps"), 30.0, 0.01);
+    CHECK_NEAR(figure(difference, "series_rms_ps"), 30.0 / std::sqrt(cycles), 0.01);
+  }
 
   const std::string long_run = std::string(folder) + "/long_run.txt";
   {
@@ -166,6 +188,8 @@ int main() {
   CHECK(exhausted.output.empty());
   std::remove(settling.c_str());
   std::remove(long_run.c_str());
+  std::remove(steady_series.c_str());
+  std::remove(jumping_series.c_str());
   rmdir(folder);
 
   // OVERLAP
