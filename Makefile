@@ -6,10 +6,59 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BLOCK_BENCHES := $(wildcard benches/*.sp)
 CORNER ?= tt
+LOCKED_CORNERS := tt ss_hot ff_cold
 
-.PHONY: all setup build layout extract test check loop loop-transistor loop-behavioural blocks flow signoff tank-sweep bank-plot clean
+# COMMAND LINE
+# Make ignores a variable that nothing reads, so an unknown name on the command
+# line (corner=ss_hot) stops here instead of running at the defaults.
+KNOWN_VARIABLES := CORNER SETTLE_TIME TRANSISTOR_SERIES PYTHON_EXE FLOW_HOME PDK_ROOT
+given := $(foreach name,$(.VARIABLES),$(if $(filter command line,$(origin $(name))),$(name)))
+unknown := $(firstword $(filter-out $(KNOWN_VARIABLES),$(given)))
+ifneq ($(unknown),)
+meant := $(filter $(shell echo '$(unknown)' | tr a-z A-Z),$(KNOWN_VARIABLES))
+$(error unknown variable $(unknown)$(if $(meant), (did you mean $(meant)?)). The known ones are $(KNOWN_VARIABLES))
+endif
+
+# CORNER
+# Checked while the Makefile is read, so that a wrong corner stops before the
+# build and the extraction. header.sh prints what it refused and why.
+ifneq ($(filter loop loop-transistor blocks,$(MAKECMDGOALS)),)
+ifneq ($(shell benches/lib/header.sh '$(CORNER)' > /dev/null && echo known),known)
+$(error stopped before the build: benches/lib/header.sh refused corner '$(CORNER)')
+endif
+endif
+ifneq ($(filter loop loop-transistor,$(MAKECMDGOALS)),)
+ifeq ($(filter $(CORNER),$(LOCKED_CORNERS)),)
+$(error the loop runs at tt, ss_hot or ff_cold, not at '$(CORNER)'; the crossings are for make blocks)
+endif
+endif
+ifneq ($(filter loop-behavioural,$(MAKECMDGOALS)),)
+ifneq ($(CORNER),tt)
+$(error make loop-behavioural runs at tt only, not at '$(CORNER)')
+endif
+endif
+
+.PHONY: all help setup build layout extract test check loop loop-transistor loop-behavioural blocks flow signoff tank-sweep bank-plot clean
 
 all: build
+
+help:
+	@printf '%-22s %-58s %s\n' \
+	  target 'what it does' 'run time' \
+	  'make build' 'the tools, the loop model and the Verilated logic' 'about 1 to 3 minutes' \
+	  'make layout' 'the capacitor bank GDS' 'seconds' \
+	  'make extract' 'the extracted and reduced bank netlist' 'seconds' \
+	  'make test' 'the unit tests (ctest)' 'seconds after the build' \
+	  'make check' 'build, unit tests and every signoff configuration (CI)' 'about 23 to 27 minutes on 8 cores' \
+	  'make signoff' 'every signoff configuration' 'most of make check' \
+	  'make loop' 'the loop bench at CORNER (tt, ss_hot, ff_cold)' 'about 15 minutes a corner' \
+	  'make loop-transistor' 'the whole transistor loop for 600 ns at CORNER' 'about an hour a corner' \
+	  'make loop-behavioural' 'the settling run of the loop bench alone, at tt' 'not recorded' \
+	  'make blocks' 'every block testbench at CORNER or a crossing' 'not recorded' \
+	  'make flow' 'the logic through the OpenROAD flow' 'about 6 to 8 minutes' \
+	  'make tank-sweep' 'the tank capacitance sweep' 'not recorded' \
+	  'make bank-plot' 'the bank layout picture in doc/' 'not recorded' \
+	  'make clean' 'removes build/' 'seconds'
 
 setup:
 	.ci/setup
@@ -40,7 +89,8 @@ test: build
 check: test signoff
 
 # The loop bench (settling by the two-run substitute) at a corner, with its
-# stages shown as they start and a summary at the end (CORNER=tt, ss_hot or ff_cold)
+# stages shown as they start and a summary at the end (CORNER=tt, ss_hot or
+# ff_cold). Its waveforms are kept in build/loop/CORNER.
 loop: build extract
 	benches/loop_run.sh $(CORNER)
 
@@ -66,7 +116,6 @@ signoff: build layout extract
 # Every block's own testbench at one corner (CORNER=tt, ss_hot, ff_cold or a
 # crossing of benches/lib/header.sh)
 blocks: setup
-	@benches/lib/header.sh $(CORNER) > /dev/null
 	@for deck in $(BLOCK_BENCHES); do echo "== $$deck"; benches/run.sh $$deck $(CORNER) || exit 1; done
 
 # Tank capacitance sweep at 6.4 GHz; its recorded result is doc/tank_sweep.md
