@@ -51,7 +51,7 @@ help:
 	  'make test' 'the unit tests (ctest)' 'seconds after the build' \
 	  'make check' 'build, unit tests and every signoff configuration (CI)' 'about 23 to 27 minutes on 8 cores' \
 	  'make signoff' 'every signoff configuration' 'most of make check' \
-	  'make loop' 'the loop bench at CORNER (tt, ss_hot, ff_cold)' 'about 15 minutes a corner' \
+	  'make loop' 'the loop bench at CORNER (tt, ss_hot, ff_cold)' 'about 8 minutes a corner once built' \
 	  'make loop-transistor' 'the whole transistor loop for 600 ns at CORNER' 'about an hour a corner' \
 	  'make loop-behavioural' 'the settling run of the loop bench alone, at tt' 'not recorded' \
 	  'make blocks' 'every block testbench at CORNER or a crossing' 'not recorded' \

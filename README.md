@@ -256,8 +256,9 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 
 | command | what it does |
 |---|---|
+| `make help` | lists the make targets with their run times |
 | `make check` | the tests: builds everything (the Verilated logic too), runs the unit tests, runs `signoff run` on every configuration in `signoff/`, and prints the open items (this is what `.ci/run` calls, which then prints the run's CPU); 23 to 27 minutes on 8 cores and 146 to 165 core-minutes in four runs of one design (commits 1b27d98, bf428b3 and 43a73d0), so about 75 to 85 minutes on 2; the budget of 150 core-minutes is held in one run of the four (pending list, ci_time) |
-| `make loop` | the loop bench at a corner (`CORNER`, default tt): band search, settling run, ten transistor cycles and the model comparison, with a line for each stage as it starts and a summary at the end, about 15 minutes at tt on an idle machine |
+| `make loop` | the loop bench at a corner (`CORNER`, default tt): band search, settling run, ten transistor cycles and the model comparison, with a line for each stage as it starts and a summary at the end. The files that the summary names are kept in `build/loop/CORNER/`, which a run at another corner leaves in place. An unknown variable or corner stops it before the build. About 8 minutes a corner once built (7.9 minutes at tt and 7.1 at ff_cold in runs of commit a808dbd on the shared machine) |
 | `make loop-transistor` | the whole transistor loop settling from a 100 ps phase error for 600 ns (`CORNER`, `SETTLE_TIME`), about an hour a corner |
 | `make blocks` | every block's testbench at tt (`CORNER=ss_hot`, `ff_cold` or a crossing name of `benches/lib/header.sh` for the others) |
 | `make layout` | draws the capacitor bank into `build/gds/bank.gds` with `layout/bank.py` |
