@@ -11,7 +11,7 @@ LOCKED_CORNERS := tt ss_hot ff_cold
 # COMMAND LINE
 # Make ignores a variable that nothing reads, so an unknown name on the command
 # line (corner=ss_hot) stops here instead of running at the defaults.
-KNOWN_VARIABLES := CORNER SETTLE_TIME TRANSISTOR_SERIES PYTHON_EXE FLOW_HOME PDK_ROOT
+KNOWN_VARIABLES := CORNER SEEDS SETTLE_TIME TRANSISTOR_SERIES PYTHON_EXE FLOW_HOME PDK_ROOT
 given := $(foreach name,$(.VARIABLES),$(if $(filter command line,$(origin $(name))),$(name)))
 unknown := $(firstword $(filter-out $(KNOWN_VARIABLES),$(given)))
 ifneq ($(unknown),)
@@ -22,14 +22,14 @@ endif
 # CORNER
 # Checked while the Makefile is read, so that a wrong corner stops before the
 # build and the extraction. header.sh prints what it refused and why.
-ifneq ($(filter loop loop-transistor blocks,$(MAKECMDGOALS)),)
+ifneq ($(filter loop loop-transistor blocks pfd-seeds,$(MAKECMDGOALS)),)
 ifneq ($(shell benches/lib/header.sh '$(CORNER)' > /dev/null && echo known),known)
 $(error stopped before the build: benches/lib/header.sh refused corner '$(CORNER)')
 endif
 endif
-ifneq ($(filter loop loop-transistor,$(MAKECMDGOALS)),)
+ifneq ($(filter loop loop-transistor pfd-seeds,$(MAKECMDGOALS)),)
 ifeq ($(filter $(CORNER),$(LOCKED_CORNERS)),)
-$(error the loop runs at tt, ss_hot or ff_cold, not at '$(CORNER)'; the crossings are for make blocks)
+$(error the loop and the seed runs run at tt, ss_hot or ff_cold, not at '$(CORNER)'; the crossings are for make blocks)
 endif
 endif
 ifneq ($(filter loop-behavioural,$(MAKECMDGOALS)),)
