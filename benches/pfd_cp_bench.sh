@@ -15,8 +15,10 @@ measure=$root/build/bin/pllmeasure
 [ -x "$measure" ] || { echo "pfd_cp: $measure is not built" >&2; exit 1; }
 
 source "$root/benches/lib/sim.sh"
+source "$root/benches/lib/blocks.sh"
 
 reference_hz=200e6
+lock_hz=6.4e9
 period=5e-9
 fb_delay=1.9e-9               # first divider clock edge, after the release at 1 ns
 pfd_release=1.5e-9
@@ -288,9 +290,46 @@ gain=$("$measure" varactor-gain "$dir/gain.log" --inductance "$inductance" --fre
   { echo "pfd_cp: no oscillator gain from $dir/gain.log" >&2; exit 1; }
 kvco=$(figure_of kvco_max_mhz_v <<< "$gain")
 
+# LOCK POINT
+# The band that the logic's search picks for 6.4 GHz, from runs of the
+# oscillator test circuit at the bias block's vmid, and the vctrl where that
+# band runs at 6.4 GHz, linear between its runs on either side. The loop bench
+# searches the same way, so both benches read the error at one lock point.
+lock_point() {  # sets lock_band and lock_vctrl
+  local levels vmid table=$dir/oscillator.txt step point measured_vmid
+  plain_deck "$root/benches/blocks/bias_op.sp" "$dir/bias_op.sp" && simulate "$dir/bias_op.sp" &&
+    measured_vmid=$(figure_of vmid < "$dir/bias_op.log") &&
+    levels=$("$measure" bench-levels --vdd $vdd --vmid $measured_vmid) || return 1
+  vmid=$(level_of vmid) || return 1
+  : > "$table"
+  band_search "$table" $lock_hz || return 1
+  lock_band=$search_band
+  while step=$("$measure" lock-search "$table" --band $lock_band --freq $lock_hz --top $(level_of vctrl_high_v)); do
+    lock_vctrl=$(figure_of lock_vctrl <<< "$step" 2> /dev/null) && return 0
+    point=$(figure_of run_vctrl <<< "$step") || return 1
+    echo "$lock_band $point" > "$dir/lock_$point.txt"
+    run_oscillator_points lock_$point "$dir/lock_$point.txt" "$table" || return 1
+  done
+  return 1
+}
+
+# A sample's error is not the mismatch-free one that the loop is compared
+# with, so a sample skips the lock search, which is about a sixth of its CPU,
+# and prints no static_error_nomismatch_ps. Only a sample's header loads the
+# kit's mismatch sections (mos_tt_mismatch and the like).
+lock_vctrl=
+if ! grep -qi '^\.lib .*_mismatch' "$header"; then
+  lock_point || { echo "pfd_cp: no lock point at $lock_hz Hz" >&2; exit 1; }
+fi
+
 # FIGURES
 # Errors are signed as the loop's (feedback early is negative). Under mismatch
 # they are this sample's figures.
 "$measure" pump-figures <(printf "%s" "$results") --kvco $kvco --ref $reference_hz
+if [ -n "$lock_vctrl" ]; then
+  "$measure" zero-at <(printf "%s" "$results") --levels "$levels" --vctrl $lock_vctrl
+  echo "lock_band = $lock_band"
+  echo "lock_vctrl_v = $lock_vctrl"
+fi
 echo "$gain"
 bench_minutes

@@ -213,6 +213,31 @@ double local_gain(const std::vector<OscillatorRun>& runs, int band, double vctrl
   return (own[i + 1].frequency - own[i].frequency) / (own[i + 1].vctrl - own[i].vctrl);
 }
 
+LockStep lock_search(const std::vector<OscillatorRun>& runs, int band, double target, double vctrl_high,
+                     const FineGrid& grid) {
+  const auto own = band_runs(runs, band);
+  if (own.empty()) throw InputError("band " + std::to_string(band) + " has no oscillator run");
+  for (std::size_t i = 0; i + 1 < own.size(); ++i)
+    if ((own[i].frequency - target) * (own[i + 1].frequency - target) <= 0)
+      return {false, lock_vctrl(runs, band, target)};
+
+  std::vector<double> points{0.3, vctrl_high};
+  for (int k = 0; grid.first + k * grid.step < vctrl_high - grid.clearance; ++k)
+    points.push_back(grid.first + k * grid.step);
+  const bool upward = own.back().frequency < target;
+  const double edge = upward ? own.back().vctrl : own.front().vctrl;
+  double best = std::nan("");
+  for (const double x : points) {
+    const double beyond = upward ? x - edge : edge - x;
+    if (beyond < grid.spacing) continue;
+    if (std::isnan(best) || beyond < (upward ? best - edge : edge - best)) best = x;
+  }
+  if (std::isnan(best))
+    throw InputError("band " + std::to_string(band) + " stays " + (upward ? "below" : "above") +
+                     " the target over the control range");
+  return {true, best};
+}
+
 // DETECTOR
 double zero_charge_offset(double offset, double charge, double pump) {
   if (!(pump > 0.0)) throw InputError("the pump current must be positive");

@@ -101,6 +101,19 @@ double lock_vctrl(const std::vector<OscillatorRun>& runs, int band, double targe
 // beyond its runs
 double local_gain(const std::vector<OscillatorRun>& runs, int band, double vctrl);
 
+// One step of a band toward its lock point. While the band's runs all lie on
+// one side of the target, the next run is the nearest fine grid point or end of
+// the control range beyond them on the target's side. Once two runs lie on
+// either side, the step gives the lock vctrl between them. Frequency rises with
+// vctrl in every band.
+struct LockStep {
+  bool needs_run;
+  double vctrl;  // V, the point to run, or the lock vctrl once bracketed
+};
+
+LockStep lock_search(const std::vector<OscillatorRun>& runs, int band, double target, double vctrl_high,
+                     const FineGrid& grid = FineGrid());
+
 // DETECTOR
 // Feedback edge offset at zero pump charge, from one run and a nominal pump
 // current

@@ -1,5 +1,6 @@
 #include "pump_figures.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <sstream>
@@ -193,4 +194,24 @@ PumpFigures pump_figures(const std::vector<PumpLevel>& levels, double kvco_mhz_v
     figures.spur_dbc.push_back(spur);
   }
   return figures;
+}
+
+double zero_at(const std::vector<PumpLevel>& levels, const std::vector<double>& vctrl_levels, double vctrl) {
+  if (levels.empty() || levels.size() != vctrl_levels.size())
+    throw InputError(std::to_string(levels.size()) + " levels in the table against " +
+                     std::to_string(vctrl_levels.size()) + " control voltages");
+  const auto [lowest, highest] = std::minmax_element(vctrl_levels.begin(), vctrl_levels.end());
+  if (!(vctrl >= *lowest && vctrl <= *highest)) throw InputError("vctrl lies outside the levels");
+
+  double sum = 0.0;
+  for (std::size_t k = 0; k < levels.size(); ++k) {
+    double term = levels[k].zero_ps;
+    for (std::size_t j = 0; j < levels.size(); ++j) {
+      if (j == k) continue;
+      if (vctrl_levels[j] == vctrl_levels[k]) throw InputError("a control voltage is given twice");
+      term *= (vctrl - vctrl_levels[j]) / (vctrl_levels[k] - vctrl_levels[j]);
+    }
+    sum += term;
+  }
+  return sum;
 }

@@ -104,3 +104,7 @@ std::vector<PumpLevel> read_pump_levels(const std::string& path);
 double spur_dbc(double kvco_mhz_v, double ripple_mv, double reference_hz);
 
 PumpFigures pump_figures(const std::vector<PumpLevel>& levels, double kvco_mhz_v, double reference_hz);
+
+// The zero at one vctrl, on the polynomial through every level's zero. The
+// levels give each table row's vctrl in order, and vctrl must lie within them.
+double zero_at(const std::vector<PumpLevel>& levels, const std::vector<double>& vctrl_levels, double vctrl);

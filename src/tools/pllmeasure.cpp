@@ -49,6 +49,7 @@ const char* const usage =
     "       pllmeasure drive-amplitude --swing V\n"
     "       pllmeasure varactor-gain LOG --inductance H --freq HZ --points N\n"
     "       pllmeasure pump-figures TABLE --kvco MHZ_PER_V --ref HZ\n"
+    "       pllmeasure zero-at TABLE --levels 'V ...' --vctrl V\n"
     "       pllmeasure control-range --vdd V\n"
     "       pllmeasure pushing-point BANDS --vctrl-low V --vctrl-high V [--freq HZ] [--vctrl V]\n"
     "       pllmeasure run-extremes RUNS\n"
@@ -100,6 +101,7 @@ const char* const usage =
     "       pllmeasure window-points TABLE --low HZ --high HZ --top V [--band N]\n"
     "       pllmeasure band-search TABLE --target HZ --vmid V\n"
     "       pllmeasure lock-point TABLE --vmid V --freq HZ\n"
+    "       pllmeasure lock-search TABLE --band N --freq HZ --top V\n"
     "       pllmeasure oscillator-rows TABLE [--band N]\n"
     "       pllmeasure pump-rows LOG\n"
     "       pllmeasure detector-delay --delay S --offset S --charge C --pump A --step S\n"
@@ -480,6 +482,17 @@ int pump_figures_command(int argc, char** argv) {
   }
   std::printf("static_error_ps = %.2f\n", figures.worst_error_ps);
   std::printf("spur_dbc = %.2f\n", figures.worst_spur_dbc);
+  return 0;
+}
+
+int zero_at_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"levels", "vctrl"});
+  std::vector<double> vctrl_levels;
+  for (const auto& word : fields_of(arguments.has("levels") ? arguments.options.at("levels") : ""))
+    vctrl_levels.push_back(parse_number(word, "--levels"));
+  const double zero =
+      zero_at(read_pump_levels(arguments.positional[0]), vctrl_levels, arguments.required("vctrl"));
+  std::printf("static_error_nomismatch_ps = %.2f\n", zero);
   return 0;
 }
 
@@ -1019,6 +1032,18 @@ int lock_point_command(int argc, char** argv) {
   return 0;
 }
 
+int lock_search_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"band", "freq", "top"});
+  if (!arguments.has("band")) throw InputError("--band is required");
+  const auto step = lock_search(read_oscillator_table(arguments.positional[0]), band_option(arguments),
+                                arguments.positive("freq"), arguments.positive("top"));
+  if (step.needs_run)
+    print_as("run_vctrl", "%.2f", step.vctrl);
+  else
+    print_as("lock_vctrl", "%.4f", step.vctrl);
+  return 0;
+}
+
 int oscillator_rows_command(int argc, char** argv) {
   const auto arguments = parse_arguments(argc, argv, 1, {"band"});
   auto runs = read_oscillator_table(arguments.positional[0]);
@@ -1207,6 +1232,7 @@ int main(int argc, char** argv) {
       {"drive-amplitude", drive_amplitude_command},
       {"varactor-gain", varactor_gain_command},
       {"pump-figures", pump_figures_command},
+      {"zero-at", zero_at_command},
       {"control-range", control_range_command},
       {"pushing-point", pushing_point_command},
       {"run-extremes", run_extremes_command},
@@ -1253,6 +1279,7 @@ int main(int argc, char** argv) {
       {"window-points", window_points_command},
       {"band-search", band_search_command},
       {"lock-point", lock_point_command},
+      {"lock-search", lock_search_command},
       {"oscillator-rows", oscillator_rows_command},
       {"pump-rows", pump_rows_command},
       {"detector-delay", detector_delay_command},

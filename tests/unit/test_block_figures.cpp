@@ -230,6 +230,34 @@ int main() {
   CHECK(pllmeasure("lock-point " + quoted("blocks_oscillator.txt") + " --vmid 0.6 --freq 6.45e9").output ==
         "lock_band = 1\nlock_vctrl = 0.467\nlock_gain_hz_v = 3.000000e+08\n");
 
+  // LOCK SEARCH
+  // From the vmid run alone the search steps one grid point toward the target
+  // on each side, skips a point too near a run, and stops once two runs lie on
+  // either side of the target.
+  const auto above = lock_search({run(6, 0.6, 6.41e9)}, 6, 6.4e9, 0.9);
+  CHECK(above.needs_run);
+  CHECK_NEAR(above.vctrl, 0.5, 1e-12);
+  const auto below = lock_search({run(6, 0.6, 6.39e9)}, 6, 6.4e9, 0.9);
+  CHECK(below.needs_run);
+  CHECK_NEAR(below.vctrl, 0.7, 1e-12);
+  CHECK_NEAR(lock_search({run(6, 0.58, 6.39e9)}, 6, 6.4e9, 0.9).vctrl, 0.7, 1e-12);
+  CHECK_NEAR(lock_search({run(6, 0.6, 6.42e9), run(6, 0.5, 6.41e9)}, 6, 6.4e9, 0.9).vctrl, 0.4, 1e-12);
+  CHECK_NEAR(lock_search({run(6, 0.4, 6.41e9), run(6, 0.6, 6.42e9)}, 6, 6.4e9, 0.9).vctrl, 0.3, 1e-12);
+  CHECK_NEAR(lock_search({run(6, 0.8, 6.38e9), run(6, 0.6, 6.36e9)}, 6, 6.4e9, 0.84).vctrl, 0.84, 1e-12);
+  const auto bracketed = lock_search({run(6, 0.6, 6.42e9), run(6, 0.5, 6.38e9)}, 6, 6.4e9, 0.9);
+  CHECK(!bracketed.needs_run);
+  CHECK_NEAR(bracketed.vctrl, 0.55, 1e-12);
+  const auto table_lock = lock_search(table, 1, 6.45e9, 0.9);
+  CHECK(!table_lock.needs_run);
+  CHECK_NEAR(table_lock.vctrl, 0.3 + 0.05 / 0.3, 1e-12);
+  CHECK_THROWS(lock_search({run(6, 0.3, 6.36e9), run(6, 0.9, 6.39e9)}, 6, 6.4e9, 0.9));
+  CHECK_THROWS(lock_search({run(6, 0.3, 6.41e9), run(6, 0.9, 6.5e9)}, 6, 6.4e9, 0.9));
+  CHECK_THROWS(lock_search({run(5, 0.6, 6.41e9)}, 6, 6.4e9, 0.9));
+  const std::string lock_runs = file("lock.txt", "6 0.6 6.41e9 0.75 0.51\n4 0.6 6.5e9 0.77 0.52\n");
+  CHECK(pllmeasure("lock-search " + lock_runs + " --band 6 --freq 6.4e9 --top 0.9").output == "run_vctrl = 0.50\n");
+  CHECK(pllmeasure("lock-search " + quoted("blocks_oscillator.txt") + " --band 1 --freq 6.45e9 --top 0.9").output ==
+        "lock_vctrl = 0.4667\n");
+
   // DETECTOR
   // A 1 fC charge at 200 uA is 5 ps of offset. The second run goes 15 ps past
   // the zero-charge point, away from the first run.
@@ -427,6 +455,9 @@ int main() {
       "window-points " + quoted("blocks_oscillator.txt") + " --low 6.24e9 --high 6.56e9",
       "band-search " + quoted("blocks_oscillator_twice.txt") + " --target 6.4e9 --vmid 0.6",
       "lock-point " + quoted("blocks_oscillator.txt") + " --vmid 0.55 --freq 6.4e9",
+      "lock-search " + quoted("blocks_oscillator.txt") + " --freq 6.45e9 --top 0.9",
+      "lock-search " + quoted("blocks_oscillator.txt") + " --band 3 --freq 6.45e9 --top 0.9",
+      "lock-search " + quoted("blocks_oscillator_garbled.txt") + " --band 1 --freq 6.45e9 --top 0.9",
       "oscillator-rows " + quoted("missing.txt"),
       "pump-rows " + quoted("blocks_isf.txt"),
       "detector-delay --delay 2.6e-9 --offset 1e-11 --charge 1e-15 --pump 0 --step 15e-12",

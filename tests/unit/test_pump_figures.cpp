@@ -171,6 +171,23 @@ int main() {
   CHECK_NEAR(pump_figures(rising, 500, 200e6).worst_error_ps, 3.0, 1e-12);
   CHECK_NEAR(pump_figures(rising, 500, 200e6).worst_spur_dbc, -68.5193746454, 1e-9);
 
+  // ZERO AT THE LOCK VCTRL
+  // Zeros on a line of 20 ps/V give 1 ps at 0.45 V, in any order of the
+  // levels. The table's zeros (-5, 3 and 4 ps) lie on a parabola through 1.11 ps
+  // at 0.5 V, and each level gives back its own zero.
+  const std::vector<PumpLevel> line = {{"0p3", -4.0, 180, 0.1, 350}, {"mid", 2.0, 180, 0.1, 350},
+                                       {"high", 8.0, 180, 0.1, 350}};
+  CHECK_NEAR(zero_at(line, {0.3, 0.6, 0.9}, 0.45), -1.0, 1e-12);
+  const std::vector<PumpLevel> reordered = {line[2], line[0], line[1]};
+  CHECK_NEAR(zero_at(reordered, {0.9, 0.3, 0.6}, 0.45), -1.0, 1e-12);
+  CHECK_NEAR(zero_at(table, {0.3, 0.6, 0.9}, 0.5), 10.0 / 9.0, 1e-12);
+  CHECK_NEAR(zero_at(table, {0.3, 0.6, 0.9}, 0.9), 4.0, 1e-12);
+  CHECK_NEAR(zero_at(table, {0.3, 0.6, 0.9}, 0.3), -5.0, 1e-12);
+  CHECK_THROWS(zero_at(table, {0.3, 0.6, 0.9}, 0.95));
+  CHECK_THROWS(zero_at(table, {0.3, 0.6}, 0.5));
+  CHECK_THROWS(zero_at(table, {0.3, 0.6, 0.6}, 0.5));
+  CHECK_THROWS(zero_at({}, {}, 0.5));
+
   CHECK_THROWS(read_pump_levels(case_path("pump_levels_garbled.txt")));
   CHECK_THROWS(read_pump_levels(case_path("missing.txt")));
   CHECK_THROWS(pump_figures({}, 500, 200e6));
@@ -204,7 +221,15 @@ int main() {
                 "static_error_ps = 5.00\nspur_dbc = -68.52\n",
                 __LINE__);
 
+  expect_output("zero-at " + quoted("pump_levels.txt") + " --levels '0.3 0.6000 0.9000' --vctrl 0.5",
+                "static_error_nomismatch_ps = 1.11\n", __LINE__);
+
   expect_failure("pump-levels --vdd 1.2", __LINE__);
+  expect_failure("zero-at " + quoted("pump_levels.txt") + " --levels '0.3 0.6' --vctrl 0.5", __LINE__);
+  expect_failure("zero-at " + quoted("pump_levels.txt") + " --levels '0.3 0.6 0.9' --vctrl 0.2", __LINE__);
+  expect_failure("zero-at " + quoted("pump_levels.txt") + " --levels '0.3 x 0.9' --vctrl 0.5", __LINE__);
+  expect_failure("zero-at " + quoted("pump_levels_garbled.txt") + " --levels '0.3 0.6 0.9' --vctrl 0.5", __LINE__);
+  expect_failure("zero-at " + quoted("pump_levels.txt") + " --levels '0.3 0.6 0.9'", __LINE__);
   expect_failure("pump-levels --vdd 0.5 --margin 0.3", __LINE__);
   expect_failure("vctrl-sweep --vdd 1.2 --margin 0.3 --steps 2.5", __LINE__);
   expect_failure("staircase-shifts --first x --centre -5 --step 10", __LINE__);
