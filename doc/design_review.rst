@@ -326,3 +326,71 @@ Model and drawn bank
        loop and pfd_cp benches and the tank sweep, and pllmeasure freq
        --settled in each of them. Loop bench figures osc_model_ghz and
        osc_behavioural_ghz.
+
+Standby plan and detector drivers
+---------------------------------
+
+The standby plan and the planned detector drivers were read again before
+either was built, looking for faults at mode changes and at the limits of the
+release. Nothing was simulated for this reading. The vctrl swings are
+closed-form responses of the linear loop, and the driver delays come from the
+kit's typical and slow Liberty tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 25
+     - The tail bypass of finding 20 has no logic output and no port, and
+       the oscillator still holds the RC one-shot. After a 0.25 µs standby
+       at ff_cold the tail carries 1.40 mA at release against 1.98 mA. The
+       model starts the oscillator at f(band, vctrl) restart_s after vco_en
+       whatever the standby's length, so its relock passes where the
+       transistors fail.
+     - high
+     - A flopped logic output, tail_bypass, high in STANDBY and RESTART and
+       low from ARM on, closes the bypass and holds the tail filter in a
+       defined state. The model takes the oscillator's frequency offset
+       against time after vco_en from transistor restart decks after a
+       short and a long standby.
+     - Not built yet: standby, relock and model_inputs stand in the pending
+       list. The tests will be the restart decks at each corner, the model's
+       relock_us and relock_short_us, and a recorded transistor exit at
+       ff_cold after 0.25 µs.
+   * - 26
+     - The first feedback edge after release comes 1.0 to 1.6 ns after its
+       reference edge, about 2 ns at slow with the logic's clock tree. A
+       linear loop answers with vctrl 0.33 to 0.58 V above its held value,
+       out of the control range from most lock points, where the pump's
+       replica amplifier rails.
+     - medium
+     - The release is timed so that the detector's first comparison pairs a
+       reference edge with the first feedback edge within ±0.5 ns at every
+       corner. The whole path is measured, not summed, and the model's
+       tables reach from 0 to vdd.
+     - Not built yet: release_latency and relock stand in the pending list.
+       The test will be the model bench's measured release error and
+       relock_us at the highest and lowest lock vctrl at every corner,
+       beside recorded transistor exits.
+   * - 27
+     - Drivers of ten times the kit cell's W·L on the kit flip-flops'
+       outputs add 70 to 110 ps and a σ of 4 to 9 ps on the down path, and
+       one common turn-off node of 68 fF on the kit a21oi slows its fall to
+       304 ps, so the both-on time would not shrink. The dump amplifier's
+       offset adds 2 to 3 ps of σ that no budget listed.
+     - medium
+     - The flip-flops' own spread was measured first and dominated, so the
+       detector is built of the project's own dynamic latches. Both
+       switches are turned off from one node, driven by an own buffer,
+       through one own NOR2 each (and an inverter on the up side), before
+       the latches are cleared. The dump amplifier's pairs are sized for
+       an offset σ of at most 1 mV and it runs at three times the current.
+     - pfd_cp bench's static error with 10 samples at tt, and the recorded
+       runs of 30 seeds at tt and ss_hot with make pfd-seeds (note on the
+       static phase error over seeds). Rows dead_zone and dead_zone_pulses
+       on the detector bench at every corner.
