@@ -41,8 +41,8 @@ xsw3 sp3 band3 sn3 vss sg13_lv_nmos w=10u l=0.13u ng=1 m=8    $ 8 unit switches
 * vss through the same resistors for full gate drive, and the vmid path is
 * opened so that no static current flows into vmid.
 .subckt bank_unit tankp tankn sp sn mid vss
-xcp tankp sp cap_cmim w=3.5u l=3.5u          $ 18 fF, three band steps in the fine range at ss_hot
-xcn tankn sn cap_cmim w=3.5u l=3.5u
+xcp tankp sp cap_cmim w=4u l=3.5u            $ 21 fF, covers the crossings and keeps three steps of fine range at ss_hot
+xcn tankn sn cap_cmim w=4u l=3.5u
 xrp sp mid vss rppd w=0.5u l=24u b=3         $ 50 kohm, little loss beside the unit
 xrn sn mid vss rppd w=0.5u l=24u b=3
 .ends bank_unit

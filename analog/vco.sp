@@ -30,7 +30,7 @@ xpairp tankp tankn tail vss sg13_lv_nmos w=40u l=0.13u ng=20       $ gm well abo
 xpairn tankn tankp tail vss sg13_lv_nmos w=40u l=0.13u ng=20
 
 * FIXED TANK CAPACITANCE
-xpad tankp tankn cap_cmim w=10.42u l=10.42u                         $ 163 fF, centres the bands on 6.4 GHz with the drawn bank
+xpad tankp tankn cap_cmim w=10.07u l=10.07u                         $ 152 fF, centres the bands on 6.4 GHz with the drawn bank
 
 * VARACTORS
 * Gates AC-coupled to the tank and biased from varbias, source and drain on

@@ -31,8 +31,9 @@ LAYERS = {
 
 BITS = 4
 RING = 0.8
-UNIT_PITCH = 5.0           # one unit column, MIM 3.5 um and its Metal5 plate 4.7 um
-MIM_SIDE = 3.5             # 18 fF, the schematic's unit
+MIM_WIDTH = 4.0            # the schematic's unit, 21 fF
+MIM_HEIGHT = 3.5
+UNIT_PITCH = MIM_WIDTH + 1.5           # one unit column, 0.3 um between the Metal5 plates
 MIM_Y = 9.6                # lower edge of the p side's MIM
 PLATE_Y = (8.2, 13.9)      # switch node on Metal5, from the switch's via stack over the unit
 RAIL_Y = (9.8, 12.9)       # tank rail on TopMetal2 over the unit row
@@ -44,10 +45,10 @@ CHANNEL_Y = 15.9           # first channel line on Metal2, then 0.6 um pitch
 CHANNEL = ["vss", "mid0", "mid1", "mid2", "mid3"]
 RESISTOR_Y = 19.4          # rppd origin, terminals at the lower end
 BUS = ["vss", "band0", "band1", "band2", "band3", "mid0", "mid1", "mid2", "mid3"]
-BUS_X = 76.0               # first bus line, beside the last unit
-CONTROL_X = 83.0
+BUS_X = ((1 << BITS) - 1) * UNIT_PITCH + 1.0    # first bus line, beside the last unit
+CONTROL_X = BUS_X + 7.0
 CONTROL_Y = [-5.6, -2.8, 0.0, 2.8]
-RING_BOX = (-4.0, -46.5, 93.0, 46.5)
+RING_BOX = (-4.0, -46.5, CONTROL_X + 10.0, 46.5)
 
 
 class Drawing:
@@ -109,7 +110,7 @@ def bit_of_unit():
 
 # UNIT COLUMN
 def unit(d, x, bit, trans):
-    d.place("cmim", x + 0.75, MIM_Y, trans, w=f"{MIM_SIDE}u", l=f"{MIM_SIDE}u")
+    d.place("cmim", x + 0.75, MIM_Y, trans, w=f"{MIM_WIDTH:g}u", l=f"{MIM_HEIGHT:g}u")
     centre = x + UNIT_PITCH / 2
     d.box("TopVia2", centre - 0.45, MIM_Y + 1.3, centre + 0.45, MIM_Y + 2.2, trans)
 

@@ -16,6 +16,7 @@ The first drawing of the capacitor bank passed DRC and LVS, but its extracted ne
 - The pull-downs are gone. The bank's control now pulls mid to vss when the bit is on (xpull, 0.3 um), so an on unit's switch nodes reach vss through its bias resistors, which carry no current.
 - The tap from the switch node to the bias resistor climbs on Metal5.
 - The extracted bank still adds about 17 fF to the off state and 6 fF to the on state. The fixed tank capacitor went from 170 fF to 163 fF (10.42 um square), which puts the margins of band_high at ss_hot and of band_low at ff_cold near 1.2 and 1.5%.
+- The unit has since grown to 4.0 × 3.5 µm and the fixed tank capacitor shrunk to 152 fF, so that coverage holds at the crossings (note on band coverage missed at the crossings). The results below are those of the 3.5 µm unit.
 
 ## Results
 
