@@ -14,6 +14,15 @@ double mean_frequency(const std::vector<double>& edges) {
   return static_cast<double>(edges.size() - 1) / span;
 }
 
+double mean_frequency_both(const std::vector<double>& rising, const std::vector<double>& falling) {
+  std::vector<double> edges(rising);
+  edges.insert(edges.end(), falling.begin(), falling.end());
+  std::sort(edges.begin(), edges.end());
+  for (std::size_t i = 1; i < edges.size(); ++i)
+    if (!(edges[i] > edges[i - 1])) throw InputError("two crossings at one time");
+  return 0.5 * mean_frequency(edges);
+}
+
 double amplitude(const std::vector<double>& time, const std::vector<double>& value, double from, double to) {
   if (time.size() != value.size()) throw InputError("time and value differ in length");
   bool seen = false;

@@ -174,17 +174,23 @@ void print(const char* name, int value) { std::printf("%s = %d\n", name, value);
 
 // SUBCOMMANDS
 int frequency_command(int argc, char** argv) {
-  const auto arguments = parse_arguments(argc, argv, 2, {"from", "to", "level", "settled"});
+  const auto arguments = parse_arguments(argc, argv, 2, {"from", "to", "level", "settled", "both-edges"});
   const auto waveform = read_wrdata(arguments.positional[0]);
   const auto signal = waveform.signal(arguments.positional[1]);
   const double from = arguments.number("from", waveform.time().front());
   const double to = arguments.number("to", waveform.time().back());
   if (!(from < to)) throw InputError("--from must be earlier than --to");
 
-  const auto edges = crossings(waveform.time(), signal, arguments.number("level", 0.0), Edge::rising, from, to);
-  const double frequency = mean_frequency(edges);
-  print("freq_hz", frequency);
-  print("cycles", static_cast<int>(edges.size()) - 1);
+  const double level = arguments.number("level", 0.0);
+  const auto edges = crossings(waveform.time(), signal, level, Edge::rising, from, to);
+  if (arguments.has("both-edges")) {
+    const auto falling = crossings(waveform.time(), signal, level, Edge::falling, from, to);
+    print("freq_hz", mean_frequency_both(edges, falling));
+    print("half_cycles", static_cast<int>(edges.size() + falling.size()) - 1);
+  } else {
+    print("freq_hz", mean_frequency(edges));
+    print("cycles", static_cast<int>(edges.size()) - 1);
+  }
 
   // An oscillator's frequency counts only once its amplitude has settled: the
   // two halves of the window must swing alike.

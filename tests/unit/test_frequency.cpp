@@ -43,6 +43,21 @@ int main() {
   CHECK_THROWS(amplitude_halves(time, value, 10e-9, 5e-9));
   CHECK_THROWS(amplitude_halves(time, std::vector<double>(time.size(), 0.3), 5e-9, 10e-9).change_pct());
 
+  // BOTH EDGES
+  // A 0.5 ns window of a 5.67 GHz sine holds two rising crossings when one
+  // falls just before it, and both edges still give its frequency, not twice it.
+  const double slow = 5.67e9;
+  std::vector<double> slow_value;
+  for (double t : time) slow_value.push_back(std::sin(2 * pi * slow * (t - 2.49e-9)));
+  const auto slow_rising = crossings(time, slow_value, 0.0, Edge::rising, 2.5e-9, 3.0e-9);
+  const auto slow_falling = crossings(time, slow_value, 0.0, Edge::falling, 2.5e-9, 3.0e-9);
+  CHECK(slow_rising.size() == 2);
+  CHECK_THROWS(mean_frequency(slow_rising));
+  CHECK_NEAR(mean_frequency_both(slow_rising, slow_falling), slow, 1e-4 * slow);
+  CHECK_NEAR(mean_frequency_both(slow_falling, slow_rising), slow, 1e-4 * slow);
+  CHECK_THROWS(mean_frequency_both({1e-9}, {}));
+  CHECK_THROWS(mean_frequency_both({1e-9, 2e-9}, {1e-9}));
+
   // TOO FEW EDGES
   CHECK_THROWS(mean_frequency({1e-9, 2e-9}));
   CHECK_THROWS(mean_frequency(crossings(time, value, 1.5, Edge::rising)));

@@ -22,9 +22,12 @@ Sample 3 misses the 30 ps row. At ss_hot, sample 2 of a two-sample run gives 36.
 
 ## Cause
 
-The spread comes from the timing of the switch edges. At vmid in sample 2 the down switch closed 5.2 ps earlier and opened 10.8 ps later, relative to the up switch, than without mismatch (gate crossings at the pump switches, after attempt 2). Both lengthen the down pulse, which the loop must answer with a later feedback edge. The reference-to-switch paths are about 250 ps long and the reset-to-switch paths about 600 ps, all in 0.13 um kit cells. The kit's mismatch model gives every device a length spread of 2 nm and a width spread of 4 nm that do not shrink with area, so a few percent of delay spread per path remains whatever the cell's drive strength, which is why attempt 3 moved the samples both ways. The pump current mismatch adds a few picoseconds more through the 350 ps both-on time.
+The spread comes from the timing of the switch edges. At vmid in sample 2 the down switch closed 5.2 ps earlier and opened 10.8 ps later, relative to the up switch, than without mismatch (gate crossings at the pump switches, after attempt 2). Both lengthen the down pulse, which the loop must answer with a later feedback edge. The reference-to-switch paths are about 250 ps long and the reset-to-switch paths about 600 ps, all in 0.13 um kit cells.
 
-## Next steps
+The kit's threshold and mobility mismatch shrink with area (3.9 and 2.2 mV·um for NMOS and PMOS threshold, 0.5 and 0.33 %·um for mobility, over the square root of W·L), and only the 2 nm length and 4 nm width spreads do not. In the kit cells' 0.42 to 1.12 um by 0.13 um devices the threshold spread is 10 to 17 mV, and it carries most of each stage's delay spread. The _2 cells of attempt 3 are wider but keep the 0.13 um length and the flip-flops' small internal devices, so they gave a few samples less spread and others more. The pump current mismatch adds a few picoseconds more through the 350 ps both-on time.
 
-- Fewer stages between the flip-flops and the switches, and a turn-off that reaches both switches from one node, so that less of each path can differ.
-- Longer-channel devices in the detector's output stages, which the kit cells cannot give.
+A later run over 30 seeds measured each stage's delay (note on the static phase error over many seeds, and note on the detector of own latches). The flip-flops carried the spread: about 3.5 ps of sigma from clock to Q_N and about 4.5 ps from reset to Q_N at tt, against 1 to 1.7 ps for each kit gate after them.
+
+## Fix
+
+The detector was rebuilt of the project's own latches and drivers, with both switches turned off from one node (note on the detector of own latches).
