@@ -22,12 +22,12 @@ endif
 # CORNER
 # Checked while the Makefile is read, so that a wrong corner stops before the
 # build and the extraction. header.sh prints what it refused and why.
-ifneq ($(filter loop loop-transistor blocks pfd-seeds,$(MAKECMDGOALS)),)
+ifneq ($(filter loop loop-transistor blocks pfd-seeds pfd-paths,$(MAKECMDGOALS)),)
 ifneq ($(shell benches/lib/header.sh '$(CORNER)' > /dev/null && echo known),known)
 $(error stopped before the build: benches/lib/header.sh refused corner '$(CORNER)')
 endif
 endif
-ifneq ($(filter loop loop-transistor pfd-seeds,$(MAKECMDGOALS)),)
+ifneq ($(filter loop loop-transistor pfd-seeds pfd-paths,$(MAKECMDGOALS)),)
 ifeq ($(filter $(CORNER),$(LOCKED_CORNERS)),)
 $(error the loop and the seed runs run at tt, ss_hot or ff_cold, not at '$(CORNER)'; the crossings are for make blocks)
 endif
@@ -110,6 +110,13 @@ SEEDS ?= 30
 .PHONY: pfd-seeds
 pfd-seeds: build extract
 	benches/pfd_cp_seeds.sh $(CORNER) $(SEEDS)
+
+# The detector's stage delays (benches/pfd_paths.sp) over SEEDS mismatch seeds
+# at a corner, three runs at a time, with each figure's spread in
+# build/pfd_paths_CORNER.txt
+.PHONY: pfd-paths
+pfd-paths: build
+	benches/pfd_paths.sh $(CORNER) $(SEEDS)
 
 # The logic through the stock OpenROAD flow, with the flow bench's figures
 # (work in build/flow)

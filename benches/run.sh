@@ -2,12 +2,13 @@
 # Runs a bench deck by hand at one corner: benches/run.sh DECK [CORNER] [FOLDER]
 # The deck carries no models. The copy run here gets the corner's header after
 # its title line, and its relative includes and $ROOT are made absolute.
-# Measures that the deck expects to fail are named in MAY_FAIL.
+# Measures that the deck expects to fail are named in MAY_FAIL, and
+# MISMATCH_SEED=K runs it with the kit's mismatch at seed K.
 set -eu
 [ $# -ge 1 ] || { echo "usage: benches/run.sh DECK [CORNER] [FOLDER]" >&2; exit 2; }
 deck=$(realpath "$1"); corner=${2:-tt}
 root=$(cd "$(dirname "$0")/.." && pwd)
-header=$("$root/benches/lib/header.sh" "$corner")
+header=$("$root/benches/lib/header.sh" "$corner" ${MISMATCH_SEED:+"$MISMATCH_SEED"})
 name=$(basename "$deck" .sp)
 folder=$(realpath -m "${3:-$root/build/run/${name}_$corner}")
 

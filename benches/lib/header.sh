@@ -1,8 +1,10 @@
 #!/usr/bin/env bash
-# Model header for running a deck by hand at a locked corner or a crossing.
-# Under signoff the same lines come from $SIGNOFF_HEADER.
+# Model header for running a deck by hand at a locked corner or a crossing,
+# benches/lib/header.sh [CORNER] [SEED], with the kit's mismatch when a seed is
+# given. Under signoff the same lines come from $SIGNOFF_HEADER.
 set -eu
 corner=${1:-tt}
+seed=${2:-}
 
 # LOCKED CORNERS
 #         mos  passive  dio  vdd   temp
@@ -40,16 +42,27 @@ if [ -z "$row" ]; then
 fi
 read -r _ mos passive dio vdd temp <<< "$row"
 
+# MISMATCH
+# The diode library has no mismatch sections, so dio keeps its corner.
+mismatch=
+if [ -n "$seed" ]; then
+  if ! [[ $seed =~ ^[1-9][0-9]{0,8}$ ]]; then
+    echo "header.sh: mismatch seed '$seed' is not a whole number from 1 up" >&2
+    exit 2
+  fi
+  mismatch=_mismatch
+fi
+
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 cat <<END
-.lib $models/cornerMOSlv.lib mos_$mos
-.lib $models/cornerMOShv.lib mos_$mos
-.lib $models/cornerRES.lib res_$passive
-.lib $models/cornerCAP.lib cap_$passive
-.lib $models/cornerHBT.lib hbt_$passive
+.lib $models/cornerMOSlv.lib mos_$mos$mismatch
+.lib $models/cornerMOShv.lib mos_$mos$mismatch
+.lib $models/cornerRES.lib res_$passive$mismatch
+.lib $models/cornerCAP.lib cap_$passive$mismatch
+.lib $models/cornerHBT.lib hbt_$passive$mismatch
 .lib $models/cornerDIO.lib dio_$dio
 .include $models/sg13g2_bondpad.lib
-.option seed=1
+.option seed=${seed:-1}
 .temp $temp
 .param vdd=$vdd
 END

@@ -1,6 +1,7 @@
 #include "seed_spread.hpp"
 
 #include <cmath>
+#include <map>
 
 #include "block_figures.hpp"
 #include "input_error.hpp"
@@ -40,6 +41,36 @@ double correlation(const std::vector<double>& x, const std::vector<double>& y) {
   }
   if (sxx == 0.0 || syy == 0.0) throw InputError("a list without spread has no correlation");
   return sxy / std::sqrt(sxx * syy);
+}
+
+// FIGURES OVER RUNS
+std::vector<FigureSpread> figure_spreads(const std::vector<std::string>& paths) {
+  if (paths.size() < 2) throw InputError("a spread over runs needs at least two logs");
+
+  std::vector<std::string> names;
+  std::map<std::string, std::vector<double>> values;
+  for (std::size_t k = 0; k < paths.size(); ++k) {
+    std::map<std::string, double> log;
+    for (const auto& [name, text] : read_figures(paths[k]).entries) {
+      const double value = parse_number(text, paths[k] + " " + name);
+      if (!log.emplace(name, value).second) throw InputError(paths[k] + ": " + name + " is given twice");
+      if (k == 0) names.push_back(name);
+    }
+
+    // A name that one log lacks would leave its spread over fewer runs.
+    for (const auto& name : names)
+      if (!log.count(name)) throw InputError(paths[k] + ": no figure " + name + ", which " + paths[0] + " has");
+    for (const auto& [name, value] : log) {
+      if (!values.count(name) && k > 0)
+        throw InputError(paths[k] + ": figure " + name + ", which " + paths[0] + " lacks");
+      values[name].push_back(value);
+    }
+  }
+  if (names.empty()) throw InputError(paths[0] + ": no 'name = number' lines");
+
+  std::vector<FigureSpread> spreads;
+  for (const auto& name : names) spreads.push_back({name, spread_of(values[name])});
+  return spreads;
 }
 
 // PFD_CP SAMPLES

@@ -18,6 +18,17 @@ Spread spread_of(const std::vector<double>& values);
 // Pearson's coefficient of two equally long lists
 double correlation(const std::vector<double>& x, const std::vector<double>& y);
 
+// FIGURES OVER RUNS
+struct FigureSpread {
+  std::string name;
+  Spread spread;
+};
+
+// The spread of every 'name = number' line over the logs, in the first log's
+// order. Every log must hold the same names, each once, and there must be at
+// least two logs.
+std::vector<FigureSpread> figure_spreads(const std::vector<std::string>& paths);
+
 // PFD_CP SAMPLES
 // The pfd_cp bench names its control voltages 0p3, mid and high.
 extern const std::vector<std::string> error_levels;

@@ -119,6 +119,7 @@ const char* const usage =
     "       pllmeasure amp-range TABLE --low HZ --high HZ\n"
     "       pllmeasure cold-lock-worst REF_HZ FIGURES [REF_HZ FIGURES ...]\n"
     "       pllmeasure seed-spread SAMPLE LOG SAMPLE LOG [SAMPLE LOG ...]\n"
+    "       pllmeasure figure-spread LOG LOG [LOG ...]\n"
     "SIGNAL is a wrdata column (v(out)) or a difference of two (v(outp)-v(outn)).\n"
     "Exit status: 0 measured, 2 bad input, 3 phase measured but never settled, 1 internal failure.\n";
 
@@ -1238,6 +1239,23 @@ int seed_spread_command(int argc, char** argv) {
   return 0;
 }
 
+// Mean, sample sigma and worst of every figure over runs, one row a figure.
+// They are printed to two decimals, as seed-spread does, so the figures should
+// come in units such as ps, fC or mV.
+int figure_spread_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, argc - 2, {});
+  const auto spreads = figure_spreads(arguments.positional);
+
+  int width = 6;
+  for (const auto& figure : spreads) width = std::max(width, static_cast<int>(figure.name.size()));
+  std::printf("# %-*s %4s %12s %12s %12s\n", width - 2, "figure", "n", "mean", "sigma", "worst");
+  for (const auto& figure : spreads)
+    std::printf("%-*s %4d %12s %12s %12s\n", width, figure.name.c_str(), figure.spread.count,
+                printed("%.2f", figure.spread.mean).c_str(), printed("%.2f", figure.spread.sigma).c_str(),
+                printed("%.2f", figure.spread.worst).c_str());
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -1324,6 +1342,7 @@ int main(int argc, char** argv) {
       {"amp-range", amp_range_command},
       {"cold-lock-worst", cold_lock_worst_command},
       {"seed-spread", seed_spread_command},
+      {"figure-spread", figure_spread_command},
   };
   if (argc < 2 || !commands.count(argv[1])) {
     std::fputs(usage, stderr);
