@@ -40,3 +40,53 @@ We note the following:
 ## After
 
 The after figures follow the detector change, from the same target at tt and ss_hot with 30 seeds.
+
+## Path delays over seeds
+
+The static error follows the timing of the two output switches, so we time every stage of the up and down paths over mismatch seeds. benches/pfd_paths.sp drives ref and fb through their own refbufs from equal sources, so the offset is zero, and holds vctrl at vdd/2 (vmid) with a source. It times the second reference cycle, whose edges reach the detector near 6.2 ns, at the 50% crossings of vdd. Every figure is in ps except charge_fc (net charge into vctrl from 5.5 to 10.5 ns, in fC) and dump_offset_mv (dump node less vctrl, averaged from 5.6 to 6.1 ns before the pulse, in mV).
+
+`make pfd-paths CORNER=tt SEEDS=30` runs the deck once for each seed 1 to SEEDS through benches/run.sh with MISMATCH_SEED set, which loads the kit's mismatch sections with `.option seed=K`. It runs three at a time at nice 5, one folder a seed (build/run/pfd_paths_CORNER_seedK), and once more without mismatch. `pllmeasure figure-spread` reads the figures of every seed and writes the mean, σ (n - 1) and worst of each to build/pfd_paths_CORNER.txt. A seed that lacks a figure or holds a garbled one stops the summary. Each run took 3.6 to 4.0 CPU seconds, and the target about a minute.
+
+The stages of the two detectors are not the same, so each figure spans the following nodes.
+
+| figure | after (own latches and drivers) | before (kit flip-flops, kit gates) |
+|---|---|---|
+| up_latch_ps | ref rising to upb falling (up latch) | ref rising to the up flip-flop's Q_N falling |
+| dn_latch_ps | fb rising to dnb falling (down latch) | fb rising to dnb (Q_N) falling |
+| up_driver_ps | upb falling to upgate falling (NOR2 and inverter) | Q_N falling to upgate falling (inverter and NAND2) |
+| dn_driver_ps | dnb falling to dngate rising (NOR2) | dnb falling to dngate rising (NOR2) |
+| reset_ps | later of upb and dnb falling to turnoff rising (set-both gate, inverter and NAND2) | later Q_N falling to resetb falling (flip-flop and a21oi) |
+| up_off_ps | turnoff rising to upgate rising (NOR2 and inverter) | resetb falling to upgate rising (flip-flop reset, inverter and NAND2) |
+| dn_off_ps | turnoff rising to dngate falling (NOR2) | resetb falling to dngate falling (flip-flop reset and NOR2) |
+| on_skew_ps | ref to upgate falling less fb to dngate rising | the same |
+| off_skew_ps | upgate rising less dngate falling | the same |
+| both_on_ps | time both output switches are on | the same |
+
+After is `make pfd-paths` with SEEDS=30 at tt and ss_hot on commit 7a64581. Before is the same deck with its two instance lines and two probes changed for the detector and pump of commit ec5a5a2 (the up flip-flop's internal Q_N in place of upb, resetb falling in place of turnoff rising), run through benches/run.sh with MISMATCH_SEED 1 to 30 and summarised by the same `pllmeasure figure-spread`. That adapted deck is not kept in the repository. Both come from the schematic.
+
+| figure | tt before mean | tt before σ | tt after mean | tt after σ | ss_hot before mean | ss_hot before σ | ss_hot after mean | ss_hot after σ |
+|---|---|---|---|---|---|---|---|---|
+| up_latch_ps | 154.55 | 3.61 | 40.93 | 0.28 | 215.43 | 5.14 | 58.76 | 0.38 |
+| dn_latch_ps | 174.26 | 3.18 | 37.15 | 0.37 | 243.40 | 4.60 | 53.50 | 0.52 |
+| up_driver_ps | 99.50 | 2.39 | 143.91 | 0.80 | 140.17 | 3.32 | 197.57 | 1.12 |
+| dn_driver_ps | 74.70 | 1.09 | 84.30 | 0.60 | 105.44 | 1.44 | 113.63 | 0.80 |
+| reset_ps | 125.44 | 5.36 | 337.66 | 3.51 | 175.33 | 7.65 | 458.75 | 4.50 |
+| up_off_ps | 318.88 | 5.03 | 108.10 | 1.00 | 451.04 | 7.18 | 151.02 | 1.32 |
+| dn_off_ps | 303.42 | 5.12 | 81.22 | 1.15 | 429.30 | 7.31 | 114.87 | 1.46 |
+| on_skew_ps | 5.09 | 5.56 | 63.38 | 1.16 | 6.76 | 7.86 | 89.20 | 1.60 |
+| off_skew_ps | 15.46 | 6.93 | 26.88 | 1.21 | 21.74 | 9.95 | 36.15 | 1.72 |
+| both_on_ps | 347.91 | 7.95 | 274.97 | 4.49 | 490.81 | 11.16 | 376.05 | 5.65 |
+| charge_fc | -0.79 | 1.94 | -1.15 | 1.64 | -1.55 | 2.10 | -1.80 | 1.68 |
+| dump_offset_mv | 1.60 | 8.08 | -0.93 | 3.24 | 0.93 | 8.16 | -1.40 | 3.28 |
+
+The worst of each figure is in the summary files. Without mismatch the new detector gives an on skew of 63.40 ps and an off skew of 26.78 ps at tt (89.27 and 35.93 ps at ss_hot), close to the means.
+
+We note the following:
+
+- Every stage of the new paths spreads by at most 1.5 ps σ, except the reset path. The latches spread about ten times less than the kit flip-flops (0.28 and 0.37 ps against 3.61 and 3.18 ps at tt).
+- The reset path is now the longest stage (338 ps at tt) and spreads by 3.5 ps σ. turnoff is common to both switches, so its spread moves both pulse ends together and stays out of the skews.
+- The σ of the on skew fell from 5.56 to 1.16 ps at tt and from 7.86 to 1.60 ps at ss_hot, and that of the off skew from 6.93 to 1.21 ps and from 9.95 to 1.72 ps.
+- The skews' means grew (63 and 27 ps at tt), because the up side has an inverter more than the down side at both pulse ends. They are the same in every seed to within the σ above, so they set an offset, not a spread.
+- The charge at zero offset spreads by 1.64 fC σ at tt, against 1.94 fC before, although the skews spread about five times less. At the pump's 202 µA at vmid (the README's block table, before the detector change) 1.64 fC is about 8 ps of static error, of which the skews' 1.2 ps σ is a small part. The rest must come from the pump side, such as the dump offset (3.2 mV σ, down from 8.1 mV) or the current mismatch over the both-on time. These runs do not separate the two.
+
+The deck holds rst high at the operating point and for the first 0.5 ns. With rst held low throughout and the operating point found by source stepping alone (gminsteps=0), the kit flip-flop detector at seed 3 (tt) started with its up flip-flop set, so the down source alone sat on the dump node. The node began at 26 mV and was still at 0.37 V before the second pulse, and the second cycle's charge came out at -4.79 fC against -1.59 fC from the cleared start. From the cleared start the second cycle's charge agrees with the fourth's to within 0.02 fC (seeds 3, 6, 7 and 12 at tt, both detectors).
