@@ -122,28 +122,46 @@ point_swing() {  # log band vctrl: the last output swing echoed for the point
   echo "$last"
 }
 
-# Table rows for every band at both ends of the control range and vmid, then
-# 0.1 V steps in each band wherever its frequency lies within 40 MHz of the
-# lock window, so the local gain is resolved where the loop can sit. With a
-# band given, only that band's rows are run, and rows already in the table
-# are kept.
+# Table rows for every band at vmid and at the ends of the control range that
+# it needs (oscillator_ends), then 0.1 V steps in each band wherever its
+# frequency lies within 40 MHz of the lock window, so the local gain is
+# resolved where the loop can sit. With a band given, only that band's rows are
+# run, both ends included, and rows already in the table are kept.
 oscillator_table() {  # table [band]
   local table=$1 only=${2:-} band points=$dir/osc_points.txt
   local ends="0.3 $vmid $(level_of vctrl_high_v)" vc
   touch "$table"
   : > "$points"
-  for band in $(seq 0 15); do
-    [ -z "$only" ] || [ "$band" = "$only" ] || continue
+  if [ -n "$only" ]; then
     for vc in $ends; do
-      [ -n "$(table_row "$table" $band $vc)" ] || echo "$band $vc" >> "$points"
+      [ -n "$(table_row "$table" $only $vc)" ] || echo "$only $vc" >> "$points"
     done
-  done
-  [ ! -s "$points" ] || run_oscillator_points osc_coarse "$points" "$table" || return 1
+    [ ! -s "$points" ] || run_oscillator_points osc_coarse "$points" "$table" || return 1
+  else
+    for band in $(seq 0 15); do
+      [ -n "$(table_row "$table" $band $vmid)" ] || echo "$band $vmid" >> "$points"
+    done
+    [ ! -s "$points" ] || run_oscillator_points osc_middle "$points" "$table" || return 1
+    oscillator_ends osc_ends "$table" || return 1
+  fi
 
   "$measure" window-points "$table" --low $window_low_hz --high $window_high_hz --top $(level_of vctrl_high_v) \
     ${only:+--band $only} > "$points" || return 1
   [ -s "$points" ] || [ -n "$only" ] || { echo "blocks: no band reaches the lock window" >&2; return 1; }
   [ ! -s "$points" ] || run_oscillator_points osc_fine "$points" "$table" || return 1
+  [ -n "$only" ] || oscillator_ends osc_ends_late "$table"
+}
+
+# The end rows that the bands need. A band whose vmid run lies beyond the lock
+# window and its margin leaves out the end on that side while its next row
+# towards the window lies beyond the window too, because the model's curve
+# between them never enters the window then. That row may be a fine one, so a
+# second call follows the fine runs.
+oscillator_ends() {  # name table
+  local points=$dir/osc_points.txt
+  "$measure" end-points "$2" --vmid $vmid --bottom 0.3 --top $(level_of vctrl_high_v) \
+    --low $window_low_hz --high $window_high_hz > "$points" || return 1
+  [ ! -s "$points" ] || run_oscillator_points "$1" "$points" "$2"
 }
 
 # BAND SEARCH

@@ -143,8 +143,10 @@ std::vector<GridPoint> fine_points(std::vector<OscillatorRun> runs, double low, 
     const std::vector<OscillatorRun> own(runs.begin() + start, runs.begin() + end);
     start = end;
     if (only_band >= 0 && band != only_band) continue;
+    if (own.size() < 2) throw InputError("band " + std::to_string(band) + " has fewer than two oscillator runs");
 
     for (double x = grid.first; x < vctrl_high - grid.clearance; x += grid.step) {
+      if (x < own.front().vctrl || x > own.back().vctrl) continue;
       const std::size_t i = step_holding(own, band, x);
       const auto& a = own[i];
       const auto& b = own[i + 1];
@@ -153,6 +155,31 @@ std::vector<GridPoint> fine_points(std::vector<OscillatorRun> runs, double low, 
                                         [&](const OscillatorRun& run) { return std::fabs(x - run.vctrl) < grid.spacing; });
       if (frequency > low - grid.margin && frequency < high + grid.margin && !near_run) points.push_back({band, x});
     }
+  }
+  return points;
+}
+
+// END ROWS
+std::vector<GridPoint> end_points(std::vector<OscillatorRun> runs, const EndRows& ends) {
+  if (!(ends.bottom < ends.vmid && ends.vmid < ends.top)) throw InputError("vmid must lie between the ends");
+  const auto at = [](double a, double b) { return std::fabs(a - b) < 1e-9; };
+  sort_runs(runs);
+  std::vector<GridPoint> points;
+  for (int band = 0; band < 16; ++band) {
+    const auto own = band_runs(runs, band);
+    const auto middle = std::find_if(own.begin(), own.end(), [&](const OscillatorRun& run) { return at(run.vctrl, ends.vmid); });
+    if (middle == own.end()) throw InputError("band " + std::to_string(band) + " has no run at vmid");
+    const bool has_bottom = at(own.front().vctrl, ends.bottom);
+    const bool has_top = at(own.back().vctrl, ends.top);
+    const double f_mid = middle->frequency;
+
+    const bool above = middle + 1 != own.end();
+    const bool need_bottom = f_mid >= ends.low - ends.margin || (above && (middle + 1)->frequency >= ends.low);
+    if (need_bottom && !has_bottom) points.push_back({band, ends.bottom});
+
+    const bool below = middle != own.begin();
+    const bool need_top = f_mid <= ends.high + ends.margin || (below && (middle - 1)->frequency <= ends.high);
+    if (need_top && !has_top) points.push_back({band, ends.top});
   }
   return points;
 }

@@ -72,9 +72,29 @@ struct GridPoint {
 };
 
 // Grid points of every band (or of only_band) whose frequency, interpolated
-// between the band's runs, lies within the margin of [low, high].
+// between the band's runs, lies within the margin of [low, high]. A band that
+// stops short of an end of the control range gets no point beyond its runs.
 std::vector<GridPoint> fine_points(std::vector<OscillatorRun> runs, double low, double high, double vctrl_high,
                                    int only_band = -1, const FineGrid& grid = FineGrid());
+
+// END ROWS
+// The rows at the ends of the control range that a band still needs, given its
+// vmid run. A band whose vmid run lies more than the margin below [low, high]
+// leaves out its low end as long as its next run above vmid lies below low as
+// well, because the model's curve between those two runs then stays below the
+// window, and the low end only sets the slope at vmid. The top end of a band
+// above the window goes the same way. Called before the fine points, a band
+// of either kind does not list that end yet.
+struct EndRows {
+  double vmid;
+  double bottom;     // V, vctrl_low
+  double top;        // V, vctrl_high
+  double low;        // Hz
+  double high;       // Hz
+  double margin = FineGrid().margin;
+};
+
+std::vector<GridPoint> end_points(std::vector<OscillatorRun> runs, const EndRows& ends);
 
 // BAND SEARCH
 // As the logic searches: binary from the MSB at vmid, then the neighbour across

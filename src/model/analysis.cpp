@@ -15,6 +15,7 @@ LinearSummary linear_analysis(const ModelParams& params, double f_low, double f_
   const double c1 = params.scalar("c1_f");
   const double c2 = params.scalar("c2_f");
   const int steps = static_cast<int>(std::lround((high - low) / 1e-3));
+  params.check_reach(f_low, f_high);
 
   LinearSummary summary;
   auto keep = [](LoopPoint& worst, bool better, int band, double vctrl, double value) {

@@ -66,8 +66,11 @@ ModelParams ModelParams::parse(std::istream& input, const std::string& name, Ban
     const std::string what = name + ": osc band " + std::to_string(band);
     Curve& curve = params.bands_[band];
     if (curve.x.empty() && bands == Bands::listed) continue;
-    if (curve.x.size() < 3) throw InputError(what + " needs at least 3 rows, found " + std::to_string(curve.x.size()));
+    const std::size_t fewest = bands == Bands::short_ends ? 2 : 3;
+    if (curve.x.size() < fewest)
+      throw InputError(what + " needs at least " + std::to_string(fewest) + " rows, found " + std::to_string(curve.x.size()));
     curve.prepare(what);
+    if (bands == Bands::short_ends) continue;
     if (params.has("vctrl_low") && curve.x.front() > params.scalar("vctrl_low") + 1e-9)
       throw InputError(what + " does not reach down to vctrl_low");
     if (params.has("vctrl_high") && curve.x.back() < params.scalar("vctrl_high") - 1e-9)
@@ -176,6 +179,25 @@ double ModelParams::gain(int band, double vctrl) const {
   if (band < 0 || band >= band_count) throw InputError("band " + std::to_string(band) + " is outside 0..15");
   if (bands_[band].x.empty()) throw InputError(name_ + ": osc band " + std::to_string(band) + " is not in the table");
   return frequency_scale_ * bands_[band].derivative(vctrl);
+}
+
+void ModelParams::check_reach(double f_low, double f_high) const {
+  const double low = scalar("vctrl_low");
+  const double high = scalar("vctrl_high");
+  for (int band = 0; band < band_count; ++band) {
+    const Curve& curve = bands_[band];
+    if (curve.x.empty()) continue;
+    const bool short_low = curve.x.front() > low + 1e-9;
+    const bool short_high = curve.x.back() < high - 1e-9;
+    if (!short_low && !short_high) continue;
+
+    const std::string what = name_ + ": osc band " + std::to_string(band);
+    if (!(curve.y.back() > curve.y.front())) throw InputError(what + " stops short of the control range and does not rise");
+    if (short_low && frequency_scale_ * curve.y.front() >= f_low)
+      throw InputError(what + " stops at " + std::to_string(curve.x.front()) + " V inside the output range");
+    if (short_high && frequency_scale_ * curve.y.back() <= f_high)
+      throw InputError(what + " stops at " + std::to_string(curve.x.back()) + " V inside the output range");
+  }
 }
 
 double ModelParams::lock_vctrl(int band, double f_hz) const {

@@ -20,7 +20,9 @@ class ModelParams {
   static constexpr int band_count = 16;
 
   // A run of one band (the loop comparison's lock-only file) may leave the other bands out.
-  enum class Bands { every, listed };
+  // The model bench's table leaves out the end rows of a band that lie beyond the output
+  // range, so with short_ends a band may stop short of the control range (see check_reach).
+  enum class Bands { every, listed, short_ends };
   static ModelParams read(const std::string& path, Bands bands = Bands::every);
   static ModelParams parse(std::istream& input, const std::string& name, Bands bands = Bands::every);
 
@@ -32,6 +34,11 @@ class ModelParams {
   // table's vctrl span the end value is held.
   double frequency(int band, double vctrl) const;
   double gain(int band, double vctrl) const;  // dF/dV, Hz/V
+
+  // Every band that stops short of the control range must lie beyond [f_low, f_high]
+  // on the side that it leaves out and rise from its first row to its last, since the
+  // end value held there stands in for rows that were never run.
+  void check_reach(double f_low, double f_high) const;
 
   // vctrl inside [vctrl_low, vctrl_high] where the band gives f_hz, or NaN if it can't
   double lock_vctrl(int band, double f_hz) const;

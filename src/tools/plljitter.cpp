@@ -69,7 +69,8 @@ int run(int argc, char** argv) {
     }
   }
   if (path.empty()) throw InputError("no parameter file given");
-  const auto params = ModelParams::read(path);
+  const auto params = ModelParams::read(path, ModelParams::Bands::short_ends);
+  params.check_reach(window_low_hz, window_high_hz);
 
   // LOCK POINTS
   // The highest and the lowest local gain over every band and every vctrl

@@ -98,6 +98,7 @@ const char* const usage =
     "       pllmeasure elapsed-minutes --seconds S\n"
     "       pllmeasure bench-levels --vdd V [--vmid V]\n"
     "       pllmeasure window-points TABLE --low HZ --high HZ --top V [--band N]\n"
+    "       pllmeasure end-points TABLE --vmid V --bottom V --top V --low HZ --high HZ\n"
     "       pllmeasure band-search TABLE --target HZ --vmid V\n"
     "       pllmeasure lock-point TABLE --vmid V --freq HZ\n"
     "       pllmeasure oscillator-rows TABLE [--band N]\n"
@@ -996,6 +997,18 @@ int window_points_command(int argc, char** argv) {
   return 0;
 }
 
+// The ends are printed as they were given, so that their rows match the
+// deck's file names and the vmid run's text.
+int end_points_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"vmid", "bottom", "top", "low", "high"});
+  EndRows ends{arguments.positive("vmid"), arguments.positive("bottom"), arguments.positive("top"),
+               arguments.positive("low"), arguments.positive("high")};
+  const auto points = end_points(read_oscillator_table(arguments.positional[0]), ends);
+  for (const auto& point : points)
+    std::printf("%d %s\n", point.band, arguments.options.at(point.vctrl == ends.bottom ? "bottom" : "top").c_str());
+  return 0;
+}
+
 int band_search_command(int argc, char** argv) {
   const auto arguments = parse_arguments(argc, argv, 1, {"target", "vmid"});
   const auto step = band_search(read_oscillator_table(arguments.positional[0]), arguments.required("vmid"),
@@ -1251,6 +1264,7 @@ int main(int argc, char** argv) {
       {"elapsed-minutes", elapsed_minutes_command},
       {"bench-levels", bench_levels_command},
       {"window-points", window_points_command},
+      {"end-points", end_points_command},
       {"band-search", band_search_command},
       {"lock-point", lock_point_command},
       {"oscillator-rows", oscillator_rows_command},

@@ -23,6 +23,8 @@ const char* const usage =
     "                          [--step-at T --step-hz F2] [--phase-step-at T --phase-step-ps P2]\n"
     "                          --out FILE [--phase-out FILE]\n";
 
+constexpr double divide_ratio = 32.0;
+
 // COMMAND LINE
 struct Arguments {
   std::vector<std::string> positional;
@@ -79,7 +81,7 @@ void close_output(std::FILE* file, const std::string& path) {
 // SUBCOMMANDS
 int linear_command(int argc, char** argv) {
   const auto arguments = parse_arguments(argc, argv, 1, {});
-  const auto params = ModelParams::read(arguments.positional[0]);
+  const auto params = ModelParams::read(arguments.positional[0], ModelParams::Bands::short_ends);
   const auto summary = linear_analysis(params);
 
   print("bw_min_mhz", summary.bw_min.value * 1e-6);
@@ -190,10 +192,12 @@ int transient_command(int argc, char** argv) {
 
 int coldlock_command(int argc, char** argv) {
   const auto arguments = parse_arguments(argc, argv, 1, {"ref-hz", "stop"});
-  const auto params = ModelParams::read(arguments.positional[0]);
+  const auto params = ModelParams::read(arguments.positional[0], ModelParams::Bands::short_ends);
   const double reference_hz = arguments.required("ref-hz");
   const double stop = arguments.number("stop", 40e-6);
   if (!(stop > 0.0 && stop <= 1e-3)) throw InputError("--stop must lie in (0, 1 ms]");
+  // The search and the lock stay inside every band's rows at the target.
+  params.check_reach(divide_ratio * reference_hz, divide_ratio * reference_hz);
 
   const ColdLock result = run_cold_lock(params, reference_hz, stop);
   print("band", result.band);

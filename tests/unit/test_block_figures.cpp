@@ -176,6 +176,59 @@ int main() {
                    " --low 6.24e9 --high 6.56e9 --top 0.9 --band 3")
             .output.empty());
 
+  // A band that stops short gets no grid point beyond its runs: band 4 runs at
+  // 6.45 GHz at 0.6 V and 6.60 GHz at 0.9 V, so 0.7 and 0.8 V lie in the window,
+  // while 0.4 and 0.5 V, 6.35 and 6.40 GHz on that line, lie below its runs.
+  const auto short_band = fine_points({run(4, 0.6, 6.45e9), run(4, 0.9, 6.60e9)}, 6.24e9, 6.56e9, 0.9);
+  CHECK(short_band.size() == 2);
+  CHECK(!short_band.empty() && std::fabs(short_band.front().vctrl - 0.7) < 1e-9);
+
+  // END ROWS
+  // At vmid band B runs at 6.80 - 0.05 B GHz, so bands 0 to 3 lie above the
+  // window and its margin (6.20 to 6.60 GHz), band 4 on its top and band 12 on
+  // its bottom, and bands 13 to 15 below it. With only the vmid runs, bands 0
+  // to 3 get their low end alone, bands 13 to 15 their top alone, and bands 4
+  // to 12 both.
+  std::vector<OscillatorRun> middles;
+  for (int band = 0; band < 16; ++band) middles.push_back(run(band, 0.6, 6.80e9 - 0.05e9 * band));
+  const EndRows ends{0.6, 0.3, 0.9, 6.24e9, 6.56e9};
+  const auto first_ends = end_points(middles, ends);
+  CHECK(first_ends.size() == 25);
+  const auto listed = [](const std::vector<GridPoint>& points, int band, double vctrl) {
+    return std::any_of(points.begin(), points.end(),
+                       [&](const GridPoint& point) { return point.band == band && std::fabs(point.vctrl - vctrl) < 1e-9; });
+  };
+  CHECK(listed(first_ends, 3, 0.3) && !listed(first_ends, 3, 0.9));
+  CHECK(listed(first_ends, 4, 0.3) && listed(first_ends, 4, 0.9));
+  CHECK(listed(first_ends, 12, 0.3) && listed(first_ends, 12, 0.9));
+  CHECK(!listed(first_ends, 13, 0.3) && listed(first_ends, 13, 0.9));
+
+  // With the rows beside vmid in, band 2's low end (6.55 GHz) lies inside the
+  // window, so it needs its top, while band 3's (6.57 GHz) lies above. Band
+  // 14's next row up (6.24 GHz) reaches the window, so it needs its low end,
+  // while band 13's top (6.23 GHz) stays below.
+  std::vector<OscillatorRun> filled = middles;
+  for (int band = 4; band <= 12; ++band) {
+    filled.push_back(run(band, 0.3, 6.70e9 - 0.05e9 * band));
+    filled.push_back(run(band, 0.9, 6.90e9 - 0.05e9 * band));
+  }
+  for (const auto& extra : {run(0, 0.3, 6.70e9), run(1, 0.3, 6.65e9), run(2, 0.3, 6.55e9), run(3, 0.3, 6.57e9),
+                            run(13, 0.9, 6.23e9), run(14, 0.7, 6.24e9), run(14, 0.9, 6.30e9), run(15, 0.9, 6.15e9)})
+    filled.push_back(extra);
+  const auto late_ends = end_points(filled, ends);
+  CHECK(late_ends.size() == 2);
+  CHECK(listed(late_ends, 2, 0.9) && listed(late_ends, 14, 0.3));
+  CHECK_THROWS(end_points(std::vector<OscillatorRun>(middles.begin() + 1, middles.end()), ends));  // band 0 has no vmid run
+  CHECK_THROWS(end_points(middles, EndRows{0.95, 0.3, 0.9, 6.24e9, 6.56e9}));
+  CHECK(pllmeasure("end-points " + quoted("blocks_oscillator_ends.txt") +
+                   " --vmid 0.6 --bottom 0.3 --top 0.90 --low 6.24e9 --high 6.56e9")
+            .output == "2 0.90\n14 0.3\n");
+  CHECK(pllmeasure("end-points " + quoted("blocks_oscillator_garbled.txt") +
+                   " --vmid 0.6 --bottom 0.3 --top 0.9 --low 6.24e9 --high 6.56e9")
+            .status == 2);
+  CHECK(pllmeasure("end-points " + quoted("blocks_oscillator_ends.txt") + " --vmid 0.6 --bottom 0.3 --top 0.9")
+            .status == 2);
+
   CHECK(pllmeasure("oscillator-rows " + quoted("blocks_oscillator.txt") + " --band 1").output ==
         "osc 1 0.3 6.400000e+09\nosc 1 0.6 6.490000e+09\nosc 1 0.72 6.526000e+09\nosc 1 0.9 6.616000e+09\n");
 

@@ -1,5 +1,7 @@
 #include <cmath>
+#include <fstream>
 #include <sstream>
+#include <string>
 
 #include "analysis.hpp"
 #include "check.hpp"
@@ -58,5 +60,30 @@ int main() {
   const LinearSummary typical = linear_analysis(ModelParams::read(case_path("model_tt.txt")));
   CHECK(typical.bw_min.value > 3e6 && typical.bw_max.value < 6e6);
   CHECK(typical.pm_min.value > 55.0);
+
+  // Bands 0 and 15 of that file lie above and below the output range. Cut to
+  // their 0.3 and 0.4 V rows and to their 0.8 and 0.9 V rows, they give every
+  // figure as before, and band 8 without its 0.3 V row, inside the range, is
+  // refused.
+  std::ifstream file(case_path("model_tt.txt"));
+  std::string cut, inside;
+  for (std::string line; std::getline(file, line);) {
+    std::istringstream words(line);
+    std::string kind;
+    int band = -1;
+    double vctrl = 0.0;
+    words >> kind >> band >> vctrl;
+    const bool outer = kind == "osc" && ((band == 0 && vctrl > 0.45) || (band == 15 && vctrl < 0.75));
+    if (!outer) cut += line + "\n";
+    if (!(kind == "osc" && band == 8 && vctrl < 0.35)) inside += line + "\n";
+  }
+  std::istringstream cut_input(cut);
+  const LinearSummary trimmed =
+      linear_analysis(ModelParams::parse(cut_input, "cut", ModelParams::Bands::short_ends));
+  CHECK(trimmed.points == typical.points);
+  CHECK(trimmed.bw_min.value == typical.bw_min.value && trimmed.bw_max.value == typical.bw_max.value);
+  CHECK(trimmed.pm_min.value == typical.pm_min.value && trimmed.kvco_max.value == typical.kvco_max.value);
+  std::istringstream inside_input(inside);
+  CHECK_THROWS(linear_analysis(ModelParams::parse(inside_input, "inside", ModelParams::Bands::short_ends)));
   return check::finish();
 }

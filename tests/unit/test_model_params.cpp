@@ -101,6 +101,39 @@ int main() {
   CHECK_THROWS(from_text(pump + straight_bands() + "leak_a = nan\n"));
   CHECK_THROWS(from_text(pump + straight_bands() + "vctrl_low = 0.2\n"));           // table starts at 0.3 V
 
+  // SHORT ENDS
+  // Band 0 of the straight table spans 6.00 to 6.24 GHz and band 9 6.90 to
+  // 7.14 GHz. Without its 0.3 V row band 0 starts at 6.12 GHz, and without its
+  // 0.9 V row band 9 ends at 7.02 GHz, so both may stop short for an output
+  // range of 6.25 to 6.85 GHz, but not for one that takes in either row.
+  const std::string scalars = pump + "vctrl_low = 0.3\nvctrl_high = 0.9\n";
+  std::string trimmed;
+  {
+    std::istringstream rows(straight_bands());
+    for (std::string line; std::getline(rows, line);)
+      if (line.rfind("osc 0 0.3 ", 0) != 0 && line.rfind("osc 9 0.9 ", 0) != 0) trimmed += line + "\n";
+  }
+  std::istringstream trimmed_input(scalars + trimmed);
+  const ModelParams short_ends = ModelParams::parse(trimmed_input, "inline", ModelParams::Bands::short_ends);
+  short_ends.check_reach(6.25e9, 6.85e9);
+  CHECK_THROWS(short_ends.check_reach(6.11e9, 6.85e9));   // band 0's first row, 6.12 GHz, lies inside
+  CHECK_THROWS(short_ends.check_reach(6.25e9, 7.03e9));   // band 9's last row, 7.02 GHz, lies inside
+  CHECK_NEAR(short_ends.frequency(0, 0.3), 6.12e9, 1.0);  // held at its first row
+  CHECK_THROWS(from_text(scalars + trimmed));             // every band must span the range otherwise
+  std::string falling = trimmed;
+  falling.replace(falling.find("osc 0 0.9 "), std::string("osc 0 0.9 6.24e+09").size(), "osc 0 0.9 5.9e+09");
+  std::istringstream falling_input(scalars + falling);
+  CHECK_THROWS(
+      ModelParams::parse(falling_input, "inline", ModelParams::Bands::short_ends).check_reach(6.25e9, 6.85e9));
+  std::string lonely;
+  {
+    std::istringstream rows(trimmed);
+    for (std::string line; std::getline(rows, line);)
+      if (line.rfind("osc 0 0.6 ", 0) != 0) lonely += line + "\n";
+  }
+  std::istringstream lonely_input(scalars + lonely);
+  CHECK_THROWS(ModelParams::parse(lonely_input, "inline", ModelParams::Bands::short_ends));  // one row left
+
   // The tool stops with a non-zero exit and no figures
   const ToolRun garbled = run_tool("pllmodel", "linear " + case_path("model_garbled.txt"));
   CHECK(garbled.status != 0);
