@@ -60,7 +60,9 @@ table_row() {  # table band vctrl
 
 # OSCILLATOR
 # One ngspice process runs every point of the list ("band vctrl" pairs) in the
-# oscillator test circuit, each from its own kick.
+# oscillator test circuit, each from its own kick. The operating point of every
+# point fails plain Newton iteration and is found by gmin stepping, so noopiter
+# goes there at once and saves about 100 iterations a point.
 write_oscillator_points() {  # file points_file
   local file=$1 points=$2 band vc bit
   {
@@ -68,6 +70,7 @@ write_oscillator_points() {  # file points_file
     oscillator_lines 0 $vmid
     echo ".control"
     echo "set num_threads=1"
+    echo "option noopiter"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
     echo "save v(tankp) v(tankn) v(xosc.clk_out_p) v(xosc.clk_out_n)"
