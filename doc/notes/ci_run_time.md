@@ -94,6 +94,66 @@ In the run of b921cf7, whose table took the frequency over 3 to 4 ns, cold_lock 
 
 This machine's CPU counters follow its load as much as the design. One oscillator point took 4.2 to 6.6 s of CPU in six runs in turn on an otherwise idle machine. The ten transistor cycles of the loop bench at tt took 258 s with four other benches beside them, 458 s beside about seventeen other ngspice processes, and 396 s in the CI run of 519435b. The pfd_cp bench, unchanged, took 26.8, 34.4 and 29.9 core-minutes in the three runs of the table. A single run therefore resolves a change of 10% in a bench only against a bench that did not change in the same run.
 
+## The model bench's oscillator table
+
+In the clean-clone run of commit 587760b (203.5 core-minutes on 8 cores) the model bench took 34.9 core-minutes at its three corners, 26.8 of them in its oscillator table, and the fault filter_r1_half took 31.7 more, because it reruns the whole bench at every corner for the row bandwidth_low. We measured the bench with `signoff sim signoff/gamlock.toml model --corner C` on this machine (blocks from the schematic, the bank extracted), reading each deck's CPU from the .cpu file beside its log. Every figure below is the model's, fed by those block runs.
+
+### Where the CPU goes
+
+At tt on commit 587760b:
+
+| decks | CPU |
+|---|---|
+| oscillator table, 87 rows in six ngspice processes | 214.1 s |
+| detector, two runs | 25.8 s |
+| oscillator noise (kick, sweep, .noise and tank decks) | 18.4 s |
+| divider | 12.1 s |
+| block noise | 8.2 s |
+| pump, filter and bias | 4.0 s |
+| all decks | 282.5 s (cpu_minutes 4.76) |
+
+At ss_hot and ff_cold the table had 86 and 112 rows and took 74 and 77% of the decks' CPU. A row is one run of the test circuit, 3.0 ns at 3.1 ps steps: 987 time points and about 3,110 Newton iterations, and about 226 more for its operating point, where plain Newton iteration fails and dynamic gmin stepping finds it. Device evaluation takes 83% of the analysis time, and loading the deck about 0.5 s a process. A row took 1.5 to 2.5 s of CPU in the runs here, with the load of the machine.
+
+Every band gets a row at 0.3 V, at vmid and at the top of the range (48 rows), and a row at every 0.1 V grid point from 0.4 V whose frequency, interpolated between those three, lies within 40 MHz of 6.24 to 6.56 GHz (39, 38 and 64 rows at tt, ss_hot and ff_cold). At ff_cold every band reaches that margin, so every band runs every grid point. At ss_hot and ff_cold vmid is 0.57 and 0.63 V, and the 0.6 V grid point lies exactly 30 mV from it. The rule that leaves out a grid point closer than 30 mV to a run keeps it by a rounding margin, so 8 and 11 bands run a 0.6 V row beside vmid.
+
+The linear analysis and the jitter estimate read a band only where its curve lies in 6.24 to 6.56 GHz. The curve between two rows follows those rows and the slopes at them, and a slope comes from the rows on either side, so a row two rows away from the window still counts. The cold lock reads the vmid rows of the bands that the search visits and the curve of the band that it ends in.
+
+### End rows beyond the window (commit 7813c9c)
+
+The bench now runs the vmid row of every band first. A band whose vmid row lies more than 40 MHz below the window leaves out its 0.3 V row as long as its next row above vmid lies below 6.24 GHz as well, because the curve between those two rows then stays below the window, and the 0.3 V row shapes only that stretch. The top row of a band above the window goes the same way. The next row may be a grid row, so the ends are decided again after the grid rows, and that second call ran nothing at any corner. The loop bench's band, which is given, still runs all three coarse rows. The model reads the parameter file with bands that stop short, and `pllmodel linear`, `plljitter` and `pllmodel coldlock` refuse one whose missing side could reach the output range or the cold lock's target.
+
+This relies on a band's frequency rising with vctrl, as the model's monotone curve does already. The rows left out were the top rows of bands 0 and 1 and the 0.3 V rows of bands 12 to 15 at tt, the 0.3 V rows of bands 8 to 15 at ss_hot, and the top rows of bands 0 to 4 at ff_cold. Runs of 587760b and 7813c9c, one after the other at each corner:
+
+| corner | rows | table CPU | other decks | cpu_minutes |
+|---|---|---|---|---|
+| tt | 87 to 81 | 146.1 to 142.8 s | 37.8 to 39.0 s | 3.37 to 3.37 |
+| ss_hot | 86 to 78 | 144.8 to 122.8 s | 38.9 to 36.2 s | 3.34 to 2.94 |
+| ff_cold | 112 to 107 | 185.2 to 168.0 s | 36.6 to 35.2 s | 4.01 to 3.70 |
+
+Every row that both runs made was the same to the last digit, and so were all 40 figures that the bench prints at each corner (bw_min_mhz 3.23775, 3.03094 and 3.02373, bw_max_mhz 5.22626, 5.04473 and 5.26691, pm_min_deg 61.840, 63.515 and 58.349, jitter_ps 0.534086, 0.723936 and 0.417356, cold_lock_us 11.0569, 11.5236 and 11.1903), and the parameter file apart from its osc rows (pfd_offset_s -2.18965, 0.568118 and -2.79555 ps, pfd_reset_s 371.638, 525.227 and 266.983 ps). The table runs 19 rows fewer over the three corners (6.7%). The decks that did not change moved by up to 7% between the paired runs, so the CPU columns resolve the saving only in sum. In a CI run it is worth about 1.8 core-minutes of the model bench and as much again in the fault's rerun.
+
+### Operating point by gmin stepping (commit bc71353)
+
+The table's decks set `option noopiter`, so each row's operating point goes to gmin stepping at once instead of after a failed Newton iteration. Run side by side, a deck of 5 rows at ff_cold took 17,624 iterations instead of 18,124 (9.04 s against 9.29 s of CPU), and a deck of 13 rows at tt 43,158 instead of 44,510 (23.78 s against 23.37 s). The transient took the same number of iterations in both. The saving is about 3% of the table, less than the spread of one deck's CPU from run to run. Runs of 7813c9c and bc71353, one after the other:
+
+| corner | largest frequency change of a row | table CPU | other decks | cpu_minutes |
+|---|---|---|---|---|
+| tt | 280 Hz | 150.1 to 137.0 s | 39.6 to 37.0 s | 3.51 to 3.20 |
+| ss_hot | none | 117.8 to 123.1 s | 35.3 to 37.3 s | 2.84 to 2.98 |
+| ff_cold | 22 kHz (band 11 at 0.96 V) | 195.4 to 202.5 s | 40.0 to 42.7 s | 4.27 to 4.45 |
+
+All 40 figures and the whole parameter file apart from its osc rows were the same at every corner. The loop bench's oscillator rows come from the same decks and move by as little, but it was not rerun.
+
+### Levers measured and not taken
+
+- The 0.6 V row beside vmid left out, by counting a grid point exactly 30 mV from a run as too close. We ran bc71353 with and without it at ss_hot and ff_cold (tt runs no such row), which took the table from 78 to 70 and from 107 to 96 rows. bw_max_mhz moved from 5.0447 to 5.0077 (-0.73%) at ss_hot and from 5.2669 to 5.3153 (+0.92%) at ff_cold, jitter_ps from 0.72394 to 0.71970 (-0.59%) at ss_hot, while bw_min_mhz, pm_min_deg, cold_lock_us and jitter_ps at ff_cold stayed the same. At ss_hot the largest bandwidth lies at 0.586 V, between vmid and that row. The loop bench's lock band would lose the same row, and its lock vctrl at ss_hot (0.595 V) lies between the two, so the change would reach the loop bench too.
+- Every grid point within 50 mV of a coarse row left out, read from the tables of 587760b. This also drops the 0.8 V row beside the 0.84 V top at ss_hot, and bw_min_mhz rose from 3.0309 to 3.3411 (+10.2%) there, because the smallest bandwidth lies at the top of band 8, where that row sets the curve's end slope.
+- Shorter oscillator runs for the table, read from the first 2.5 or 2.0 ns of each 3.0 ns run of 587760b with the frequency over the last 0.5 ns (the first part of a run is the same run). At 2.5 ns, bands 14 and 15 at 0.3 V and ss_hot fail the 1% amplitude check (1.03 and 1.04%), so the bench would stop, and at 2.0 ns 77 of the 86 runs at ss_hot fail it. At 2.5 ns, bw_min_mhz moved by -0.15% at tt and +0.13% at ff_cold, bw_max_mhz by +0.25% and -0.52%, and at ff_cold the cold lock at 195 MHz ended its search in band 15 instead of 14 and fell from 11.19 to 8.43 µs, so cold_lock_us became 10.885 µs. Every bench that measures the oscillator takes the same run, so the table alone would also describe a different oscillator from theirs.
+
+### The filter fault
+
+A fault reruns its row at every corner of that row, and every row of the model is printed by the model bench, so no change of the fault's own entry shortens its rerun. A project row on model.bw_min_mhz at tt alone (min 3 MHz), as the locked row lock_typical holds loop.settled_ps at tt, would let the fault name that row. We tried this in a copy of the project with the configuration changed there. The fault's copy ran the model bench at tt alone (`--items=bandwidth_low_typical`) and failed the row with bw_min_mhz 2.268 MHz. That would cut the fault's rerun to about a third (about 21 of its 31.7 core-minutes in the run of 587760b). The project's configuration does not carry such a row. Note that `signoff run --only faults` also runs the whole specification group on a clean copy, beside the faults, so it is no cheap way to try one. That clean run was stopped here once the fault's run had ended.
+
 ## Still open
 
 The budget is not held. The design of commit 519435b used 174.8 and 188.0 core-minutes in two runs (the second of 07d0485), over the 150 of the budget and under the 200 that no run may exceed. The same analog benches with the flow bench beside them (1b27d98) used 146.1, 162.5, 165.2 and 160.8 in four runs, so one run of four stayed within the budget. The design of a355c94 used 167 and 229 in two runs, and on a host as loaded as the second the design of 519435b would stand near 215 by the scaling above, over that bound. On 2 cores its runs would take about 90 to 95 minutes. The shares above show where the CPU is bound:
