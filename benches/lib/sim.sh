@@ -90,7 +90,7 @@ oscillator_lines() {  # band vctrl [port=node ...]: the test circuit, its source
 }
 
 oscillator_measure() {  # wrdata file with vdiff: freq_hz, half_cycles, amp_v and amp_change_pct lines
-  "${measure:-$root/build/bin/pllmeasure}" freq "$1" vdiff --from $osc_from --settled $osc_settled_pct --both-edges
+  "${measure:-$root/build/bin/pllmeasure}" freq "$1" vdiff --from $osc_from --settled $osc_settled_pct --edges both
 }
 
 write_loop_deck() {  # file band vctrl_preset ref_delay pfd_release stop [ref_hz]

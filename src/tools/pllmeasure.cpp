@@ -176,7 +176,7 @@ void print(const char* name, int value) { std::printf("%s = %d\n", name, value);
 
 // SUBCOMMANDS
 int frequency_command(int argc, char** argv) {
-  const auto arguments = parse_arguments(argc, argv, 2, {"from", "to", "level", "settled", "both-edges"});
+  const auto arguments = parse_arguments(argc, argv, 2, {"from", "to", "level", "settled", "edges"});
   const auto waveform = read_wrdata(arguments.positional[0]);
   const auto signal = waveform.signal(arguments.positional[1]);
   const double from = arguments.number("from", waveform.time().front());
@@ -185,7 +185,9 @@ int frequency_command(int argc, char** argv) {
 
   const double level = arguments.number("level", 0.0);
   const auto edges = crossings(waveform.time(), signal, level, Edge::rising, from, to);
-  if (arguments.has("both-edges")) {
+  const std::string edge_kind = arguments.has("edges") ? arguments.options.at("edges") : "rising";
+  if (edge_kind != "rising" && edge_kind != "both") throw InputError("--edges takes rising or both");
+  if (edge_kind == "both") {
     const auto falling = crossings(waveform.time(), signal, level, Edge::falling, from, to);
     print("freq_hz", mean_frequency_both(edges, falling));
     print("half_cycles", static_cast<int>(edges.size() + falling.size()) - 1);

@@ -102,6 +102,13 @@ int main() {
   const auto reference = pllmeasure("freq " + clocks + " 'v(ref)' --level 0.6");
   CHECK_NEAR(figure(reference, "freq_hz"), 5e8, 1e3);
 
+  const auto both = pllmeasure("freq " + clocks + " 'v(p)-v(n)' --from 2.5e-9 --to 8.5e-9 --edges both");
+  CHECK(both.status == 0);
+  CHECK_NEAR(figure(both, "freq_hz"), 1e9, 1e3);
+  CHECK_NEAR(figure(both, "half_cycles"), 12, 0);
+  CHECK(pllmeasure("freq " + clocks + " 'v(p)-v(n)' --edges falling").status == 2);
+  CHECK(pllmeasure("freq " + clocks + " 'v(p)-v(n)' --edges").status == 2);
+
   // PHASE
   // The feedback pulse starts 30 ps after the reference pulse.
   const auto late = pllmeasure("phase " + clocks + " 'v(ref)' 'v(fb)' --level 0.6 --last 4");
