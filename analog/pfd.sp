@@ -36,13 +36,14 @@ cw_dnb dnb vss 4f
 .subckt pfd_latch clk qb reset vdd vss
 * PRECHARGE
 xp1 n1 reset vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1            $ reset blocks the precharge
-xp2 x clk n1 vdd sg13_lv_pmos w=3u l=0.2u ng=1
+xp2 x clk n1 vdd sg13_lv_pmos w=2u l=0.2u ng=1
 xn1 x reset vss vss sg13_lv_nmos w=2u l=0.2u ng=1
 
 * EVALUATE
-* The clock edge sets the latch through this stack alone. It is ten times the
-* kit cells' devices in W*L, since its spread is the static phase error's.
-xn2 qb clk n2 vss sg13_lv_nmos w=8u l=0.2u ng=2
+* The clock edge sets the latch through this stack alone. Its devices are
+* several times the kit cells' W*L, since its spread is the static phase
+* error's, and the clock device is kept small for the input's edge.
+xn2 qb clk n2 vss sg13_lv_nmos w=4u l=0.2u ng=1     $ the clock input, about 11 fF with xp2
 xn3 n2 x vss vss sg13_lv_nmos w=8u l=0.2u ng=2
 xp3 qb x vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1
 

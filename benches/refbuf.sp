@@ -1,5 +1,6 @@
-reference buffer into the detector flip-flop and the clk_logic divider
+reference buffer into the detector latch and the clk_logic divider
 .include ../analog/refbuf.sp
+.include ../analog/pfd.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
@@ -13,7 +14,7 @@ rref ref_src in 50
 
 * BUFFER AND LOAD
 xbuf in out vdd_buf 0 refbuf
-xflop q qn out qn vdd vdd 0 sg13g2_dfrbp_1
+xlatch out latch_qb 0 vdd 0 pfd_latch               $ detector input
 cload out 0 10f                       $ clk_logic divider input and wire
 
 .control

@@ -1,5 +1,6 @@
-TSPC divide-by-2 into the next stage and a flip-flop clock pin
+TSPC divide-by-2 into the next stage and the detector latch
 .include ../analog/tspc2.sp
+.include ../analog/pfd.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param period=625p
 vdd vdd 0 {vdd}
@@ -17,7 +18,7 @@ cw_q q 0 10f    $ wire estimate, 60 um of Metal2
 
 * LOADS
 xnext q q2 rst vdd 0 tspc2
-xflop flopq flopqn q vdd vdd vdd 0 sg13g2_dfrbp_1
+xlatch q latch_qb 0 vdd 0 pfd_latch                 $ detector input
 
 .control
 set num_threads=1

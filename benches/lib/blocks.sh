@@ -407,7 +407,7 @@ xbuf_div64 fdiv_logic fdiv vdd 0 sg13g2_buf_1
 $(instance xdiv64 tspc2 clk=fdiv_logic q=div64 rst=div_rst)
 cw_div64 div64 0 20f
 cw_fdiv fdiv 0 15f
-xflop flop flopb fdiv vdd vdd vdd 0 sg13g2_dfrbp_1   $ detector input
+xlatch fdiv latch_qb 0 vdd 0 pfd_latch             $ detector input
 .ic v(tankp)=$(kick -0.05) v(tankn)=$(kick 0.05)
 .control
 set num_threads=1
