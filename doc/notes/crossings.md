@@ -1,6 +1,6 @@
 # Block benches at the crossings
 
-The locked corners pair slow devices with heat, low supply and wcs passives, and fast devices with cold, high supply and bcs passives. The supply (1.2 V ±5%) and temperature (-40 to 125 °C) ranges also allow the crossings below. We ran the testbenches of the reference buffer, the divider chain, the output buffer and the filter once at each crossing, by hand and outside CI. Every figure here is from the schematic.
+The locked corners pair slow devices with heat, low supply and wcs passives, and fast devices with cold, high supply and bcs passives. The supply (1.2 V ±5%) and temperature (-40 to 125 °C) ranges also allow the crossings below. We ran the testbenches of the reference buffer, the divider chain, the output buffer, the filter, the bias block and the oscillator once at each crossing, by hand and outside CI. Every figure here is from the schematic, and the oscillator's figures are from the schematic with the bank extracted from its layout.
 
 | crossing | devices | passives (res, cap, hbt) | vdd | temperature |
 |---|---|---|---|---|
@@ -24,12 +24,18 @@ ff_hot_low takes the bcs passives of the fast corner, which give the CML stages 
 | cmldiv_b | exact 1.6 GHz behind cmldiv_a, loaded by c2s |
 | outbuf | at least 300 mV differential peak at the converter's clock input |
 | lpf | phase lead of at least 55° at the 2.8 MHz crossover of gamlock architecture (section Divider, detector, pump and filter), and vctrl within 10 mV of the settled vmid within 1 µs of preset |
+| bias | Icp·R1 and the oscillator tail current within ±10% of their tt values, and every ib output working: the swept output changes by at most 5% over the receivers' 0.45 to 0.75 V window, the pump's receiving diode sits inside that window, and the pump output reaches 99% of its operating-point current within the 3 µs start-up run |
+| vco | lowest frequency of band 15 at most 6.24 GHz, highest of band 0 at least 6.56 GHz, overlap of adjacent bands at least 30% (rows band_low, band_high and band_overlap), and at the fast crossings no \|Vgs\|, \|Vgd\| or \|Vds\| above 1.32 V |
+| cp | up and down currents at trim code 3 within 2% of each other at vctrl 0.3 V, vmid and vdd - 0.3 V |
+| pfd | both switch pulses present at offsets of 0 and ±50 ps, both switches on together for at most 0.6 ns at zero offset, and a 50 ps offset either way moving the net pulse by 40 to 60 ps (no dead zone) |
 
 gamlock architecture gives no figure for the reference buffer or the output buffer, so the 50 ps and 300 mV bounds are ours. The phase lead is atan(2.8 MHz / zero) - atan(2.8 MHz / pole), which is the margin at that crossover. The 1 µs is the start-up budget before the band search counts for the first time.
 
+The ±10% of the bias comes from the design review of the architecture (finding 1), and the 1.32 V bound from finding 9, which applies it at the fast corner, so only ff_hot_low, ff_hot_low_wcs and ff_wcs are judged on it. The bias bench sweeps ib_buf alone, but the five 50 µA outputs and ib_vco are copies of the reference device on one gate, so ib_buf stands for all of them. An output device leaving saturation inside the window would lose much more than 5% there. The pump's 2% and the detector's 0.6 ns come from gamlock architecture (section Divider, detector, pump and filter). The ±10 ps around the 50 ps offset is our bound.
+
 ## Results
 
-The rows at tt, ss_hot and ff_cold come from the same runs as the crossings. The filter rows are from the mended filter on its new bench (see the note on the filter preset), at every locked corner and crossing.
+The rows at tt, ss_hot and ff_cold come from the same runs as the crossings. The bias and oscillator rows come from hand runs of commit 587760b, with `benches/run.sh benches/bias.sp CORNER` and, after `make build layout extract`, `benches/command.sh benches/vco_bench.sh CORNER`. The filter rows are from the mended filter on its new bench (see the note on the filter preset), at every locked corner and crossing.
 
 ### Reference buffer (benches/refbuf.sp)
 
@@ -129,19 +135,56 @@ The rows at tt, ss_hot and ff_cold come from the same runs as the crossings. The
 | ss_bcs | 0.912 MHz | 15.13 MHz | 61.5° | 509 ns | pass |
 | ff_wcs | 0.626 MHz | 10.80 MHz | 62.9° | 754 ns | pass |
 
+### Bias (benches/bias.sp)
+
+| corner | Icp·R1 | oscillator tail current | ib_cp, ib_vco | pump's receiving diode | ib_buf change over 0.45 to 0.75 V | start-up to 99% | result |
+|---|---|---|---|---|---|---|---|
+| tt | 1.813 V | 2.003 mA | 50.0, 200.2 µA | 0.564 V | 1.35% | 1.07 µs | pass |
+| ss_hot | 1.717 V | 1.664 mA | 42.2, 169.2 µA | 0.592 V | 1.47% | 1.11 µs | miss (tail current) |
+| ff_cold | 1.910 V | 2.415 mA | 59.0, 236.2 µA | 0.535 V | 1.29% | 1.00 µs | miss (tail current) |
+| ss_cold_wcs | 1.716 V | 1.670 mA | 43.4, 174.1 µA | 0.601 V | 1.77% | 1.37 µs | miss (tail current) |
+| ss_cold_bcs | 1.714 V | 2.019 mA | 52.9, 212.2 µA | 0.625 V | 1.74% | 1.34 µs | pass |
+| ff_hot_low | 1.724 V | 2.096 mA | 51.8, 207.3 µA | 0.523 V | 1.52% | 1.02 µs | pass |
+| ff_hot_low_wcs | 1.726 V | 1.742 mA | 42.5, 170.0 µA | 0.489 V | 1.45% | 1.02 µs | miss (tail current) |
+| ss_bcs | 1.714 V | 2.006 mA | 51.5, 206.2 µA | 0.628 V | 1.55% | 1.10 µs | pass |
+| ff_wcs | 1.911 V | 2.006 mA | 48.4, 193.7 µA | 0.511 V | 1.33% | 1.01 µs | pass |
+
+The tail current is read at the oscillator's tank with the tank held at vdd. The start-up time counts from the start of the 1 µs supply ramp. At every case the pump output ends the start-up run at its operating-point current.
+
+### Oscillator (benches/vco_bench.sh)
+
+| corner | lowest frequency (band 15, vctrl 0.3 V) | highest frequency (band 0, vctrl vdd - 0.3 V) | smallest overlap | amplitude, every band at both ends | largest \|Vgs\|, \|Vgd\|, \|Vds\| | power, largest band | result |
+|---|---|---|---|---|---|---|---|
+| tt | 5.988 GHz | 6.783 GHz | 353% | 0.65 to 0.84 V | 1.225 V | 2.72 mW | pass |
+| ss_hot | 5.809 GHz | 6.639 GHz | 277% | 0.46 to 0.68 V | 1.162 V | 2.13 mW | pass |
+| ff_cold | 6.146 GHz | 6.890 GHz | 438% | 0.84 to 1.00 V | 1.284 V | 3.44 mW | pass |
+| ss_cold_wcs | 5.825 GHz | 6.666 GHz | 280% | 0.52 to 0.73 V | 1.169 V | 2.18 mW | pass |
+| ss_cold_bcs | 6.271 GHz | 7.029 GHz | 355% | 0.75 to 0.94 V | 1.196 V | 2.66 mW | miss (band_low) |
+| ff_hot_low | 6.159 GHz | 6.887 GHz | 379% | 0.67 to 0.83 V | 1.160 V | 2.67 mW | pass |
+| ff_hot_low_wcs | 5.743 GHz | 6.547 GHz | 297% | 0.47 to 0.65 V | 1.160 V | 2.21 mW | miss (band_high) |
+| ss_bcs | 6.252 GHz | 7.005 GHz | 354% | 0.68 to 0.88 V | 1.163 V | 2.58 mW | miss (band_low) |
+| ff_wcs | 5.741 GHz | 6.567 GHz | 354% | 0.61 to 0.80 V | 1.288 V | 2.85 mW | pass |
+
+The bench runs the oscillator test circuit in every band at both ends of the control range, so the amplitude here is not the one over the lock points. The tt, ss_hot and ff_cold rows repeat the sign-off figures of gamlock (section Oscillator). The bench took 1.2 to 1.8 CPU minutes at every corner.
+
 ## Observations
 
+- The oscillator misses band_low at ss_cold_bcs (6.271 GHz) and ss_bcs (6.252 GHz), and band_high at ff_hot_low_wcs (6.547 GHz). Slow devices and bcs passives both raise the tank frequency, and fast devices and wcs passives both lower it. The locked corners pair them so that they partly cancel, and these crossings do not. With the same passives, supply and temperature, ss_bcs puts band 15 at 0.3 V at 6.252 GHz and ff_hot_low at 6.159 GHz.
+- The two ends miss on opposite sides, so shifting the bands cannot mend both. A mend must widen the range by at least 31 MHz at the bottom (ss_cold_bcs) and 13 MHz at the top (ff_hot_low_wcs). The settled oscillator in the loop runs about 3 MHz below this bench, which adds to the top. ff_wcs holds band_high with 6.567 GHz, 7 MHz above the row. The misses are listed here and not mended. Neither end can be kept as a row, because a row's `at` does not change the passive corner (see Keeping the case).
+- Icp·R1 stays between 1.714 and 1.911 V against 1.813 V at tt, inside ±10% everywhere. The tail current follows vdd over the rppd reference and runs from 1.664 mA (ss_hot) to 2.415 mA (ff_cold), where ±10% of tt allows 1.80 to 2.20 mA. It misses low at every case with wcs passives at 1.14 V and high at ff_cold (bcs passives at 1.26 V), and it holds where the supply and the resistor corner cancel. The crossings stay inside the spread of the locked corners, which miss the tail-current bound of finding 1 as well.
+- The largest device stress at the fast crossings is 1.288 V (\|Vgd\| of the bank's bit 3 switch in band 15 at vctrl 0.96 V, ff_wcs), a little above ff_cold's 1.284 V and under the 1.32 V bound. The slow crossings stay at 1.196 V or below.
 - The filter's preset missed the 1 µs budget at ss_cold_wcs and ss_cold_bcs on the first pass. With vmid taken from the bias block instead of a 1 kohm stand-in, it missed at tt, ss_hot and ff_wcs too. The zero node now has its own preset switch, and the worst case is 819 ns (ss_cold_wcs). The note on the filter preset has the attempts.
-- At ss_cold_wcs the clock devices of cmldiv_a reach 1.336 V \|Vgs\| and the outbuf pair 1.318 V, just under the bound. The benches apply 0.52 V single-ended, the largest tank swing, which was seen at ff_cold. The 1.32 V bound applies at the fast corner, where the crossings stay at 1.17 V or below. The tank amplitude at ss_cold_wcs has not been simulated.
+- At ss_cold_wcs the clock devices of cmldiv_a reach 1.336 V \|Vgs\| and the outbuf pair 1.318 V, just under the bound. The benches apply 0.52 V single-ended, the largest tank swing, which was seen at ff_cold. The 1.32 V bound applies at the fast corner, where the crossings stay at 1.17 V or below. The oscillator bench gives 0.52 to 0.73 V of differential amplitude at ss_cold_wcs, well below ff_cold's 0.84 to 1.00 V, so the divider and buffer benches overstate the swing there. In the oscillator test circuit at ss_cold_wcs the first divider's devices reach 1.115 V and the buffer's 1.107 V.
 - At the hot crossings with bcs passives the first divider's swing falls to 217 mV (ss_bcs) and 234 mV (ff_hot_low), and the second divider still divides behind it with 335 mV. With the range sweep at 0.2 V of input (benches/cmldiv_a.sp with the sweep amplitude changed), the first divider divides from 5.4 to 8.5 GHz at ss_bcs, 4.9 to 8.5 GHz at ff_hot_low and 4.9 to 7.5 GHz at ss_hot.
 - The TSPC release latency (a release just after a clock edge) lies between 636 and 693 ps at every corner, tt included, which is longer than one 1.6 GHz period.
 - refbuf and tspc2 contain no passives, so ss_cold_wcs and ss_cold_bcs give the same figures.
 
 ## Not run
 
-- The oscillator, bias, pump and detector benches and the command benches (vco_bench.sh, loop_bench.sh) at the crossings.
+- The command benches other than vco_bench.sh (model, phase_noise, pfd_cp and loop) at the crossings. The amplitude and local gain over the lock points, the phase noise and the loop rows there are unknown.
+- The pump and detector have no section yet, because both blocks are being redesigned. On the present design (commit 587760b) benches/cp.sp and benches/pfd.sp met the rows above at every locked corner and crossing, and both will be run again on the new design.
 - Mismatch samples at the crossings.
-- The loop bench after the filter change. Of the other decks that include the filter, benches/cp.sp and benches/pfd.sp were run at tt only, and gave the pump and detector figures of the README again.
+- The loop bench after the filter change.
 
 ## Keeping the case
 
