@@ -55,6 +55,8 @@ help:
 	  'make loop-transistor' 'the whole transistor loop for 600 ns at CORNER' 'about an hour a corner' \
 	  'make loop-behavioural' 'the settling run of the loop bench alone, at tt' 'not recorded' \
 	  'make blocks' 'every block testbench at CORNER or a crossing' 'not recorded' \
+	  'make pfd-seeds' 'the pfd_cp bench over SEEDS mismatch seeds at CORNER' 'about 10 to 15 minutes for 30 seeds' \
+	  'make pfd-paths' 'the detector path delays over SEEDS mismatch seeds' 'about a minute for 30 seeds' \
 	  'make flow' 'the logic through the OpenROAD flow' 'about 6 to 8 minutes' \
 	  'make tank-sweep' 'the tank capacitance sweep' 'not recorded' \
 	  'make bank-plot' 'the bank layout picture in doc/' 'not recorded' \

@@ -30,10 +30,11 @@ xddp1 dndumpgate dngate vdd vdd sg13_lv_pmos w=8u l=0.2u ng=1
 xddp2 dndumpgate turnoffb vdd vdd sg13_lv_pmos w=8u l=0.2u ng=1
 
 * REFERENCE
-* The diode has 36 fingers where the ratios ask for 35, because the output fingers sit at a higher drain voltage and carry 3% more.
+* The diode has 34 fingers, which puts the pump 6% above its 200 uA nominal at code 3 and centres the loop
+* bandwidth in its 3 to 6 MHz window over every lock point (model bench).
 * The top trim group has 88 fingers where binary weights ask for 80, because the switches' drop at 320 uA takes
 * about 6% off the current per finger.
-xnref ib ib vss vss sg13_lv_nmos w=36u l=1u ng=36       $ 1 um fingers like every mirror finger, for output resistance
+xnref ib ib vss vss sg13_lv_nmos w=34u l=1u ng=34       $ 1 um fingers like every mirror finger, for output resistance
 cw_ib ib vss 12f                                          $ wire estimate, 120 um of Metal2 along the mirror row
 
 * TRIM GATES
@@ -49,10 +50,10 @@ xt1off g1 t1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xt2off g2 t2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * DOWN SOURCE
-xndbase sdn ib vss vss sg13_lv_nmos w=80u l=1u ng=80    $ 119 uA at code 0
-xndt0 sdn g0 vss vss sg13_lv_nmos w=20u l=1u ng=20      $ 28.6 uA
-xndt1 sdn g1 vss vss sg13_lv_nmos w=40u l=1u ng=40      $ 57.1 uA
-xndt2 sdn g2 vss vss sg13_lv_nmos w=88u l=1u ng=88      $ 114 uA
+xndbase sdn ib vss vss sg13_lv_nmos w=80u l=1u ng=80    $ 126 uA at code 0
+xndt0 sdn g0 vss vss sg13_lv_nmos w=20u l=1u ng=20      $ 30.3 uA
+xndt1 sdn g1 vss vss sg13_lv_nmos w=40u l=1u ng=40      $ 60.5 uA
+xndt2 sdn g2 vss vss sg13_lv_nmos w=88u l=1u ng=88      $ 121 uA
 
 * UP SOURCE
 xpup sup pgate vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24   $ 0.5 um for headroom at vdd - 0.3 V
@@ -77,19 +78,19 @@ xrpsw replica vss rup vdd sg13_lv_pmos w=4u l=0.13u ng=4  $ equal to the PMOS sw
 xrnsw replica vdd rdn vss sg13_lv_nmos w=4u l=0.13u ng=8  $ equal to the NMOS switch, held on
 
 * AMPLIFIER BIAS
-xnpb pbias ib vss vss sg13_lv_nmos w=4u l=1u ng=4        $ 5.6 uA for the PMOS tails
+xnpb pbias ib vss vss sg13_lv_nmos w=4u l=1u ng=4        $ 5.9 uA for the PMOS tails
 xppb pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1    $ same size as the PMOS tails
 
 * REPLICA AMPLIFIER
 * Both input pairs feed one output, so the gain holds from 0.3 V to vdd - 0.3 V.
 * The PMOS pair is long and narrow to raise its source, which keeps its output device out of triode with pgate near 0.8 V at ff_cold.
 * Miller compensation across the replica PMOS keeps the loop stable with the up source gates on pgate.
-xa1nt a1ns ib vss vss sg13_lv_nmos w=4u l=1u ng=4        $ 5.6 uA
+xa1nt a1ns ib vss vss sg13_lv_nmos w=4u l=1u ng=4        $ 5.9 uA
 xa1n1 a1nl replica a1ns vss sg13_lv_nmos w=2u l=0.5u ng=1  $ NMOS pair, active in the upper part of the range
 xa1n2 pgate vctrl a1ns vss sg13_lv_nmos w=2u l=0.5u ng=1
 xa1pl1 a1nl a1nl vdd vdd sg13_lv_pmos w=4u l=2u ng=1      $ 2 um long for output resistance
 xa1pl2 pgate a1nl vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-xa1pt a1ps pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1    $ 5.6 uA
+xa1pt a1ps pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1    $ 5.9 uA
 xa1p1 a1pl replica a1ps vdd sg13_lv_pmos w=1u l=3u ng=1    $ long and narrow, see above
 xa1p2 pgate vctrl a1ps vdd sg13_lv_pmos w=1u l=3u ng=1
 xa1nl1 a1pl a1pl vss vss sg13_lv_nmos w=2u l=2u ng=1      $ 2 um long for output resistance
@@ -98,13 +99,13 @@ xccomp pgate replica cap_cmim w=18u l=18u                 $ 0.5 pF
 
 * DUMP BUFFER
 * The buffer absorbs the difference of the up and down currents while both sit on the dump. Its offset from vctrl
-* moves charge into the filter at every pulse (about 1.5 ps of static error per mV), so it runs at 22 uA a tail for gm.
-xa2nt a2ns ib vss vss sg13_lv_nmos w=48u l=1u ng=48      $ 67 uA
+* moves charge into the filter at every pulse (about 1.5 ps of static error per mV), so it runs at 71 uA a tail for gm.
+xa2nt a2ns ib vss vss sg13_lv_nmos w=48u l=1u ng=48      $ 71 uA
 xa2n1 a2nl vctrl a2ns vss sg13_lv_nmos w=32u l=1u ng=8      $ NMOS pair, active in the upper part of the range, large for offset
 xa2n2 dump dump a2ns vss sg13_lv_nmos w=32u l=1u ng=8
 xa2pl1 a2nl a2nl vdd vdd sg13_lv_pmos w=24u l=2u ng=6      $ 2 um long for output resistance, wide for offset
 xa2pl2 dump a2nl vdd vdd sg13_lv_pmos w=24u l=2u ng=6
-xa2pt a2ps pbias vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12  $ 67 uA
+xa2pt a2ps pbias vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12  $ 71 uA
 xa2p1 a2pl vctrl a2ps vdd sg13_lv_pmos w=32u l=1u ng=8      $ PMOS pair, active in the lower part of the range, large for offset
 xa2p2 dump dump a2ps vdd sg13_lv_pmos w=32u l=1u ng=8
 xa2nl1 a2pl a2pl vss vss sg13_lv_nmos w=12u l=4u ng=3      $ 4 um long for output resistance and offset

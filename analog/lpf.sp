@@ -1,15 +1,16 @@
 .subckt lpf vctrl preset vmid vdd vss
 * ZERO BRANCH
 xr1 vctrl zero vss rppd w=1u l=34u b=0                  $ 8.8 kohm, the bias reference resistor must keep this 1 um width
-xc1a zero vss cap_cmim w=63.2u l=63.2u
-xc1b zero vss cap_cmim w=63.2u l=63.2u
-xc1c zero vss cap_cmim w=63.2u l=63.2u
-xc1d zero vss cap_cmim w=63.2u l=63.2u
+xc1a zero vss cap_cmim w=58.3u l=58.3u
+xc1b zero vss cap_cmim w=58.3u l=58.3u
+xc1c zero vss cap_cmim w=58.3u l=58.3u
+xc1d zero vss cap_cmim w=58.3u l=58.3u
 cw_zero zero vss 6f                                      $ wire estimate, 60 um of Metal2 across the C1 array
 
 * POLE CAPACITOR
-* C2 is 1.2 pF because the varactors add about 0.3 pF on vctrl.
-xc2 vctrl vss cap_cmim w=28.2u l=28.2u
+* C1 is 20.4 pF and C2 0.64 pF, with about 0.2 pF of varactor beside C2 on vctrl, which
+* centres the loop bandwidth over the lock points with the pump at 214 uA.
+xc2 vctrl vss cap_cmim w=20.5u l=20.5u
 
 * PRESET SWITCH
 xpinv presetb preset vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

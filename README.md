@@ -17,7 +17,7 @@ gamlock is a 6.4 GHz integer-N LC PLL on IHP SG13G2 that clocks the sampler of a
 
 The oscillator is a class-B cross-coupled NMOS pair with a tail mirror, MOS varactors of sg13_lv_nmos (rfmode=1) in three groups, and a 4-bit binary cap_cmim bank, the one drawn block (see Capacitor bank under Results). The coil is a pi model with Q = 10 at 6.4 GHz (`benches/lib/coil.sp`), kept outside every block. The tank's fixed capacitance came from a sweep at 6.4 GHz that trades FoM against FoM_T (`make tank-sweep`, recorded in [doc/tank_sweep.md](doc/tank_sweep.md)). The varactor groups are biased at vdd/2, 0.7·vdd and vdd, which spreads their turnovers over the control range, so the local gain dF/dV stays inside the loop-gain window at every lock point. The tail mirror has a ratio of 10 and a 300 kΩ, 9.6 pF filter with its pole near 45 kHz, and a bypass switch shorts the filter resistor for the first 0.22 µs after vco_en so that the tail current settles inside the restart time.
 
-The divider is two CML /2 stages, a CML-to-CMOS converter and three TSPC /2 stages. The phase detector is a tristate PFD of kit flip-flops whose reset path is one kit a21oi gate, and the pump steers its currents between vctrl and a dump node held by a replica amplifier. The filter is R1 = 8.8 kΩ, C1 = 24 pF and C2 = 1.2 pF of rppd and cap_cmim, and the preset ties both vctrl and C1's node to vmid through their own switches. The bias holds half of vdd across an rppd resistor of R1's width, so Icp·R1 is a resistor ratio times vdd.
+The divider is two CML /2 stages, a CML-to-CMOS converter and three TSPC /2 stages. The phase detector is a tristate PFD of the project's own dynamic latches. When both are set, one common turn-off node switches both pump switches off through one own NOR2 driver each, and only then clears the latches, so the latches' reset time stays out of the pulses. The pump steers its currents between vctrl and a dump node held by a buffer at vctrl, and a full-size replica amplifier sets the up current equal to the down current at the present vctrl. Each dump switch closes before its output switch opens and opens after it closes, so a source always has a path. The filter is R1 = 8.8 kΩ, C1 = 24 pF and C2 = 1.2 pF of rppd and cap_cmim, and the preset ties both vctrl and C1's node to vmid through their own switches. The bias holds half of vdd across an rppd resistor of R1's width, so Icp·R1 is a resistor ratio times vdd.
 
 The logic runs on clk_logic (the reference halved, 100 MHz). After reset it starts the oscillator, runs a binary band search from the MSB with vctrl preset to vmid, counts the neighbour across the last decision and keeps the nearer band, then releases the pump and watches the lock. A 128-cycle count of the binary steps resolves 50 MHz, more than a band step, so when the neighbour's 256-cycle count falls on the same side of the target as the last band, the search counts one band further until the pair straddles the target. A loss of lock retries the band once and then searches once more before cal_fail is set. An end band (0 or 15) fails at once only after a fresh search at the present reference has chosen it. Standby holds the band code, tristates the pump, holds the detector and dividers in reset and turns the oscillator off. On exit the detector leaves reset one logic cycle before the dividers and the pump are released together, so the first detector cycle starts from a reference edge.
 
@@ -257,6 +257,8 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 | command | what it does |
 |---|---|
 | `make help` | lists the make targets with their run times |
+| `make pfd-seeds` | the pfd_cp bench over SEEDS mismatch seeds at CORNER (default 30 at tt) on three cores, with the mean, sigma and worst static error, about 10 to 15 minutes |
+| `make pfd-paths` | each stage delay of the detector's up and down paths over SEEDS mismatch seeds at CORNER, about a minute |
 | `make check` | the tests: builds everything (the Verilated logic too), runs the unit tests, runs `signoff run` on every configuration in `signoff/`, and prints the open items (this is what `.ci/run` calls, which then prints the run's CPU); 23 to 27 minutes on 8 cores and 146 to 165 core-minutes in four runs of one design (commits 1b27d98, bf428b3 and 43a73d0), so about 75 to 85 minutes on 2; the budget of 150 core-minutes is held in one run of the four (pending list, ci_time) |
 | `make loop` | the loop bench at a corner (`CORNER`, default tt): band search, settling run, ten transistor cycles and the model comparison, with a line for each stage as it starts and a summary at the end. The files that the summary names are kept in `build/loop/CORNER/`, which a run at another corner leaves in place. An unknown variable or corner stops it before the build. About 8 minutes a corner once built (7.9 minutes at tt and 7.1 at ff_cold in runs of commit a808dbd on the shared machine) |
 | `make loop-transistor` | the whole transistor loop settling from a 100 ps phase error for 600 ns (`CORNER`, `SETTLE_TIME`), about an hour a corner |
