@@ -7,7 +7,7 @@
 xdnp1 dnp1 turnoff vdd vdd sg13_lv_pmos w=12u l=0.2u ng=2
 xdnp2 dngate dnb dnp1 vdd sg13_lv_pmos w=12u l=0.2u ng=2     $ the request next to the output, for its edge
 xdnn1 dngate dnb vss vss sg13_lv_nmos w=5u l=0.2u ng=1
-xdnn2 dngate turnoff vss vss sg13_lv_nmos w=5u l=0.2u ng=1
+xdnn2 dngate turnoff vss vss sg13_lv_nmos w=5.6u l=0.2u ng=1  $ opens the down switch; 5.6 um centres the static error over the corners
 xupp1 upp1 turnoff vdd vdd sg13_lv_pmos w=12u l=0.2u ng=2
 xupp2 upon upb upp1 vdd sg13_lv_pmos w=12u l=0.2u ng=2
 xupn1 upon upb vss vss sg13_lv_nmos w=8u l=0.2u ng=1

@@ -26,10 +26,14 @@ release_at=6e-9               # divider reset released once the oscillator's amp
 slice_time=12.5e-9            # past the second feedback edge
 phase_error_ps=100
 # The phase error after a 100 ps step undershoots by about 20 ps and comes back
-# with the loop's slow pole near the zero, about 160 ns, so the last 20 cycles
-# before 400 ns still move by 3 ps in the model at tt. The reference steps at
-# 600 ns, once the settling run has settled.
-step_after=600e-9
+# with the loop's slow pole near the zero, about 160 ns, so the 20 cycles before
+# 600 ns still moved by 1 to 2 ps at ss_hot and kept the mean 2 to 3 ps short of
+# the detector bench's zero-charge offset. The reference steps at 1.2 us, six
+# such time constants after the undershoot. The model's phase step is compared
+# over the first 600 ns, as before the step moved, since the settled tail
+# would otherwise weigh a constant difference of the lock vctrl ever more.
+step_after=1.2e-6
+phase_window=600e-9
 step_window=480e-9            # after the step, to its final vctrl
 ten_cycles=10
 whole_time=600e-9             # a whole-transistor settling run, projected from the ten cycles' pace
@@ -69,7 +73,7 @@ b_feedback=$("$measure" edges "$dir/behavioural_slice.dat" 'v(fdiv)' --level $vm
 declare -A settling
 measure_into settling loop-times --feedback-edge $b_feedback --buffered-edge $buffered_edge \
   --slice-delay $slice_delay --phase-error-ps $phase_error_ps --ref-hz $reference_hz \
-  --step-after $step_after --step-window $step_window --output-window 100e-9
+  --step-after $step_after --step-window $step_window --output-window 100e-9 --phase-window $phase_window
 b_zero=${settling[zero_s]}
 model_step_at=${settling[step_at_s]}
 step_time=${settling[step_time_s]}

@@ -94,23 +94,26 @@ END
 }
 
 # OSCILLATOR CHECK
-# The behavioural oscillator alone, vctrl held at the preset voltage for 10 ns
-# and 10 mV above it for 10 ns more, for its frequency and local gain.
+# The behavioural oscillator alone, vctrl held at the preset voltage for 10 ns,
+# then 5 mV below and 5 mV above it for 10 ns each: the frequency at the preset
+# voltage and the local gain there as a central difference, which the model's
+# derivative at the lock point matches where the gain itself changes with vctrl.
 write_behavioural_gain_deck() {  # file
-  local file=$1 above
-  above=$("$measure" vctrl-step --vctrl $preset_v --step-v 0.01 | figure_of vctrl_v)
+  local file=$1 below above
+  below=$("$measure" vctrl-step --vctrl $preset_v --step-v -0.005 | figure_of vctrl_v)
+  above=$("$measure" vctrl-step --vctrl $preset_v --step-v 0.005 | figure_of vctrl_v)
   {
-    echo "gamlock behavioural oscillator at $preset_v and $above V"
+    echo "gamlock behavioural oscillator at $preset_v, $below and $above V"
     echo ".include $dir/oscillator_curve.inc"
     echo ".include $root/benches/behavioural/vco_divider.sp"
     echo "vdd vdd 0 $vdd"
-    echo "vctl vctrl 0 pwl(0 $preset_v 10n $preset_v 10.01n $above)"
+    echo "vctl vctrl 0 pwl(0 $preset_v 10n $preset_v 10.01n $below 20n $below 20.01n $above)"
     echo "vrelease div_release 0 $vdd"
     echo "xosc vctrl tankp tankn fdiv div_release vdd 0 vco_divider params: $model"
     cat <<END
 .control
 set num_threads=1
-tran 1p 20n 0 1p
+tran 1p 30n 0 1p
 let vdiff = v(tankp)-v(tankn)
 set wr_singlescale
 set wr_vecnames
@@ -122,8 +125,9 @@ END
 }
 
 behavioural_gain_figures() {  # wrdata file of that deck: frequency and local gain lines
-  local low high
-  low=$("$measure" freq "$1" vdiff --from 2e-9 --to 10e-9 | figure_of freq_hz)
-  high=$("$measure" freq "$1" vdiff --from 12e-9 --to 20e-9 | figure_of freq_hz)
-  "$measure" tuning --name osc_behavioural --hz $low --high-hz $high --step-v 0.01
+  local at low high
+  at=$("$measure" freq "$1" vdiff --from 2e-9 --to 10e-9 | figure_of freq_hz)
+  low=$("$measure" freq "$1" vdiff --from 12e-9 --to 20e-9 | figure_of freq_hz)
+  high=$("$measure" freq "$1" vdiff --from 22e-9 --to 30e-9 | figure_of freq_hz)
+  "$measure" tuning --name osc_behavioural --hz $at --low-hz $low --high-hz $high --step-v 0.01
 }

@@ -358,6 +358,18 @@ let slope_pin = ($high-$low)/(pin_high-pin_low)
 let offset_s = t_fdiv - t_fref
 let both_on_s = min(up_off, dn_off) - max(up_on, dn_on)
 let ref_path_s = t_fref - t_pin
+* The net current's first moment over the cycle, which the up switch's lag
+* behind the down switch gives at zero charge, and the centroid of its
+* magnitude after the feedback edge, which places the pulses in time.
+let weighted = (time - t_fref)*i(vhold)
+meas tran moment integ weighted from=\$&from to=\$&to
+let magnitude = abs(i(vhold))
+let magnitude_weighted = (time - t_fdiv)*magnitude
+meas tran magnitude_charge integ magnitude from=\$&from to=\$&to
+meas tran magnitude_moment integ magnitude_weighted from=\$&from to=\$&to
+let centroid_s = magnitude_moment/magnitude_charge
+echo "moment_cs = \$&moment"
+echo "centroid_s = \$&centroid_s"
 echo "offset_s = \$&offset_s"
 echo "charge_c = \$&charge"
 echo "both_on_s = \$&both_on_s"
@@ -631,9 +643,11 @@ measure_blocks() {
   at_zero() {  # figure: its value at zero charge, interpolated between the two runs
     figure_of $1 <<< "$zero_charge"
   }
-  local pfd_offset pfd_reset ref_path
+  local pfd_offset pfd_reset ref_path pfd_centroid pfd_moment
   pfd_offset=$(at_zero offset_s)
   pfd_reset=$(at_zero both_on_s)
+  pfd_centroid=$(at_zero centroid_s)
+  pfd_moment=$(at_zero moment_cs)
   ref_path=$(at_zero ref_path_s)
 
   # DIVIDER
@@ -663,6 +677,8 @@ measure_blocks() {
     echo "preset_zero_ohm = $preset_zero_ohm"
     echo "pfd_reset_s = $pfd_reset"
     echo "pfd_offset_s = $pfd_offset"
+    echo "pfd_centroid_s = $pfd_centroid"
+    echo "pfd_moment_cs = $pfd_moment"
     echo "divider_delay_s = $divider_delay"
     echo "release_latency_s = $(figure_of release_latency_s <<< "$divider")"
     echo "restart_s = 0.3e-6                # not measured yet; feeds no printed figure"

@@ -43,7 +43,8 @@ HeldRun held_run(const LoopStart& start, double feedback_edge, double hold, doub
   return run;
 }
 
-SteppedRun stepped_run(const LoopStart& start, double step_after, double step_window, double output_window) {
+SteppedRun stepped_run(const LoopStart& start, double step_after, double step_window, double output_window,
+                       double phase_window) {
   const double periods = step_after / start.period;
   if (!(periods >= 0.5 && periods < 1e6)) throw InputError("the step must come 1 to 1e6 reference periods after zero");
   SteppedRun run;
@@ -55,7 +56,9 @@ SteppedRun stepped_run(const LoopStart& start, double step_after, double step_wi
   run.model_stop = printed_time(run.model_step_at + step_window);
   run.output_from = printed_time(run.step_time - output_window);
   run.last_cycle_from = printed_time(run.step_time - start.period);
-  run.phase_step_to = printed_time(run.model_step_at - 10e-9);
+  if (phase_window < 0.0 || phase_window > run.model_step_at)
+    throw InputError("the phase window must end by the reference step");
+  run.phase_step_to = printed_time((phase_window > 0.0 ? phase_window : run.model_step_at) - 10e-9);
   run.reference_step_to = printed_time(run.model_step_at + step_window - 10e-9);
   return run;
 }

@@ -37,7 +37,9 @@ struct HeldRun {
 HeldRun held_run(const LoopStart& start, double feedback_edge, double hold, double output_window);
 
 // A settling run whose reference steps a whole number of periods after zero,
-// the nearest to step_after, and runs for step_window more
+// the nearest to step_after, and runs for step_window more. A phase_window
+// above zero ends the phase step's comparison that long after zero, less
+// 10 ns, instead of 10 ns before the reference step.
 struct SteppedRun {
   int step_cycles;
   double model_step_at;      // s after zero, the model's clock
@@ -47,10 +49,11 @@ struct SteppedRun {
   double model_stop;
   double output_from;        // output_window before the step
   double last_cycle_from;    // one reference period before the step
-  double phase_step_to;      // 10 ns before the model's phase step run stops
+  double phase_step_to;      // 10 ns before the model's phase step run or the phase window ends
   double reference_step_to;  // 10 ns before its reference step run stops
 };
-SteppedRun stepped_run(const LoopStart& start, double step_after, double step_window, double output_window);
+SteppedRun stepped_run(const LoopStart& start, double step_after, double step_window, double output_window,
+                       double phase_window = 0.0);
 
 // A run of whole reference cycles from zero
 struct CycleRun {

@@ -34,7 +34,23 @@ Loop::Loop(const ModelParams& params, double reference_hz)
   divider_delay_ = params.scalar("divider_delay_s");
   release_latency_ = params.scalar("release_latency_s");
   restart_s_ = params.scalar("restart_s");
-  if (divider_delay_ < 0.0 || pfd_reset_s_ < 0.0 || release_latency_ < 0.0 || restart_s_ < 0.0)
+  // The pump's two switches, as equal pulses of the pump current at vmid,
+  // pfd_reset_s wide: the up one a skew behind the down one, which gives the
+  // net current's first moment about a cycle at zero charge,
+  //   I skew pfd_reset_s = pfd_moment_cs,
+  // and both placed so that the centroid of the current's magnitude lies
+  // pfd_centroid_s after the feedback edge,
+  //   down_lag + (pfd_reset_s + skew) / 2 = pfd_centroid_s.
+  const PumpCurrents mid = params.pump(params.scalar("vmid"));
+  const double moment = params.scalar("pfd_moment_cs");
+  const double pulse_charge = 0.5 * (mid.up + mid.down) * pfd_reset_s_;
+  if (moment != 0.0 && !(pulse_charge > 0.0))
+    throw InputError("pfd_moment_cs needs a pump current and a reset pulse to give a skew");
+  const double skew = moment != 0.0 ? moment / pulse_charge : 0.0;
+  down_lag_ = params.scalar("pfd_centroid_s") - 0.5 * (pfd_reset_s_ + skew);
+  up_lag_ = down_lag_ + skew;
+  if (divider_delay_ < 0.0 || pfd_reset_s_ < 0.0 || release_latency_ < 0.0 || restart_s_ < 0.0 || down_lag_ < 0.0 ||
+      up_lag_ < 0.0)
     throw InputError("delays in the parameter file must not be negative");
 }
 
@@ -80,6 +96,8 @@ void Loop::apply(const Controls& next) {
   if (next.pfd_rst) {
     up_ = down_ = false;
     up_set_at_ = down_set_at_ = reset_at_ = never;
+    up_switch_ = down_switch_ = Switch{};
+    pulse_open_ = false;
   }
   controls_ = next;
 }
@@ -94,11 +112,11 @@ double Loop::frequency() const {
 // leak_a is drawn out of vctrl at all times; in lock the pump makes it up.
 double Loop::pump_current(double vctrl) const {
   double current = -leak_a_;
-  if (controls_.pump_en && (up_ || down_)) {
+  if (controls_.pump_en && (up_switch_.on || down_switch_.on)) {
     const PumpCurrents pump = params_.pump(vctrl);
     const double scale = trim_scale(controls_.icp_trim);
-    if (up_) current += scale * pump.up;
-    if (down_) current -= scale * pump.down;
+    if (up_switch_.on) current += scale * pump.up;
+    if (down_switch_.on) current -= scale * pump.down;
   }
   return current;
 }
@@ -176,24 +194,56 @@ void Loop::pfd_update() {
   if (time_ >= up_set_at_) {
     up_ = true;
     up_set_at_ = never;
+    schedule(up_switch_, true, time_ + up_lag_);
   }
   if (time_ >= down_set_at_) {
     down_ = true;
     down_set_at_ = never;
+    schedule(down_switch_, true, time_ + down_lag_);
   }
   if (time_ >= reset_at_) {
     up_ = down_ = false;
     reset_at_ = never;
+    schedule(up_switch_, false, time_ + up_lag_);
+    schedule(down_switch_, false, time_ + down_lag_);
+    pulse_open_ = true;
+  }
+  if (up_ && down_ && reset_at_ == never) reset_at_ = time_ + pfd_reset_s_;
+  switch_update();
+}
+
+// PUMP SWITCHES
+void Loop::schedule(Switch& side, bool on, double at) {
+  double& slot = on ? side.on_at : side.off_at;
+  if (slot != never) throw InputError("pump switch lag longer than a detector cycle at t = " + std::to_string(time_));
+  slot = at;
+}
+
+void Loop::switch_update() {
+  for (Switch* side : {&up_switch_, &down_switch_}) {
+    if (time_ >= side->on_at) {
+      side->on = true;
+      side->on_at = never;
+    }
+    if (time_ >= side->off_at && side->on_at == never) {
+      side->on = false;
+      side->off_at = never;
+    }
+  }
+  // The cycle's charge is complete once both switches are open after its reset.
+  const bool pending = up_switch_.off_at != never || down_switch_.off_at != never;
+  if (pulse_open_ && !pending && !up_switch_.on && !down_switch_.on) {
+    pulse_open_ = false;
     if (controls_.pump_en) pulses_.push_back({time_, charge_});
     charge_ = 0.0;
   }
-  if (up_ && down_ && reset_at_ == never) reset_at_ = time_ + pfd_reset_s_;
 }
 
 // EVENTS
 Event Loop::advance(double limit) {
   for (int guard = 0; guard < 1000000; ++guard) {
-    double next = std::min({limit, next_reference_, up_set_at_, down_set_at_, reset_at_, divider_start_at_});
+    double next = std::min({limit, next_reference_, up_set_at_, down_set_at_, reset_at_, divider_start_at_,
+                            up_switch_.on_at, up_switch_.off_at, down_switch_.on_at, down_switch_.off_at});
     if (controls_.vco_en && oscillator_on_at_ > time_) next = std::min(next, oscillator_on_at_);
     for (double edge : fdiv_pending_) next = std::min(next, edge);
     next = std::max(next, time_);

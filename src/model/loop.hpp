@@ -22,7 +22,7 @@ struct PhaseSample {
   double error;  // feedback edge minus reference edge, s (feedback early is negative)
 };
 
-// Net pump charge of one detector cycle, at the end of its reset pulse
+// Net pump charge of one detector cycle, once both switches have opened after its reset pulse
 struct PumpPulse {
   double time;
   double charge;  // C, into vctrl
@@ -104,10 +104,23 @@ class Loop {
   bool up_ = false;
   bool down_ = false;
 
+  // PUMP SWITCHES
+  // Each switch follows its detector state a fixed lag later, the up switch a
+  // skew behind the down switch (pfd_moment_cs and pfd_centroid_s).
+  struct Switch {
+    bool on = false;
+    double on_at = never;
+    double off_at = never;
+  };
+  Switch up_switch_, down_switch_;
+  bool pulse_open_ = false;  // a reset has ended the detector pulse, and a switch is still on
+  void schedule(Switch& side, bool on, double at);
+  void switch_update();
+
   // FIXED VALUES
   double leak_a_, pfd_reset_s_, reference_delay_, feedback_delay_, divider_delay_, release_latency_,
-      restart_s_;
+      restart_s_, up_lag_, down_lag_;
   std::vector<PhaseSample> phase_errors_;
   std::vector<PumpPulse> pulses_;
-  double charge_ = 0.0;  // pump charge since the last reset pulse ended
+  double charge_ = 0.0;  // pump charge since the last cycle's switches opened
 };

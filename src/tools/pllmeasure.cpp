@@ -80,11 +80,11 @@ const char* const usage =
     "       pllmeasure next-edge FILE SIGNAL --level V --gap S\n"
     "       pllmeasure loop-times --feedback-edge S --buffered-edge S --slice-delay S --phase-error-ps PS\n"
     "                             --ref-hz HZ [--hold S --output-window S | --cycles N |\n"
-    "                             --step-after S --step-window S --output-window S]\n"
+    "                             --step-after S --step-window S --output-window S [--phase-window S]]\n"
     "       pllmeasure window-mean FILE SIGNAL --from S --to S\n"
     "       pllmeasure rise FILE SIGNAL --from S --to S\n"
     "       pllmeasure output-freq --hz HZ [--ratio N]\n"
-    "       pllmeasure tuning --name NAME --hz HZ (--gain-hz-v K | --high-hz HZ --step-v V)\n"
+    "       pllmeasure tuning --name NAME --hz HZ (--gain-hz-v K | [--low-hz HZ] --high-hz HZ --step-v V)\n"
     "       pllmeasure tuning-match --model-ghz GHZ --model-gain-mhz-v K --behavioural-ghz GHZ\n"
     "                               --behavioural-gain-mhz-v K\n"
     "       pllmeasure vctrl-step --vctrl V --step-v V\n"
@@ -799,13 +799,14 @@ int loop_times_command(int argc, char** argv) {
   const auto arguments =
       parse_arguments(argc, argv, 0,
                       {"feedback-edge", "buffered-edge", "slice-delay", "phase-error-ps", "ref-hz", "hold",
-                       "output-window", "cycles", "step-after", "step-window"});
+                       "output-window", "cycles", "step-after", "step-window", "phase-window"});
   const bool held = arguments.has("hold");
   const bool counted = arguments.has("cycles");
   const bool stepped = arguments.has("step-after");
   if (held + counted + stepped != 1) throw InputError("give one of --hold, --cycles and --step-after");
   if (counted && arguments.has("output-window")) throw InputError("--output-window goes with --hold or --step-after");
-  if (!stepped && arguments.has("step-window")) throw InputError("--step-window goes with --step-after");
+  if (!stepped && (arguments.has("step-window") || arguments.has("phase-window")))
+    throw InputError("--step-window and --phase-window go with --step-after");
 
   const double feedback_edge = arguments.required("feedback-edge");
   const auto start = loop_start(feedback_edge, arguments.required("buffered-edge"), arguments.required("slice-delay"),
@@ -825,7 +826,8 @@ int loop_times_command(int argc, char** argv) {
                                {"last_middle_s", run.last_middle}});
   } else {
     const auto run = stepped_run(start, arguments.positive("step-after"), arguments.positive("step-window"),
-                                 arguments.positive("output-window"));
+                                 arguments.positive("output-window"),
+                                 arguments.has("phase-window") ? arguments.positive("phase-window") : 0.0);
     times.insert(times.end(), {{"step_at_s", run.model_step_at},
                                {"source_step_at_s", run.source_step_at},
                                {"step_time_s", run.step_time},
@@ -864,15 +866,19 @@ int output_freq_command(int argc, char** argv) {
 }
 
 int tuning_command(int argc, char** argv) {
-  const auto arguments = parse_arguments(argc, argv, 0, {"name", "hz", "gain-hz-v", "high-hz", "step-v"});
+  const auto arguments = parse_arguments(argc, argv, 0, {"name", "hz", "gain-hz-v", "low-hz", "high-hz", "step-v"});
   if (!arguments.has("name")) throw InputError("--name is required");
   if (arguments.has("gain-hz-v") == arguments.has("high-hz"))
     throw InputError("give one of --gain-hz-v and --high-hz with --step-v");
+  if (arguments.has("low-hz") && !arguments.has("high-hz")) throw InputError("--low-hz needs --high-hz");
   const std::string name = arguments.options.at("name");
   const double frequency = arguments.positive("hz");
+  // --low-hz and --high-hz at half a step below and above: the central
+  // difference, the local gain at --hz itself
+  const double low = arguments.has("low-hz") ? arguments.positive("low-hz") : frequency;
   const double gain = arguments.has("gain-hz-v")
                           ? arguments.required("gain-hz-v")
-                          : tuning_gain(frequency, arguments.positive("high-hz"), arguments.required("step-v"));
+                          : tuning_gain(low, arguments.positive("high-hz"), arguments.required("step-v"));
   print_as(name + "_ghz", "%.6f", frequency / 1e9);
   print_as(name + "_gain_mhz_v", "%.2f", gain / 1e6);
   return 0;

@@ -81,6 +81,12 @@ int main() {
   CHECK(stepped_run(start, 602.6e-9, 480e-9, 100e-9).step_cycles == 121);
   CHECK(stepped_run(start, 602.4e-9, 480e-9, 100e-9).step_cycles == 120);
   CHECK_THROWS(stepped_run(start, 0.0, 480e-9, 100e-9));
+  // a phase window shorter than the settling run
+  const auto windowed = stepped_run(start, 1.2e-6, 480e-9, 100e-9, 600e-9);
+  CHECK_NEAR(windowed.phase_step_to, 590e-9, 1e-18);
+  CHECK_NEAR(windowed.model_step_at, 1.2e-6, 1e-18);
+  CHECK_NEAR(windowed.reference_step_to, 1670e-9, 1e-18);
+  CHECK_THROWS(stepped_run(start, 600e-9, 480e-9, 100e-9, 700e-9));
 
   // TEN CYCLES AT 201 MHZ
   // The period is taken as printed, 4.975124 ns.
@@ -174,6 +180,9 @@ int main() {
       pllmeasure("loop-times " + start_options + "--step-after 600e-9 --step-window 480e-9 --output-window 100e-9");
   CHECK(has_line(stepped_times, "source_step_at_s = 6.117000e-07"));
   CHECK(has_line(stepped_times, "reference_step_to_s = 1.070000e-06"));
+  CHECK(has_line(pllmeasure("loop-times " + start_options +
+                            "--step-after 1.2e-6 --step-window 480e-9 --output-window 100e-9 --phase-window 600e-9"),
+                 "phase_step_to_s = 5.900000e-07"));
   const auto cycle_times = pllmeasure("loop-times " + start_options + "--cycles 10");
   CHECK(has_line(cycle_times, "last_middle_s = 5.940000e-08"));
 
@@ -207,10 +216,16 @@ int main() {
         "osc_model_ghz = 6.400000\nosc_model_gain_mhz_v = 364.30\n");
   CHECK(pllmeasure("tuning --name osc --hz 6.4e9 --high-hz 6.4036548e9 --step-v 0.01").output ==
         "osc_ghz = 6.400000\nosc_gain_mhz_v = 365.48\n");
+  // central difference: the frequency at --hz, the gain from the two sides
+  CHECK(pllmeasure("tuning --name osc --hz 6.4e9 --low-hz 6.3982e9 --high-hz 6.4018e9 --step-v 0.01").output ==
+        "osc_ghz = 6.400000\nosc_gain_mhz_v = 360.00\n");
+  CHECK(pllmeasure("tuning --name osc --hz 6.4e9 --low-hz 6.4018e9 --high-hz 6.3982e9 --step-v 0.01").output ==
+        "osc_ghz = 6.400000\nosc_gain_mhz_v = -360.00\n");
   CHECK(has_line(pllmeasure("tuning-match --model-ghz 6.400000 --model-gain-mhz-v 364.30 --behavioural-ghz 6.400013 "
                             "--behavioural-gain-mhz-v 365.48"),
                  "tuning_match = 1"));
   CHECK(pllmeasure("vctrl-step --vctrl 0.5624 --step-v 0.01").output == "vctrl_v = 0.5724\n");
+  CHECK(pllmeasure("vctrl-step --vctrl 0.5624 --step-v -0.005").output == "vctrl_v = 0.5574\n");
   CHECK(pllmeasure("curve-pwl " + quoted("loop_curve.txt")).output ==
         oscillator_function(case_path("loop_curve.txt")) + "\n");
   CHECK(pllmeasure("nearest-amplitude " + quoted("loop_oscillator.txt") + " --band 7 --vctrl 0.45").output ==
@@ -241,6 +256,8 @@ int main() {
       "loop-times " + start_options + "--cycles 0",
       "loop-times --feedback-edge 12e-9 --buffered-edge 5.2e-9 --slice-delay 5e-9 --ref-hz 200e6 --cycles 10",
       "loop-times " + start_options + "--step-after 600e-9 --output-window 100e-9",
+      "loop-times " + start_options + "--step-after 600e-9 --step-window 480e-9 --output-window 100e-9 --phase-window 1e-6",
+      "loop-times " + start_options + "--cycles 10 --phase-window 600e-9",
       "next-edge " + quoted("clocks.txt") + " 'v(ref)' --level 0.6 --gap 1e-6",
       "next-edge " + quoted("clocks.txt") + " 'v(ref)' --level 2.0 --gap 1e-9",
       "next-edge " + missing + " 'v(ref)' --level 0.6 --gap 1e-9",
@@ -254,6 +271,9 @@ int main() {
       "tuning --name osc --hz 6.4e9",
       "tuning --name osc --hz 6.4e9 --gain-hz-v 3e8 --high-hz 6.5e9 --step-v 0.01",
       "tuning --hz 6.4e9 --gain-hz-v 3e8",
+      "tuning --name osc --hz 6.4e9 --low-hz 6.39e9 --step-v 0.01",
+      "tuning --name osc --hz 6.4e9 --gain-hz-v 3e8 --low-hz 6.39e9",
+      "tuning --name osc --hz 6.4e9 --low-hz x --high-hz 6.41e9 --step-v 0.01",
       "tuning-match --model-ghz 6.4 --model-gain-mhz-v 364.3 --behavioural-ghz 6.4",
       "vctrl-step --vctrl 0.5624",
       "curve-pwl " + quoted("loop_curve_one_point.txt"),

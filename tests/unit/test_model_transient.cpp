@@ -10,12 +10,14 @@
 namespace {
 
 // Every band straight at 0.35 GHz/V, band 8 on 6.4 GHz at 0.6 V, steps of 50 MHz;
-// a flat pump, a 0.4 ns reset pulse and no offsets
-std::string smooth_table(double up, double down, double offset, double leak) {
+// a flat pump, a 0.4 ns reset pulse and no offsets; a down switch delay and a
+// skew in s are written as the centroid and the first moment that give them
+std::string smooth_table(double up, double down, double offset, double leak, double delay = 0.0, double skew = 0.0) {
   std::ostringstream text;
   text << "vdd = 1.2\nvmid = 0.6\nvctrl_low = 0.3\nvctrl_high = 0.9\n"
        << "r1_ohm = 8.8e3\nc1_f = 24e-12\nc2_f = 1.5e-12\npreset_ohm = 2e3\npreset_zero_ohm = 1.2e3\n"
-       << "pfd_reset_s = 0.4e-9\npfd_offset_s = " << offset << "\ndivider_delay_s = 0\n"
+       << "pfd_reset_s = 0.4e-9\npfd_offset_s = " << offset << "\npfd_centroid_s = " << delay + 0.5 * (0.4e-9 + skew)
+       << "\npfd_moment_cs = " << skew * 0.5 * (up + down) * 0.4e-9 << "\ndivider_delay_s = 0\n"
        << "release_latency_s = 0.6e-9\nrestart_s = 0.3e-6\nleak_a = " << leak << "\n";
   for (double vctrl : {0.3, 0.6, 0.9}) text << "pump " << vctrl << " " << up << " " << down << "\n";
   for (int band = 0; band < 16; ++band)
@@ -27,6 +29,23 @@ std::string smooth_table(double up, double down, double offset, double leak) {
 ModelParams params_of(const std::string& text) {
   std::istringstream input(text);
   return ModelParams::parse(input, "inline");
+}
+
+// A loop started in lock at 0.6 V with both pump sources on, the feedback edge
+// 'late' after the reference edge at 0, run to 'until'
+Loop pulse_run(const ModelParams& params, double late, double until) {
+  Loop loop(params, 200e6);
+  loop.set_filter({0.6, 0.6});
+  Controls controls;
+  controls.band = 8;
+  controls.pump_en = true;
+  controls.pfd_rst = false;
+  controls.vco_en = true;
+  controls.div_release = true;
+  loop.start_locked(controls, late);
+  while (loop.advance(until) != Event::None) {
+  }
+  return loop;
 }
 
 PhaseSummary settle(const ModelParams& params, const TransientSetup& setup) {
@@ -140,6 +159,40 @@ int main() {
   CHECK_NEAR(settle(params_of(smooth_table(200e-6, 200e-6, -5e-12, 0.0)), setup).mean, -5e-12, 0.05e-12);
   // 100 nA of leakage needs 100 nA x 5 ns / 200 uA = 2.5 ps of extra up each cycle
   CHECK_NEAR(settle(params_of(smooth_table(200e-6, 200e-6, 0.0, 100e-9)), setup).mean, 2.5e-12, 0.05e-12);
+
+  // SWITCH LAGS
+  // 0.3 ns of common lag: no current before 0.3 ns, and the same 20 fC of net
+  // charge (200 uA for the 100 ps that the feedback is late), complete once
+  // the switches open 0.3 ns after the reset at 0.5 ns
+  const ModelParams lagged = params_of(smooth_table(200e-6, 200e-6, 0.0, 0.0, 0.3e-9, 0.0));
+  CHECK_NEAR(pulse_run(lagged, 100e-12, 0.25e-9).vctrl(), 0.6, 1e-12);
+  const Loop lagged_cycle = pulse_run(lagged, 100e-12, 2e-9);
+  const Loop plain_cycle = pulse_run(ideal, 100e-12, 2e-9);
+  CHECK(lagged_cycle.pump_pulses().size() == 1 && plain_cycle.pump_pulses().size() == 1);
+  CHECK_NEAR(lagged_cycle.pump_pulses().front().charge, 20e-15, 0.01e-15);
+  CHECK_NEAR(plain_cycle.pump_pulses().front().charge, 20e-15, 0.01e-15);
+  CHECK_NEAR(lagged_cycle.pump_pulses().front().time, 0.8e-9, 1e-15);
+  CHECK_NEAR(plain_cycle.pump_pulses().front().time, 0.5e-9, 1e-15);
+  // The up switch 50 ps behind the down switch, edges together: the down
+  // current alone for 50 ps pulls C2 down by 200 uA x 50 ps / 1.5 pF = 6.67 mV
+  // (R1 C2 is 13 ns), and the up current alone for 50 ps at the end gives it back.
+  const ModelParams skewed = params_of(smooth_table(200e-6, 200e-6, 0.0, 0.0, 0.0, 50e-12));
+  CHECK_NEAR(pulse_run(skewed, 0.0, 50e-12).vctrl(), 0.6 - 6.667e-3, 0.05e-3);
+  const Loop skewed_cycle = pulse_run(skewed, 0.0, 2e-9);
+  CHECK_NEAR(skewed_cycle.pump_pulses().front().charge, 0.0, 0.01e-15);
+  CHECK_NEAR(skewed_cycle.pump_pulses().front().time, 0.45e-9, 1e-15);
+  // The up switch ahead of the down switch: the same dip the other way
+  const ModelParams ahead = params_of(smooth_table(200e-6, 200e-6, 0.0, 0.0, 0.1e-9, -50e-12));
+  CHECK_NEAR(pulse_run(ahead, 0.0, 0.1e-9).vctrl(), 0.6 + 6.667e-3, 0.05e-3);
+  // A skew leaves the mean error in lock alone
+  CHECK_NEAR(settle(skewed, setup).mean, 0.0, 0.05e-12);
+  // A switch can't close before its detector state
+  CHECK_THROWS(Loop(params_of(smooth_table(200e-6, 200e-6, 0.0, 0.0, 0.0, -50e-12)), 200e6));
+  CHECK_THROWS(Loop(params_of(smooth_table(200e-6, 200e-6, 0.0, 0.0, -0.1e-9, 0.0)), 200e6));
+  // and a moment with no reset pulse gives no skew
+  std::string no_reset = smooth_table(200e-6, 200e-6, 0.0, 0.0, 0.0, 50e-12);
+  no_reset.replace(no_reset.find("pfd_reset_s = 0.4e-9"), 20, "pfd_reset_s = 0");
+  CHECK_THROWS(Loop(params_of(no_reset), 200e6));
 
   // TRIM
   // Code 7 scales the pump by 1.6 / 1.0286, so the first pulse lifts vctrl that much more

@@ -1,6 +1,6 @@
 # Block benches at the crossings
 
-The locked corners pair slow devices with heat, low supply and wcs passives, and fast devices with cold, high supply and bcs passives. The supply (1.2 V ±5%) and temperature (-40 to 125 °C) ranges also allow the crossings below. We ran the testbenches of the reference buffer, the divider chain, the output buffer, the filter, the bias block and the oscillator once at each crossing, by hand and outside CI. Every figure here is from the schematic, and the oscillator's figures are from the schematic with the bank extracted from its layout.
+The locked corners pair slow devices with heat, low supply and wcs passives, and fast devices with cold, high supply and bcs passives. The supply (1.2 V ±5%) and temperature (-40 to 125 °C) ranges also allow the crossings below. The testbenches of the reference buffer, the divider chain, the output buffer, the filter, the bias block, the oscillator, the pump and the detector ran once at each crossing, outside CI. Every figure here is from the schematic, and the oscillator's figures are from the schematic with the bank extracted from its layout.
 
 | crossing | devices | passives (res, cap, hbt) | vdd | temperature |
 |---|---|---|---|---|
@@ -27,7 +27,7 @@ ff_hot_low takes the bcs passives of the fast corner, which give the CML stages 
 | bias | Icp·R1 and the oscillator tail current within ±10% of their tt values, and every ib output working: the swept output changes by at most 5% over the receivers' 0.45 to 0.75 V window, the pump's receiving diode sits inside that window, and the pump output reaches 99% of its operating-point current within the 3 µs start-up run |
 | vco | lowest frequency of band 15 at most 6.24 GHz, highest of band 0 at least 6.56 GHz, overlap of adjacent bands at least 30% (rows band_low, band_high and band_overlap), and at the fast crossings no \|Vgs\|, \|Vgd\| or \|Vds\| above 1.32 V |
 | cp | up and down currents at trim code 3 within 2% of each other at vctrl 0.3 V, vmid and vdd - 0.3 V |
-| pfd | both switch pulses present at offsets of 0 and ±50 ps, both switches on together for at most 0.6 ns at zero offset, and a 50 ps offset either way moving the net pulse by 40 to 60 ps (no dead zone) |
+| pfd | both switch pulses at least 100 ps long at an offset of 1 ps either way (row dead_zone_pulses), the net pulse following the offset by at least 0.5 ps/ps between -1 and +1 ps (row dead_zone), and both switches on together for at most 0.6 ns at zero offset |
 
 gamlock architecture gives no figure for the reference buffer or the output buffer, so the 50 ps and 300 mV bounds are ours. The phase lead is atan(2.8 MHz / zero) - atan(2.8 MHz / pole), which is the margin at that crossover. The 1 µs is the start-up budget before the band search counts for the first time.
 
@@ -167,6 +167,42 @@ The tail current is read at the oscillator's tank with the tank held at vdd. The
 
 The bench runs the oscillator test circuit in every band at both ends of the control range, so the amplitude here is not the one over the lock points. The tt, ss_hot and ff_cold rows repeat the sign-off figures of gamlock (section Oscillator). The bench took 1.2 to 1.8 CPU minutes at every corner.
 
+The oscillator rows above are of the bank of commit 587760b. The bank's unit has grown since (note on the band coverage missed at the crossings), and the vco bench then met band_low and band_high at every crossing, with 41 MHz left at the low end (ss_cold_bcs) and 47 MHz at the high end (ff_hot_low_wcs).
+
+### Pump (benches/cp.sp)
+
+Static currents at trim code 3 with the output held at each level, and the switch edges behind the detector with equal inputs.
+
+| corner | up less down at 0.3 V, vmid, vdd - 0.3 V | down current at vmid | both on | result |
+|---|---|---|---|---|
+| tt | 0.44, 0.06, 0.03% | 212.7 µA | 274 ps | pass |
+| ss_hot | 0.33, 0.07, 0.04% | 176.0 µA | 375 ps | pass |
+| ff_cold | 0.72, 0.09, 0.01% | 260.1 µA | 203 ps | pass |
+| ss_cold_wcs | 0.50, 0.01, -0.01% | 166.4 µA | 331 ps | pass |
+| ss_cold_bcs | 0.41, 0.01, -0.05% | 199.6 µA | 331 ps | pass |
+| ff_hot_low | 0.66, 0.16, 0.38% | 233.6 µA | 268 ps | pass |
+| ff_hot_low_wcs | 0.81, 0.18, 0.33% | 196.7 µA | 268 ps | pass |
+| ss_bcs | 0.27, 0.08, -0.78% | 210.0 µA | 375 ps | pass |
+| ff_wcs | 0.85, 0.10, 0.01% | 218.1 µA | 203 ps | pass |
+
+### Detector (benches/pfd.sp)
+
+The detector drives the pump and filter through refbuf inputs, at offsets of -1, 0 and +1 ps.
+
+| corner | shorter pulse at ±1 ps | net pulse per ps of offset | both on at zero offset | result |
+|---|---|---|---|---|
+| tt | 306 ps | 1.015 | 274 ps | pass |
+| ss_hot | 419 ps | 1.040 | 375 ps | pass |
+| ff_cold | 227 ps | 1.030 | 204 ps | pass |
+| ss_cold_wcs | 368 ps | 1.005 | 331 ps | pass |
+| ss_cold_bcs | 368 ps | 1.005 | 331 ps | pass |
+| ff_hot_low | 302 ps | 1.025 | 269 ps | pass |
+| ff_hot_low_wcs | 302 ps | 1.020 | 269 ps | pass |
+| ss_bcs | 419 ps | 1.040 | 375 ps | pass |
+| ff_wcs | 227 ps | 1.025 | 204 ps | pass |
+
+Both tables are of the pump with the down driver's turn-off device at 5.6 µm (note on the static phase error over many seeds), run with `benches/run.sh benches/cp.sp CORNER` and `benches/run.sh benches/pfd.sp CORNER`, schematic. The detector's latches and the pump's drivers hold no passives, so pairs of crossings with the same devices, supply and temperature give the same detector figures, and the pump's currents differ only through the bias block's resistor.
+
 ## Observations
 
 - The oscillator misses band_low at ss_cold_bcs (6.271 GHz) and ss_bcs (6.252 GHz), and band_high at ff_hot_low_wcs (6.547 GHz). Slow devices and bcs passives both raise the tank frequency, and fast devices and wcs passives both lower it. The locked corners pair them so that they partly cancel, and these crossings do not. With the same passives, supply and temperature, ss_bcs puts band 15 at 0.3 V at 6.252 GHz and ff_hot_low at 6.159 GHz.
@@ -176,13 +212,14 @@ The bench runs the oscillator test circuit in every band at both ends of the con
 - The filter's preset missed the 1 µs budget at ss_cold_wcs and ss_cold_bcs on the first pass. With vmid taken from the bias block instead of a 1 kohm stand-in, it missed at tt, ss_hot and ff_wcs too. The zero node now has its own preset switch, and the worst case is 819 ns (ss_cold_wcs). The note on the filter preset has the attempts.
 - At ss_cold_wcs the clock devices of cmldiv_a reach 1.336 V \|Vgs\| and the outbuf pair 1.318 V, just under the bound. The benches apply 0.52 V single-ended, the largest tank swing, which was seen at ff_cold. The 1.32 V bound applies at the fast corner, where the crossings stay at 1.17 V or below. The oscillator bench gives 0.52 to 0.73 V of differential amplitude at ss_cold_wcs, well below ff_cold's 0.84 to 1.00 V, so the divider and buffer benches overstate the swing there. In the oscillator test circuit at ss_cold_wcs the first divider's devices reach 1.115 V and the buffer's 1.107 V.
 - At the hot crossings with bcs passives the first divider's swing falls to 217 mV (ss_bcs) and 234 mV (ff_hot_low), and the second divider still divides behind it with 335 mV. With the range sweep at 0.2 V of input (benches/cmldiv_a.sp with the sweep amplitude changed), the first divider divides from 5.4 to 8.5 GHz at ss_bcs, 4.9 to 8.5 GHz at ff_hot_low and 4.9 to 7.5 GHz at ss_hot.
+- The pump's up and down currents stay within 0.85% of each other at every case, against 2%, and the detector keeps both pulses at 1 ps of offset, 227 ps at the shortest (ff_cold and ff_wcs), with a net pulse that follows the offset at 1.005 to 1.040 ps/ps. Both switches are on together for 204 to 375 ps, the longest at the slow hot cases, against 0.6 ns.
 - The TSPC release latency (a release just after a clock edge) lies between 636 and 693 ps at every corner, tt included, which is longer than one 1.6 GHz period.
 - refbuf and tspc2 contain no passives, so ss_cold_wcs and ss_cold_bcs give the same figures.
 
 ## Not run
 
 - The command benches other than vco_bench.sh (model, phase_noise, pfd_cp and loop) at the crossings. The amplitude and local gain over the lock points, the phase noise and the loop rows there are unknown.
-- The pump and detector have no section yet, because both blocks are being redesigned. On the present design (commit 587760b) benches/cp.sp and benches/pfd.sp met the rows above at every locked corner and crossing, and both will be run again on the new design.
+- The detector's static error and its spread over mismatch at the crossings (pfd_cp bench). The locked corners' figures are in the note on the static phase error over many seeds.
 - Mismatch samples at the crossings.
 - The loop bench after the filter change.
 
