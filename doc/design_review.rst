@@ -261,10 +261,13 @@ Model and drawn bank
        ten times the W·L of the kit cell devices and longer than minimum,
        with one common turn-off node, and the both-on time is cut. The
        spread is judged by its σ over many seeds.
-     - Not built yet: the drivers, the run of at least 30 seeds at tt and
-       ss_hot and the corrected note stand in the pending list (standby
-       and detector work). The pfd_cp bench's 10 samples (row
-       static_phase_error) still run in CI.
+     - pfd_cp bench, row static_phase_error with 10 samples at tt in CI,
+       and make pfd-seeds with 30 seeds at tt and ss_hot outside CI: mean +
+       3σ 19.97 and 27.44 ps, against 40.11 and 51.50 ps before (note on
+       the static phase error over many seeds). ss_hot misses the 20 ps
+       design target and stands in the pending list (static_error_spread).
+       make pfd-paths times each stage over 30 seeds. The note on the
+       static error under mismatch is corrected.
    * - 19
      - The loop bench gave the model the behavioural oscillator's curve, so
        the agreement rows covered only the detector, pump and filter. The

@@ -49,39 +49,39 @@ The state codes are 0 off, 1 start-up, 2 search, 3 hold, 4 arm, 5 acquire, 6 loc
 
 ### Model and estimators
 
-The loop model (`src/model/`, tool `pllmodel`) is event driven. It integrates the oscillator phase from the measured f(band, vctrl), runs the tristate detector with its measured reset pulse, takes the pump's up and down currents against vctrl, solves the filter exactly between events and clocks the Verilated logic on clk_logic and div64 edges. Its parameter file is written at each corner by the block measurements of `benches/lib/blocks.sh`. The linear analysis gives bandwidth and margin at every band and at every vctrl where that band's frequency lies inside 6.24 to 6.56 GHz.
+The loop model (`src/model/`, tool `pllmodel`) is event driven. It integrates the oscillator phase from the measured f(band, vctrl), runs the tristate detector with its measured reset pulse, opens and closes the pump's two switches a measured lag behind the detector's states (the up switch a skew behind the down switch, both from the centroid and first moment of the pump current in the block runs), takes the pump's up and down currents against vctrl, solves the filter exactly between events and clocks the Verilated logic on clk_logic and div64 edges. Its parameter file is written at each corner by the block measurements of `benches/lib/blocks.sh`. The linear analysis gives bandwidth and margin at every band and at every vctrl where that band's frequency lies inside 6.24 to 6.56 GHz.
 
 The phase-noise estimator (`pllnoise isf`) takes the impulse sensitivity function from charge kicks in one transient and each device's noise from .noise at 16 frozen bias points of the cycle, and gives the 1/f² and 1/f³ noise by source. The bias path (tail gate, varactor taps and gates, vmid) is kicked in a separate slow-port run in every band that can lock. The jitter estimator (`plljitter`) shapes each source's noise by its transfer to the output and integrates from 10 kHz to 100 MHz. Its figures are estimates from simulated sensitivities and device noise, never from a noiseless transient, and the reference is taken as noiseless.
 
 ## Results
 
-The capacitor bank is simulated as extracted from its drawn layout (capacitance only) in every bench of the loop configuration that holds it: vco, phase_noise, model, loop and pfd_cp. Every other block is simulated from its schematic. The source column says whether each figure comes from the model, the schematic or extracted layout. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The figures come from the clean-clone `.ci/run` of commit 519435b, except where a table names another run. The clean-clone run of commit 1b27d98, in which the benches' arithmetic had moved from awk into `pllmeasure`, printed every one of them to the last digit.
+The capacitor bank is simulated as extracted from its drawn layout (capacitance only) in every bench of the loop configuration that holds it: vco, phase_noise, model, loop and pfd_cp. Every other block is simulated from its schematic. The source column says whether each figure comes from the model, the schematic or extracted layout. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The figures come from the clean-clone `.ci/run` of commit 8efecc6 (8 cores, green, with relock the one open row), except where a table names another run.
 
 | row | limit | tt | ss_hot | ff_cold | source, bench |
 |---|---|---|---|---|---|
-| band_low | ≤ 6.24 GHz | 5.988 | 5.809 | 6.146 | schematic with the extracted bank, vco |
-| band_high | ≥ 6.56 GHz | 6.783 | 6.639 | 6.890 | schematic with the extracted bank, vco |
-| band_overlap | ≥ 30% | 353 | 277 | 438 | schematic with the extracted bank, vco |
-| phase_noise | ≤ -104 dBc/Hz | -108.5 | -106.3 | -109.6 | ISF estimate from runs of the schematic with the extracted bank, phase_noise |
-| static_phase_error | ≤ 30 ps, 10 samples | 28.9 | 4.5 | 4.6 | schematic, pfd_cp (samples at tt) |
-| reference_spur | ≤ -42 dBc, 10 samples (stretch -45) | -64.9 | -66.8 | -73.9 | schematic, pfd_cp |
-| bandwidth_low | ≥ 3 MHz | 3.24 | 3.03 | 3.02 | model fed by runs with the extracted bank, model |
-| bandwidth_high | ≤ 6 MHz | 5.23 | 5.04 | 5.27 | model fed by runs with the extracted bank, model |
-| phase_margin | ≥ 55° | 61.8 | 63.5 | 58.3 | model fed by runs with the extracted bank, model |
-| jitter | ≤ 1.5 ps rms (stretch 1.1) | 0.53 | 0.72 | 0.42 | model estimate from device noise, model |
-| cold_lock | ≤ 20 µs | 11.1 | 11.5 | 11.2 | model around the Verilated logic, model |
+| band_low | ≤ 6.24 GHz | 5.919 | 5.737 | 6.079 | schematic with the extracted bank, vco |
+| band_high | ≥ 6.56 GHz | 6.838 | 6.701 | 6.936 | schematic with the extracted bank, vco |
+| band_overlap | ≥ 30% | 276 | 214 | 343 | schematic with the extracted bank, vco |
+| phase_noise | ≤ -104 dBc/Hz | -108.6 | -106.3 | -109.6 | ISF estimate from runs of the schematic with the extracted bank, phase_noise |
+| static_phase_error | ≤ 30 ps, 10 samples | 13.3 | 6.4 | 2.0 | schematic, pfd_cp (samples at tt; no mismatch at ss_hot and ff_cold) |
+| reference_spur | ≤ -42 dBc, 10 samples (stretch -45) | -62.3 | -57.7 | -67.7 | schematic, pfd_cp (samples at tt; no mismatch at ss_hot and ff_cold) |
+| bandwidth_low | ≥ 3 MHz | 3.29 | 3.15 | 3.18 | model fed by runs with the extracted bank, model |
+| bandwidth_high | ≤ 6 MHz | 5.28 | 5.13 | 5.64 | model fed by runs with the extracted bank, model |
+| phase_margin | ≥ 55° | 63.1 | 66.0 | 58.8 | model fed by runs with the extracted bank, model |
+| jitter | ≤ 1.5 ps rms (stretch 1.1) | 0.30 | 0.39 | 0.24 | model estimate from device noise, model |
+| cold_lock | ≤ 20 µs | 13.8 | 11.4 | 13.2 | model around the Verilated logic, model |
 | relock | ≤ 2 µs | not built | | | |
-| lock_typical, lock_corners | ≤ 2 ps | 0.90 | 0.76 | 0.68 | settling run (behavioural oscillator on the model's curve of runs with the extracted bank, other blocks schematic), loop |
-| model_phase_step | ≤ 20% | 11.6 | 14.7 | 11.0 | model on its own parameter file against the settling run, loop |
-| model_reference_step | ≤ 20% | 17.0 | 18.2 | 15.7 | model on its own parameter file against the settling run, loop |
-| power | ≤ 40 mW at tt | 14.7 | | | schematic with the extracted bank, loop (ten transistor cycles) |
+| lock_typical, lock_corners | ≤ 2 ps | 0.34 | 0.01 | 0.55 | settling run (behavioural oscillator on the model's curve of runs with the extracted bank, other blocks schematic), loop |
+| model_phase_step | ≤ 20% | 13.1 | 14.2 | 13.5 | model on its own parameter file against the settling run, loop |
+| model_reference_step | ≤ 20% | 14.4 | 13.3 | 16.0 | model on its own parameter file against the settling run, loop |
+| power | ≤ 40 mW at tt | 15.2 | | | schematic with the extracted bank, loop (ten transistor cycles) |
 | logic_bench | 0 failures | 0 | | | model around the Verilated logic, logic |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus, logic |
 | logic_setup | ≥ 0 ns | 1.83 | | | routed logic at the kit's slow and fast Liberty corners with a 5% derate, flow |
 | logic_hold | ≥ 0 ns | 0.067 | | | routed logic at the kit's slow and fast Liberty corners with a 5% derate, flow |
 | logic_routing | 0 violations | 0 | | | routed logic, flow |
 | logic_power | ≤ 2 mW | 1.21 | | | routed logic at the typical Liberty corner, 100 MHz, flow |
-| bank_linearity | ≤ 0.5 LSB | 0.042 | 0.040 | 0.045 | extracted, bank (signoff/bank.toml) |
+| bank_linearity | ≤ 0.5 LSB | 0.040 | 0.037 | 0.043 | extracted, bank (signoff/bank.toml) |
 | preset_settle (the project's own) | ≤ 1000 ns | 819 worst over every corner at -40 and 125 °C, 1.14 and 1.26 V | | | schematic, lpf |
 
 The static phase error and the spur with mismatch are judged at tt, where signoff draws the ten samples. The flow rows have no transistor corner and are printed under tt. The power goal, the analog power at tt and the routed logic's together, is 15.9 mW against 40 mW. The relock row stands in the pending list, and so does every other open item.
@@ -94,10 +94,10 @@ The bank is the one drawn block. `layout/bank.py` draws it with the kit's own PC
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| dnl_lsb, largest step error over the mean step | 0.042 LSB | 0.040 LSB | 0.045 LSB | at most 0.5 LSB |
-| mean step (smallest to largest) | 5.10 fF (4.90 to 5.32) | 5.76 fF (5.55 to 5.99) | 4.43 fF (4.25 to 4.63) | |
-| differential capacitance at code 0 and code 15 | 71.7 and 148.3 fF | 75.4 and 161.9 fF | 68.0 and 134.5 fF | |
-| Q at code 0 and code 15 | 60.6 and 44.5 | 66.8 and 29.7 | 55.9 and 58.0 | |
+| dnl_lsb, largest step error over the mean step | 0.040 LSB | 0.037 LSB | 0.043 LSB | at most 0.5 LSB |
+| mean step (smallest to largest) | 6.18 fF (5.96 to 6.43) | 6.97 fF (6.73 to 7.23) | 5.39 fF (5.18 to 5.62) | |
+| differential capacitance at code 0 and code 15 | 76.9 and 169.7 fF | 80.7 and 185.2 fF | 73.2 and 154.0 fF | |
+| Q at code 0 and code 15 | 57.8 and 39.0 | 63.8 and 26.0 | 53.2 and 50.8 | |
 
 The bank bench (`benches/bank.sp`, in `signoff/bank.toml`) drives the extracted bank alone differentially at 6.4 GHz, with its tank nodes at vdd and vmid through the bias block's 6 kΩ, and writes the admittance at every code. `pllmeasure bank` turns the table into the figures above. The kit's DRC deck finds no violation and LVS matches every device and port. Magic's extraction holds 577 fF of wiring capacitance, 232 fF of it between floating pieces of the bias resistors and the substrate and most of the rest on the mid and band lines, which carry no signal. The drawing raised the capacitance at code 0 by about 17 fF over the schematic and cut the mean step from 5.82 to 5.10 fF at tt. The switches became one finger a unit and the pull-downs on the switch nodes gave way to a pull-down of mid in each bit's control, and the fixed tank capacitor went from 170 to 163 fF to centre the bands again (note on the drawn bank's wiring). The rows that the bank bears on moved as below, from the clean-clone CI of commit 486bb2d (schematic bank, 170 fF tank capacitor) to that of c5b02b2 (extracted bank, 163 fF). Every row still holds at every corner.
 
@@ -120,34 +120,34 @@ Two planted faults live in the bank's configuration. Bits 0 and 1 crossed in bot
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| lowest frequency of the slowest band (vctrl 0.3 V) | 5.988 GHz | 5.809 GHz | 6.146 GHz | at most 6.24 GHz |
-| highest frequency of the fastest band (vctrl vdd - 0.3 V) | 6.783 GHz | 6.639 GHz | 6.890 GHz | at least 6.56 GHz |
-| smallest overlap of adjacent bands, share of the band step | 353% | 277% | 438% | at least 30% |
-| local gain dF/dV over every lock point, lowest and highest (model bench) | 252 to 413 MHz/V | 254 to 431 MHz/V | 231 to 379 MHz/V | |
-| largest deviation of a step's local gain from its band's mean (model bench, band) | 17.9% (7) | 19.4% (6) | 21.9% (7) | |
-| pushing dF/dI of the tail near the 6.4 GHz lock point (band, vctrl) | -28.7 MHz/mA (6, 0.549 V) | +12.4 MHz/mA (3, 0.589 V) | -59.1 MHz/mA (10, 0.625 V) | |
-| differential amplitude, every band at both ends | 0.65 to 0.84 V | 0.46 to 0.68 V | 0.84 to 1.00 V | |
-| differential amplitude inside 6.24 to 6.56 GHz (model bench) | 0.70 to 0.79 V | 0.56 to 0.65 V | 0.85 to 0.93 V | |
+| lowest frequency of the slowest band (vctrl 0.3 V) | 5.919 GHz | 5.737 GHz | 6.079 GHz | at most 6.24 GHz |
+| highest frequency of the fastest band (vctrl vdd - 0.3 V) | 6.838 GHz | 6.701 GHz | 6.936 GHz | at least 6.56 GHz |
+| smallest overlap of adjacent bands, share of the band step | 276% | 214% | 343% | at least 30% |
+| local gain dF/dV over every lock point, lowest and highest (model bench) | 243 to 408 MHz/V | 256 to 432 MHz/V | 228 to 395 MHz/V | |
+| largest deviation of a step's local gain from its band's mean (model bench, band) | 18.8% (7) | 19.3% (6) | 23.9% (7) | |
+| pushing dF/dI of the tail near the 6.4 GHz lock point (band, vctrl) | -27.1 MHz/mA (6, 0.563 V) | +14.1 MHz/mA (3, 0.514 V) | -56.6 MHz/mA (9, 0.599 V) | |
+| differential amplitude, every band at both ends | 0.63 to 0.85 V | 0.44 to 0.69 V | 0.81 to 1.01 V | |
+| differential amplitude inside 6.24 to 6.56 GHz (model bench) | 0.70 to 0.78 V | 0.55 to 0.65 V | 0.84 to 0.92 V | |
 | oscillator power, largest band | 2.72 mW | 2.13 mW | 3.44 mW | |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| of tank, bank, varactor, divider and buffer devices | 1.23 V | 1.16 V | 1.28 V | at most 1.32 V at ff_cold |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| of tank, bank, varactor, divider and buffer devices | 1.23 V | 1.16 V | 1.29 V | at most 1.32 V at ff_cold |
 
-Every bench that measures the oscillator uses one test circuit, `benches/lib/oscillator_circuit.sp`: the bias block, the varactor bias, the oscillator, the bank and the coil, the first divider with an estimate of its next stage, and the output buffer into the converter's clock load, with vctrl behind R1 (8.8 kΩ) and C2 (1.2 pF) beside the varactors. Every run starts from a 50 mV kick and lasts 3.0 ns at 3.1 ps steps, and its frequency is taken from 2.5 ns on, once the amplitude has settled, which `pllmeasure freq --settled` checks. The slow nodes (vctrl and the varactor gates behind their resistors) still drift by about 0.2 MHz/ns there, so the settled oscillator in the loop runs about 3 MHz lower at the same vctrl (note on the one oscillator test circuit). The vco bench (`benches/vco_bench.sh`) runs every band at both ends of the control range, two runs at a time. The stress figures come from these runs. The pushing pair runs in the band whose straight line between its ends puts 6.4 GHz nearest vctrl 0.6 V, at that vctrl. The local gain and the amplitude over the lock ranges come from the model bench's oscillator table (0.1 V steps wherever a band lies within 40 MHz of 6.24 to 6.56 GHz). The window for the local gain is 0.70 to 1.43 of Icp·R1·335 MHz/V over the corner's Icp·R1, which is 234 to 479 MHz/V at tt, 248 to 506 MHz/V at ss_hot and 222 to 454 MHz/V at ff_cold.
+Every bench that measures the oscillator uses one test circuit, `benches/lib/oscillator_circuit.sp`: the bias block, the varactor bias, the oscillator, the bank and the coil, the first divider with an estimate of its next stage, and the output buffer into the converter's clock load, with vctrl behind R1 (8.8 kΩ) and 1.2 pF beside the varactors (the filter's C2 was 1.2 pF when the test circuit was built and is 0.64 pF now; the circuit has not been changed with it). Every run starts from a 50 mV kick and lasts 3.0 ns at 3.1 ps steps, and its frequency is taken from 2.5 ns on, once the amplitude has settled, which `pllmeasure freq --settled` checks. The slow nodes (vctrl and the varactor gates behind their resistors) still drift by about 0.2 MHz/ns there, so the settled oscillator in the loop runs about 3 MHz lower at the same vctrl (note on the one oscillator test circuit). The vco bench (`benches/vco_bench.sh`) runs every band at both ends of the control range, two runs at a time. The stress figures come from these runs. The pushing pair runs in the band whose straight line between its ends puts 6.4 GHz nearest vctrl 0.6 V, at that vctrl. The local gain and the amplitude over the lock ranges come from the model bench's oscillator table (0.1 V steps wherever a band lies within 40 MHz of 6.24 to 6.56 GHz). The window for the local gain is 0.70 to 1.43 of Icp·R1·335 MHz/V over the corner's Icp·R1 (gamlock architecture, section Oscillator); its bounds in MHz/V have not been worked out again since the pump current was raised to 214 µA.
 
 ### Phase noise
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| ISF estimate at 1 MHz, worst band that can lock at 6.24 or 6.56 GHz | -108.5 dBc/Hz | -106.3 dBc/Hz | -109.6 dBc/Hz | at most -104 dBc/Hz |
-| worst case (band, frequency, vctrl) | 4, 6.560 GHz, 0.765 V | 1, 6.560 GHz, 0.753 V | 8, 6.560 GHz, 0.906 V | |
-| Leeson's equation in the same case (measured Q and amplitude, F = 3) | -112.1 dBc/Hz | -109.7 dBc/Hz | -114.5 dBc/Hz | |
-| varactor gate resistors | -112.2 | -109.4 | -115.6 | |
-| cross-coupled pair | -116.9 | -113.8 | -120.7 | |
-| coil | -117.0 | -114.0 | -119.6 | |
-| tail filter | -118.7 | -141.8 | -113.4 | |
-| varactor bias taps | -119.4 | -116.7 | -122.6 | |
-| tail device | -119.6 | -118.5 | -120.9 | |
-| bank switches and wiring | -130.6 | -129.2 | -133.9 | |
-| bias block | -133.3 | -154.4 | -129.4 | |
+| ISF estimate at 1 MHz, worst band that can lock at 6.24 or 6.56 GHz | -108.6 dBc/Hz | -106.3 dBc/Hz | -109.6 dBc/Hz | at most -104 dBc/Hz |
+| worst case (band, frequency, vctrl) | 4, 6.560 GHz, 0.727 V | 7, 6.241 GHz, 0.697 V | 7, 6.560 GHz, 0.826 V | |
+| Leeson's equation in the same case (measured Q and amplitude, F = 3) | -112.0 dBc/Hz | -108.8 dBc/Hz | -114.3 dBc/Hz | |
+| varactor gate resistors | -112.3 | -110.4 | -113.2 | |
+| cross-coupled pair | -116.8 | -112.8 | -115.9 | |
+| coil | -117.1 | -113.8 | -119.7 | |
+| tail filter | -118.9 | -117.7 | -120.6 | |
+| varactor bias taps | -119.4 | -121.1 | -122.9 | |
+| tail device | -119.2 | -118.9 | -120.7 | |
+| bank switches and wiring | -129.8 | -121.4 | -129.2 | |
+| bias block | -133.6 | -130.2 | -134.2 | |
 
 The phase_noise bench (`benches/phase_noise_bench.sh`) finds every band that can lock at 6.24 and at 6.56 GHz (five at tt, two to six at the other corners) and its lock vctrl. The tank's kick run and the 16-point .noise run once for each target, in the band whose lock vctrl lies nearest 0.6 V, and that band's tank sources serve the other bands of the same target. In a run with the tank part done in every band the tank sources of one target agreed within 0.34 dB. The bias path is kicked in every band. The source lines are in dBc/Hz for the worst case.
 
@@ -157,34 +157,34 @@ The tank sweep (`make tank-sweep`, tt) chose C = 0.40 pF and L = 1.546 nH before
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| static phase error, worst of vctrl 0.3 V, vmid and vdd - 0.3 V, no mismatch | 3.7 ps | 4.5 ps | 4.6 ps | |
-| static phase error, worst of 10 mismatch samples (three voltages each) | 28.9 ps | | | at most 30 ps |
-| reference spur, worst of the three voltages, no mismatch | -71.6 dBc | -66.7 dBc | -73.9 dBc | at most -42 dBc (stretch -45) |
-| reference spur, worst of 10 mismatch samples | -64.9 dBc | | | at most -42 dBc |
-| highest local gain over the control range, used for the spur, and the swing it is taken at | 452 MHz/V, 0.65 V | 464 MHz/V, 0.46 V | 430 MHz/V, 0.84 V | |
-| both pump switches on | 350 ps | 497 ps | 256 ps | |
-| pump current at vmid, reset trim, from the bias block | 181 µA | 150 µA | 211 µA | |
+| static phase error, worst of vctrl 0.3 V, vmid and vdd - 0.3 V, no mismatch | 2.5 ps | 6.4 ps | 2.0 ps | |
+| static phase error, worst of 10 mismatch samples (three voltages each) | 13.3 ps | | | at most 30 ps |
+| reference spur, worst of the three voltages, no mismatch | -63.2 dBc | -57.7 dBc | -67.7 dBc | at most -42 dBc (stretch -45) |
+| reference spur, worst of 10 mismatch samples | -62.3 dBc | | | at most -42 dBc |
+| highest local gain over the control range, used for the spur, and the swing it is taken at | 456 MHz/V, 0.63 V | 476 MHz/V, 0.44 V | 436 MHz/V, 0.81 V | |
+| both pump switches on | 277 ps | 380 ps | 205 ps | |
+| pump current at vmid, reset trim, from the bias block, as the staircase's slope | 165 µA | 131 µA | 217 µA | |
 
-The pfd_cp bench (`benches/pfd_cp_bench.sh`) drives the detector through refbuf and the feedback TSPC stages with their real loads, feeds the pump from the bias block and puts the oscillator's varactor network on vctrl. For each of the three control voltages it steps the reference offset around zero net charge and fits the offset for zero charge, the both-on time and the control ripple. The spur takes the ripple's fundamental and the highest local gain, which a small deck measures from the varactor network's capacitance slope at 6.56 GHz, driven at the swing of one run of the oscillator test circuit in band 15 at 0.3 V, the smallest swing of every band (osc_amp_v). The figures without mismatch come from `signoff sim signoff/gamlock.toml pfd_cp --samples 0`. The ten mismatch samples come from the clean-clone CI run named under Results, and run at tt with the kit's mismatch models and signoff's fixed seeds. Their static error spreads from 3.8 to 28.9 ps, because the timing of the kit cells between the detector flip-flops and the pump switches is not matched. Samples of other seeds, run by hand, reached 34.4 ps (see the note on the static phase error under mismatch), so the row holds for the signed-off seeds with little margin.
+The pfd_cp bench (`benches/pfd_cp_bench.sh`) drives the detector through refbuf and the feedback TSPC stages with their real loads, feeds the pump from the bias block and puts the oscillator's varactor network on vctrl. For each of the three control voltages it steps the reference offset around zero net charge and fits the offset for zero charge, the both-on time and the control ripple. The spur takes the ripple's fundamental and the highest local gain, which a small deck measures from the varactor network's capacitance slope at 6.56 GHz, driven at the swing of one run of the oscillator test circuit in band 15 at 0.3 V, the smallest swing of every band (osc_amp_v). The figures without mismatch come from `signoff sim signoff/gamlock.toml pfd_cp --samples 0`. The ten mismatch samples come from the clean-clone CI run named under Results, and run at tt with the kit's mismatch models and signoff's fixed seeds. Their static error spreads from 1.6 to 13.3 ps. Over 30 seeds (`make pfd-seeds`, 8efecc6) the worst was 15.5 ps at tt and 22.4 ps at ss_hot, and mean + 3σ 19.97 and 27.44 ps (note on the static phase error over many seeds).
 
 ### Loop model
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| smallest bandwidth (band, vctrl) | 3.24 MHz (8, 0.30 V) | 3.03 MHz (8, 0.84 V) | 3.02 MHz (12, 0.30 V) |
-| largest bandwidth (band, vctrl) | 5.23 MHz (3, 0.64 V) | 5.04 MHz (0, 0.59 V) | 5.27 MHz (6, 0.67 V) |
-| smallest phase margin | 61.8° | 63.5° | 58.3° |
-| local gain over the lock points | 252 to 413 MHz/V | 254 to 431 MHz/V | 231 to 379 MHz/V |
-| jitter, 10 kHz to 100 MHz (worst lock point) | 0.53 ps | 0.72 ps | 0.42 ps |
-| of which pump | 520 fs | 704 fs | 405 fs |
-| of which filter resistor | 79 fs | 103 fs | 53 fs |
-| of which oscillator | 65 fs | 92 fs | 77 fs |
-| of which bias block | 59 fs | 80 fs | 33 fs |
-| of which divider, detector, reference buffer, output buffer | 23, 9, 8, 4 fs | 46, 15, 11, 5 fs | 12, 4, 4, 3 fs |
-| cold lock at 195, 200, 205 MHz | 11.06, 10.76, 10.62 µs | 11.52, 11.19, 10.86 µs | 11.19, 10.89, 10.67 µs |
-| worst cold lock: start-up, search, settling | 1.05, 9.64, 0.37 µs | 1.05, 9.64, 0.84 µs | 1.05, 9.64, 0.50 µs |
-| lock flag after enable, worst reference | 13.3 µs | 13.3 µs | 13.3 µs |
-| whole bench, CPU | 10.3 minutes | 9.6 minutes | 12.1 minutes |
+| smallest bandwidth (band, vctrl) | 3.29 MHz (6, 0.30 V) | 3.15 MHz (7, 0.84 V) | 3.18 MHz (7, 0.30 V) |
+| largest bandwidth (band, vctrl) | 5.28 MHz (4, 0.64 V) | 5.13 MHz (2, 0.64 V) | 5.64 MHz (7, 0.67 V) |
+| smallest phase margin | 63.1° | 66.0° | 58.8° |
+| local gain over the lock points | 243 to 408 MHz/V | 256 to 432 MHz/V | 228 to 395 MHz/V |
+| jitter, 10 kHz to 100 MHz (worst lock point) | 0.30 ps | 0.39 ps | 0.24 ps |
+| of which pump | 274 fs | 356 fs | 218 fs |
+| of which filter resistor | 77 fs | 100 fs | 50 fs |
+| of which oscillator | 62 fs | 85 fs | 72 fs |
+| of which bias block | 56 fs | 67 fs | 29 fs |
+| of which divider, detector, reference buffer, output buffer | 25, 10, 8, 4 fs | 49, 16, 12, 5 fs | 12, 5, 4, 3 fs |
+| cold lock at 195, 200, 205 MHz | 13.83, 10.96, 10.69 µs | 11.41, 11.15, 10.81 µs | 11.11, 10.85, 13.18 µs |
+| worst cold lock: start-up, search, settling | 1.05, 12.35, 0.43 µs | 1.05, 9.64, 0.72 µs | 1.00, 11.75, 0.42 µs |
+| lock flag after enable, worst reference | 16.0 µs | 13.3 µs | 15.3 µs |
+| whole bench, CPU | 3.0 minutes | 2.9 minutes | 3.9 minutes |
 
 The model bench (`benches/model_bench.sh`) measures every block at the corner through `benches/lib/blocks.sh`: the oscillator's frequency and amplitude in every band at 0.1 V steps near the lock ranges (runs of the oscillator test circuit, shared between three ngspice processes, with the pump, filter and detector decks beside them), the pump's currents against vctrl from the bias block, the detector's reset pulse and offset through refbuf and the TSPC stages, the divider delay, the filter's values, the preset switches and the noise of every source. The linear analysis covers every band at every vctrl where it can lock inside 6.24 to 6.56 GHz, with the local gain there and the reset trim. Cold lock runs the Verilated logic from reset to the point where the phase error enters and stays within 10 ps. The jitter is the model's estimate from simulated device noise at the lock points of highest and lowest local gain, the worse of the two. The reference is noiseless in it, and a user adds the reference's own noise through the loop's transfer from the reference, which is 32·G/(1+G) with G the open-loop gain of the table's filter, pump and local gain.
 
@@ -192,20 +192,20 @@ The model bench (`benches/model_bench.sh`) measures every block at the corner th
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| settled phase error, largest distance from the mean over the 20 reference cycles before the reference step (settling run) | 0.90 ps | 0.76 ps | 0.68 ps | at most 2 ps |
-| mean phase error over those cycles (feedback early) | -3.3 ps | -1.3 ps | -3.1 ps | |
-| model's curve and behavioural oscillator at the preset vctrl: frequency, local gain | 6.400000 and 6.400013 GHz, 364.3 and 365.5 MHz/V | 6.400000 and 6.400001 GHz, 402.4 and 400.1 MHz/V | 6.400000 and 6.399988 GHz, 353.1 and 354.6 MHz/V | within 0.5 MHz and 1% |
-| error enters and stays within 10 ps of that mean, after the first edge | 277 ns | 237 ns | 272 ns | |
-| band, preset vctrl where the model's curve crosses 6.4 GHz, and the settling run's vctrl in lock | 6, 0.562 V, 0.562 V | 3, 0.595 V, 0.594 V | 10, 0.644 V, 0.644 V | |
-| model on its own parameter file against the settling run, 100 ps phase step | 11.6% | 14.7% | 11.0% | at most 20% |
-| model on its own parameter file against the settling run, 200 to 201 MHz reference step | 17.0% | 18.2% | 15.7% | at most 20% |
+| settled phase error, largest distance from the mean over the 20 reference cycles before the reference step (settling run) | 0.34 ps | 0.01 ps | 0.55 ps | at most 2 ps |
+| mean phase error over those cycles (positive: feedback late) | +2.4 ps | +5.4 ps | -1.7 ps | |
+| model's curve and behavioural oscillator at the preset vctrl: frequency, local gain | 6.400000 and 6.400018 GHz, 366.8 and 366.6 MHz/V | 6.400000 and 6.399996 GHz, 358.9 and 359.0 MHz/V | 6.400000 and 6.399988 GHz, 348.1 and 346.7 MHz/V | within 0.5 MHz and 1% |
+| error enters and stays within 10 ps of that mean, after the first edge | 272 ns | 287 ns | 242 ns | |
+| band, preset vctrl where the model's curve crosses 6.4 GHz, and the settling run's vctrl in lock | 6, 0.577 V, 0.577 V | 3, 0.531 V, 0.531 V | 9, 0.623 V, 0.623 V | |
+| model on its own parameter file against the settling run, 100 ps phase step | 13.1% | 14.2% | 13.5% | at most 20% |
+| model on its own parameter file against the settling run, 200 to 201 MHz reference step | 14.4% | 13.3% | 16.0% | at most 20% |
 | ten transistor cycles at 201 MHz: output cycles per feedback cycle | 32 | 32 | 32 | exactly 32 |
-| ten transistor cycles at 201 MHz: rise of vctrl (of the zero node) | 60.7 mV (5.7 mV) | 55.9 mV (3.9 mV) | 68.3 mV (8.2 mV) | above zero |
-| supply power of every analog block in lock, ten transistor cycles | 14.7 mW | 10.8 mW | 19.0 mW | at most 40 mW at tt |
-| whole-transistor settling run of 600 ns, projected at the ten cycles' pace | 64.9 minutes | 58.4 minutes | 60.1 minutes | |
-| settling and reference-step run, ten transistor cycles, whole bench (wall, CPU) | 6.9, 6.6, 16.9, 17.6 minutes | 6.7, 6.0, 15.9, 16.7 minutes | 6.8, 6.1, 16.3, 17.2 minutes | |
+| ten transistor cycles at 201 MHz: rise of vctrl (of the zero node) | 68.7 mV (7.9 mV) | 62.7 mV (5.4 mV) | 77.6 mV (10.9 mV) | above zero |
+| supply power of every analog block in lock, ten transistor cycles | 15.2 mW | 11.2 mW | 19.7 mW | at most 40 mW at tt |
+| whole-transistor settling run of 600 ns, projected at the ten cycles' pace | 18.8 minutes | 16.3 minutes | 18.9 minutes | |
+| settling and reference-step run, ten transistor cycles, whole bench (wall, CPU) | 3.3, 1.9, 6.4, 6.5 minutes | 3.5, 1.7, 6.2, 6.3 minutes | 3.3, 1.9, 6.3, 6.6 minutes | |
 
-The loop bench (`benches/loop_bench.sh`) takes the specification's two-run substitute for the closed loop, because a whole-transistor run that settles to 2 ps from a 100 ps phase error needs about 600 ns and projects to over an hour a corner beside the rest of CI (note on the lock rows missed at the end of a 400 ns transistor run). It first measures the blocks at the corner into the model's parameter file (`measure_blocks PARAMS loop 6.4e9` of `benches/lib/blocks.sh`): the band search of the logic on the oscillator test circuit, the chosen band's rows at 0.1 V steps, the pump, filter, detector and divider. The preset voltage is where the model's curve of that band crosses 6.4 GHz. The settling run has the behavioural oscillator and divider of `benches/behavioural/` and every other block on transistors. The behavioural oscillator's f(vctrl) is the model's own curve of the band, every 10 mV, and its amplitude, varactor load, divider delay, release latency and edge come from the same block runs, so the model and the settling run describe one oscillator. A short run of the behavioural oscillator alone prints its frequency and local gain at the preset voltage beside the model's, and the bench stops if they differ by more than 0.5 MHz or 1% of local gain. The settling run starts with the feedback 100 ps behind the reference at the detector, settles for 600 ns, and then sees the reference step from 200 to 201 MHz. settled_ps is taken over the 20 cycles before the step. Ten reference cycles at 201 MHz then run with every block on transistors, started in lock at the settling run's vctrl and phase error, and must show 32 output cycles per feedback cycle and a rising vctrl. The model repeats both steps from the same start on its own parameter file, unmodified, and the agreement is the rms difference of the two vctrl waveforms over the window after each step, over the rms of the settling run's own excursion from the initial value (phase step) or the final value (reference step). The whole-transistor settling run is the make target `loop-transistor`. `make loop` runs the bench at a corner under signoff, shows each stage with the minutes so far and its projection, and ends with a summary: whether the loop locked, the band, output frequency, lock vctrl, mean phase error, settled ripple and settling time, and the files that hold the waveforms with their columns.
+The loop bench (`benches/loop_bench.sh`) takes the specification's two-run substitute for the closed loop, because a whole-transistor run that settles to 2 ps from a 100 ps phase error needs about 600 ns and projects to 16 to 19 CPU minutes a corner on this machine (over an hour on the machine of earlier runs), too much beside the rest of CI (note on the lock rows missed at the end of a 400 ns transistor run). It first measures the blocks at the corner into the model's parameter file (`measure_blocks PARAMS loop 6.4e9` of `benches/lib/blocks.sh`): the band search of the logic on the oscillator test circuit, the chosen band's rows at 0.1 V steps, the pump, filter, detector and divider. The preset voltage is where the model's curve of that band crosses 6.4 GHz. The settling run has the behavioural oscillator and divider of `benches/behavioural/` and every other block on transistors. The behavioural oscillator's f(vctrl) is the model's own curve of the band, every 10 mV, and its amplitude, varactor load, divider delay, release latency and edge come from the same block runs, so the model and the settling run describe one oscillator. A short run of the behavioural oscillator alone prints its frequency at the preset voltage and its local gain there (a central difference over 10 mV) beside the model's, and the bench stops if they differ by more than 0.5 MHz or 1% of local gain. The settling run starts with the feedback 100 ps behind the reference at the detector, settles for 1.2 µs, and then sees the reference step from 200 to 201 MHz. settled_ps and the mean error are taken over the 20 cycles before the step. Ten reference cycles at 201 MHz then run with every block on transistors, started in lock at the settling run's vctrl and phase error, and must show 32 output cycles per feedback cycle and a rising vctrl. The model repeats both steps from the same start on its own parameter file, unmodified, and the agreement is the rms difference of the two vctrl waveforms over the window after each step (the first 600 ns for the phase step, 480 ns for the reference step), over the rms of the settling run's own excursion from the initial value (phase step) or the final value (reference step). The whole-transistor settling run is the make target `loop-transistor`. `make loop` runs the bench at a corner under signoff, shows each stage with the minutes so far and its projection, and ends with a summary: whether the loop locked, the band, output frequency, lock vctrl, mean phase error, settled ripple and settling time, and the files that hold the waveforms with their columns.
 
 These figures come from the clean-clone `.ci/run` named above (schematic with the extracted bank, and the model fed by such runs). The whole-transistor run of `make loop-transistor` at tt, made before the bank was drawn and with its schematic, (600 ns after the first feedback edge, 60 minutes beside other runs) gave settled_ps = 0.75 ps, a mean error of -4.6 ps, 6.399924 GHz over the last 50 ns and 14.64 mW. Its phase error differed from the settling run's by 6.4 ps rms over the 120 cycles, most of it in the undershoot near 120 ns (-15.3 ps on transistors, -28.7 ps in the settling run), and by less than 1.5 ps from 300 ns on.
 
@@ -232,10 +232,10 @@ The logic goes through the kit's stock OpenROAD flow (`flow/run.sh`, with `flow/
 | bias | Icp·R1 (4.12 × ib_cp × R1) | 1.813 V (1.717 at ss_hot, 1.910 at ff_cold) | benches/bias.sp |
 | bias | oscillator tail current | 2.00 mA (1.66 at ss_hot, 2.42 at ff_cold) | benches/bias.sp |
 | bias | power | 0.70 mW | benches/bias.sp, tt |
-| pump | up / down current at vctrl 0.3 V, vmid, 0.9 V, fed from the bias block | 185.0 / 184.2, 202.3 / 202.2, 205.6 / 205.5 µA | benches/cp.sp, tt |
-| pump | up / down match at 0.3 V, vmid, 0.9 V | 0.47, 0.06, 0.03% (0.35, 0.07, 0.10% at ss_hot; 0.75, 0.09, 0.01% at ff_cold) | benches/cp.sp |
-| pump | current at trim codes 0, 3, 7 | 119, 202, 317 µA | benches/cp.sp, tt |
-| detector and pump | offset for zero net charge at vctrl 0.3 V, vmid, 0.9 V (no mismatch) | -3.7, -1.5, -0.4 ps | pfd_cp bench, tt |
+| pump | up / down current at vctrl 0.3 V, vmid, 0.9 V, fed from the bias block | 195.2 / 194.3, 212.8 / 212.7, 216.3 / 216.2 µA | benches/cp.sp, tt |
+| pump | up / down match at 0.3 V, vmid, 0.9 V | 0.44, 0.06, 0.03% (0.33, 0.07, 0.04% at ss_hot; 0.72, 0.09, 0.01% at ff_cold) | benches/cp.sp |
+| pump | current at trim codes 0, 3, 7 | 126, 213, 334 µA | benches/cp.sp, tt |
+| detector and pump | offset for zero net charge at vctrl 0.3 V, vmid, 0.9 V (no mismatch) | +1.4, +2.5, -1.2 ps | pfd_cp bench, tt |
 | filter | zero and pole | 0.751 and 12.7 MHz | benches/lpf.sp, tt |
 | filter | preset settling to vmid from the bias block, from 0.3 V | 485 to 819 ns over the corners at -40 and 125 °C, 1.14 and 1.26 V | lpf bench in the sign-off run |
 | filter | off-switch leakage at 125 °C | 0.8 to 2.4 nA | lpf bench in the sign-off run |
@@ -246,7 +246,7 @@ The logic goes through the kit's stock OpenROAD flow (`flow/run.sh`, with `flow/
 | reference buffer | delay, output edges | 98 ps, 34 and 32 ps | benches/refbuf.sp, tt |
 | output buffer | swing at the converter's clock input, power | 496 mV differential peak, 5.85 mW | benches/outbuf.sp, tt |
 
-Figures at tt come from `make blocks` (every block bench at tt), and the ss_hot and ff_cold figures from the same decks run with `benches/run.sh DECK CORNER`. The divider, converter, buffers and filter were also run at the crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors), and only the filter's preset needed a mend there. The runs are recorded in the crossings note in `doc/notes/`. The oscillator, bias, pump and detector benches and the loop have not been run at the crossings.
+Figures at tt come from `make blocks` (every block bench at tt), and the ss_hot and ff_cold figures from the same decks run with `benches/run.sh DECK CORNER`; the pump's and the detector's are of commit 8efecc6, the rest of earlier runs of unchanged blocks. Every block bench, the oscillator's and the bias block's included, was also run at the crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors). The filter's preset and the oscillator's band coverage needed a mend there, and the oscillator's tail current leaves its ±10% at four of the nine cases (pending list, tail_current_crossings). The runs are recorded in the crossings note in `doc/notes/`. The command benches other than the oscillator's (model, phase_noise, pfd_cp and loop) have not been run at the crossings.
 
 The rows of the specification that are not met or not built yet are listed, each with its reason, in [signoff/pending](signoff/pending), which CI prints.
 

@@ -50,3 +50,34 @@ Attempt 6 held the model's oscillator common with the settling run by giving the
 | 7 | model on its own parameter file, behavioural oscillator on the model's curve | phase step 11.6%, reference step 17.0% | 14.7%, 18.2% | 11.0%, 15.6% |
 
 Attempt 7 comes from the clean-clone CI run of commit a355c94. At the preset vctrl the model's curve and the behavioural oscillator differ by 11, 29 and 3 kHz and by 0.3, 0.5 and 0.4% of local gain at tt, ss_hot and ff_cold, and the bench stops if they differ by more than 0.5 MHz or 1%. The whole-transistor loop with the model beside it is not rerun yet (pending list, loop_transistor_corners).
+
+## The pump's switches in the model
+
+The loop gain was centred (pump 214 µA, C1 20.4 pF, C2 0.64 pF) on the model's linear analysis alone. The first clean-clone `.ci/run` after it (commit aa66e0f) then missed both rows:
+
+| attempt | what changed | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 8 | detector of own latches, loop gain centred (clean-clone CI of aa66e0f) | phase step 21.8%, reference step 23.7% | 30.1%, 27.0% | 19.1%, 23.0% |
+
+The same waveforms averaged over one reference period agree within 5.9, 7.8 and 4.9% (computed from the run's files), so the loop dynamics hold and the difference lies inside each cycle. The model put each cycle's charge into vctrl from the detector's edges on, while the transistors' pump delivers it 0.3 to 0.7 ns later. In lock the transistors also show a dip of about 10 mV at ss_hot inside each pulse, and the model none. The up switch's current reaches vctrl 29 to 63 ps after the down switch's (note on the static phase error over many seeds), so the net current is a negative lobe and then a positive one of the same charge. With C2 down from 1.2 to 0.64 pF each lobe moves vctrl almost twice as far as before.
+
+Two circuit answers were tried first at ss_hot, with `signoff sim signoff/gamlock.toml loop model --corner ss_hot` (schematic with the extracted bank, down switch turn-off at 5.6 µm):
+
+| attempt | what changed | ss_hot phase step | ss_hot reference step | bandwidth |
+|---|---|---|---|---|
+| 9 | C2 back to 1.2 pF | 20.3% | 17.1% | 3.27 to 5.38 MHz at ss_hot; the linear model puts ff_cold at 5.86 MHz and 55.3° |
+| 10 | C2 0.95 pF | 23.5% | 20.1% | 3.23 to 5.31 MHz at ss_hot |
+
+Neither holds the phase step, and the larger C2 gives up the bandwidth's margin at ff_cold, so C2 stays at 0.64 pF and the model follows the pump instead. The detector runs of the block measurements now print two more figures, interpolated to zero charge like the rest:
+
+- moment_cs, the net current's first moment over the cycle, ∫ t i dt. For two equal pulses of current I and width w, the up one a skew s behind the down one, it is I s w.
+- centroid_s, the centroid of the current's magnitude after the feedback edge, which for the same pulses is the down switch's lag plus (w + s) / 2.
+
+The model (src/model/loop.cpp) turns the two into the up and down switches' lags behind its detector states, with I the pump's current at vmid and w its reset pulse. The pump then runs on the switches, and a cycle's charge counts once both have opened.
+
+| attempt | what changed | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 11 | down switch lag taken at its gate's half-supply crossing, skew from moment_cs | 16.9%, 15.5% | 20.6%, 14.4% | 14.7%, 16.9% |
+| 12 | both lags from centroid_s and moment_cs | 13.1%, 14.4% | 14.2%, 13.3% | 13.5%, 16.0% |
+
+Attempts 11 and 12 come from `signoff sim signoff/gamlock.toml loop model --corner C` at each corner, schematic with the extracted bank, the first on the working tree before commit 8efecc6 and the second on that commit's design. In attempt 11 the model's dip came about 0.1 ns before the transistors', because the down switch conducts only near the top of its gate's swing. The model now puts the down switch 217, 285 and 160 ps behind its detector state at tt, ss_hot and ff_cold, and the up switch 24, 42 and 15 ps behind that. The reference step moves the loop at 1.2 µs instead of 600 ns in both (note on the detector bench against the loop's mean phase error), and the phase step is still compared over its first 600 ns.

@@ -62,7 +62,22 @@ The reference edges are the same in both benches (150 ps ramps through 50 ohm in
 
 `signoff help project` describes a [[goal]] as a bound on one figure or one formula of figures, and the only cross-bench goal of this project (total_power_mw) adds two spec rows, each taken at one corner. It gives no way to name a bench's figure at a given corner. `signoff validate` accepted a goal whose value named figures that no bench prints, and even a value that is not a formula, so it does not read the formula and cannot show that one would be judged at each corner. The agreement is therefore left to the pending list.
 
+## The loop's mean taken once settled
+
+The loop bench now steps the reference at 1.2 µs instead of 600 ns, about six of the slow pole's time constants after the undershoot, and takes mean_error_ps over the 20 cycles before it. The model's phase step is still compared over the first 600 ns (loop-times --phase-window), since over the longer settled tail a constant difference of a fraction of a mV in the lock vctrl weighs ever more against an excursion that does not grow: with the whole 1.2 µs the figure rose from 21.8, 30.1 and 19.1% to 26.0, 37.9 and 21.3% on the design of aa66e0f. The settling run got 600 ns longer, which added 1.3 to 1.5 CPU minutes to the loop bench at each corner on this machine (5.2 to 5.4 minutes before, 6.6 to 6.9 after).
+
+| attempt | design, runs | tt bench, loop | ss_hot bench, loop | ff_cold bench, loop |
+|---|---|---|---|---|
+| 1 | 49f4087, mean before 600 ns (table above) | -1.75, -3.32 ps (1.57) | +1.16, -1.27 ps (2.43) | -1.91, -3.07 ps (1.16) |
+| 2 | aa66e0f, mean before 600 ns (clean-clone CI of aa66e0f) | +6.19, +5.05 ps (1.14) | +11.49, +8.68 ps (2.81) | +3.40, +0.54 ps (2.86) |
+| 3 | aa66e0f, mean before 1.2 µs | +6.19, +5.90 ps (0.29) | +11.49, +10.39 ps (1.10) | +3.40, +2.99 ps (0.41) |
+| 4 | 8efecc6 (down switch turn-off at 5.6 µm, model with switch lags), mean before 1.2 µs | +2.54, +2.40 ps (0.14) | +6.75, +5.45 ps (1.30) | +0.80, -1.67 ps (2.47) |
+
+Attempt 2 has the detector of own latches and the centred loop gain, and attempt 3 the same design with the reference step at 1.2 µs (`signoff sim signoff/gamlock.toml loop --corner C` on a working tree of aa66e0f with the bench change alone). Attempt 4 comes from `signoff sim signoff/gamlock.toml loop model --corner C` and `pfd_cp --corner C --samples 0` on the working tree that became commit 8efecc6. All are schematic with the extracted bank.
+
+With the reference step at 1.2 µs the benches agree within 1.3 ps at tt and ss_hot on both designs, and at ff_cold within 0.41 ps on aa66e0f's pump and 2.47 ps on the final one. The stronger turn-off device moved the loop's error by -4.66 ps at ff_cold and the bench's by -2.60 ps. At ff_cold the loop's error also wanders by about 2 ps between 500 and 950 ns (0.01, -1.85, +0.24, -1.16 and -1.51 ps at 507, 607, 707, 757 and 957 ns) before it holds at -1.75 ps from 1.0 µs on, which tt and ss_hot do not show. The loop has the behavioural divider's edge and the bench the TSPC stages, which earlier moved the zero by +0.7 ps at tt (table above); the runs here do not separate that from the pump. pfd_cp_agreement stays open for ff_cold.
+
 ## Next steps
 
-- Loop bench: take mean_error_ps where the settling run has settled, for example with the reference step moved from 600 ns to about 1.4 µs, where the mean over 20 cycles lies within 0.05 ps of its value at 2 µs at every corner, and compare the 20 ps steps with 10 ps over that window.
+- Loop bench: compare the 20 ps steps of the settling run with 10 ps at ff_cold, and the behavioural divider's edge with the TSPC stages there.
 - Detector bench: centre every staircase on its own zero, or hold each offset for two cycles and measure the second, so that the fit neither extrapolates nor sees the previous cycle. Both change the static_phase_error samples, which would then need a new run of all ten.

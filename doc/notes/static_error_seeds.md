@@ -39,7 +39,51 @@ We note the following:
 
 ## After
 
-The after figures follow the detector change, from the same target at tt and ss_hot with 30 seeds.
+The after figures follow the detector change, from the same target at tt and ss_hot with 30 seeds, schematic with the extracted bank. Each line is one design, in the order in which they were built.
+
+| design | tt mean | tt σ | tt worst | tt mean + 3σ | ss_hot mean | ss_hot σ | ss_hot worst | ss_hot mean + 3σ |
+|---|---|---|---|---|---|---|---|---|
+| before: kit flip-flops and gates (3cc2083) | 13.98 | 8.71 | 35.16 | 40.11 | 19.18 | 10.77 | 43.55 | 51.50 |
+| own latches and drivers, quarter-size replica | | | 18.5 | 22.5 | | | | not run |
+| the same with a full-size replica | | | 17.9 | 21.4 | | | 23.9 | 27.7 |
+| latch clock device halved, loop gain centred (aa66e0f) | 9.60 | 5.04 | 20.15 | 24.73 | 13.99 | 5.80 | 27.24 | 31.39 |
+| down switch turn-off at 5.6 µm (8efecc6) | 7.73 | 4.08 | 15.53 | 19.97 | 11.69 | 5.25 | 22.41 | 27.44 |
+
+The two middle lines are from runs of the previous working state whose summary files were not kept, so only the worst and mean + 3σ stand here. The last two lines are `make pfd-seeds CORNER=tt` and `CORNER=ss_hot` with SEEDS=30, the last on the working tree that became commit 8efecc6. Without mismatch the last design gives +1.37, +2.46 and -1.18 ps at 0.3 V, vmid and vdd - 0.3 V at tt, and +1.80, +6.39 and -5.44 ps at ss_hot.
+
+| figure, 8efecc6 | tt mean | tt σ | tt worst | tt mean + 3σ | ss_hot mean | ss_hot σ | ss_hot worst | ss_hot mean + 3σ |
+|---|---|---|---|---|---|---|---|---|
+| static_error_ps_0p3 | 1.93 | 6.92 | 13.33 | 22.69 | 2.84 | 7.70 | 16.45 | 25.95 |
+| static_error_ps_mid | 2.68 | 5.27 | 15.41 | 18.50 | 6.77 | 6.69 | 22.41 | 26.85 |
+| static_error_ps_high | -0.94 | 6.69 | 15.53 | 21.02 | -4.61 | 8.85 | -20.44 | 31.16 |
+
+We note the following:
+
+- No sample of either corner misses the 30 ps row. mean + 3σ is 19.97 ps at tt, inside the design target of 20 ps, and 27.44 ps at ss_hot, which misses it.
+- At ss_hot the three control voltages err apart by 11.8 ps without mismatch (+6.39 at vmid, -5.44 at vdd - 0.3 V). No timing change moves the three together, so this spread stays in the worst of the three in every sample. It follows the pump, whose output devices and switches leave their saturated range differently at the top and the bottom of the range at the slow corner; the runs here do not separate the causes.
+- static_error_ps_mid still correlates with pump_mismatch_pct_mid (-0.58 at tt, -0.63 at ss_hot), so about a third of the variance at vmid follows the current mismatch over the both-on time.
+
+## Centring the static error
+
+With the latch clock device halved and the pump at 214 µA, the static error without mismatch was +6.08 ps at tt and +11.05 ps at ss_hot (vmid), and every corner erred late. The down switch opens through xdnn2 of the pump's NOR2 driver alone, so its width sets when the down pulse ends and moves the error at every corner together. `signoff sim signoff/gamlock.toml pfd_cp --corner C --samples 0` with the device at each width, schematic with the extracted bank:
+
+| xdnn2 | tt 0.3 V, vmid, 0.9 V | ss_hot 0.3 V, vmid, 0.84 V | ff_cold 0.3 V, vmid, 0.96 V | both on, vmid, tt |
+|---|---|---|---|---|
+| 2.5 µm | +23.05, +33.82, +29.69 ps | +34.63, +49.75, +37.65 ps | +16.30, +23.88, +20.36 ps | 322.7 ps |
+| 5 µm (aa66e0f) | +6.00, +6.08, +2.96 ps | +8.17, +11.05, +0.14 ps | +4.35, +3.36, +0.94 ps | 283.5 ps |
+| 5.6 µm (taken) | +1.37, +2.46, -1.18 ps | +1.80, +6.39, -5.44 ps | +1.17, +0.77, -2.04 ps | 276.7 ps |
+| 6 µm | -1.30, +0.54, -3.59 ps | -1.98, +3.49, -8.79 ps | -0.70, -0.74, -3.73 ps | 272.8 ps |
+| 7 µm | -7.15, -4.55, -8.50 ps | -10.30, -2.99, -16.41 ps | -4.89, -4.15, -7.68 ps | 264.7 ps |
+
+The error moves by about 0.6 to 0.7 ps for each ps that the down switch opens later, more than the pulse's end moves at the gate's half-supply crossing, because the switch conducts only near the top of its gate's swing. 5.6 µm puts the largest error without mismatch at 2.5, 6.4 and 2.0 ps at tt, ss_hot and ff_cold, where 6 µm would give 3.6, 8.8 and 3.7 ps.
+
+Two other ways to match the up and down paths were tried on a probe of the switch currents (the pump with a 0 V source in series with each output switch, the detector driven through refbuf with equal edges, vctrl held at 0.6 V; a working deck not kept). The up switch's current reaches vctrl 41, 63 and 29 ps after the down switch's at tt, ss_hot and ff_cold (centroids of the two currents), because the up side has the inverter more.
+
+- Slower down drivers (longer devices in the NOR2) move the down current later, but the switch, which conducts only near the top of its gate's swing, then carries 15 to 30% less charge. With the NOR2's pull-ups 0.3 µm long and xdnn2 0.45 µm long, the centroids came within 2 ps at tt and 9 ps at ss_hot, but the down charge fell from 50.8 to 37.1 fC at tt, 12.7 fC below the up charge at zero offset. A similar set (pull-ups 9 µm by 0.3 µm, xdnn2 5 µm by 0.45 µm) gave -80.5 ps at vmid in the pfd_cp bench at tt.
+- An always-on transmission gate between the down NOR2 and the switch gate (6/12 µm and 16/32 µm) made the down current 19 and 37 ps late instead of early and halved its charge.
+- Larger up drivers (NOR2 and inverter twice as wide) left the skew at 42 ps, since they load turnoff and upb as much as they speed the up side.
+
+The skew therefore stays in the design. It moves no net charge, and the model places the two switches by the measured pump current (note on the model against the transistor loop).
 
 ## Path delays over seeds
 
