@@ -49,13 +49,13 @@ help:
 	  'make layout' 'the capacitor bank GDS' 'seconds' \
 	  'make extract' 'the extracted and reduced bank netlist' 'seconds' \
 	  'make test' 'the unit tests (ctest)' 'seconds after the build' \
-	  'make check' 'build, unit tests and every signoff configuration (CI)' 'about 23 to 27 minutes on 8 cores' \
+	  'make check' 'build, unit tests and every signoff configuration (CI)' 'about 11 minutes on 8 cores, 32 on 2' \
 	  'make signoff' 'every signoff configuration' 'most of make check' \
-	  'make loop' 'the loop bench at CORNER (tt, ss_hot, ff_cold)' 'about 8 minutes a corner once built' \
+	  'make loop' 'the loop bench at CORNER (tt, ss_hot, ff_cold)' 'about 7 minutes a corner once built' \
 	  'make loop-transistor' 'the whole transistor loop for 600 ns at CORNER' 'about an hour a corner' \
 	  'make loop-behavioural' 'the settling run of the loop bench alone, at tt' 'not recorded' \
 	  'make blocks' 'every block testbench at CORNER or a crossing' 'not recorded' \
-	  'make pfd-seeds' 'the pfd_cp bench over SEEDS mismatch seeds at CORNER' 'about 10 to 15 minutes for 30 seeds' \
+	  'make pfd-seeds' 'the pfd_cp bench over SEEDS mismatch seeds at CORNER' 'about 3 to 5 minutes for 30 seeds' \
 	  'make pfd-paths' 'the detector path delays over SEEDS mismatch seeds' 'about a minute for 30 seeds' \
 	  'make flow' 'the logic through the OpenROAD flow' 'about 6 to 8 minutes' \
 	  'make tank-sweep' 'the tank capacitance sweep' 'not recorded' \

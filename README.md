@@ -257,10 +257,10 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 | command | what it does |
 |---|---|
 | `make help` | lists the make targets with their run times |
-| `make pfd-seeds` | the pfd_cp bench over SEEDS mismatch seeds at CORNER (default 30 at tt) on three cores, with the mean, sigma and worst static error, about 10 to 15 minutes |
+| `make pfd-seeds` | the pfd_cp bench over SEEDS mismatch seeds at CORNER (default 30 at tt) on three cores, with the mean, sigma and worst static error, about 3 to 5 minutes on the machine of the CI runs named above |
 | `make pfd-paths` | each stage delay of the detector's up and down paths over SEEDS mismatch seeds at CORNER, about a minute |
-| `make check` | the tests: builds everything (the Verilated logic too), runs the unit tests, runs `signoff run` on every configuration in `signoff/`, and prints the open items (this is what `.ci/run` calls, which then prints the run's CPU); 23 to 27 minutes on 8 cores and 146 to 165 core-minutes in four runs of one design (commits 1b27d98, bf428b3 and 43a73d0), so about 75 to 85 minutes on 2; the budget of 150 core-minutes is held in one run of the four (pending list, ci_time) |
-| `make loop` | the loop bench at a corner (`CORNER`, default tt): band search, settling run, ten transistor cycles and the model comparison, with a line for each stage as it starts and a summary at the end. The files that the summary names are kept in `build/loop/CORNER/`, which a run at another corner leaves in place. An unknown variable or corner stops it before the build. About 8 minutes a corner once built (7.9 minutes at tt and 7.1 at ff_cold in runs of commit a808dbd on the shared machine) |
+| `make check` | the tests: builds everything (the Verilated logic too), runs the unit tests, runs `signoff run` on every configuration in `signoff/`, and prints the open items (this is what `.ci/run` calls, which then prints the run's CPU); 10.8 minutes on 8 cores and 31.5 minutes on 2 (`taskset -c 0,1`), 60.6 and 62.4 core-minutes, in the clean-clone runs of 8efecc6 and 3c7e384 on this machine; earlier designs took 146 to 203.5 core-minutes on a machine about 2.4 times slower, where this one has not been run (pending list, ci_time) |
+| `make loop` | the loop bench at a corner (`CORNER`, default tt): band search, settling run, ten transistor cycles and the model comparison, with a line for each stage as it starts and a summary at the end. The files that the summary names are kept in `build/loop/CORNER/`, which a run at another corner leaves in place. An unknown variable or corner stops it before the build. About 7 minutes a corner once built (the loop bench took 6.2 to 6.4 minutes wall at each corner in the CI run of 8efecc6) |
 | `make loop-transistor` | the whole transistor loop settling from a 100 ps phase error for 600 ns (`CORNER`, `SETTLE_TIME`), about an hour a corner |
 | `make blocks` | every block's testbench at tt (`CORNER=ss_hot`, `ff_cold` or a crossing name of `benches/lib/header.sh` for the others) |
 | `make layout` | draws the capacitor bank into `build/gds/bank.gds` with `layout/bank.py` |

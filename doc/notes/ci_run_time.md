@@ -154,6 +154,32 @@ All 40 figures and the whole parameter file apart from its osc rows were the sam
 
 A fault reruns its row at every corner of that row, and every row of the model is printed by the model bench, so no change of the fault's own entry shortens its rerun. A project row on model.bw_min_mhz at tt alone (min 3 MHz), as the locked row lock_typical holds loop.settled_ps at tt, would let the fault name that row. We tried this in a copy of the project with the configuration changed there. The fault's copy ran the model bench at tt alone (`--items=bandwidth_low_typical`) and failed the row with bw_min_mhz 2.268 MHz. That would cut the fault's rerun to about a third (about 21 of its 31.7 core-minutes in the run of 587760b). The project's configuration does not carry such a row. Note that `signoff run --only faults` also runs the whole specification group on a clean copy, beside the faults, so it is no cheap way to try one. That clean run was stopped here once the fault's run had ended.
 
+## The detector of own latches (8efecc6)
+
+Two clean-clone runs of the design with the detector of own latches and drivers, the centred loop gain, the model's pump switches and the settling run stepped at 1.2 µs, each from a fresh clone with an empty HOME:
+
+    git clone -q main ci && cd ci && HOME=$(mktemp -d) /usr/bin/time -v .ci/run
+    git clone -q main ci && cd ci && HOME=$(mktemp -d) /usr/bin/time -v taskset -c 0,1 .ci/run
+
+| run | commit | cores | wall | core-minutes (.ci/run's line; /usr/bin/time user + system) | exit |
+|---|---|---|---|---|---|
+| 8 cores | 8efecc6 | 8 | 10.8 minutes | 60.6; 60.6 | 0 |
+| 2 cores | 3c7e384, the same design with documents changed | 0 and 1 (taskset) | 31.5 minutes | 62.4; 62.4 | 0 |
+
+Both printed the same values.csv, and both ended SIGNOFF PASS for the bank and SIGNOFF OPEN for gamlock, with relock the one open row.
+
+| bench | runs | 8 cores | 2 cores |
+|---|---|---|---|
+| loop | 3 corners | 6.49, 6.34, 6.55 (19.4) | 20.6 |
+| model | 3 corners | 3.04, 2.87, 3.91 (9.8) | 10.0 |
+| pfd_cp | 3 corners and 10 samples at tt | 0.65 to 0.95 a run (10.0) | 9.4 |
+| phase_noise | 3 corners | 2.13, 1.62, 2.32 (6.1) | 6.0 |
+| vco | 3 corners | 1.22, 1.18, 1.25 (3.7) | 3.8 |
+| flow | no corners | 3.1 | 3.2 |
+| the rest: build, unit tests, bank configuration, lpf, logic, and both faults (the filter fault reruns the model bench at tt) | | about 8.5 | about 9.4 |
+
+The machine of these runs ran the same kind of bench about 2.4 times faster than the one of the runs above: the loop bench took 19.4 core-minutes with a settling run of 1.68 µs, where the runs of 1b27d98 took 36.3 and 46.3 with one of 1.08 µs. The settling run's 600 ns more cost about 1.3 CPU minutes a corner here (note on the detector bench against the loop's mean phase error). The present design has not been run on the slower machine; at the same ratio it would take about 145 to 150 core-minutes there.
+
 ## Still open
 
 The budget is not held. The design of commit 519435b used 174.8 and 188.0 core-minutes in two runs (the second of 07d0485), over the 150 of the budget and under the 200 that no run may exceed. The same analog benches with the flow bench beside them (1b27d98) used 146.1, 162.5, 165.2 and 160.8 in four runs, so one run of four stayed within the budget. The design of a355c94 used 167 and 229 in two runs, and on a host as loaded as the second the design of 519435b would stand near 215 by the scaling above, over that bound. On 2 cores its runs would take about 90 to 95 minutes. The shares above show where the CPU is bound:
@@ -162,4 +188,4 @@ The budget is not held. The design of commit 519435b used 174.8 and 188.0 core-m
 - The loop bench's settling run (6.7 to 6.9 CPU minutes in the last run) and its ten transistor cycles (6.0 to 6.6) are the specification's two-run substitute at every corner. The settling run's phase figures spread by 0.16 to 0.26 ps with the placement of its steps alone, so no change to that run can be shown to hold them within 0.1 ps.
 - The detector and pump bench runs thirteen times, ten of them the mismatch samples of the static error and spur rows. Its staircases run with trtol 1 and move by 0.18 ps with a shift of their start.
 
-Three attempts are recorded: the benches rebuilt around one oscillator test circuit and one settling run (b921cf7, 198.3), oscillator runs of 3.5 ns (a355c94, 167.1), and oscillator runs of 3.0 ns with decks that save only what they read (519435b and 07d0485, 174.8 and 188.0). The flow bench adds 6 to 8 core-minutes, with one thread and a sparse core that cut its routing CPU by a quarter (note on the logic flow). What is left to weigh is the ten transistor cycles started sooner after release, and with the slice in the same run (a pause, a change of the reference's phase and a resume, which the detector deck showed to leave figures unchanged), worth about a seventh of the transistor time. The item stays in the pending list as ci_time.
+Three attempts are recorded: the benches rebuilt around one oscillator test circuit and one settling run (b921cf7, 198.3), oscillator runs of 3.5 ns (a355c94, 167.1), and oscillator runs of 3.0 ns with decks that save only what they read (519435b and 07d0485, 174.8 and 188.0). The flow bench adds 6 to 8 core-minutes, with one thread and a sparse core that cut its routing CPU by a quarter (note on the logic flow). What is left to weigh is the ten transistor cycles started sooner after release, and with the slice in the same run (a pause, a change of the reference's phase and a resume, which the detector deck showed to leave figures unchanged), worth about a seventh of the transistor time. The item stays in the pending list as ci_time. The runs of 8efecc6 and 3c7e384 above hold the budget (60.6 and 62.4 core-minutes, 31.5 minutes wall on 2 cores), but on a faster machine than the earlier runs.
