@@ -165,8 +165,9 @@ Two clean-clone runs of the design with the detector of own latches and drivers,
 |---|---|---|---|---|---|
 | 8 cores | 8efecc6 | 8 | 10.8 minutes | 60.6; 60.6 | 0 |
 | 2 cores | 3c7e384, the same design with documents changed | 0 and 1 (taskset) | 31.5 minutes | 62.4; 62.4 | 0 |
+| 8 cores | a1bd239, the same design with documents and make help changed | 8 | 12.9 minutes | 71.5; 71.5 | 0 |
 
-Both printed the same values.csv, and both ended SIGNOFF PASS for the bank and SIGNOFF OPEN for gamlock, with relock the one open row.
+All three printed the same values.csv, and all ended SIGNOFF PASS for the bank and SIGNOFF OPEN for gamlock, with relock the one open row. The HOME of the first two was one folder that an earlier clean-clone run of the day had started empty, and it held only KLayout's settings and Yosys's command history from that run; the third had a new empty folder. The third run's 18% more CPU than the first, on the same design, is the spread of this machine's counters with its load (section CPU on this machine).
 
 | bench | runs | 8 cores | 2 cores |
 |---|---|---|---|
@@ -188,4 +189,4 @@ The budget is not held. The design of commit 519435b used 174.8 and 188.0 core-m
 - The loop bench's settling run (6.7 to 6.9 CPU minutes in the last run) and its ten transistor cycles (6.0 to 6.6) are the specification's two-run substitute at every corner. The settling run's phase figures spread by 0.16 to 0.26 ps with the placement of its steps alone, so no change to that run can be shown to hold them within 0.1 ps.
 - The detector and pump bench runs thirteen times, ten of them the mismatch samples of the static error and spur rows. Its staircases run with trtol 1 and move by 0.18 ps with a shift of their start.
 
-Three attempts are recorded: the benches rebuilt around one oscillator test circuit and one settling run (b921cf7, 198.3), oscillator runs of 3.5 ns (a355c94, 167.1), and oscillator runs of 3.0 ns with decks that save only what they read (519435b and 07d0485, 174.8 and 188.0). The flow bench adds 6 to 8 core-minutes, with one thread and a sparse core that cut its routing CPU by a quarter (note on the logic flow). What is left to weigh is the ten transistor cycles started sooner after release, and with the slice in the same run (a pause, a change of the reference's phase and a resume, which the detector deck showed to leave figures unchanged), worth about a seventh of the transistor time. The item stays in the pending list as ci_time. The runs of 8efecc6 and 3c7e384 above hold the budget (60.6 and 62.4 core-minutes, 31.5 minutes wall on 2 cores), but on a faster machine than the earlier runs.
+Three attempts are recorded: the benches rebuilt around one oscillator test circuit and one settling run (b921cf7, 198.3), oscillator runs of 3.5 ns (a355c94, 167.1), and oscillator runs of 3.0 ns with decks that save only what they read (519435b and 07d0485, 174.8 and 188.0). The flow bench adds 6 to 8 core-minutes, with one thread and a sparse core that cut its routing CPU by a quarter (note on the logic flow). What is left to weigh is the ten transistor cycles started sooner after release, and with the slice in the same run (a pause, a change of the reference's phase and a resume, which the detector deck showed to leave figures unchanged), worth about a seventh of the transistor time. The item stays in the pending list as ci_time. The runs of 8efecc6, 3c7e384 and a1bd239 above hold the budget (60.6, 62.4 and 71.5 core-minutes, 31.5 minutes wall on 2 cores), but on a faster machine than the earlier runs.
