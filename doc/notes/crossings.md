@@ -201,7 +201,7 @@ The detector drives the pump and filter through refbuf inputs, at offsets of -1,
 | ss_bcs | 419 ps | 1.040 | 375 ps | pass |
 | ff_wcs | 227 ps | 1.025 | 204 ps | pass |
 
-Both tables are of the pump with the down driver's turn-off device at 5.6 µm (note on the static phase error over many seeds), run with `benches/run.sh benches/cp.sp CORNER` and `benches/run.sh benches/pfd.sp CORNER`, schematic. The detector's latches and the pump's drivers hold no passives, so pairs of crossings with the same devices, supply and temperature give the same detector figures, and the pump's currents differ only through the bias block's resistor.
+Both tables are of the pump of commit 8efecc6, with the down driver's turn-off device at 5.6 µm (note on the static phase error over many seeds), run with `benches/run.sh benches/cp.sp CORNER` and `benches/run.sh benches/pfd.sp CORNER`, schematic. The detector's latches and the pump's drivers hold no passives, so pairs of crossings with the same devices, supply and temperature give the same detector figures, and the pump's currents differ only through the bias block's resistor.
 
 ## Observations
 
