@@ -1,5 +1,6 @@
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <fstream>
 #include <sstream>
 
@@ -101,8 +102,10 @@ int main() {
   // FIRST PUMP PULSE
   // Up alone for the first 100 ps: 200 uA into the filter from rest lifts vctrl by
   // (20 fC + 24 pF x 1.65647 V x (1 - exp(-0.1 / 12.4235))) / 25.5 pF = 13.283 mV
-  const std::string vctrl_file = "model_transient_vctrl.txt";
-  const std::string phase_file = "model_transient_phase.txt";
+  char folder[] = "/tmp/test_model_transient_XXXXXX";
+  CHECK(mkdtemp(folder) != nullptr);
+  const std::string vctrl_file = std::string(folder) + "/model_transient_vctrl.txt";
+  const std::string phase_file = std::string(folder) + "/model_transient_phase.txt";
   const ToolRun tool = run_tool("pllmodel", "transient inline_unused --band 8 --vctrl 0.6 --ref-hz 200e6 --phase-ps 100 "
                                             "--stop 1e-6 --out " + vctrl_file);
   CHECK(tool.status != 0);  // no such parameter file
