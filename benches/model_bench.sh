@@ -60,4 +60,33 @@ for name in band startup_us search_us settle_us lock_flag_us cal_fail; do
   echo "cold_lock_$name = $(figure_of $name < "$dir/coldlock_$worst.txt")"
 done
 
+# RELOCK
+# From the logic leaving STANDBY until the phase error stays within 10 ps, the
+# slowest of each corner's highest and lowest lock vctrl at both ends of the
+# measured release error, after 100 us and after 0.25 us of standby. The lock
+# points are where the logic's own search leaves the loop over 6.24 to 6.56 GHz.
+"$model" relock-points "$params" > "$dir/relock_points.txt"
+for name in high_band high_vctrl high_ref_hz low_band low_vctrl low_ref_hz; do
+  echo "lock_point_$name = $(figure_of $name < "$dir/relock_points.txt")"
+done
+relocked=0
+for run in long:100e-6 short:0.25e-6; do
+  status=0
+  "$model" relock "$params" --standby ${run#*:} > "$dir/relock_${run%%:*}.txt" || status=$?
+  [ $status = 0 ] || [ $status = 1 ] || { echo "model: pllmodel relock stopped (status $status)" >&2; exit 1; }
+  [ $status = 0 ] || relocked=1
+done
+echo "relock_us = $(figure_of relock_us < "$dir/relock_long.txt")"
+echo "relock_short_us = $(figure_of relock_us < "$dir/relock_short.txt")"
+echo "release_error_min_ps = $(figure_of high_min_release_error_ps < "$dir/relock_long.txt")"
+echo "release_error_max_ps = $(figure_of high_max_release_error_ps < "$dir/relock_long.txt")"
+echo "leak_high_na = $(figure_of high_min_leak_na < "$dir/relock_long.txt")"
+echo "leak_low_na = $(figure_of low_min_leak_na < "$dir/relock_long.txt")"
+for run in long short; do
+  for name in band vctrl release_error_ps first_error_ps excursion_mv held_vctrl restart_offset_mhz; do
+    echo "relock_${run}_$name = $(figure_of worst_$name < "$dir/relock_$run.txt")"
+  done
+done
+[ $relocked = 0 ] || { echo "model: a relock case lost lock, searched, preset or never settled" >&2; exit 1; }
+
 bench_minutes

@@ -26,7 +26,7 @@ set_output_delay $io_delay -clock clk_logic [get_ports {reg_rdata[*]}]
 # ANALOG CONTROLS
 # Band, trim and enables go to the kit buffers in front of the analog blocks,
 # which take them as static levels or sample them a cycle later.
-set controls [get_ports {band[*] icp_trim[*] pump_en pfd_rst preset vco_en div_release lock cal_fail}]
+set controls [get_ports {band[*] icp_trim[*] pump_en pfd_rst preset vco_en tail_bypass div_release lock cal_fail}]
 set_output_delay 0 -clock clk_logic $controls
 
 # rst_n is asynchronous and released through the reset synchroniser.

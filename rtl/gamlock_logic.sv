@@ -13,6 +13,7 @@ module gamlock_logic (
   output logic       pfd_rst,
   output logic       preset,
   output logic       vco_en,
+  output logic       tail_bypass,
   output logic       div_release,
   output logic       lock,
   output logic       cal_fail
@@ -129,6 +130,7 @@ module gamlock_logic (
     .search_run  (search_run),
     .detect      (detect),
     .vco_en      (vco_en),
+    .tail_bypass (tail_bypass),
     .preset      (preset),
     .pump_en     (pump_en),
     .pfd_rst     (pfd_rst),

@@ -16,6 +16,7 @@ module sequencer (
   output logic       search_run,
   output logic       detect,
   output logic       vco_en,
+  output logic       tail_bypass,
   output logic       preset,
   output logic       pump_en,
   output logic       pfd_rst,
@@ -133,15 +134,20 @@ module sequencer (
   // OUTPUTS
   // Every output to the analog blocks comes straight from a flop, because a
   // decode glitch on div_release or pfd_rst would reset a divider or the detector.
-  // The detector leaves reset one cycle before the dividers, while div64 is
-  // still held, so a reference edge arms its up side. The dividers and the pump
-  // are then released together, and the first pulse lasts only the release
-  // latency plus the reset pulse. Released in the other order, the reference
-  // edge that clocks the release is missed and the first feedback edge drives
-  // a down pulse of nearly a whole reference period.
+  // The detector, the dividers and the pump leave reset on one edge, entering
+  // ACQUIRE, and the retimer in front of the detector and the dividers passes
+  // the release on after the next reference edge. The dividers' reset state
+  // puts their first edge one reference period later, so the first comparison
+  // pairs it with the following reference edge. HOLD and ARM keep the dividers
+  // in reset for two cycles after a search or a retry.
+  // The tail bypass is closed in OFF and STARTUP as well as in STANDBY and
+  // RESTART. Off, it holds the tail filter in a defined state, and at a cold
+  // start the filter's 3.5 us time constant would otherwise hold the tail low
+  // through the band search.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       vco_en      <= 1'b0;
+      tail_bypass <= 1'b1;
       preset      <= 1'b0;
       pump_en     <= 1'b0;
       pfd_rst     <= 1'b1;
@@ -149,8 +155,9 @@ module sequencer (
       cal_fail    <= 1'b0;
     end else begin
       vco_en      <= next != OFF && next != STANDBY;
+      tail_bypass <= next == OFF || next == STARTUP || next == STANDBY || next == RESTART;
       pump_en     <= next == ACQUIRE || next == LOCKED;
-      pfd_rst     <= !(next == ARM || next == ACQUIRE || next == LOCKED);
+      pfd_rst     <= !(next == ACQUIRE || next == LOCKED);
       div_release <= next == SEARCH || next == ACQUIRE || next == LOCKED || next == PRESET
                      || next == FAIL;
       cal_fail    <= next == FAIL;

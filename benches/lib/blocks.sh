@@ -681,7 +681,6 @@ measure_blocks() {
     echo "pfd_moment_cs = $pfd_moment"
     echo "divider_delay_s = $divider_delay"
     echo "release_latency_s = $(figure_of release_latency_s <<< "$divider")"
-    echo "restart_s = 0.3e-6                # not measured yet; feeds no printed figure"
     [ -z "$search_target" ] || echo "search_band = $lock_band"
     echo
     echo "# oscillator test circuit, frequency once the amplitude has settled"

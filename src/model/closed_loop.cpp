@@ -8,13 +8,16 @@ bool same_outputs(const LogicTrace& a, const LogicTrace& b) {
   const Controls& x = a.controls;
   const Controls& y = b.controls;
   return x.band == y.band && x.icp_trim == y.icp_trim && x.pump_en == y.pump_en && x.pfd_rst == y.pfd_rst &&
-         x.preset == y.preset && x.vco_en == y.vco_en && x.div_release == y.div_release && a.lock == b.lock &&
+         x.preset == y.preset && x.vco_en == y.vco_en && x.tail_bypass == y.tail_bypass &&
+         x.div_release == y.div_release && a.lock == b.lock &&
          a.cal_fail == b.cal_fail && a.state == b.state;
 }
 
 }  // namespace
 
-ClosedLoop::ClosedLoop(const ModelParams& params, double reference_hz) : loop_(params, reference_hz) {
+ClosedLoop::ClosedLoop(const ModelParams& params, double reference_hz, ReleaseEnd release)
+    : loop_(params, reference_hz) {
+  loop_.set_release_error(params.release_error(release));
   logic_.set_reset(true);
   sync();
 }
@@ -30,6 +33,8 @@ void ClosedLoop::run(double until) {
     const double limit = reset_ ? std::min(until, reset_s) : until;
     const Event event = loop_.advance(limit);
     if (event == Event::ReferenceEdge) {
+      // The retimer may have reset the dividers at this edge.
+      logic_.set_div64(loop_.div64());
       clock_edge();
     } else if (event == Event::FeedbackEdge) {
       logic_.set_div64(loop_.div64());

@@ -20,7 +20,8 @@ class ClosedLoop {
  public:
   static constexpr double reset_s = 20e-9;  // rst_n held low from the first reference edge
 
-  ClosedLoop(const ModelParams& params, double reference_hz);
+  // Every divider release of the run takes the release error at 'release'
+  ClosedLoop(const ModelParams& params, double reference_hz, ReleaseEnd release);
 
   // Performed at the first clk_logic rising edge at or after 'at'
   void write(double at, int address, int data);
@@ -34,6 +35,7 @@ class ClosedLoop {
   const std::vector<LogicTrace>& trace() const { return trace_; }
   bool lock() const { return logic_.lock(); }
   bool cal_fail() const { return logic_.cal_fail(); }
+  int state() { return (logic_.read(3) >> 4) & 15; }
 
  private:
   struct RegisterWrite {

@@ -5,8 +5,8 @@
 #include "analysis.hpp"
 #include "closed_loop.hpp"
 
-ColdLock run_cold_lock(const ModelParams& params, double reference_hz, double stop_s) {
-  ClosedLoop system(params, reference_hz);
+ColdLock run_cold_lock(const ModelParams& params, double reference_hz, double stop_s, ReleaseEnd end) {
+  ClosedLoop system(params, reference_hz, end);
   system.run(stop_s);
 
   const double nothing = std::nan("");
@@ -25,6 +25,7 @@ ColdLock run_cold_lock(const ModelParams& params, double reference_hz, double st
   }
 
   ColdLock result;
+  result.release_error = params.release_error(end);
   result.band = system.loop().controls().band;
   result.cal_fail = system.cal_fail();
   result.lock_flag = lock_on - enable;

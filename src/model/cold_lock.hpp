@@ -12,6 +12,7 @@ struct ColdLock {
   int band = -1;
   bool cal_fail = false;
   double final_error = 0.0;  // mean over the last 20 reference cycles, s
+  double release_error = 0.0;  // s
 };
 
-ColdLock run_cold_lock(const ModelParams& params, double reference_hz, double stop_s);
+ColdLock run_cold_lock(const ModelParams& params, double reference_hz, double stop_s, ReleaseEnd end);

@@ -9,7 +9,16 @@ struct Logic::Model {
 };
 
 Logic::Logic() : model_(std::make_unique<Model>()) {
+  // Verilator starts every flop at zero, the synchronised reset too, so that
+  // reset would never fall. Two clock edges raise it first, and rst_n then
+  // falls, so that the asynchronous reset reaches every flop before the first
+  // trace entry.
   auto& top = model_->top;
+  top.rst_n = 1;
+  for (int edge = 0; edge < 4; ++edge) {
+    top.clk_logic = edge % 2;
+    top.eval();
+  }
   top.rst_n = 0;
   top.clk_logic = 0;
   top.div64 = 0;
@@ -57,6 +66,7 @@ void Logic::update_controls(Controls& controls) const {
   controls.pfd_rst = top.pfd_rst;
   controls.preset = top.preset;
   controls.vco_en = top.vco_en;
+  controls.tail_bypass = top.tail_bypass;
   controls.div_release = top.div_release;
 }
 

@@ -25,15 +25,11 @@ FilterValues filter_values(const ModelParams& params) {
 Loop::Loop(const ModelParams& params, double reference_hz)
     : params_(params), filter_(filter_values(params)), reference_hz_(reference_hz) {
   if (!(reference_hz > 0.0)) throw InputError("reference frequency must be positive");
-  // Leakage on vctrl is drawn only where a bench has measured it.
-  leak_a_ = params.has("leak_a") ? params.scalar("leak_a") : 0.0;
   pfd_reset_s_ = params.scalar("pfd_reset_s");
   const double offset = params.scalar("pfd_offset_s");
   reference_delay_ = std::max(0.0, offset);
   feedback_delay_ = std::max(0.0, -offset);
   divider_delay_ = params.scalar("divider_delay_s");
-  release_latency_ = params.scalar("release_latency_s");
-  restart_s_ = params.scalar("restart_s");
   // The pump's two switches, as equal pulses of the pump current at vmid,
   // pfd_reset_s wide: the up one a skew behind the down one, which gives the
   // net current's first moment about a cycle at zero charge,
@@ -49,16 +45,24 @@ Loop::Loop(const ModelParams& params, double reference_hz)
   const double skew = moment != 0.0 ? moment / pulse_charge : 0.0;
   down_lag_ = params.scalar("pfd_centroid_s") - 0.5 * (pfd_reset_s_ + skew);
   up_lag_ = down_lag_ + skew;
-  if (divider_delay_ < 0.0 || pfd_reset_s_ < 0.0 || release_latency_ < 0.0 || restart_s_ < 0.0 || down_lag_ < 0.0 ||
-      up_lag_ < 0.0)
+  if (divider_delay_ < 0.0 || pfd_reset_s_ < 0.0 || down_lag_ < 0.0 || up_lag_ < 0.0)
     throw InputError("delays in the parameter file must not be negative");
 }
 
 // SET-UP
+void Loop::set_release_error(double seconds) {
+  release_error_ = seconds;
+  release_error_set_ = true;
+}
+
 void Loop::start_locked(const Controls& controls, double first_feedback) {
   controls_ = controls;
   time_ = std::min(0.0, first_feedback);
   oscillator_on_at_ = -never;
+  started_ = true;
+  restart_ = nullptr;
+  detector_reset_ = controls.pfd_rst;
+  divider_released_ = controls.div_release;
   divider_running_ = true;
   fdiv_pending_.assign(1, first_feedback);
   const double tank_edge = first_feedback - divider_delay_;
@@ -82,36 +86,61 @@ void Loop::apply(const Controls& next) {
   if (next.band < 0 || next.band >= ModelParams::band_count) throw InputError("band code outside 0..15");
   trim_scale(next.icp_trim);
 
-  if (next.vco_en && !controls_.vco_en) oscillator_on_at_ = time_ + restart_s_;
-  if (!next.vco_en) oscillator_on_at_ = never;
-
-  if (next.div_release && !controls_.div_release) divider_start_at_ = time_ + std::max(0.0, release_latency_ - divider_delay_);
-  if (!next.div_release) {
-    divider_start_at_ = never;
-    divider_running_ = false;
-    fdiv_pending_.clear();
-    div64_ = false;
+  // A first start takes the restart after the longest standby. After that the
+  // restart follows the time that vco_en was low, whatever the logic's state.
+  if (next.vco_en && !controls_.vco_en) {
+    restart_ = started_ ? &params_.restart_after(time_ - vco_fell_at_) : &params_.restart_cold();
+    started_ = true;
+    vco_rose_at_ = time_;
+    oscillator_on_at_ = time_ + restart_->time.front();
   }
+  if (!next.vco_en && controls_.vco_en) vco_fell_at_ = time_;
+  if (!next.vco_en) oscillator_on_at_ = never;
+  controls_ = next;
+}
 
-  if (next.pfd_rst) {
+// RETIMER
+// The detector does not see the reference edge that passes its reset on. A
+// released divider counts tank cycles from that edge so that, at exactly 32
+// cycles a reference period, its first edge reaches the detector one period
+// plus the release error later.
+void Loop::retime(double period) {
+  if (controls_.pfd_rst && !detector_reset_) {
     up_ = down_ = false;
     up_set_at_ = down_set_at_ = reset_at_ = never;
     up_switch_ = down_switch_ = Switch{};
     pulse_open_ = false;
   }
-  controls_ = next;
+  detector_reset_ = controls_.pfd_rst;
+
+  if (controls_.div_release && !divider_released_) {
+    if (!release_error_set_) throw InputError("a divider release at t = " + std::to_string(time_) +
+                                              " needs a release error, and the run chose none");
+    cycles_to_edge_ = divide_ratio * (period + release_error_ - divider_delay_) / period;
+    if (!(cycles_to_edge_ > 0.0)) throw InputError("the release error and divider delay leave no time for a first edge");
+    divider_running_ = true;
+    releases_.push_back({time_, restart_offset(time_)});
+  }
+  if (!controls_.div_release) {
+    divider_running_ = false;
+    fdiv_pending_.clear();
+    div64_ = false;
+  }
+  divider_released_ = controls_.div_release;
 }
 
 bool Loop::oscillating() const { return controls_.vco_en && time_ >= oscillator_on_at_; }
 
+double Loop::restart_offset(double at) const { return restart_ ? restart_->offset_at(at - vco_rose_at_) : 0.0; }
+
 double Loop::frequency() const {
-  return oscillating() ? params_.frequency(controls_.band, filter_state_.vctrl) : 0.0;
+  return oscillating() ? params_.frequency(controls_.band, filter_state_.vctrl) + restart_offset(time_) : 0.0;
 }
 
 // PUMP AND FILTER
-// leak_a is drawn out of vctrl at all times; in lock the pump makes it up.
+// The leakage is drawn out of vctrl at all times; in lock the pump makes it up.
 double Loop::pump_current(double vctrl) const {
-  double current = -leak_a_;
+  double current = -params_.leakage(vctrl);
   if (controls_.pump_en && (up_switch_.on || down_switch_.on)) {
     const PumpCurrents pump = params_.pump(vctrl);
     const double scale = trim_scale(controls_.icp_trim);
@@ -127,7 +156,7 @@ double Loop::phase_integral(const FilterState& start, double current, double spa
   const double weights[3] = {weight_outer, weight_middle, weight_outer};
   for (int i = 0; i < 3; ++i) {
     const FilterState at = filter_.evolve(start, current, controls_.preset, points[i] * span);
-    sum += weights[i] * params_.frequency(controls_.band, at.vctrl);
+    sum += weights[i] * (params_.frequency(controls_.band, at.vctrl) + restart_offset(time_ + points[i] * span));
   }
   return sum * span;
 }
@@ -139,6 +168,7 @@ void Loop::integrate(double until, bool& crossed) {
   while (time_ < until) {
     const double span = std::min(longest_piece, until - time_);
     const double current = pump_current(filter_state_.vctrl);
+    leak_now_ = params_.leakage(filter_state_.vctrl);
     const bool counting = oscillating() && divider_running_;
     double step = span;
     if (counting) {
@@ -149,7 +179,8 @@ void Loop::integrate(double until, bool& crossed) {
         for (int i = 0; i < 6; ++i) {
           const double error = phase_integral(filter_state_, current, guess) - cycles_to_edge_;
           const double rate =
-              params_.frequency(controls_.band, filter_.evolve(filter_state_, current, controls_.preset, guess).vctrl);
+              params_.frequency(controls_.band, filter_.evolve(filter_state_, current, controls_.preset, guess).vctrl) +
+              restart_offset(time_ + guess);
           guess = std::clamp(guess - error / rate, 0.0, span);
         }
         step = guess;
@@ -160,7 +191,7 @@ void Loop::integrate(double until, bool& crossed) {
       }
     }
     filter_state_ = filter_.evolve(filter_state_, current, controls_.preset, step);
-    charge_ += (current + leak_a_) * step;
+    charge_ += (current + leak_now_) * step;
     time_ += step;
     if (crossed) return;
   }
@@ -171,7 +202,7 @@ void Loop::integrate(double until, bool& crossed) {
 void Loop::reference_edge() {
   last_reference_ = time_;
   clk_logic_ = !clk_logic_;
-  if (!controls_.pfd_rst && reset_at_ == never) up_set_at_ = time_ + reference_delay_;
+  if (!detector_reset_ && reset_at_ == never) up_set_at_ = time_ + reference_delay_;
 
   double hz = reference_hz_;
   for (const auto& step : frequency_steps_)
@@ -181,13 +212,14 @@ void Loop::reference_edge() {
     next_reference_ += phase_step_;
     phase_step_at_ = never;
   }
+  retime(1.0 / hz);
 }
 
 void Loop::feedback_edge() {
   const double nearest = (time_ - last_reference_ <= next_reference_ - time_) ? last_reference_ : next_reference_;
   phase_errors_.push_back({nearest, time_ - nearest});
   div64_ = !div64_;
-  if (!controls_.pfd_rst && reset_at_ == never) down_set_at_ = time_ + feedback_delay_;
+  if (!detector_reset_ && reset_at_ == never) down_set_at_ = time_ + feedback_delay_;
 }
 
 void Loop::pfd_update() {
@@ -242,8 +274,7 @@ void Loop::switch_update() {
 // EVENTS
 Event Loop::advance(double limit) {
   for (int guard = 0; guard < 1000000; ++guard) {
-    double next = std::min({limit, next_reference_, up_set_at_, down_set_at_, reset_at_, divider_start_at_,
-                            up_switch_.on_at, up_switch_.off_at, down_switch_.on_at, down_switch_.off_at});
+    double next = std::min({limit, next_reference_, up_set_at_, down_set_at_, reset_at_, up_switch_.on_at, up_switch_.off_at, down_switch_.on_at, down_switch_.off_at});
     if (controls_.vco_en && oscillator_on_at_ > time_) next = std::min(next, oscillator_on_at_);
     for (double edge : fdiv_pending_) next = std::min(next, edge);
     next = std::max(next, time_);
@@ -256,12 +287,6 @@ Event Loop::advance(double limit) {
     }
 
     // Discrete events due now
-    if (time_ >= divider_start_at_) {
-      divider_start_at_ = never;
-      divider_running_ = true;
-      cycles_to_edge_ = divide_ratio;
-      if (oscillating()) fdiv_pending_.push_back(time_ + divider_delay_);
-    }
     pfd_update();
 
     auto due = std::find_if(fdiv_pending_.begin(), fdiv_pending_.end(), [&](double t) { return t <= time_; });

@@ -14,6 +14,7 @@ struct Controls {
   bool pfd_rst = true;
   bool preset = false;
   bool vco_en = false;
+  bool tail_bypass = true;
   bool div_release = false;
 };
 
@@ -28,6 +29,12 @@ struct PumpPulse {
   double charge;  // C, into vctrl
 };
 
+// Dividers released by the retimer after the reference edge at 'time'
+struct Release {
+  double time;
+  double offset;  // oscillator frequency offset of its restart then, Hz
+};
+
 enum class Event { None, ReferenceEdge, FeedbackEdge };
 
 class Loop {
@@ -36,6 +43,8 @@ class Loop {
 
   // START
   void set_filter(const FilterState& state) { filter_state_ = state; }
+  // Places the first feedback edge after every divider release
+  void set_release_error(double seconds);
   // Oscillator and divider already running, first feedback edge at the detector at
   // first_feedback (the first reference edge is at 0)
   void start_locked(const Controls& controls, double first_feedback);
@@ -44,7 +53,8 @@ class Loop {
   void step_frequency(double at, double hz);  // for periods that start at or after 'at'
   void step_phase(double at, double seconds);
 
-  // Takes effect at the present time
+  // Takes effect at the present time, except pfd_rst and div_release, which the
+  // retimer passes on just after the next reference edge
   void apply(const Controls& controls);
 
   // Runs to the next reference or feedback edge at the detector, or to limit
@@ -60,14 +70,17 @@ class Loop {
   const Controls& controls() const { return controls_; }
   const std::vector<PhaseSample>& phase_errors() const { return phase_errors_; }
   const std::vector<PumpPulse>& pump_pulses() const { return pulses_; }
+  const std::vector<Release>& releases() const { return releases_; }
 
  private:
   static constexpr double never = std::numeric_limits<double>::infinity();
 
   double pump_current(double vctrl) const;
+  double restart_offset(double at) const;
   double phase_integral(const FilterState& start, double current, double span) const;
   void integrate(double until, bool& crossed);
   void reference_edge();
+  void retime(double period);
   void feedback_edge();
   void pfd_update();
 
@@ -90,12 +103,22 @@ class Loop {
   bool clk_logic_ = false;
 
   // OSCILLATOR AND DIVIDER
-  double oscillator_on_at_ = never;  // end of restart
-  double divider_start_at_ = never;
+  double oscillator_on_at_ = never;  // first row of the restart
+  double vco_rose_at_ = -never;
+  double vco_fell_at_ = -never;
+  bool started_ = false;              // vco_en has been high before
+  const RestartSet* restart_ = nullptr;
   bool divider_running_ = false;
   double cycles_to_edge_ = 0.0;      // tank cycles to the next /32 edge
   std::vector<double> fdiv_pending_; // fdiv edges at the detector, after the divider delay
   bool div64_ = false;
+
+  // RETIMER
+  bool detector_reset_ = true;   // pfd_rst and div_release as they reach the blocks
+  bool divider_released_ = false;
+  bool release_error_set_ = false;
+  double release_error_ = 0.0;
+  std::vector<Release> releases_;
 
   // DETECTOR
   double up_set_at_ = never;    // edges reach the flops after the offset delay
@@ -118,9 +141,9 @@ class Loop {
   void switch_update();
 
   // FIXED VALUES
-  double leak_a_, pfd_reset_s_, reference_delay_, feedback_delay_, divider_delay_, release_latency_,
-      restart_s_, up_lag_, down_lag_;
+  double pfd_reset_s_, reference_delay_, feedback_delay_, divider_delay_, up_lag_, down_lag_;
   std::vector<PhaseSample> phase_errors_;
   std::vector<PumpPulse> pulses_;
   double charge_ = 0.0;  // pump charge since the last cycle's switches opened
+  double leak_now_ = 0.0;
 };

@@ -25,6 +25,8 @@ ModelParams ModelParams::parse(std::istream& input, const std::string& name, Ban
   params.name_ = name;
   std::vector<std::vector<double>> osc_rows;
   std::vector<std::vector<double>> pump_rows;
+  std::vector<std::vector<double>> leak_rows;
+  std::vector<std::vector<double>> restart_rows;
 
   std::string line;
   for (int number = 1; std::getline(input, line); ++number) {
@@ -48,11 +50,22 @@ ModelParams ModelParams::parse(std::istream& input, const std::string& name, Ban
       const double down = parse_number(words[3], where + " down current");
       if (up < 0.0 || down < 0.0) throw InputError(where + ": pump currents must not be negative");
       pump_rows.push_back({vctrl, up, down});
+    } else if (words[0] == "leak") {
+      if (words.size() != 3) throw InputError(where + ": expected 'leak VCTRL_V CURRENT_A'");
+      leak_rows.push_back({parse_number(words[1], where + " vctrl"), parse_number(words[2], where + " current")});
+    } else if (words[0] == "restart") {
+      if (words.size() != 4) throw InputError(where + ": expected 'restart STANDBY_S TIME_S OFFSET_HZ'");
+      const double standby = parse_number(words[1], where + " standby");
+      const double time = parse_number(words[2], where + " time");
+      const double offset = parse_number(words[3], where + " offset");
+      if (!(standby > 0.0)) throw InputError(where + ": the standby must be positive");
+      if (time < 0.0) throw InputError(where + ": the time after vco_en must not be negative");
+      restart_rows.push_back({standby, time, offset});
     } else if (words.size() == 3 && words[1] == "=") {
       if (params.scalars_.count(words[0])) throw InputError(where + ": '" + words[0] + "' is given twice");
       params.scalars_[words[0]] = parse_number(words[2], where + " " + words[0]);
     } else {
-      throw InputError(where + ": not a scalar, osc or pump line: '" + text + "'");
+      throw InputError(where + ": not a scalar, osc, pump, leak or restart line: '" + text + "'");
     }
   }
 
@@ -88,6 +101,38 @@ ModelParams ModelParams::parse(std::istream& input, const std::string& name, Ban
     params.pump_up_.push_back(pump_rows[i][1]);
     params.pump_down_.push_back(pump_rows[i][2]);
   }
+
+  // LEAKAGE
+  if (leak_rows.size() == 1) throw InputError(name + ": the leak table needs at least 2 rows, found 1");
+  std::sort(leak_rows.begin(), leak_rows.end());
+  for (std::size_t i = 0; i < leak_rows.size(); ++i) {
+    if (i > 0 && leak_rows[i][0] == leak_rows[i - 1][0])
+      throw InputError(name + ": leak table gives vctrl " + std::to_string(leak_rows[i][0]) + " twice");
+    params.leak_vctrl_.push_back(leak_rows[i][0]);
+    params.leak_current_.push_back(leak_rows[i][1]);
+  }
+
+  // RESTART
+  // One set for each standby length, its rows in time order
+  std::sort(restart_rows.begin(), restart_rows.end());
+  for (const auto& row : restart_rows) {
+    if (params.restart_sets_.empty() || params.restart_sets_.back().standby_s != row[0])
+      params.restart_sets_.push_back({row[0], {}, {}});
+    RestartSet& set = params.restart_sets_.back();
+    if (!set.time.empty() && set.time.back() == row[1])
+      throw InputError(name + ": restart after " + std::to_string(row[0]) + " s gives time " + std::to_string(row[1]) +
+                       " twice");
+    set.time.push_back(row[1]);
+    set.offset.push_back(row[2]);
+  }
+  for (const auto& set : params.restart_sets_)
+    if (set.time.size() < 2)
+      throw InputError(name + ": restart after " + std::to_string(set.standby_s) + " s needs at least 2 rows, found 1");
+
+  // RELEASE ERROR
+  if (params.has("release_error_min_s") && params.has("release_error_max_s") &&
+      params.scalar("release_error_min_s") > params.scalar("release_error_max_s"))
+    throw InputError(name + ": release_error_min_s lies above release_error_max_s");
   return params;
 }
 
@@ -232,8 +277,64 @@ PumpCurrents ModelParams::pump(double vctrl) const {
 
   const double top = pump_vctrl_.back();
   const double vdd = scalar("vdd");
-  if (vctrl > top) currents.up *= std::clamp((vdd - vctrl) / (vdd - top), 0.0, 1.0);
+  if (vctrl > top && top < vdd) currents.up *= std::clamp((vdd - vctrl) / (vdd - top), 0.0, 1.0);
   const double bottom = pump_vctrl_.front();
-  if (vctrl < bottom) currents.down *= std::clamp(vctrl / bottom, 0.0, 1.0);
+  if (vctrl < bottom && bottom > 0.0) currents.down *= std::clamp(vctrl / bottom, 0.0, 1.0);
   return currents;
+}
+
+// RELOCK INPUTS
+double ModelParams::release_error(ReleaseEnd end) const {
+  const double low = scalar("release_error_min_s");
+  const double high = scalar("release_error_max_s");
+  if (low > high) throw InputError(name_ + ": release_error_min_s lies above release_error_max_s");
+  return end == ReleaseEnd::min ? low : high;
+}
+
+double RestartSet::offset_at(double after) const {
+  if (after <= time.front()) return offset.front();
+  if (after >= time.back()) return offset.back();
+  const std::size_t i = std::upper_bound(time.begin(), time.end(), after) - time.begin() - 1;
+  const double t = (after - time[i]) / (time[i + 1] - time[i]);
+  return offset[i] + t * (offset[i + 1] - offset[i]);
+}
+
+const RestartSet& ModelParams::restart_after(double low_s) const {
+  if (restart_sets_.empty()) throw InputError(name_ + ": the oscillator restarts, and the file has no restart rows");
+  if (!(low_s > 0.0)) return restart_cold();
+  const RestartSet* nearest = &restart_sets_.front();
+  for (const auto& set : restart_sets_)
+    if (std::fabs(std::log(set.standby_s / low_s)) < std::fabs(std::log(nearest->standby_s / low_s))) nearest = &set;
+  return *nearest;
+}
+
+const RestartSet& ModelParams::restart_cold() const {
+  if (restart_sets_.empty()) throw InputError(name_ + ": the oscillator starts, and the file has no restart rows");
+  return restart_sets_.back();  // sorted by standby
+}
+
+double ModelParams::leakage(double vctrl) const {
+  if (leak_vctrl_.empty()) return 0.0;
+  if (vctrl <= leak_vctrl_.front()) return leak_current_.front();
+  if (vctrl >= leak_vctrl_.back()) return leak_current_.back();
+  const std::size_t i = std::upper_bound(leak_vctrl_.begin(), leak_vctrl_.end(), vctrl) - leak_vctrl_.begin() - 1;
+  const double t = (vctrl - leak_vctrl_[i]) / (leak_vctrl_[i + 1] - leak_vctrl_[i]);
+  return leak_current_[i] + t * (leak_current_[i + 1] - leak_current_[i]);
+}
+
+void ModelParams::set_leakage(double amps) {
+  const double vdd = scalar("vdd");
+  leak_vctrl_ = {0.0, vdd};
+  leak_current_ = {amps, amps};
+}
+
+ModelParams::Span ModelParams::band_span(int band) const {
+  if (band < 0 || band >= band_count) throw InputError("band " + std::to_string(band) + " is outside 0..15");
+  if (bands_[band].x.empty()) throw InputError(name_ + ": osc band " + std::to_string(band) + " is not in the table");
+  return {bands_[band].x.front(), bands_[band].x.back()};
+}
+
+ModelParams::Span ModelParams::leak_span() const {
+  if (leak_vctrl_.empty()) throw InputError(name_ + ": the file has no leak rows");
+  return {leak_vctrl_.front(), leak_vctrl_.back()};
 }

@@ -10,6 +10,20 @@ struct PumpCurrents {
   double down;  // A, out of vctrl
 };
 
+// The ends of the measured release error, the first feedback edge after a
+// release against its reference edge (feedback late is positive)
+enum class ReleaseEnd { min, max };
+
+// Oscillator restart after a standby of standby_s: the frequency offset against
+// f(band, vctrl) at each time after vco_en rose, linear between the rows. The
+// oscillator is not running before the first row, and the last offset holds
+// after the last.
+struct RestartSet {
+  double standby_s = 0.0;
+  std::vector<double> time, offset;  // s, Hz
+  double offset_at(double after) const;
+};
+
 // Pump current at trim code 0..7 as a share of the reset code's (3). The pump spans
 // 0.6 to 1.6 times nominal linearly over the codes, so code 3 sits at 0.6 + 3/7 of
 // nominal and every code is taken relative to that.
@@ -43,10 +57,34 @@ class ModelParams {
   // vctrl inside [vctrl_low, vctrl_high] where the band gives f_hz, or NaN if it can't
   double lock_vctrl(int band, double f_hz) const;
 
-  // Pump at the reset trim code. Beyond the table the up current falls linearly to
-  // zero at vdd and the down current to zero at ground, which is how the sources run
-  // out of headroom.
+  // Pump at the reset trim code. Beyond a table that stops short of vdd the up
+  // current falls linearly to zero at vdd, and beyond one that stops short of
+  // ground the down current falls to zero there, which is how the sources run out
+  // of headroom. A table that reaches either rail holds its end row beyond it.
   PumpCurrents pump(double vctrl) const;
+
+  // RELOCK INPUTS
+  double release_error(ReleaseEnd end) const;  // s, from release_error_min_s and release_error_max_s
+
+  // The set whose standby lies nearest, on a log scale, to the time vco_en was
+  // low; a cold start takes the longest standby
+  const RestartSet& restart_after(double low_s) const;
+  const RestartSet& restart_cold() const;
+  const std::vector<RestartSet>& restart_sets() const { return restart_sets_; }
+
+  // Current drawn out of vctrl, linear between the rows and held beyond them;
+  // none where the file has no leak rows
+  bool has_leakage() const { return !leak_vctrl_.empty(); }
+  double leakage(double vctrl) const;
+  void set_leakage(double amps);  // a constant in place of the rows
+
+  // vctrl span of a table's rows
+  struct Span {
+    double low, high;
+  };
+  Span band_span(int band) const;
+  Span pump_span() const { return {pump_vctrl_.front(), pump_vctrl_.back()}; }
+  Span leak_span() const;
 
   // Multiplies every oscillator frequency, e.g. to stand in for a capacitor corner
   void scale_frequency(double factor) { frequency_scale_ *= factor; }
@@ -65,5 +103,7 @@ class ModelParams {
   std::map<std::string, double> scalars_;
   Curve bands_[band_count];
   std::vector<double> pump_vctrl_, pump_up_, pump_down_;
+  std::vector<double> leak_vctrl_, leak_current_;
+  std::vector<RestartSet> restart_sets_;
   double frequency_scale_ = 1.0;
 };

@@ -36,6 +36,7 @@ struct Case {
   double reference_hz = std::nan("");
   double scale = 1.0;
   double leak_a = std::nan("");
+  ReleaseEnd release = ReleaseEnd::max;
   double stop = 40e-6;
   int target_band = -1;  // target_at: the output at a band and vctrl of the table
   double target_vctrl = 0.0;
@@ -50,7 +51,8 @@ const std::map<std::string, int> check_arity = {
     {"lock", 0},        {"no_cal_fail", 0}, {"nearest", 0},     {"inside", 0},         {"stays_failed", 0},
     {"no_loss", 0},     {"cold_lock", 1},   {"flag_delay", 1},  {"cal_fail_by", 1},    {"relock", 1},
     {"relock_flag", 1}, {"band", 1},        {"band_below", 1},  {"band_above", 1},     {"release_charge", 1},
-    {"lock_at", 1},     {"band_at", 2},     {"trim_at", 2},     {"read", -1},
+    {"lock_at", 1},     {"band_at", 2},     {"trim_at", 2},     {"read", -1},          {"tail_bypass", 0},
+    {"no_search_after", 1}, {"no_preset_after", 1},
 };
 
 std::vector<double> split_numbers(const std::string& text, const std::string& what) {
@@ -88,6 +90,11 @@ Case parse_case(const std::vector<std::string>& words, const std::string& where,
       continue;
     }
 
+    if (key == "release") {
+      if (value != "min" && value != "max") throw InputError(where + ": release takes min or max");
+      test.release = value == "min" ? ReleaseEnd::min : ReleaseEnd::max;
+      continue;
+    }
     const std::vector<double> values = split_numbers(value, what);
     auto expect = [&](std::size_t count) {
       if (values.size() != count) throw InputError(where + ": '" + word + "' needs " + std::to_string(count) + " values");
@@ -133,7 +140,8 @@ Case parse_case(const std::vector<std::string>& words, const std::string& where,
   if (!(test.scale > 0.0)) throw InputError(where + ": scale must be positive");
   if (!(test.stop > 0.0 && test.stop <= 1e-3)) throw InputError(where + ": stop must lie in (0, 1 ms]");
   for (const auto& check : test.checks) {
-    const bool timed = check.name == "read" || check.name == "lock_at" || check.name == "band_at" || check.name == "trim_at";
+    const bool timed = check.name == "read" || check.name == "lock_at" || check.name == "band_at" ||
+                       check.name == "trim_at" || check.name == "no_search_after" || check.name == "no_preset_after";
     if (timed && !(check.values[0] >= 0.0 && check.values[0] <= test.stop))
       throw InputError(where + ": '" + check.text + "' lies outside the run");
   }
@@ -218,7 +226,7 @@ struct Outcome {
 };
 
 Outcome run_case(const Case& test, const ModelParams& params) {
-  ClosedLoop system(params, test.reference_hz);
+  ClosedLoop system(params, test.reference_hz, test.release);
   const double enable = system.enable_time();
   for (const auto& step : test.steps) system.loop().step_frequency(enable + step.first, step.second);
   for (const auto& standby : test.standbys) {
@@ -260,11 +268,11 @@ Outcome run_case(const Case& test, const ModelParams& params) {
 
 // Every change of the logic's outputs, times from enable
 void print_trace(const Outcome& outcome) {
-  std::fprintf(stderr, "# time_us state band trim vco_en div_release preset pfd_rst pump_en lock cal_fail\n");
+  std::fprintf(stderr, "# time_us state band trim vco_en tail_bypass div_release preset pfd_rst pump_en lock cal_fail\n");
   for (const auto& t : outcome.trace)
-    std::fprintf(stderr, "# %9.4f %2d %2d %d %d %d %d %d %d %d %d\n", (t.time - outcome.enable) * 1e6, t.state,
-                 t.controls.band, t.controls.icp_trim, t.controls.vco_en, t.controls.div_release, t.controls.preset,
-                 t.controls.pfd_rst, t.controls.pump_en, t.lock, t.cal_fail);
+    std::fprintf(stderr, "# %9.4f %2d %2d %d %d %d %d %d %d %d %d %d\n", (t.time - outcome.enable) * 1e6, t.state,
+                 t.controls.band, t.controls.icp_trim, t.controls.vco_en, t.controls.tail_bypass,
+                 t.controls.div_release, t.controls.preset, t.controls.pfd_rst, t.controls.pump_en, t.lock, t.cal_fail);
 }
 
 // CHECKS
@@ -446,6 +454,26 @@ class Judge {
           break;
         }
       }
+    } else if (name == "tail_bypass") {
+      // OFF, STARTUP, STANDBY and RESTART
+      for (const auto& t : outcome_.trace) {
+        const bool bypass = t.state == 0 || t.state == 1 || t.state == 8 || t.state == 9;
+        if (t.controls.tail_bypass != bypass)
+          return fail(check, "tail_bypass " + std::to_string(t.controls.tail_bypass) + " in state " +
+                                 std::to_string(t.state) + " at " + number(t.time - enable, "us", 1e6));
+      }
+    } else if (name == "no_search_after" || name == "no_preset_after") {
+      // Each trace entry holds until the next, so the one in force at T counts too.
+      const bool search = name == "no_search_after";
+      const double from = enable + check.values[0];
+      const auto& trace = outcome_.trace;
+      for (std::size_t i = 0; i < trace.size(); ++i) {
+        if (i + 1 < trace.size() && trace[i + 1].time <= from) continue;
+        const LogicTrace& t = trace[i];
+        if (search ? t.state == 2 : (t.state == 7 || t.controls.preset))
+          return fail(check, std::string(search ? "search" : "preset") + " at " +
+                                 number(std::max(t.time, from) - enable, "us", 1e6));
+      }
     } else if (name == "no_loss") {
       if (outcome_.status & 0x02) fail(check, "sticky loss of lock set at the end");
     } else if (name == "relock" || name == "relock_flag") {
@@ -527,7 +555,7 @@ int main(int argc, char** argv) {
     for (const Case& test : cases) {
       ModelParams adjusted = params;
       adjusted.scale_frequency(test.scale);
-      if (!std::isnan(test.leak_a)) adjusted.set_scalar("leak_a", test.leak_a);
+      if (!std::isnan(test.leak_a)) adjusted.set_leakage(test.leak_a);
       const Outcome outcome = run_case(test, adjusted);
       failures += Judge(test, outcome, adjusted).run();
       std::fprintf(stderr, "# %s: band %d, lock %d, cal_fail %d, vctrl %.3f V\n", test.name.c_str(),

@@ -12,18 +12,23 @@
 #include "input_error.hpp"
 #include "params.hpp"
 #include "parse.hpp"
+#include "relock.hpp"
 
 namespace {
 
 const char* const usage =
     "usage: pllmodel linear PARAMS\n"
     "       pllmodel coldlock PARAMS --ref-hz F [--stop S]\n"
+    "       pllmodel relock-points PARAMS [--step HZ]\n"
+    "       pllmodel relock PARAMS --standby S [--after S] [--step HZ]\n"
     "       pllmodel curve PARAMS --band B [--step V] [--lock-hz F]\n"
     "       pllmodel transient PARAMS --band B --vctrl V --ref-hz F --phase-ps P --stop S\n"
     "                          [--step-at T --step-hz F2] [--phase-step-at T --phase-step-ps P2]\n"
     "                          --out FILE [--phase-out FILE]\n";
 
 constexpr double divide_ratio = 32.0;
+constexpr double output_low_hz = 6.24e9;
+constexpr double output_high_hz = 6.56e9;
 
 // COMMAND LINE
 struct Arguments {
@@ -199,7 +204,10 @@ int coldlock_command(int argc, char** argv) {
   // The search and the lock stay inside every band's rows at the target.
   params.check_reach(divide_ratio * reference_hz, divide_ratio * reference_hz);
 
-  const ColdLock result = run_cold_lock(params, reference_hz, stop);
+  // Both ends of the release error, the slower one given in full
+  const ColdLock early = run_cold_lock(params, reference_hz, stop, ReleaseEnd::min);
+  const ColdLock late = run_cold_lock(params, reference_hz, stop, ReleaseEnd::max);
+  const ColdLock& result = slowest({early.cold_lock, late.cold_lock}) == 0 ? early : late;
   print("band", result.band);
   print("cal_fail", result.cal_fail ? 1 : 0);
   if (std::isnan(result.cold_lock)) {
@@ -211,12 +219,118 @@ int coldlock_command(int argc, char** argv) {
   print("search_us", result.search * 1e6);
   print("settle_us", result.settle * 1e6);
   print("final_error_ps", result.final_error * 1e12);
+  print("release_error_ps", result.release_error * 1e12);
   if (std::isnan(result.lock_flag)) {
     std::fprintf(stderr, "pllmodel coldlock: the lock flag is not asserted at the end of the run\n");
     return 1;
   }
   print("lock_flag_us", result.lock_flag * 1e6);
   return 0;
+}
+
+// RELOCK
+// The lock points are where the search, run by the logic itself, leaves the
+// loop at the highest and lowest vctrl over the output range.
+LockRange relock_points(const ModelParams& params, const Arguments& arguments) {
+  const double step = arguments.number("step", 1e6);
+  if (!(step > 0.0 && step <= 10e6)) throw InputError("--step must lie in (0, 10 MHz]");
+  params.check_reach(output_low_hz, output_high_hz);
+  return lock_range(params, output_low_hz, output_high_hz, step);
+}
+
+void print_point(const std::string& prefix, const LockPoint& point) {
+  print((prefix + "_band").c_str(), point.band);
+  print((prefix + "_vctrl").c_str(), point.vctrl);
+  print((prefix + "_ref_hz").c_str(), point.reference_hz);
+}
+
+int relock_points_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"step"});
+  const auto params = ModelParams::read(arguments.positional[0], ModelParams::Bands::short_ends);
+  const LockRange range = relock_points(params, arguments);
+  print_point("high", range.high);
+  print_point("low", range.low);
+  print("searches", range.searches);
+  return 0;
+}
+
+// Every input of the relock reaches from 0 to vdd, since a release can drive
+// vctrl out of the control range. The lock bands are checked once found.
+bool spans_rails(const ModelParams& params, ModelParams::Span span) {
+  return span.low <= 1e-9 && span.high >= params.scalar("vdd") - 1e-9;
+}
+
+void check_relock_inputs(const ModelParams& params) {
+  const std::string rails = " rows do not reach from 0 to vdd";
+  if (!spans_rails(params, params.pump_span())) throw InputError(params.name() + ": the pump" + rails);
+  if (!spans_rails(params, params.leak_span())) throw InputError(params.name() + ": the leak" + rails);
+  params.restart_cold();
+  params.release_error(ReleaseEnd::min);
+}
+
+void check_lock_bands(const ModelParams& params, const LockRange& range) {
+  for (int band : {range.high.band, range.low.band})
+    if (!spans_rails(params, params.band_span(band)))
+      throw InputError(params.name() + ": the osc band " + std::to_string(band) + " rows do not reach from 0 to vdd");
+}
+
+void print_run(const std::string& prefix, const RelockRun& run) {
+  auto name = [&](const char* figure) { return prefix + "_" + figure; };
+  print(name("relock_us").c_str(), run.relock * 1e6);
+  print_point(prefix, run.point);
+  print(name("release_error_ps").c_str(), run.release_error * 1e12);
+  print(name("first_error_ps").c_str(), run.first_error * 1e12);
+  print(name("excursion_mv").c_str(), run.excursion * 1e3);
+  print(name("locked_vctrl").c_str(), run.locked_vctrl);
+  print(name("held_vctrl").c_str(), run.held_vctrl);
+  print(name("leak_na").c_str(), run.leakage * 1e9);
+  print(name("restart_offset_mhz").c_str(), run.restart_offset * 1e-6);
+  print(name("lost").c_str(), run.lost ? 1 : 0);
+  print(name("search").c_str(), run.searched ? 1 : 0);
+  print(name("preset").c_str(), run.preset ? 1 : 0);
+}
+
+int relock_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"standby", "after", "step"});
+  const auto params = ModelParams::read(arguments.positional[0], ModelParams::Bands::short_ends);
+  const double standby = arguments.required("standby");
+  const double after = arguments.number("after", 8e-6);
+  if (!(standby > 0.0 && standby <= 1e-3)) throw InputError("--standby must lie in (0, 1 ms]");
+  if (!(after >= 3e-6 && after <= 100e-6)) throw InputError("--after must lie in [3 us, 100 us]");
+  check_relock_inputs(params);
+  const LockRange range = relock_points(params, arguments);
+  check_lock_bands(params, range);
+
+  std::vector<RelockRun> runs;
+  std::vector<std::string> names;
+  std::vector<double> times;
+  for (const auto& [point, side] : {std::pair{range.high, "high"}, std::pair{range.low, "low"}})
+    for (const auto& [release, end] : {std::pair{ReleaseEnd::min, "min"}, std::pair{ReleaseEnd::max, "max"}}) {
+      runs.push_back(run_relock(params, point, release, standby, after));
+      names.push_back(std::string(side) + "_" + end);
+      times.push_back(runs.back().relock);
+    }
+
+  const std::size_t worst = slowest(times);
+  print_run("worst", runs[worst]);
+  print("relock_us", runs[worst].relock * 1e6);
+  int status = 0;
+  for (std::size_t i = 0; i < runs.size(); ++i) {
+    print_run(names[i], runs[i]);
+    const char* name = names[i].c_str();
+    if (!runs[i].locked) {
+      std::fprintf(stderr, "pllmodel relock: %s did not lock and settle before the standby\n", name);
+      status = 1;
+    } else if (std::isnan(runs[i].relock)) {
+      std::fprintf(stderr, "pllmodel relock: %s never settles within 10 ps after the standby\n", name);
+      status = 1;
+    }
+    if (runs[i].lost || runs[i].searched || runs[i].preset) {
+      std::fprintf(stderr, "pllmodel relock: %s lost lock, searched or preset after the standby\n", name);
+      status = 1;
+    }
+  }
+  return status;
 }
 
 }  // namespace
@@ -227,6 +341,8 @@ int main(int argc, char** argv) {
       {"coldlock", coldlock_command},
       {"transient", transient_command},
       {"curve", curve_command},
+      {"relock-points", relock_points_command},
+      {"relock", relock_command},
   };
   if (argc < 2 || !commands.count(argv[1])) {
     std::fputs(usage, stderr);

@@ -16,7 +16,7 @@ module logic_tb;
   logic [7:0] reg_rdata;
   logic [3:0] band;
   logic [2:0] icp_trim;
-  logic       pump_en, pfd_rst, preset, vco_en, div_release, lock, cal_fail;
+  logic       pump_en, pfd_rst, preset, vco_en, tail_bypass, div_release, lock, cal_fail;
 
   gamlock_logic dut (.*);
 
@@ -78,6 +78,7 @@ module logic_tb;
   int standby_cycles = 0;
   int search_cycles = 0;
   int last_search = 0;
+  logic pump_before = 1'b0, pfd_rst_before = 1'b1, release_before = 1'b0;
 
   task automatic check(input bit ok, input string what);
     if (!ok) begin
@@ -98,6 +99,13 @@ module logic_tb;
       search_cycles = 0;
     end
     if (rst_n) begin
+      check(tail_bypass == (state_now == OFF || state_now == STARTUP || state_now == STANDBY
+                            || state_now == RESTART),
+            $sformatf("tail_bypass %0b in state %0d", tail_bypass, state_now));
+      check(pfd_rst == !pump_en, "detector reset and pump enable apart");
+      if (pump_en && !pump_before)
+        check(pfd_rst_before && !pfd_rst && !release_before && div_release,
+              "detector, dividers and pump not released on one edge");
       check(!(pump_en && (pfd_rst || !div_release)), "pump enabled with the detector or dividers held");
       check(!(pump_en && preset), "pump enabled under preset");
       check(!(cal_fail && pump_en), "pump enabled with cal_fail");
@@ -105,6 +113,9 @@ module logic_tb;
         check(!vco_en && !pump_en && pfd_rst && !div_release && !lock,
               "standby outputs");
     end
+    pump_before = pump_en;
+    pfd_rst_before = pfd_rst;
+    release_before = div_release;
   end
 
   // BUS
@@ -311,17 +322,16 @@ module logic_tb;
     spent = 0;
     @(posedge clk_logic);
     #1;
-    while (pfd_rst && spent < 100) begin
-      check(vco_en && !preset && !div_release && !pump_en, "oscillator restart after standby");
+    while (!pump_en && spent < 100) begin
+      check(vco_en && !preset && !div_release && pfd_rst, "oscillator restart after standby");
+      check(tail_bypass == (dut.state_code == RESTART), "tail bypass through the restart alone");
       @(posedge clk_logic);
       #1;
       spent++;
     end
-    check(spent >= 30 && spent <= 32, $sformatf("detector armed %0d cycles after exit", spent));
-    check(!pump_en && !div_release, "detector armed with the dividers held");
-    @(posedge clk_logic);
-    #1;
-    check(pump_en && div_release && !pfd_rst && !preset, "pump and dividers released together");
+    check(spent >= 31 && spent <= 33, $sformatf("released %0d cycles after exit", spent));
+    check(pump_en && div_release && !pfd_rst && !preset && !tail_bypass,
+          "detector, pump and dividers released together");
     settle(800, spent);
     read_reg(3'd3, data);
     check(lock && band == held_band && searches == 1 && !data[1], "relock after standby without a search");

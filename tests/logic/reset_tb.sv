@@ -11,23 +11,23 @@ module reset_tb;
   logic [7:0] reg_rdata;
   logic [3:0] band;
   logic [2:0] icp_trim;
-  logic       pump_en, pfd_rst, preset, vco_en, div_release, lock, cal_fail;
+  logic       pump_en, pfd_rst, preset, vco_en, tail_bypass, div_release, lock, cal_fail;
 
   gamlock_logic dut (.*);
 
   always #5 clk_logic = ~clk_logic;
 
-  wire [21:0] outputs = {reg_rdata, band, icp_trim, pump_en, pfd_rst, preset, vco_en,
-                         div_release, lock, cal_fail};
-  wire [21:0] held = {8'd0, {14{1'b1}}};   // reg_rdata follows the unknown address in reset
+  wire [22:0] outputs = {reg_rdata, band, icp_trim, pump_en, pfd_rst, preset, vco_en,
+                         tail_bypass, div_release, lock, cal_fail};
+  wire [22:0] held = {8'd0, {15{1'b1}}};   // reg_rdata follows the unknown address in reset
 
-  logic [21:0] unknown = '0;
+  logic [22:0] unknown = '0;
   logic        released = 1'b0;
 
   // SAMPLING
   always @(negedge clk_logic)
     if ($realtime > 2.0)
-      for (int i = 0; i < 22; i++)
+      for (int i = 0; i < 23; i++)
         if ((released || held[i]) && (outputs[i] === 1'bx || outputs[i] === 1'bz))
           unknown[i] = 1'b1;
 

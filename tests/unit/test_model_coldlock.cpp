@@ -8,7 +8,8 @@ int main() {
   const ModelParams params = ModelParams::read(case_path("model_tt.txt"));
 
   // 200 MHz: band 7 locks nearest vmid (0.55 V against 0.37 V in band 6 and 0.74 V in band 8)
-  const ColdLock middle = run_cold_lock(params, 200e6, 30e-6);
+  const ColdLock middle = run_cold_lock(params, 200e6, 30e-6, ReleaseEnd::max);
+  CHECK_NEAR(middle.release_error, 0.5e-9, 1e-21);
   CHECK(middle.band == 7);
   CHECK(!middle.cal_fail);
   CHECK(middle.cold_lock < 20e-6);
@@ -24,6 +25,7 @@ int main() {
     CHECK(run.status == 0);
     CHECK(figure(run, "cold_lock_us") < 20.0);
     CHECK(figure(run, "lock_flag_us") < figure(run, "cold_lock_us") + 3.0);
+    CHECK(std::fabs(std::fabs(figure(run, "release_error_ps")) - 500.0) < 1e-6);
   }
   CHECK(figure(run_tool("pllmodel", "coldlock " + case_path("model_tt.txt") + " --ref-hz 195e6"), "band") >
         figure(run_tool("pllmodel", "coldlock " + case_path("model_tt.txt") + " --ref-hz 205e6"), "band"));

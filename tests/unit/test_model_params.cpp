@@ -28,7 +28,7 @@ int main() {
   CHECK_NEAR(params.scalar("r1_ohm"), 8.8e3, 1e-9);
   CHECK_NEAR(params.scalar("c2_f"), 1.5e-12, 1e-24);
   CHECK_NEAR(params.scalar("vmid"), 0.6, 1e-12);
-  CHECK(params.has("leak_a"));
+  CHECK(params.has_leakage());
   CHECK(!params.has("noise_pump_a2hz"));
   CHECK_THROWS(params.scalar("noise_pump_a2hz"));
 
@@ -50,14 +50,17 @@ int main() {
   CHECK(std::isnan(params.lock_vctrl(0, 6.4e9)));
   CHECK(std::isnan(params.lock_vctrl(15, 6.4e9)));
 
-  // Pump: halfway between the 0.3 V and 0.6 V rows, then the headroom taper to vdd
+  // Pump: halfway between the 0.3 V and 0.6 V rows, and between the 0.9 V row
+  // and the one at vdd (up 0, down 212 uA) or the 0.3 V row and the one at 0 V
+  // (up 180 uA, down 0)
   CHECK_NEAR(params.pump(0.45).up, 197.55e-6, 1e-10);
   CHECK_NEAR(params.pump(0.45).down, 197.05e-6, 1e-10);
   CHECK_NEAR(params.pump(1.05).up, 0.5 * 209.7e-6, 1e-10);
-  CHECK_NEAR(params.pump(1.05).down, 209.7e-6, 1e-10);
+  CHECK_NEAR(params.pump(1.05).down, 210.85e-6, 1e-10);
   CHECK_NEAR(params.pump(0.15).down, 0.5 * 187.9e-6, 1e-10);
-  CHECK_NEAR(params.pump(0.15).up, 188.8e-6, 1e-10);
+  CHECK_NEAR(params.pump(0.15).up, 184.4e-6, 1e-10);
   CHECK_NEAR(params.pump(1.2).up, 0.0, 1e-12);
+  CHECK_NEAR(params.pump(1.25).down, 212e-6, 1e-12);  // held beyond a row at vdd
 
   // TRIM
   // 0.6 to 1.6 times nominal over the codes, relative to the reset code 3
@@ -79,6 +82,33 @@ int main() {
   const ModelParams straight = from_text(pump + straight_bands());
   CHECK_NEAR(straight.gain(5, 0.47), 0.4e9, 1.0);
   CHECK_NEAR(straight.frequency(5, 0.47), 6.5e9 + 0.4e9 * 0.17, 1.0);
+  // A pump table that stops short of the rails tapers to zero at them
+  CHECK_NEAR(straight.pump(1.05).up, 0.5e-4, 1e-12);
+  CHECK_NEAR(straight.pump(1.05).down, 1e-4, 1e-12);
+  CHECK_NEAR(straight.pump(0.1).down, 1e-4 / 3.0, 1e-12);
+
+  // ROWS FROM 0 TO VDD
+  // A band that flattens towards both rails: flat from 0 to 0.1 V and from 1.1
+  // to 1.2 V. The curve never overshoots a row, holds the flat parts exactly
+  // and never falls.
+  {
+    const std::string rails = pump + "osc 4 0 6.2e9\nosc 4 0.1 6.2e9\nosc 4 0.2 6.23e9\nosc 4 0.3 6.28e9\n"
+                                     "osc 4 0.6 6.4e9\nosc 4 0.9 6.52e9\nosc 4 1.0 6.56e9\nosc 4 1.1 6.575e9\n"
+                                     "osc 4 1.2 6.575e9\n";
+    std::istringstream input(rails);
+    const ModelParams flat = ModelParams::parse(input, "inline", ModelParams::Bands::listed);
+    CHECK_NEAR(flat.frequency(4, 0.05), 6.2e9, 1e-3);
+    CHECK_NEAR(flat.gain(4, 0.05), 0.0, 1e-3);
+    CHECK_NEAR(flat.frequency(4, 1.15), 6.575e9, 1e-3);
+    CHECK_NEAR(flat.frequency(4, 1.3), 6.575e9, 1e-3);
+    bool rising = true;
+    for (int i = 1; i <= 1200; ++i)
+      if (flat.frequency(4, i * 1e-3) < flat.frequency(4, (i - 1) * 1e-3) - 1e-3 || flat.gain(4, i * 1e-3) < -1e-3)
+        rising = false;
+    CHECK(rising);
+    CHECK(flat.frequency(4, 1.05) <= 6.575e9 && flat.frequency(4, 1.05) >= 6.56e9);
+    CHECK(flat.frequency(4, 0.15) <= 6.23e9 && flat.frequency(4, 0.15) >= 6.2e9);
+  }
 
   // BAD FILES
   CHECK_THROWS(ModelParams::read(case_path("model_garbled.txt")));
@@ -98,7 +128,7 @@ int main() {
   CHECK_THROWS(from_text(pump + straight_bands() + "osc 4 0.6 6.4e9\n"));           // same row twice
   CHECK_THROWS(from_text(pump + straight_bands() + "osc 4 0.65\n"));                // short row
   CHECK_THROWS(from_text(pump + straight_bands() + "pump 0.7 -1e-6 1e-4\n"));       // negative current
-  CHECK_THROWS(from_text(pump + straight_bands() + "leak_a = nan\n"));
+  CHECK_THROWS(from_text(pump + straight_bands() + "vmid = nan\n"));
   CHECK_THROWS(from_text(pump + straight_bands() + "vctrl_low = 0.2\n"));           // table starts at 0.3 V
 
   // SHORT ENDS

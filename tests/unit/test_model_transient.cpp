@@ -19,7 +19,7 @@ std::string smooth_table(double up, double down, double offset, double leak, dou
        << "r1_ohm = 8.8e3\nc1_f = 24e-12\nc2_f = 1.5e-12\npreset_ohm = 2e3\npreset_zero_ohm = 1.2e3\n"
        << "pfd_reset_s = 0.4e-9\npfd_offset_s = " << offset << "\npfd_centroid_s = " << delay + 0.5 * (0.4e-9 + skew)
        << "\npfd_moment_cs = " << skew * 0.5 * (up + down) * 0.4e-9 << "\ndivider_delay_s = 0\n"
-       << "release_latency_s = 0.6e-9\nrestart_s = 0.3e-6\nleak_a = " << leak << "\n";
+       << "leak 0 " << leak << "\nleak 1.2 " << leak << "\n";
   for (double vctrl : {0.3, 0.6, 0.9}) text << "pump " << vctrl << " " << up << " " << down << "\n";
   for (int band = 0; band < 16; ++band)
     for (double vctrl : {0.3, 0.45, 0.6, 0.75, 0.9})

@@ -19,3 +19,7 @@ The detector now leaves reset one cycle before the dividers, while div64 is stil
 | standby_100us_205 (205 MHz) | -0.48 pC | 1.15 µs | 0.88 µs |
 
 Every figure is from logiccheck on tests/cases/logic_cases.txt with the model's typical parameter file, not from transistors. After the fix every release stays within the 0.22 pC limit.
+
+## Later change
+
+With the release retimed in front of the detector and the dividers, so that the first feedback edge comes one reference period after the retiming edge plus a release error of at most ±0.5 ns, the early detector release pairs an old reference edge with that feedback edge. The detector, the dividers and the pump therefore now leave reset on one clk_logic edge, entering ACQUIRE, and ARM releases nothing. The first pulse then lasts the release error alone. With the hand-made typical parameter file (tests/cases/model_tt.txt, release error ±0.5 ns, not from transistors) the model's relock after 100 µs of standby is 0.87 µs at the lowest and highest lock vctrl, and vctrl moves by at most 164 mV after the release.
