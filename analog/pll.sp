@@ -1,5 +1,5 @@
 .subckt pll ref_in tankp tankn clk_out_p clk_out_n vctrl fref fdiv div64 clk_logic
-+ band0 band1 band2 band3 trim0 trim1 trim2 pump_en pfd_rst preset vco_en div_release vdd vss
++ band0 band1 band2 band3 trim0 trim1 trim2 pump_en pfd_rst preset vco_en tail_bypass div_release vdd vss
 
 * LOGIC OUTPUT BUFFERS
 * The logic's outputs reach the analog blocks only through these kit cells, so
@@ -15,18 +15,20 @@ xbuf_pump_en pump_en_drv pump_en vdd vss sg13g2_buf_1   $ pump enable, one nand2
 xbuf_pfd_rst pfd_rst_drv pfd_rst vdd vss sg13g2_buf_1   $ detector reset inverter
 xbuf_preset preset_drv preset vdd vss sg13g2_buf_1      $ preset switch and its inverter
 xbuf_vco_en vco_en_drv vco_en vdd vss sg13g2_buf_2      $ enable inverters of oscillator, dividers and output buffer, 30 fF of wire
+xbuf_tail_bypass tail_bypass_drv tail_bypass vdd vss sg13g2_buf_1  $ oscillator's tail bypass switch, 24 fF of gate and 20 fF of wire
 cw_band0 band0_drv vss 20f                 $ wire estimate, 200 um from the logic to the bank
 cw_band1 band1_drv vss 20f
 cw_band2 band2_drv vss 20f
 cw_band3 band3_drv vss 20f
 cw_vco_en vco_en_drv vss 30f               $ wire estimate, 300 um along the oscillator, dividers and buffer
+cw_tail_bypass tail_bypass_drv vss 20f     $ wire estimate, 200 um from the logic to the oscillator
 
 * BIAS
 xbias ib_vco ib_div1 ib_div2 ib_c2s ib_buf ib_cp vmid vdd vss bias
 xvarbias vvar1 vvar2 vvar3 vdd vss varbias
 
 * OSCILLATOR
-xvco tankp tankn vctrl vvar1 vvar2 vvar3 ib_vco vco_en_drv vdd vss vco
+xvco tankp tankn vctrl vvar1 vvar2 vvar3 ib_vco vco_en_drv tail_bypass_drv vdd vss vco
 xbank tankp tankn band0_drv band1_drv band2_drv band3_drv vmid vdd vss bank
 cw_tankp tankp vss 8f                      $ wire estimate, 40 um of Metal5 to the divider and buffer
 cw_tankn tankn vss 8f                      $ wire estimate, 40 um of Metal5 to the divider and buffer

@@ -1,4 +1,4 @@
-.subckt vco tankp tankn vctrl vvar1 vvar2 vvar3 ib en vdd vss
+.subckt vco tankp tankn vctrl vvar1 vvar2 vvar3 ib en tail_bypass vdd vss
 * ENABLE
 xinvp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1           $ minimum, drives one small gate
 xinvn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -16,14 +16,10 @@ cw_tail tail vss 10f                                                $ wire estim
 
 * RESTART BYPASS
 * The filter's 3.5 us time constant would hold the tail low for microseconds
-* after vco_en, so a switch shorts the resistor until the delayed enable
-* crosses the inverter threshold, 0.22 us later. The tail current is within 1 %
-* after 0.1 us. The same switch empties the filter when the oscillator stops.
-xrdelay en endly vss rppd w=0.5u l=49u b=7                          $ 200 kohm
-xcdelay endly vss cap_cmim w=36.5u l=36.5u                          $ 2 pF
-xdlyp bypass endly vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1          $ long, limits the current on the slow input
-xdlyn bypass endly vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-xbypass gate bypass gatef vss sg13_lv_nmos w=16u l=0.13u ng=8       $ wide for the same reason as the pass device
+* after en, so tail_bypass from the logic shorts the resistor through standby
+* and the restart. In standby the switch and xoff empty the filter, so a
+* standby of any length ends with the same restart.
+xbypass gate tail_bypass gatef vss sg13_lv_nmos w=16u l=0.13u ng=8  $ wide for the same reason as the pass device
 
 * CROSS-COUPLED PAIR
 xpairp tankp tankn tail vss sg13_lv_nmos w=40u l=0.13u ng=20       $ gm well above 2/Rp in band 15 at ss_hot

@@ -18,7 +18,7 @@ vm_cp ib_cp d_cp 0
 
 * The oscillator's own mirror takes ib_vco. Its tank nodes are held at vdd, so
 * the tail current is read at the tank.
-xvco tank tank vmid vvar1 vvar2 vvar3 d_vco vdd vdd_osc 0 vco
+xvco tank tank vmid vvar1 vvar2 vvar3 d_vco vdd 0 vdd_osc 0 vco
 xvarbias vvar1 vvar2 vvar3 vdd_osc 0 varbias
 vosc vdd_osc 0 {vdd}
 vtail vdd_osc tank 0

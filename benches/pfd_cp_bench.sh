@@ -61,11 +61,13 @@ xload_buf ib_buf 0 bias_load
 * VARACTORS ON VCTRL
 * The oscillator is off and its tank is an AC ground at vdd, where the coil's
 * centre tap holds it.
-xvco tankp tankn vctrl vvar1 vvar2 vvar3 ib_vco vco_en vdd 0 vco
+xvco tankp tankn vctrl vvar1 vvar2 vvar3 ib_vco vco_en bypass vdd 0 vco
 vtankp tankp 0 {vdd}
 vtankn tankn 0 {vdd}
 ven_vco vco_en_src 0 0
 rven_vco vco_en_src vco_en 200
+vbypass bypass_src 0 {vdd}
+rbypass bypass_src bypass 200
 cw_vctrl vctrl 0 20f                 $ the top level's vctrl wire estimate
 
 * REFERENCE
@@ -265,7 +267,7 @@ gamlock varactor gain
 .include $netlist
 vdd vdd 0 {vdd}
 xvarbias vvar1 vvar2 vvar3 vdd 0 varbias
-xvco tankp tankn vctrl vvar1 vvar2 vvar3 ib 0 vdd 0 vco
+xvco tankp tankn vctrl vvar1 vvar2 vvar3 ib 0 vdd vdd 0 vco
 iib vdd ib 50u
 vtankp tankp 0 sin({vdd} $drive 6.4g 0 0 0)
 vtankn tankn 0 sin({vdd} $drive 6.4g 0 0 180)

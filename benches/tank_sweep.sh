@@ -56,7 +56,9 @@ vib ib_source ib_ref 0
 iref vdd ib_source $reference
 xspare ib_spare 0 bias_load
 END
-  oscillator_lines $band $vc en=$([ $enable = 1 ] && echo vdd || echo 0) ct=ct vdd_osc=vdd_osc \
+  local en=vdd bypass=0
+  [ $enable = 1 ] || { en=0; bypass=vdd; }
+  oscillator_lines $band $vc en=$en tail_bypass=$bypass ct=ct vdd_osc=vdd_osc \
       ib_out=ib_spare ib_in=ib_ref | sed "s/^xosc .*/& coil_l=$coil/"
   [ "$side" = 0 ] || echo "xpad tankp tankn cap_cmim w=${side}u l=${side}u"
 }

@@ -23,7 +23,7 @@ xunused4 ib_cp 0 bias_load
 xvarbias vvar1 vvar2 vvar3 vdd 0 varbias
 
 * OSCILLATOR
-xvco tankp tankn vctrl vvar1 vvar2 vvar3 ib_vco vdd vdd_osc 0 vco
+xvco tankp tankn vctrl vvar1 vvar2 vvar3 ib_vco vdd 0 vdd_osc 0 vco
 xbank tankp tankn band0 band1 band2 band3 vmid vdd_osc 0 bank
 xcoil tankp tankn ct coil
 cw_tankp tankp 0 8f                   $ wire estimate, 40 um of Metal5 to the divider and buffer

@@ -14,7 +14,7 @@ xunused5 ib_cp 0 bias_load
 * FILTERS
 xfilter alone off vmid_bias vdd 0 lpf
 xloaded vctrl off vmid_bias vdd 0 lpf
-xvco tankp tankn vctrl vvar1 vvar2 vvar3 ib_vco vdd vdd 0 vco
+xvco tankp tankn vctrl vvar1 vvar2 vvar3 ib_vco vdd 0 vdd 0 vco
 xbank tankp tankn 0 0 0 0 vmid_bias vdd 0 bank
 xcoil tankp tankn vdd coil
 cw_vctrl vctrl 0 20f

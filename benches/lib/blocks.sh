@@ -155,6 +155,22 @@ oscillator_table() {  # table [band]
   [ -n "$only" ] || oscillator_ends osc_ends_late "$table"
 }
 
+# Rows of the given bands beyond the control range, from 0 up to 0.3 V and
+# from the top of the range up to vdd, in a table of their own, so that no
+# figure of the lock window takes them.
+oscillator_reach() {  # table band...
+  local table=$1 band vc points=$dir/reach_points.txt
+  shift
+  touch "$table"
+  : > "$points"
+  for band in "$@"; do
+    for vc in $(level_of reach_vctrl_v); do
+      [ -n "$(table_row "$table" $band $vc)" ] || echo "$band $vc" >> "$points"
+    done
+  done
+  [ ! -s "$points" ] || run_oscillator_points osc_reach "$points" "$table"
+}
+
 # The end rows that the bands need. A band whose vmid run lies beyond the lock
 # window and its margin leaves out the end on that side while its next row
 # towards the window lies beyond the window too, because the model's curve
@@ -187,6 +203,193 @@ band_search() {  # table target_hz
   return 1
 }
 
+# RESTART
+# The oscillator test circuit leaves standby as the logic takes it out. vco_en
+# and tail_bypass come from flops through the kit buffers and wires of pll.sp,
+# vco_en also enables the first divider and the output buffer, and tail_bypass
+# falls restart_hold after vco_en. The run goes on restart_past beyond that, so
+# that the step of the opening bypass shows over the reference cycles of the
+# release. No kick starts the oscillator. It grows from the simulator's own
+# residue once the tail current allows, about 10 ns later than from a seeded
+# source of the tank's noise, which moved no row from 0.1 us on by more than
+# 40 kHz (hand run at tt).
+restart_lead=0.2e-9           # vco_en edge after the standby operating point
+restart_hold=0.3e-6           # 30 cycles of the logic clock
+restart_past=20e-9            # four reference cycles
+restart_window=5e-9
+restart_coarse_step=200e-12   # the short run's standby stretch, oscillator stopped
+
+restart_controls() {  # times exit|entry: the flops' sources with 50 ps edges, their buffers and wires
+  local times=$1 enable bypass
+  local -a words
+  enable=$(figure_of vco_en_s <<< "$times")
+  bypass=$(figure_of tail_bypass_s <<< "$times")
+  echo ".include $stdcells"
+  echo ".param enable_at=$enable bypass_at=$bypass"
+  if [ "$2" = exit ]; then
+    echo "ven en_src 0 pwl(0 0 {enable_at} 0 {enable_at+50p} {vdd})"
+    echo "vbypass bypass_src 0 pwl(0 {vdd} {bypass_at} {vdd} {bypass_at+50p} 0)"
+  else
+    echo "ven en_src 0 pwl(0 {vdd} {enable_at} {vdd} {enable_at+50p} 0)"
+    echo "vbypass bypass_src 0 pwl(0 0 {bypass_at} 0 {bypass_at+50p} {vdd})"
+  fi
+  echo "ren en_src vco_en 200                 \$ logic output flop"
+  echo "rbypass bypass_src tail_bypass 200"
+  while read -r -a words; do
+    case ${words[0]:-} in
+      xbuf_vco_en|xbuf_tail_bypass|cw_vco_en|cw_tail_bypass)
+        words=("${words[@]/#vss/0}")
+        echo "${words[*]}" ;;
+    esac
+  done < "$root/analog/pll.sp"
+}
+
+# The long run starts from the standby operating point. The short run's
+# second deck starts from it too, with the tail filter's nodes where the first
+# deck left them.
+write_restart_deck() {  # file band vctrl [.ic line]
+  local file=$1 band=$2 vc=$3 ic=${4:-} line times
+  times=$("$measure" restart-times --lead $restart_lead --hold $restart_hold --past $restart_past)
+  {
+    deck_head "gamlock oscillator restart, band $band, vctrl $vc V"
+    restart_controls "$times" exit
+    while read -r line; do
+      [[ $line == .ic* ]] || echo "$line"
+    done < <(oscillator_lines $band $vc en=vco_en_drv tail_bypass=tail_bypass_drv load_en=vco_en_drv)
+    [ -z "$ic" ] || echo "$ic"
+    cat <<END
+.control
+set num_threads=1
+option noopiter
+save v(tankp) v(tankn) v(vco_en_drv) v(tail_bypass_drv)
+tran $osc_step $(figure_of stop_s <<< "$times") 0 $osc_step
+let vdiff = v(tankp)-v(tankn)
+set wr_singlescale
+set wr_vecnames
+wrdata ${file%.sp}.dat vdiff v(vco_en_drv) v(tail_bypass_drv)
+.endc
+.end
+END
+  } > "$file"
+}
+
+# The short run's first deck: the oscillator from its kick, then standby
+# until the exit. Once the tank has stopped, nothing moves faster than the tail
+# filter, so the deck lets ngspice take steps up to restart_coarse_step.
+write_standby_deck() {  # file band vctrl standby_s
+  local file=$1 band=$2 vc=$3 times stop
+  times=$("$measure" standby-times --running $osc_stop --standby $4)
+  stop=$(figure_of stop_s <<< "$times")
+  {
+    deck_head "gamlock oscillator into standby, band $band, vctrl $vc V"
+    restart_controls "$times" entry
+    oscillator_lines $band $vc en=vco_en_drv tail_bypass=tail_bypass_drv load_en=vco_en_drv
+    cat <<END
+.control
+set num_threads=1
+option noopiter
+save v(tankp) v(tankn) v(xosc.xvco.gate) v(xosc.xvco.gatef)
+tran $osc_step $stop 0 $restart_coarse_step
+meas tran gate_v find v(xosc.xvco.gate) at=$stop
+meas tran gatef_v find v(xosc.xvco.gatef) at=$stop
+echo "gate_v = \$&gate_v"
+echo "gatef_v = \$&gatef_v"
+.endc
+.end
+END
+  } > "$file"
+}
+
+# Rows "restart STANDBY_S TIME_S OFFSET_HZ" after a long and a short standby
+# at one point. The long run starts in standby. The short one runs the
+# oscillator first, then standby until the exit, and its restart starts from
+# where the tail filter was left. Each run's settled frequency is set beside
+# the oscillator table's run at the same point and step.
+restart_long_s=100e-6
+restart_short_s=0.25e-6
+
+restart_rows() {  # band vctrl rows_file
+  local band=$1 vc=$2 rows=$3 pid failed=0 gate gatef table_hz figures run
+  write_restart_deck "$dir/restart_long.sp" $band $vc
+  simulate "$dir/restart_long.sp" & pid=$!
+  write_standby_deck "$dir/standby_short.sp" $band $vc $restart_short_s
+  if simulate "$dir/standby_short.sp"; then
+    gate=$(figure_line "$dir/standby_short.log" gate_v | cut -d ' ' -f 3)
+    gatef=$(figure_line "$dir/standby_short.log" gatef_v | cut -d ' ' -f 3)
+    write_restart_deck "$dir/restart_short.sp" $band $vc ".ic v(xosc.xvco.gate)=$gate v(xosc.xvco.gatef)=$gatef"
+    simulate "$dir/restart_short.sp" || failed=1
+  else
+    failed=1
+  fi
+  wait $pid || failed=1
+  [ $failed = 0 ] || { echo "blocks: the restart runs failed" >&2; return 1; }
+  echo "$band $vc" > "$dir/restart_point.txt"
+  : > "$dir/restart_table.txt"
+  run_oscillator_points restart_point "$dir/restart_point.txt" "$dir/restart_table.txt" || return 1
+
+  read -r _ _ table_hz _ < "$dir/restart_table.txt"
+  [ -n "$table_hz" ] || { echo "blocks: no oscillator run at the restart point" >&2; return 1; }
+  : > "$rows"
+  for run in "long $restart_long_s" "short $restart_short_s"; do
+    set -- $run
+    figures=$("$measure" restart-offsets "$dir/restart_$1.dat" --level $(level_of half_v) --standby $2 \
+      --window $restart_window --table-hz $table_hz) || return 1
+    echo "$figures" > "$dir/restart_$1.txt"
+    grep '^restart ' <<< "$figures" >> "$rows"
+  done
+}
+
+# LEAKAGE ON VCTRL
+# Every block on vctrl as standby leaves it: the pump tristated behind the
+# detector (pump_en low, pfd_rst high), the preset off, and the oscillator off
+# with its bypass closed and its tank held at vdd by the coil. vctrl is swept
+# from 0 to vdd in leak_step steps, and vdd is added where the step does not
+# divide it.
+leak_step=0.05
+
+write_leak_deck() {  # file
+  {
+    deck_head "gamlock leakage on vctrl in standby"
+    cat <<END
+.include $stdcells
+$(instance xbias bias)
+xunused1 ib_div1 0 bias_load
+xunused2 ib_div2 0 bias_load
+xunused3 ib_c2s 0 bias_load
+xunused4 ib_buf 0 bias_load
+$(instance xvarbias varbias)
+$(instance xpfd pfd ref=0 fb=0 rst=vdd en=0)
+$(instance xcp cp ib=ib_cp trim0=vdd trim1=vdd trim2=0)
+$(instance xlpf lpf preset=0)
+$(instance xvco vco ib=ib_vco en=0 tail_bypass=vdd)
+xcoil tankp tankn vdd coil
+cw_vctrl vctrl 0 20f                  \$ the top level's vctrl wire estimate
+vhold vctrl 0 0
+.control
+set num_threads=1
+dc vhold 0 $vdd $leak_step
+let sweep = v(vctrl)
+let source = i(vhold)
+let k = 0
+while k < length(sweep)
+  let level = sweep[k]
+  let current = source[k]
+  echo "leak_source \$&level \$&current"
+  let k = k + 1
+end
+let last = sweep[length(sweep) - 1]
+if last < $vdd - 1e-6
+  alter vhold dc = $vdd
+  op
+  let current = i(vhold)
+  echo "leak_source $vdd \$&current"
+end
+.endc
+.end
+END
+  } > "$1"
+}
+
 # DIVIDER CHAIN
 # The oscillator with the whole divider, as the loop has it, for the divider's
 # own timing.
@@ -194,7 +397,7 @@ divider_chain_cells() {
   cat <<END
 $(instance xbias bias)
 $(instance xvarbias varbias)
-$(instance xvco vco ib=ib_vco en=vdd)
+$(instance xvco vco ib=ib_vco en=vdd tail_bypass=0)
 $(instance xbank bank)
 xcoil tankp tankn vdd coil
 $(instance xdiv1 cmldiv_a inp=tankp inn=tankn outp=div1p outn=div1n ib=ib_div1 en=vdd)
@@ -547,7 +750,10 @@ spot_noise() {  # spectrum file frequency: V^2/Hz there
 # measure_blocks PARAMS [loop TARGET_HZ] writes the parameter file of the
 # corner. The loop form measures what the loop comparison needs: the band that
 # the search chooses for the target and that band's oscillator rows, the pump,
-# detector, divider and filter. It sets lock_band.
+# detector, divider and filter. It sets lock_band. The full form adds the
+# restart, the leakage on vctrl and the oscillator rows beyond the control
+# range. They are taken at the lock point and in the lock band unless the
+# caller sets restart_band and restart_vctrl, or reach_bands (a list), first.
 measure_blocks() {
   local params=$1 search_target=
   if [ $# -gt 1 ]; then
@@ -742,6 +948,16 @@ measure_blocks() {
     echo "noise_outbuf_s2hz = $(edge_psd $outbuf_v $slope_out $f_out)"
   } >> "$params"
 
+  # RESTART, LEAKAGE AND REACH
+  # Beside the oscillator noise runs
+  local point_band=${restart_band:-$lock_band} point_vctrl=${restart_vctrl:-$lock_vctrl}
+  local bands=${reach_bands:-$lock_band} reach=$dir/oscillator_reach.txt rows=$dir/restart_rows.txt
+  restart_rows $point_band $point_vctrl "$rows" || { wait $isf_pid || true; return 1; }
+  write_leak_deck "$dir/leak.sp"
+  simulate "$dir/leak.sp" || { wait $isf_pid || true; return 1; }
+  : > "$reach"
+  oscillator_reach "$reach" $bands || { wait $isf_pid || true; return 1; }
+
   wait $isf_pid || { cat "$dir/oscillator_noise.log" >&2; echo "blocks: the oscillator noise runs failed" >&2; return 1; }
 
   # The ISF splits out the bias block, the varactor bias ladder and the gate
@@ -760,5 +976,16 @@ measure_blocks() {
     echo "noise_bias_v2hz = $(figure_of noise_bias_v2hz <<< "$split")"
     echo "noise_osc_white_dbc = $(figure_of noise_osc_white_dbc <<< "$split")"
     echo "noise_osc_flicker_hz = $(figure_of pn_flicker_corner_hz < "$isf")"
+    echo
+    echo "# oscillator test circuit beyond the control range"
+    "$measure" oscillator-rows "$reach" || return 1
+    echo
+    echo "# restart after standby, against the run's own frequency before the bypass opens"
+    echo "restart_band = $point_band"
+    echo "restart_vctrl = $point_vctrl"
+    cat "$rows"
+    echo
+    echo "# current drawn out of vctrl in standby"
+    "$measure" leak-rows "$dir/leak.log" --vdd $vdd || return 1
   } >> "$params"
 }

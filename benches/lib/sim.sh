@@ -81,9 +81,9 @@ osc_settled_pct=1
 oscillator_lines() {  # band vctrl [port=node ...]: the test circuit, its sources and its kick
   local band=$1 vc=$2 pair bit
   shift 2
-  local -A node=([en]=vdd [ct]=vdd [vdd_osc]=vdd [ib_out]=ib_vco [ib_in]=ib_vco)
+  local -A node=([en]=vdd [tail_bypass]=0 [load_en]=vdd [ct]=vdd [vdd_osc]=vdd [ib_out]=ib_vco [ib_in]=ib_vco)
   for pair in "$@"; do node[${pair%%=*}]=${pair#*=}; done
-  echo "xosc tankp tankn vctrl_source band0 band1 band2 band3 ${node[en]} ${node[ct]} ${node[vdd_osc]} ${node[ib_out]} ${node[ib_in]} vdd 0 oscillator_circuit"
+  echo "xosc tankp tankn vctrl_source band0 band1 band2 band3 ${node[en]} ${node[tail_bypass]} ${node[load_en]} ${node[ct]} ${node[vdd_osc]} ${node[ib_out]} ${node[ib_in]} vdd 0 oscillator_circuit"
   for bit in 0 1 2 3; do echo "vb$bit band$bit 0 {$(( band >> bit & 1 ))*vdd}"; done
   echo "vctl vctrl_source 0 $vc"
   echo ".ic v(tankp)=$(kick -0.05) v(tankn)=$(kick 0.05)"
@@ -103,7 +103,7 @@ write_loop_deck() {  # file band vctrl_preset ref_delay pfd_release stop [ref_hz
 .include $root/analog/pll.sp
 .include $root/benches/lib/loop_sources.sp
 xpll ref_in tankp tankn clk_out_p clk_out_n vctrl fref fdiv div64 clk_logic b0 b1 b2 b3 t0 t1 t2
-+ pump_en pfd_rst preset vco_en div_release vdd 0 pll
++ pump_en pfd_rst preset vco_en 0 div_release vdd 0 pll
 xcoil tankp tankn vdd coil
 xload clk_out_p clk_out_n vdd_load 0 adc_clock_load
 xsources ref_in b0 b1 b2 b3 t0 t1 t2 pump_en pfd_rst preset vco_en div_release vdd 0 loop_sources

@@ -96,9 +96,22 @@ BenchLevels bench_levels(double vdd) {
   return levels;
 }
 
-std::vector<double> pump_points(double vmid, double vctrl_high) {
+std::vector<double> pump_points(double vmid, double vctrl_high, double vdd) {
   if (!(0.3 < vmid && vmid < vctrl_high)) throw InputError("vmid must lie between 0.3 V and the top of the range");
-  return {0.3, 0.3 + (vmid - 0.3) / 2, vmid, vmid + (vctrl_high - vmid) / 2, vctrl_high};
+  if (!(vctrl_high < vdd - 0.2)) throw InputError("the top of the range must lie more than 0.2 V below vdd");
+  return {0.0, 0.1, 0.2, 0.3, 0.3 + (vmid - 0.3) / 2, vmid, vmid + (vctrl_high - vmid) / 2, vctrl_high,
+          vdd - 0.2, vdd - 0.1, vdd};
+}
+
+std::vector<double> reach_points(double vctrl_high, double vdd) {
+  if (!(0.3 < vctrl_high && vctrl_high < vdd)) throw InputError("the top of the range must lie between 0.3 V and vdd");
+  const double step = 0.1;
+  const double near = 1e-9;
+  std::vector<double> points;
+  for (int k = 0; k * step < 0.3 - near; ++k) points.push_back(k * step);
+  for (int k = 1; vctrl_high + k * step < vdd - near; ++k) points.push_back(vctrl_high + k * step);
+  points.push_back(vdd);
+  return points;
 }
 
 // OSCILLATOR TABLE
@@ -448,6 +461,16 @@ GainSpread local_gain_spread(std::vector<OscillatorRun> runs, double low, double
   return spread;
 }
 
+std::vector<OscillatorRun> control_range_runs(const std::vector<OscillatorRun>& runs, double vctrl_low,
+                                              double vctrl_high) {
+  if (!(vctrl_low < vctrl_high)) throw InputError("the control range is empty");
+  const double near = 1e-9;
+  std::vector<OscillatorRun> inside;
+  for (const auto& run : runs)
+    if (run.vctrl > vctrl_low - near && run.vctrl < vctrl_high + near) inside.push_back(run);
+  return inside;
+}
+
 AmplitudeRange lock_amplitude_range(const std::vector<OscillatorRun>& runs, double low, double high) {
   const OscillatorRun* first = nullptr;
   AmplitudeRange range{0.0, 0.0};
@@ -474,7 +497,7 @@ std::size_t slowest_lock(const std::vector<double>& lock_times) {
 }
 
 // PARAMETER FILE ROWS
-std::vector<PumpRow> read_pump_rows(const std::string& path) {
+std::vector<PumpRow> read_pump_rows(const std::string& path, double leakage_floor) {
   std::vector<std::vector<std::string>> up, down;
   for_each_line(path, [&](const std::vector<std::string>& words, const std::string&) {
     if (words.size() < 3) return;
@@ -486,7 +509,13 @@ std::vector<PumpRow> read_pump_rows(const std::string& path) {
   for (std::size_t i = 0; i < std::min(up.size(), down.size()); ++i) {
     const std::string where = path + " pump row " + std::to_string(i + 1);
     if (parse_number(up[i][1], where + " vctrl") != parse_number(down[i][1], where + " vctrl")) continue;
-    rows.push_back({up[i][1], parse_number(up[i][2], where + " up"), parse_number(down[i][2], where + " down")});
+    PumpRow row{up[i][1], parse_number(up[i][2], where + " up"), parse_number(down[i][2], where + " down")};
+    for (double* current : {&row.up, &row.down}) {
+      if (*current < -leakage_floor)
+        throw InputError(where + ": a pump current of " + printed("%.3g", *current) + " A flows the wrong way");
+      *current = std::max(*current, 0.0);
+    }
+    rows.push_back(row);
   }
   if (rows.empty()) throw InputError(path + ": no pump currents");
   return rows;

@@ -37,8 +37,13 @@ struct BenchLevels {
 BenchLevels bench_levels(double vdd);
 
 // Five control voltages from 0.3 V to the top of the range, with vmid in the
-// middle, given as they are written to the decks.
-std::vector<double> pump_points(double vmid, double vctrl_high);
+// middle, given as they are written to the decks, and three more 0.1 V apart
+// at each end up to 0 and vdd, where the sources run out of headroom.
+std::vector<double> pump_points(double vmid, double vctrl_high, double vdd);
+
+// Oscillator rows beyond the control range, 0.1 V apart from 0 up to 0.3 V and
+// from the top of the range up to vdd, the ends 0 and vdd included.
+std::vector<double> reach_points(double vctrl_high, double vdd);
 
 // OSCILLATOR TABLE
 // One run of the oscillator test circuit. The table has "band vctrl freq_hz
@@ -227,6 +232,11 @@ struct GainSpread {
 
 GainSpread local_gain_spread(std::vector<OscillatorRun> runs, double low, double high);
 
+// The runs inside [vctrl_low, vctrl_high], where the loop can lock; rows beyond
+// it feed only the model's excursions out of the range.
+std::vector<OscillatorRun> control_range_runs(const std::vector<OscillatorRun>& runs, double vctrl_low,
+                                              double vctrl_high);
+
 struct AmplitudeRange {
   double low;   // V
   double high;  // V
@@ -240,14 +250,17 @@ std::size_t slowest_lock(const std::vector<double>& lock_times);
 
 // PARAMETER FILE ROWS
 // Pump currents, "pump_up vctrl A" and "pump_down vctrl A" lines of the pump
-// log, paired in order where the vctrl agrees
+// log, paired in order where the vctrl agrees. A source with no headroom left
+// (down at 0 V, up at vdd) delivers nothing, and the deck then reads the other
+// side's leakage, about a nanoampere into vctrl. A negative current down to
+// leakage_floor is taken as zero, and a larger one is refused.
 struct PumpRow {
   std::string vctrl_text;
   double up;    // A
   double down;  // A
 };
 
-std::vector<PumpRow> read_pump_rows(const std::string& path);
+std::vector<PumpRow> read_pump_rows(const std::string& path, double leakage_floor = 10e-9);
 
 // RUN TIME
 // User and system seconds of the shell and its children, the output of the

@@ -48,11 +48,21 @@ ModelParams ModelParams::parse(std::istream& input, const std::string& name, Ban
       const double down = parse_number(words[3], where + " down current");
       if (up < 0.0 || down < 0.0) throw InputError(where + ": pump currents must not be negative");
       pump_rows.push_back({vctrl, up, down});
+    } else if (words[0] == "restart") {
+      if (words.size() != 4) throw InputError(where + ": expected 'restart STANDBY_S TIME_S OFFSET_HZ'");
+      const RestartOffset row{parse_number(words[1], where + " standby"), parse_number(words[2], where + " time"),
+                              parse_number(words[3], where + " offset")};
+      if (!(row.standby_s > 0.0) || row.time_s < 0.0)
+        throw InputError(where + ": the standby must be positive and the time not negative");
+      params.restart_.push_back(row);
+    } else if (words[0] == "leak") {
+      if (words.size() != 3) throw InputError(where + ": expected 'leak VCTRL_V CURRENT_A'");
+      params.leak_.push_back({parse_number(words[1], where + " vctrl"), parse_number(words[2], where + " current")});
     } else if (words.size() == 3 && words[1] == "=") {
       if (params.scalars_.count(words[0])) throw InputError(where + ": '" + words[0] + "' is given twice");
       params.scalars_[words[0]] = parse_number(words[2], where + " " + words[0]);
     } else {
-      throw InputError(where + ": not a scalar, osc or pump line: '" + text + "'");
+      throw InputError(where + ": not a scalar, osc, pump, restart or leak line: '" + text + "'");
     }
   }
 
@@ -76,6 +86,20 @@ ModelParams ModelParams::parse(std::istream& input, const std::string& name, Ban
     if (params.has("vctrl_high") && curve.x.back() < params.scalar("vctrl_high") - 1e-9)
       throw InputError(what + " does not reach up to vctrl_high");
   }
+
+  // RESTART AND LEAKAGE ROWS
+  std::sort(params.restart_.begin(), params.restart_.end(), [](const RestartOffset& a, const RestartOffset& b) {
+    return a.standby_s != b.standby_s ? a.standby_s < b.standby_s : a.time_s < b.time_s;
+  });
+  for (std::size_t i = 1; i < params.restart_.size(); ++i)
+    if (params.restart_[i].standby_s == params.restart_[i - 1].standby_s &&
+        params.restart_[i].time_s == params.restart_[i - 1].time_s)
+      throw InputError(name + ": restart rows give one standby and time twice");
+  std::sort(params.leak_.begin(), params.leak_.end(),
+            [](const LeakCurrent& a, const LeakCurrent& b) { return a.vctrl_v < b.vctrl_v; });
+  for (std::size_t i = 1; i < params.leak_.size(); ++i)
+    if (params.leak_[i].vctrl_v == params.leak_[i - 1].vctrl_v)
+      throw InputError(name + ": leak rows give vctrl " + std::to_string(params.leak_[i].vctrl_v) + " twice");
 
   // PUMP TABLE
   if (pump_rows.size() < 3)

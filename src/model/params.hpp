@@ -10,6 +10,20 @@ struct PumpCurrents {
   double down;  // A, out of vctrl
 };
 
+// Oscillator frequency against the settled one, time_s after vco_en at the end
+// of a standby of standby_s
+struct RestartOffset {
+  double standby_s;
+  double time_s;
+  double offset_hz;
+};
+
+// Current drawn out of vctrl with the pump tristated and the oscillator off
+struct LeakCurrent {
+  double vctrl_v;
+  double current_a;
+};
+
 // Pump current at trim code 0..7 as a share of the reset code's (3). The pump spans
 // 0.6 to 1.6 times nominal linearly over the codes, so code 3 sits at 0.6 + 3/7 of
 // nominal and every code is taken relative to that.
@@ -48,6 +62,11 @@ class ModelParams {
   // out of headroom.
   PumpCurrents pump(double vctrl) const;
 
+  // The restart rows by standby and time, the leak rows by vctrl. The model
+  // takes no figure from them yet.
+  const std::vector<RestartOffset>& restart_offsets() const { return restart_; }
+  const std::vector<LeakCurrent>& leak_currents() const { return leak_; }
+
   // Multiplies every oscillator frequency, e.g. to stand in for a capacitor corner
   void scale_frequency(double factor) { frequency_scale_ *= factor; }
 
@@ -65,5 +84,7 @@ class ModelParams {
   std::map<std::string, double> scalars_;
   Curve bands_[band_count];
   std::vector<double> pump_vctrl_, pump_up_, pump_down_;
+  std::vector<RestartOffset> restart_;
+  std::vector<LeakCurrent> leak_;
   double frequency_scale_ = 1.0;
 };

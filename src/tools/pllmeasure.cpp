@@ -25,6 +25,7 @@
 #include <limits>
 #include "block_figures.hpp"
 #include "seed_spread.hpp"
+#include "restart.hpp"
 
 namespace {
 
@@ -123,6 +124,10 @@ const char* const usage =
     "       pllmeasure cold-lock-worst REF_HZ FIGURES [REF_HZ FIGURES ...]\n"
     "       pllmeasure seed-spread SAMPLE LOG SAMPLE LOG [SAMPLE LOG ...]\n"
     "       pllmeasure figure-spread LOG LOG [LOG ...]\n"
+    "       pllmeasure restart-times --lead S --hold S --past S\n"
+    "       pllmeasure standby-times --running S --standby S\n"
+    "       pllmeasure restart-offsets FILE --level V --standby S [--window S] [--reference S] [--table-hz HZ]\n"
+    "       pllmeasure leak-rows LOG --vdd V\n"
     "SIGNAL is a wrdata column (v(out)) or a difference of two (v(outp)-v(outn)).\n"
     "Exit status: 0 measured, 2 bad input, 3 phase measured but never settled, 1 internal failure.\n";
 
@@ -1003,7 +1008,7 @@ int bench_levels_command(int argc, char** argv) {
   std::vector<double> points;
   if (arguments.has("vmid")) {
     vmid = as_printed("%.4g", arguments.required("vmid"));
-    points = pump_points(vmid, as_printed("%.6g", levels.vctrl_high));
+    points = pump_points(vmid, as_printed("%.6g", levels.vctrl_high), arguments.positive("vdd"));
   }
 
   print_as("bit_low_v", "%.4f", levels.bit_low);
@@ -1017,6 +1022,8 @@ int bench_levels_command(int argc, char** argv) {
   print_as("vctrl_high_v", "%.6g", levels.vctrl_high);
   if (arguments.has("vmid")) print_as("vmid", "%.4g", vmid);
   for (const double point : points) print_as("pump_vctrl_v", "%.6g", point);
+  for (const double point : reach_points(as_printed("%.6g", levels.vctrl_high), arguments.positive("vdd")))
+    print_as("reach_vctrl_v", "%.6g", point);
   return 0;
 }
 
@@ -1202,8 +1209,11 @@ int noise_split_command(int argc, char** argv) {
 
 int gain_spread_command(int argc, char** argv) {
   const auto arguments = parse_arguments(argc, argv, 1, {"low", "high"});
-  const auto spread = local_gain_spread(read_oscillator_parameters(arguments.positional[0]),
-                                        arguments.positive("low"), arguments.positive("high"));
+  const auto& path = arguments.positional[0];
+  const auto scalars = read_figures(path);
+  const auto runs =
+      control_range_runs(read_oscillator_parameters(path), scalars.number("vctrl_low"), scalars.number("vctrl_high"));
+  const auto spread = local_gain_spread(runs, arguments.positive("low"), arguments.positive("high"));
   print_as("kvco_local_spread_pct", "%.1f", 100 * spread.fraction);
   print("kvco_local_spread_band", spread.band);
   return 0;
@@ -1308,6 +1318,65 @@ int figure_spread_command(int argc, char** argv) {
   return 0;
 }
 
+// RESTART
+void print_times(const ControlTimes& times) {
+  print_as("vco_en_s", "%.6g", times.vco_en);
+  print_as("tail_bypass_s", "%.6g", times.tail_bypass);
+  print_as("stop_s", "%.6g", times.stop);
+}
+
+int restart_times_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"lead", "hold", "past"});
+  print_times(exit_times(arguments.required("lead"), arguments.required("hold"), arguments.required("past")));
+  return 0;
+}
+
+int standby_times_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"running", "standby"});
+  print_times(entry_times(arguments.required("running"), arguments.required("standby")));
+  return 0;
+}
+
+// The rows carry the standby time as it was given, so that the parameter
+// file names the run that the deck made.
+int restart_offsets_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"level", "standby", "window", "reference", "table-hz"});
+  arguments.positive("standby");
+  const std::string standby = arguments.options.at("standby");
+  RestartSettings settings{arguments.positive("level")};
+  settings.window = arguments.number("window", settings.window);
+  settings.reference = arguments.number("reference", settings.reference);
+  const auto& path = arguments.positional[0];
+  RestartFigures figures;
+  try {
+    figures = restart_figures(read_wrdata(path), "vdiff", "v(vco_en_drv)", "v(tail_bypass_drv)", settings);
+  } catch (const InputError& error) {
+    throw InputError(std::string(error.what()) + " in " + path);
+  }
+
+  print_as("restart_enable_s", "%.6g", figures.enable);
+  print_as("restart_bypass_s", "%.6g", figures.bypass);
+  print_as("restart_settled_hz", "%.6e", figures.settled_frequency);
+  print_as("restart_settled_amp_v", "%.4f", figures.settled_amplitude);
+  print_as("restart_drift_hz", "%.4e", figures.drift);
+  print_as("restart_first_s", "%.6g", figures.rows.front().time);
+  if (arguments.has("table-hz")) {
+    const double table = arguments.positive("table-hz");
+    print_as("restart_table_hz", "%.6e", table);
+    print_as("restart_settled_less_table_hz", "%.4e", figures.settled_frequency - table);
+  }
+  for (const auto& row : figures.rows)
+    std::printf("restart %s %s %.4e\n", standby.c_str(), printed("%.6g", row.time).c_str(), row.offset);
+  return 0;
+}
+
+int leak_rows_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"vdd"});
+  for (const auto& row : read_leak_rows(arguments.positional[0], arguments.positive("vdd")))
+    std::printf("leak %s %.4e\n", printed("%.6g", row.vctrl).c_str(), row.current);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -1398,6 +1467,10 @@ int main(int argc, char** argv) {
       {"cold-lock-worst", cold_lock_worst_command},
       {"seed-spread", seed_spread_command},
       {"figure-spread", figure_spread_command},
+      {"restart-times", restart_times_command},
+      {"standby-times", standby_times_command},
+      {"restart-offsets", restart_offsets_command},
+      {"leak-rows", leak_rows_command},
   };
   if (argc < 2 || !commands.count(argv[1])) {
     std::fputs(usage, stderr);

@@ -122,14 +122,22 @@ int main() {
   CHECK_NEAR(levels.swing, 0.48, 1e-15);
   CHECK_NEAR(levels.vctrl_high, 0.9, 1e-15);
   CHECK_THROWS(bench_levels(0.2));
-  const auto points = pump_points(0.57, 0.84);
-  CHECK(points.size() == 5);
-  CHECK_NEAR(points[0], 0.3, 1e-15);
-  CHECK_NEAR(points[1], 0.435, 1e-15);
-  CHECK_NEAR(points[2], 0.57, 1e-15);
-  CHECK_NEAR(points[3], 0.705, 1e-15);
-  CHECK_NEAR(points[4], 0.84, 1e-15);
-  CHECK_THROWS(pump_points(0.9, 0.84));
+  const auto points = pump_points(0.57, 0.84, 1.14);
+  const std::vector<double> expected_points{0.0, 0.1, 0.2, 0.3, 0.435, 0.57, 0.705, 0.84, 0.94, 1.04, 1.14};
+  CHECK(points.size() == expected_points.size());
+  for (std::size_t i = 0; i < std::min(points.size(), expected_points.size()); ++i)
+    CHECK_NEAR(points[i], expected_points[i], 1e-12);
+  CHECK_THROWS(pump_points(0.9, 0.84, 1.14));
+  CHECK_THROWS(pump_points(0.57, 0.84, 1.0));
+
+  // Oscillator rows beyond the control range: both ends reach 0 and vdd.
+  const auto reach = reach_points(0.96, 1.26);
+  const std::vector<double> expected_reach{0.0, 0.1, 0.2, 1.06, 1.16, 1.26};
+  CHECK(reach.size() == expected_reach.size());
+  for (std::size_t i = 0; i < std::min(reach.size(), expected_reach.size()); ++i)
+    CHECK_NEAR(reach[i], expected_reach[i], 1e-12);
+  CHECK(reach_points(0.9, 0.95).size() == 4);
+  CHECK_THROWS(reach_points(1.3, 1.2));
 
   // vmid goes to four digits and the pump points fall between the written
   // levels (0.5712 and 0.84, not 0.5712345 and 0.84).
@@ -137,8 +145,11 @@ int main() {
   CHECK(bench.status == 0);
   CHECK(bench.output ==
         "bit_low_v = 0.0000\nbit_high_v = 1.1400\nhalf_v = 0.57\nlow_v = 0.342\nhigh_v = 0.798\nrise_low_v = 0.114\n"
-        "rise_high_v = 1.026\nswing_v = 0.456\nvctrl_high_v = 0.84\nvmid = 0.5712\npump_vctrl_v = 0.3\n"
-        "pump_vctrl_v = 0.4356\npump_vctrl_v = 0.5712\npump_vctrl_v = 0.7056\npump_vctrl_v = 0.84\n");
+        "rise_high_v = 1.026\nswing_v = 0.456\nvctrl_high_v = 0.84\nvmid = 0.5712\npump_vctrl_v = 0\n"
+        "pump_vctrl_v = 0.1\npump_vctrl_v = 0.2\npump_vctrl_v = 0.3\npump_vctrl_v = 0.4356\npump_vctrl_v = 0.5712\n"
+        "pump_vctrl_v = 0.7056\npump_vctrl_v = 0.84\npump_vctrl_v = 0.94\npump_vctrl_v = 1.04\npump_vctrl_v = 1.14\n"
+        "reach_vctrl_v = 0\nreach_vctrl_v = 0.1\nreach_vctrl_v = 0.2\nreach_vctrl_v = 0.94\nreach_vctrl_v = 1.04\n"
+        "reach_vctrl_v = 1.14\n");
   CHECK(pllmeasure("tank-kick --vdd 1.14 --offset -0.05").output == "tank_v = 1.0900\n");
   CHECK(pllmeasure("tank-kick --vdd 1.14 --offset 0.05").output == "tank_v = 1.1900\n");
   CHECK(pllmeasure("power-window --stop 2.5e-7").output == "from_s = 2.000000e-07\n");
@@ -444,7 +455,7 @@ int main() {
   CHECK_NEAR(swapped_spread.fraction, 80.0 / 340, 1e-9);
   CHECK(swapped_spread.band == 5);
   CHECK_THROWS(local_gain_spread({run(0, 0.3, 6.7e9), run(0, 0.6, 6.8e9)}, 6.24e9, 6.56e9));
-  std::string parameters = "vdd = 1.2\n# oscillator rows\n";
+  std::string parameters = "vdd = 1.2\nvctrl_low = 0.3\nvctrl_high = 0.9\n# oscillator rows\n";
   for (const auto& each : steps)
     parameters += "osc " + std::to_string(each.band) + " " + each.vctrl_text + " " + printed("%.6e", each.frequency) +
                   "\n";
@@ -452,6 +463,19 @@ int main() {
   const std::string params = file("params.txt", parameters);
   CHECK(pllmeasure("gain-spread " + params + " --low 6.24e9 --high 6.56e9").output ==
         "kvco_local_spread_pct = 23.5\nkvco_local_spread_band = 3\n");
+
+  // Rows below vctrl_low and above vctrl_high leave the spread alone: band 5's
+  // 0.2 V row would step at 1000 MHz/V into the window, band 3's 1.0 V row at
+  // 980 MHz/V.
+  const std::string reaching = file("reaching.txt", parameters + "osc 5 0.2 6.15e9\nosc 3 1.0 6.5e9\n");
+  CHECK(pllmeasure("gain-spread " + reaching + " --low 6.24e9 --high 6.56e9").output ==
+        "kvco_local_spread_pct = 23.5\nkvco_local_spread_band = 3\n");
+  const auto inside = control_range_runs({run(5, 0.2, 6.15e9), run(5, 0.3, 6.25e9), run(5, 0.9, 6.4e9),
+                                          run(5, 0.9000000001, 6.4e9), run(5, 1.0, 6.5e9)}, 0.3, 0.9);
+  CHECK(inside.size() == 3);
+  CHECK_THROWS(control_range_runs({run(5, 0.3, 6.25e9)}, 0.9, 0.3));
+  CHECK(pllmeasure("gain-spread " + file("no_range.txt", "vdd = 1.2\nosc 3 0.3 6.3e9\nosc 3 0.4 6.33e9\n") +
+                   " --low 6.24e9 --high 6.56e9").status == 2);
   CHECK(pllmeasure("gain-spread " + file("short_osc.txt", "osc 3 0.3\n") + " --low 6.24e9 --high 6.56e9").status == 2);
 
   // Band 1's runs at 6.40, 6.49 and 6.526 GHz and band 2's at 6.31 GHz lie in
@@ -490,6 +514,17 @@ int main() {
   CHECK_THROWS(read_pump_rows(case_path("blocks_isf.txt")));
   CHECK(pllmeasure("pump-rows " + quoted("blocks_pump.log")).output ==
         "pump 0.3 1.850000e-04 1.840000e-04\npump 0.6 2.020000e-04 2.015000e-04\n");
+
+  // At the ends the source without headroom reads the other side's leakage,
+  // which counts as zero; 20 nA the wrong way is a fault.
+  const auto headroom = read_pump_rows(case_path("blocks_pump_ends.log"));
+  CHECK(headroom.size() == 3);
+  CHECK(headroom.size() == 3 && headroom[0].down == 0.0 && headroom[0].up == 153.078e-6 && headroom[2].up == 0.0 &&
+        headroom[2].down == 218.149e-6 && headroom[1].up == 212.825e-6);
+  CHECK_THROWS(read_pump_rows(case_path("blocks_pump_negative.log")));
+  CHECK(pllmeasure("pump-rows " + quoted("blocks_pump_ends.log")).output ==
+        "pump 0 1.530780e-04 0.000000e+00\npump 0.6 2.128250e-04 2.126890e-04\npump 1.2 0.000000e+00 2.181490e-04\n");
+  CHECK(pllmeasure("pump-rows " + quoted("blocks_pump_negative.log")).status == 2);
 
   // RUN TIME
   const std::string times = file("times.txt", "0m1.500s 0m0.500s\n1m0.000s 0m30.000s\n");

@@ -101,6 +101,29 @@ int main() {
   CHECK_THROWS(from_text(pump + straight_bands() + "leak_a = nan\n"));
   CHECK_THROWS(from_text(pump + straight_bands() + "vctrl_low = 0.2\n"));           // table starts at 0.3 V
 
+  // RESTART AND LEAKAGE ROWS
+  // Stored in order of standby, time and vctrl, whatever the file's order.
+  const auto rows = from_text(pump + straight_bands() +
+                              "restart 100e-6 4.25e-08 -2.8e5\nrestart 0.25e-6 3.025e-07 1.5e5\n"
+                              "restart 0.25e-6 4.25e-08 -7.2e7\nleak 0.6 5.1e-10\nleak 0 -2e-11\n");
+  CHECK(rows.restart_offsets().size() == 3);
+  CHECK(rows.restart_offsets().size() == 3 && rows.restart_offsets()[0].standby_s == 0.25e-6 &&
+        rows.restart_offsets()[0].time_s == 4.25e-8 && rows.restart_offsets()[0].offset_hz == -7.2e7 &&
+        rows.restart_offsets()[1].offset_hz == 1.5e5 && rows.restart_offsets()[2].standby_s == 100e-6 &&
+        rows.restart_offsets()[2].offset_hz == -2.8e5);
+  CHECK(rows.leak_currents().size() == 2 && rows.leak_currents()[0].vctrl_v == 0.0 &&
+        rows.leak_currents()[0].current_a == -2e-11 && rows.leak_currents()[1].current_a == 5.1e-10);
+  CHECK(from_text(pump + straight_bands()).restart_offsets().empty());
+  CHECK_THROWS(from_text(pump + straight_bands() + "restart 0.25e-6 4.25e-08\n"));          // short row
+  CHECK_THROWS(from_text(pump + straight_bands() + "restart 0.25e-6 4.25e-08 1e5 2\n"));    // long row
+  CHECK_THROWS(from_text(pump + straight_bands() + "restart 0 4.25e-08 1e5\n"));            // no standby
+  CHECK_THROWS(from_text(pump + straight_bands() + "restart 0.25e-6 -1e-9 1e5\n"));         // before vco_en
+  CHECK_THROWS(from_text(pump + straight_bands() + "restart 0.25e-6 4.25e-08 1e5\nrestart 0.25e-6 4.25e-08 2e5\n"));
+  CHECK_THROWS(from_text(pump + straight_bands() + "restart 0.25e-6 4.25e-08 l.5e5\n"));    // garbled
+  CHECK_THROWS(from_text(pump + straight_bands() + "leak 0.6\n"));
+  CHECK_THROWS(from_text(pump + straight_bands() + "leak 0.6 5e-10\nleak 0.6 6e-10\n"));
+  CHECK_THROWS(from_text(pump + straight_bands() + "leak 0.6 nan\n"));
+
   // SHORT ENDS
   // Band 0 of the straight table spans 6.00 to 6.24 GHz and band 9 6.90 to
   // 7.14 GHz. Without its 0.3 V row band 0 starts at 6.12 GHz, and without its
