@@ -83,6 +83,23 @@ ModelParams ModelParams::parse(std::istream& input, const std::string& name, Ban
     if (curve.x.size() < fewest)
       throw InputError(what + " needs at least " + std::to_string(fewest) + " rows, found " + std::to_string(curve.x.size()));
     curve.prepare(what);
+
+    // Rows beyond the control range serve a relock that leaves it. Inside the
+    // range the curve keeps the slopes of its own rows, so that the lock
+    // window's gain and bandwidth do not move with the end rows.
+    if (params.has("vctrl_low") && params.has("vctrl_high")) {
+      const double low = params.scalar("vctrl_low") - 1e-9, high = params.scalar("vctrl_high") + 1e-9;
+      Curve inside;
+      for (std::size_t i = 0; i < curve.x.size(); ++i)
+        if (curve.x[i] >= low && curve.x[i] <= high) {
+          inside.x.push_back(curve.x[i]);
+          inside.y.push_back(curve.y[i]);
+        }
+      if (inside.x.size() >= 2 && inside.x.size() < curve.x.size()) {
+        inside.prepare(what);
+        params.inside_[band] = inside;
+      }
+    }
     if (bands == Bands::short_ends) continue;
     if (params.has("vctrl_low") && curve.x.front() > params.scalar("vctrl_low") + 1e-9)
       throw InputError(what + " does not reach down to vctrl_low");
@@ -214,16 +231,22 @@ double ModelParams::Curve::derivative(double at) const {
 }
 
 // OSCILLATOR
+const ModelParams::Curve& ModelParams::curve_at(int band, double vctrl) const {
+  const Curve& inside = inside_[band];
+  if (!inside.x.empty() && vctrl >= inside.x.front() && vctrl <= inside.x.back()) return inside;
+  return bands_[band];
+}
+
 double ModelParams::frequency(int band, double vctrl) const {
   if (band < 0 || band >= band_count) throw InputError("band " + std::to_string(band) + " is outside 0..15");
   if (bands_[band].x.empty()) throw InputError(name_ + ": osc band " + std::to_string(band) + " is not in the table");
-  return frequency_scale_ * bands_[band].value(vctrl);
+  return frequency_scale_ * curve_at(band, vctrl).value(vctrl);
 }
 
 double ModelParams::gain(int band, double vctrl) const {
   if (band < 0 || band >= band_count) throw InputError("band " + std::to_string(band) + " is outside 0..15");
   if (bands_[band].x.empty()) throw InputError(name_ + ": osc band " + std::to_string(band) + " is not in the table");
-  return frequency_scale_ * bands_[band].derivative(vctrl);
+  return frequency_scale_ * curve_at(band, vctrl).derivative(vctrl);
 }
 
 void ModelParams::check_reach(double f_low, double f_high) const {

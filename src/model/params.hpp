@@ -102,6 +102,8 @@ class ModelParams {
   std::string name_;
   std::map<std::string, double> scalars_;
   Curve bands_[band_count];
+  Curve inside_[band_count];  // rows within the control range, where a band has rows beyond it
+  const Curve& curve_at(int band, double vctrl) const;
   std::vector<double> pump_vctrl_, pump_up_, pump_down_;
   std::vector<double> leak_vctrl_, leak_current_;
   std::vector<RestartSet> restart_sets_;

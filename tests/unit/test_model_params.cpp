@@ -87,6 +87,22 @@ int main() {
   CHECK_NEAR(straight.pump(1.05).down, 1e-4, 1e-12);
   CHECK_NEAR(straight.pump(0.1).down, 1e-4 / 3.0, 1e-12);
 
+  // ROWS BEYOND THE CONTROL RANGE
+  // Band 4 gets flat rows below 0.3 V and above 0.9 V. Inside the range its
+  // curve and gain are those of its own rows, and beyond it the outer rows hold.
+  {
+    const std::string range = "vctrl_low = 0.3\nvctrl_high = 0.9\n";
+    const ModelParams inside = from_text(pump + range + straight_bands());
+    const ModelParams reached = from_text(pump + range + straight_bands() + "osc 4 0 6.39e9\nosc 4 1.2 6.65e9\n");
+    for (double vctrl : {0.3, 0.31, 0.6, 0.89, 0.9}) {
+      CHECK_NEAR(reached.gain(4, vctrl), inside.gain(4, vctrl), 1.0);
+      CHECK_NEAR(reached.frequency(4, vctrl), inside.frequency(4, vctrl), 1.0);
+    }
+    CHECK(reached.frequency(4, 1.1) > 6.64e9 && reached.frequency(4, 1.1) < 6.65e9);
+    CHECK(reached.frequency(4, 0.1) > 6.39e9 && reached.frequency(4, 0.1) < 6.4e9);
+    CHECK_NEAR(reached.frequency(4, 1.2), 6.65e9, 1.0);
+  }
+
   // ROWS FROM 0 TO VDD
   // A band that flattens towards both rails: flat from 0 to 0.1 V and from 1.1
   // to 1.2 V. The curve never overshoots a row, holds the flat parts exactly
