@@ -69,6 +69,22 @@ done
 for name in high_band high_vctrl high_ref_hz low_band low_vctrl low_ref_hz; do
   echo "lock_point_$name = $(figure_of $name < "$dir/relock_points.txt")"
 done
+
+# The bands of the two points get oscillator rows from 0 to vdd, where the
+# blocks gave the lock band its own.
+relock_bands=()
+for band in $(figure_of high_band < "$dir/relock_points.txt") $(figure_of low_band < "$dir/relock_points.txt"); do
+  [ "$band" = "$lock_band" ] || [[ " ${relock_bands[*]} " == *" $band "* ]] || relock_bands+=($band)
+done
+if [ ${#relock_bands[@]} -gt 0 ]; then
+  : > "$dir/oscillator_reach_relock.txt"
+  oscillator_reach "$dir/oscillator_reach_relock.txt" "${relock_bands[@]}"
+  {
+    echo
+    echo "# oscillator test circuit beyond the control range, bands of the relock points"
+    "$measure" oscillator-rows "$dir/oscillator_reach_relock.txt"
+  } >> "$params"
+fi
 relocked=0
 for run in long:100e-6 short:0.25e-6; do
   status=0
