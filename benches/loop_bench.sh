@@ -22,8 +22,8 @@ reference_hz=200e6
 step_hz=201e6
 target_hz=6.4e9
 step=3.1p                     # 50 steps a cycle at 6.4 GHz
-release_at=6e-9               # divider reset released once the oscillator's amplitude has settled
-slice_time=12.5e-9            # past the second feedback edge
+release_at=6e-9               # behavioural divider released once the oscillator's amplitude has settled
+slice_time=16.5e-9            # past the second feedback edge, one reference period after the first
 phase_error_ps=100
 # The phase error after a 100 ps step undershoots by about 20 ps and comes back
 # with the loop's slow pole near the zero, about 160 ns, so the 20 cycles before
@@ -58,9 +58,11 @@ simulate "$dir/behavioural_gain.sp"
 # SLICES
 # The transistor slice holds the detector and gives the feedback edges after
 # release and the reference buffer's delay, which place the ten cycles'
-# reference. The behavioural slice does the same for the settling run.
+# reference. It runs at their 201 MHz, since they keep its reference until the
+# dividers have left reset. The behavioural slice does the same for the
+# settling run.
 progress "transistor slice"
-run_slice slice
+run_slice slice $step_hz
 read_slice slice
 write_behavioural_deck "$dir/behavioural_slice.sp" $slice_delay 1 $slice_time
 timed_simulate "$dir/behavioural_slice.sp"
@@ -112,10 +114,11 @@ lock_v=$("$measure" window-mean "$dir/behavioural.dat" 'v(vctrl)' --from ${settl
 # so the pump must put net charge up and vctrl must rise.
 declare -A ten_run
 measure_into ten_run loop-times --feedback-edge $first_feedback --buffered-edge $buffered_edge \
-  --slice-delay $slice_delay --phase-error-ps $lock_error_ps --ref-hz $step_hz --cycles $ten_cycles
+  --slice-delay $slice_delay --phase-error-ps $lock_error_ps --ref-hz $step_hz --cycles $ten_cycles \
+  --walk-after $walk_after
 progress "ten transistor cycles at 201 MHz" "$(projection slice ${ten_run[stop_s]})"
 write_loop_deck "$dir/ten_cycles.sp" $band $lock_v ${ten_run[ref_delay_s]} ${ten_run[pfd_release_s]} \
-  ${ten_run[stop_s]} $step_hz
+  ${ten_run[stop_s]} $step_hz ${ten_run[shift_s]} ${ten_run[shift_from_s]} ${ten_run[shift_to_s]}
 start=$SECONDS
 simulate "$dir/ten_cycles.sp"
 ten_seconds=$((SECONDS - start))

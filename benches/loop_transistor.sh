@@ -20,8 +20,7 @@ done
 reference_hz=200e6
 target_hz=6.4e9
 step=3.1p                     # 50 steps a cycle at 6.4 GHz
-release_at=6e-9               # divider reset released once the oscillator's amplitude has settled
-slice_time=12.5e-9
+slice_time=16.5e-9            # past the second feedback edge
 phase_error_ps=100
 settle_time=${SETTLE_TIME:-600e-9}   # after the first feedback edge
 
@@ -40,13 +39,14 @@ read_slice slice
 declare -A run
 measure_into run loop-times --feedback-edge $first_feedback --buffered-edge $buffered_edge \
   --slice-delay $slice_delay --phase-error-ps $phase_error_ps --ref-hz $reference_hz --hold $settle_time \
-  --output-window 50e-9
+  --output-window 50e-9 --walk-after $walk_after
 zero_time=${run[zero_s]}
 total=${run[stop_s]}
 projected=$(projection slice $total)
 echo "projected_minutes = $projected"
 progress "whole transistor loop" "$projected"
-write_loop_deck "$dir/loop.sp" $band $preset_v ${run[ref_delay_s]} ${run[pfd_release_s]} $total
+write_loop_deck "$dir/loop.sp" $band $preset_v ${run[ref_delay_s]} ${run[pfd_release_s]} $total $reference_hz \
+  ${run[shift_s]} ${run[shift_from_s]} ${run[shift_to_s]}
 start=$(date +%s.%N)
 simulate "$dir/loop.sp"
 run_minutes=$("$measure" elapsed --since $start | figure_of minutes)

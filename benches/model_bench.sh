@@ -23,6 +23,9 @@ source "$root/benches/lib/blocks.sh"
 params=$dir/model_params.txt
 measure_blocks "$params"
 echo "blocks_minutes = $("$measure" elapsed-minutes --seconds $((SECONDS - started)) | figure_of minutes)"
+for name in release_error_min_ps release_error_max_ps; do
+  echo "$name = $(figure_of $name < "$dir/release.txt")"
+done
 
 # LINEAR ANALYSIS
 "$model" linear "$params" > "$dir/linear.txt"

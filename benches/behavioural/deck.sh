@@ -50,7 +50,7 @@ xbuf_trim0 trim0_drv t0 vdd 0 sg13g2_buf_1
 xbuf_trim1 trim1_drv t1 vdd 0 sg13g2_buf_1
 xbuf_trim2 trim2_drv t2 vdd 0 sg13g2_buf_1
 xbuf_pump_en pump_en_drv pump_en vdd 0 sg13g2_buf_1
-xbuf_pfd_rst pfd_rst_drv pfd_rst vdd 0 sg13g2_buf_1
+xbuf_pfd_rst pfd_rst_b pfd_rst vdd 0 sg13g2_inv_1
 xbuf_preset preset_drv preset vdd 0 sg13g2_buf_1
 
 * OSCILLATOR AND DIVIDER
@@ -70,7 +70,11 @@ cw_fref fref 0 15f                    $ wire estimate, 150 um to the detector an
 cw_clk_logic clk_logic 0 20f          $ logic clock tree input, estimate
 
 * DETECTOR AND PUMP
-xpfd fref fdiv pfd_rst_drv pump_en_drv upb dnb turnoff turnoffb vdd 0 pfd
+* The detector's release is retimed as in pll.sp. The behavioural divider is
+* released by the source alone, which keeps its first edge where the
+* settling run's start needs it.
+xretime_pfd pfd_run pfd_reset fref_logic vdd pfd_rst_b vdd 0 sg13g2_dfrbp_1
+xpfd fref fdiv pfd_reset pump_en_drv upb dnb turnoff turnoffb vdd 0 pfd
 xcp upb dnb turnoff turnoffb vctrl ib_cp trim0_drv trim1_drv trim2_drv vdd 0 cp
 xlpf vctrl preset_drv vmid vdd 0 lpf
 

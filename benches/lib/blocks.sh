@@ -462,6 +462,118 @@ trace_divider() {  # wrdata file release: prints tank-to-fdiv delay and release 
   "$measure" divider-trace "$1" --release "$2" --level $(level_of half_v)
 }
 
+# RELEASE FROM STANDBY
+# The path from the reference pin to the first feedback edge at the detector
+# after the logic releases the dividers and the detector: the retiming
+# flip-flops and the release delay as in pll.sp, the divider stages and their
+# loads, fed by the CML dividers from a sine that stands for the tank at the
+# lock point's amplitude. The CML dividers take the tank through their coupling
+# capacitors, so the sine's common mode is the coil's centre tap, vdd. The tank
+# runs at exactly 32 reference periods, and each run moves the reference by an
+# offset within one period of the 1.6 GHz clock. C2S's coupling settles its duty
+# within about 10 ns, so each run releases at the third reference edge.
+release_clock_period=625e-12            # the 1.6 GHz clock that div8 counts, four tank periods at 6.4 GHz
+release_resolution=5e-12                # the search ends once the jump lies within this
+
+write_release_deck() {  # file offset tank_amplitude
+  local file=$1 offset=$2 amp=$3
+  {
+    deck_head "gamlock release from standby, reference moved by $offset s"
+    cat <<END
+.include $stdcells
+.param ref_delay={0.5n+$offset}
+.param release_at={ref_delay+6n}
+$(instance xbias bias)
+xunused1 ib_vco 0 bias_load
+xunused2 ib_buf 0 bias_load
+xunused3 ib_cp 0 bias_load
+
+* TANK AND CML DIVIDERS
+vtankp tank_srcp 0 sin({vdd} {$amp/2} 6.4g 0 0 0)
+vtankn tank_srcn 0 sin({vdd} {$amp/2} 6.4g 0 0 180)
+rtankp tank_srcp tankp 100
+rtankn tank_srcn tankn 100
+cw_tankp tankp 0 8f
+cw_tankn tankn 0 8f
+$(instance xdiv1 cmldiv_a inp=tankp inn=tankn outp=div1p outn=div1n ib=ib_div1 en=vdd)
+$(instance xdiv2 cmldiv_b inp=div1p inn=div1n outp=div2p outn=div2n ib=ib_div2 en=vdd)
+$(instance xc2s c2s inp=div2p inn=div2n out=div4 ib=ib_c2s)
+cw_div1p div1p 0 4f
+cw_div1n div1n 0 4f
+cw_div2p div2p 0 4f
+cw_div2n div2n 0 4f
+cw_div4 div4 0 5f
+
+* REFERENCE
+vref ref_src 0 pulse(0 {vdd} {ref_delay} 150p 150p {2.5n-150p} 5n)
+rref ref_src ref_in 50
+$(instance xrefbuf refbuf in=ref_in out=fref)
+xbuf_clk_logic fref_logic fref vdd 0 sg13g2_buf_1
+$(instance xclk_logic tspc2 clk=fref_logic q=clk_logic rst=0)
+cw_fref fref 0 15f
+cw_clk_logic clk_logic 0 20f
+
+* LOGIC OUTPUTS
+* Released together 1 ns after the second reference edge
+vpfd pfd_src 0 pwl(0 {vdd} {release_at} {vdd} {release_at+50p} 0)
+rpfd pfd_src pfd_rst 200
+vrelease release_src 0 pwl(0 0 {release_at} 0 {release_at+50p} {vdd})
+rrelease release_src div_release 200
+vpump pump_src 0 {vdd}
+rpump pump_src pump_en 200
+xbuf_pump_en pump_en_drv pump_en vdd 0 sg13g2_buf_1
+xbuf_pfd_rst pfd_rst_b pfd_rst vdd 0 sg13g2_inv_1
+
+* RETIMING AND DIVIDER, AS IN PLL.SP
+xretime_pfd pfd_run pfd_reset fref_logic vdd pfd_rst_b vdd 0 sg13g2_dfrbp_1
+xretime_div div_run div_hold ref_in vdd div_release vdd 0 sg13g2_dfrbp_1
+xrelease div_rst div_run vdd 0 sg13g2_inv_2
+xdelay_r div_hold div8_rst 0 rhigh w=0.5u l=7.5u
+xdelay_c div8_rst 0 0 0 sg13_lv_nmos w=1u l=0.5u
+$(instance xdiv8 tspc2_armed clk=div4 q=div8 rst=div8_rst)
+$(instance xdiv16 tspc2_set clk=div8 q=div16 rst=div_rst)
+$(instance xdiv32 tspc2_set clk=div16 q=fdiv rst=div_rst)
+xbuf_div64 fdiv_logic fdiv vdd 0 sg13g2_buf_1
+$(instance xdiv64 tspc2 clk=fdiv_logic q=div64 rst=div_rst)
+cw_div64 div64 0 20f
+cw_fdiv fdiv 0 15f
+$(instance xpfd pfd ref=fref fb=fdiv rst=pfd_reset en=pump_en_drv)
+.control
+set num_threads=1
+save v(fref) v(fdiv) v(div_release) v(xpfd.clear)
+tran 8p 18n 0 8p
+set wr_singlescale
+set wr_vecnames
+wrdata ${file%.sp}.dat v(fref) v(fdiv) v(div_release) v(xpfd.clear)
+.endc
+.end
+END
+  } > "$file"
+}
+
+# The runs of one corner, the first at offset 0, each next where pllmeasure
+# release-search puts it, until the jump of the error lies within the
+# resolution. Writes release.txt with the extremes.
+release_search() {  # tank_amplitude
+  local amp=$1 offset=0 run=0 points=$dir/release_points.txt edges search next
+  : > "$points"
+  : > "$dir/release_runs.txt"
+  while [ $run -lt 12 ]; do
+    write_release_deck "$dir/release_$run.sp" $offset $amp
+    simulate "$dir/release_$run.sp" || return 1
+    edges=$("$measure" release-edges "$dir/release_$run.dat" --level $(level_of half_v)) || return 1
+    echo "$offset $(figure_of release_error_s <<< "$edges")" >> "$points"
+    echo "$run $offset" $edges >> "$dir/release_runs.txt"
+    search=$("$measure" release-search "$points" --period $release_clock_period --resolution $release_resolution) ||
+      return 1
+    next=$(figure_of next_offset_s <<< "$search" 2> /dev/null) || { echo "$search" > "$dir/release.txt"; return 0; }
+    offset=$next
+    run=$((run + 1))
+  done
+  echo "blocks: the release search did not converge in 12 runs" >&2
+  return 1
+}
+
 # NOISE
 # The jitter of one edge is the integrated noise voltage over the edge slope at
 # the same node. Static stages are biased at their threshold and referred to
@@ -625,6 +737,16 @@ measure_blocks() {
     isf_pid=$!
   fi
 
+  # RELEASE FROM STANDBY
+  # Beside the divider and noise decks, at the lock point's amplitude
+  local release_pid= release_amp
+  if [ -z "$search_target" ]; then
+    release_amp=$("$measure" nearest-amplitude "$table" --band $lock_band --vctrl $lock_vctrl | figure_of amp_v) || {
+      echo "blocks: no amplitude of band $lock_band" >&2; wait $isf_pid || true; return 1; }
+    release_search $release_amp > "$dir/release.log" 2>&1 &
+    release_pid=$!
+  fi
+
   # FILTER
   local name r1_ohm c1_f c2_f preset_ohm preset_zero_ohm
   for name in r1_ohm c1_f c2_f preset_ohm preset_zero_ohm; do
@@ -743,6 +865,14 @@ measure_blocks() {
   } >> "$params"
 
   wait $isf_pid || { cat "$dir/oscillator_noise.log" >&2; echo "blocks: the oscillator noise runs failed" >&2; return 1; }
+  wait $release_pid || { cat "$dir/release.log" >&2; echo "blocks: the release runs failed" >&2; return 1; }
+  {
+    echo
+    echo "# release: first feedback edge less its reference edge at the detector over the 1.6 GHz phase,"
+    echo "# widened by the width of the search's last step"
+    echo "release_error_min_s = $(figure_of release_error_min_s < "$dir/release.txt")"
+    echo "release_error_max_s = $(figure_of release_error_max_s < "$dir/release.txt")"
+  } >> "$params"
 
   # The ISF splits out the bias block, the varactor bias ladder and the gate
   # resistors, which reach the frequency by pushing. They form the bias row,

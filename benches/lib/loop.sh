@@ -1,9 +1,11 @@
 # Shared by the loop bench and the whole-transistor loop run: the slice that
 # times the detector edges, the phase measurement and the progress lines.
-# Expects what benches/lib/sim.sh expects, and measure, vmid, band, preset_v,
-# release_at and slice_time.
+# Expects what benches/lib/sim.sh expects, and measure, vmid, band, preset_v
+# and slice_time.
 
 slice_delay=5e-9              # reference source delay of every slice
+transistor_release_at=4e-9    # div_release 1 ns before the slice's first reference edge, which retimes it
+walk_after=0.5e-9             # from the retiming edge until the reference may walk, once the dividers have left reset
 
 # Every 'name = value' line of a pllmeasure run, into an associative array.
 measure_into() {  # array subcommand [arguments ...]
@@ -55,16 +57,20 @@ loop_blocks() {
 # A short run of the whole transistor deck with the detector held, which gives
 # the feedback edges after release, the reference buffer's delay and the
 # seconds that the deck takes. read_slice then sets first_feedback and
-# buffered_edge, the first reference edge after the buffer. The first edge
-# after release came 237 ps late against the edges that follow it at ff_cold,
-# so first_feedback is the second edge, where the divider runs as in lock.
+# buffered_edge, the first reference edge after the buffer, which retimes the
+# dividers' release. The first edge after release came 237 ps late against the
+# edges that follow it at ff_cold, so first_feedback is the second edge, where
+# the divider runs as in lock. Since the release is retimed, the run that
+# follows keeps the slice's reference and frequency until its dividers have left
+# reset, and walks the reference to its start phase after that (loop-times
+# --walk-after).
 timed_simulate() {  # deck: simulate, and write the seconds it took beside the deck
   local start=$(date +%s.%N)
   simulate "$1"
   "$measure" elapsed --since $start | figure_of seconds > "${1%.sp}.seconds"
 }
-run_slice() {  # name
-  write_loop_deck "$dir/$1.sp" $band $preset_v $slice_delay 1 $slice_time
+run_slice() {  # name [ref_hz]
+  write_loop_deck "$dir/$1.sp" $band $preset_v $slice_delay 1 $slice_time ${2:-$reference_hz}
   timed_simulate "$dir/$1.sp"
 }
 read_slice() {  # name

@@ -2,14 +2,17 @@
 * the logic's output flops, and feed the logic output buffers at the top level.
 .subckt loop_sources ref_in band0 band1 band2 band3 trim0 trim1 trim2 pump_en pfd_rst preset vco_en div_release vdd vss
 + params: ref_delay=10n ref_hz=200e6 step_at=1 step_hz=201e6 release_at=15n pfd_release_at=12n
++ shift=0 shift_from=1 shift_to=2
 + b0=0 b1=0 b2=0 b3=0 t0=1 t1=1 t2=0
 
 * REFERENCE
 * The pin driver's 150 ps ramps, high for half a period, with the first rising
-* edge starting at ref_delay. At step_at the frequency changes to step_hz with
-* no jump in phase, so step_at should fall at the start of a cycle.
-.param step_phase={(step_at-ref_delay)*ref_hz}
-bphase cycles vss v=time<{step_at} ? (time-{ref_delay})*{ref_hz} : {step_phase}+(time-{step_at})*{step_hz}
+* edge starting at ref_delay. Between shift_from and shift_to the edges move
+* steadily by shift, later when positive. At step_at the frequency changes to
+* step_hz with no jump in phase, so step_at should fall at the start of a cycle.
+.param step_phase={(step_at-ref_delay-shift)*ref_hz}
+bphase cycles vss v=time<{step_at} ? (time-{ref_delay})*{ref_hz}
++ - {shift*ref_hz}*min(1, max(0, (time-{shift_from})/{shift_to-shift_from})) : {step_phase}+(time-{step_at})*{step_hz}
 bref ref_src vss v={vdd}*ref_level(v(cycles), time<{step_at} ? {ref_hz} : {step_hz})
 .func ref_level(p, f) { p < 0 ? 0 : ramp_level((p-floor(p))/f, 0.5/f) }
 .func ramp_level(x, half) { x < 150p ? x/150p : x < half ? 1 : x < half+150p ? 1-(x-half)/150p : 0 }

@@ -93,8 +93,9 @@ oscillator_measure() {  # wrdata file with vdiff: freq_hz, half_cycles, amp_v an
   "${measure:-$root/build/bin/pllmeasure}" freq "$1" vdiff --from $osc_from --settled $osc_settled_pct --edges both
 }
 
-write_loop_deck() {  # file band vctrl_preset ref_delay pfd_release stop [ref_hz]
+write_loop_deck() {  # file band vctrl_preset ref_delay pfd_release stop [ref_hz [shift shift_from shift_to]]
   local file=$1 band=$2 vc=$3 delay=$4 pfd_release=$5 stop=$6 ref_hz=${7:-$reference_hz} power_from
+  local walk="shift=${8:-0} shift_from=${9:-1} shift_to=${10:-2}"
   power_from=$("${measure:-$root/build/bin/pllmeasure}" power-window --stop $stop | figure_of from_s)
   {
     deck_head "gamlock loop, band $band, preset $vc V"
@@ -107,7 +108,7 @@ xpll ref_in tankp tankn clk_out_p clk_out_n vctrl fref fdiv div64 clk_logic b0 b
 xcoil tankp tankn vdd coil
 xload clk_out_p clk_out_n vdd_load 0 adc_clock_load
 xsources ref_in b0 b1 b2 b3 t0 t1 t2 pump_en pfd_rst preset vco_en div_release vdd 0 loop_sources
-+ params: ref_delay=$delay ref_hz=$ref_hz release_at=$release_at pfd_release_at=$pfd_release
++ params: ref_delay=$delay ref_hz=$ref_hz release_at=$transistor_release_at pfd_release_at=$pfd_release $walk
 + b0=$(( band & 1 ? 1 : 0 )) b1=$(( band & 2 ? 1 : 0 )) b2=$(( band & 4 ? 1 : 0 )) b3=$(( band & 8 ? 1 : 0 ))
 + t0=1 t1=1 t2=0
 cw_div64 div64 0 20f                  $ logic input and 200 um of wire, estimate

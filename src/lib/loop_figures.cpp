@@ -31,8 +31,23 @@ LoopStart loop_start(double feedback_edge, double buffered_edge, double slice_de
   start.zero = printed_time(feedback_edge - phase_error_ps * 1e-12);
   start.period = printed_time(1 / reference_hz);
   start.reference_delay = printed_time(source_delay(start.zero, start.buffer_delay, start.period));
-  start.detector_release = printed_time(start.zero - 1e-9);
+  start.detector_release = printed_time(start.zero - start.period - 1e-9);
   return start;
+}
+
+ReferenceWalk reference_walk(const LoopStart& start, double buffered_edge, double after) {
+  ReferenceWalk walk;
+  double shift = start.zero - buffered_edge;
+  while (shift > start.period / 2) shift -= start.period;
+  while (shift <= -start.period / 2) shift += start.period;
+  walk.shift = printed_time(shift);
+  walk.from = printed_time(buffered_edge + after);
+  walk.to = printed_time(start.detector_release - 0.3e-9);
+  // Half the period's length at least, so that every walked edge stays clear
+  if (!(walk.to - walk.from > 2 * std::fabs(walk.shift)))
+    throw InputError("the reference cannot walk by " + printed("%.3e", walk.shift) + " s between " +
+                     printed("%.3e", walk.from) + " and " + printed("%.3e", walk.to) + " s");
+  return walk;
 }
 
 HeldRun held_run(const LoopStart& start, double feedback_edge, double hold, double output_window) {

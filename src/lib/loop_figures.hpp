@@ -20,13 +20,24 @@ struct LoopStart {
   double zero;              // reference edge at the detector, the phase error ahead of the feedback edge
   double period;            // of the reference
   double reference_delay;   // source delay that puts a reference edge at zero
-  double detector_release;  // 1 ns before zero
+  double detector_release;  // 1 ns before the reference edge ahead of zero, which retimes it
 };
 
 // From a slice whose reference source had slice_delay: its feedback edge and
 // its first reference edge after the buffer
 LoopStart loop_start(double feedback_edge, double buffered_edge, double slice_delay, double phase_error_ps,
                      double reference_hz);
+
+// A transistor run keeps the slice's reference until its dividers have left
+// reset, because the retimed release ties their first edges to that reference.
+// From after past the slice's buffered edge the reference walks by shift, while
+// the detector is held, so that an edge falls at zero.
+struct ReferenceWalk {
+  double shift;   // s, later edges positive, within half a period
+  double from;
+  double to;      // 0.3 ns before the detector's release
+};
+ReferenceWalk reference_walk(const LoopStart& start, double buffered_edge, double after);
 
 // A run held for hold after the feedback edge, its figures taken before the stop
 struct HeldRun {

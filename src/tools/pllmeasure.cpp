@@ -25,6 +25,7 @@
 #include <limits>
 #include "block_figures.hpp"
 #include "seed_spread.hpp"
+#include "release.hpp"
 
 namespace {
 
@@ -79,7 +80,7 @@ const char* const usage =
     "       pllmeasure tank-choice TABLE --f-low GHZ --f-high GHZ --pn DBC\n"
     "       pllmeasure next-edge FILE SIGNAL --level V --gap S\n"
     "       pllmeasure loop-times --feedback-edge S --buffered-edge S --slice-delay S --phase-error-ps PS\n"
-    "                             --ref-hz HZ [--hold S --output-window S | --cycles N |\n"
+    "                             --ref-hz HZ [--walk-after S] [--hold S --output-window S | --cycles N |\n"
     "                             --step-after S --step-window S --output-window S [--phase-window S]]\n"
     "       pllmeasure window-mean FILE SIGNAL --from S --to S\n"
     "       pllmeasure rise FILE SIGNAL --from S --to S\n"
@@ -110,6 +111,8 @@ const char* const usage =
     "       pllmeasure zero-charge FIGURES FIGURES\n"
     "       pllmeasure divider-trace FILE --release S --level V\n"
     "       pllmeasure divider-delay --tank-to-fdiv S --ref-path S\n"
+    "       pllmeasure release-edges FILE --level V\n"
+    "       pllmeasure release-search POINTS --period S --resolution S\n"
     "       pllmeasure noise-integral SPECTRUM [--from HZ] [--to HZ]\n"
     "       pllmeasure noise-at SPECTRUM --freq HZ\n"
     "       pllmeasure edge-psd --noise V2 --slope V/S --rate HZ\n"
@@ -799,7 +802,7 @@ int loop_times_command(int argc, char** argv) {
   const auto arguments =
       parse_arguments(argc, argv, 0,
                       {"feedback-edge", "buffered-edge", "slice-delay", "phase-error-ps", "ref-hz", "hold",
-                       "output-window", "cycles", "step-after", "step-window", "phase-window"});
+                       "output-window", "cycles", "step-after", "step-window", "phase-window", "walk-after"});
   const bool held = arguments.has("hold");
   const bool counted = arguments.has("cycles");
   const bool stepped = arguments.has("step-after");
@@ -808,14 +811,25 @@ int loop_times_command(int argc, char** argv) {
   if (!stepped && (arguments.has("step-window") || arguments.has("phase-window")))
     throw InputError("--step-window and --phase-window go with --step-after");
 
+  if (stepped && arguments.has("walk-after")) throw InputError("--walk-after goes with --hold or --cycles");
+
   const double feedback_edge = arguments.required("feedback-edge");
   const auto start = loop_start(feedback_edge, arguments.required("buffered-edge"), arguments.required("slice-delay"),
                                 arguments.required("phase-error-ps"), arguments.positive("ref-hz"));
   std::vector<std::pair<const char*, double>> times = {{"buffer_delay_s", start.buffer_delay},
                                                        {"zero_s", start.zero},
-                                                       {"period_s", start.period},
-                                                       {"ref_delay_s", start.reference_delay},
-                                                       {"pfd_release_s", start.detector_release}};
+                                                       {"period_s", start.period}};
+  // A walked reference starts as the slice's did.
+  if (arguments.has("walk-after")) {
+    const auto walk = reference_walk(start, arguments.required("buffered-edge"), arguments.positive("walk-after"));
+    times.insert(times.end(), {{"ref_delay_s", printed_time(arguments.required("slice-delay"))},
+                               {"shift_s", walk.shift},
+                               {"shift_from_s", walk.from},
+                               {"shift_to_s", walk.to}});
+  } else {
+    times.push_back({"ref_delay_s", start.reference_delay});
+  }
+  times.push_back({"pfd_release_s", start.detector_release});
   if (held) {
     const auto run = held_run(start, feedback_edge, arguments.positive("hold"), arguments.positive("output-window"));
     times.insert(times.end(), {{"stop_s", run.stop}, {"output_from_s", run.output_from},
@@ -1133,6 +1147,43 @@ int divider_delay_command(int argc, char** argv) {
   return 0;
 }
 
+// RELEASE FROM STANDBY
+int release_edges_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"level"});
+  const auto& path = arguments.positional[0];
+  ReleaseEdges edges;
+  try {
+    edges = release_edges(read_wrdata(path), arguments.required("level"));
+  } catch (const InputError& error) {
+    throw InputError(std::string(error.what()) + " in " + path);
+  }
+  print_as("retiming_s", "%.6e", edges.retiming);
+  print_as("release_error_s", "%.6e", edges.error());
+  print_as("detector_release_s", "%.6e", edges.detector_release);
+  return 0;
+}
+
+// Prints next_offset_s while the jump's range is wider than the resolution,
+// and the extremes once it is not.
+int release_search_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 1, {"period", "resolution"});
+  const auto search = release_search(read_release_points(arguments.positional[0]), arguments.positive("period"),
+                                     arguments.positive("resolution"));
+  if (!search.done) {
+    print_as("next_offset_s", "%.6e", search.next_offset);
+    return 0;
+  }
+  print_as("jump_low_s", "%.6e", search.low);
+  print_as("jump_high_s", "%.6e", search.high);
+  print_as("sampled_min_s", "%.6e", search.sampled_min);
+  print_as("sampled_max_s", "%.6e", search.sampled_max);
+  print_as("release_error_min_s", "%.6e", search.bound_min);
+  print_as("release_error_max_s", "%.6e", search.bound_max);
+  print_as("release_error_min_ps", "%.2f", search.bound_min * 1e12);
+  print_as("release_error_max_ps", "%.2f", search.bound_max * 1e12);
+  return 0;
+}
+
 int noise_integral_command(int argc, char** argv) {
   const auto arguments = parse_arguments(argc, argv, 1, {"from", "to"});
   const double from = arguments.number("from", 0.0);
@@ -1385,6 +1436,8 @@ int main(int argc, char** argv) {
       {"zero-charge", zero_charge_command},
       {"divider-trace", divider_trace_command},
       {"divider-delay", divider_delay_command},
+      {"release-edges", release_edges_command},
+      {"release-search", release_search_command},
       {"noise-integral", noise_integral_command},
       {"noise-at", noise_at_command},
       {"edge-psd", edge_psd_command},

@@ -54,11 +54,25 @@ int main() {
   CHECK_NEAR(start.zero, 11.9e-9, 1e-18);
   CHECK_NEAR(start.period, 5e-9, 1e-18);
   CHECK_NEAR(start.reference_delay, 1.7e-9, 1e-18);
-  CHECK_NEAR(start.detector_release, 10.9e-9, 1e-18);
+  CHECK_NEAR(start.detector_release, 5.9e-9, 1e-18);
   const auto early = loop_start(12e-9, 5.2e-9, 5e-9, -100, 200e6);
   CHECK_NEAR(early.zero, 12.1e-9, 1e-18);
   CHECK_NEAR(early.reference_delay, 1.9e-9, 1e-18);
   CHECK_THROWS(loop_start(12e-9, 5.2e-9, 5e-9, 100, 0.0));
+
+  // WALKED REFERENCE
+  // The second feedback edge of a slice at 201 MHz lies 10 ns after its
+  // buffered edge, two periods and 47.752 ps, so with 2 ps of phase error the
+  // edges walk 47.752 ps later from 0.5 ns after the buffered edge until 0.3 ns
+  // before the detector's release, one period and 1 ns before zero.
+  const auto slice = loop_start(15.1e-9, 5.1e-9, 5e-9, 2, 201e6);
+  CHECK_NEAR(slice.detector_release, 9.122876e-9, 1e-18);
+  const auto walk = reference_walk(slice, 5.1e-9, 0.5e-9);
+  CHECK_NEAR(walk.shift, 47.752e-12, 1e-18);
+  CHECK_NEAR(walk.from, 5.6e-9, 1e-18);
+  CHECK_NEAR(walk.to, 8.822876e-9, 1e-18);
+  CHECK_NEAR(reference_walk(slice, 5.2e-9, 0.5e-9).shift, -52.248e-12, 1e-18);   // earlier
+  CHECK_THROWS(reference_walk(slice, 5.1e-9, 3.7e-9));   // 23 ps for 48 ps of walk
 
   const auto held = held_run(start, 12e-9, 600e-9, 50e-9);
   CHECK_NEAR(held.stop, 612e-9, 1e-18);
@@ -173,7 +187,7 @@ int main() {
   const auto held_times = pllmeasure("loop-times " + start_options + "--hold 600e-9 --output-window 50e-9");
   CHECK(held_times.status == 0);
   CHECK(has_line(held_times, "ref_delay_s = 1.700000e-09"));
-  CHECK(has_line(held_times, "pfd_release_s = 1.090000e-08"));
+  CHECK(has_line(held_times, "pfd_release_s = 5.900000e-09"));
   CHECK(has_line(held_times, "stop_s = 6.120000e-07"));
   CHECK(has_line(held_times, "last_cycle_from_s = 6.070000e-07"));
   const auto stepped_times =
@@ -183,6 +197,16 @@ int main() {
   CHECK(has_line(pllmeasure("loop-times " + start_options +
                             "--step-after 1.2e-6 --step-window 480e-9 --output-window 100e-9 --phase-window 600e-9"),
                  "phase_step_to_s = 5.900000e-07"));
+  const std::string slice_options = "--feedback-edge 15.1e-9 --buffered-edge 5.1e-9 --slice-delay 5e-9 "
+                                    "--phase-error-ps 2 --ref-hz 201e6 --cycles 10 ";
+  const auto walked_times = pllmeasure("loop-times " + slice_options + "--walk-after 0.5e-9");
+  CHECK(walked_times.status == 0);
+  CHECK(has_line(walked_times, "ref_delay_s = 5.000000e-09"));
+  CHECK(has_line(walked_times, "shift_s = 4.775200e-11"));
+  CHECK(has_line(walked_times, "shift_to_s = 8.822876e-09"));
+  CHECK(pllmeasure("loop-times " + slice_options + "--walk-after 3.7e-9").status == 2);
+  CHECK(pllmeasure("loop-times " + start_options +
+                   "--step-after 600e-9 --step-window 480e-9 --output-window 100e-9 --walk-after 0.5e-9").status == 2);
   const auto cycle_times = pllmeasure("loop-times " + start_options + "--cycles 10");
   CHECK(has_line(cycle_times, "last_middle_s = 5.940000e-08"));
 
