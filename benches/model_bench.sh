@@ -23,6 +23,9 @@ source "$root/benches/lib/blocks.sh"
 params=$dir/model_params.txt
 measure_blocks "$params"
 echo "blocks_minutes = $("$measure" elapsed-minutes --seconds $((SECONDS - started)) | figure_of minutes)"
+for name in release_error_min_ps release_error_max_ps; do
+  echo "$name = $(figure_of $name < "$dir/release.txt")"
+done
 
 # LINEAR ANALYSIS
 "$model" linear "$params" > "$dir/linear.txt"
@@ -94,8 +97,6 @@ for run in long:100e-6 short:0.25e-6; do
 done
 echo "relock_us = $(figure_of relock_us < "$dir/relock_long.txt")"
 echo "relock_short_us = $(figure_of relock_us < "$dir/relock_short.txt")"
-echo "release_error_min_ps = $(figure_of high_min_release_error_ps < "$dir/relock_long.txt")"
-echo "release_error_max_ps = $(figure_of high_max_release_error_ps < "$dir/relock_long.txt")"
 echo "leak_high_na = $(figure_of high_min_leak_na < "$dir/relock_long.txt")"
 echo "leak_low_na = $(figure_of low_min_leak_na < "$dir/relock_long.txt")"
 for run in long short; do
