@@ -80,8 +80,9 @@ for band in $(figure_of high_band < "$dir/relock_points.txt") $(figure_of low_ba
   [ "$band" = "$lock_band" ] || [[ " ${relock_bands[*]} " == *" $band "* ]] || relock_bands+=($band)
 done
 if [ ${#relock_bands[@]} -gt 0 ]; then
+  levels=$("$measure" bench-levels --vdd $vdd --vmid "$(figure_of vmid < "$params")")
   : > "$dir/oscillator_reach_relock.txt"
-  oscillator_reach "$dir/oscillator_reach_relock.txt" "${relock_bands[@]}"
+  oscillator_reach "$dir/oscillator_reach_relock.txt" "${relock_bands[@]}" || exit 1
   {
     echo
     echo "# oscillator test circuit beyond the control range, bands of the relock points"

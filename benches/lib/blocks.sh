@@ -159,12 +159,13 @@ oscillator_table() {  # table [band]
 # from the top of the range up to vdd, in a table of their own, so that no
 # figure of the lock window takes them.
 oscillator_reach() {  # table band...
-  local table=$1 band vc points=$dir/reach_points.txt
+  local table=$1 band vc points=$dir/reach_points.txt reach
   shift
+  reach=$(level_of reach_vctrl_v) || return 1
   touch "$table"
   : > "$points"
   for band in "$@"; do
-    for vc in $(level_of reach_vctrl_v); do
+    for vc in $reach; do
       [ -n "$(table_row "$table" $band $vc)" ] || echo "$band $vc" >> "$points"
     done
   done

@@ -10,16 +10,16 @@ gamlock is a 6.4 GHz integer-N LC PLL on IHP SG13G2 that clocks the sampler of a
                      div64 <- tspc2 <- tspc2 <- tspc2 <- tspc2 <- c2s <- cmldiv_b <- cmldiv_a <-+  (coil outside)
                                         (div_release)                                          +-> outbuf -> clk_out_p/n
  bias (V/R referenced) and varbias feed every block; the logic drives band, icp_trim, pump_en,
- pfd_rst, preset, vco_en and div_release through kit buffers, and counts div64 against clk_logic
+ pfd_rst, preset, vco_en, tail_bypass and div_release through kit buffers, and counts div64 against clk_logic
 ```
 
 ## Design
 
-The oscillator is a class-B cross-coupled NMOS pair with a tail mirror, MOS varactors of sg13_lv_nmos (rfmode=1) in three groups, and a 4-bit binary cap_cmim bank, the one drawn block (see Capacitor bank under Results). The coil is a pi model with Q = 10 at 6.4 GHz (`benches/lib/coil.sp`), kept outside every block. The tank's fixed capacitance came from a sweep at 6.4 GHz that trades FoM against FoM_T (`make tank-sweep`, recorded in [doc/tank_sweep.md](doc/tank_sweep.md)). The varactor groups are biased at vdd/2, 0.7·vdd and vdd, which spreads their turnovers over the control range, so the local gain dF/dV stays inside the loop-gain window at every lock point. The tail mirror has a ratio of 10 and a 300 kΩ, 9.6 pF filter with its pole near 45 kHz, and a bypass switch shorts the filter resistor for the first 0.22 µs after vco_en so that the tail current settles inside the restart time.
+The oscillator is a class-B cross-coupled NMOS pair with a tail mirror, MOS varactors of sg13_lv_nmos (rfmode=1) in three groups, and a 4-bit binary cap_cmim bank, the one drawn block (see Capacitor bank under Results). The coil is a pi model with Q = 10 at 6.4 GHz (`benches/lib/coil.sp`), kept outside every block. The tank's fixed capacitance came from a sweep at 6.4 GHz that trades FoM against FoM_T (`make tank-sweep`, recorded in [doc/tank_sweep.md](doc/tank_sweep.md)). The varactor groups are biased at vdd/2, 0.7·vdd and vdd, which spreads their turnovers over the control range, so the local gain dF/dV stays inside the loop-gain window at every lock point. The tail mirror has a ratio of 10 and a 300 kΩ, 9.6 pF filter with its pole near 45 kHz, and a bypass switch, driven by the logic's tail_bypass output, shorts the filter resistor through standby and the 0.3 µs restart, so the tail current settles inside the restart time and every standby, short or long, ends with the same restart.
 
 The divider is two CML /2 stages, a CML-to-CMOS converter and three TSPC /2 stages. The phase detector is a tristate PFD of the project's own dynamic latches. When both are set, one common turn-off node switches both pump switches off through one own NOR2 driver each, and only then clears the latches, so the latches' reset time stays out of the pulses. The pump steers its currents between vctrl and a dump node held by a buffer at vctrl, and a full-size replica amplifier sets the up current equal to the down current at the present vctrl. Each dump switch closes before its output switch opens and opens after it closes, so a source always has a path. The filter is R1 = 8.8 kΩ, C1 = 24 pF and C2 = 1.2 pF of rppd and cap_cmim, and the preset ties both vctrl and C1's node to vmid through their own switches. The bias holds half of vdd across an rppd resistor of R1's width, so Icp·R1 is a resistor ratio times vdd.
 
-The logic runs on clk_logic (the reference halved, 100 MHz). After reset it starts the oscillator, runs a binary band search from the MSB with vctrl preset to vmid, counts the neighbour across the last decision and keeps the nearer band, then releases the pump and watches the lock. A 128-cycle count of the binary steps resolves 50 MHz, more than a band step, so when the neighbour's 256-cycle count falls on the same side of the target as the last band, the search counts one band further until the pair straddles the target. A loss of lock retries the band once and then searches once more before cal_fail is set. An end band (0 or 15) fails at once only after a fresh search at the present reference has chosen it. Standby holds the band code, tristates the pump, holds the detector and dividers in reset and turns the oscillator off. On exit the detector leaves reset one logic cycle before the dividers and the pump are released together, so the first detector cycle starts from a reference edge.
+The logic runs on clk_logic (the reference halved, 100 MHz). After reset it starts the oscillator, runs a binary band search from the MSB with vctrl preset to vmid, counts the neighbour across the last decision and keeps the nearer band, then releases the pump and watches the lock. A 128-cycle count of the binary steps resolves 50 MHz, more than a band step, so when the neighbour's 256-cycle count falls on the same side of the target as the last band, the search counts one band further until the pair straddles the target. A loss of lock retries the band once and then searches once more before cal_fail is set. An end band (0 or 15) fails at once only after a fresh search at the present reference has chosen it. Standby holds the band code, tristates the pump, holds the detector and dividers in reset and turns the oscillator off. tail_bypass is high in off, start-up, standby and restart. On exit the detector, the dividers and the pump are released on one logic edge, and two kit flip-flops pass the detector reset and the divider release on at the next rising reference edge. div8 is armed by a clock-high phase and div16 and fdiv reset high, so the first feedback edge falls one reference period after that edge and the first comparison pairs it with a reference edge within ±0.5 ns at every corner (note on release timing after standby).
 
 ### Logic ports
 
@@ -32,7 +32,7 @@ The logic runs on clk_logic (the reference halved, 100 MHz). After reset it star
 | reg_rdata[7:0] | out | register read, combinational from reg_addr |
 | band[3:0] | out | bank code, higher code is lower frequency |
 | icp_trim[2:0] | out | pump current, 0.6 to 1.6 of nominal |
-| pump_en, pfd_rst, preset, vco_en, div_release | out | loop controls |
+| pump_en, pfd_rst, preset, vco_en, tail_bypass, div_release | out | loop controls |
 | lock, cal_fail | out | status |
 
 ### Registers
