@@ -288,9 +288,13 @@ Model and drawn bank
      - medium
      - The bypass is driven by the logic for the whole restart, and the tail
        filter is in a defined state in standby.
-     - Not built yet: the standby path, its transistor run of a 0.25 µs
-       standby at ff_cold and the logic and model cases stand in the pending
-       list (standby, relock).
+     - The logic's tail_bypass closes the bypass in off, start-up, standby
+       and restart, and the one-shot is gone. The model bench's restart decks
+       after 0.25 µs and 100 µs of standby at every corner, and its
+       relock_us and relock_short_us. logiccheck cases standby_short_* and
+       standby_long_* relock within 2 µs without a loss of lock, a search
+       or a preset. The transistor exit after 0.25 µs at ff_cold is not
+       built yet (pending list, standby_exits).
    * - 21
      - The model releases the dividers at the reference edge, so its first
        feedback edge comes 0.655 ns late where the transistors take 1.0 to
@@ -299,9 +303,12 @@ Model and drawn bank
      - The model takes the delay from the reference edge to the first
        feedback edge, the restart time and the leakage on vctrl from short
        transistor decks at the corner.
-     - Not built yet: the three decks and relock_us stand in the pending
-       list (model_inputs, relock). leak_a has left the parameter file, and
-       restart_s feeds no printed figure until then.
+     - The model bench measures the release error over the 1.6 GHz phase
+       (release deck), the restart offset after a short and a long standby
+       and the leakage on vctrl from 0 to vdd at every corner, and prints
+       them beside relock_us. restart_s, leak_a and release_latency_s are no
+       longer read (unit tests of the model's release, restart and leakage
+       in test_model_relock).
    * - 22
      - CI took 45 to 55 minutes on 8 cores and about 350 core-minutes, so a
        2-core machine could not land within 120 minutes.
@@ -361,10 +368,12 @@ kit's typical and slow Liberty tables.
        defined state. The model takes the oscillator's frequency offset
        against time after vco_en from transistor restart decks after a
        short and a long standby.
-     - Not built yet: standby, relock and model_inputs stand in the pending
-       list. The tests will be the restart decks at each corner, the model's
-       relock_us and relock_short_us, and a recorded transistor exit at
-       ff_cold after 0.25 µs.
+     - logic_tb checks tail_bypass against the state in every cycle, and
+       logiccheck checks it over every case. The restart decks at each
+       corner feed the model, which picks the set nearest the time vco_en
+       was low, and the model bench prints relock_us and relock_short_us.
+       The recorded transistor exit at ff_cold is not built yet (pending
+       list, standby_exits).
    * - 26
      - The first feedback edge after release comes 1.0 to 1.6 ns after its
        reference edge, about 2 ns at slow with the logic's clock tree. A
@@ -376,10 +385,13 @@ kit's typical and slow Liberty tables.
        reference edge with the first feedback edge within ±0.5 ns at every
        corner. The whole path is measured, not summed, and the model's
        tables reach from 0 to vdd.
-     - Not built yet: release_latency and relock stand in the pending list.
-       The test will be the model bench's measured release error and
-       relock_us at the highest and lowest lock vctrl at every corner,
-       beside recorded transistor exits.
+     - logic_tb checks that pfd_rst, div_release and pump_en change on one
+       edge. The model bench's release deck prints release_error_min_ps and
+       release_error_max_ps at every corner, and relock_us and
+       relock_short_us at the highest and lowest lock vctrl at both ends of
+       that error, with the pump, leakage and the lock bands' oscillator
+       rows reaching from 0 to vdd. The recorded transistor exits are not
+       built yet (pending list, standby_exits).
    * - 27
      - Drivers of ten times the kit cell's W·L on the kit flip-flops'
        outputs add 70 to 110 ps and a σ of 4 to 9 ps on the down path, and

@@ -233,7 +233,9 @@ double ModelParams::Curve::derivative(double at) const {
 // OSCILLATOR
 const ModelParams::Curve& ModelParams::curve_at(int band, double vctrl) const {
   const Curve& inside = inside_[band];
-  if (!inside.x.empty() && vctrl >= inside.x.front() && vctrl <= inside.x.back()) return inside;
+  // A grid point at the range's end can land a rounding error beyond it
+  const double edge = 1e-9;
+  if (!inside.x.empty() && vctrl >= inside.x.front() - edge && vctrl <= inside.x.back() + edge) return inside;
   return bands_[band];
 }
 

@@ -94,7 +94,7 @@ int main() {
     const std::string range = "vctrl_low = 0.3\nvctrl_high = 0.9\n";
     const ModelParams inside = from_text(pump + range + straight_bands());
     const ModelParams reached = from_text(pump + range + straight_bands() + "osc 4 0 6.39e9\nosc 4 1.2 6.65e9\n");
-    for (double vctrl : {0.3, 0.31, 0.6, 0.89, 0.9}) {
+    for (double vctrl : {0.3, 0.31, 0.6, 0.89, 0.9, 0.3 + 0.6 * 599.0 / 599.0, 0.9 + 1e-12}) {
       CHECK_NEAR(reached.gain(4, vctrl), inside.gain(4, vctrl), 1.0);
       CHECK_NEAR(reached.frequency(4, vctrl), inside.frequency(4, vctrl), 1.0);
     }
