@@ -166,6 +166,8 @@ Two clean-clone runs of the design with the detector of own latches and drivers,
 | 8 cores | 8efecc6 | 8 | 10.8 minutes | 60.6; 60.6 | 0 |
 | 2 cores | 3c7e384, the same design with documents changed | 0 and 1 (taskset) | 31.5 minutes | 62.4; 62.4 | 0 |
 | 8 cores | a1bd239, the same design with documents and make help changed | 8 | 12.9 minutes | 71.5; 71.5 | 0 |
+| 8 cores | 405fb02, the standby and relock design | 8 | 17.7 minutes | 107.2 | 2 (only the stale pending row of relock, which was met) |
+| 8 cores | 0813027, the same with the curve fix and the pending list | 8 | 17.6 minutes | 107.6 | 0, SIGNOFF PASS |
 
 All three printed the same values.csv, and all ended SIGNOFF PASS for the bank and SIGNOFF OPEN for gamlock, with relock the one open row. The HOME of the first two was one folder that an earlier clean-clone run of the day had started empty, and it held only KLayout's settings and Yosys's command history from that run; the third had a new empty folder. The third run's 18% more CPU than the first, on the same design, is the spread of this machine's counters with its load (section CPU on this machine).
 
