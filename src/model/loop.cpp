@@ -133,8 +133,12 @@ bool Loop::oscillating() const { return controls_.vco_en && time_ >= oscillator_
 
 double Loop::restart_offset(double at) const { return restart_ ? restart_->offset_at(at - vco_rose_at_) : 0.0; }
 
+double Loop::tank_frequency(double vctrl, double at) const {
+  return params_.frequency(controls_.band, vctrl) + restart_offset(at);
+}
+
 double Loop::frequency() const {
-  return oscillating() ? params_.frequency(controls_.band, filter_state_.vctrl) + restart_offset(time_) : 0.0;
+  return oscillating() ? tank_frequency(filter_state_.vctrl, time_) : 0.0;
 }
 
 // PUMP AND FILTER
@@ -156,7 +160,7 @@ double Loop::phase_integral(const FilterState& start, double current, double spa
   const double weights[3] = {weight_outer, weight_middle, weight_outer};
   for (int i = 0; i < 3; ++i) {
     const FilterState at = filter_.evolve(start, current, controls_.preset, points[i] * span);
-    sum += weights[i] * (params_.frequency(controls_.band, at.vctrl) + restart_offset(time_ + points[i] * span));
+    sum += weights[i] * tank_frequency(at.vctrl, time_ + points[i] * span);
   }
   return sum * span;
 }
@@ -168,7 +172,7 @@ void Loop::integrate(double until, bool& crossed) {
   while (time_ < until) {
     const double span = std::min(longest_piece, until - time_);
     const double current = pump_current(filter_state_.vctrl);
-    leak_now_ = params_.leakage(filter_state_.vctrl);
+    const double leak = params_.leakage(filter_state_.vctrl);
     const bool counting = oscillating() && divider_running_;
     double step = span;
     if (counting) {
@@ -179,8 +183,7 @@ void Loop::integrate(double until, bool& crossed) {
         for (int i = 0; i < 6; ++i) {
           const double error = phase_integral(filter_state_, current, guess) - cycles_to_edge_;
           const double rate =
-              params_.frequency(controls_.band, filter_.evolve(filter_state_, current, controls_.preset, guess).vctrl) +
-              restart_offset(time_ + guess);
+              tank_frequency(filter_.evolve(filter_state_, current, controls_.preset, guess).vctrl, time_ + guess);
           guess = std::clamp(guess - error / rate, 0.0, span);
         }
         step = guess;
@@ -191,7 +194,7 @@ void Loop::integrate(double until, bool& crossed) {
       }
     }
     filter_state_ = filter_.evolve(filter_state_, current, controls_.preset, step);
-    charge_ += (current + leak_now_) * step;
+    charge_ += (current + leak) * step;
     time_ += step;
     if (crossed) return;
   }
@@ -274,7 +277,8 @@ void Loop::switch_update() {
 // EVENTS
 Event Loop::advance(double limit) {
   for (int guard = 0; guard < 1000000; ++guard) {
-    double next = std::min({limit, next_reference_, up_set_at_, down_set_at_, reset_at_, up_switch_.on_at, up_switch_.off_at, down_switch_.on_at, down_switch_.off_at});
+    double next = std::min({limit, next_reference_, up_set_at_, down_set_at_, reset_at_, up_switch_.on_at,
+                            up_switch_.off_at, down_switch_.on_at, down_switch_.off_at});
     if (controls_.vco_en && oscillator_on_at_ > time_) next = std::min(next, oscillator_on_at_);
     for (double edge : fdiv_pending_) next = std::min(next, edge);
     next = std::max(next, time_);

@@ -77,6 +77,7 @@ class Loop {
 
   double pump_current(double vctrl) const;
   double restart_offset(double at) const;
+  double tank_frequency(double vctrl, double at) const;  // table and restart offset, Hz
   double phase_integral(const FilterState& start, double current, double span) const;
   void integrate(double until, bool& crossed);
   void reference_edge();
@@ -145,5 +146,4 @@ class Loop {
   std::vector<PhaseSample> phase_errors_;
   std::vector<PumpPulse> pulses_;
   double charge_ = 0.0;  // pump charge since the last cycle's switches opened
-  double leak_now_ = 0.0;
 };
