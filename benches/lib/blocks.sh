@@ -1009,7 +1009,6 @@ measure_blocks() {
     echo "pfd_centroid_s = $pfd_centroid"
     echo "pfd_moment_cs = $pfd_moment"
     echo "divider_delay_s = $divider_delay"
-    echo "release_latency_s = $(figure_of release_latency_s <<< "$divider")"
     [ -z "$search_target" ] || echo "search_band = $lock_band"
     echo
     echo "# oscillator test circuit, frequency once the amplitude has settled"
