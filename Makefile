@@ -11,7 +11,7 @@ LOCKED_CORNERS := tt ss_hot ff_cold
 # COMMAND LINE
 # Make ignores a variable that nothing reads, so an unknown name on the command
 # line (corner=ss_hot) stops here instead of running at the defaults.
-KNOWN_VARIABLES := CORNER SEEDS SETTLE_TIME TRANSISTOR_SERIES PYTHON_EXE FLOW_HOME PDK_ROOT
+KNOWN_VARIABLES := CORNER SEEDS SETTLE_TIME STANDBY_TIME TRANSISTOR_SERIES PYTHON_EXE FLOW_HOME PDK_ROOT
 given := $(foreach name,$(.VARIABLES),$(if $(filter command line,$(origin $(name))),$(name)))
 unknown := $(firstword $(filter-out $(KNOWN_VARIABLES),$(given)))
 ifneq ($(unknown),)
@@ -22,12 +22,12 @@ endif
 # CORNER
 # Checked while the Makefile is read, so that a wrong corner stops before the
 # build and the extraction. header.sh prints what it refused and why.
-ifneq ($(filter loop loop-transistor blocks pfd-seeds pfd-paths,$(MAKECMDGOALS)),)
+ifneq ($(filter loop loop-transistor standby-exit blocks pfd-seeds pfd-paths,$(MAKECMDGOALS)),)
 ifneq ($(shell benches/lib/header.sh '$(CORNER)' > /dev/null && echo known),known)
 $(error stopped before the build: benches/lib/header.sh refused corner '$(CORNER)')
 endif
 endif
-ifneq ($(filter loop loop-transistor pfd-seeds pfd-paths,$(MAKECMDGOALS)),)
+ifneq ($(filter loop loop-transistor standby-exit pfd-seeds pfd-paths,$(MAKECMDGOALS)),)
 ifeq ($(filter $(CORNER),$(LOCKED_CORNERS)),)
 $(error the loop and the seed runs run at tt, ss_hot or ff_cold, not at '$(CORNER)'; the crossings are for make blocks)
 endif
@@ -38,7 +38,7 @@ $(error make loop-behavioural runs at tt only, not at '$(CORNER)')
 endif
 endif
 
-.PHONY: all help setup build layout extract test check loop loop-transistor loop-behavioural blocks flow signoff tank-sweep bank-plot clean
+.PHONY: all help setup build layout extract test check loop loop-transistor standby-exit loop-behavioural blocks flow signoff tank-sweep bank-plot clean
 
 all: build
 
@@ -53,6 +53,7 @@ help:
 	  'make signoff' 'every signoff configuration' 'most of make check' \
 	  'make loop' 'the loop bench at CORNER (tt, ss_hot, ff_cold)' 'about 7 minutes a corner once built' \
 	  'make loop-transistor' 'the whole transistor loop for 600 ns at CORNER' 'about an hour a corner' \
+	  'make standby-exit' 'the whole transistor loop out of STANDBY_TIME of standby' 'about 1.5 hours' \
 	  'make loop-behavioural' 'the settling run of the loop bench alone, at tt' 'not recorded' \
 	  'make blocks' 'every block testbench at CORNER or a crossing' 'not recorded' \
 	  'make pfd-seeds' 'the pfd_cp bench over SEEDS mismatch seeds at CORNER' 'about 3 to 5 minutes for 30 seeds' \
@@ -100,6 +101,12 @@ loop: build extract
 # can hold (CORNER=tt, ss_hot or ff_cold; SETTLE_TIME in seconds, 600e-9)
 loop-transistor: build extract
 	benches/command.sh benches/loop_transistor.sh $(CORNER)
+
+# The whole transistor loop leaving standby at the corner's highest lock
+# vctrl, for 2 us after the exit, with the model's relock beside it
+# (CORNER=tt, ss_hot or ff_cold; STANDBY_TIME in seconds, 100e-6)
+standby-exit: build extract
+	benches/command.sh benches/standby_exit.sh $(CORNER)
 
 # The loop bench's settling run on its own at tt, with the behavioural
 # oscillator on the model's curve (TRANSISTOR_SERIES to compare)

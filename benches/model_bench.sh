@@ -67,28 +67,12 @@ done
 # From the logic leaving STANDBY until the phase error stays within 10 ps, the
 # slowest of each corner's highest and lowest lock vctrl at both ends of the
 # measured release error, after 100 us and after 0.25 us of standby. The lock
-# points are where the logic's own search leaves the loop over 6.24 to 6.56 GHz.
-"$model" relock-points "$params" > "$dir/relock_points.txt"
+# points are where the logic's own search leaves the loop over 6.24 to 6.56 GHz,
+# and the bands of the two points get oscillator rows from 0 to vdd.
+relock_reach_rows "$params" "$dir/relock_points.txt"
 for name in high_band high_vctrl high_ref_hz low_band low_vctrl low_ref_hz; do
   echo "lock_point_$name = $(figure_of $name < "$dir/relock_points.txt")"
 done
-
-# The bands of the two points get oscillator rows from 0 to vdd, where the
-# blocks gave the lock band its own.
-relock_bands=()
-for band in $(figure_of high_band < "$dir/relock_points.txt") $(figure_of low_band < "$dir/relock_points.txt"); do
-  [ "$band" = "$lock_band" ] || [[ " ${relock_bands[*]} " == *" $band "* ]] || relock_bands+=($band)
-done
-if [ ${#relock_bands[@]} -gt 0 ]; then
-  levels=$("$measure" bench-levels --vdd $vdd --vmid "$(figure_of vmid < "$params")")
-  : > "$dir/oscillator_reach_relock.txt"
-  oscillator_reach "$dir/oscillator_reach_relock.txt" "${relock_bands[@]}" || exit 1
-  {
-    echo
-    echo "# oscillator test circuit beyond the control range, bands of the relock points"
-    "$measure" oscillator-rows "$dir/oscillator_reach_relock.txt"
-  } >> "$params"
-fi
 relocked=0
 for run in long:100e-6 short:0.25e-6; do
   status=0

@@ -1118,3 +1118,26 @@ measure_blocks() {
     "$measure" leak-rows "$dir/leak.log" --vdd $vdd || return 1
   } >> "$params"
 }
+
+# RELOCK POINTS
+# The lock points of the highest and lowest vctrl, where the logic's own
+# search leaves the loop over 6.24 to 6.56 GHz, into points_file; their bands
+# get oscillator rows from 0 to vdd, where measure_blocks gave the lock band its
+# own. Run after measure_blocks on its parameter file.
+relock_reach_rows() {  # params points_file
+  local params=$1 points=$2 band levels
+  local -a bands=()
+  "${model:-$root/build/bin/pllmodel}" relock-points "$params" > "$points" || return 1
+  for band in $(figure_of high_band < "$points") $(figure_of low_band < "$points"); do
+    [ "$band" = "$lock_band" ] || [[ " ${bands[*]} " == *" $band "* ]] || bands+=($band)
+  done
+  [ ${#bands[@]} -gt 0 ] || return 0
+  levels=$("$measure" bench-levels --vdd $vdd --vmid "$(figure_of vmid < "$params")")
+  : > "$dir/oscillator_reach_relock.txt"
+  oscillator_reach "$dir/oscillator_reach_relock.txt" "${bands[@]}" || return 1
+  {
+    echo
+    echo "# oscillator test circuit beyond the control range, bands of the relock points"
+    "$measure" oscillator-rows "$dir/oscillator_reach_relock.txt"
+  } >> "$params"
+}

@@ -17,14 +17,15 @@ measure_into() {  # array subcommand [arguments ...]
 }
 
 # PROGRESS
-# A line a stage, with the bench's minutes so far and the stage's projection
-# where a slice gives one, in progress.txt and on standard error.
+# A line a stage, with the bench's name (bench_name, loop unless set), its
+# minutes so far and the stage's projection where a slice gives one, in
+# progress.txt and on standard error.
 minutes_of() {  # seconds
   "$measure" elapsed --seconds $1 | figure_of minutes
 }
 progress() {  # stage [projected_minutes]
   local line
-  line=$(printf 'loop %s %6.1f min  %s' "${corner:-}" "$(minutes_of $SECONDS)" "$1")
+  line=$(printf '%s %s %6.1f min  %s' "${bench_name:-loop}" "${corner:-}" "$(minutes_of $SECONDS)" "$1")
   [ -z "${2:-}" ] || line="$line (projected $2 min)"
   echo "$line" >> "$dir/progress.txt"
   echo "$line" >&2

@@ -6,6 +6,7 @@
 #include "frequency.hpp"
 #include "input_error.hpp"
 #include "parse.hpp"
+#include "phase.hpp"
 
 namespace {
 
@@ -31,6 +32,44 @@ ControlTimes exit_times(double lead, double hold, double past) {
 ControlTimes entry_times(double running, double standby) {
   if (!(running > 0.0 && standby > 0.0)) throw InputError("the running and standby times must be positive");
   return {running, running, running + standby};
+}
+
+// WHOLE-LOOP EXIT
+ExitTimes loop_exit_times(double ref_hz, double ref_delay, double lead, int restart_cycles, double after) {
+  if (!(ref_hz > 0.0 && ref_delay >= 0.0 && lead > 0.0 && after > 0.0 && restart_cycles > 0))
+    throw InputError("the reference, lead, restart cycles and run after the exit must be positive");
+  const double cycle = 2.0 / ref_hz;
+  if (lead >= 1.0 / ref_hz) throw InputError("the lead must fall inside one reference period");
+  const double vco_en = ref_delay + lead;
+  const double tail_bypass = vco_en + restart_cycles * cycle;
+  return {vco_en, tail_bypass, tail_bypass + cycle, vco_en + after + 4.0 / ref_hz};
+}
+
+ExitFigures exit_figures(const Waveform& waveform, const std::string& tank, const std::string& reference,
+                         const std::string& feedback, const ExitSettings& settings) {
+  if (!(settings.window > 0.0 && settings.table_hz > 0.0 && settings.band > 0.0 && settings.last > 0))
+    throw InputError("the window, table frequency, band and cycle count must be positive");
+  if (!(settings.vco_en + settings.window <= settings.release && settings.release < settings.vco_en + settings.after))
+    throw InputError("the release must fall a window after vco_en and before the run's end");
+  const auto& time = waveform.time();
+  if (time.back() < settings.vco_en + settings.after)
+    throw InputError("the run stops " + printed("%.6g", time.back()) + " s, before the exit's end");
+  ExitFigures figures{};
+  figures.restart_frequency =
+      window_frequency(waveform, waveform.signal(tank), settings.release - settings.window, settings.release);
+  figures.restart_offset = figures.restart_frequency - settings.table_hz;
+
+  const double to = settings.vco_en + settings.after;
+  const auto pairs = pair_edges(
+      smooth_crossings(time, waveform.signal(reference), settings.level, Edge::rising, settings.release, to),
+      smooth_crossings(time, waveform.signal(feedback), settings.level, Edge::rising, settings.release, to));
+  const auto summary = summarize_phase(pairs, settings.last, settings.band);
+  figures.cycles = summary.cycles;
+  figures.first_error = summary.first_error;
+  figures.final_error = summary.final_error;
+  figures.mean_error = summary.mean_error;
+  if (summary.settled_at) figures.relock = *summary.settled_at - settings.vco_en;
+  return figures;
 }
 
 // FREQUENCY AFTER VCO_EN

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -56,6 +57,50 @@ struct RestartFigures {
 
 RestartFigures restart_figures(const Waveform& waveform, const std::string& tank, const std::string& vco_en,
                                const std::string& tail_bypass, const RestartSettings& settings);
+
+// WHOLE-LOOP EXIT
+// The logic's edges out of STANDBY in a whole-loop deck, on its clock of half
+// the reference: vco_en rises lead after the reference edge at ref_delay
+// (RESTART), tail_bypass falls restart_cycles logic cycles later (ARM), and the
+// release comes one cycle after that (ACQUIRE). The deck stops four reference
+// periods past after_s beyond vco_en.
+struct ExitTimes {
+  double vco_en;       // s
+  double tail_bypass;  // s
+  double release;      // s
+  double stop;         // s
+};
+
+ExitTimes loop_exit_times(double ref_hz, double ref_delay, double lead, int restart_cycles, double after);
+
+// The restart's frequency is the tank's over the window that ends at the
+// release, and its offset is that less the oscillator table's frequency at the
+// held vctrl. The detector's edge pairs run from the release until after_s
+// beyond vco_en; relock is the time from vco_en to the reference edge from
+// which every error stays within band of the mean of the last cycles.
+struct ExitSettings {
+  double vco_en;            // s
+  double release;           // s
+  double after;             // s
+  double table_hz;          // Hz
+  double level;             // V, threshold of the detector's inputs
+  double window = 5e-9;     // s
+  double band = 10e-12;     // s
+  int last = 20;
+};
+
+struct ExitFigures {
+  double restart_frequency;     // Hz
+  double restart_offset;        // Hz
+  int cycles;
+  double first_error;           // s, feedback late when positive
+  double final_error;           // s
+  double mean_error;            // s, over the last cycles
+  std::optional<double> relock; // s after vco_en, empty if never within band
+};
+
+ExitFigures exit_figures(const Waveform& waveform, const std::string& tank, const std::string& reference,
+                         const std::string& feedback, const ExitSettings& settings);
 
 // LEAKAGE
 // "leak_source VCTRL_V I_A" lines of the leakage deck's log, the current of

@@ -131,6 +131,8 @@ const char* const usage =
     "       pllmeasure standby-times --running S --standby S\n"
     "       pllmeasure restart-offsets FILE --level V --standby S [--window S] [--reference S] [--table-hz HZ]\n"
     "       pllmeasure leak-rows LOG --vdd V\n"
+    "       pllmeasure exit-times --ref-hz HZ --ref-delay S --lead S --restart-cycles N --after S\n"
+    "       pllmeasure exit-figures FILE --level V --vco-en S --release S --after S --table-hz HZ [--window S]\n"
     "SIGNAL is a wrdata column (v(out)) or a difference of two (v(outp)-v(outn)).\n"
     "Exit status: 0 measured, 2 bad input, 3 phase measured but never settled, 1 internal failure.\n";
 
@@ -1421,6 +1423,50 @@ int restart_offsets_command(int argc, char** argv) {
   return 0;
 }
 
+int exit_times_command(int argc, char** argv) {
+  const auto arguments = parse_arguments(argc, argv, 0, {"ref-hz", "ref-delay", "lead", "restart-cycles", "after"});
+  if (!arguments.has("restart-cycles")) throw InputError("--restart-cycles is required");
+  const auto times = loop_exit_times(arguments.required("ref-hz"), arguments.required("ref-delay"),
+                                     arguments.required("lead"),
+                                     parse_count(arguments.options.at("restart-cycles"), "--restart-cycles"),
+                                     arguments.required("after"));
+  print_as("vco_en_s", "%.6g", times.vco_en);
+  print_as("tail_bypass_s", "%.6g", times.tail_bypass);
+  print_as("release_s", "%.6g", times.release);
+  print_as("stop_s", "%.6g", times.stop);
+  return 0;
+}
+
+// The tank is vdiff and the detector's inputs v(fref) and v(fdiv), as the
+// whole-loop decks write them.
+int exit_figures_command(int argc, char** argv) {
+  const auto arguments =
+      parse_arguments(argc, argv, 1, {"level", "vco-en", "release", "after", "table-hz", "window"});
+  ExitSettings settings{arguments.required("vco-en"), arguments.required("release"), arguments.required("after"),
+                        arguments.positive("table-hz"), arguments.positive("level")};
+  settings.window = arguments.number("window", settings.window);
+  const auto& path = arguments.positional[0];
+  ExitFigures figures;
+  try {
+    figures = exit_figures(read_wrdata(path), "vdiff", "v(fref)", "v(fdiv)", settings);
+  } catch (const InputError& error) {
+    throw InputError(std::string(error.what()) + " in " + path);
+  }
+  print_as("restart_hz", "%.6e", figures.restart_frequency);
+  print_as("restart_offset_mhz", "%.4f", figures.restart_offset * 1e-6);
+  print("cycles", figures.cycles);
+  print("first_error_ps", figures.first_error * 1e12);
+  print("final_error_ps", figures.final_error * 1e12);
+  print("mean_error_ps", figures.mean_error * 1e12);
+  if (!figures.relock) {
+    std::fprintf(stderr, "pllmeasure exit-figures: the last error is more than %g ps from the mean, so it never "
+                 "settles\n", settings.band * 1e12);
+    return unsettled_status;
+  }
+  print("relock_us", *figures.relock * 1e6);
+  return 0;
+}
+
 int leak_rows_command(int argc, char** argv) {
   const auto arguments = parse_arguments(argc, argv, 1, {"vdd"});
   for (const auto& row : read_leak_rows(arguments.positional[0], arguments.positive("vdd")))
@@ -1524,6 +1570,8 @@ int main(int argc, char** argv) {
       {"standby-times", standby_times_command},
       {"restart-offsets", restart_offsets_command},
       {"leak-rows", leak_rows_command},
+      {"exit-times", exit_times_command},
+      {"exit-figures", exit_figures_command},
   };
   if (argc < 2 || !commands.count(argv[1])) {
     std::fputs(usage, stderr);

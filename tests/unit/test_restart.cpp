@@ -1,4 +1,7 @@
+#include <stdlib.h>
+
 #include <cmath>
+#include <cstdio>
 #include <functional>
 #include <string>
 #include <vector>
@@ -62,6 +65,47 @@ double printed_offset(const std::string& output, const std::string& start) {
   const auto at = output.find("\n" + start);
   if (at == std::string::npos) return std::nan("");
   return std::stod(output.substr(at + 1 + start.size()));
+}
+
+// A whole-loop exit at a 100 MHz reference, edges at 5 ns + 10 ns n, with
+// 100 ps ramps sampled every 10 ps: vco_en at 1 ns, the release at 51 ns, and
+// a 400 MHz tank that runs offset_hz above that until the release. The
+// feedback edge of the k-th pair after the release is error(k) late.
+Waveform loop_exit(double offset_hz, const std::function<double(int)>& error, double stop = 612e-9) {
+  const double step = 10e-12, f0 = 400e6;
+  auto square = [](double t, double edge) {
+    return 1.2 * std::min(1.0, std::max(0.0, (t - edge + 50e-12) / 100e-12)) *
+           std::min(1.0, std::max(0.0, (edge + 5e-9 + 50e-12 - t) / 100e-12));
+  };
+  Waveform waveform;
+  waveform.names = {"time", "vdiff", "v(fref)", "v(fdiv)"};
+  waveform.columns.resize(4);
+  double phase = 0.0;
+  for (int i = 0; i * step <= stop; ++i) {
+    const double t = i * step;
+    phase += 2 * pi * (f0 + (t < 51e-9 ? offset_hz : 0.0)) * step;
+    const int n = static_cast<int>(std::floor((t - 5e-9 + 2.5e-9) / 10e-9));
+    const double edge = 5e-9 + 10e-9 * n;
+    const int k = n - 5;
+    waveform.columns[0].push_back(t);
+    waveform.columns[1].push_back(0.5 * std::sin(phase));
+    waveform.columns[2].push_back(n >= 0 ? square(t, edge) : 0.0);
+    waveform.columns[3].push_back(k >= 0 ? square(t, edge + error(k)) : 1.2);
+  }
+  return waveform;
+}
+
+// 200 ps late at the first pair, 20 ps less each cycle, then 3 ps from the
+// tenth pair on, so that the ninth (20 ps) is the last outside 10 ps of the mean.
+double closing(int k) { return std::max(3e-12, 200e-12 - 20e-12 * k); }
+
+void write_waveform(const std::string& path, const Waveform& waveform) {
+  std::FILE* file = std::fopen(path.c_str(), "w");
+  std::fprintf(file, "time vdiff v(fref) v(fdiv)\n");
+  for (std::size_t i = 0; i < waveform.time().size(); ++i)
+    std::fprintf(file, "%.6e %.6e %.6e %.6e\n", waveform.columns[0][i], waveform.columns[1][i],
+                 waveform.columns[2][i], waveform.columns[3][i]);
+  std::fclose(file);
 }
 
 }  // namespace
@@ -191,5 +235,79 @@ int main() {
   CHECK(rows.output.find("leak 0 -2.0000e-10\n") == 0);
   CHECK(rows.output.find("\nleak 0.6 5.0000e-10\n") != std::string::npos);
   CHECK(pllmeasure("leak-rows " + quoted("leak_garbled.log") + " --vdd 1.2").status == 2);
+  // WHOLE-LOOP EXIT TIMES
+  // 30 logic cycles of 10 ns at 200 MHz from vco_en to ARM, one more to ACQUIRE
+  const auto loop_exit_edges = loop_exit_times(200e6, 1e-9, 1e-9, 30, 2e-6);
+  CHECK_NEAR(loop_exit_edges.vco_en, 2e-9, 1e-18);
+  CHECK_NEAR(loop_exit_edges.tail_bypass, 302e-9, 1e-18);
+  CHECK_NEAR(loop_exit_edges.release, 312e-9, 1e-18);
+  CHECK_NEAR(loop_exit_edges.stop, 2.022e-6, 1e-15);
+  CHECK_NEAR(loop_exit_times(100e6, 1e-9, 1e-9, 30, 2e-6).tail_bypass, 602e-9, 1e-18);
+  CHECK_THROWS(loop_exit_times(200e6, 1e-9, 5e-9, 30, 2e-6));
+  CHECK_THROWS(loop_exit_times(200e6, 1e-9, 1e-9, 0, 2e-6));
+  CHECK_THROWS(loop_exit_times(0.0, 1e-9, 1e-9, 30, 2e-6));
+  CHECK(pllmeasure("exit-times --ref-hz 200e6 --ref-delay 1e-9 --lead 1e-9 --restart-cycles 30 --after 2e-6").output ==
+        "vco_en_s = 2e-09\ntail_bypass_s = 3.02e-07\nrelease_s = 3.12e-07\nstop_s = 2.022e-06\n");
+  CHECK(pllmeasure("exit-times --ref-hz 200e6 --ref-delay 1e-9 --lead 1e-9 --after 2e-6").status == 2);
+
+  // WHOLE-LOOP EXIT FIGURES
+  // The tenth pair after the release, at 155 ns, is where the error stays
+  // within 10 ps: 154 ns after vco_en.
+  const ExitSettings exit_settings{1e-9, 51e-9, 600e-9, 400e6, 0.6};
+  const auto closed = exit_figures(loop_exit(2e6, closing), "vdiff", "v(fref)", "v(fdiv)", exit_settings);
+  CHECK_NEAR(closed.restart_frequency, 402e6, 0.05e6);
+  CHECK_NEAR(closed.restart_offset, 2e6, 0.05e6);
+  CHECK_NEAR(closed.first_error, 200e-12, 0.5e-12);
+  CHECK_NEAR(closed.final_error, 3e-12, 0.5e-12);
+  CHECK_NEAR(closed.mean_error, 3e-12, 0.5e-12);
+  CHECK(closed.cycles == 55);
+  CHECK(closed.relock.has_value());
+  if (closed.relock) CHECK_NEAR(*closed.relock, 154e-9, 1e-12);
+
+  // Feedback early and the tank slow: every sign turns
+  const auto leading = exit_figures(loop_exit(-3e6, [](int k) { return -closing(k); }), "vdiff", "v(fref)", "v(fdiv)",
+                                  exit_settings);
+  CHECK_NEAR(leading.restart_offset, -3e6, 0.05e6);
+  CHECK_NEAR(leading.first_error, -200e-12, 0.5e-12);
+  CHECK_NEAR(leading.final_error, -3e-12, 0.5e-12);
+  CHECK(leading.relock.has_value());
+  if (leading.relock) CHECK_NEAR(*leading.relock, 154e-9, 1e-12);
+
+  // A ringing of +-30 ps to the end never settles
+  const auto ringing = exit_figures(loop_exit(0.0, [](int k) { return k % 2 ? 30e-12 : -30e-12; }), "vdiff",
+                                    "v(fref)", "v(fdiv)", exit_settings);
+  CHECK(!ringing.relock.has_value());
+
+  // Refused: a release inside the first window, a run that stops early, a
+  // missing column
+  ExitSettings too_soon = exit_settings;
+  too_soon.release = 4e-9;
+  CHECK_THROWS(exit_figures(loop_exit(2e6, closing), "vdiff", "v(fref)", "v(fdiv)", too_soon));
+  CHECK_THROWS(exit_figures(loop_exit(2e6, closing, 500e-9), "vdiff", "v(fref)", "v(fdiv)", exit_settings));
+  CHECK_THROWS(exit_figures(loop_exit(2e6, closing), "vdiff", "v(ref)", "v(fdiv)", exit_settings));
+
+  // COMMAND
+  char exit_folder[] = "/tmp/test_restart_XXXXXX";
+  CHECK(mkdtemp(exit_folder) != nullptr);
+  const std::string exit_wave = std::string(exit_folder) + "/exit.txt";
+  write_waveform(exit_wave, loop_exit(2e6, closing));
+  const std::string exit_options = " --level 0.6 --vco-en 1e-9 --release 51e-9 --after 600e-9 --table-hz 400e6";
+  const auto exit_run = pllmeasure("exit-figures " + exit_wave + exit_options);
+  CHECK(exit_run.status == 0);
+  CHECK_NEAR(figure(exit_run, "restart_offset_mhz"), 2.0, 0.05);
+  CHECK_NEAR(figure(exit_run, "first_error_ps"), 200.0, 0.5);
+  CHECK_NEAR(figure(exit_run, "final_error_ps"), 3.0, 0.5);
+  CHECK_NEAR(figure(exit_run, "relock_us"), 0.154, 1e-6);
+  const std::string ringing_wave = std::string(exit_folder) + "/ringing.txt";
+  write_waveform(ringing_wave, loop_exit(0.0, [](int k) { return k % 2 ? 30e-12 : -30e-12; }));
+  const auto ringing_run = pllmeasure("exit-figures " + ringing_wave + exit_options);
+  CHECK(ringing_run.status == 3);
+  CHECK(std::isnan(figure(ringing_run, "relock_us")));
+  CHECK_NEAR(figure(ringing_run, "final_error_ps"), -30.0, 0.5);
+  CHECK(pllmeasure("exit-figures " + quoted("restart_garbled.txt") + exit_options).status == 2);
+  CHECK(pllmeasure("exit-figures " + exit_wave + " --level 0.6 --vco-en 1e-9 --release 51e-9 --after 600e-9").status == 2);
+  std::remove(exit_wave.c_str());
+  std::remove(ringing_wave.c_str());
+  std::remove(exit_folder);
   return check::finish();
 }

@@ -262,6 +262,7 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 | `make check` | the tests: builds everything (the Verilated logic too), runs the unit tests, runs `signoff run` on every configuration in `signoff/`, and prints the open items (this is what `.ci/run` calls, which then prints the run's CPU); 10.8 minutes on 8 cores and 31.5 minutes on 2 (`taskset -c 0,1`), 60.6 and 62.4 core-minutes, in the clean-clone runs of 8efecc6 and 3c7e384 on this machine; earlier designs took 146 to 203.5 core-minutes on a machine about 2.4 times slower, where this one has not been run (pending list, ci_time) |
 | `make loop` | the loop bench at a corner (`CORNER`, default tt): band search, settling run, ten transistor cycles and the model comparison, with a line for each stage as it starts and a summary at the end. The files that the summary names are kept in `build/loop/CORNER/`, which a run at another corner leaves in place. An unknown variable or corner stops it before the build. About 7 minutes a corner once built (the loop bench took 6.2 to 6.4 minutes wall at each corner in the CI run of 8efecc6) |
 | `make loop-transistor` | the whole transistor loop settling from a 100 ps phase error for 600 ns (`CORNER`, `SETTLE_TIME`), about an hour a corner |
+| `make standby-exit` | the whole transistor loop out of standby (`CORNER`, `STANDBY_TIME` in seconds, 100e-6 unless given) at the corner's highest lock vctrl, from the model bench's block runs: it starts in standby with vctrl where the model holds it after the measured leakage and the tail filter where the oscillator test circuit leaves it after that standby, follows the sequencer's exit (vco_en, tail_bypass after 30 logic cycles, the release one cycle later) and runs 2 µs past vco_en. It prints the restart's frequency offset at the release against the oscillator table at the held vctrl, the phase error at the first detector comparison and at 2 µs, and the time from vco_en until the error stays within 10 ps, with the model's relock of the same point at both ends of the release error beside them. About 1.5 to 2 hours |
 | `make blocks` | every block's testbench at tt (`CORNER=ss_hot`, `ff_cold` or a crossing name of `benches/lib/header.sh` for the others) |
 | `make layout` | draws the capacitor bank into `build/gds/bank.gds` with `layout/bank.py` |
 | `make extract` | extracts the bank with `signoff extract` and writes the reduced netlist that the loop configuration simulates |
