@@ -46,7 +46,7 @@ ExitTimes loop_exit_times(double ref_hz, double ref_delay, double lead, int rest
 }
 
 ExitFigures exit_figures(const Waveform& waveform, const std::string& tank, const std::string& reference,
-                         const std::string& feedback, const ExitSettings& settings) {
+                         const std::string& feedback, const std::string& vctrl, const ExitSettings& settings) {
   if (!(settings.window > 0.0 && settings.table_hz > 0.0 && settings.band > 0.0 && settings.last > 0))
     throw InputError("the window, table frequency, band and cycle count must be positive");
   if (!(settings.vco_en + settings.window <= settings.release && settings.release < settings.vco_en + settings.after))
@@ -69,6 +69,22 @@ ExitFigures exit_figures(const Waveform& waveform, const std::string& tank, cons
   figures.final_error = summary.final_error;
   figures.mean_error = summary.mean_error;
   if (summary.settled_at) figures.relock = *summary.settled_at - settings.vco_en;
+
+  const auto control = waveform.signal(vctrl);
+  const double last_from = pairs[pairs.size() - settings.last].reference;
+  std::size_t held_at = 0;
+  while (held_at + 1 < time.size() && time[held_at + 1] <= settings.release) ++held_at;
+  figures.held_vctrl = control[held_at];
+  double sum = 0.0, span = 0.0;
+  for (std::size_t i = held_at; i + 1 < time.size() && time[i] < to; ++i) {
+    figures.excursion = std::max(figures.excursion, std::fabs(control[i] - figures.held_vctrl));
+    if (time[i] >= last_from) {
+      const double width = std::min(time[i + 1], to) - time[i];
+      sum += 0.5 * (control[i] + control[i + 1]) * width;
+      span += width;
+    }
+  }
+  figures.final_vctrl = sum / span;
   return figures;
 }
 

@@ -77,7 +77,10 @@ ExitTimes loop_exit_times(double ref_hz, double ref_delay, double lead, int rest
 // release, and its offset is that less the oscillator table's frequency at the
 // held vctrl. The detector's edge pairs run from the release until after_s
 // beyond vco_en; relock is the time from vco_en to the reference edge from
-// which every error stays within band of the mean of the last cycles.
+// which every error stays within band of the mean of the last cycles. vctrl
+// is held at its value at the release, its excursion is its largest distance
+// from that value after the release, and its final value its mean from the
+// first of the last cycles' reference edges to the end.
 struct ExitSettings {
   double vco_en;            // s
   double release;           // s
@@ -97,10 +100,13 @@ struct ExitFigures {
   double final_error;           // s
   double mean_error;            // s, over the last cycles
   std::optional<double> relock; // s after vco_en, empty if never within band
+  double held_vctrl;            // V
+  double excursion;             // V
+  double final_vctrl;           // V
 };
 
 ExitFigures exit_figures(const Waveform& waveform, const std::string& tank, const std::string& reference,
-                         const std::string& feedback, const ExitSettings& settings);
+                         const std::string& feedback, const std::string& vctrl, const ExitSettings& settings);
 
 // LEAKAGE
 // "leak_source VCTRL_V I_A" lines of the leakage deck's log, the current of

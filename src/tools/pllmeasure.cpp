@@ -1437,8 +1437,8 @@ int exit_times_command(int argc, char** argv) {
   return 0;
 }
 
-// The tank is vdiff and the detector's inputs v(fref) and v(fdiv), as the
-// whole-loop decks write them.
+// The tank is vdiff, the detector's inputs v(fref) and v(fdiv), and the
+// control v(vctrl), as the whole-loop decks write them.
 int exit_figures_command(int argc, char** argv) {
   const auto arguments =
       parse_arguments(argc, argv, 1, {"level", "vco-en", "release", "after", "table-hz", "window"});
@@ -1448,7 +1448,7 @@ int exit_figures_command(int argc, char** argv) {
   const auto& path = arguments.positional[0];
   ExitFigures figures;
   try {
-    figures = exit_figures(read_wrdata(path), "vdiff", "v(fref)", "v(fdiv)", settings);
+    figures = exit_figures(read_wrdata(path), "vdiff", "v(fref)", "v(fdiv)", "v(vctrl)", settings);
   } catch (const InputError& error) {
     throw InputError(std::string(error.what()) + " in " + path);
   }
@@ -1458,6 +1458,9 @@ int exit_figures_command(int argc, char** argv) {
   print("first_error_ps", figures.first_error * 1e12);
   print("final_error_ps", figures.final_error * 1e12);
   print("mean_error_ps", figures.mean_error * 1e12);
+  print_as("held_vctrl_v", "%.4f", figures.held_vctrl);
+  print_as("excursion_mv", "%.1f", figures.excursion * 1e3);
+  print_as("final_vctrl_v", "%.4f", figures.final_vctrl);
   if (!figures.relock) {
     std::fprintf(stderr, "pllmeasure exit-figures: the last error is more than %g ps from the mean, so it never "
                  "settles\n", settings.band * 1e12);

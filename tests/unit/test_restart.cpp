@@ -70,16 +70,26 @@ double printed_offset(const std::string& output, const std::string& start) {
 // A whole-loop exit at a 100 MHz reference, edges at 5 ns + 10 ns n, with
 // 100 ps ramps sampled every 10 ps: vco_en at 1 ns, the release at 51 ns, and
 // a 400 MHz tank that runs offset_hz above that until the release. The
-// feedback edge of the k-th pair after the release is error(k) late.
-Waveform loop_exit(double offset_hz, const std::function<double(int)>& error, double stop = 612e-9) {
+// feedback edge of the k-th pair after the release is error(k) late. vctrl
+// holds 0.6 V until the release, then moves by sign times 0.12 V at 100 ns and
+// settles to sign times 0.05 V from 200 ns on.
+double control(double t, double sign) {
+  if (t < 51e-9) return 0.6;
+  if (t < 100e-9) return 0.6 + sign * 0.12 * (t - 51e-9) / 49e-9;
+  if (t < 200e-9) return 0.6 + sign * (0.12 - 0.07 * (t - 100e-9) / 100e-9);
+  return 0.6 + sign * 0.05;
+}
+
+Waveform loop_exit(double offset_hz, const std::function<double(int)>& error, double stop = 612e-9,
+                   double sign = 1.0) {
   const double step = 10e-12, f0 = 400e6;
   auto square = [](double t, double edge) {
     return 1.2 * std::min(1.0, std::max(0.0, (t - edge + 50e-12) / 100e-12)) *
            std::min(1.0, std::max(0.0, (edge + 5e-9 + 50e-12 - t) / 100e-12));
   };
   Waveform waveform;
-  waveform.names = {"time", "vdiff", "v(fref)", "v(fdiv)"};
-  waveform.columns.resize(4);
+  waveform.names = {"time", "vdiff", "v(fref)", "v(fdiv)", "v(vctrl)"};
+  waveform.columns.resize(5);
   double phase = 0.0;
   for (int i = 0; i * step <= stop; ++i) {
     const double t = i * step;
@@ -91,6 +101,7 @@ Waveform loop_exit(double offset_hz, const std::function<double(int)>& error, do
     waveform.columns[1].push_back(0.5 * std::sin(phase));
     waveform.columns[2].push_back(n >= 0 ? square(t, edge) : 0.0);
     waveform.columns[3].push_back(k >= 0 ? square(t, edge + error(k)) : 1.2);
+    waveform.columns[4].push_back(control(t, sign));
   }
   return waveform;
 }
@@ -101,10 +112,10 @@ double closing(int k) { return std::max(3e-12, 200e-12 - 20e-12 * k); }
 
 void write_waveform(const std::string& path, const Waveform& waveform) {
   std::FILE* file = std::fopen(path.c_str(), "w");
-  std::fprintf(file, "time vdiff v(fref) v(fdiv)\n");
+  std::fprintf(file, "time vdiff v(fref) v(fdiv) v(vctrl)\n");
   for (std::size_t i = 0; i < waveform.time().size(); ++i)
-    std::fprintf(file, "%.6e %.6e %.6e %.6e\n", waveform.columns[0][i], waveform.columns[1][i],
-                 waveform.columns[2][i], waveform.columns[3][i]);
+    std::fprintf(file, "%.6e %.6e %.6e %.6e %.6e\n", waveform.columns[0][i], waveform.columns[1][i],
+                 waveform.columns[2][i], waveform.columns[3][i], waveform.columns[4][i]);
   std::fclose(file);
 }
 
@@ -254,7 +265,7 @@ int main() {
   // The tenth pair after the release, at 155 ns, is where the error stays
   // within 10 ps: 154 ns after vco_en.
   const ExitSettings exit_settings{1e-9, 51e-9, 600e-9, 400e6, 0.6};
-  const auto closed = exit_figures(loop_exit(2e6, closing), "vdiff", "v(fref)", "v(fdiv)", exit_settings);
+  const auto closed = exit_figures(loop_exit(2e6, closing), "vdiff", "v(fref)", "v(fdiv)", "v(vctrl)", exit_settings);
   CHECK_NEAR(closed.restart_frequency, 402e6, 0.05e6);
   CHECK_NEAR(closed.restart_offset, 2e6, 0.05e6);
   CHECK_NEAR(closed.first_error, 200e-12, 0.5e-12);
@@ -263,28 +274,35 @@ int main() {
   CHECK(closed.cycles == 55);
   CHECK(closed.relock.has_value());
   if (closed.relock) CHECK_NEAR(*closed.relock, 154e-9, 1e-12);
+  CHECK_NEAR(closed.held_vctrl, 0.6, 1e-6);
+  CHECK_NEAR(closed.excursion, 0.12, 1e-4);
+  CHECK_NEAR(closed.final_vctrl, 0.65, 1e-6);
 
   // Feedback early and the tank slow: every sign turns
-  const auto leading = exit_figures(loop_exit(-3e6, [](int k) { return -closing(k); }), "vdiff", "v(fref)", "v(fdiv)",
-                                  exit_settings);
+  const auto leading = exit_figures(loop_exit(-3e6, [](int k) { return -closing(k); }, 612e-9, -1.0), "vdiff",
+                                  "v(fref)", "v(fdiv)",
+                                  "v(vctrl)", exit_settings);
   CHECK_NEAR(leading.restart_offset, -3e6, 0.05e6);
   CHECK_NEAR(leading.first_error, -200e-12, 0.5e-12);
   CHECK_NEAR(leading.final_error, -3e-12, 0.5e-12);
   CHECK(leading.relock.has_value());
   if (leading.relock) CHECK_NEAR(*leading.relock, 154e-9, 1e-12);
+  CHECK_NEAR(leading.excursion, 0.12, 1e-4);
+  CHECK_NEAR(leading.final_vctrl, 0.55, 1e-6);
 
   // A ringing of +-30 ps to the end never settles
   const auto ringing = exit_figures(loop_exit(0.0, [](int k) { return k % 2 ? 30e-12 : -30e-12; }), "vdiff",
-                                    "v(fref)", "v(fdiv)", exit_settings);
+                                    "v(fref)", "v(fdiv)", "v(vctrl)", exit_settings);
   CHECK(!ringing.relock.has_value());
 
   // Refused: a release inside the first window, a run that stops early, a
   // missing column
   ExitSettings too_soon = exit_settings;
   too_soon.release = 4e-9;
-  CHECK_THROWS(exit_figures(loop_exit(2e6, closing), "vdiff", "v(fref)", "v(fdiv)", too_soon));
-  CHECK_THROWS(exit_figures(loop_exit(2e6, closing, 500e-9), "vdiff", "v(fref)", "v(fdiv)", exit_settings));
-  CHECK_THROWS(exit_figures(loop_exit(2e6, closing), "vdiff", "v(ref)", "v(fdiv)", exit_settings));
+  CHECK_THROWS(exit_figures(loop_exit(2e6, closing), "vdiff", "v(fref)", "v(fdiv)", "v(vctrl)", too_soon));
+  CHECK_THROWS(exit_figures(loop_exit(2e6, closing, 500e-9), "vdiff", "v(fref)", "v(fdiv)", "v(vctrl)", exit_settings));
+  CHECK_THROWS(exit_figures(loop_exit(2e6, closing), "vdiff", "v(ref)", "v(fdiv)", "v(vctrl)", exit_settings));
+  CHECK_THROWS(exit_figures(loop_exit(2e6, closing), "vdiff", "v(fref)", "v(fdiv)", "v(ctrl)", exit_settings));
 
   // COMMAND
   char exit_folder[] = "/tmp/test_restart_XXXXXX";
@@ -298,6 +316,8 @@ int main() {
   CHECK_NEAR(figure(exit_run, "first_error_ps"), 200.0, 0.5);
   CHECK_NEAR(figure(exit_run, "final_error_ps"), 3.0, 0.5);
   CHECK_NEAR(figure(exit_run, "relock_us"), 0.154, 1e-6);
+  CHECK_NEAR(figure(exit_run, "excursion_mv"), 120.0, 0.1);
+  CHECK_NEAR(figure(exit_run, "final_vctrl_v"), 0.65, 1e-4);
   const std::string ringing_wave = std::string(exit_folder) + "/ringing.txt";
   write_waveform(ringing_wave, loop_exit(0.0, [](int k) { return k % 2 ? 30e-12 : -30e-12; }));
   const auto ringing_run = pllmeasure("exit-figures " + ringing_wave + exit_options);
@@ -305,7 +325,8 @@ int main() {
   CHECK(std::isnan(figure(ringing_run, "relock_us")));
   CHECK_NEAR(figure(ringing_run, "final_error_ps"), -30.0, 0.5);
   CHECK(pllmeasure("exit-figures " + quoted("restart_garbled.txt") + exit_options).status == 2);
-  CHECK(pllmeasure("exit-figures " + exit_wave + " --level 0.6 --vco-en 1e-9 --release 51e-9 --after 600e-9").status == 2);
+  const std::string no_table = " --level 0.6 --vco-en 1e-9 --release 51e-9 --after 600e-9";
+  CHECK(pllmeasure("exit-figures " + exit_wave + no_table).status == 2);
   std::remove(exit_wave.c_str());
   std::remove(ringing_wave.c_str());
   std::remove(exit_folder);
