@@ -37,6 +37,7 @@ source "$root/benches/lib/loop.sh"
 progress "blocks"
 params=$dir/params.txt
 measure_blocks "$params"
+levels=$("$measure" bench-levels --vdd $vdd --vmid $vmid)
 relock_reach_rows "$params" "$dir/relock_points.txt"
 band=$(figure_of high_band < "$dir/relock_points.txt")
 ref_hz=$(figure_of high_ref_hz < "$dir/relock_points.txt")
