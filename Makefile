@@ -53,7 +53,7 @@ help:
 	  'make signoff' 'every signoff configuration' 'most of make check' \
 	  'make loop' 'the loop bench at CORNER (tt, ss_hot, ff_cold)' 'about 7 minutes a corner once built' \
 	  'make loop-transistor' 'the whole transistor loop for 600 ns at CORNER' 'about an hour a corner' \
-	  'make standby-exit' 'the whole transistor loop out of STANDBY_TIME of standby' 'about 1.5 hours' \
+	  'make standby-exit' 'the whole transistor loop out of STANDBY_TIME of standby' 'about 95 minutes' \
 	  'make loop-behavioural' 'the settling run of the loop bench alone, at tt' 'not recorded' \
 	  'make blocks' 'every block testbench at CORNER or a crossing' 'not recorded' \
 	  'make pfd-seeds' 'the pfd_cp bench over SEEDS mismatch seeds at CORNER' 'about 3 to 5 minutes for 30 seeds' \

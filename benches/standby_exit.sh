@@ -56,7 +56,7 @@ write_standby_deck "$dir/standby.sp" $band $held $standby_s
 simulate "$dir/standby.sp" & standby_pid=$!
 echo "$band $held" > "$dir/held_point.txt"
 : > "$dir/held_table.txt"
-run_oscillator_points held_point "$dir/held_point.txt" "$dir/held_table.txt"
+run_oscillator_points held_point "$dir/held_point.txt" "$dir/held_table.txt" || { wait $standby_pid; exit 1; }
 wait $standby_pid
 read -r _ _ table_hz _ < "$dir/held_table.txt"
 gate=$(figure_line "$dir/standby.log" gate_v | cut -d ' ' -f 3)

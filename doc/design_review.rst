@@ -293,8 +293,9 @@ Model and drawn bank
        after 0.25 µs and 100 µs of standby at every corner, and its
        relock_us and relock_short_us. logiccheck cases standby_short_* and
        standby_long_* relock within 2 µs without a loss of lock, a search
-       or a preset. The transistor exit after 0.25 µs at ff_cold is not
-       built yet (pending list, standby_exits).
+       or a preset. make standby-exit runs the whole transistor loop out
+       of 0.25 µs of standby at ff_cold beside the model's relock (note on
+       the standby exits on transistors).
    * - 21
      - The model releases the dividers at the reference edge, so its first
        feedback edge comes 0.655 ns late where the transistors take 1.0 to
@@ -372,8 +373,10 @@ kit's typical and slow Liberty tables.
        logiccheck checks it over every case. The restart decks at each
        corner feed the model, which picks the set nearest the time vco_en
        was low, and the model bench prints relock_us and relock_short_us.
-       The recorded transistor exit at ff_cold is not built yet (pending
-       list, standby_exits).
+       make standby-exit takes the whole transistor loop out of standby
+       after 0.25 µs at ff_cold and 100 µs at tt, the leakage applied as
+       measured, beside the model (note on the standby exits on
+       transistors).
    * - 26
      - The first feedback edge after release comes 1.0 to 1.6 ns after its
        reference edge, about 2 ns at slow with the logic's clock tree. A
@@ -390,8 +393,9 @@ kit's typical and slow Liberty tables.
        release_error_max_ps at every corner, and relock_us and
        relock_short_us at the highest and lowest lock vctrl at both ends of
        that error, with the pump, leakage and the lock bands' oscillator
-       rows reaching from 0 to vdd. The recorded transistor exits are not
-       built yet (pending list, standby_exits).
+       rows reaching from 0 to vdd. make standby-exit gives the phase error
+       at the first detector comparison of the whole transistor loop
+       beside the model's (note on the standby exits on transistors).
    * - 27
      - Drivers of ten times the kit cell's W·L on the kit flip-flops'
        outputs add 70 to 110 ps and a σ of 4 to 9 ps on the down path, and

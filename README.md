@@ -55,7 +55,7 @@ The phase-noise estimator (`pllnoise isf`) takes the impulse sensitivity functio
 
 ## Results
 
-The capacitor bank is simulated as extracted from its drawn layout (capacitance only) in every bench of the loop configuration that holds it: vco, phase_noise, model, loop and pfd_cp. Every other block is simulated from its schematic. The source column says whether each figure comes from the model, the schematic or extracted layout. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The figures come from the clean-clone `.ci/run` of commit 8efecc6 (8 cores, green, with relock the one open row), except where a table names another run.
+The capacitor bank is simulated as extracted from its drawn layout (capacitance only) in every bench of the loop configuration that holds it: vco, phase_noise, model, loop and pfd_cp. Every other block is simulated from its schematic. The source column says whether each figure comes from the model, the schematic or extracted layout. The corners are tt (1.2 V, 27 °C), ss_hot (slow devices, slow passives, 1.14 V, 125 °C) and ff_cold (fast devices, fast passives, 1.26 V, -40 °C). The table below and the loop model's come from the clean-clone `.ci/run` of commit d5889b1 (2 cores, green, SIGNOFF PASS for gamlock and the bank). The other tables still give that of commit 8efecc6, before the standby and relock design, except where a table names another run; they have not been compared with the later run.
 
 | row | limit | tt | ss_hot | ff_cold | source, bench |
 |---|---|---|---|---|---|
@@ -63,28 +63,28 @@ The capacitor bank is simulated as extracted from its drawn layout (capacitance 
 | band_high | ≥ 6.56 GHz | 6.838 | 6.701 | 6.936 | schematic with the extracted bank, vco |
 | band_overlap | ≥ 30% | 276 | 214 | 343 | schematic with the extracted bank, vco |
 | phase_noise | ≤ -104 dBc/Hz | -108.6 | -106.3 | -109.6 | ISF estimate from runs of the schematic with the extracted bank, phase_noise |
-| static_phase_error | ≤ 30 ps, 10 samples | 13.3 | 6.4 | 2.0 | schematic, pfd_cp (samples at tt; no mismatch at ss_hot and ff_cold) |
-| reference_spur | ≤ -42 dBc, 10 samples (stretch -45) | -62.3 | -57.7 | -67.7 | schematic, pfd_cp (samples at tt; no mismatch at ss_hot and ff_cold) |
+| static_phase_error | ≤ 30 ps, 10 samples | 13.8 | 6.4 | 2.1 | schematic, pfd_cp (samples at tt; no mismatch at ss_hot and ff_cold) |
+| reference_spur | ≤ -42 dBc, 10 samples (stretch -45) | -61.5 | -57.7 | -67.7 | schematic, pfd_cp (samples at tt; no mismatch at ss_hot and ff_cold) |
 | bandwidth_low | ≥ 3 MHz | 3.29 | 3.15 | 3.18 | model fed by runs with the extracted bank, model |
 | bandwidth_high | ≤ 6 MHz | 5.28 | 5.13 | 5.64 | model fed by runs with the extracted bank, model |
 | phase_margin | ≥ 55° | 63.1 | 66.0 | 58.8 | model fed by runs with the extracted bank, model |
 | jitter | ≤ 1.5 ps rms (stretch 1.1) | 0.30 | 0.39 | 0.24 | model estimate from device noise, model |
-| cold_lock | ≤ 20 µs | 13.8 | 11.4 | 13.2 | model around the Verilated logic, model |
-| relock | ≤ 2 µs | not built | | | |
-| lock_typical, lock_corners | ≤ 2 ps | 0.34 | 0.01 | 0.55 | settling run (behavioural oscillator on the model's curve of runs with the extracted bank, other blocks schematic), loop |
-| model_phase_step | ≤ 20% | 13.1 | 14.2 | 13.5 | model on its own parameter file against the settling run, loop |
-| model_reference_step | ≤ 20% | 14.4 | 13.3 | 16.0 | model on its own parameter file against the settling run, loop |
+| cold_lock | ≤ 20 µs | 11.2 | 11.3 | 13.2 | model around the Verilated logic, model |
+| relock | ≤ 2 µs | 0.80 | 0.91 | 0.76 | model around the Verilated logic, with the release, restart and leakage measured on the schematic with the extracted bank, model (0.80, 0.89, 0.76 after a 0.25 µs standby; transistor exits in the note on the standby exits on transistors) |
+| lock_typical, lock_corners | ≤ 2 ps | 0.34 | 0.01 | 0.84 | settling run (behavioural oscillator on the model's curve of runs with the extracted bank, other blocks schematic), loop |
+| model_phase_step | ≤ 20% | 13.1 | 14.2 | 13.0 | model on its own parameter file against the settling run, loop |
+| model_reference_step | ≤ 20% | 14.4 | 13.4 | 16.1 | model on its own parameter file against the settling run, loop |
 | power | ≤ 40 mW at tt | 15.2 | | | schematic with the extracted bank, loop (ten transistor cycles) |
 | logic_bench | 0 failures | 0 | | | model around the Verilated logic, logic |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus, logic |
-| logic_setup | ≥ 0 ns | 1.83 | | | routed logic at the kit's slow and fast Liberty corners with a 5% derate, flow |
-| logic_hold | ≥ 0 ns | 0.067 | | | routed logic at the kit's slow and fast Liberty corners with a 5% derate, flow |
+| logic_setup | ≥ 0 ns | 1.37 | | | routed logic at the kit's slow and fast Liberty corners with a 5% derate, flow |
+| logic_hold | ≥ 0 ns | 0.070 | | | routed logic at the kit's slow and fast Liberty corners with a 5% derate, flow |
 | logic_routing | 0 violations | 0 | | | routed logic, flow |
-| logic_power | ≤ 2 mW | 1.21 | | | routed logic at the typical Liberty corner, 100 MHz, flow |
+| logic_power | ≤ 2 mW | 1.20 | | | routed logic at the typical Liberty corner, 100 MHz, flow |
 | bank_linearity | ≤ 0.5 LSB | 0.040 | 0.037 | 0.043 | extracted, bank (signoff/bank.toml) |
-| preset_settle (the project's own) | ≤ 1000 ns | 819 worst over every corner at -40 and 125 °C, 1.14 and 1.26 V | | | schematic, lpf |
+| preset_settle (the project's own) | ≤ 1000 ns | 699 worst over every corner at -40 and 125 °C, 1.14 and 1.26 V | | | schematic, lpf |
 
-The static phase error and the spur with mismatch are judged at tt, where signoff draws the ten samples. The flow rows have no transistor corner and are printed under tt. The power goal, the analog power at tt and the routed logic's together, is 15.9 mW against 40 mW. The relock row stands in the pending list, and so does every other open item.
+The static phase error and the spur with mismatch are judged at tt, where signoff draws the ten samples. The flow rows have no transistor corner and are printed under tt. The power goal, the analog power at tt and the routed logic's together, is 16.4 mW against 40 mW. Every row is met; the pending list holds the parts not built yet, the plan targets not met and the bench items.
 
 ### Capacitor bank
 
@@ -181,12 +181,20 @@ The pfd_cp bench (`benches/pfd_cp_bench.sh`) drives the detector through refbuf 
 | of which oscillator | 62 fs | 85 fs | 72 fs |
 | of which bias block | 56 fs | 67 fs | 29 fs |
 | of which divider, detector, reference buffer, output buffer | 25, 10, 8, 4 fs | 49, 16, 12, 5 fs | 12, 5, 4, 3 fs |
-| cold lock at 195, 200, 205 MHz | 13.83, 10.96, 10.69 µs | 11.41, 11.15, 10.81 µs | 11.11, 10.85, 13.18 µs |
-| worst cold lock: start-up, search, settling | 1.05, 12.35, 0.43 µs | 1.05, 9.64, 0.72 µs | 1.00, 11.75, 0.42 µs |
-| lock flag after enable, worst reference | 16.0 µs | 13.3 µs | 15.3 µs |
-| whole bench, CPU | 3.0 minutes | 2.9 minutes | 3.9 minutes |
+| cold lock at 195, 200, 205 MHz | 11.21, 10.91, 10.61 µs | 11.29, 11.07, 10.78 µs | 11.13, 10.86, 13.20 µs |
+| worst cold lock: start-up, search, settling | 1.05, 9.64, 0.52 µs | 1.05, 9.64, 0.60 µs | 1.00, 11.75, 0.45 µs |
+| lock flag after enable, worst reference | 13.3 µs | 13.3 µs | 15.3 µs |
+| first feedback edge after release against its reference edge, earliest and latest over the 1.6 GHz phase (release deck) | -340 and +289 ps | -142 and +488 ps | -485 and +144 ps |
+| lock points of highest and lowest vctrl (band, vctrl, reference) | 8, 0.701 V, 198.41 MHz; 7, 0.507 V, 197.78 MHz | 5, 0.673 V, 198.09 MHz; 1, 0.469 V, 203.00 MHz | 11, 0.735 V, 198.63 MHz; 7, 0.535 V, 201.75 MHz |
+| leakage on vctrl in standby at those points (positive: drawn out) | -0.04 and -0.24 nA | -1.25 and -1.85 nA | -0.13 and -0.71 nA |
+| relock after 100 µs of standby, slowest case | 0.80 µs | 0.91 µs | 0.76 µs |
+| relock after 0.25 µs of standby, slowest case | 0.80 µs | 0.89 µs | 0.76 µs |
+| slowest case after 100 µs: lock point, release error, largest vctrl excursion, restart offset at release | low, -340 ps, 144 mV, +0.25 MHz | high, +488 ps, 171 mV, -0.11 MHz | low, -485 ps, 227 mV, +1.25 MHz |
+| whole bench, CPU | 13.3 minutes | 12.4 minutes | 14.0 minutes |
 
 The model bench (`benches/model_bench.sh`) measures every block at the corner through `benches/lib/blocks.sh`: the oscillator's frequency and amplitude in every band at 0.1 V steps near the lock ranges (runs of the oscillator test circuit, shared between three ngspice processes, with the pump, filter and detector decks beside them), the pump's currents against vctrl from the bias block, the detector's reset pulse and offset through refbuf and the TSPC stages, the divider delay, the filter's values, the preset switches and the noise of every source. The linear analysis covers every band at every vctrl where it can lock inside 6.24 to 6.56 GHz, with the local gain there and the reset trim. Cold lock runs the Verilated logic from reset to the point where the phase error enters and stays within 10 ps. The jitter is the model's estimate from simulated device noise at the lock points of highest and lowest local gain, the worse of the two. The reference is noiseless in it, and a user adds the reference's own noise through the loop's transfer from the reference, which is 32·G/(1+G) with G the open-loop gain of the table's filter, pump and local gain.
+
+The relock figures come from three more decks and the logic's standby controller. The release deck drives the divider chain and the two retimers from a 6.4 GHz sine at the tank's amplitude and searches the 1.6 GHz phase, adaptively to 5 ps, for the earliest and latest first feedback edge against its reference edge (release_error_min_ps and release_error_max_ps). The restart decks take the oscillator test circuit out of a 100 µs and a 0.25 µs standby as the logic does (vco_en, then tail_bypass 0.3 µs later) and give its frequency offset against time after vco_en. The leakage deck sweeps vctrl from 0 to vdd with the pump tristated. The pump's rows and the oscillator rows of the two lock bands reach from 0 to vdd, so a release that drives vctrl out of the control range follows the transistors. `pllmodel relock-points` runs the logic's own search over 6.24 to 6.56 GHz and keeps the lock points of highest and lowest vctrl; `pllmodel relock` locks each, holds it in standby for 100 µs (relock_us) or 0.25 µs (relock_short_us) with the measured leakage and the restart offset of the nearer standby, and times the exit from the logic leaving STANDBY until the phase error stays within 10 ps, at both ends of the release error. The slowest of the four cases is printed. `make standby-exit` runs the same exit on the whole transistor loop (note on the standby exits on transistors).
 
 ### Closed loop
 
@@ -262,7 +270,7 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 | `make check` | the tests: builds everything (the Verilated logic too), runs the unit tests, runs `signoff run` on every configuration in `signoff/`, and prints the open items (this is what `.ci/run` calls, which then prints the run's CPU); 10.8 minutes on 8 cores and 31.5 minutes on 2 (`taskset -c 0,1`), 60.6 and 62.4 core-minutes, in the clean-clone runs of 8efecc6 and 3c7e384 on this machine; earlier designs took 146 to 203.5 core-minutes on a machine about 2.4 times slower, where this one has not been run (pending list, ci_time) |
 | `make loop` | the loop bench at a corner (`CORNER`, default tt): band search, settling run, ten transistor cycles and the model comparison, with a line for each stage as it starts and a summary at the end. The files that the summary names are kept in `build/loop/CORNER/`, which a run at another corner leaves in place. An unknown variable or corner stops it before the build. About 7 minutes a corner once built (the loop bench took 6.2 to 6.4 minutes wall at each corner in the CI run of 8efecc6) |
 | `make loop-transistor` | the whole transistor loop settling from a 100 ps phase error for 600 ns (`CORNER`, `SETTLE_TIME`), about an hour a corner |
-| `make standby-exit` | the whole transistor loop out of standby (`CORNER`, `STANDBY_TIME` in seconds, 100e-6 unless given) at the corner's highest lock vctrl, from the model bench's block runs: it starts in standby with vctrl where the model holds it after the measured leakage and the tail filter where the oscillator test circuit leaves it after that standby, follows the sequencer's exit (vco_en, tail_bypass after 30 logic cycles, the release one cycle later) and runs 2 µs past vco_en. It prints the restart's frequency offset at the release against the oscillator table at the held vctrl, the phase error at the first detector comparison and at 2 µs, and the time from vco_en until the error stays within 10 ps, with the model's relock of the same point at both ends of the release error beside them. About 1.5 to 2 hours |
+| `make standby-exit` | the whole transistor loop out of standby (`CORNER`, `STANDBY_TIME` in seconds, 100e-6 unless given) at the corner's highest lock vctrl, from the model bench's block runs: it starts in standby with vctrl where the model holds it after the measured leakage and the tail filter where the oscillator test circuit leaves it after that standby, follows the sequencer's exit (vco_en, tail_bypass after 30 logic cycles, the release one cycle later) and runs 2 µs past vco_en. It prints the restart's frequency offset at the release against the oscillator table at the held vctrl, the phase error at the first detector comparison and at 2 µs, and the time from vco_en until the error stays within 10 ps, with the model's relock of the same point at both ends of the release error beside them. About 95 minutes (93 and 95 minutes wall at ff_cold and tt in the runs of the note on the standby exits on transistors) |
 | `make blocks` | every block's testbench at tt (`CORNER=ss_hot`, `ff_cold` or a crossing name of `benches/lib/header.sh` for the others) |
 | `make layout` | draws the capacitor bank into `build/gds/bank.gds` with `layout/bank.py` |
 | `make extract` | extracts the bank with `signoff extract` and writes the reduced netlist that the loop configuration simulates |

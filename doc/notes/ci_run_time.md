@@ -168,6 +168,7 @@ Two clean-clone runs of the design with the detector of own latches and drivers,
 | 8 cores | a1bd239, the same design with documents and make help changed | 8 | 12.9 minutes | 71.5; 71.5 | 0 |
 | 8 cores | 405fb02, the standby and relock design | 8 | 17.7 minutes | 107.2 | 2 (only the stale pending row of relock, which was met) |
 | 8 cores | 0813027, the same with the curve fix and the pending list | 8 | 17.6 minutes | 107.6 | 0, SIGNOFF PASS |
+| 2 cores | d5889b1, the same design with the standby exit bench and its measurements added outside CI | 0 and 1 (taskset; two whole-loop exit runs held to cores 2 to 7 beside it) | 54.3 minutes | 107.6; 107.6 | 0, SIGNOFF PASS |
 
 All three printed the same values.csv, and all ended SIGNOFF PASS for the bank and SIGNOFF OPEN for gamlock, with relock the one open row. The HOME of the first two was one folder that an earlier clean-clone run of the day had started empty, and it held only KLayout's settings and Yosys's command history from that run; the third had a new empty folder. The third run's 18% more CPU than the first, on the same design, is the spread of this machine's counters with its load (section CPU on this machine).
 
@@ -181,7 +182,19 @@ All three printed the same values.csv, and all ended SIGNOFF PASS for the bank a
 | flow | no corners | 3.1 | 3.2 |
 | the rest: build, unit tests, bank configuration, lpf, logic, and both faults (the filter fault reruns the model bench at tt) | | about 8.5 | about 9.4 |
 
-The machine of these runs ran the same kind of bench about 2.4 times faster than the one of the runs above: the loop bench took 19.4 core-minutes with a settling run of 1.68 µs, where the runs of 1b27d98 took 36.3 and 46.3 with one of 1.08 µs. The settling run's 600 ns more cost about 1.3 CPU minutes a corner here (note on the detector bench against the loop's mean phase error). The present design has not been run on the slower machine; at the same ratio it would take about 145 to 150 core-minutes there.
+The standby and relock design added the release deck, the restart decks, the leakage deck and the relock runs to the model bench, and the loop bench's decks run longer behind the retimed release. On 2 cores (d5889b1) the benches took, in CPU minutes a corner:
+
+| bench | runs | 2 cores (d5889b1) |
+|---|---|---|
+| model | 3 corners | 13.26, 12.35, 13.97 (39.6) |
+| loop | 3 corners | 8.95, 9.21, 9.14 (27.3) |
+| pfd_cp | 3 corners and 10 samples at tt | 0.66 to 1.01 a run (9.9) |
+| phase_noise | 3 corners | 2.23, 1.66, 2.27 (6.2) |
+| vco | 3 corners | 1.36, 1.31, 1.40 (4.1) |
+| flow | no corners | 3.4 |
+| the rest: build, unit tests, bank configuration, lpf, logic, and both faults (the filter fault reruns the model bench at tt) | | about 17.2 |
+
+The machine of these runs ran the same kind of bench about 2.4 times faster than the one of the runs above: the loop bench took 19.4 core-minutes with a settling run of 1.68 µs, where the runs of 1b27d98 took 36.3 and 46.3 with one of 1.08 µs. The settling run's 600 ns more cost about 1.3 CPU minutes a corner here (note on the detector bench against the loop's mean phase error). Neither design has been run on the slower machine. At the same ratio the design of 8efecc6 would take about 145 to 150 core-minutes there, and the standby and relock design, at 107.6 here, about 260, over the 200 that no run may exceed.
 
 ## Still open
 
@@ -191,4 +204,4 @@ The budget is not held. The design of commit 519435b used 174.8 and 188.0 core-m
 - The loop bench's settling run (6.7 to 6.9 CPU minutes in the last run) and its ten transistor cycles (6.0 to 6.6) are the specification's two-run substitute at every corner. The settling run's phase figures spread by 0.16 to 0.26 ps with the placement of its steps alone, so no change to that run can be shown to hold them within 0.1 ps.
 - The detector and pump bench runs thirteen times, ten of them the mismatch samples of the static error and spur rows. Its staircases run with trtol 1 and move by 0.18 ps with a shift of their start.
 
-Three attempts are recorded: the benches rebuilt around one oscillator test circuit and one settling run (b921cf7, 198.3), oscillator runs of 3.5 ns (a355c94, 167.1), and oscillator runs of 3.0 ns with decks that save only what they read (519435b and 07d0485, 174.8 and 188.0). The flow bench adds 6 to 8 core-minutes, with one thread and a sparse core that cut its routing CPU by a quarter (note on the logic flow). What is left to weigh is the ten transistor cycles started sooner after release, and with the slice in the same run (a pause, a change of the reference's phase and a resume, which the detector deck showed to leave figures unchanged), worth about a seventh of the transistor time. The item stays in the pending list as ci_time. The runs of 8efecc6, 3c7e384 and a1bd239 above hold the budget (60.6, 62.4 and 71.5 core-minutes, 31.5 minutes wall on 2 cores), but on a faster machine than the earlier runs.
+Three attempts are recorded: the benches rebuilt around one oscillator test circuit and one settling run (b921cf7, 198.3), oscillator runs of 3.5 ns (a355c94, 167.1), and oscillator runs of 3.0 ns with decks that save only what they read (519435b and 07d0485, 174.8 and 188.0). The flow bench adds 6 to 8 core-minutes, with one thread and a sparse core that cut its routing CPU by a quarter (note on the logic flow). What is left to weigh is the ten transistor cycles started sooner after release, and with the slice in the same run (a pause, a change of the reference's phase and a resume, which the detector deck showed to leave figures unchanged), worth about a seventh of the transistor time. The item stays in the pending list as ci_time. The runs of 8efecc6, 3c7e384 and a1bd239 above hold the budget (60.6, 62.4 and 71.5 core-minutes, 31.5 minutes wall on 2 cores), but on a faster machine than the earlier runs. The standby and relock design holds it on this machine too (107.6 core-minutes on 8 cores and on 2, 54.3 minutes wall on 2 cores), but most of the budget's margin is gone: the model bench alone takes 39.6 core-minutes, and the slower machine would put the whole run near 260.
