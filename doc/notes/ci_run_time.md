@@ -169,6 +169,7 @@ Two clean-clone runs of the design with the detector of own latches and drivers,
 | 8 cores | 405fb02, the standby and relock design | 8 | 17.7 minutes | 107.2 | 2 (only the stale pending row of relock, which was met) |
 | 8 cores | 0813027, the same with the curve fix and the pending list | 8 | 17.6 minutes | 107.6 | 0, SIGNOFF PASS |
 | 2 cores | d5889b1, the same design with the standby exit bench and its measurements added outside CI | 0 and 1 (taskset; two whole-loop exit runs held to cores 2 to 7 beside it) | 54.3 minutes | 107.6; 107.6 | 0, SIGNOFF PASS |
+| 8 cores | 76a2841, the same design with the exit runs recorded and documents changed | 8 | 16.2 minutes | 99.4; 100.9 | 0, SIGNOFF PASS |
 
 All three printed the same values.csv, and all ended SIGNOFF PASS for the bank and SIGNOFF OPEN for gamlock, with relock the one open row. The HOME of the first two was one folder that an earlier clean-clone run of the day had started empty, and it held only KLayout's settings and Yosys's command history from that run; the third had a new empty folder. The third run's 18% more CPU than the first, on the same design, is the spread of this machine's counters with its load (section CPU on this machine).
 
@@ -204,4 +205,4 @@ The budget is not held. The design of commit 519435b used 174.8 and 188.0 core-m
 - The loop bench's settling run (6.7 to 6.9 CPU minutes in the last run) and its ten transistor cycles (6.0 to 6.6) are the specification's two-run substitute at every corner. The settling run's phase figures spread by 0.16 to 0.26 ps with the placement of its steps alone, so no change to that run can be shown to hold them within 0.1 ps.
 - The detector and pump bench runs thirteen times, ten of them the mismatch samples of the static error and spur rows. Its staircases run with trtol 1 and move by 0.18 ps with a shift of their start.
 
-Three attempts are recorded: the benches rebuilt around one oscillator test circuit and one settling run (b921cf7, 198.3), oscillator runs of 3.5 ns (a355c94, 167.1), and oscillator runs of 3.0 ns with decks that save only what they read (519435b and 07d0485, 174.8 and 188.0). The flow bench adds 6 to 8 core-minutes, with one thread and a sparse core that cut its routing CPU by a quarter (note on the logic flow). What is left to weigh is the ten transistor cycles started sooner after release, and with the slice in the same run (a pause, a change of the reference's phase and a resume, which the detector deck showed to leave figures unchanged), worth about a seventh of the transistor time. The item stays in the pending list as ci_time. The runs of 8efecc6, 3c7e384 and a1bd239 above hold the budget (60.6, 62.4 and 71.5 core-minutes, 31.5 minutes wall on 2 cores), but on a faster machine than the earlier runs. The standby and relock design holds it on this machine too (107.6 core-minutes on 8 cores and on 2, 54.3 minutes wall on 2 cores), but most of the budget's margin is gone: the model bench alone takes 39.6 core-minutes, and the slower machine would put the whole run near 260.
+Three attempts are recorded: the benches rebuilt around one oscillator test circuit and one settling run (b921cf7, 198.3), oscillator runs of 3.5 ns (a355c94, 167.1), and oscillator runs of 3.0 ns with decks that save only what they read (519435b and 07d0485, 174.8 and 188.0). The flow bench adds 6 to 8 core-minutes, with one thread and a sparse core that cut its routing CPU by a quarter (note on the logic flow). What is left to weigh is the ten transistor cycles started sooner after release, and with the slice in the same run (a pause, a change of the reference's phase and a resume, which the detector deck showed to leave figures unchanged), worth about a seventh of the transistor time. The item stays in the pending list as ci_time. The runs of 8efecc6, 3c7e384 and a1bd239 above hold the budget (60.6, 62.4 and 71.5 core-minutes, 31.5 minutes wall on 2 cores), but on a faster machine than the earlier runs. The standby and relock design holds it on this machine too (107.6 and 99.4 core-minutes on 8 cores, 107.6 on 2 cores with 54.3 minutes wall, the same figures in each), but most of the budget's margin is gone: the model bench alone takes 39.6 core-minutes, and the slower machine would put the whole run near 260.
