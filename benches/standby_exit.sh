@@ -70,22 +70,13 @@ release=$(figure_of release_s <<< "$times")
 stop=$(figure_of stop_s <<< "$times")
 {
   deck_head "gamlock standby exit, band $band, held vctrl $held V"
-  cat <<END
-.include $stdcells
-.include $root/analog/pll.sp
-.include $root/benches/lib/loop_sources.sp
-.include $root/benches/lib/standby_sources.sp
-xpll ref_in tankp tankn clk_out_p clk_out_n vctrl fref fdiv div64 clk_logic b0 b1 b2 b3 t0 t1 t2
-+ pump_en pfd_rst preset vco_en tail_bypass div_release vdd 0 pll
-xcoil tankp tankn vdd coil
-xload clk_out_p clk_out_n vdd_load 0 adc_clock_load
+  loop_lines tail_bypass ".include $root/benches/lib/standby_sources.sp
 xsources ref_in b0 b1 b2 b3 t0 t1 t2 pump_en pfd_rst preset vco_en tail_bypass div_release vdd 0 standby_sources
 + params: ref_delay=$ref_delay ref_hz=$ref_hz exit_at=$vco_en arm_at=$(figure_of tail_bypass_s <<< "$times")
 + acquire_at=$release
-+ b0=$(( band & 1 ? 1 : 0 )) b1=$(( band & 2 ? 1 : 0 )) b2=$(( band & 4 ? 1 : 0 )) b3=$(( band & 8 ? 1 : 0 ))
-+ t0=1 t1=1 t2=0
-cw_div64 div64 0 20f                  $ logic input and 200 um of wire, estimate
-cw_clk_logic clk_logic 0 20f          $ logic clock tree input, estimate
++ $(band_bits $band)
++ t0=1 t1=1 t2=0"
+  cat <<END
 * Standby: the filter at the held vctrl, the tail filter where standby left it
 .ic v(vctrl)=$held v(xpll.xlpf.zero)=$held v(xpll.xvco.gate)=$gate v(xpll.xvco.gatef)=$gatef
 .control
@@ -111,7 +102,7 @@ echo "corner = $corner"
 echo "standby_s = $standby_s"
 echo "band = $band"
 echo "ref_hz = $ref_hz"
-echo "held_vctrl_v = $held"
+echo "start_vctrl_v = $held"
 echo "table_hz = $table_hz"
 status=0
 "$measure" exit-figures "$dir/exit.dat" --level $vmid --vco-en $vco_en --release $release --after $after \

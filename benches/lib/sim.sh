@@ -93,26 +93,39 @@ oscillator_measure() {  # wrdata file with vdiff: freq_hz, half_cycles, amp_v an
   "${measure:-$root/build/bin/pllmeasure}" freq "$1" vdiff --from $osc_from --settled $osc_settled_pct --edges both
 }
 
+# The whole loop of every loop deck: pll.sp with the coil, the converter's
+# clock load and the logic inputs' wires, its tail_bypass on the given node and
+# the bench-side sources between them.
+loop_lines() {  # tail_bypass_node sources_lines
+  cat <<END
+.include $stdcells
+.include $root/analog/pll.sp
+.include $root/benches/lib/loop_sources.sp
+xpll ref_in tankp tankn clk_out_p clk_out_n vctrl fref fdiv div64 clk_logic b0 b1 b2 b3 t0 t1 t2
++ pump_en pfd_rst preset vco_en $1 div_release vdd 0 pll
+xcoil tankp tankn vdd coil
+xload clk_out_p clk_out_n vdd_load 0 adc_clock_load
+$2
+cw_div64 div64 0 20f                  \$ logic input and 200 um of wire, estimate
+cw_clk_logic clk_logic 0 20f          \$ logic clock tree input, estimate
+END
+}
+
+band_bits() {  # band: the sources' b0 to b3 parameters
+  echo "b0=$(( $1 & 1 ? 1 : 0 )) b1=$(( $1 & 2 ? 1 : 0 )) b2=$(( $1 & 4 ? 1 : 0 )) b3=$(( $1 & 8 ? 1 : 0 ))"
+}
+
 write_loop_deck() {  # file band vctrl_preset ref_delay pfd_release stop [ref_hz [shift shift_from shift_to]]
   local file=$1 band=$2 vc=$3 delay=$4 pfd_release=$5 stop=$6 ref_hz=${7:-$reference_hz} power_from
   local walk="shift=${8:-0} shift_from=${9:-1} shift_to=${10:-2}"
   power_from=$("${measure:-$root/build/bin/pllmeasure}" power-window --stop $stop | figure_of from_s)
   {
     deck_head "gamlock loop, band $band, preset $vc V"
-    cat <<END
-.include $stdcells
-.include $root/analog/pll.sp
-.include $root/benches/lib/loop_sources.sp
-xpll ref_in tankp tankn clk_out_p clk_out_n vctrl fref fdiv div64 clk_logic b0 b1 b2 b3 t0 t1 t2
-+ pump_en pfd_rst preset vco_en 0 div_release vdd 0 pll
-xcoil tankp tankn vdd coil
-xload clk_out_p clk_out_n vdd_load 0 adc_clock_load
-xsources ref_in b0 b1 b2 b3 t0 t1 t2 pump_en pfd_rst preset vco_en div_release vdd 0 loop_sources
+    loop_lines 0 "xsources ref_in b0 b1 b2 b3 t0 t1 t2 pump_en pfd_rst preset vco_en div_release vdd 0 loop_sources
 + params: ref_delay=$delay ref_hz=$ref_hz release_at=$transistor_release_at pfd_release_at=$pfd_release $walk
-+ b0=$(( band & 1 ? 1 : 0 )) b1=$(( band & 2 ? 1 : 0 )) b2=$(( band & 4 ? 1 : 0 )) b3=$(( band & 8 ? 1 : 0 ))
-+ t0=1 t1=1 t2=0
-cw_div64 div64 0 20f                  $ logic input and 200 um of wire, estimate
-cw_clk_logic clk_logic 0 20f          $ logic clock tree input, estimate
++ $(band_bits $band)
++ t0=1 t1=1 t2=0"
+    cat <<END
 * The filter's zero capacitor starts at the preset voltage as well.
 .ic v(tankp)=$(kick -0.05) v(tankn)=$(kick 0.05) v(vctrl)=$vc v(xpll.xlpf.zero)=$vc
 .control
