@@ -170,6 +170,7 @@ Two clean-clone runs of the design with the detector of own latches and drivers,
 | 8 cores | 0813027, the same with the curve fix and the pending list | 8 | 17.6 minutes | 107.6 | 0, SIGNOFF PASS |
 | 2 cores | d5889b1, the same design with the standby exit bench and its measurements added outside CI | 0 and 1 (taskset; two whole-loop exit runs held to cores 2 to 7 beside it) | 54.3 minutes | 107.6; 107.6 | 0, SIGNOFF PASS |
 | 8 cores | 76a2841, the same design with the exit runs recorded and documents changed | 8 | 16.2 minutes | 99.4; 99.4 | 0, SIGNOFF PASS |
+| 8 cores | ecf0cfb, the same design with the loop decks' instances written by one function (the loop deck byte for byte as before) | 8 | 15.5 minutes | 94.5; 94.5 | 0, SIGNOFF PASS |
 
 All three printed the same values.csv, and all ended SIGNOFF PASS for the bank and SIGNOFF OPEN for gamlock, with relock the one open row. The HOME of the first two was one folder that an earlier clean-clone run of the day had started empty, and it held only KLayout's settings and Yosys's command history from that run; the third had a new empty folder. The third run's 18% more CPU than the first, on the same design, is the spread of this machine's counters with its load (section CPU on this machine).
 
