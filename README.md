@@ -49,7 +49,7 @@ The state codes are 0 off, 1 start-up, 2 search, 3 hold, 4 arm, 5 acquire, 6 loc
 
 ### Model and estimators
 
-The loop model (`src/model/`, tool `pllmodel`) is event driven. It integrates the oscillator phase from the measured f(band, vctrl), runs the tristate detector with its measured reset pulse, opens and closes the pump's two switches a measured lag behind the detector's states (the up switch a skew behind the down switch, both from the centroid and first moment of the pump current in the block runs), takes the pump's up and down currents against vctrl, solves the filter exactly between events and clocks the Verilated logic on clk_logic and div64 edges. Its parameter file is written at each corner by the block measurements of `benches/lib/blocks.sh`. The linear analysis gives bandwidth and margin at every band and at every vctrl where that band's frequency lies inside 6.24 to 6.56 GHz.
+The loop model (`src/model/`, tool `pllmodel`) is event driven. It integrates the oscillator phase from the measured f(band, vctrl), runs the tristate detector with its measured reset pulse, opens and closes the pump's two switches a measured lag behind the detector's states (the up switch a skew behind the down switch, both from the centroid and first moment of the pump current in the block runs), takes the pump's up and down currents against vctrl, solves the filter exactly between events and clocks the Verilated logic on clk_logic and div64 edges. Its parameter file is written at each corner by the block measurements of `benches/lib/blocks.sh`. The linear analysis gives the closed-loop -3 dB bandwidth of G/(1+G) and the phase margin at the open-loop unity-gain crossover, at every band and at every vctrl where that band's frequency lies inside 6.24 to 6.56 GHz.
 
 The phase-noise estimator (`pllnoise isf`) takes the impulse sensitivity function from charge kicks in one transient and each device's noise from .noise at 16 frozen bias points of the cycle, and gives the 1/f² and 1/f³ noise by source. The bias path (tail gate, varactor taps and gates, vmid) is kicked in a separate slow-port run in every band that can lock. The jitter estimator (`plljitter`) shapes each source's noise by its transfer to the output and integrates from 10 kHz to 100 MHz. Its figures are estimates from simulated sensitivities and device noise, never from a noiseless transient, and the reference is taken as noiseless.
 
@@ -65,8 +65,8 @@ The capacitor bank is simulated as extracted from its drawn layout (capacitance 
 | phase_noise | ≤ -104 dBc/Hz | -108.6 | -106.3 | -109.6 | ISF estimate from runs of the schematic with the extracted bank, phase_noise |
 | static_phase_error | ≤ 30 ps, 10 samples | 13.8 | 6.4 | 2.1 | schematic, pfd_cp (samples at tt; no mismatch at ss_hot and ff_cold) |
 | reference_spur | ≤ -42 dBc, 10 samples (stretch -45) | -61.5 | -57.7 | -67.7 | schematic, pfd_cp (samples at tt; no mismatch at ss_hot and ff_cold) |
-| bandwidth_low | ≥ 3 MHz | 3.29 | 3.15 | 3.18 | model fed by runs with the extracted bank, model |
-| bandwidth_high | ≤ 6 MHz | 5.28 | 5.13 | 5.64 | model fed by runs with the extracted bank, model |
+| bandwidth_low | ≥ 3 MHz, closed-loop -3 dB | 3.29 | 3.15 | 3.18 | model fed by runs with the extracted bank, model |
+| bandwidth_high | ≤ 6 MHz, closed-loop -3 dB | 5.28 | 5.13 | 5.64 | model fed by runs with the extracted bank, model |
 | phase_margin | ≥ 55° | 63.1 | 66.0 | 58.8 | model fed by runs with the extracted bank, model |
 | jitter | ≤ 1.5 ps rms (stretch 1.1) | 0.30 | 0.39 | 0.24 | model estimate from device noise, model |
 | cold_lock | ≤ 20 µs | 11.2 | 11.3 | 13.2 | model around the Verilated logic, model |
@@ -171,8 +171,8 @@ The pfd_cp bench (`benches/pfd_cp_bench.sh`) drives the detector through refbuf 
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| smallest bandwidth (band, vctrl) | 3.29 MHz (6, 0.30 V) | 3.15 MHz (7, 0.84 V) | 3.18 MHz (7, 0.30 V) |
-| largest bandwidth (band, vctrl) | 5.28 MHz (4, 0.64 V) | 5.13 MHz (2, 0.64 V) | 5.64 MHz (7, 0.67 V) |
+| smallest bandwidth, closed-loop -3 dB (band, vctrl) | 3.29 MHz (6, 0.30 V) | 3.15 MHz (7, 0.84 V) | 3.18 MHz (7, 0.30 V) |
+| largest bandwidth, closed-loop -3 dB (band, vctrl) | 5.28 MHz (4, 0.64 V) | 5.13 MHz (2, 0.64 V) | 5.64 MHz (7, 0.67 V) |
 | smallest phase margin | 63.1° | 66.0° | 58.8° |
 | local gain over the lock points | 243 to 408 MHz/V | 256 to 432 MHz/V | 228 to 395 MHz/V |
 | jitter, 10 kHz to 100 MHz (worst lock point) | 0.30 ps | 0.39 ps | 0.24 ps |
